@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+"""Oscillator bench"""
+import argparse
+import csv
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import measure  # noqa: E402
+from run_deck import ROOT, prepare  # noqa: E402
+
+BANDS = tuple(range(16))
+VLOW, VMID, VHIGH = 0.3, 0.8, 1.3
+GAIN_POINTS = (0.3, 0.55, 0.8, 1.05, 1.3)
+TARGET = 2.8e9
+
+STEPS_PER_CYCLE = 50
+SETTLE_MIN = 0.4e-9
+SETTLE_CYCLES = 1.5
+WINDOW_CYCLES = 5.5
+ATTEMPTS = 3
+FIRST_RANGE = (2.0e9, 6.0e9)
+FIRST_BAND_STEP = 0.9
+FIRST_TUNING = (1.0, 1.5)
+GUESS_MARGIN = 0.05
+
+HYSTERESIS = 0.1
+MIN_SWING = 0.3
+MAX_DRIFT = 0.005
+
+DECK = """\
+vco band {band}
+.include {header}
+.include {netlist}
+.options method=trap
+
+* supplies and references
+Vdda vdda 0 {{vdd}}
+Vctrl vctrl 0 {vctrl}
+Vswing vswing 0 {{vdd-0.35}}
+Ivtoi vdda ibvtoi 20u
+
+* band bits through 1 kOhm
+{bits}
+
+* oscillator
+Xvtoi vctrl vswing ibvtoi vtune vtail vdda 0 vtoi
+Xring vtune vtail b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n o4p o4n vdda 0 ring_core
+
+* phase buffers, I and Q into the strobe path's 60 fF a side
+{buffers}
+Cip ip 0 60f
+Cin in 0 60f
+Cqp qp 0 60f
+Cqn qn 0 60f
+
+* stage 2 and stage 4 buffers into the divider's input capacitance
+Cd2p c2p 0 20f
+Cd2n c2n 0 20f
+Cd4p c4p 0 20f
+Cd4n c4n 0 20f
+
+* start the bias diodes near their operating point
+.nodeset v(ibvtoi)=0.8 v(ibbuf1)=0.8 v(ibbuf2)=0.8 v(ibbuf3)=0.8 v(ibbuf4)=0.8
+
+* kick the ring off its balanced operating point
+Ikick o1n o1p pulse(0 1m 0 10p 10p 20p 1)
+
+.save v(o1p) v(o1n)
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+RUN = """alter Vctrl dc={vctrl}
+tran {step} {stop} 0 {step}
+wrdata {wave} v(o1p) v(o1n)
+destroy all"""
+
+BUFFER = "Ibuf{k} vdda ibbuf{k} 20u\nXbuf{k} o{k}p o{k}n {outp} {outn} ibbuf{k} vdda 0 cmlbuf"
+BUFFER_OUTPUTS = {1: ("ip", "in"), 2: ("c2p", "c2n"), 3: ("qp", "qn"), 4: ("c4p", "c4n")}
+
+
+def oscillation(t, v, start, hysteresis=HYSTERESIS, min_swing=MIN_SWING, max_drift=MAX_DRIFT):
+    """Frequency in Hz of a differential signal from its rising zero
+    crossings after start, with its peak-to-peak swing there.
+
+    Raises ValueError when the signal is missing, too small, has too few
+    edges, or its two half windows differ by more than max_drift.
+    """
+    if t is None or v is None:
+        raise ValueError("no signal")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or v.shape != t.shape:
+        raise ValueError(f"time {t.shape} and signal {v.shape} do not form a trace")
+    if not start < t[-1]:
+        raise ValueError(f"start {start:.3e} s is past the end of the trace")
+
+    # require a real swing in the window
+    window = v[t >= start]
+    swing = float(np.ptp(window)) if window.size else 0.0
+    if swing < min_swing:
+        raise ValueError(f"swing {swing:.3f} V after {start:.3e} s, {min_swing} V needed")
+
+    # time the rising edges
+    edges = measure.crossings(t, v, 0.0, "rise", hysteresis)
+    edges = edges[edges >= start]
+    if edges.size < 5:
+        raise ValueError(f"{edges.size} rising edges after {start:.3e} s, 5 needed")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+
+    # compare the two halves to catch a ring still settling
+    middle = edges.size // 2
+    first = middle / (edges[middle] - edges[0])
+    second = (edges.size - 1 - middle) / (edges[-1] - edges[middle])
+    drift = abs(first - second) / frequency
+    if drift > max_drift:
+        raise ValueError(f"frequency drifts by {100 * drift:.2f}% across the window")
+    return frequency, swing
+
+
+def gains(vctrl, frequency):
+    """Oscillator gain in Hz/V at each control voltage, second order at the ends."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if vctrl.size < 3 or vctrl.shape != frequency.shape:
+        raise ValueError("gains need three or more matching points")
+    if np.any(np.diff(vctrl) <= 0):
+        raise ValueError("control voltages must increase")
+    return np.gradient(frequency, vctrl, edge_order=2)
+
+
+def spread_pct(values):
+    """Largest departure from the mean, in percent of the mean."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("spread needs two or more finite values")
+    mean = values.mean()
+    if mean == 0:
+        raise ValueError("spread of values whose mean is zero")
+    return float(100 * np.max(np.abs(values - mean)) / abs(mean))
+
+
+class Bench:
+    def __init__(self, run_dir, header, netlist):
+        self.run_dir = run_dir
+        self.header = header
+        self.netlist = netlist
+        self.results = {}
+        self.runs = 0
+
+    def simulate(self, band, points):
+        """Run one ngspice process for one band. Each point is (vctrl, low,
+        high): the run lasts long enough for the lowest frequency expected
+        and steps finely enough for the highest."""
+        name = f"vco_b{band}_" + "_".join(f"{vctrl:.3f}" for vctrl, _, _ in points)
+        runs, waves = [], []
+        for vctrl, low, high in points:
+            step = 1 / (high * STEPS_PER_CYCLE)
+            settle = max(SETTLE_MIN, SETTLE_CYCLES / low)
+            stop = settle + WINDOW_CYCLES / low
+            wave = os.path.join(self.run_dir, f"vco_b{band}_{vctrl:.3f}.txt")
+            if os.path.exists(wave):
+                os.remove(wave)
+            runs.append(RUN.format(vctrl=f"{vctrl:.4f}", step=f"{step:.4e}", stop=f"{stop:.4e}", wave=wave))
+            waves.append((wave, settle, stop))
+
+        # write the deck
+        bits = "\n".join(f"Vb{k} s{k} 0 {{vdd_logic*{(band >> k) & 1}}}\nRb{k} s{k} b{k} 1k" for k in range(4))
+        buffers = "\n".join(BUFFER.format(k=k, outp=p, outn=n) for k, (p, n) in BUFFER_OUTPUTS.items())
+        text = DECK.format(band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
+                           bits=bits, buffers=buffers, runs="\n".join(runs))
+        path = os.path.join(self.run_dir, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+
+        # simulate
+        env = dict(os.environ)
+        env.setdefault("SPICE_USERINIT_DIR", os.path.join(HERE, "spiceinit"))
+        log = os.path.join(self.run_dir, name + ".log")
+        with open(log, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path], cwd=self.run_dir, env=env,
+                                    stdout=handle, stderr=subprocess.STDOUT)
+        self.runs += len(points)
+        if result.returncode != 0:
+            raise RuntimeError(f"{name}: ngspice failed, see {log}")
+
+        # measure each run
+        found = []
+        for (vctrl, _, _), (wave, settle, stop) in zip(points, waves):
+            where = f"band {band} at {vctrl:.3f} V"
+            try:
+                t, vectors = measure.read_wrdata(wave, ["v(o1p)", "v(o1n)"])
+            except ValueError as error:
+                raise RuntimeError(f"{where}: {error}, see {log}") from None
+            if t[-1] < 0.999 * stop:
+                raise RuntimeError(f"{where}: transient ended at {t[-1]:.3e} s of {stop:.3e} s, see {log}")
+            try:
+                found.append(oscillation(t, vectors["v(o1p)"] - vectors["v(o1n)"], settle))
+            except ValueError as error:
+                raise RuntimeError(f"{where}: {error}, see {log}") from None
+        return found
+
+    def measure(self, band, points):
+        """Frequencies at the given (vctrl, guess) points of one band. A run
+        whose frequency falls outside its guessed range is run again."""
+        todo = [(vctrl, guess * (1 - GUESS_MARGIN), guess * (1 + GUESS_MARGIN)) for vctrl, guess in points]
+        for _ in range(ATTEMPTS):
+            again = []
+            for (vctrl, low, high), (frequency, swing) in zip(todo, self.simulate(band, todo)):
+                if frequency > high:
+                    again.append((vctrl, low, frequency * (1 + GUESS_MARGIN)))
+                elif frequency < low:
+                    again.append((vctrl, frequency * (1 - GUESS_MARGIN), high))
+                else:
+                    print(f"vco: band {band:2d} at {vctrl:.3f} V: {frequency / 1e9:.4f} GHz, "
+                          f"swing {swing:.3f} V", flush=True)
+                    self.results[(band, round(vctrl, 4))] = frequency
+            if not again:
+                return [self.results[(band, round(vctrl, 4))] for vctrl, _ in points]
+            todo = again
+        raise RuntimeError(f"band {band}: runs stayed outside their guessed range")
+
+    def first(self, band, vctrl, low, high):
+        """A run with only a wide range known, before any guess can be made."""
+        todo = [(vctrl, low, high)]
+        frequency, swing = self.simulate(band, todo)[0]
+        if not low <= frequency <= high:
+            raise RuntimeError(f"band {band} at {vctrl:.3f} V: {frequency / 1e9:.3f} GHz is outside "
+                               f"{low / 1e9:.1f} to {high / 1e9:.1f} GHz")
+        print(f"vco: band {band:2d} at {vctrl:.3f} V: {frequency / 1e9:.4f} GHz, swing {swing:.3f} V", flush=True)
+        self.results[(band, round(vctrl, 4))] = frequency
+        return frequency
+
+
+def measure_corner(bench):
+    # find band 0 at the low end with a wide range, then its top
+    slow = bench.first(0, VLOW, *FIRST_RANGE)
+    fast = bench.first(0, VHIGH, slow * FIRST_TUNING[0], slow * FIRST_TUNING[1])
+
+    # guess each band from the two before it, since the period grows about linearly with the code
+    for band in BANDS[1:]:
+        if band == 1:
+            guesses = [(VLOW, slow * FIRST_BAND_STEP), (VHIGH, fast * FIRST_BAND_STEP)]
+        else:
+            guesses = [(v, 1 / (2 / bench.results[(band - 1, v)] - 1 / bench.results[(band - 2, v)]))
+                       for v in (VLOW, VHIGH)]
+        bench.measure(band, guesses)
+    ranges = [(bench.results[(b, VLOW)], bench.results[(b, VHIGH)]) for b in BANDS]
+    for band, (low, high) in enumerate(ranges):
+        if not high > low:
+            raise RuntimeError(f"band {band}: {high / 1e9:.4f} GHz at {VHIGH} V is not above "
+                               f"{low / 1e9:.4f} GHz at {VLOW} V")
+
+    # pick the band nearest the target at vmid, checking the neighbour on the target's side
+    def guess(band, vctrl):
+        low, high = ranges[band]
+        return low + (high - low) * (vctrl - VLOW) / (VHIGH - VLOW)
+
+    inner = [v for v in GAIN_POINTS if VLOW < v < VHIGH]
+    band = int(np.argmin([abs(guess(b, VMID) - TARGET) for b in BANDS]))
+    bench.measure(band, [(v, guess(band, v)) for v in inner])
+    middle = bench.results[(band, VMID)]
+    other = band + 1 if middle > TARGET else band - 1
+    if other in BANDS:
+        if abs(bench.measure(other, [(VMID, guess(other, VMID))])[0] - TARGET) < abs(middle - TARGET):
+            band = other
+            bench.measure(band, [(v, guess(band, v)) for v in inner if v != VMID])
+
+    # gain across the window in that band
+    curve = [bench.results[(band, round(v, 4))] for v in GAIN_POINTS]
+    kvco = gains(GAIN_POINTS, curve)
+    tuning = [(high - low) / ((high + low) / 2) for low, high in ranges]
+    figures = {
+        "fmin_ghz": min(low for low, _ in ranges) / 1e9,
+        "fmax_ghz": max(high for _, high in ranges) / 1e9,
+        "overlap_fraction": measure.overlap_fraction(ranges),
+        "tuning_min_pct": 100 * min(tuning),
+        "band_2g8": band,
+    }
+    for k, gain in enumerate(kvco):
+        figures[f"kvco_mhz_per_v_{k}"] = gain / 1e6
+    figures["kvco_spread_pct"] = spread_pct(kvco)
+    return figures
+
+
+def write_csv(bench):
+    path = os.path.join(bench.run_dir, "vco.csv")
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "frequency_ghz"])
+        for (band, vctrl), frequency in sorted(bench.results.items()):
+            writer.writerow([band, f"{vctrl:.3f}", f"{frequency / 1e9:.5f}"])
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--vdd-logic", type=float)
+    parser.add_argument("--res", choices=["typ", "wcs", "bcs"])
+    parser.add_argument("--cap", choices=["typ", "wcs", "bcs"])
+    parser.add_argument("--run-dir")
+    args = parser.parse_args()
+
+    # take the corner from signoff, or build it by hand
+    if os.environ.get("SIGNOFF_HEADER"):
+        run_dir = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    else:
+        run_dir = os.path.abspath(args.run_dir or os.path.join(ROOT, "build", "vco", args.corner))
+        header, netlist = prepare(run_dir, args.corner, args.temp, args.vdd, args.vdd_logic,
+                                  args.res, args.cap)
+    os.makedirs(run_dir, exist_ok=True)
+    print(f"vco: {args.corner} in {run_dir}", flush=True)
+
+    bench = Bench(run_dir, header, netlist)
+    try:
+        figures = measure_corner(bench)
+    except (RuntimeError, ValueError) as error:
+        print(f"vco: failed: {error}", flush=True)
+        sys.exit(1)
+    print(f"vco: table in {write_csv(bench)}", flush=True)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"vco: {bench.runs} runs, {(used.ru_utime + used.ru_stime) / 60:.2f} CPU-minutes", flush=True)
+    for name, value in figures.items():
+        print(f"vco.{name} = {value:.6g}" if isinstance(value, float) else f"vco.{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

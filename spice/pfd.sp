@@ -1,0 +1,44 @@
+* Phase-frequency detector
+
+.subckt pfd ref fb en up upb dn dnb vddd vss
+
+* state flip-flops
+xffup qup qupn ref vddd rstb vddd vss sg13g2_dfrbp_1
+xffdn qdn qdnn fb vddd rstb vddd vss sg13g2_dfrbp_1
+
+* reset when both are high
+xboth bothn qup qdn vddd vss sg13g2_nand2_1
+
+* delay the reset
+* The delay keeps both outputs high long enough for the pump to switch fully, which removes the
+* dead zone. Four inverters give 175 ps at ss and 87 ps at ff.
+xdly1 dly1 bothn vddd vss sg13g2_inv_1
+xdly2 dly2 dly1 vddd vss sg13g2_inv_1
+xdly3 dly3 dly2 vddd vss sg13g2_inv_1
+xdly4 dly4 dly3 vddd vss sg13g2_inv_1
+xrst rstb dly4 en vddd vss sg13g2_and2_2 ; drives both reset pins, 12 gates
+
+* UP and its complement
+* The complement passes a transmission gate where the true output passes an inverter, so both see
+* two stages. The gate is sized so that both edges of upb stay within 6 ps of up at every corner.
+xupa upa qup vddd vss sg13g2_inv_1
+xupo up upa vddd vss sg13g2_inv_4
+xuptn qup vddd upc vss sg13_lv_nmos w=0.46u l=0.13u
+xuptp qup vss upc vddd sg13_lv_pmos w=1.1u l=0.13u
+xupbo upb upc vddd vss sg13g2_inv_4
+
+* DN and its complement
+xdna dna qdn vddd vss sg13g2_inv_1
+xdno dn dna vddd vss sg13g2_inv_4
+xdntn qdn vddd dnc vss sg13_lv_nmos w=0.46u l=0.13u
+xdntp qdn vss dnc vddd sg13_lv_pmos w=1.1u l=0.13u
+xdnbo dnb dnc vddd vss sg13g2_inv_4
+
+* wire loads
+xwrst rstb vss cparasitic c=5f
+xwup up vss cparasitic c=15f
+xwupb upb vss cparasitic c=15f
+xwdn dn vss cparasitic c=15f
+xwdnb dnb vss cparasitic c=15f
+
+.ends pfd

@@ -1,0 +1,93 @@
+"""Oscillator bench measurements"""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import vco  # noqa: E402
+
+FREQUENCY = 2.8e9
+
+
+def sine(frequency=FREQUENCY, amplitude=0.25, cycles=12, steps=50, phase=0.3):
+    t = np.arange(cycles * steps + 1) / (frequency * steps)
+    return t, amplitude * np.sin(2 * math.pi * frequency * t + phase)
+
+
+def test_sine_frequency():
+    t, v = sine()
+    frequency, swing = vco.oscillation(t, v, start=2 / FREQUENCY)
+    print(f"sine: {frequency / 1e9:.6f} GHz, swing {swing:.3f} V")
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
+    assert swing == pytest.approx(0.5, rel=1e-2)
+
+
+def test_narrow_pulses_count_once_a_cycle():
+    # a 25% duty cycle would read as twice the rate if falling edges counted too
+    t, v = sine(amplitude=1.0)
+    pulses = np.where(np.sin(2 * math.pi * FREQUENCY * t) > math.sin(math.pi / 4), 0.2, -0.2)
+    frequency, _ = vco.oscillation(t, pulses, start=1 / FREQUENCY)
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-3)
+
+
+def test_flat_signal_fails():
+    t, _ = sine()
+    with pytest.raises(ValueError, match="swing"):
+        vco.oscillation(t, np.full_like(t, 1.6), start=1e-9)
+
+
+def test_small_signal_fails():
+    t, v = sine(amplitude=0.05)
+    with pytest.raises(ValueError, match="swing"):
+        vco.oscillation(t, v, start=1e-9)
+
+
+def test_missing_signal_fails():
+    t, v = sine()
+    with pytest.raises(ValueError):
+        vco.oscillation(None, v, start=1e-9)
+    with pytest.raises(ValueError):
+        vco.oscillation(t, v[:-5], start=1e-9)
+    with pytest.raises(ValueError):
+        vco.oscillation(t, v, start=t[-1] + 1e-9)
+
+
+def test_drifting_frequency_fails():
+    t, _ = sine(cycles=12)
+    chirp = 0.25 * np.sin(2 * math.pi * FREQUENCY * t * (1 + 0.05 * t / t[-1]))
+    with pytest.raises(ValueError, match="drifts"):
+        vco.oscillation(t, chirp, start=1 / FREQUENCY)
+
+
+def test_gains_of_a_known_curve():
+    vctrl = np.array(vco.GAIN_POINTS)
+    frequency = 2.0e9 + 700e6 * vctrl + 50e6 * vctrl ** 2
+    expected = 700e6 + 100e6 * vctrl
+    assert vco.gains(vctrl, frequency) == pytest.approx(expected, rel=1e-9)
+    assert vco.gains(vctrl, -frequency) == pytest.approx(-expected, rel=1e-9)
+
+
+def test_gains_reject_bad_points():
+    with pytest.raises(ValueError):
+        vco.gains([1.3, 0.8, 0.3], [3e9, 2.8e9, 2.5e9])
+    with pytest.raises(ValueError):
+        vco.gains([0.3, 0.8], [2.5e9, 2.8e9])
+
+
+def test_spread_takes_the_largest_departure_either_order():
+    values = [700.0, 800.0, 800.0, 820.0]
+    mean = np.mean(values)
+    expected = 100 * (mean - 700.0) / mean
+    assert vco.spread_pct(values) == pytest.approx(expected)
+    assert vco.spread_pct(values[::-1]) == pytest.approx(expected)
+    assert vco.spread_pct([800.0, 880.0, 800.0]) == pytest.approx(100 * (880 - 826.6666667) / 826.6666667)
+
+
+def test_spread_rejects_bad_values():
+    with pytest.raises(ValueError):
+        vco.spread_pct([800.0])
+    with pytest.raises(ValueError):
+        vco.spread_pct([800.0, float("nan")])
