@@ -88,6 +88,8 @@ resume"""
 NAMES = ["ref", "fdiv", "vctrl", "o2p", "o2n", "ivdda", "ivddd"]
 STAND_INS = ("bias", "pfd", "pump", "vcforce", "divider", "vco")
 BEHAVIOURAL_KVCO = 600e6
+SEARCH_RANGE = (1.5e9, 6.0e9)
+SIGNOFF_CORNERS = ("tt",)
 
 
 def statements(text):
@@ -164,10 +166,12 @@ class Loop:
             top = os.path.join(run_dir, "top.sp")
             with open(top, "w") as f:
                 f.write(bench_top(self.stand_ins, self.n, self.target, VMID))
-            self.top = f".include {os.path.join(HERE, 'behavioural.sp')}\n.include {top}"
+            self.top = (f".include {os.path.join(ROOT, 'spice', 'ring_core.sp')}\n"
+                        f".include {os.path.join(HERE, 'behavioural.sp')}\n.include {top}")
             self.top_name = "tekquad_bench"
         else:
-            self.top = f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}"
+            self.top = (f".include {os.path.join(ROOT, 'spice', 'ring_core.sp')}\n"
+                        f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}")
             self.top_name = "tekquad"
 
     def controls(self, band, code, force=0, sel=(0, 0)):
@@ -225,7 +229,7 @@ class Loop:
         low, high = 0, 15
         while low <= high:
             band = (low + high) // 2
-            counted[band] = self.oscillator.first(band, VMID, *vco.FIRST_RANGE)
+            counted[band] = self.oscillator.first(band, VMID, *SEARCH_RANGE)
             # band 0 is the fastest, so a band above the target means a higher code
             if counted[band] > self.target:
                 low = band + 1
@@ -233,7 +237,7 @@ class Loop:
                 high = band - 1
         for band in (high, low):
             if 0 <= band <= 15 and band not in counted:
-                counted[band] = self.oscillator.first(band, VMID, *vco.FIRST_RANGE)
+                counted[band] = self.oscillator.first(band, VMID, *SEARCH_RANGE)
         return min(counted, key=lambda b: abs(counted[b] - self.target)), counted
 
     def preset(self, band, at_vmid):
@@ -265,6 +269,13 @@ def main():
         if name not in STAND_INS:
             raise SystemExit(f"loop: no stand-in for {name}")
 
+    # keep the sign-off run to the typical corner, where the full loop fits the CI budget
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner and corner not in SIGNOFF_CORNERS:
+        print(f"loop: the transistor loop is not run at {corner} under sign-off, because one corner "
+              f"takes about 70 CPU-minutes. Run `make loop CORNER={corner}` instead.", flush=True)
+        sys.exit(1)
+
     # set up the run folder, header and netlist
     if os.environ.get("SIGNOFF_HEADER"):
         run_dir = os.environ["SIGNOFF_DIR"]
@@ -288,10 +299,8 @@ def main():
             print(f"loop: band {b} at vmid: {counted[b] / 1e9:.4f} GHz", flush=True)
         vctrl, kvco = loop.preset(band, counted[band])
     code = loop.pump_code(kvco)
-    print(f"loop.band = {band}")
-    print(f"loop.preset_vctrl_v = {vctrl:.4f}")
-    print(f"loop.kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"loop.pump_code = {code}")
+    print(f"loop: band {band}, preset vctrl {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, pump code {code}",
+          flush=True)
     if not 0.3 <= vctrl <= 1.3:
         raise SystemExit(f"loop: preset vctrl {vctrl:.3f} V is outside the window")
 
@@ -321,11 +330,10 @@ def main():
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     first = fdiv[fdiv > ref[0] - REF_PERIOD / 2][0]
-    print(f"loop.initial_error_ps = {(first - ref[0]) * 1e12:.1f}")
-    print(f"loop.lock_error_ps = {measure.lock_error(ref, fdiv, 20) * 1e12:.2f}")
-    print(f"loop.vctrl_end_v = {float(v['vctrl'][-1]):.4f}")
-    print(f"loop.power_mw = {power * 1e3:.3f}")
-    print(f"loop.cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+    print(f"loop: initial error {(first - ref[0]) * 1e12:.1f} ps, vctrl at the end {float(v['vctrl'][-1]):.4f} V, "
+          f"{len(ref)} reference cycles, {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes")
+    print(f"lock_error_ps = {measure.lock_error(ref, fdiv, 20) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
 
 
 if __name__ == "__main__":

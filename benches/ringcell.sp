@@ -14,7 +14,7 @@ Vcm cm 0 {vdd-0.175}
 Xdrv cm cm drvp drvn vtune vtail 0 0 0 0 vdda 0 ring_stage
 
 * half the differential input on each side
-Vhalf inp halfpath 0
+Vhalf inp halfpath dc 0 ac 0.5
 Ehalf inn drvn inp drvp -1
 
 * one path through the control window and the input swing, parked at -1 for the gain sweep
@@ -33,25 +33,31 @@ Xbuf outp outn bufp bufn ibbuf vdda 0 cmlbuf
 
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.tail) @n.xdut.xmtail.nsg13_hv_nmos[vdss]
 
-.options itl2=200
+* Allow 400 iterations a DC point, because a stage driven out of its normal range needs them
+* and must still give a figure rather than an error.
+.options itl2=400
 
 .control
 set noaskquit
 
-* gain at zero input, from 4 mV across the cell at five control voltages
-let points = 0
-dc Vhalf -0.001 0.001 0.001 Vlevel 0.3 1.3 0.25
-let points = length(v(inp))
-if points ne 15
-  echo ringcell: the gain sweep has $&points points, 15 expected
-  quit 1
-end
-let vin = v(inp) - v(inn)
-let vout = v(outp) - v(outn)
+* gain at zero input at five control voltages
+* An AC run at 1 kHz gives the DC slope from the operating point itself, self-heating included,
+* and is free of the DC solver's tolerance on a few millivolts of difference.
 let gains = vector(5)
 let k = 0
-while k lt 5
-  let gains[k] = (vout[3*k + 2] - vout[3*k]) / (vin[3*k + 2] - vin[3*k])
+foreach level 0.3 0.55 0.8 1.05 1.3
+  alter Vlevel dc=$level
+  let found = 0
+  ac lin 1 1k 1k
+  let found = length(frequency)
+  if found ne 1
+    echo ringcell: the AC run at vctrl $level V did not run
+    quit 1
+  end
+  let gain = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
+  set gainvalue = $&gain
+  setplot const
+  let gains[k] = $gainvalue
   let k = k + 1
 end
 let gain = vecmin(gains)
@@ -71,7 +77,7 @@ let margin = 1000 * (v(xdut.tail) - @n.xdut.xmtail.nsg13_hv_nmos[vdss])
 let worst = vecmin(margin)
 echo ringcell: input reaches $&swing V, tail at least $&worst mV above its model vdss
 
-echo ringcell.dc_gain = $gain
-echo ringcell.tail_margin_mv = $&worst
+echo dc_gain = $gain
+echo tail_margin_mv = $&worst
 .endc
 .end

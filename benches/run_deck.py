@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from corner_header import header  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TOP_LEVELS = {"tekquad.sp"}
+TOP_LEVELS = {"tekquad.sp", "ring_core.sp"}
 
 
 def cell_files():
@@ -25,6 +25,8 @@ def write_netlist(path):
         out.write(f".include {stdcells}\n")
         for p in cell_files():
             out.write(f".include {p}\n")
+        for name in ("ring_core.sp",):
+            out.write(f".include {os.path.join(ROOT, 'spice', name)}\n")
 
 
 def prepare(run_dir, corner, temp=None, vdd=None, vdd_logic=None, res=None, cap=None, seed=1):

@@ -18,6 +18,7 @@ BANDS = tuple(range(16))
 VLOW, VMID, VHIGH = 0.3, 0.8, 1.3
 GAIN_POINTS = (0.3, 0.55, 0.8, 1.05, 1.3)
 TARGET = 2.8e9
+FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_fraction")
 
 STEPS_PER_CYCLE = 50
 SETTLE_MIN = 0.4e-9
@@ -37,6 +38,7 @@ DECK = """\
 vco band {band}
 .include {header}
 .include {netlist}
+.include {root}/spice/ring_core.sp
 .options method=trap
 
 * supplies and references
@@ -177,7 +179,7 @@ class Bench:
         # write the deck
         bits = "\n".join(f"Vb{k} s{k} 0 {{vdd_logic*{(band >> k) & 1}}}\nRb{k} s{k} b{k} 1k" for k in range(4))
         buffers = "\n".join(BUFFER.format(k=k, outp=p, outn=n) for k, (p, n) in BUFFER_OUTPUTS.items())
-        text = DECK.format(band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
+        text = DECK.format(root=ROOT, band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
                            bits=bits, buffers=buffers, runs="\n".join(runs))
         path = os.path.join(self.run_dir, name + ".sp")
         with open(path, "w") as handle:
@@ -336,7 +338,8 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"vco: {bench.runs} runs, {(used.ru_utime + used.ru_stime) / 60:.2f} CPU-minutes", flush=True)
     for name, value in figures.items():
-        print(f"vco.{name} = {value:.6g}" if isinstance(value, float) else f"vco.{name} = {value}")
+        text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
+        print(f"{name} = {text}" if name in FIGURES else f"vco: {name} {text}")
 
 
 if __name__ == "__main__":

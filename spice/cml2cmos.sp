@@ -9,7 +9,7 @@ XMtail tail ibias vss vss sg13_hv_nmos w=75u l=0.5u ng=15 ; 15 diode fingers, 30
 * input pair with rppd loads
 XMinp drainn inp tail vss sg13_hv_nmos w=10u l=0.45u ng=2 ; 22 fF on each input, steers over 90% at 0.4 V differential
 XMinn drainp inn tail vss sg13_hv_nmos w=10u l=0.45u ng=2
-XRloadn vdda drainn vss rppd w=1u l=10u ; 2.7 kOhm, 0.8 V swing that the rppd-referenced bias holds
+XRloadn vdda drainn vss rppd w=1u l=10u ; 2.7 kOhm, 0.65 to 0.7 V swing held by the rppd-referenced bias
 XRloadp vdda drainp vss rppd w=1u l=10u
 
 * coupling into the vddd domain
@@ -20,11 +20,11 @@ XCp drainp gatep cap_cmim w=8u l=8u
 * then holds over process and supply, and no DC path joins the two supply domains.
 XMtripn trip trip vss vss sg13_lv_nmos w=1u l=0.13u ; copy of the first inverters
 XMtripp trip trip vddd vddd sg13_lv_pmos w=2u l=0.13u
-XRbiasn trip gaten vss rhigh w=0.5u l=9u ; 30 kOhm, settles within 15 ns of power-up
+XRbiasn trip gaten vss rhigh w=0.5u l=9u ; 30 kOhm, settles within 35 ns of power-up at ss and -40 C
 XRbiasp trip gatep vss rhigh w=0.5u l=9u
 
 * first inverters
-XMn1n pos1 gaten vss vss sg13_lv_nmos w=1u l=0.13u ; swing at the gate is 0.5 to 0.7 V
+XMn1n pos1 gaten vss vss sg13_lv_nmos w=1u l=0.13u ; gate swings about 0.6 V peak to peak
 XMn1p pos1 gaten vddd vddd sg13_lv_pmos w=2u l=0.13u
 XMp1n neg1 gatep vss vss sg13_lv_nmos w=1u l=0.13u
 XMp1p neg1 gatep vddd vddd sg13_lv_pmos w=2u l=0.13u

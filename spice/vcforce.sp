@@ -1,21 +1,5 @@
 * Control voltage force
 
-* 1.2 V input to vdda without a logic supply
-* A strong NMOS against a long, weak PMOS pulls low from a 1.14 V input; en in series cuts the static current.
-.subckt vcforce_shift in en outn out vdda vss
-xn1 outn in mid vss sg13_hv_nmos w=2u l=0.45u
-xn2 mid en vss vss sg13_hv_nmos w=2u l=0.45u
-xp1 outn in vdda vdda sg13_hv_pmos w=0.3u l=4u ; leaks well under 1 uA with the input high
-xin out outn vss vss sg13_hv_nmos w=1u l=0.45u
-xip out outn vdda vdda sg13_hv_pmos w=2u l=0.45u
-.ends vcforce_shift
-
-* transmission gate
-.subckt vcforce_gate a b on off well vss wn=2u wp=4u
-xn a on b vss sg13_hv_nmos w={wn} l=0.45u
-xp a off b well sg13_hv_pmos w={wp} l=0.45u
-.ends vcforce_gate
-
 .subckt vcforce vctrl vz vmid vlo vhi force sel0 sel1 vdda vss
 
 * level shifters

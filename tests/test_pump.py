@@ -13,7 +13,7 @@ from corner_header import header  # noqa: E402
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^([a-z0-9_]+\.[a-z0-9_]+) = (\S+)\s*$")
 
-# stand-in cells with known behaviour
+# model the cells with known behaviour
 PUMP_STUB = """
 .subckt cpump up upb dn dnb ic0 ic1 ic2 ic3 ic4 en ibias vctrl vdda vddd vss
 bup vss vctrl i = {iup} * v(up) / v(vddd)
@@ -121,11 +121,11 @@ echo "filter.z_ohm = $&z"
 
 
 def test_pump_known_currents(tmp_path):
-    # UP 400 uA; DN 380, 400 and 420 uA at 0.3, 0.8 and 1.3 V; 1 uA leak; 20 uA at 100 MHz
+    # drive UP at 400 uA, DN at 380, 400 and 420 uA for 0.3, 0.8 and 1.3 V, a 1 uA leak and 20 uA at 100 MHz
     cells = pump_cells(cell("pfd.sp"), 400e-6, 380e-6, 40e-6)
     code, fig = run("pump_known", "benches/pump.sp", cells, tmp_path)
     assert code == 0
-    # The real pfd lengthens its pulses by the 2 ns shift to within 10 ps, hence 0.4 points.
+    # The real pfd lengthens its pulses by the 2 ns shift only to within 10 ps, so allow 0.4 points.
     assert fig["pump.up_minus_dn_pct_0v3"] == pytest.approx(200 * 20 / 780, abs=0.4)
     assert fig["pump.up_minus_dn_pct_0v8"] == pytest.approx(0, abs=0.4)
     assert fig["pump.up_minus_dn_pct_1v3"] == pytest.approx(-200 * 20 / 820, abs=0.4)
@@ -139,7 +139,7 @@ def test_pump_known_currents(tmp_path):
 
 
 def test_pump_worst_in_other_order(tmp_path):
-    # DN 420, 400 and 380 uA, so the larger mismatch now sits at 1.3 V with the sign turned
+    # turn the DN slope round, so the larger mismatch sits at 1.3 V with the other sign
     cells = pump_cells(cell("pfd.sp"), 400e-6, 420e-6, -40e-6)
     code, fig = run("pump_reversed", "benches/pump.sp", cells, tmp_path)
     assert code == 0
@@ -185,7 +185,7 @@ def force_cells(offset_c, offset_z, leak_ref=1.0, leak_ref_z=1.0):
 
 
 def test_force_known_errors(tmp_path):
-    # vctrl 1 mV and vz -2 mV off the tap; 1 GOhm to 1.0 V on both nodes; 1 uA idle, 101 uA forced
+    # hold vctrl 1 mV and vz -2 mV off the tap, leak through 1 GOhm to 1.0 V, draw 1 uA idle and 101 uA forced
     code, fig = run("force_known", "benches/vcforce.sp", force_cells(1e-3, -2e-3), tmp_path)
     assert code == 0
     assert fig["vcforce.error_mv_lo"] == pytest.approx(2.0, abs=0.05)
@@ -197,7 +197,7 @@ def test_force_known_errors(tmp_path):
 
 
 def test_force_worst_in_other_order(tmp_path):
-    # vctrl now carries the larger error, and the leak is worst at the top of the window
+    # move the larger error to vctrl and the worst leak to the top of the window
     code, fig = run("force_reversed", "benches/vcforce.sp", force_cells(3e-3, 1e-3, 0.6, 0.6), tmp_path)
     assert code == 0
     assert fig["vcforce.error_mv_lo"] == pytest.approx(3.0, abs=0.05)
