@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-DECKS := ringcell div567 pump vcforce bias
+DECKS := ringcell div567 pump vcforce bias loop_behavioural
 
 .PHONY: setup loop benches fit model cocotb ring_gds sweep plots test signoff clean
 

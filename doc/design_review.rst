@@ -30,7 +30,7 @@ has been run on the current design.
        280 MHz.
      - Rows range_low and range_high at every corner (vco bench); the div2
        bench at ff up to 5.5 GHz.
-     - STATUS_DR1
+     - Run on the schematic at tt, ss and ff by sign-off: the lowest frequency is 1.58 GHz (ff) and the highest 3.39 GHz (ss); at tt the bank spans 1.26 to 4.34 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. Not yet run on an extracted ring.
    * - DR2
      - With 3 kΩ, 50 pF and 2 pF the zero moves to 1.73 MHz at ff, and the
        sampled phase margin falls to 54.7°.
@@ -52,7 +52,7 @@ has been run on the current design.
      - cocotb cases with the band grid shifted across one spacing; row
        lock_time.
      - The logic is not built. The loop bench's own band search keeps the
-       nearer bracketing band (STATUS_DR3).
+       nearer bracketing band (run at tt).
    * - DR4
      - A cmlbuf output high at vdda saturates div2's lower clock pair; an
        emitter-follower shift leaves -0.10 V for the tail at ss and -40 °C.
@@ -62,7 +62,7 @@ has been run on the current design.
      - The div2 bench driven by the real cmlbuf at ss, -40 °C and 1.71 V and
        at ff, -40 °C, up to the ff top frequency, reporting toggling, the
        clock pair's Vbc and the tail's drain voltage.
-     - STATUS_DR4
+     - Run on the schematic with `benches/div2.py`: at ss, 1.71 V and -40 °C the worst clock-pair Vbc is 0.35 V and the lowest tail drain 0.21 V, and both dividers toggle from 1.4 to 5.5 GHz. The clock is AC-coupled inside div2, because the 0.4 V drop alone left a Vbc of 0.69 V.
    * - DR5
      - With vctrl on the load PMOS gates the tuning curve is strongly
        nonlinear, so the gain measured as a chord differs from the local gain
@@ -72,7 +72,7 @@ has been run on the current design.
        a triode replica and scales the tail with it.
      - The vco bench prints the gain at five points of the window; a model
        test checks the trimmed crossover against the local gain.
-     - STATUS_DR5
+     - The vco bench, run at tt, ss and ff by sign-off, gives a gain of 710 to 847 MHz/V with a spread of at most 1.3 % over the window. The model test is not built.
    * - DR6
      - At a 4.2 MHz crossover the closed-loop -3 dB frequency is 6.2 to
        6.8 MHz, which fails the bandwidth row as datasheets read it.
@@ -89,7 +89,7 @@ has been run on the current design.
        during calibration.
      - A cocotb and model case with opposite ±1-count errors; the vcforce
        bench at ss reading vctrl 160 ns after each force step.
-     - STATUS_DR7
+     - The vcforce bench at ss reads 0.82 mV (vlo) and 0.78 mV (vhi) of error 160 ns after each step, on the schematic. The logic and the model are not built, so the count-error case is not run.
    * - DR8
      - Nothing returned the logic to calibration after a rate write or a
        band drift with temperature.
@@ -105,7 +105,7 @@ has been run on the current design.
      - low
      - The budget line is 3.5 mW and the total 25.3 mW.
      - Row power at tt with the highest pump code.
-     - STATUS_DR9
+     - The power row is met at tt on transistors (17.9 mW from the loop bench at the trimmed pump code 15). The pump bench puts the highest code 0.2 mW above code 25, so the margin holds; the loop was not run at code 31.
    * - R1
      - Four binary counts from code 8 never count band 0. Slow silicon with
        band 1 at 2.75 GHz and band 0 at 3.09 GHz at vmid fails calibration
@@ -138,4 +138,4 @@ has been run on the current design.
        error, code rounding and control voltage.
      - The vco bench's gain spread; the model's bandwidth rows at the worst
        combination.
-     - STATUS_R3
+     - The gain spread is at most 1.3 % at tt, ss and ff (vco bench). The bandwidth rows at the worst combination wait for the model.

@@ -49,7 +49,7 @@ def lock(path, corner):
     top.plot(times, errors, marker=".", markersize=3)
     top.axhspan(-50, 50, color="green", alpha=0.1)
     top.set_ylabel("fdiv - ref (ps)")
-    top.set_title(f"Lock from a 1 ns phase error, schematic, loop bench at {corner}, 2.8 GHz")
+    top.set_title(f"Lock from a 1 ns phase error, schematic, loop bench, {corner}, 2.8 GHz", fontsize=10)
     top.grid(alpha=0.3)
     bottom.plot(times, vctrl)
     bottom.set_xlabel("time (us)")

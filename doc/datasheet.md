@@ -36,7 +36,43 @@ loop model is not built.
 
 ## Results
 
-SPEC_TABLE
+The table is sign-off's own (`signoff run signoff/tekquad.toml`, spec/table.md
+of the CI run). Every measured figure there comes from the schematic. Rows that
+read "not measured" have no bench yet, or, for the transistor loop at ss and
+ff, are not run under sign-off because of CPU time; all of them stand on
+signoff/pending. Hand runs of `make loop` outside sign-off gave a lock error of
+16.3 ps and 22.0 mW at ff (82 CPU-minutes), and 83.8 ps at ss (68 CPU-minutes,
+not settled after 70 cycles, so unmet).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest output frequency, any band | at most 1.9 | 1.5788 | GHz | ff | 1.0146 | 1.5788 | met on the schematic |
+| Highest output frequency, any band | at least 2.9 | 3.3853 | GHz | ss | 3.3853 | 5.553 | met on the schematic |
+| Adjacent band overlap, share of spacing | at least 0.2 | 1.535 |  | ss | 1.535 | 1.8043 | met on the schematic |
+| Ring cell DC gain | at least 1.41 | 3.4979 |  | ss temp=110 | 3.4979 | 5.1 | met on the schematic |
+| Ring cell tail margin to saturation | at least 0 | 419.77 | mV | ss temp=-40 | 419.77 | 653.74 | met on the schematic |
+| Loop bandwidth after trim, least over N | at least 3 |  | MHz |  |  |  | not measured |
+| Loop bandwidth after trim, greatest over N | at most 6 |  | MHz |  |  |  | not measured |
+| Phase margin after trim, least over N | at least 55 |  | deg |  |  |  | not measured |
+| Lock from enable, with band search and trim | at most 15 |  | us |  |  |  | not measured |
+| Integrated jitter, 10 kHz to 50 MHz, estimate | at most 7 |  | ps |  |  |  | not measured |
+| Integrated jitter, stretch | at most 5 |  | ps |  |  |  | not measured (stretch) |
+| Reference spur | at most -32 |  | dBc |  |  |  | not measured |
+| I/Q phase error, untrimmed, mismatch | at most 5 |  | deg |  |  |  | not measured |
+| Output duty cycle, untrimmed | at least 48, at most 52 |  | % |  |  |  | not measured |
+| Output duty cycle, untrimmed, mismatch | at least 48, at most 52 |  | % |  |  |  | not measured |
+| Lock on transistors, typical | at most 50 | 36.11 | ps | tt | 36.11 | 36.11 | met on the schematic |
+| Lock on transistors, every corner | at most 50 |  | ps |  |  |  | not measured |
+| Model against transistors, phase step | at most 20 |  | % |  |  |  | not measured |
+| Power, transistor run | at most 30 | 17.88 | mW | tt | 17.88 | 17.88 | met on the schematic |
+| Logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Detailed-route violations | at most 0 |  |  |  |  |  | not measured |
+| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Ring core area, reported only | no limit |  | um2 |  |  |  | not measured (stretch) |
 
 ## Swap sequence of the first loop
 
@@ -44,11 +80,46 @@ The loop was first closed on behavioural blocks around the kit-device loop
 filter, then blocks were swapped for transistors one at a time
 (`python3 benches/loop.py --behavioural LIST`, tt, 2.8 GHz).
 
-SWAP_TABLE
+| Stage | Behavioural stand-ins | Result | CPU |
+|---|---|---|---|
+| 1 | bias, pfd, pump, vcforce, divider, oscillator | locked, 24.6 ps over the last 20 of 70 cycles | 1.5 min |
+| 2 | bias, pump, vcforce, divider, oscillator | locked, 19.1 ps over the last 20 of 100 cycles | 14 min |
+| 3 | divider, oscillator | did not run: the operating point failed with the behavioural oscillator's phase node | |
+| 4 | oscillator | did not run: convergence failed at the stop that places the reference edge | |
+| 5 | none, every block on transistors | locked, 34.1 ps over the last 20 of 70 cycles | 68 min |
+
+Stages 3 and 4 failed in the stand-ins, not in the blocks, and were not
+repaired because stage 5 ran with every block on transistors. The failure
+notes describe both.
 
 ## Block figures
 
-BLOCK_TABLE
+All block figures come from schematics with estimated wire loads. Each
+bench was run by hand with `python3 benches/run_deck.py DECK --corner C`, or
+the bench script named.
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| bias | ib_ring (µA) | 20.02 | 17.99 | 22.38 | benches/bias.sp |
+| bias | ib_cp, rsil-referenced (µA) | 20.00 | 14.02 | 29.15 | benches/bias.sp |
+| bias | vdda - vswing (mV) | 350.0 | 351.3 | 349.4 | benches/bias.sp |
+| bias | vref drift (ppm/K) | 9.0 | 15.6 | 15.2 | benches/bias.sp |
+| bias | power (mW) | 0.62 | 0.51 | 0.77 | benches/bias.sp |
+| div2 | toggles at 1.4 to 5.5 GHz in | yes | yes | yes | benches/div2.py |
+| div2 | clock-pair Vbc, worst (V) | 0.285 | 0.173 (0.346 at -40 °C) | 0.353 | benches/div2.py |
+| div2 | tail drain, lowest (V) | 0.355 | 0.303 (0.210 at -40 °C) | 0.398 | benches/div2.py |
+| div2 | two dividers and the dummy (mW) | 4.77 | 4.06 | 5.61 | benches/div2.py |
+| div567 | ratios at 700 MHz and 1.4 GHz | 5, 6, 7 | 5, 6, 7 | 5, 6, 7 | benches/div567.sp |
+| div567 | ck to fdiv delay (ns) | 0.211 | 0.297 | 0.150 | benches/div567.sp |
+| cml2cmos | ck duty at 1.4 GHz (%) | 50.71 | 51.24 | 50.59 | benches/div567.sp |
+| cpump | Icp at code 25 (µA) | 410.5 | 409.8 | 410.6 | benches/pump.sp |
+| cpump | UP/DN mismatch, worst over vctrl 0.3 to 1.3 V (%) | 2.96 | 2.21 | 2.08 | benches/pump.sp |
+| cpump | 100 MHz ripple on vctrl (mV) | 0.29 | 0.33 | 0.42 | benches/pump.sp |
+| pfd, cpump, idle vcforce | power (mW) | 1.53 | 1.45 | 1.63 | benches/pump.sp |
+| vcforce | error 160 ns after a step to vlo / vhi (mV) | 0.31 / 0.52 | 0.82 / 0.78 | 0.26 / 0.47 | benches/vcforce.sp |
+| oscillator | gain at 2.8 GHz (MHz/V) | 800 to 810 | 709 to 720 | 831 to 847 | benches/vco.py |
+| oscillator | gain spread over vctrl 0.3 to 1.3 V (%) | 0.70 | 0.83 | 1.30 | benches/vco.py |
+| oscillator | least tuning of a band (%) | 25.5 | 23.5 | 27.6 | benches/vco.py |
 
 ## What was not run
 

@@ -46,6 +46,42 @@ alone and the other corners run through `make loop`.
 
 ## Blocks
 
+**V-to-I without headroom.** A PMOS source follower on vctrl shifts 1.3 V
+above vdda, and a pass device under a 0.35 V replica has no room. vtoi now
+forces vctrl onto a 12.8 kΩ rppd with a rail-to-rail error amplifier and
+mirrors that current into the replica.
+
+**vtune amplifier in triode.** Its NMOS inputs sat at vdda - 0.175 V, so the
+replica drain missed its reference by 44 mV. A common-gate loop matched to a
+diode at the reference replaced it.
+
+**Oscillator gain spread of 11 %.** With the replica at a 0.175 V drain the
+load PMOS saturated at the bottom of the swing at low vctrl. The replica now
+sits at the full 0.35 V drop, and the spread is 0.7 % at tt.
+
+**Floating bank plates.** Open cap_cmim plates left the oscillator deck's
+operating point without a solution. A weak PMOS (0.3u/5u) now holds each open
+plate at vdda.
+
+**Replica npn with its base at vdda.** Its self-heating temperature went NaN
+at tt and -40 °C. An NMOS cascode with its gate at vdda replaced it.
+
+**ringcell figures from partial sweeps.** The large-signal DC sweep once
+aborted partway and printed a margin from partial data. The deck now checks
+its point counts and exits 1, follows one smooth path in 12.5 mV steps, and
+takes the gain from an AC run at 1 kHz, because self-heating nodes converge
+loosely in a finite-difference DC gain.
+
+**V-to-I loop stability.** The first loop had a 12 to 25 MHz unity gain, and
+speeding it up left 30° of margin mid-window, where both input pairs add
+gain. A tail-current switch between the pairs and 15.7 kΩ in series with the
+Miller capacitor fixed it.
+
+**A tail slip that did not leave saturation.** Because vtoi sets the tail's
+gate voltage, tails two or three times too wide still kept a positive margin.
+The planted fault sizes each tail for the whole ring instead.
+
+
 **div2 clock pair in saturation.** At cmlbuf levels with a DC-coupled clock,
 the clock pair of div2 reached a Vbc of about 0.69 V at ss and -40 °C,
 because the data pair's emitters sit one Vbe (0.9 V) below vdda. The clock is
@@ -111,3 +147,30 @@ the mirrors were cascoded.
 vctrl at 110 °C, and floating inner nodes broke the pump deck's operating
 point. When idle, the output is parked at the selected tap, every inner node
 is pinned, and the wells return to vdda.
+
+## Cases still open
+
+**Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
+varies by 7.3 % over the control window (852 to 967 MHz/V), against the ±5 %
+aim. The V-to-I mirror's two drains sit at different voltages. A 2 µm mirror
+length cut it to about 4 % but halved the V-to-I unity gain at ss, so it was
+not kept; a cascode on the copy device is the next attempt.
+
+**ff top frequency at the divider rating.** Band 0 at 1.3 V reaches 5.55 GHz
+at ff. The div2 bench toggles up to 10 GHz at ff, so the margin is in the
+divider, not in the plan's 5.5 GHz figure.
+
+**Loop at ss not settled in 70 cycles.** `make loop CORNER=ss` (band 1,
+pump code 18) overshot to -347 ps and then crept from -90 to -74 ps over
+the last 30 cycles, so its lock error is 83.8 ps. vctrl ended 30 mV below the
+preset, because the preset comes from the oscillator bench's circuit with an
+ideal bias, and the loop then walks vctrl through the filter zero's 225 ns
+time constant. A preset taken from the loop's own bias, or a longer run, is
+the next attempt.
+
+**Tail fault not caught at ff.** The planted tail slip (each tail sized for
+the whole ring) fails the tail margin at tt and ss, but at ff and -40 °C the
+patched ringcell deck finds no operating point, and a crash is no catch. It
+stays in as a listed miss. A second planted slip, the load resistors drawn a
+decade short, fails the cell gain at every corner without a crash.
+
