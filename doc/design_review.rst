@@ -105,7 +105,7 @@ has been run on the current design.
      - low
      - The budget line is 3.5 mW and the total 25.3 mW.
      - Row power at tt with the highest pump code.
-     - The power row is met at tt on transistors (17.9 mW from the loop bench at the trimmed pump code 15). The pump bench puts the highest code 0.2 mW above code 25, so the margin holds; the loop was not run at code 31.
+     - The power row is met at tt on transistors (17.9 mW from the loop bench at the trimmed pump code 15). A static operating-point check of the pump alone (a hand deck, not committed) put code 31 at 1.54 mW against 1.37 mW at code 25, so the margin holds; the loop was not run at code 31.
    * - R1
      - Four binary counts from code 8 never count band 0. Slow silicon with
        band 1 at 2.75 GHz and band 0 at 3.09 GHz at vmid fails calibration
