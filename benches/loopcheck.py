@@ -1,0 +1,108 @@
+"""Loop run measurements"""
+import numpy as np
+
+import measure
+
+PRESET_TOLERANCE = 2e-3
+PERIOD_TOLERANCE = 0.005
+
+
+def _finite(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{what}: no finite values")
+    return values
+
+
+def check_start(t, vctrl, fdiv_edges, t_close, preset, ref_period,
+                preset_tolerance=PRESET_TOLERANCE, period_tolerance=PERIOD_TOLERANCE):
+    """Check a loop run's own start and return (vctrl error in V, relative
+    fdiv period error) at loop close.
+
+    vctrl at t_close must lie within preset_tolerance of the preset, and the
+    last open-loop fdiv period before t_close within period_tolerance of the
+    reference period. Raises ValueError with a plain message otherwise, and
+    when the trace does not reach t_close or holds fewer than two fdiv edges
+    before it.
+    """
+    t = _finite(t, "time")
+    vctrl = _finite(vctrl, "vctrl")
+    if t.shape != vctrl.shape:
+        raise ValueError("time and vctrl differ in length")
+    if not t[0] <= t_close <= t[-1]:
+        raise ValueError(f"loop close at {t_close:.4e} s is outside the trace")
+    edges = np.asarray(fdiv_edges, dtype=float)
+    edges = edges[edges <= t_close]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} fdiv edges before loop close, 2 needed for the open-loop period")
+
+    # vctrl at loop close against its preset
+    error = float(np.interp(t_close, t, vctrl)) - preset
+    if abs(error) > preset_tolerance:
+        raise ValueError(f"vctrl at loop close is {1e3 * error:+.1f} mV from its preset "
+                         f"(limit {1e3 * preset_tolerance:.1f} mV), so the run did not start where it was set")
+
+    # open-loop fdiv period against the reference
+    period = float(edges[-1] - edges[-2])
+    offset = period / ref_period - 1
+    if abs(offset) > period_tolerance:
+        raise ValueError(f"open-loop fdiv period {1e9 * period:.4f} ns is {100 * offset:+.2f} % from the "
+                         f"reference period (limit {100 * period_tolerance:.2f} %)")
+    return error, offset
+
+
+def cycle_index(crossings, when):
+    """Ring cycles counted from the first crossing to each time in `when`,
+    interpolated linearly between the crossings around it."""
+    crossings = _finite(crossings, "ring crossings")
+    when = np.atleast_1d(np.asarray(when, dtype=float))
+    if crossings.size < 2 or np.any(np.diff(crossings) <= 0):
+        raise ValueError("ring crossings must be two or more rising times")
+    if np.any(when < crossings[0]) or np.any(when > crossings[-1]):
+        raise ValueError("a time lies outside the ring crossings")
+    return np.interp(when, crossings, np.arange(crossings.size, dtype=float))
+
+
+def ring_cycles(crossings, start, stop):
+    """Ring cycles between two times, with fractional ends."""
+    first, last = cycle_index(crossings, [start, stop])
+    return float(last - first)
+
+
+def count_error(crossings, ref_edges, n, cycles=10):
+    """Ring cycles between reference edges 1 and 1 + cycles, less cycles x N,
+    as a rounded magnitude, with the unrounded difference."""
+    ref_edges = _finite(ref_edges, "reference edges")
+    if ref_edges.size < cycles + 1:
+        raise ValueError(f"{ref_edges.size} reference edges, {cycles + 1} needed")
+    difference = ring_cycles(crossings, ref_edges[0], ref_edges[cycles]) - cycles * n
+    return int(abs(round(difference))), difference
+
+
+def correction_pct(errors, start_offset, ref_period, cycles=10):
+    """Share in percent of the first edge's phase error removed after
+    `cycles` reference cycles, net of the open-loop drift.
+
+    errors are fdiv minus reference at successive reference edges, the first
+    being the step. start_offset is the relative open-loop fdiv period error
+    (positive for a long period), which alone would move the error by
+    start_offset x ref_period every cycle. Negative for a loop that adds to
+    the step.
+    """
+    errors = _finite(errors, "phase errors")
+    if errors.size < cycles + 1:
+        raise ValueError(f"{errors.size} phase errors, {cycles + 1} needed")
+    step = errors[0]
+    if abs(step) < 1e-12:
+        raise ValueError("the first phase error is under 1 ps, so there is no step to remove")
+    open_loop = step + cycles * start_offset * ref_period
+    return float(100 * (open_loop - errors[cycles]) / step)
+
+
+def edge_errors(ref_edges, fdiv_edges, first, count):
+    """Phase errors (fdiv minus reference) at `count` reference edges from
+    index `first`, each paired with the one fdiv edge within half a period."""
+    ref_edges = _finite(ref_edges, "reference edges")
+    if ref_edges.size < first + count:
+        raise ValueError(f"{ref_edges.size} reference edges, {first + count} needed")
+    return measure.phase_errors(ref_edges[:first + count], fdiv_edges, cycles=count)

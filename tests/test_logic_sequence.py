@@ -1,0 +1,167 @@
+"""Logic testbench rule tests"""
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
+import sequence  # noqa: E402
+from model import params  # noqa: E402
+
+SPACING = 0.939
+TOP = 3.79e9
+SLOPE = 0.29
+
+
+def grid():
+    """Sixteen linear bands, band 0 fastest, spaced by SPACING at vmid."""
+    bands = []
+    for band in range(16):
+        centre = TOP * SPACING ** band
+        volts = [0.3, 0.8, 1.3]
+        bands.append({"band": band, "vctrl_v": volts, "freq_hz": [centre * (1 + SLOPE * (v - 0.8)) for v in volts]})
+    return params.validate({
+        "generator": "tests/test_logic_sequence.py", "corner": "tt", "source": "schematic",
+        "ref_hz": 1e8, "vdd": 1.8, "vdd_logic": 1.2, "taps_v": {"vmid": 0.8, "vlo": 0.55, "vhi": 1.05},
+        "bands": bands, "pump": {"code": [1, 31], "current_a": [16.5e-6, 511.5e-6]},
+        "filter": {"r_ohm": 3e3, "c1_f": 75e-12, "c2_f": 2.5e-12}, "vtoi": {"pole_hz": 60e6},
+        "divider": {"delay_s": 0.6e-9}, "pfd": {"reset_s": 0.15e-9}})
+
+
+# status word and edges
+
+def test_decode_fields():
+    word = 0
+    for name, width in reversed(sequence.FIELDS):
+        value = {"state": 9, "phase": 1, "lock": 1, "band": 5, "icp": 15, "nsel": 2, "vsel": 0}.get(name, 0)
+        word = (word << width) | value
+    s = sequence.decode(word)
+    assert (s["state"], s["phase"], s["lock"], s["band"], s["icp"], s["nsel"]) == ("LOCKED", "COUNT", 1, 5, 15, 2)
+    assert s["lol"] == 0 and s["loop_en"] == 0
+
+
+@pytest.mark.parametrize("word", [1 << sequence.STATUS_BITS, 15 << (sequence.STATUS_BITS - 4), -1])
+def test_decode_rejects_bad_words(word):
+    with pytest.raises(ValueError):
+        sequence.decode(word)
+
+
+def test_pack_edges():
+    assert sequence.pack_edges([4.5e-9, 1e-9]) == (2 << 64) | 1000 | (4500 << 16)
+    assert sequence.pack_edges([]) == 0
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9, 3e-9, 4e-9, 5e-9], [12e-9], [-5e-9]])
+def test_pack_edges_rejects(edges):
+    with pytest.raises(ValueError):
+        sequence.pack_edges(edges)
+
+
+# trim rule
+
+@pytest.mark.parametrize("difference, code", [(27, 15), (28, 14), (13, 31), (14, 29), (403, 1), (1000, 1), (0, 31)])
+def test_pump_code(difference, code):
+    assert sequence.pump_code(difference) == code
+
+
+def test_pump_code_rounds_half_up():
+    assert sequence.pump_code(4, trim=10) == 3
+    assert sequence.pump_code(4, trim=9) == 2
+
+
+# band choice
+
+def test_expected_count():
+    p = grid()
+    assert sequence.expected_count(p, 5, "vmid", 28, 64) == pytest.approx(64 * TOP * SPACING ** 5 / 2.8e9)
+    assert sequence.expected_count(p, 5, "vhi", 28, 192) == pytest.approx(
+        192 * TOP * SPACING ** 5 * (1 + SLOPE * 0.25) / 2.8e9)
+
+
+def test_nearer_slow_band():
+    choice = sequence.expected_band(grid(), 28)
+    assert choice["bracket"] == [4, 5]
+    assert choice["nearer"] == 5 and choice["acceptable"] == [5]
+
+
+def test_nearer_fast_band():
+    scale = 2.81e9 / (TOP * SPACING ** 4)
+    choice = sequence.expected_band(grid(), 28, scale)
+    assert choice["bracket"] == [4, 5]
+    assert choice["nearer"] == 4 and choice["acceptable"] == [4]
+
+
+def test_near_tie_accepts_both():
+    # band 4 and band 5 equally far from the target
+    scale = 2 * 2.8e9 / (TOP * SPACING ** 4 * (1 + SPACING))
+    choice = sequence.expected_band(grid(), 28, scale)
+    assert choice["acceptable"] == [4, 5]
+
+
+def test_target_outside_grid():
+    assert sequence.expected_band(grid(), 28, 0.5)["acceptable"] == [0]
+    assert sequence.expected_band(grid(), 28, 3.0)["acceptable"] == [15]
+
+
+def test_grid_shift_spans_one_spacing():
+    p = grid()
+    assert sequence.grid_shift(p, 28, 0.0) == pytest.approx(1.0)
+    assert sequence.grid_shift(p, 28, 1.0) == pytest.approx(1 / SPACING)
+    assert sequence.grid_shift(p, 28, 0.5) == pytest.approx(SPACING ** -0.5)
+
+
+def test_two_bands():
+    q = sequence.two_bands(grid(), 3.09e9, 2.75e9)
+    assert params.frequency(q, 0, 0.8) == pytest.approx(3.09e9)
+    assert params.frequency(q, 1, 0.8) == pytest.approx(2.75e9)
+    assert params.frequency(q, 2, 0.8) == pytest.approx(2.75e9 * SPACING)
+    assert sequence.expected_band(q, 28)["nearer"] == 1
+
+
+def test_out_of_range():
+    p = grid()
+    slow = sequence.out_of_range(p, 28, "slow")
+    fast = sequence.out_of_range(p, 28, "fast")
+    assert slow * params.frequency(p, 0, 1.3) == pytest.approx(0.8 * 2.8e9)
+    assert fast * params.frequency(p, 15, 0.3) == pytest.approx(1.25 * 2.8e9)
+    with pytest.raises(ValueError):
+        sequence.out_of_range(p, 28, "sideways")
+
+
+# count errors and step times
+
+def status(state, phase="COUNT", lock=0):
+    return {"state": state, "phase": phase, "lock": lock}
+
+
+@pytest.mark.parametrize("errors, low, high", [((1, -1), 2, 0), ((-1, 1), 0, 2)])
+def test_count_error_hook(errors, low, high):
+    hook = sequence.CountError(errors)
+    edges = [2e-9]
+    seen = {"GAIN_LOW": [], "GAIN_HIGH": []}
+    for state in ("GAIN_LOW", "GAIN_HIGH"):
+        for _ in range(150):
+            seen[state].append(len(hook(None, status(state), edges)))
+    assert seen["GAIN_LOW"][sequence.CountError.START - 1] == low
+    assert seen["GAIN_HIGH"][sequence.CountError.START - 1] == high
+    assert sum(seen["GAIN_LOW"]) + sum(seen["GAIN_HIGH"]) == 300 + errors[0] + errors[1]
+
+
+def test_free_spot_keeps_clear_of_edges():
+    assert sequence._free_spot([2000]) == 7000
+    assert sequence._free_spot([5000]) is None
+    spot = sequence._free_spot([1000, 9000])
+    assert 1000 <= spot <= 9000 and min(abs(spot - 1000), abs(spot - 9000)) >= sequence.EDGE_GAP_PS
+    assert sequence._free_spot([3000, 7000]) is None
+
+
+def test_step_ends():
+    trace = [(1, status("BIAS", "SETTLE")), (51, status("RING", "SETTLE")), (101, status("SEARCH", "SETTLE")),
+             (449, status("GAIN_LOW", "SETTLE")), (664, status("GAIN_HIGH", "SETTLE")),
+             (879, status("TRIM", "SETTLE")), (896, status("ACQUIRE", "SETTLE")),
+             (957, status("LOCKED", "SETTLE", lock=1)), (990, status("SEARCH", "SETTLE"))]
+    ends = sequence.step_ends(trace)
+    assert ends == {"bias": 51, "ring": 101, "search": 449, "gain_vlo": 664, "gain_vhi": 879, "trim": 896,
+                    "lock": 957}

@@ -1,0 +1,194 @@
+"""Loop run measurements on known traces"""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import loopcheck  # noqa: E402
+import measure  # noqa: E402
+
+REF = 10e-9
+N = 28
+
+
+def ring(frequency, start=0.0, stop=130e-9):
+    """Rising crossing times of an ideal ring at a fixed frequency."""
+    return start + np.arange(0, (stop - start) * frequency) / frequency
+
+
+def reference(first=10.3e-9, count=12):
+    return first + REF * np.arange(count)
+
+
+# start check
+
+def start_trace(vctrl_at_close=0.8, period=REF):
+    t = np.linspace(0, 40e-9, 401)
+    vctrl = np.full_like(t, 0.8)
+    vctrl[t >= 20e-9] = vctrl_at_close
+    fdiv = 3e-9 + period * np.arange(4)
+    return t, vctrl, fdiv
+
+
+def test_start_within_limits():
+    t, vctrl, fdiv = start_trace(0.8015, REF * 1.004)
+    error, offset = loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF)
+    assert error == pytest.approx(1.5e-3, abs=1e-6)
+    assert offset == pytest.approx(0.004, rel=1e-6)
+
+
+def test_start_vctrl_far_from_preset_fails():
+    t, vctrl, fdiv = start_trace(0.8 - 0.49)
+    with pytest.raises(ValueError, match="from its preset"):
+        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF)
+
+
+def test_start_vctrl_just_over_fails_either_side():
+    for value in (0.8021, 0.7979):
+        t, vctrl, fdiv = start_trace(value)
+        with pytest.raises(ValueError, match="from its preset"):
+            loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF)
+
+
+def test_start_long_period_fails():
+    t, vctrl, fdiv = start_trace(0.8, REF * 1.18)
+    with pytest.raises(ValueError, match="open-loop fdiv period"):
+        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF)
+
+
+def test_start_short_period_fails():
+    t, vctrl, fdiv = start_trace(0.8, REF * 0.994)
+    with pytest.raises(ValueError, match="open-loop fdiv period"):
+        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF)
+
+
+def test_start_without_edges_or_trace_fails():
+    t, vctrl, fdiv = start_trace()
+    with pytest.raises(ValueError, match="fdiv edges"):
+        loopcheck.check_start(t, vctrl, fdiv[:1], 35e-9, 0.8, REF)
+    with pytest.raises(ValueError, match="outside the trace"):
+        loopcheck.check_start(t, vctrl, fdiv, 50e-9, 0.8, REF)
+    with pytest.raises(ValueError, match="no finite"):
+        loopcheck.check_start(t, vctrl * np.nan, fdiv, 35e-9, 0.8, REF)
+
+
+def test_start_check_on_a_deck_whose_preset_is_missed(tmp_path):
+    """A deck sets vctrl to 0.8 V by .ic, but a leak the deck adds pulls it
+    away before loop close, as an operating point that ignores .ic would."""
+    deck = tmp_path / "missed.sp"
+    wave = tmp_path / "missed.txt"
+    deck.write_text(f"""missed preset
+c2 vctrl 0 2.5p
+rleak vctrl pull 10k
+vpull pull 0 0.31
+vfdiv fdiv 0 pulse(0 1.2 3n 50p 50p 4.95n 10n)
+.ic v(vctrl)=0.8
+.tran 10p 40n
+.control
+run
+wrdata {wave} v(vctrl) v(fdiv)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout
+    t, v = measure.read_wrdata(str(wave), ["vctrl", "fdiv"])
+    fdiv = measure.crossings(t, v["fdiv"], 0.6, "rise")
+    assert v["vctrl"][0] == pytest.approx(0.8, abs=1e-3)
+    with pytest.raises(ValueError, match="from its preset"):
+        loopcheck.check_start(t, v["vctrl"], fdiv, 35e-9, 0.8, REF)
+
+
+# ring cycles between reference edges
+
+def test_count_error_locked_is_zero():
+    count, difference = loopcheck.count_error(ring(N / REF), reference(), N)
+    assert count == 0
+    assert difference == pytest.approx(0.0, abs=1e-6)
+
+
+def test_count_error_open_loop_two_tenths_percent_off_reads_one():
+    count, difference = loopcheck.count_error(ring(N / REF * 1.002), reference(), N)
+    assert difference == pytest.approx(0.56, abs=1e-3)
+    assert count == 1
+    count, difference = loopcheck.count_error(ring(N / REF * 0.998), reference(), N)
+    assert difference == pytest.approx(-0.56, abs=1e-3)
+    assert count == 1
+
+
+def test_count_error_wrong_ratio_reads_ten_or_more():
+    count, _ = loopcheck.count_error(ring(27 / REF), reference(), N)
+    assert count == 10
+    count, _ = loopcheck.count_error(ring(14 / REF), reference(), N)
+    assert count == 140
+
+
+def test_ring_cycles_fractional_ends():
+    crossings = np.arange(10) * 1e-9
+    assert loopcheck.ring_cycles(crossings, 0.25e-9, 3.75e-9) == pytest.approx(3.5)
+    with pytest.raises(ValueError, match="outside"):
+        loopcheck.ring_cycles(crossings, 0.25e-9, 12e-9)
+    with pytest.raises(ValueError, match="rising"):
+        loopcheck.ring_cycles(crossings[::-1], 0.25e-9, 3e-9)
+
+
+def test_count_error_needs_eleven_reference_edges():
+    with pytest.raises(ValueError, match="reference edges"):
+        loopcheck.count_error(ring(N / REF), reference(count=10), N)
+
+
+# share of the step removed
+
+def decay(step, rate, drift=0.0, cycles=10):
+    k = np.arange(cycles + 1)
+    return step * np.exp(-rate * k) + drift * k
+
+
+def test_correction_of_a_working_loop():
+    errors = decay(100e-12, 0.2)
+    assert loopcheck.correction_pct(errors, 0.0, REF) == pytest.approx(100 * (1 - np.exp(-2)), rel=1e-9)
+
+
+def test_correction_is_the_same_for_either_sign_of_step():
+    up = loopcheck.correction_pct(decay(100e-12, 0.2), 0.0, REF)
+    down = loopcheck.correction_pct(decay(-100e-12, 0.2), 0.0, REF)
+    assert up == pytest.approx(down)
+
+
+def test_correction_of_an_open_loop_with_drift_is_zero():
+    # a ring 0.2 % slow makes each fdiv period 20 ps long
+    errors = 100e-12 + 20e-12 * np.arange(11)
+    assert loopcheck.correction_pct(errors, 0.002, REF) == pytest.approx(0.0, abs=1e-9)
+    # without the drift taken off, the same trace looks like a wrong-sign loop
+    assert loopcheck.correction_pct(errors, 0.0, REF) == pytest.approx(-200.0)
+
+
+def test_correction_nets_out_drift_of_a_working_loop():
+    errors = decay(100e-12, 0.2, drift=5e-12)
+    assert loopcheck.correction_pct(errors, 0.0005, REF) == pytest.approx(100 * (1 - np.exp(-2)), rel=1e-9)
+
+
+def test_correction_of_a_wrong_sign_loop_is_negative():
+    errors = decay(100e-12, -0.1)
+    assert loopcheck.correction_pct(errors, 0.0, REF) < -100
+
+
+def test_correction_garbled_input_fails():
+    with pytest.raises(ValueError, match="phase errors"):
+        loopcheck.correction_pct(decay(100e-12, 0.2)[:5], 0.0, REF)
+    with pytest.raises(ValueError, match="no step"):
+        loopcheck.correction_pct(np.zeros(11), 0.0, REF)
+    with pytest.raises(ValueError, match="no finite"):
+        loopcheck.correction_pct(np.full(11, np.nan), 0.0, REF)
+
+
+def test_edge_errors_pairs_each_reference_edge():
+    ref = reference(count=11)
+    fdiv = ref + np.linspace(100e-12, 10e-12, 11)
+    errors = loopcheck.edge_errors(ref, fdiv, 0, 11)
+    assert errors[0] == pytest.approx(100e-12)
+    assert errors[-1] == pytest.approx(10e-12)

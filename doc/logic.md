@@ -1,63 +1,200 @@
-# pll_ctrl, the loop controller (not built yet)
+# pll_ctrl, the loop controller
 
-pll_ctrl runs on the 100 MHz reference and starts, calibrates and watches the
-loop. This page is its description. The logic itself, its self-checking
-cocotb bench and its flow script are not built yet and stand on the pending
-list.
+pll_ctrl (rtl/pll_ctrl.sv) runs on the 100 MHz reference. It starts the bias
+and the ring, picks a band by counting the divided clock, measures the
+oscillator gain in that band, trims the pump current to it, closes the loop
+and watches lock. It is plain synthesisable SystemVerilog that Yosys (with
+read_slang) and Icarus Verilog both read.
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| clk, rst_n | in | Reference clock and reset |
-| fdiv | in | Divided clock from div567 |
-| enable | in | Starts the sequence |
-| sel, we, addr[3:0], wdata[7:0], rdata[7:0] | bus | Register block, the rate is a register |
-| bias_en, ring_en, loop_en | out | Enables |
-| band[3:0], icp[4:0], nsel[1:0] | out | Band, pump code and counter ratio |
-| force, vsel[1:0] | out | Calibration force of vctrl |
+| clk, rst_n | in | Reference clock, and reset (asserted low, released through a two-flop synchroniser) |
+| fdiv | in | Divided clock from div567, counted in its own clock domain |
+| enable | in | Starts the sequence while high, and returns every output to its idle value when low |
+| inwin | in | From lockdet: the last reference cycle had both PFD pulses and a phase error inside the window |
+| sel, we, addr[3:0], wdata[7:0] | in | Register bus, written on the rising clk edge when sel and we are high |
+| rdata[7:0] | out | Register read, combinational from addr while sel is high, 0 otherwise |
+| bias_en, ring_en, loop_en | out | Enables of the bias, the ring and the pump |
+| band[3:0] | out | Band code, 0 is the fastest band |
+| icp[4:0] | out | Pump current code |
+| nsel[1:0] | out | Counter ratio: 00 for N = 20, 01 for 24, 10 for 28 |
+| force, vsel[1:0] | out | vcforce holds vctrl at a tap while force is high: vsel 00 vmid, 01 vlo, 10 vhi |
 | lock, lol, cal_fail | out | Status |
+
+force is a Verilog keyword, so the port is declared as the escaped identifier
+`\force`. An instance connects it as `.\force (net)`, with a space before the
+parenthesis.
+
+## Registers
+
+The lengths, the settling time and the trim constant are read at every step,
+so write them while enable is low, or follow them with a rate write.
+
+| Address | Name | Access | Reset | Function |
+|---|---|---|---|---|
+| 0x0 | rate | read, write | 0x02 | nsel. A write restarts calibration at the band search. A write of 3 is ignored. |
+| 0x1 | status | read | 0x00 | Bit 0 lock, bit 1 lol, bit 2 cal_fail, bits 7:4 the state code of the sequence table |
+| 0x2 | band | read | 0x08 | Band code |
+| 0x3 | icp | read | 0x01 | Pump code |
+| 0x4, 0x5 | count_vlo | read | 0 | Last gain count at vlo, bits 7:0 and 11:8 |
+| 0x6, 0x7 | count_vhi | read | 0 | Last gain count at vhi, bits 7:0 and 11:8 |
+| 0x8 | search_len | read, write | 64 | Reference cycles of a band search count |
+| 0x9 | gain_len | read, write | 48 | Gain count length in units of four reference cycles (192 cycles) |
+| 0xA, 0xB | trim | read, write | 403 | Trim constant, bits 7:0 and 11:8 |
+| 0xC | settle | read, write | 16 | Settling cycles after each band or tap change |
 
 ## Sequence
 
-1. Bias start, then ring start.
-2. Band search at vmid with 64-cycle counts of fdiv. The search is binary
-   from code 8. It keeps whichever of the two bands that bracket the target
-   has the nearer count, because a band reaches only half its tuning range
-   from vmid. When the search ends between codes 0 and 1, band 0 is counted
-   as well before the nearer band is kept, so slow silicon whose band 0 is
-   needed is not lost.
-3. Gain count of 192 cycles at vlo and at vhi in the chosen band. If the
-   target count is not between the two, cal_fail is set and the sequence
-   stops.
-4. Pump trim: icp is set in proportion to N over the measured gain.
-5. Release at vmid, acquisition and lock monitoring.
+Durations are in reference cycles with the reset values of the registers. A
+measuring step spends settle + 2 cycles settling, counts for its window, waits
+four cycles with the gate closed and then judges the count in one cycle.
 
-A write to the rate register, or a loss of lock that persists for 64 cycles,
-restarts the sequence at the band search with the bias left on.
+| Code | State | Duration | Outputs |
+|---|---|---|---|
+| 0 | IDLE | until enable | enables, force and status low, band 8 |
+| 1 | BIAS | 50 | bias_en |
+| 2 | RING | 50 | bias_en, ring_en |
+| 3 | SEARCH | four steps of 87 | bias_en, ring_en, force, vsel 00, band under test |
+| 4 | ZERO | 87, only when the search ends between codes 0 and 1 | as SEARCH, band 0 |
+| 5 | GAIN_LOW | 215 | bias_en, ring_en, force, vsel 01, chosen band |
+| 6 | GAIN_HIGH | 215 | bias_en, ring_en, force, vsel 10, chosen band |
+| 7 | TRIM | 17 | bias_en, ring_en, force, vsel 00 |
+| 8 | ACQUIRE | until lock, at most 1000 | bias_en, ring_en, loop_en, icp |
+| 9 | LOCKED | while in lock | as ACQUIRE, lock |
+| 10 | LOST | at most 64 | as ACQUIRE, lol |
+| 11 | FAILED | until a rate write or enable low | bias_en, ring_en, cal_fail |
 
-## Lock detection
+Calibration therefore takes 100 + 348 + 430 + 17 = 895 cycles (8.95 µs) from
+enable, or 87 cycles more when band 0 is counted. A restart skips BIAS and
+RING, so calibration after a rate write takes 795 cycles before acquisition.
 
-Lock and loss of lock come from a phase window on the PFD's UP and DN, not
-from a frequency count alone. A count of fdiv cannot see a loop that slips a
-cycle every 2 µs with vctrl at its limit, because a 64-cycle count then reads
-63 or 64. lock is asserted after a run of consecutive reference cycles inside
-the window, and repeated slips count towards loss of lock even when they are
-not consecutive.
+### Band search
+
+The search counts fdiv for 64 cycles with vctrl forced to vmid, so a band at
+the target reads 64 whatever the rate. It is a successive approximation from
+code 8: a bit is kept while the band is fast enough (count at least 64). After
+four counts the search has counted the fastest band that is too slow and the
+slowest band that is fast enough, because those are the last failing and the
+last passing trials. It keeps whichever of the two counts is nearer 64, with
+the faster band on a tie. A band reaches only half its tuning range from vmid,
+so the farther band may not reach the target at all.
+
+When every trial was too slow, the search ends between codes 0 and 1 without
+having counted band 0. Band 0 is then counted as well (state ZERO) and the
+nearer of bands 0 and 1 is kept. If even band 0 is too slow, band 0 is kept
+and the gain check below sets cal_fail. When every trial was fast enough,
+band 15 is kept.
+
+### Gain measurement and pump trim
+
+fdiv is counted for 192 cycles at vlo and at vhi in the chosen band. If the
+target count (192) is not between the two counts, cal_fail is set, the
+sequence stops in FAILED with the pump off and the force released. Only a
+rate write, or enable taken low and high again, starts it again.
+
+With c the fdiv cycles in a window of W reference cycles, the oscillator gain
+is Kvco = (c_hi - c_lo) N f_ref / (W (v_hi - v_lo)). The crossover of the loop
+is about Icp R Kvco C1 / (2π N (C1 + C2)), so the pump code for a given crossover
+does not depend on N:
+
+code = trim / (c_hi - c_lo), rounded to nearest and clipped to 1 to 31
+
+with trim = 2π f_c W (v_hi - v_lo) (C1 + C2) / (f_ref R I_unit C1). The reset
+value 403 gives f_c = 3.2 MHz with W = 192, v_hi - v_lo = 0.5 V,
+R = 3 kΩ, I_unit = 16.5 µA, C1 = 75 pF and C2 = 2.5 pF. Because the pump unit
+is referenced to rsil, R I_unit and so the trim hold at every corner. If you
+change gain_len, scale trim with it.
+
+The division is sequential: one cycle tests for a quotient of 32 or more,
+which saturates the code at 31, and five restoring steps give the quotient
+of floor((2 trim + d) / (2 d)) with d = c_hi - c_lo. A quotient of 0 becomes
+code 1. The divider works while vctrl settles back to vmid in TRIM.
+
+### Release, lock and loss of lock
+
+TRIM ends with force low and loop_en high, and the loop acquires from vmid.
+lock is asserted after 32 consecutive cycles with inwin high. From then on,
+a 64-cycle history of inwin counts the cycles outside the window, and lock
+is lost when 8 of the last 64 cycles were outside, consecutive or not. This
+catches a loop that slips one cycle every 2 µs with vctrl at its limit,
+which a 64-cycle frequency count would read as 63 or 64.
+
+On a loss of lock, lock falls and lol rises. If 32 consecutive cycles inside
+the window follow within 64 cycles, lock returns and lol clears. Otherwise
+calibration restarts at the band search with the bias and the ring left on.
+If lock is not reached within 1000 cycles of release, lol is set and
+calibration restarts in the same way. lol stays set until lock is next
+asserted, a rate write is made or enable falls.
+
+The lock counters and the history run only after release, and every restart
+clears lock and the history. With loop_en low the PFD gives no pulses, so a
+window detector alone would read in lock during calibration. lockdet itself
+also reports outside in any cycle without both pulses.
 
 ## Frequency counter
 
-The counter is clocked by fdiv itself and gated by a window from the clk
-domain through a two-flop synchroniser. Its value is read only after the gate
-has been closed for four clk cycles. fdiv reaches about 280 MHz in the fastest
-band at ff, so it cannot be counted by sampling with clk, and the flow
-constrains it at 300 MHz.
+fdiv reaches about 280 MHz in the fastest band at ff, so it cannot be counted
+by sampling with clk. A 12-bit counter is clocked by fdiv itself, and a gate
+from the clk domain reaches it through a two-flop synchroniser in the fdiv
+domain. The counter is cleared asynchronously from the clk domain while the
+gate is closed, so a stopped fdiv cannot leave a stale count, and the clear is
+released one cycle before the gate opens. The count is read after the gate
+has been closed for four clk cycles. The last count can land two fdiv periods
+after the gate closes, so the read is safe for fdiv above 50 MHz (1.4 GHz at
+N = 28). For timing, fdiv is a 300 MHz clock, and the paths from gate to the
+synchroniser and from the counter to the clk domain are asynchronous.
 
-## Calibration accuracy
+## Verification
 
-A 192-cycle count can be wrong by almost one count at each end, code rounding
-adds about 2 %, and the local gain at lock can differ from the chord between
-vlo and vhi. The bandwidth and phase-margin rows are to be computed at the
-worst combination of count error, code rounding and control voltage, not at
-one trim result, and the oscillator gain is held to ±5 % over the control
-window.
+Three checks run on the logic. None of them depends on the corner.
+
+| Bench | Command | Figure |
+|---|---|---|
+| logic | `python3 benches/logic.py` | failures, the number of failed cases |
+| logic_reset | `python3 benches/logic_reset.py` | unknown_outputs, output ports that were X or Z after reset |
+| make cocotb | `python3 tests/logic/run_cocotb.py --params FILE --out FILE.json` | what the logic chose at N = 20, 24 and 28 |
+
+The logic bench runs pll_ctrl in Icarus Verilog under cocotb, with the loop
+closed around the analog model (model/analog.py) of the parameter files
+tests/cases/params_tt.json, params_ss.json and params_ff.json. Each reference
+cycle the model takes the logic's outputs, runs the oscillator, the dividers,
+the PFD, the pump and the filter for 10 ns, and gives back the fdiv edges,
+which the testbench replays as 700 ps pulses in the next cycle, and inwin,
+which it drives one cycle later (a 150 ps window). The bench prints each
+case's result and counts the failures. A case that fails stays in the list.
+
+| Case | What must happen |
+|---|---|
+| registers | Reset values read back, writable registers take a write, read-only ones keep their value, a rate of 3 is ignored |
+| lock_{tt,ss,ff}_n{20,24,28} | Lock within 15 µs of enable without cal_fail and hold for 2 µs, the nearer bracketing band kept, both gain counts within 1.5 of the model's, icp equal to the trim rule on the counts read back, lock never high with loop_en low |
+| grid_n{20,24,28}_step{0..3} | As above at tt with the band grid raised by 0, ¼, ½ and ¾ of the band spacing at the target |
+| r1_band_zero_counted | Band 0 at 3.09 GHz and band 1 at 2.75 GHz at vmid: band 1 kept, lock at 2.8 GHz without cal_fail |
+| r1_band_zero_kept | Band 0 at 2.86 GHz and band 1 at 2.62 GHz at vmid: band 0 kept, lock |
+| cal_fail_too_slow, cal_fail_too_fast | Every band too slow, or too fast: cal_fail, the sequence stays in FAILED with loop_en and force low, no lock |
+| r2_slip_sets_lol | After lock, the output 0.5 % slow with vctrl held at its limit: lol within 4 µs, lock low, restart at the band search with the bias on |
+| acquire_limit_sets_lol | From release, the output 4 % slow with vctrl held: no lock, lol 1000 cycles after release, restart |
+| dr8_rate_write | Lock at N = 20, then a rate write for N = 28: lock drops within 3 cycles and returns within 15 µs of the write, the bias stays on |
+| dr7_count_error_low_up, dr7_count_error_low_down | One fdiv edge added to one gain count and removed from the other (both ways) at ff, N = 28: the counts move by exactly that, icp follows the rule, lock |
+| dr21_lock_low_in_calibration | inwin driven high whenever loop_en is low: lock stays low until 30 cycles after release, then lock |
+
+A chosen band passes when it is the nearer of the two bands that bracket the
+target at vmid in the model, or either of them when their distances from the
+target differ by less than two counts.
+
+The reset test (tests/logic/reset_tb.sv) drives every input, holds rst_n low,
+releases it with enable low and then high, resets again in the middle of the
+band search, and flags every output port that is X or Z in any clk cycle
+after each release (620 cycles in all).
+
+`run_cocotb.py` (the function `record(params_path, out_path=None, work=None)`)
+locks the logic at N = 20, 24 and 28 around the model of one parameter file
+and writes the band, the pump code, the two gain counts, cal_fail and the time
+from enable to the end of each sequence step and to lock. It is written for
+`make cocotb` and for the model bench, which takes the lock time and the
+trimmed codes from it.
+
+The planted fault tests/faults/logic_far_band.patch makes the band search keep
+the farther of the two bracketing bands. The logic bench must report failures
+above zero on the patched copy.
