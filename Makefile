@@ -8,8 +8,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 DECKS := ringcell div567 pump vcforce bias loop_behavioural
+FIT := build/fit/$(CORNER)/params.json
+CODES := build/cocotb/$(CORNER).json
 
-.PHONY: setup loop benches fit model cocotb ring_gds sweep plots test signoff clean
+.PHONY: setup loop loop-two benches fit cocotb model opsweep ring_gds sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -19,8 +21,13 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# whole transistor loop, over an hour a corner
 loop: setup
-	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE)
+	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run whole
+
+# the settling run and the ten transistor cycles, as sign-off runs them
+loop-two: setup
+	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run two
 
 benches: setup
 	@for deck in $(DECKS); do \
@@ -30,10 +37,29 @@ benches: setup
 	$(PYTHON) benches/vco.py --corner $(CORNER)
 	$(PYTHON) benches/div2.py --corner $(CORNER)
 
+fit: setup
+	$(PYTHON) model/fit.py --corner $(CORNER) --out $(FIT)
+
+$(FIT):
+	$(MAKE) fit CORNER=$(CORNER)
+
+cocotb: setup $(FIT)
+	$(PYTHON) tests/logic/run_cocotb.py --params $(FIT) --out $(CODES)
+
+$(CODES):
+	$(MAKE) cocotb CORNER=$(CORNER)
+
+model: setup $(FIT) $(CODES)
+	$(PYTHON) benches/model.py --corner $(CORNER) --params $(FIT) --codes $(CODES)
+
+# operating point of the loop decks at every band and rate, outside CI
+opsweep: setup
+	$(PYTHON) benches/opsweep.py --corners tt,ss,ff
+
 plots: setup
 	$(PYTHON) doc/plots.py
 
-fit model cocotb ring_gds sweep:
+ring_gds sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 test: setup

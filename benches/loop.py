@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors"""
+"""Closed loop"""
 import argparse
 import math
 import os
@@ -9,8 +9,10 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
 import numpy as np  # noqa: E402
 
+import loopcheck  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
 from corner_header import CORNERS  # noqa: E402
@@ -21,9 +23,24 @@ REF_PERIOD = 10e-9
 VMID, VLO, VHI = 0.80, 0.55, 1.05
 R_FILTER = 3e3
 I_UNIT = 16.5e-6
-CROSSOVER = 3.5e6
-SETTLE = 30e-9
+CROSSOVER = 3.2e6
 STROBE_LOAD = "60f"
+SEARCH_RANGE = (1.5e9, 6.0e9)
+
+WHOLE_PHASE_ERROR = 1e-9
+WHOLE_SETTLE = 30e-9
+WHOLE_CYCLES = 70
+SETTLING_CYCLES = 80
+SETTLING_FIRST_EDGE = 5e-9
+SETTLING_OPEN_CYCLES = 3
+SETTLING_MAX_STEP = 25e-12
+TEN_STEP = 100e-12
+TEN_CYCLES = 10
+TEN_PAUSE = 42.0037e-9
+TEN_ATTEMPTS = 3
+LOCK_CYCLES = 20
+OP_FAILURES = ("gmin stepping failed", "source stepping failed", "transient op started",
+               "timestep too small", "singular matrix")
 
 DECK = """* Tekquad loop {title}
 .include {header}
@@ -61,35 +78,70 @@ xtop ref fdiv bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
 
 * A 1 TOhm shunt on every node lets the operating point settle the TSPC divider's dynamic nodes.
 .options method=trap rshunt=1e12
-.save v(ref) v(fdiv) v(vctrl) v(xtop.o2p) v(xtop.o2n) i(vdda) i(vddd)
-.tran {step} {stop} 0 {step}
+.save {saves}
+.tran {step} {stop} 0 {max_step}
 
 .control
 {control}
-wrdata {wave} v(ref) v(fdiv) v(vctrl) v(xtop.o2p) v(xtop.o2n) i(vdda) i(vddd)
+wrdata {{wave}} {saves}
 .endc
 .end
 """
 
-# Stop with the loop open, predict the second fdiv edge from the last two, then
-# enable the loop 3 ns before it and start the reference the phase error ahead of it.
+# Stop with the loop open, report the open-loop fdiv period, and give up when
+# the ring is further from the target than the start allows. Otherwise predict
+# the second fdiv edge from the last two, enable the loop 3 ns before it and
+# start the reference the phase error ahead of it.
 CLOSE = """stop when time = {pause}
 run
 meas tran edge0 when v(fdiv)={half} rise=last
 let before = edge0 - 1e-9
 meas tran edge1 when v(fdiv)={half} rise=last to=$&before
-let target = edge0 + 2*(edge0 - edge1)
+let period = edge0 - edge1
+echo "preroll: period $&period"
+let offset = abs(period - {ref_period})
+if offset > {limit}
+  echo "preroll: start error over the limit, run stopped"
+  quit
+end
+let target = edge0 + 2*period
 let t_enable = target - 3e-9
 let t_ref = target - {phase_error}
+echo "preroll: close $&t_enable"
 alter @ven[pulse] = [ 0 {vdd_logic} $&t_enable 100p 100p 1 2 ]
 alter @vref[pulse] = [ 0 {vdd_logic} $&t_ref 50p 50p 4.95n 10n ]
+{progress}
 resume"""
 
-NAMES = ["ref", "fdiv", "vctrl", "o2p", "o2n", "ivdda", "ivddd"]
-STAND_INS = ("bias", "pfd", "pump", "vcforce", "divider", "vco")
-BEHAVIOURAL_KVCO = 600e6
-SEARCH_RANGE = (1.5e9, 6.0e9)
-SIGNOFF_CORNERS = ("tt",)
+# Report the phase error and vctrl every ten reference cycles of a long run.
+PROGRESS = """let next = t_ref + 100.5e-9
+let cycle = 10
+while next < {stop}
+  stop when time = $&next
+  resume
+  meas tran fedge when v(fdiv)={half} rise=last
+  meas tran redge when v(ref)={half} rise=last
+  let error = (fedge - redge)*1e12
+  let control = v(vctrl)[length(v(vctrl)) - 1]
+  echo "progress: cycle $&cycle phase error $&error ps vctrl $&control V"
+  let next = next + 100e-9
+  let cycle = cycle + 10
+end"""
+
+NAMES_WHOLE = ["ref", "fdiv", "vctrl", "o2p", "o2n", "ivdda", "ivddd"]
+SAVES_WHOLE = "v(ref) v(fdiv) v(vctrl) v(xtop.o2p) v(xtop.o2n) i(vdda) i(vddd)"
+NAMES_SETTLING = ["ref", "fdiv", "vctrl", "loop_en", "ivdda", "ivddd"]
+SAVES_SETTLING = "v(ref) v(fdiv) v(vctrl) v(loop_en) i(vdda) i(vddd)"
+
+# blocks that the settling run replaces, and the bias outputs they received
+STAND_IN_DROPS = {"xvtoi", "xring", "xbuf1", "xbuf2", "xbuf3", "xbuf4",
+                  "xdiv1", "xdiv2", "xdummy", "xc2c", "xdiv567"}
+RECEIVED = ("ib_ring", "ib_vtoi", "ib_buf1", "ib_buf2", "ib_buf3", "ib_buf4", "ib_div1", "ib_div2", "ib_c2c")
+
+
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in used) / 60
 
 
 def statements(text):
@@ -103,38 +155,28 @@ def statements(text):
     return joined
 
 
-def bench_top(stand_ins, n, f0, vc0):
-    """The top level with some blocks swapped for behavioural stand-ins."""
+def settling_top(n, curve, tp, tf):
+    """The top level with vtoi, the ring, the buffers and the dividers
+    replaced by the fitted oscillator and dividers."""
     with open(os.path.join(ROOT, "spice", "tekquad.sp")) as f:
         lines = statements(f.read())
-    dropped = set()
-    if "divider" in stand_ins:
-        dropped |= {"xdiv1", "xdiv2", "xdummy", "xc2c", "xdiv567"}
-    if "vco" in stand_ins:
-        dropped |= {"xvtoi", "xring"}
-    renamed = {"xbias": ("bias", "bbias"), "xpfd": ("pfd", "bpfd"), "xpump": ("pump", "bpump"),
-               "xforce": ("vcforce", "bvcforce")}
     body = []
     for line in lines:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
-            words[1] = "tekquad_bench"
-        elif words[0] in dropped:
-            continue
+            words[1] = "tekquad_settling"
         elif words[0].lower() == ".ends":
-            words = [".ends", "tekquad_bench"]
-        elif words[0] in renamed and renamed[words[0]][0] in stand_ins:
-            words[-1] = renamed[words[0]][1]
+            words = [".ends", "tekquad_settling"]
+        elif words[0] in STAND_IN_DROPS:
+            continue
         body.append(" ".join(words))
-    extra = []
-    if "vco" in stand_ins:
-        extra.append(f"xbvco vctrl o1p o1n o2p o2n o3p o3n o4p o4n phi vdda vss bvco f0={f0:.6e} "
-                     f"kvco={BEHAVIOURAL_KVCO:.6e} vc0={vc0}")
-    if "divider" in stand_ins:
-        extra.append(f"xbdiv phi fdiv vddd vss bdivider n={n}")
-    end = body.index(".ends tekquad_bench")
+    v0, fc, k1, k2 = curve
+    extra = [f"xbosc vctrl fdiv vddd vss bosc n={n} fref={1 / REF_PERIOD:.6e} fc={fc:.9e} v0={v0:.6f} "
+             f"k1={k1:.6e} k2={k2:.6e} tp={tp:.4e} tf={tf:.4e}"]
+    extra += [f"xrx_{name} {name} vss breceiver" for name in RECEIVED]
+    end = body.index(".ends tekquad_settling")
     body[end:end] = extra
     return "\n".join(body) + "\n"
 
@@ -143,8 +185,29 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+def quadratic(points):
+    """(v0, f(v0), f'(v0), f''(v0)/2) through three (vctrl, frequency) points,
+    taken about the middle one."""
+    (va, fa), (vb, fb), (vc, fc) = sorted(points)
+    k2, k1, f0 = np.polyfit([va - vb, 0.0, vc - vb], [fa, fb, fc], 2)
+    return vb, float(f0), float(k1), float(k2)
+
+
+def solve(curve, target):
+    """Control voltage of the curve that gives the target, and the local gain there."""
+    v0, f0, k1, k2 = curve
+    if abs(k2) < 1e-3 * abs(k1):
+        dv = (target - f0) / k1
+    else:
+        disc = k1 * k1 + 4 * k2 * (target - f0)
+        if disc < 0:
+            raise RuntimeError("the fitted curve does not reach the target")
+        dv = (-k1 + math.sqrt(disc)) / (2 * k2)
+    return v0 + dv, k1 + 2 * k2 * dv
+
+
 class Loop:
-    def __init__(self, corner, rate, run_dir, header, netlist, vdd, vdd_logic, stand_ins=()):
+    def __init__(self, corner, rate, run_dir, header, netlist, vdd, vdd_logic):
         self.corner = corner
         self.rate = rate
         self.run_dir = run_dir
@@ -155,76 +218,15 @@ class Loop:
         self.divide, self.nsel0, self.nsel1 = RATES[rate]
         self.n = 4 * self.divide
         self.target = rate * 1e6
-        self.runs = 0
         search_dir = os.path.join(run_dir, "search")
         os.makedirs(search_dir, exist_ok=True)
         self.oscillator = vco.Bench(search_dir, header, netlist)
-        self.stand_ins = tuple(stand_ins)
-        if "divider" in self.stand_ins and "vco" not in self.stand_ins:
-            raise SystemExit("loop: a behavioural divider needs the behavioural oscillator's phase")
-        if self.stand_ins:
-            top = os.path.join(run_dir, "top.sp")
-            with open(top, "w") as f:
-                f.write(bench_top(self.stand_ins, self.n, self.target, VMID))
-            self.top = (f".include {os.path.join(ROOT, 'spice', 'ring_core.sp')}\n"
-                        f".include {os.path.join(HERE, 'behavioural.sp')}\n.include {top}")
-            self.top_name = "tekquad_bench"
-        else:
-            self.top = (f".include {os.path.join(ROOT, 'spice', 'ring_core.sp')}\n"
-                        f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}")
-            self.top_name = "tekquad"
 
-    def controls(self, band, code, force=0, sel=(0, 0)):
-        levels = {"bias_en": 1, "force": force, "sel0": sel[0], "sel1": sel[1],
-                  "nsel0": self.nsel0, "nsel1": self.nsel1}
-        levels.update({f"b{k}": bit for k, bit in enumerate(bits(band, 4))})
-        levels.update({f"ic{k}": bit for k, bit in enumerate(bits(code, 5))})
-        lines = []
-        for name, bit in levels.items():
-            lines.append(f"v{name} {name}s 0 {self.vdd_logic * bit:.4f}")
-            lines.append(f"r{name} {name}s {name} 1k")
-        return "\n".join(lines)
-
-    def initial(self, vctrl):
-        nodes = {"vctrl": vctrl, "xtop.vz": vctrl}
-        if "vco" in self.stand_ins:
-            nodes["xtop.phi"] = 0.3
-        if "divider" not in self.stand_ins:
-            high, low = self.vdd - 0.2, self.vdd - 0.6
-            nodes.update({"xtop.ck": 0, "xtop.d1p": high, "xtop.d1n": low, "xtop.d2p": high, "xtop.d2n": low})
-        return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
-
-    def simulate(self, name, band, code, vctrl, stop, tref, t_enable, step, control="run"):
-        self.runs += 1
-        wave = os.path.join(self.run_dir, name + ".txt")
-        deck = DECK.format(title=f"{name} at {self.corner}", header=self.header, netlist=self.netlist,
-                           root=ROOT, vdd=self.vdd, vdd_logic=self.vdd_logic, initial=self.initial(vctrl),
-                           tref=f"{tref:.6e}", t_enable=f"{t_enable:.6e}", controls=self.controls(band, code),
-                           strobe=STROBE_LOAD, vctrl=f"{vctrl:.5f}", top=self.top, top_name=self.top_name,
-                           step=f"{step:.4e}", stop=f"{stop:.6e}", control=control,
-                           wave=wave)
-        path = os.path.join(self.run_dir, name + ".sp")
-        if os.path.exists(wave):
-            os.remove(wave)
-        with open(path, "w") as f:
-            f.write(deck)
-        print(f"loop: {name}: band {band}, code {code}, vctrl {vctrl:.4f} V, {stop * 1e9:.0f} ns", flush=True)
-        env = dict(os.environ)
-        env.setdefault("SPICE_USERINIT_DIR", os.path.join(HERE, "spiceinit"))
-        result = subprocess.run(["ngspice", "-b", path], cwd=self.run_dir, env=env,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        with open(os.path.join(self.run_dir, name + ".log"), "w") as f:
-            f.write(result.stdout)
-        if result.returncode != 0 or "Error" in result.stdout or not os.path.exists(wave):
-            raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
-        t, v = measure.read_wrdata(wave, NAMES)
-        if t[-1] < 0.999 * stop:
-            raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4e} s of {stop:.4e} s, see {name}.log")
-        return t, v
+    # band, preset and fit, from one set of ring runs
 
     def find_band(self):
-        """Binary band search at vmid on the oscillator bench's circuit, keeping
-        the nearer of the two bands that bracket the target."""
+        """Binary band search at vmid, keeping the nearer of the two bands that
+        bracket the target, with band 0 counted when the search ends at code 1."""
         counted = {}
         low, high = 0, 15
         while low <= high:
@@ -240,100 +242,371 @@ class Loop:
                 counted[band] = self.oscillator.first(band, VMID, *SEARCH_RANGE)
         return min(counted, key=lambda b: abs(counted[b] - self.target)), counted
 
-    def preset(self, band, at_vmid):
-        """Control voltage for the target and the gain, from two points of the band."""
-        f_low, f_high = self.oscillator.measure(band, [(VLO, at_vmid), (VHI, at_vmid)])
-        kvco = (f_high - f_low) / (VHI - VLO)
-        if kvco <= 0:
-            raise RuntimeError(f"oscillator gain {kvco:.3e} Hz/V is not positive")
-        vctrl = VLO + (self.target - f_low) / kvco
-        return vctrl, kvco
+    def fit_band(self, band, at_vmid):
+        """The band's curve through vlo, vmid and vhi."""
+        kvco = 0.8e9 * at_vmid / 2.8e9
+        guesses = [(VLO, at_vmid - kvco * (VMID - VLO)), (VHI, at_vmid + kvco * (VHI - VMID))]
+        f_low, f_high = self.oscillator.measure(band, guesses)
+        curve = quadratic([(VLO, f_low), (VMID, at_vmid), (VHI, f_high)])
+        chord = (f_high - f_low) / (VHI - VLO)
+        if chord <= 0:
+            raise RuntimeError(f"oscillator gain {chord:.3e} Hz/V is not positive")
+        return curve, chord
 
     def pump_code(self, kvco):
         icp = self.n * 2 * math.pi * CROSSOVER / (kvco * R_FILTER)
         return max(1, min(31, round(icp / I_UNIT)))
 
+    # decks
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--rate", type=int, default=2800, choices=sorted(RATES))
-    parser.add_argument("--phase-error", type=float, default=1e-9)
-    parser.add_argument("--cycles", type=int, default=70)
-    parser.add_argument("--run-dir")
-    parser.add_argument("--behavioural", default="",
-                        help=f"blocks to replace by stand-ins, a comma list of {', '.join(STAND_INS)}")
-    args = parser.parse_args()
-    stand_ins = [name for name in args.behavioural.split(",") if name]
-    for name in stand_ins:
-        if name not in STAND_INS:
-            raise SystemExit(f"loop: no stand-in for {name}")
+    def controls(self, band, code):
+        levels = {"bias_en": 1, "force": 0, "sel0": 0, "sel1": 0, "nsel0": self.nsel0, "nsel1": self.nsel1}
+        levels.update({f"b{k}": bit for k, bit in enumerate(bits(band, 4))})
+        levels.update({f"ic{k}": bit for k, bit in enumerate(bits(code, 5))})
+        lines = []
+        for name, bit in levels.items():
+            lines.append(f"v{name} {name}s 0 {self.vdd_logic * bit:.4f}")
+            lines.append(f"r{name} {name}s {name} 1k")
+        return "\n".join(lines)
 
-    # keep the sign-off run to the typical corner, where the full loop fits the CI budget
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner and corner not in SIGNOFF_CORNERS:
-        print(f"loop: the transistor loop is not run at {corner} under sign-off, because one corner "
-              f"takes about 70 CPU-minutes. Run `make loop CORNER={corner}` instead.", flush=True)
-        sys.exit(1)
+    def initial(self, vctrl, dividers):
+        nodes = {"vctrl": vctrl, "xtop.vz": vctrl}
+        if dividers:
+            high, low = self.vdd - 0.2, self.vdd - 0.6
+            nodes.update({"xtop.ck": 0, "xtop.d1p": high, "xtop.d1n": low, "xtop.d2p": high, "xtop.d2n": low})
+        return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items())
 
-    # set up the run folder, header and netlist
+    def simulate(self, name, deck, names, stop, echo=False):
+        """Run one deck; return (time, vectors, log), or (None, None, log)
+        when the deck quit early on its own check."""
+        wave = os.path.join(self.run_dir, name + ".txt")
+        if os.path.exists(wave):
+            os.remove(wave)
+        deck = deck.replace("{wave}", wave)
+        path = os.path.join(self.run_dir, name + ".sp")
+        with open(path, "w") as f:
+            f.write(deck)
+        env = dict(os.environ)
+        env.setdefault("SPICE_USERINIT_DIR", os.path.join(HERE, "spiceinit"))
+        log = []
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=self.run_dir, env=env, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            log.append(line)
+            if echo and line.startswith("progress:"):
+                print(f"loop: {progress_line(line, process.pid)}", flush=True)
+            elif echo and line.startswith("preroll:"):
+                print(f"loop: {line.strip()}", flush=True)
+        process.wait()
+        text = "".join(log)
+        with open(os.path.join(self.run_dir, name + ".log"), "w") as f:
+            f.write(text)
+        lowered = text.lower()
+        for failure in OP_FAILURES:
+            if failure in lowered:
+                raise RuntimeError(f"{name}: ngspice reports '{failure}', so the operating point or the "
+                                   f"transient cannot be trusted, see {name}.log")
+        if "run stopped" in text:
+            return None, None, text
+        if process.returncode != 0 or "error" in lowered or not os.path.exists(wave):
+            raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
+        t, v = measure.read_wrdata(wave, names)
+        if t[-1] < 0.999 * stop:
+            raise RuntimeError(f"{name}: the transient ended at {t[-1]:.4e} s of {stop:.4e} s, see {name}.log")
+        return t, v, text
+
+    def whole_deck(self, title, band, code, vctrl, stop, control, step):
+        top = (f".include {os.path.join(ROOT, 'spice', 'ring_core.sp')}\n"
+               f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}")
+        return DECK.format(title=title, header=self.header, netlist=self.netlist, top=top, top_name="tekquad",
+                           vdd=self.vdd, vdd_logic=self.vdd_logic, tref=1.0, t_enable=1.0,
+                           controls=self.controls(band, code), strobe=STROBE_LOAD,
+                           initial=self.initial(vctrl, True), saves=SAVES_WHOLE,
+                           step=f"{step:.4e}", stop=f"{stop:.6e}", max_step=f"{step:.4e}", control=control)
+
+    def close(self, pause, phase_error, limit, progress_stop=None):
+        progress = ""
+        if progress_stop is not None:
+            progress = PROGRESS.format(stop=f"{progress_stop:.6e}", half=self.vdd_logic / 2)
+        return CLOSE.format(pause=f"{pause:.6e}", half=self.vdd_logic / 2, vdd_logic=self.vdd_logic,
+                            phase_error=f"{phase_error:.4e}", ref_period=f"{REF_PERIOD:.4e}",
+                            limit=f"{limit:.4e}", progress=progress)
+
+    # runs
+
+    def settling_run(self, band, code, vctrl, curve, tp, cycles):
+        """Behavioural oscillator and dividers, the rest on transistors, from
+        the preset with the reference leading fdiv by 1 ns."""
+        first_ref = SETTLING_FIRST_EDGE + SETTLING_OPEN_CYCLES * REF_PERIOD - WHOLE_PHASE_ERROR
+        t_close = first_ref - 3e-9
+        stop = first_ref + cycles * REF_PERIOD + 1e-9
+        top = (f".include {os.path.join(HERE, 'behavioural.sp')}\n"
+               + settling_top(self.n, curve, tp, SETTLING_FIRST_EDGE))
+        deck = DECK.format(title="settling run", header=self.header, netlist=self.netlist, top=top,
+                           top_name="tekquad_settling", vdd=self.vdd, vdd_logic=self.vdd_logic,
+                           tref=f"{first_ref:.6e}", t_enable=f"{t_close:.6e}", controls=self.controls(band, code),
+                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False), saves=SAVES_SETTLING,
+                           step="10p", stop=f"{stop:.6e}", max_step=f"{SETTLING_MAX_STEP:.4e}", control="run")
+        print(f"loop: settling run: band {band}, code {code}, vctrl {vctrl:.4f} V, {cycles} cycles", flush=True)
+        t, v, _ = self.simulate("settling", deck, NAMES_SETTLING, stop)
+        half = self.vdd_logic / 2
+        ref = measure.crossings(t, v["ref"], half, "rise")
+        fdiv = measure.crossings(t, v["fdiv"], half, "rise")
+        start = loopcheck.check_start(t, v["vctrl"], fdiv, t_close, vctrl, REF_PERIOD)
+        errors = loopcheck.edge_errors(ref, fdiv, 0, ref.size)
+        return dict(t=t, v=v, ref=ref, fdiv=fdiv, errors=errors, start=start, t_close=t_close)
+
+    def ten_cycles(self, band, code, vctrl, kvco):
+        """Every block on transistors, from a known divider state, one open
+        fdiv period of pre-roll and a 100 ps step; the pre-roll is run again
+        with vctrl corrected while the ring starts over 2 mV from the target."""
+        step = 1 / (50 * self.target)
+        stop = TEN_PAUSE + 20e-9 + (TEN_CYCLES + 0.3) * REF_PERIOD
+        limit = loopcheck.PRESET_TOLERANCE * kvco / self.target * REF_PERIOD
+        for attempt in range(1, TEN_ATTEMPTS + 1):
+            name = f"ten_{attempt}"
+            print(f"loop: ten transistor cycles, attempt {attempt}: band {band}, code {code}, "
+                  f"vctrl {vctrl:.5f} V", flush=True)
+            deck = self.whole_deck(name, band, code, vctrl, stop, self.close(TEN_PAUSE, TEN_STEP, limit), step)
+            t, v, log = self.simulate(name, deck, NAMES_WHOLE, stop, echo=True)
+            period = preroll_period(log)
+            correction = loopcheck.preroll_correction(period, REF_PERIOD, self.target, kvco)
+            print(f"loop: pre-roll period {period * 1e9:.5f} ns, start error {1e3 * -correction:+.2f} mV "
+                  f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+            if t is not None:
+                return dict(t=t, v=v, period=period, vctrl=vctrl, attempts=attempt, t_close=preroll_close(log))
+            vctrl += correction
+        raise RuntimeError(f"the ring still starts over {1e3 * loopcheck.PRESET_TOLERANCE:.0f} mV from the "
+                           f"target after {TEN_ATTEMPTS} pre-rolls")
+
+    def whole_loop(self, band, code, vctrl, cycles, phase_error):
+        """Every block on transistors from the preset, printing progress."""
+        step = 1 / (50 * self.target)
+        stop = WHOLE_SETTLE + 12.0037e-9 + 20e-9 + cycles * REF_PERIOD
+        limit = loopcheck.PERIOD_TOLERANCE * REF_PERIOD
+        control = self.close(WHOLE_SETTLE + 12.0037e-9, phase_error, limit, progress_stop=stop - 1e-9)
+        deck = self.whole_deck("whole loop", band, code, vctrl, stop, control, step)
+        print(f"loop: whole loop: band {band}, code {code}, vctrl {vctrl:.4f} V, {cycles} cycles", flush=True)
+        t, v, log = self.simulate("whole", deck, NAMES_WHOLE, stop, echo=True)
+        if t is None:
+            raise RuntimeError("the open-loop fdiv period is over 0.5 % from the reference period, "
+                               "so the run did not start where it was set")
+        return dict(t=t, v=v, period=preroll_period(log), t_close=preroll_close(log))
+
+
+def running_cpu_minutes(pid):
+    """CPU time of a running child from /proc, which getrusage counts only once it ends."""
+    try:
+        with open(f"/proc/{pid}/stat") as f:
+            fields = f.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK") / 60
+    except (OSError, IndexError, ValueError):
+        return 0.0
+
+
+def progress_line(line, pid=None):
+    """A progress report with the last fdiv and reference edges paired within
+    half a reference period."""
+    words = line.split()
+    try:
+        cycle = int(float(words[2]))
+        error = float(words[5])
+        control = float(words[8])
+    except (IndexError, ValueError):
+        raise RuntimeError(f"progress line not understood: {line.strip()!r}") from None
+    period = REF_PERIOD * 1e12
+    error = (error + period / 2) % period - period / 2
+    used = cpu_minutes() + (running_cpu_minutes(pid) if pid else 0.0)
+    return f"cycle {cycle}: phase error {error:+.1f} ps, vctrl {control:.4f} V, {used:.1f} CPU-minutes"
+
+
+def preroll_period(log):
+    return _echoed(log, "preroll: period")
+
+
+def preroll_close(log):
+    return _echoed(log, "preroll: close")
+
+
+def _echoed(log, key):
+    for line in log.splitlines():
+        if line.startswith(key):
+            try:
+                return float(line.split()[-1])
+            except ValueError:
+                break
+    raise RuntimeError(f"the run did not print '{key}'")
+
+
+def ring_crossings(t, v):
+    return measure.crossings(t, v["o2p"] - v["o2n"], 0.0, "rise", 0.05)
+
+
+def corner_setup(args):
     if os.environ.get("SIGNOFF_HEADER"):
         run_dir = os.environ["SIGNOFF_DIR"]
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         vdd_logic = float(os.environ["SIGNOFF_VDD_LOGIC"])
     else:
-        label = "_".join([args.corner, str(args.rate)] + stand_ins)
-        run_dir = os.path.abspath(args.run_dir or os.path.join(ROOT, "build", "loop", label))
+        run_dir = os.path.abspath(args.run_dir or os.path.join(ROOT, "build", "loop", f"{args.corner}_{args.rate}_{args.run}"))
         header, netlist = prepare(run_dir, args.corner)
         vdd, vdd_logic = CORNERS[args.corner]["vdd"], CORNERS[args.corner]["vdd_logic"]
     os.makedirs(run_dir, exist_ok=True)
-    loop = Loop(args.corner, args.rate, run_dir, header, netlist, vdd, vdd_logic, stand_ins)
+    return run_dir, header, netlist, vdd, vdd_logic
 
-    # find the band and control voltage
-    if "vco" in stand_ins:
-        band, vctrl, kvco = 0, VMID, BEHAVIOURAL_KVCO
-    else:
+
+def write_errors(path, ref, errors, t, vctrl):
+    with open(path, "w") as f:
+        f.write("t_ref_s,error_s,vctrl_v\n")
+        for edge, error in zip(ref[-len(errors):], errors):
+            f.write(f"{edge:.6e},{error:.6e},{float(np.interp(edge, t, vctrl)):.5f}\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--rate", type=int, default=2800, choices=sorted(RATES))
+    parser.add_argument("--run", default="two", choices=("two", "settling", "ten", "whole"),
+                        help="two: the settling run and the ten transistor cycles, as sign-off runs them; "
+                             "settling or ten: one of them; whole: every block on transistors until settled")
+    parser.add_argument("--cycles", type=int)
+    parser.add_argument("--run-dir")
+    args = parser.parse_args()
+    run_dir, header, netlist, vdd, vdd_logic = corner_setup(args)
+    loop = Loop(args.corner, args.rate, run_dir, header, netlist, vdd, vdd_logic)
+    print(f"loop: {args.corner}, {args.rate} MHz, N = {loop.n}, in {run_dir}", flush=True)
+
+    try:
+        # find the band and the control voltage
         band, counted = loop.find_band()
         for b in sorted(counted):
             print(f"loop: band {b} at vmid: {counted[b] / 1e9:.4f} GHz", flush=True)
-        vctrl, kvco = loop.preset(band, counted[band])
-    code = loop.pump_code(kvco)
-    print(f"loop: band {band}, preset vctrl {vctrl:.4f} V, gain {kvco / 1e6:.1f} MHz/V, pump code {code}",
-          flush=True)
-    if not 0.3 <= vctrl <= 1.3:
-        raise SystemExit(f"loop: preset vctrl {vctrl:.3f} V is outside the window")
+        curve, chord = loop.fit_band(band, counted[band])
+        vctrl, kvco = solve(curve, loop.target)
+        code = loop.pump_code(chord)
+        print(f"loop: band {band}, preset vctrl {vctrl:.4f} V, local gain {kvco / 1e6:.1f} MHz/V, "
+              f"chord gain {chord / 1e6:.1f} MHz/V, pump code {code} ({cpu_minutes():.1f} CPU-minutes so far)",
+              flush=True)
+        if not 0.3 <= vctrl <= 1.3:
+            raise RuntimeError(f"preset vctrl {vctrl:.3f} V is outside the window")
+        if args.run == "whole":
+            run_whole(loop, band, code, vctrl, args.cycles or WHOLE_CYCLES)
+        else:
+            run_two(loop, band, code, vctrl, curve, kvco, args.cycles or SETTLING_CYCLES, args.run)
+    except (RuntimeError, ValueError) as error:
+        print(f"loop: failed: {error}", flush=True)
+        print(f"loop: {cpu_minutes():.1f} CPU-minutes", flush=True)
+        sys.exit(1)
 
-    # close the loop in one run, the reference leading fdiv by the phase error
-    step = 1 / (50 * loop.target)
-    pause = SETTLE + 12.0037e-9
-    stop = pause + 20e-9 + args.cycles * REF_PERIOD
-    control = CLOSE.format(pause=f"{pause:.4e}", half=vdd_logic / 2, vdd_logic=vdd_logic,
-                           phase_error=f"{args.phase_error:.4e}")
-    t, v = loop.simulate("closed", band, code, vctrl, stop, 1.0, 1.0, step, control)
-    ref = measure.crossings(t, v["ref"], vdd_logic / 2, "rise")
-    fdiv = measure.crossings(t, v["fdiv"], vdd_logic / 2, "rise")
-    window = (ref[-21], ref[-1])
-    power = measure.average_power(t, [(vdd, v["ivdda"]), (vdd_logic, v["ivddd"])], *window)
 
-    # write the error trace for plots, from the last edge pairing that holds
-    for cycles in range(len(ref) - 1, 19, -1):
-        try:
-            errors = measure.phase_errors(ref, fdiv, cycles=cycles)
-            break
-        except ValueError:
-            continue
-    with open(os.path.join(run_dir, "phase_error.csv"), "w") as f:
-        f.write("t_ref_s,error_s,vctrl_v\n")
-        for edge, error in zip(ref[-len(errors):], errors):
-            f.write(f"{edge:.6e},{error:.6e},{float(np.interp(edge, t, v['vctrl'])):.5f}\n")
-
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    first = fdiv[fdiv > ref[0] - REF_PERIOD / 2][0]
-    print(f"loop: initial error {(first - ref[0]) * 1e12:.1f} ps, vctrl at the end {float(v['vctrl'][-1]):.4f} V, "
-          f"{len(ref)} reference cycles, {(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes")
-    print(f"lock_error_ps = {measure.lock_error(ref, fdiv, 20) * 1e12:.2f}")
+def run_whole(loop, band, code, vctrl, cycles):
+    run = loop.whole_loop(band, code, vctrl, cycles, WHOLE_PHASE_ERROR)
+    t, v = run["t"], run["v"]
+    half = loop.vdd_logic / 2
+    ref = measure.crossings(t, v["ref"], half, "rise")
+    fdiv = measure.crossings(t, v["fdiv"], half, "rise")
+    loopcheck.check_start(t, v["vctrl"], fdiv, run["t_close"], vctrl, REF_PERIOD)
+    errors = loopcheck.edge_errors(ref, fdiv, 0, ref.size)
+    write_errors(os.path.join(loop.run_dir, "phase_error.csv"), ref, errors, t, v["vctrl"])
+    power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
+                                  ref[-LOCK_CYCLES - 1], ref[-1])
+    print(f"loop: whole loop, every block on transistors (schematic): {ref.size} reference cycles, "
+          f"first error {errors[0] * 1e12:.1f} ps, {cpu_minutes():.1f} CPU-minutes", flush=True)
+    print(f"lock_error_ps = {np.max(np.abs(errors[-LOCK_CYCLES:])) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+
+def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
+    # the model package, not the model bench beside this file
+    sys.path.insert(0, os.path.dirname(HERE))
+    from model import fit
+    from model import loop as model_loop
+
+    # fit the blocks that the model needs at this corner, the band from the search's own runs
+    fit_dir = os.path.join(loop.run_dir, "fit")
+    os.makedirs(fit_dir, exist_ok=True)
+    common = (fit_dir, loop.header, loop.netlist, loop.vdd, loop.vdd_logic)
+    codes, currents = fit.fit_pump(*common, VMID, codes=tuple(range(max(1, code - 1), min(31, code + 1) + 1)))
+    r, c1, c2 = fit.fit_filter(*common, vctrl)
+    points = np.linspace(VLO, VHI, 21)
+    v0, f0, k1, k2 = curve
+    params = {"ref_hz": 1 / REF_PERIOD,
+              "bands": [{"band": band, "vctrl_v": points.tolist(),
+                         "freq_hz": (f0 + k1 * (points - v0) + k2 * (points - v0) ** 2).tolist()}],
+              "pump": {"code": list(codes), "current_a": list(currents)},
+              "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2},
+              "vtoi": {"pole_hz": fit.fit_vtoi(*common, vctrl, band)},
+              "divider": {"delay_s": fit.fit_divider(*common, band, vctrl, loop.target)},
+              "pfd": {"reset_s": fit.fit_pfd(*common)}}
+    tp = 1 / (2 * math.pi * params["vtoi"]["pole_hz"])
+    code_current = float(np.interp(code, codes, currents))
+    print(f"loop: fitted pump {code_current * 1e6:.1f} uA at code {code}, R {r:.0f} Ohm, C1 {c1 * 1e12:.1f} pF, "
+          f"C2 {c2 * 1e12:.2f} pF, vtoi pole {params['vtoi']['pole_hz'] / 1e6:.1f} MHz, "
+          f"divider {params['divider']['delay_s'] * 1e12:.0f} ps, pfd reset {params['pfd']['reset_s'] * 1e12:.0f} ps "
+          f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+    figures = {}
+    if which in ("two", "settling"):
+        figures.update(settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop))
+    if which in ("two", "ten"):
+        figures.update(ten_figures(loop, band, code, vctrl, kvco, params, model_loop))
+
+    # figures, each with its run
+    if "lock_error_ps" in figures:
+        print("loop: lock_error_ps from the settling run (behavioural oscillator and dividers fitted at this "
+              "corner, pfd, cpump, lfilter, vcforce and bias on transistors, schematic)", flush=True)
+    if "count_error" in figures:
+        print("loop: count_error, correction_pct and power_mw from the ten transistor cycles (every block on "
+              "transistors, schematic)", flush=True)
+    models = [figures.pop(key) for key in ("settling_model", "ten_model") if key in figures]
+    if which == "two":
+        print("loop: model_error_pct is the worse of the model against both runs", flush=True)
+        figures["model_error_pct"] = f"{max(models):.2f}"
+    print(f"loop: {cpu_minutes():.1f} CPU-minutes", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop):
+    settle = loop.settling_run(band, code, vctrl, curve, tp, cycles)
+    errors = settle["errors"]
+    write_errors(os.path.join(loop.run_dir, "phase_error.csv"), settle["ref"], errors, settle["t"],
+                 settle["v"]["vctrl"])
+    lock_error = float(np.max(np.abs(errors[-LOCK_CYCLES:])))
+    model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0],
+                               -settle["start"][1] * loop.target, errors)
+    print(f"loop: settling run: start {1e3 * settle['start'][0]:+.2f} mV, period {100 * settle['start'][1]:+.3f} %, "
+          f"errors every ten cycles {', '.join(f'{e * 1e12:.1f}' for e in errors[::10])} ps, "
+          f"model against it {model:.2f} % of the step ({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+    return {"lock_error_ps": f"{lock_error * 1e12:.2f}", "settling_model": model}
+
+
+def ten_figures(loop, band, code, vctrl, kvco, params, model_loop):
+    ten = loop.ten_cycles(band, code, vctrl, kvco)
+    t, v = ten["t"], ten["v"]
+    half = loop.vdd_logic / 2
+    t_close = ten["t_close"]
+    ref = measure.crossings(t, v["ref"], half, "rise")
+    ref = ref[ref > t_close]
+    fdiv = measure.crossings(t, v["fdiv"], half, "rise")
+    offset = ten["period"] / REF_PERIOD - 1
+    loopcheck.check_start(t, v["vctrl"], fdiv, t_close, ten["vctrl"], REF_PERIOD,
+                          period_tolerance=loopcheck.PRESET_TOLERANCE * kvco / loop.target)
+    errors = loopcheck.edge_errors(ref, fdiv, 0, TEN_CYCLES + 1)
+    count, difference = loopcheck.count_error(ring_crossings(t, v), ref, loop.n, TEN_CYCLES)
+    correction = loopcheck.correction_pct(errors, offset, REF_PERIOD, TEN_CYCLES)
+    power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
+                                  ref[0], ref[TEN_CYCLES])
+    model = model_loop.compare(params, loop.n, band, code, ten["vctrl"], errors[0], -offset * loop.target, errors)
+    with open(os.path.join(loop.run_dir, "ten_cycles.csv"), "w") as f:
+        f.write("t_ref_s,error_s,vctrl_v\n")
+        for edge, error in zip(ref, errors):
+            f.write(f"{edge:.6e},{error:.6e},{float(np.interp(edge, t, v['vctrl'])):.5f}\n")
+    print(f"loop: ten transistor cycles: start {100 * offset:+.4f} % after {ten['attempts']} pre-roll(s), "
+          f"errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps, ring cycles less 10 N {difference:+.3f}, "
+          f"model against it {model:.2f} % of the step", flush=True)
+    return {"count_error": f"{count}", "correction_pct": f"{correction:.2f}", "power_mw": f"{power * 1e3:.3f}",
+            "ten_model": model}
 
 
 if __name__ == "__main__":

@@ -51,6 +51,16 @@ def check_start(t, vctrl, fdiv_edges, t_close, preset, ref_period,
     return error, offset
 
 
+def preroll_correction(period, ref_period, target, kvco):
+    """Change of vctrl in V that moves a ring whose open-loop fdiv period is
+    `period` onto the target frequency, at a gain of kvco (Hz/V)."""
+    if not (period > 0 and ref_period > 0 and target > 0 and kvco > 0):
+        raise ValueError("period, reference period, target and gain must be positive")
+
+    # a long fdiv period is a slow ring, which wants vctrl raised
+    return target * (period - ref_period) / period / kvco
+
+
 def cycle_index(crossings, when):
     """Ring cycles counted from the first crossing to each time in `when`,
     interpolated linearly between the crossings around it."""

@@ -32,18 +32,29 @@ Xnext outp outn nextp nextn vtune vtail 0 0 0 0 vdda 0 ring_stage
 Xbuf outp outn bufp bufn ibbuf vdda 0 cmlbuf
 
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.tail) @n.xdut.xmtail.nsg13_hv_nmos[vdss]
++ @n.xdut.xmtail.nsg13_hv_nmos[ids]
 
-* Allow 400 iterations a DC point, because a stage driven out of its normal range needs them
-* and must still give a figure rather than an error.
-.options itl2=400
+* Allow 100 iterations a DC point. A failed gmin step spends the whole limit, and with 400 a
+* broken stage took 2.8 CPU-minutes at ff and -40 C against 1.1 with 100.
+* The 1 TOhm shunt on every node keeps the sweep's Newton steps from stalling (at tt and -40 C
+* one point needed a fallback without it), and it moves no figure by more than 0.1 mV.
+.options itl2=100 rshunt=1e12
 
 .control
 set noaskquit
+
+* operating points by Newton, gmin stepping, source stepping and at last a supply ramp
+* At 110 C the cell needs gmin stepping, and a broken stage (a tail far too wide, say) at -40 C
+* needs source stepping. ngspice scales the sources by (1 - cos(pi t / ramp)) / 2 in the ramp, which
+* falls again after the ramp time, so the ramp ends exactly at the run's end.
+optran 0 1 1 10n 5u 5u
 
 * gain at zero input at five control voltages
 * An AC run at 1 kHz gives the DC slope from the operating point itself, self-heating included,
 * and is free of the DC solver's tolerance on a few millivolts of difference.
 let gains = vector(5)
+let acvds = vector(5)
+let acids = vector(5)
 let k = 0
 foreach level 0.3 0.55 0.8 1.05 1.3
   alter Vlevel dc=$level
@@ -56,8 +67,14 @@ foreach level 0.3 0.55 0.8 1.05 1.3
   end
   let gain = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
   set gainvalue = $&gain
+  let tailvds = @n.xdut.xmtail.nsg13_hv_nmos[vds]
+  set tailvalue = $&tailvds
+  let tailids = @n.xdut.xmtail.nsg13_hv_nmos[ids]
+  set idsvalue = $&tailids
   setplot const
   let gains[k] = $gainvalue
+  let acvds[k] = $tailvalue
+  let acids[k] = $idsvalue
   let k = k + 1
 end
 let gain = vecmin(gains)
@@ -66,18 +83,46 @@ echo ringcell: gain at vctrl 0.3 to 1.3 V is $&gains
 
 * tail margin along the path
 alter Vlevel dc=0
+let points = 0
 dc Vpath 0 580 1
 let points = length(v(inp))
 if points ne 581
-  echo ringcell: the swing sweep has $&points points, 581 expected
+  echo ringcell: the swing sweep has $&points points where 581 are expected
   quit 1
 end
 let swing = vecmax(abs(v(inp) - v(inn)))
 let margin = 1000 * (v(xdut.tail) - @n.xdut.xmtail.nsg13_hv_nmos[vdss])
 let worst = vecmin(margin)
-echo ringcell: input reaches $&swing V, tail at least $&worst mV above its model vdss
+echo ringcell: input reaches $&swing V and the tail stays $&worst mV or more above its model vdss
 
-echo dc_gain = $gain
+* compare each gain point with the sweep's zero-input point at the same control voltage
+* The sweep returns to zero input at the end of each level, so these points come by continuation.
+* Points found by Newton lie within 0.005 mV of the sweep. Points from a transient start were seen
+* 0.13 to 7 mV off, with an AC gain about 1 % off, so beyond 0.05 mV (or 0.01 % of the tail current)
+* the gain is withheld and the cell gain reads as not measured.
+let ends = vector(5) * 117 + 112
+let tailvoltage = v(xdut.tail)
+let tailcurrent = @n.xdut.xmtail.nsg13_hv_nmos[ids]
+let sweepvds = vector(5)
+let sweepids = vector(5)
+let k = 0
+while k < 5
+  let index = ends[k]
+  let sweepvds[k] = tailvoltage[index]
+  let sweepids[k] = tailcurrent[index]
+  let k = k + 1
+end
+let vdsstep = vecmax(abs(const.acvds - sweepvds)) * 1000
+let idsstep = vecmax(abs(const.acids - sweepids) / abs(sweepids))
+echo ringcell: tail voltage at the gain points $&const.acvds V and in the sweep $&sweepvds V
+echo ringcell: gain points lie $&vdsstep mV and $&idsstep of the tail current from the sweep
+let offpoint = (vdsstep gt 0.05) or (idsstep gt 1e-4)
+if offpoint
+  echo ringcell: gain withheld because a gain point is off the DC solution
+else
+  echo dc_gain = $gain
+end
 echo tail_margin_mv = $&worst
+rusage time
 .endc
 .end

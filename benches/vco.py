@@ -21,8 +21,8 @@ TARGET = 2.8e9
 FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_fraction")
 
 STEPS_PER_CYCLE = 50
-SETTLE_MIN = 0.4e-9
-SETTLE_CYCLES = 1.5
+SETTLE_MIN = 0.3e-9
+SETTLE_CYCLES = 0.7
 WINDOW_CYCLES = 5.5
 ATTEMPTS = 3
 FIRST_RANGE = (2.0e9, 6.0e9)
@@ -39,36 +39,28 @@ vco band {band}
 .include {header}
 .include {netlist}
 .include {root}/spice/ring_core.sp
+.include {top}
 .options method=trap
 
-* supplies and references
+* supplies and the control voltage on the top level's port
 Vdda vdda 0 {{vdd}}
 Vctrl vctrl 0 {vctrl}
-Vswing vswing 0 {{vdd-0.35}}
-Ivtoi vdda ibvtoi 20u
 
-* band bits through 1 kOhm
+* bias enable and band bits through 1 kOhm
 {bits}
 
-* oscillator
-Xvtoi vctrl vswing ibvtoi vtune vtail vdda 0 vtoi
-Xring vtune vtail b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n o4p o4n vdda 0 ring_core
+* oscillator with its bias, buffers and first divider
+Xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco
 
-* phase buffers, I and Q into the strobe path's 60 fF a side
-{buffers}
+* strobe path, 60 fF a side on I and Q
 Cip ip 0 60f
 Cin in 0 60f
 Cqp qp 0 60f
 Cqn qn 0 60f
 
-* stage 2 and stage 4 buffers into the divider's input capacitance
-Cd2p c2p 0 20f
-Cd2n c2n 0 20f
-Cd4p c4p 0 20f
-Cd4n c4n 0 20f
-
-* start the bias diodes near their operating point
-.nodeset v(ibvtoi)=0.8 v(ibbuf1)=0.8 v(ibbuf2)=0.8 v(ibbuf3)=0.8 v(ibbuf4)=0.8
+* hold the first divider's output for the operating point
+.ic v(xosc.d1p)={{vdd-0.2}} v(xosc.d1n)={{vdd-0.6}}
+{nodeset}
 
 * kick the ring off its balanced operating point
 Ikick o1n o1p pulse(0 1m 0 10p 10p 20p 1)
@@ -82,13 +74,69 @@ set wr_vecnames
 .end
 """
 
+# blocks of the top level that the oscillator bench keeps, as the top level wires them
+KEPT = ("xbias", "xvtoi", "xring", "xbuf1", "xbuf2", "xbuf3", "xbuf4", "xdiv1", "xdummy")
+PORTS = "bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda vss"
+
 RUN = """alter Vctrl dc={vctrl}
 tran {step} {stop} 0 {step}
 wrdata {wave} v(o1p) v(o1n)
 destroy all"""
 
-BUFFER = "Ibuf{k} vdda ibbuf{k} 20u\nXbuf{k} o{k}p o{k}n {outp} {outn} ibbuf{k} vdda 0 cmlbuf"
-BUFFER_OUTPUTS = {1: ("ip", "in"), 2: ("c2p", "c2n"), 3: ("qp", "qn"), 4: ("c4p", "c4n")}
+
+def cut_top(path, name, kept, ports, extra=()):
+    """Write the top level cut down to the kept blocks, wired as in
+    spice/tekquad.sp, with extra lines added inside."""
+    with open(os.path.join(ROOT, "spice", "tekquad.sp")) as handle:
+        lines = []
+        for line in handle.read().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    body = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() in kept:
+            body.append(" ".join(words))
+    if len(body) != len(kept):
+        raise RuntimeError(f"spice/tekquad.sp holds {len(body)} of the {len(kept)} blocks {', '.join(kept)}")
+    text = f"* {name}, cut from the top level\n\n.subckt {name} {ports}\n"
+    text += "\n".join(body + list(extra)) + f"\n.ends {name}\n"
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def oscillator_top(path):
+    """The second divider is replaced by div2_dummy, a copy of its clock
+    input on its own bias current, so the first divider sees its real load."""
+    return cut_top(path, "tekquad_vco", KEPT, PORTS, ["xload2 d1p d1n ib_div2 vdda vss div2_dummy"])
+
+
+def starting_point(log, prefix="xosc.", held=("xosc.d1p", "xosc.d1n")):
+    """A .nodeset of the block nodes in the first initial transient solution
+    that an ngspice log lists, leaving out the nodes held by .ic."""
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise RuntimeError(f"{log}: no initial transient solution") from None
+    values = []
+    for line in lines[start + 2:]:
+        words = line.split()
+        if not words and values:
+            break
+        if len(words) != 2 or not words[0].startswith(prefix) or words[0] in held or "#" in words[0]:
+            continue
+        try:
+            values.append(f"v({words[0]})={float(words[1]):.6g}")
+        except ValueError:
+            continue
+    if not values:
+        raise RuntimeError(f"{log}: the initial transient solution lists no {prefix} nodes")
+    return "\n".join(".nodeset " + " ".join(values[k:k + 6]) for k in range(0, len(values), 6))
 
 
 def oscillation(t, v, start, hysteresis=HYSTERESIS, min_swing=MIN_SWING, max_drift=MAX_DRIFT):
@@ -159,6 +207,9 @@ class Bench:
         self.netlist = netlist
         self.results = {}
         self.runs = 0
+        self.nodeset = ""
+        os.makedirs(run_dir, exist_ok=True)
+        self.top = oscillator_top(os.path.join(run_dir, "tekquad_vco.sp"))
 
     def simulate(self, band, points):
         """Run one ngspice process for one band. Each point is (vctrl, low,
@@ -177,10 +228,10 @@ class Bench:
             waves.append((wave, settle, stop))
 
         # write the deck
-        bits = "\n".join(f"Vb{k} s{k} 0 {{vdd_logic*{(band >> k) & 1}}}\nRb{k} s{k} b{k} 1k" for k in range(4))
-        buffers = "\n".join(BUFFER.format(k=k, outp=p, outn=n) for k, (p, n) in BUFFER_OUTPUTS.items())
+        levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
+        bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k" for name, level in levels)
         text = DECK.format(root=ROOT, band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
-                           bits=bits, buffers=buffers, runs="\n".join(runs))
+                           top=self.top, bits=bits, nodeset=self.nodeset, runs="\n".join(runs))
         path = os.path.join(self.run_dir, name + ".sp")
         with open(path, "w") as handle:
             handle.write(text)
@@ -195,6 +246,11 @@ class Bench:
         self.runs += len(points)
         if result.returncode != 0:
             raise RuntimeError(f"{name}: ngspice failed, see {log}")
+
+        # start later runs from this operating point
+        # Every operating point of the bias block otherwise goes through gmin stepping, some 1.5 s a run.
+        if not self.nodeset:
+            self.nodeset = starting_point(log)
 
         # measure each run
         found = []
@@ -244,7 +300,8 @@ class Bench:
         return frequency
 
 
-def measure_corner(bench):
+def measure_ranges(bench):
+    """Frequencies of every band at both ends of the control window."""
     # find band 0 at the low end with a wide range, then its top
     slow = bench.first(0, VLOW, *FIRST_RANGE)
     fast = bench.first(0, VHIGH, slow * FIRST_TUNING[0], slow * FIRST_TUNING[1])
@@ -262,6 +319,11 @@ def measure_corner(bench):
         if not high > low:
             raise RuntimeError(f"band {band}: {high / 1e9:.4f} GHz at {VHIGH} V is not above "
                                f"{low / 1e9:.4f} GHz at {VLOW} V")
+    return ranges
+
+
+def measure_corner(bench):
+    ranges = measure_ranges(bench)
 
     # pick the band nearest the target at vmid, checking the neighbour on the target's side
     def guess(band, vctrl):

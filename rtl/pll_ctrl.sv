@@ -10,7 +10,7 @@ module pll_ctrl #(
     parameter int ACQUIRE_LIMIT = 1000,
     parameter logic [7:0] SEARCH_LEN_RESET = 8'd64,
     parameter logic [7:0] GAIN_LEN_RESET = 8'd48,
-    parameter logic [11:0] TRIM_RESET = 12'd403,
+    parameter logic [11:0] TRIM_RESET = 12'd856,
     parameter logic [7:0] SETTLE_RESET = 8'd16
 ) (
     input  logic       clk,
@@ -105,12 +105,15 @@ module pll_ctrl #(
 
     assign nsel = rate;
 
-    // Frequency counter in the fdiv domain
+    // Frequency counters in the fdiv domain
     logic        gate;
     logic        count_clear;
     logic        counter_reset_n;
     logic [1:0]  gate_sync;
+    logic [1:0]  gate_sync_fall;
     logic [11:0] fdiv_count;
+    logic [11:0] fdiv_count_fall;
+    logic [12:0] edge_sum;
 
     // The clear is asynchronous so that a stopped fdiv cannot leave a stale
     // count. It is released a cycle before the gate opens, so the counter holds.
@@ -123,6 +126,21 @@ module pll_ctrl #(
     always_ff @(posedge fdiv or negedge counter_reset_n)
         if (!counter_reset_n)  fdiv_count <= '0;
         else if (gate_sync[1]) fdiv_count <= fdiv_count + 12'd1;
+
+    // Count falling edges
+    // The falling counter has its own synchroniser on the falling edge. Taking gate_sync
+    // would open and close both counters on rising edges, and the sum would be exactly
+    // twice the rising count.
+    always_ff @(negedge fdiv or negedge reset_n)
+        if (!reset_n) gate_sync_fall <= 2'b00;
+        else          gate_sync_fall <= {gate_sync_fall[0], gate};
+
+    always_ff @(negedge fdiv or negedge counter_reset_n)
+        if (!counter_reset_n)       fdiv_count_fall <= '0;
+        else if (gate_sync_fall[1]) fdiv_count_fall <= fdiv_count_fall + 12'd1;
+
+    // Sum both edges, saturating
+    assign edge_sum = {1'b0, fdiv_count} + {1'b0, fdiv_count_fall};
 
     // Sequencer
     state_t      state;
@@ -150,13 +168,16 @@ module pll_ctrl #(
     logic        band_zero_nearer;
     logic [11:0] search_target;
     logic [11:0] gain_target;
+    logic        gain_step;
 
+    // The gain counts take both edges, so their target is two edges a reference cycle.
     assign search_target = {4'd0, search_len};
-    assign gain_target = {2'd0, gain_len, 2'd0};
-    assign measuring = state == SEARCH || state == ZERO || state == GAIN_LOW || state == GAIN_HIGH;
-    assign window = (state == GAIN_LOW || state == GAIN_HIGH) ? gain_target[9:0] : {2'd0, search_len};
-    assign target = (state == GAIN_LOW || state == GAIN_HIGH) ? gain_target : search_target;
-    assign count = fdiv_count;
+    assign gain_target = {1'd0, gain_len, 3'd0};
+    assign gain_step = state == GAIN_LOW || state == GAIN_HIGH;
+    assign measuring = state == SEARCH || state == ZERO || gain_step;
+    assign window = gain_step ? {gain_len, 2'd0} : {2'd0, search_len};
+    assign target = gain_step ? gain_target : search_target;
+    assign count = !gain_step ? fdiv_count : edge_sum[12] ? 12'hFFF : edge_sum[11:0];
 
     // Pick the nearer of the bracketing bands
     function automatic logic nearer_fast(input logic [11:0] fast, input logic [11:0] slow,

@@ -59,10 +59,23 @@ def test_pack_edges_rejects(edges):
         sequence.pack_edges(edges)
 
 
+def test_pack_pulses_keeps_widths_with_their_rises():
+    edges, widths = sequence.pack_pulses([(6e-9, 4.3e-9), (1e-9, 3.9e-9)])
+    assert edges == (2 << 64) | 1000 | (6000 << 16)
+    assert widths == 3900 | (4300 << 16)
+
+
+@pytest.mark.parametrize("pulses", [[(1e-9, 0.0)], [(1e-9, -1e-9)], [(1e-9, 25e-9)], [(12e-9, 1e-9)]])
+def test_pack_pulses_rejects(pulses):
+    with pytest.raises(ValueError):
+        sequence.pack_pulses(pulses)
+
+
 # trim rule
 
-@pytest.mark.parametrize("difference, code", [(27, 15), (28, 14), (13, 31), (14, 29), (403, 1), (1000, 1), (0, 31)])
+@pytest.mark.parametrize("difference, code", [(55, 16), (57, 15), (27, 31), (29, 30), (856, 1), (2000, 1), (0, 31)])
 def test_pump_code(difference, code):
+    assert sequence.TRIM == 856
     assert sequence.pump_code(difference) == code
 
 
@@ -78,6 +91,8 @@ def test_expected_count():
     assert sequence.expected_count(p, 5, "vmid", 28, 64) == pytest.approx(64 * TOP * SPACING ** 5 / 2.8e9)
     assert sequence.expected_count(p, 5, "vhi", 28, 192) == pytest.approx(
         192 * TOP * SPACING ** 5 * (1 + SLOPE * 0.25) / 2.8e9)
+    assert sequence.expected_count(p, 5, "vhi", 28, 192, edges=2) == pytest.approx(
+        2 * 192 * TOP * SPACING ** 5 * (1 + SLOPE * 0.25) / 2.8e9)
 
 
 def test_nearer_slow_band():
@@ -136,25 +151,38 @@ def status(state, phase="COUNT", lock=0):
     return {"state": state, "phase": phase, "lock": lock}
 
 
-@pytest.mark.parametrize("errors, low, high", [((1, -1), 2, 0), ((-1, 1), 0, 2)])
+@pytest.mark.parametrize("errors, low, high", [((2, -2), 2, 0), ((-2, 2), 0, 2)])
 def test_count_error_hook(errors, low, high):
     hook = sequence.CountError(errors)
-    edges = [2e-9]
+    pulses = [(2e-9, 4.3e-9)]
     seen = {"GAIN_LOW": [], "GAIN_HIGH": []}
     for state in ("GAIN_LOW", "GAIN_HIGH"):
         for _ in range(150):
-            seen[state].append(len(hook(None, status(state), edges)))
-    assert seen["GAIN_LOW"][sequence.CountError.START - 1] == low
-    assert seen["GAIN_HIGH"][sequence.CountError.START - 1] == high
-    assert sum(seen["GAIN_LOW"]) + sum(seen["GAIN_HIGH"]) == 300 + errors[0] + errors[1]
+            seen[state].append(hook(None, status(state), pulses))
+    assert len(seen["GAIN_LOW"][sequence.CountError.START - 1]) == low
+    assert len(seen["GAIN_HIGH"][sequence.CountError.START - 1]) == high
+    edges = sum(2 * len(p) for p in seen["GAIN_LOW"] + seen["GAIN_HIGH"])
+    assert edges == 600 + errors[0] + errors[1]
+
+    # the added pulse sits in the low time, clear of the 2 to 6.3 ns pulse
+    added = [p for p in seen["GAIN_LOW"] + seen["GAIN_HIGH"] if len(p) == 2][0]
+    rise, width = sorted(added)[1]
+    assert round(rise * 1e12) >= 6300 + sequence.EDGE_GAP_PS and width == pytest.approx(0.7e-9)
 
 
-def test_free_spot_keeps_clear_of_edges():
-    assert sequence._free_spot([2000]) == 7000
-    assert sequence._free_spot([5000]) is None
-    spot = sequence._free_spot([1000, 9000])
-    assert 1000 <= spot <= 9000 and min(abs(spot - 1000), abs(spot - 9000)) >= sequence.EDGE_GAP_PS
-    assert sequence._free_spot([3000, 7000]) is None
+@pytest.mark.parametrize("errors", [(1, -1), (3, 0)])
+def test_count_error_needs_whole_pulses(errors):
+    with pytest.raises(ValueError):
+        sequence.CountError(errors)
+
+
+def test_free_spot_keeps_clear_of_pulses():
+    gap = sequence.EDGE_GAP_PS
+    assert sequence._free_spot([(2000, 6300)]) == 6300 + gap
+    assert sequence._free_spot([(-3000, 1200)]) == 1200 + gap
+    assert sequence._free_spot([(500, 4000), (5000, 9800)]) is None
+    spot = sequence._free_spot([(-6000, -2000), (1000, 5000), (8000, 12000)])
+    assert spot >= 5000 + gap and spot + sequence.ADDED_WIDTH_PS + gap <= 8000
 
 
 def test_step_ends():

@@ -192,3 +192,43 @@ def test_edge_errors_pairs_each_reference_edge():
     errors = loopcheck.edge_errors(ref, fdiv, 0, 11)
     assert errors[0] == pytest.approx(100e-12)
     assert errors[-1] == pytest.approx(10e-12)
+
+
+# progress of a long run
+
+def test_progress_pairs_edges_within_half_a_period():
+    import loop
+    assert "phase error +3100.0 ps" in loop.progress_line("progress: cycle 10 phase error -6900 ps vctrl 0.8 V")
+    assert "phase error -40.0 ps" in loop.progress_line("progress: cycle 20 phase error -40 ps vctrl 0.81 V")
+    assert "vctrl 0.8100 V" in loop.progress_line("progress: cycle 20 phase error -40 ps vctrl 0.81 V")
+
+
+def test_progress_garbled_line_fails():
+    import loop
+    with pytest.raises(RuntimeError, match="not understood"):
+        loop.progress_line("progress: cycle ten phase error")
+
+
+def test_preroll_echo_missing_fails():
+    import loop
+    assert loop.preroll_period("x\npreroll: period 1.0018E-08\n") == pytest.approx(10.018e-9)
+    with pytest.raises(RuntimeError, match="did not print"):
+        loop.preroll_period("no such line")
+
+
+# pre-roll correction
+
+def test_preroll_correction_raises_vctrl_for_a_slow_ring():
+    # 0.1 % long fdiv period at 2.8 GHz and 800 MHz/V: the ring is 2.797 GHz
+    dv = loopcheck.preroll_correction(10.01e-9, REF, 2.8e9, 800e6)
+    assert dv == pytest.approx(2.8e9 * (1 - 1 / 1.001) / 800e6, rel=1e-9)
+    assert dv == pytest.approx(3.4965e-3, rel=1e-4)
+    assert loopcheck.preroll_correction(9.99e-9, REF, 2.8e9, 800e6) < 0
+    assert loopcheck.preroll_correction(REF, REF, 2.8e9, 800e6) == 0
+
+
+def test_preroll_correction_rejects_garbled_input():
+    with pytest.raises(ValueError, match="positive"):
+        loopcheck.preroll_correction(10e-9, REF, 2.8e9, -800e6)
+    with pytest.raises(ValueError, match="positive"):
+        loopcheck.preroll_correction(float("nan"), REF, 2.8e9, 800e6)

@@ -1,4 +1,5 @@
 """Pump and force bench measurements"""
+import math
 import os
 import re
 import subprocess
@@ -213,3 +214,126 @@ def test_force_short_run_fails(tmp_path):
     code, fig = run("force_short", "benches/vcforce.sp", force_cells(0, 0), tmp_path, edit=shorten)
     assert code != 0
     assert "vcforce.error_mv_lo" not in fig
+
+
+BIAS_STUB = """
+.subckt bias en ib_ring ib_vtoi ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_div1 ib_div2 ib_c2c ib_cp
++ vswing vmid vlo vhi vdda vss
+iring vdda ib_ring dc 20u
+ivtoi vdda ib_vtoi dc 20u
+ibuf1 vdda ib_buf1 dc 20u
+ibuf2 vdda ib_buf2 dc 20u
+ibuf3 vdda ib_buf3 dc 20u
+ibuf4 vdda ib_buf4 dc 20u
+idiv1 vdda ib_div1 dc 20u
+idiv2 vdda ib_div2 dc 20u
+ic2c vdda ib_c2c dc 20u
+icp vdda ib_cp dc 20u
+vswing vswing vss 1.45
+vmid vmid vss 0.80
+vlo vlo vss 0.55
+vhi vhi vss 1.05
+.ends bias
+"""
+
+# C2 alone, so the slope of vctrl gives the current into it
+FILTER_C2_STUB = """
+.subckt lfilter vctrl vz vss
+c2 vctrl vss 2.5p
+rz vz vss 1g
+cz vz vss 1p
+.ends lfilter
+"""
+
+# the zero resistor onto a C1 large enough to hold vz
+FILTER_R_STUB = """
+.subckt lfilter vctrl vz vss
+r vctrl vz 3k
+c1 vz vss 1u
+c2 vctrl vss 2.5p
+.ends lfilter
+"""
+
+FORCE_CURRENT_STUB = """
+.subckt vcforce vctrl vz vmid vlo vhi force sel0 sel1 vdda vss
+ic vss vctrl dc {iforce}
+iz vss vz dc {iforce_z}
+.ends vcforce
+"""
+
+
+def lock_cells(filter_stub, iup, idn, ileak, iforce=0.0, iforce_z=0.0, iripple=0.0, pfd=None):
+    pump = PUMP_STUB.format(iup=iup, idn0=idn, idn_slope=0, ileak=ileak, iripple=iripple, rload=1e6)
+    force = FORCE_CURRENT_STUB.format(iforce=iforce, iforce_z=iforce_z)
+    stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
+    return (f"* stand-ins\n.include {stdcells}\n{pfd or cell('pfd.sp')}\n{BIAS_STUB}\n{filter_stub}\n"
+            f"{pump}\n{force}\n")
+
+
+def test_lock_known_currents(tmp_path):
+    # 100 uA each way, 1 uA leak into vctrl, 50 nA from the force into vctrl and 70 nA into vz
+    cells = lock_cells(FILTER_C2_STUB, 100e-6, 100e-6, 1e-6, 50e-9, 70e-9)
+    code, fig = run("lock_known", "benches/pump_lock.sp", cells, tmp_path)
+    assert code == 0
+    assert fig["pump_lock.icp_ua"] == pytest.approx(100, abs=2)
+    # The real pfd's UP and DN pulses differ by a few ps, so allow 0.7 fC at 100 uA.
+    assert fig["pump_lock.charge_fc"] == pytest.approx(10, abs=0.7)
+    assert fig["pump_lock.offset_ps"] == pytest.approx(100, abs=8)
+    assert fig["pump_lock.drift_fc"] == pytest.approx(0, abs=0.2)
+    assert fig["pump_lock.quiet_ua"] == pytest.approx(1.0, abs=0.01)
+    assert fig["pump_lock.force_na"] == pytest.approx(50, abs=0.5)
+    assert fig["pump_lock.force_vz_na"] == pytest.approx(70, abs=0.5)
+    # C2 and the 30 fF route carry all of the 1.05 uA, which the bench scales by its 2.555 pF
+    assert fig["pump_lock.slope_ua"] == pytest.approx(1.05 * 2.555 / 2.53, rel=0.01)
+
+
+def test_lock_resistor_current(tmp_path):
+    # a 2 uA leak out of vctrl, which settles 6 mV under vz across the 3 kOhm
+    cells = lock_cells(FILTER_R_STUB, 100e-6, 100e-6, -2e-6)
+    code, fig = run("lock_resistor", "benches/pump_lock.sp", cells, tmp_path)
+    assert code == 0
+    assert fig["pump_lock.charge_fc"] == pytest.approx(-20, abs=0.7)
+    assert fig["pump_lock.offset_ps"] == pytest.approx(-200, abs=10)
+    assert fig["pump_lock.quiet_ua"] == pytest.approx(-2.0, abs=0.02)
+    assert fig["pump_lock.above_vz_mv"] == pytest.approx(-6.0, abs=0.1)
+    assert fig["pump_lock.slope_ua"] == pytest.approx(0, abs=0.03)
+
+
+def test_lock_ripple(tmp_path):
+    # 20 uA at 100 MHz into R, C2 and the 30 fF route
+    cells = lock_cells(FILTER_R_STUB, 100e-6, 100e-6, 0, iripple=20e-6)
+    code, fig = run("lock_ripple", "benches/pump_lock.sp", cells, tmp_path)
+    assert code == 0
+    admittance = math.hypot(1 / 3e3, 2 * math.pi * 1e8 * 2.53e-12)
+    amplitude = 1e3 * 20e-6 / admittance
+    assert fig["pump_lock.ripple_100mhz_mv"] == pytest.approx(amplitude, rel=0.02)
+    assert fig["pump_lock.ripple_mv"] == pytest.approx(2 * amplitude, rel=0.03)
+    assert fig["pump_lock.charge_fc"] == pytest.approx(0, abs=0.7)
+
+
+def test_lock_dead_pump_fails(tmp_path):
+    cells = lock_cells(FILTER_R_STUB, 0, 0, 0)
+    code, fig = run("lock_dead", "benches/pump_lock.sp", cells, tmp_path)
+    assert code != 0
+    assert "pump_lock.charge_fc" not in fig
+
+
+def test_lock_stuck_feedback_fails(tmp_path):
+    def stick(lines):
+        return ["vfb fbs 0 0" if line.startswith("vfb ") else
+                "vfbl fbl 0 0" if line.startswith("vfbl ") else line for line in lines]
+
+    cells = lock_cells(FILTER_R_STUB, 100e-6, 100e-6, 0)
+    code, fig = run("lock_stuck", "benches/pump_lock.sp", cells, tmp_path, edit=stick)
+    assert code != 0
+    assert "pump_lock.charge_fc" not in fig
+
+
+def test_lock_short_run_fails(tmp_path):
+    def shorten(lines):
+        return [".tran 10p 30n 0 10p" if line.startswith(".tran") else line for line in lines]
+
+    cells = lock_cells(FILTER_R_STUB, 100e-6, 100e-6, 0)
+    code, fig = run("lock_short", "benches/pump_lock.sp", cells, tmp_path, edit=shorten)
+    assert code != 0
+    assert "pump_lock.charge_fc" not in fig

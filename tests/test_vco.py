@@ -91,3 +91,55 @@ def test_spread_rejects_bad_values():
         vco.spread_pct([800.0])
     with pytest.raises(ValueError):
         vco.spread_pct([800.0, float("nan")])
+
+
+def test_oscillator_top_keeps_the_real_bias_and_loads(tmp_path):
+    path = vco.oscillator_top(str(tmp_path / "top.sp"))
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("*")]
+    names = {words[0].lower() for words in lines}
+    print(f"top: {sorted(names)}")
+    assert set(vco.KEPT) | {"xload2"} <= names
+    assert not any(words[0][0].lower() in "vi" for words in lines)
+    bias = next(words for words in lines if words[0] == "xbias")
+    assert bias[-1] == "bias" and "vswing" in bias
+
+
+def test_cut_top_fails_on_a_missing_block(tmp_path):
+    with pytest.raises(RuntimeError, match="holds"):
+        vco.cut_top(str(tmp_path / "top.sp"), "cut", ("xbias", "xnone"), "vdda vss")
+
+
+LOG = """Circuit: vco band 4
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdda                                       1.8
+xosc.vswing                            1.44997
+xosc.d1p                                   1.6
+xosc.vtune                            0.626033
+vdda#branch                        -0.00854552
+
+Reference value :  0.00000e+00
+"""
+
+
+def test_starting_point_lists_block_nodes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG)
+    text = vco.starting_point(str(log))
+    print(text)
+    assert text == ".nodeset v(xosc.vswing)=1.44997 v(xosc.vtune)=0.626033"
+
+
+def test_starting_point_fails_without_a_solution(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: vco band 4\nError: no convergence\n")
+    with pytest.raises(RuntimeError, match="no initial"):
+        vco.starting_point(str(log))
+    log.write_text(LOG.replace("xosc.", "top."))
+    with pytest.raises(RuntimeError, match="lists no"):
+        vco.starting_point(str(log))

@@ -38,6 +38,7 @@ class Bench:
         self.status = None
         self.hook = None
         self.inwin_override = None
+        self.edge_counts = {}
 
     async def reset(self):
         dut = self.dut
@@ -48,6 +49,7 @@ class Bench:
         dut.wdata.value = 0
         dut.inwin.value = 0
         dut.edges.value = 0
+        dut.widths.value = 0
         dut.rst_n.value = 0
         for _ in range(3):
             await FallingEdge(dut.clk)
@@ -90,6 +92,11 @@ class Bench:
             self.trace.append((self.cycle, s))
         self.status = s
 
+        # rising and falling counts as the gain step judges them
+        if s["state"] in ("GAIN_LOW", "GAIN_HIGH") and s["phase"] == "JUDGE":
+            ctrl = dut.ctrl
+            self.edge_counts[s["state"]] = (int(ctrl.fdiv_count.value), int(ctrl.fdiv_count_fall.value))
+
         # inwin of the cycle being replayed now
         inwin = self.pending_inwin
         if self.inwin_override is not None:
@@ -100,10 +107,10 @@ class Bench:
         loop = self.loop
         loop.set_controls(s["bias_en"], s["ring_en"], s["loop_en"], s["band"], s["icp"], s["nsel"],
                           s["force"], s["vsel"])
-        edges = loop.reference_cycle()
+        pulses = loop.reference_pulses()
         if self.hook is not None:
-            edges = self.hook(self, s, edges)
-        dut.edges.value = sequence.pack_edges(edges)
+            pulses = self.hook(self, s, pulses)
+        dut.edges.value, dut.widths.value = sequence.pack_pulses(pulses)
         self.pending_inwin = int(loop.inwin)
         return s
 
@@ -191,12 +198,21 @@ async def lock_run(bench, p, rate, case, scale=1.0, loop=None, expect_lock=True,
     case.facts["bracket"] = choice["bracket"]
     case.check(s["band"] in choice["acceptable"],
                f"band {s['band']} chosen, nearer band is {choice['nearer']} (bracket {choice['bracket']})")
-    expect_low = sequence.expected_count(p, s["band"], "vlo", rate, sequence.GAIN_CYCLES, scale)
-    expect_high = sequence.expected_count(p, s["band"], "vhi", rate, sequence.GAIN_CYCLES, scale)
+    expect_low = sequence.expected_count(p, s["band"], "vlo", rate, sequence.GAIN_CYCLES, scale,
+                                         sequence.GAIN_EDGES)
+    expect_high = sequence.expected_count(p, s["band"], "vhi", rate, sequence.GAIN_CYCLES, scale,
+                                          sequence.GAIN_EDGES)
     expect_low += count_errors[0]
     expect_high += count_errors[1]
-    case.check(abs(low - expect_low) <= 1.5, f"vlo count {low}, model gives {expect_low:.2f}")
-    case.check(abs(high - expect_high) <= 1.5, f"vhi count {high}, model gives {expect_high:.2f}")
+    tolerance = sequence.GAIN_TOLERANCE
+    case.check(abs(low - expect_low) <= tolerance, f"vlo count {low}, model gives {expect_low:.2f}")
+    case.check(abs(high - expect_high) <= tolerance, f"vhi count {high}, model gives {expect_high:.2f}")
+    for state, total in (("GAIN_LOW", low), ("GAIN_HIGH", high)):
+        rising, falling = bench.edge_counts.get(state, (None, None))
+        case.facts[f"{state.lower()}_edges"] = [rising, falling]
+        if count_errors == (0, 0):
+            case.check(rising is not None and rising + falling == total and abs(rising - falling) <= 1,
+                       f"{state} rising {rising} and falling {falling} do not make the count {total}")
     case.check(s["icp"] == sequence.pump_code(high - low),
                f"icp {s['icp']}, rule gives {sequence.pump_code(high - low)} from {high} - {low}")
     return s
@@ -330,8 +346,9 @@ def make_cases():
         case.check(not calibrating, "lock high during recalibration")
     cases.append(("dr8_rate_write", rate_write))
 
-    # opposite one-count errors on the two gain counts
-    for name, errors in (("dr7_count_error_low_up", (1, -1)), ("dr7_count_error_low_down", (-1, 1))):
+    # one fdiv pulse added to one gain count and removed from the other
+    pulse = sequence.GAIN_EDGES
+    for name, errors in (("dr7_count_error_low_up", (pulse, -pulse)), ("dr7_count_error_low_down", (-pulse, pulse))):
         async def count_error(bench, case, errors=errors):
             p = load("ff")
             reference = Case("reference")

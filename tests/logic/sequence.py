@@ -9,12 +9,19 @@ PHASES = ("SETTLE", "COUNT", "HOLD", "JUDGE")
 NSEL = {20: 0, 24: 1, 28: 2}
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 192
-TRIM = 403
+GAIN_EDGES = 2
+
+# Both-edge counts sit within 2 max(d, 1 - d) edges of the model for fdiv's duty d (1.2 at
+# N = 20), where twice a rising count can be 2 off.
+GAIN_TOLERANCE = 1.25
+TRIM = 856
 CODES = (1, 31)
 ACQUIRE_LIMIT = 1000
 MAX_EDGES = 4
 PERIOD_PS = 10000
-EDGE_GAP_PS = 2500
+WIDTH_LIMIT_PS = 2 * PERIOD_PS
+ADDED_WIDTH_PS = 700
+EDGE_GAP_PS = 500
 
 # register address and value after reset
 RESET_VALUES = {0x0: 0x02, 0x1: 0x00, 0x2: 0x08, 0x3: 0x01, 0x4: 0x00, 0x5: 0x00, 0x6: 0x00, 0x7: 0x00,
@@ -61,6 +68,18 @@ def pack_edges(edges_s):
     return word
 
 
+def pack_pulses(pulses_s):
+    """Pack one cycle's fdiv pulses, (rise, high time) in s, as the testbench's edge and width words."""
+    ordered = sorted(pulses_s)
+    widths = 0
+    for index, (_, width) in enumerate(ordered):
+        picoseconds = int(round(width * 1e12))
+        if not 0 < picoseconds <= WIDTH_LIMIT_PS:
+            raise ValueError(f"fdiv high time {width:.3e} s is not between 0 and {WIDTH_LIMIT_PS} ps")
+        widths |= picoseconds << (16 * index)
+    return pack_edges([rise for rise, _ in ordered]), widths
+
+
 def pump_code(difference, trim=TRIM):
     """Pump code of the trim rule: trim / difference rounded to nearest, clipped."""
     if difference <= 0:
@@ -68,9 +87,10 @@ def pump_code(difference, trim=TRIM):
     return min(max((2 * trim + difference) // (2 * difference), CODES[0]), CODES[1])
 
 
-def expected_count(p, band, tap, rate, cycles, scale=1.0):
-    """fdiv cycles in a window of reference cycles with vctrl forced to a tap."""
-    return scale * params.frequency(p, band, p["taps_v"][tap]) * cycles / (rate * p["ref_hz"])
+def expected_count(p, band, tap, rate, cycles, scale=1.0, edges=1):
+    """fdiv cycles in a window of reference cycles with vctrl forced to a tap, times the
+    edges counted a cycle (2 for the gain counts)."""
+    return edges * scale * params.frequency(p, band, p["taps_v"][tap]) * cycles / (rate * p["ref_hz"])
 
 
 def expected_band(p, rate, scale=1.0, tolerance=2.0):
@@ -124,46 +144,55 @@ def out_of_range(p, rate, side):
     raise ValueError(f"side {side!r} is neither slow nor fast")
 
 
-def _free_spot(edges_ps):
-    """A time in the cycle at least EDGE_GAP_PS from every edge, or None."""
-    candidates = [e + PERIOD_PS // 2 for e in edges_ps] + [e - PERIOD_PS // 2 for e in edges_ps]
-    candidates += [(a + b) // 2 for a, b in zip(edges_ps, edges_ps[1:])]
-    for spot in candidates:
-        if 1000 <= spot <= PERIOD_PS - 1000 and all(abs(spot - e) >= EDGE_GAP_PS for e in edges_ps):
+def _free_spot(busy_ps, width=ADDED_WIDTH_PS, gap=EDGE_GAP_PS):
+    """Start of a pulse of the given width inside the cycle that keeps gap clear of every
+    busy (start, end) interval, or None."""
+    for spot in range(1000, PERIOD_PS - 1000 - width + 1, 100):
+        if all(spot + width + gap <= start or spot >= end + gap for start, end in busy_ps):
             return spot
     return None
 
 
 class CountError:
-    """Testbench hook that adds or removes one fdiv edge inside each gain count window."""
+    """Testbench hook that adds or removes one fdiv pulse (two edges) inside each gain count window."""
 
     START = 100
 
     def __init__(self, errors):
+        if any(abs(error) not in (0, GAIN_EDGES) for error in errors):
+            raise ValueError(f"count errors {errors} are not whole pulses of {GAIN_EDGES} edges")
         self.errors = dict(zip(("GAIN_LOW", "GAIN_HIGH"), errors))
         self.window = {}
         self.done = set()
+        self.previous = []
 
-    def __call__(self, bench, status, edges):
+    def __call__(self, bench, status, pulses):
+        pulses = self._change(status, pulses)
+        self.previous = [(rise - PERIOD_PS * 1e-12, width) for rise, width in pulses]
+        return pulses
+
+    def _change(self, status, pulses):
         state = status["state"]
         if state not in self.errors or status["phase"] != "COUNT":
             self.window.pop(state, None)
             if state not in self.errors:
                 self.done.clear()
-            return edges
+            return pulses
         self.window[state] = self.window.get(state, 0) + 1
         if state in self.done or self.window[state] < self.START:
-            return edges
+            return pulses
         error = self.errors[state]
-        if error < 0 and edges:
+        if error < 0 and pulses:
             self.done.add(state)
-            return sorted(edges)[1:]
+            return sorted(pulses)[1:]
         if error > 0:
-            spot = _free_spot(sorted(round(e * 1e12) for e in edges))
+            # keep the added pulse in fdiv's low time, clear of pulses still high from the last cycle
+            busy = [(round(rise * 1e12), round((rise + width) * 1e12)) for rise, width in self.previous + pulses]
+            spot = _free_spot(busy)
             if spot is not None:
                 self.done.add(state)
-                return sorted(list(edges) + [spot * 1e-12])
-        return edges
+                return sorted(list(pulses) + [(spot * 1e-12, ADDED_WIDTH_PS * 1e-12)])
+        return pulses
 
 
 def step_ends(trace):

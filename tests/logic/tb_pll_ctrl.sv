@@ -13,6 +13,7 @@ module tb_pll_ctrl;
     logic [3:0] addr = 4'h0;
     logic [7:0] wdata = 8'h00;
     logic [66:0] edges = '0;
+    logic [63:0] widths = '0;
     logic       fdiv = 1'b0;
 
     logic [7:0] rdata;
@@ -34,12 +35,14 @@ module tb_pll_ctrl;
 
     always #5000 clk = !clk;
 
-    // Replay the model's fdiv edges of one cycle as 700 ps pulses from the next rising clk edge
+    // Replay the model's fdiv pulses of one cycle from the next rising clk edge
+    // A pulse may end after the following clk edge, because the delayed assignments are
+    // queued independently.
     always @(posedge clk)
         for (int i = 0; i < 4; i++)
             if (i < edges[66:64]) begin
-                fdiv <= #(edges[16*i +: 16]) 1'b1;
-                fdiv <= #(edges[16*i +: 16] + 700) 1'b0;
+                fdiv <= #({16'd0, edges[16*i +: 16]}) 1'b1;
+                fdiv <= #({16'd0, edges[16*i +: 16]} + {16'd0, widths[16*i +: 16]}) 1'b0;
             end
 
     assign status = {ctrl.state, ctrl.phase, lock, lol, cal_fail, bias_en, ring_en, loop_en,

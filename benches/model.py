@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+import argparse
+import importlib.util
+import json
+import math
+import os
+import re
+import resource
+import sys
+
+# hold numpy to one thread, the bench's share of the machine
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+# keep the project root ahead of benches/, whose model.py would hide the package
+sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
+from model import loop, params, trim  # noqa: E402
+
+RTL = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
+COCOTB = os.path.join(ROOT, "tests", "logic", "run_cocotb.py")
+SETTLE_STEP_S = 1e-9
+SETTLE_WITHIN_S = 50e-12
+SETTLE_CYCLES = 600
+
+
+def cpu_minutes():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in used) / 60
+
+
+def rtl_parameter(name, path=RTL):
+    """Reset value of one of pll_ctrl's parameters."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+    found = re.findall(rf"parameter\s+(?:logic\s*\[[^\]]*\]|int)?\s*{name}\s*=\s*(?:\d+'d)?(\d+)", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: parameter {name} not found exactly once")
+    return int(found[0])
+
+
+def settle_time(p, n, band, code, vctrl, step=SETTLE_STEP_S, within=SETTLE_WITHIN_S, cycles=SETTLE_CYCLES):
+    """Time after a phase step until the error stays within the bound."""
+    sampled = loop.SampledLoop(p, n, band, code, vctrl, step)
+    errors = [sampled.phase_error_s] + [sampled.cycle() for _ in range(cycles)]
+    outside = [k for k, e in enumerate(errors) if abs(e) > within]
+    if not outside:
+        return 0.0
+    if outside[-1] >= cycles - 20:
+        return None
+    return (outside[-1] + 1) / p["ref_hz"]
+
+
+def logic_results(params_path, run_dir):
+    """Codes, counts and lock time that pll_ctrl chose in cocotb, by N."""
+    spec = importlib.util.spec_from_file_location("run_cocotb", COCOTB)
+    if spec is None or not os.path.exists(COCOTB):
+        raise SystemExit(f"model: {COCOTB} is missing, so the logic cannot run")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return chosen_codes(module.record(params_path, os.path.join(run_dir, "cocotb.json"), run_dir))
+
+
+def chosen_codes(record):
+    """Band, code, counts and lock time of each N from a cocotb record."""
+    if sorted(entry.get("n") for entry in record.get("rates", [])) != list(trim.DIVIDES):
+        raise ValueError("the cocotb record does not hold N = 20, 24 and 28")
+    chosen = {}
+    for entry in record["rates"]:
+        n = entry["n"]
+        locked = entry.get("locked") and not entry.get("cal_fail") and "lock" in entry.get("times_us", {})
+        if entry.get("problems") or not locked:
+            print(f"model: N = {n}: no lock in cocotb (cal_fail {entry.get('cal_fail')}, "
+                  f"problems {entry.get('problems')}), so no lock time", flush=True)
+        chosen[n] = {"band": entry["band"], "icp": entry["icp"], "count_vlo": entry["count_vlo"],
+                     "count_vhi": entry["count_vhi"],
+                     "lock_time_s": entry["times_us"]["lock"] * 1e-6 if locked and not entry.get("problems") else None}
+    return chosen
+
+
+def corner_rows(p, constant, cycles, chosen):
+    """Model figures of each N and the rows over N."""
+    per_n = {}
+    for n in trim.DIVIDES:
+        band, code = chosen[n]["band"], chosen[n]["icp"]
+        nominal = trim.nominal_case(p, n, band, code)
+        cases = [nominal] + trim.worst_cases(p, n, band, constant, cycles, edges=trim.GAIN_EDGES)
+        for case in cases:
+            case.update(loop.response(p, n, case["kvco"], case["current"]))
+        worst = cases
+        per_n[n] = {
+            "band": band, "code": code, "vctrl": nominal["vctrl"], "cases": cases,
+            "bandwidth_min_hz": min(min(c["crossover_hz"], c["bandwidth_3db_hz"]) for c in worst),
+            "bandwidth_max_hz": max(max(c["crossover_hz"], c["bandwidth_3db_hz"]) for c in worst),
+            "phase_margin_deg": min(c["phase_margin_deg"] for c in worst),
+            "settle_s": settle_time(p, n, band, code, nominal["vctrl"]),
+            "lock_time_s": chosen[n].get("lock_time_s"),
+        }
+    return per_n, over_n(per_n)
+
+
+def over_n(per_n):
+    """Rows: the worst of each figure over N."""
+    results = list(per_n.values())
+    rows = {
+        "bandwidth_min_mhz": loop.worst(results, lambda r: r["bandwidth_min_hz"], False)["bandwidth_min_hz"] / 1e6,
+        "bandwidth_max_mhz": loop.worst(results, lambda r: r["bandwidth_max_hz"], True)["bandwidth_max_hz"] / 1e6,
+        "phase_margin_deg": loop.worst(results, lambda r: r["phase_margin_deg"], False)["phase_margin_deg"],
+    }
+    if all(r["lock_time_s"] is not None for r in results):
+        rows["lock_time_us"] = loop.worst(results, lambda r: r["lock_time_s"], True)["lock_time_s"] * 1e6
+    return rows
+
+
+def report(per_n):
+    for n, r in per_n.items():
+        nominal = r["cases"][0]
+        print(f"model: N = {n}: band {r['band']}, code {r['code']}, lock vctrl {r['vctrl']:.3f} V, "
+              f"gain {nominal['kvco'] / 1e6:.0f} MHz/V", flush=True)
+        for case in r["cases"]:
+            print(f"model: N = {n} {case['case']:>7}: code {case['code']:6.2f}, "
+                  f"gain {case['kvco'] / 1e6:5.0f} MHz/V, crossover {case['crossover_hz'] / 1e6:.3f} MHz, "
+                  f"-3 dB {case['bandwidth_3db_hz'] / 1e6:.3f} MHz "
+                  f"({case['bandwidth_3db_hz'] / case['crossover_hz']:.3f} x), "
+                  f"phase margin {case['phase_margin_deg']:.1f} deg, peaking {case['peaking_db']:.2f} dB",
+                  flush=True)
+        if r["settle_s"] is None:
+            print(f"model: N = {n}: does not settle within {SETTLE_WITHIN_S * 1e12:.0f} ps in {SETTLE_CYCLES} "
+                  f"cycles after a {SETTLE_STEP_S * 1e9:.0f} ns step", flush=True)
+        else:
+            print(f"model: N = {n}: settles within {SETTLE_WITHIN_S * 1e12:.0f} ps {r['settle_s'] * 1e6:.3f} us "
+                  f"after a {SETTLE_STEP_S * 1e9:.0f} ns step", flush=True)
+        if r["lock_time_s"] is not None:
+            print(f"model: N = {n}: enable to lock {r['lock_time_s'] * 1e6:.2f} us", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--params", help="parameter file to use in place of the fit (not under sign-off)")
+    parser.add_argument("--run-dir")
+    parser.add_argument("--codes", help="cocotb record of `make cocotb` to use in place of a cocotb run "
+                        "(not under sign-off)")
+    parser.add_argument("--python-trim", action="store_true",
+                        help="take band and code from the trim rule in Python instead of cocotb (not under sign-off)")
+    args = parser.parse_args()
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    if signoff and (args.params or args.python_trim or args.codes):
+        raise SystemExit("model: under sign-off the parameters come from this corner's fit and the codes from cocotb")
+
+    # set up the run folder
+    if signoff:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd, vdd_logic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDD_LOGIC"])
+    else:
+        run_dir = os.path.abspath(args.run_dir or os.path.join(ROOT, "build", "model", args.corner))
+        header = netlist = None
+        vdd = vdd_logic = None
+    os.makedirs(run_dir, exist_ok=True)
+    params_path = os.path.join(run_dir, "params.json")
+    print(f"model: {args.corner} in {run_dir}", flush=True)
+
+    # fit the blocks at this corner
+    if args.params:
+        p = params.load(args.params)
+        params.dump(p, params_path)
+        print(f"model: parameters from {args.params} ({p['generator']})", flush=True)
+    else:
+        if not signoff:
+            from run_deck import prepare
+            from corner_header import CORNERS
+            header, netlist = prepare(run_dir, args.corner)
+            vdd, vdd_logic = CORNERS[args.corner]["vdd"], CORNERS[args.corner]["vdd_logic"]
+        try:
+            from model import fit
+        except ImportError as error:
+            raise SystemExit(f"model: the fit cannot run ({error})")
+        try:
+            p = params.validate(fit.fit_corner(run_dir, header, netlist, vdd, vdd_logic, args.corner))
+        except (RuntimeError, ValueError) as error:
+            raise SystemExit(f"model: the fit failed: {error}")
+        params.dump(p, params_path)
+        print(f"model: fit written to {params_path}, {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+    if p["corner"] != args.corner:
+        raise SystemExit(f"model: parameters are for {p['corner']}, not {args.corner}")
+
+    # codes and lock time from the logic
+    try:
+        constant = rtl_parameter("TRIM_RESET")
+        cycles = 4 * rtl_parameter("GAIN_LEN_RESET")
+    except ValueError as error:
+        raise SystemExit(f"model: {error}")
+    if args.python_trim:
+        chosen = {}
+        for n in trim.DIVIDES:
+            band = trim.band_search(p, n)
+            chosen[n] = {"band": band, "icp": trim.trimmed_code(p, n, band, constant, cycles, edges=trim.GAIN_EDGES)}
+            print(f"model: N = {n}: band {band} and code {chosen[n]['icp']} from the trim rule in Python "
+                  f"(trim {constant}, {cycles}-cycle counts of both edges), no lock time", flush=True)
+    else:
+        if args.codes:
+            try:
+                with open(args.codes) as f:
+                    chosen = chosen_codes(json.load(f))
+            except (OSError, ValueError) as error:
+                raise SystemExit(f"model: cannot read {args.codes}: {error}")
+        else:
+            chosen = logic_results(params_path, run_dir)
+        for n, r in chosen.items():
+            lock = "no lock" if r["lock_time_s"] is None else f"lock {r['lock_time_s'] * 1e6:.2f} us"
+            print(f"model: N = {n}: cocotb chose band {r['band']}, code {r['icp']} from counts "
+                  f"{r['count_vlo']} and {r['count_vhi']}, {lock}", flush=True)
+        print(f"model: cocotb done, {cpu_minutes():.2f} CPU-minutes so far", flush=True)
+    with open(os.path.join(run_dir, "codes.json"), "w") as f:
+        json.dump({str(n): r for n, r in chosen.items()}, f, indent=1)
+
+    # model rows
+    print(f"model: trim {constant}, {cycles}-cycle gain counts of both fdiv edges, worst case "
+          f"{', '.join(f'{trim.edge_error(n):.2f}' for n in trim.DIVIDES)} edges off each count at N = "
+          f"{', '.join(str(n) for n in trim.DIVIDES)}", flush=True)
+    per_n, rows = corner_rows(p, constant, cycles, chosen)
+    report(per_n)
+    print(f"model: {cpu_minutes():.2f} CPU-minutes", flush=True)
+    for name, value in rows.items():
+        if not math.isfinite(value):
+            raise SystemExit(f"model: {name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Tekquad loop model"""

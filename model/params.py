@@ -1,0 +1,184 @@
+"""Model parameter file"""
+import json
+import math
+
+import numpy as np
+
+BANDS = 16
+STRINGS = ("generator", "corner", "source")
+NUMBERS = ("ref_hz", "vdd", "vdd_logic")
+GROUPS = {
+    "taps_v": ("vmid", "vlo", "vhi"),
+    "filter": ("r_ohm", "c1_f", "c2_f"),
+    "vtoi": ("pole_hz",),
+    "divider": ("delay_s",),
+    "pfd": ("reset_s",),
+}
+POSITIVE = {("filter", "r_ohm"), ("filter", "c1_f"), ("filter", "c2_f"), ("vtoi", "pole_hz")}
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {value!r} is not finite")
+    return float(value)
+
+
+def _numbers(values, where, length=None):
+    if not isinstance(values, list):
+        raise ValueError(f"{where}: expected a list, got {type(values).__name__}")
+    if length is not None and len(values) != length:
+        raise ValueError(f"{where}: {len(values)} values, expected {length}")
+    return [_number(v, f"{where}[{k}]") for k, v in enumerate(values)]
+
+
+def _group(p, name):
+    if name not in p:
+        raise ValueError(f"missing key {name}")
+    if not isinstance(p[name], dict):
+        raise ValueError(f"{name}: expected an object")
+    return p[name]
+
+
+def validate(p):
+    """Check a parameter dict against the file contract and return it."""
+    if not isinstance(p, dict):
+        raise ValueError("parameters: expected a JSON object")
+
+    # check scalars
+    for key in STRINGS:
+        if key not in p:
+            raise ValueError(f"missing key {key}")
+        if not isinstance(p[key], str) or not p[key]:
+            raise ValueError(f"{key}: expected a non-empty string")
+    for key in NUMBERS:
+        if key not in p:
+            raise ValueError(f"missing key {key}")
+        if _number(p[key], key) <= 0:
+            raise ValueError(f"{key}: must be positive")
+
+    # check grouped numbers
+    for name, keys in GROUPS.items():
+        group = _group(p, name)
+        for key in keys:
+            if key not in group:
+                raise ValueError(f"missing key {name}.{key}")
+            value = _number(group[key], f"{name}.{key}")
+            if (name, key) in POSITIVE and value <= 0:
+                raise ValueError(f"{name}.{key}: must be positive")
+            if value < 0:
+                raise ValueError(f"{name}.{key}: must not be negative")
+
+    # check the band grid
+    if "bands" not in p:
+        raise ValueError("missing key bands")
+    bands = p["bands"]
+    if not isinstance(bands, list) or len(bands) != BANDS:
+        raise ValueError(f"bands: expected a list of {BANDS}")
+    seen = set()
+    for entry in bands:
+        if not isinstance(entry, dict):
+            raise ValueError("bands: each entry must be an object")
+        for key in ("band", "vctrl_v", "freq_hz"):
+            if key not in entry:
+                raise ValueError(f"missing key bands[].{key}")
+        band = entry["band"]
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+            raise ValueError(f"bands: band {band!r} is not a code 0 to {BANDS - 1}")
+        if band in seen:
+            raise ValueError(f"bands: band {band} appears twice")
+        seen.add(band)
+        where = f"bands[{band}]"
+        vctrl = _numbers(entry["vctrl_v"], where + ".vctrl_v")
+        freq = _numbers(entry["freq_hz"], where + ".freq_hz", len(vctrl))
+        if len(vctrl) < 2:
+            raise ValueError(f"{where}: needs two or more points")
+        if any(b <= a for a, b in zip(vctrl, vctrl[1:])):
+            raise ValueError(f"{where}: vctrl_v must rise")
+        if any(f <= 0 for f in freq):
+            raise ValueError(f"{where}: frequencies must be positive")
+
+    # check the pump table
+    pump = _group(p, "pump")
+    for key in ("code", "current_a"):
+        if key not in pump:
+            raise ValueError(f"missing key pump.{key}")
+    codes = pump["code"]
+    if not isinstance(codes, list) or len(codes) < 2:
+        raise ValueError("pump.code: needs two or more codes")
+    for c in codes:
+        if isinstance(c, bool) or not isinstance(c, int) or not 0 <= c <= 31:
+            raise ValueError(f"pump.code: {c!r} is not a code 0 to 31")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("pump.code: codes must rise")
+    currents = _numbers(pump["current_a"], "pump.current_a", len(codes))
+    if any(i < 0 for i in currents):
+        raise ValueError("pump.current_a: currents must not be negative")
+    return p
+
+
+def load(path):
+    """Read and check one corner's parameter file."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+    try:
+        p = json.loads(text, parse_constant=lambda name: float(name))
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from error
+    try:
+        return validate(p)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+
+
+def dump(p, path):
+    """Check and write a parameter file."""
+    validate(p)
+    with open(path, "w") as f:
+        json.dump(p, f, indent=1, allow_nan=False)
+        f.write("\n")
+
+
+def band_points(p, band):
+    for entry in p["bands"]:
+        if entry["band"] == band:
+            return np.asarray(entry["vctrl_v"], float), np.asarray(entry["freq_hz"], float)
+    raise ValueError(f"no band {band}")
+
+
+def _extend(x, xs, ys):
+    """Piecewise-linear interpolation, end segments extended."""
+    x = np.asarray(x, float)
+    y = np.interp(x, xs, ys)
+    low = (ys[1] - ys[0]) / (xs[1] - xs[0])
+    high = (ys[-1] - ys[-2]) / (xs[-1] - xs[-2])
+    y = np.where(x < xs[0], ys[0] + low * (x - xs[0]), y)
+    y = np.where(x > xs[-1], ys[-1] + high * (x - xs[-1]), y)
+    return float(y) if y.ndim == 0 else y
+
+
+def frequency(p, band, vctrl):
+    """Oscillator frequency of a band at vctrl, in Hz."""
+    vs, fs = band_points(p, band)
+    return _extend(vctrl, vs, fs)
+
+
+def gain(p, band, vctrl):
+    """Local oscillator gain of a band at vctrl (slope of its segment), in Hz/V."""
+    vs, fs = band_points(p, band)
+    slopes = np.diff(fs) / np.diff(vs)
+    index = np.clip(np.searchsorted(vs, np.asarray(vctrl, float), side="right") - 1, 0, len(slopes) - 1)
+    k = slopes[index]
+    return float(k) if np.ndim(k) == 0 else k
+
+
+def pump_current(p, code):
+    """Pump current of a code, in A. Code 0 is off."""
+    codes = np.asarray(p["pump"]["code"], float)
+    currents = np.asarray(p["pump"]["current_a"], float)
+    current = _extend(code, codes, currents)
+    return np.where(np.asarray(code) == 0, 0.0, current) if np.ndim(code) else (0.0 if code == 0 else current)

@@ -1,0 +1,133 @@
+"""Model parameter file"""
+import json
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import params  # noqa: E402
+
+# planning figures of the first transistor loop, per corner
+PLANNING = {
+    "tt": dict(scale=1.0, gain=0.286, r=3.0e3, cap=1.0, pole=60e6, delay=0.6e-9, vdd=1.8, vdd_logic=1.2),
+    "ss": dict(scale=0.93, gain=0.262, r=4.32e3, cap=1.1, pole=40e6, delay=0.8e-9, vdd=1.71, vdd_logic=1.14),
+    "ff": dict(scale=1.06, gain=0.299, r=2.04e3, cap=0.9, pole=90e6, delay=0.5e-9, vdd=1.89, vdd_logic=1.26),
+}
+
+
+def planning_params(corner="tt"):
+    """A parameter set from the planning numbers: band 4 near 2.8 GHz at tt, bands
+    about 4.4 % apart, and a gain about 4 % above its vmid value at 0.3 V and 4 %
+    below it at 1.3 V."""
+    c = PLANNING[corner]
+    vctrl = [0.3 + 0.1 * k for k in range(11)]
+    bands = []
+    for band in range(16):
+        centre = c["scale"] * 3.35e9 * 0.957 ** band
+        freq = [centre * (1 + c["gain"] * (v - 0.8) - 0.012 * (v - 0.8) ** 2) for v in vctrl]
+        bands.append({"band": band, "vctrl_v": vctrl, "freq_hz": freq})
+    unit = 16.5e-6 * 3.0e3 / c["r"]
+    codes = [1, 2, 4, 8, 16, 31]
+    return {
+        "generator": "tests/test_params.py planning_params (planning numbers, not a fit)",
+        "corner": corner, "source": "planning", "ref_hz": 1e8,
+        "vdd": c["vdd"], "vdd_logic": c["vdd_logic"],
+        "taps_v": {"vmid": 0.80, "vlo": 0.55, "vhi": 1.05},
+        "bands": bands,
+        "pump": {"code": codes, "current_a": [unit * k for k in codes]},
+        "filter": {"r_ohm": c["r"], "c1_f": 75e-12 * c["cap"], "c2_f": 2.5e-12 * c["cap"]},
+        "vtoi": {"pole_hz": c["pole"]},
+        "divider": {"delay_s": c["delay"]},
+        "pfd": {"reset_s": 0.15e-9},
+    }
+
+
+def write(tmp_path, p, name="params.json"):
+    path = tmp_path / name
+    path.write_text(json.dumps(p))
+    return str(path)
+
+
+def test_round_trip(tmp_path):
+    p = planning_params("ss")
+    path = str(tmp_path / "ss.json")
+    params.dump(p, path)
+    q = params.load(path)
+    assert q["filter"]["r_ohm"] == pytest.approx(4.32e3)
+    assert len(q["bands"]) == 16
+    print("params: dump and load agree")
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(ValueError, match="No such file"):
+        params.load(str(tmp_path / "absent.json"))
+
+
+def test_garbled_json(tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps(planning_params())[:-40])
+    with pytest.raises(ValueError, match="not JSON"):
+        params.load(str(path))
+
+
+@pytest.mark.parametrize("group,key", [(None, "ref_hz"), (None, "generator"), ("filter", "r_ohm"),
+                                       ("vtoi", "pole_hz"), ("divider", "delay_s"), ("taps_v", "vhi"),
+                                       ("pump", "current_a"), (None, "bands")])
+def test_missing_key(tmp_path, group, key):
+    p = planning_params()
+    del (p[group] if group else p)[key]
+    with pytest.raises(ValueError, match=f"missing key .*{key}"):
+        params.load(write(tmp_path, p))
+
+
+@pytest.mark.parametrize("value", ["NaN", "Infinity", "-Infinity"])
+def test_non_finite(tmp_path, value):
+    text = json.dumps(planning_params()).replace('"r_ohm": 3000.0', f'"r_ohm": {value}')
+    assert value in text
+    path = tmp_path / "nonfinite.json"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="not finite"):
+        params.load(str(path))
+
+
+def test_wrong_type(tmp_path):
+    p = planning_params()
+    p["filter"]["c1_f"] = "75p"
+    with pytest.raises(ValueError, match="not a number"):
+        params.load(write(tmp_path, p))
+
+
+def test_falling_band(tmp_path):
+    p = planning_params()
+    p["bands"][5]["vctrl_v"] = list(reversed(p["bands"][5]["vctrl_v"]))
+    with pytest.raises(ValueError, match="must rise"):
+        params.load(write(tmp_path, p))
+
+
+def test_band_missing(tmp_path):
+    p = planning_params()
+    p["bands"][3]["band"] = 4
+    with pytest.raises(ValueError, match="twice"):
+        params.validate(p)
+
+
+def test_frequency_interpolates_and_extends():
+    p = planning_params()
+    p["bands"][2] = {"band": 2, "vctrl_v": [0.4, 0.6, 1.0], "freq_hz": [2.0e9, 2.2e9, 2.3e9]}
+    assert params.frequency(p, 2, 0.5) == pytest.approx(2.1e9)
+    assert params.frequency(p, 2, 0.8) == pytest.approx(2.25e9)
+    assert params.frequency(p, 2, 0.3) == pytest.approx(1.9e9)
+    assert params.frequency(p, 2, 1.2) == pytest.approx(2.35e9)
+    assert params.gain(p, 2, 0.5) == pytest.approx(1e9)
+    assert params.gain(p, 2, 0.9) == pytest.approx(0.25e9)
+
+
+def test_pump_current_interpolates_in_code():
+    p = planning_params()
+    p["pump"] = {"code": [1, 2, 4, 8, 16, 31], "current_a": [16e-6, 33e-6, 66e-6, 132e-6, 264e-6, 500e-6]}
+    assert params.pump_current(p, 3) == pytest.approx(49.5e-6)
+    assert params.pump_current(p, 12) == pytest.approx(198e-6)
+    assert params.pump_current(p, 0) == 0.0
+    print("params: pump code 12 gives", params.pump_current(p, 12))

@@ -11,7 +11,7 @@ read_slang) and Icarus Verilog both read.
 | Port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | Reference clock, and reset (asserted low, released through a two-flop synchroniser) |
-| fdiv | in | Divided clock from div567, counted in its own clock domain |
+| fdiv | in | Divided clock from div567, counted on both edges in its own clock domain |
 | enable | in | Starts the sequence while high, and returns every output to its idle value when low |
 | inwin | in | From lockdet: the last reference cycle had both PFD pulses and a phase error inside the window |
 | sel, we, addr[3:0], wdata[7:0] | in | Register bus, written on the rising clk edge when sel and we are high |
@@ -38,11 +38,11 @@ so write them while enable is low, or follow them with a rate write.
 | 0x1 | status | read | 0x00 | Bit 0 lock, bit 1 lol, bit 2 cal_fail, bits 7:4 the state code of the sequence table |
 | 0x2 | band | read | 0x08 | Band code |
 | 0x3 | icp | read | 0x01 | Pump code |
-| 0x4, 0x5 | count_vlo | read | 0 | Last gain count at vlo, bits 7:0 and 11:8 |
-| 0x6, 0x7 | count_vhi | read | 0 | Last gain count at vhi, bits 7:0 and 11:8 |
+| 0x4, 0x5 | count_vlo | read | 0 | Last gain count at vlo in fdiv edges (rising and falling), bits 7:0 and 11:8 |
+| 0x6, 0x7 | count_vhi | read | 0 | Last gain count at vhi in fdiv edges (rising and falling), bits 7:0 and 11:8 |
 | 0x8 | search_len | read, write | 64 | Reference cycles of a band search count |
 | 0x9 | gain_len | read, write | 48 | Gain count length in units of four reference cycles (192 cycles) |
-| 0xA, 0xB | trim | read, write | 403 | Trim constant, bits 7:0 and 11:8 |
+| 0xA, 0xB | trim | read, write | 856 | Trim constant for counts of both edges, bits 7:0 and 11:8 |
 | 0xC | settle | read, write | 16 | Settling cycles after each band or tap change |
 
 ## Sequence
@@ -58,8 +58,8 @@ four cycles with the gate closed and then judges the count in one cycle.
 | 2 | RING | 50 | bias_en, ring_en |
 | 3 | SEARCH | four steps of 87 | bias_en, ring_en, force, vsel 00, band under test |
 | 4 | ZERO | 87, only when the search ends between codes 0 and 1 | as SEARCH, band 0 |
-| 5 | GAIN_LOW | 215 | bias_en, ring_en, force, vsel 01, chosen band |
-| 6 | GAIN_HIGH | 215 | bias_en, ring_en, force, vsel 10, chosen band |
+| 5 | GAIN_LOW | 215 | bias_en, ring_en, force, vsel 01, chosen band, both fdiv edges counted |
+| 6 | GAIN_HIGH | 215 | bias_en, ring_en, force, vsel 10, chosen band, both fdiv edges counted |
 | 7 | TRIM | 17 | bias_en, ring_en, force, vsel 00 |
 | 8 | ACQUIRE | until lock, at most 1000 | bias_en, ring_en, loop_en, icp |
 | 9 | LOCKED | while in lock | as ACQUIRE, lock |
@@ -72,8 +72,8 @@ RING, so calibration after a rate write takes 795 cycles before acquisition.
 
 ### Band search
 
-The search counts fdiv for 64 cycles with vctrl forced to vmid, so a band at
-the target reads 64 whatever the rate. It is a successive approximation from
+The search counts the rising edges of fdiv for 64 cycles with vctrl forced to
+vmid, so a band at the target reads 64 whatever the rate. It is a successive approximation from
 code 8: a bit is kept while the band is fast enough (count at least 64). After
 four counts the search has counted the fastest band that is too slow and the
 slowest band that is fast enough, because those are the last failing and the
@@ -89,23 +89,39 @@ band 15 is kept.
 
 ### Gain measurement and pump trim
 
-fdiv is counted for 192 cycles at vlo and at vhi in the chosen band. If the
-target count (192) is not between the two counts, cal_fail is set, the
-sequence stops in FAILED with the pump off and the force released. Only a
-rate write, or enable taken low and high again, starts it again.
+fdiv is counted on both its rising and its falling edges for 192 cycles at
+vlo and at vhi in the chosen band, so a band at the target reads 384. If
+that target is not between the two counts, cal_fail is set, the sequence
+stops in FAILED with the pump off and the force released. Only a rate write,
+or enable taken low and high again, starts it again.
 
-With c the fdiv cycles in a window of W reference cycles, the oscillator gain
-is Kvco = (c_hi - c_lo) N f_ref / (W (v_hi - v_lo)). The crossover of the loop
-is about Icp R Kvco C1 / (2π N (C1 + C2)), so the pump code for a given crossover
-does not depend on N:
+| Count | Edges | Window | Target |
+|---|---|---|---|
+| Band search | rising | search_len cycles (64) | search_len (64) |
+| Gain, vlo and vhi | rising and falling | 4 gain_len cycles (192) | 8 gain_len (384) |
+
+Counting both edges halves the quantisation of the window ends. A rising
+count is always less than one edge from the exact count. With fdiv high for
+a fraction d of its period the sum is less than 2 max(d, 1 - d) edges from
+it, and div567 holds fdiv high for 2 of 5, 3 of 6 and 3 of 7 of its clocks,
+so the bound is 1.2, 1.0 and 1.14 edges at N = 20, 24 and 28 against 2 for
+twice a rising count.
+
+With c the fdiv edges in a window of W reference cycles, the oscillator gain
+is Kvco = (c_hi - c_lo) N f_ref / (2 W (v_hi - v_lo)). The crossover of the
+loop is about Icp R Kvco C1 / (2π N (C1 + C2)), so the pump code for a given
+crossover does not depend on N:
 
 code = trim / (c_hi - c_lo), rounded to nearest and clipped to 1 to 31
 
-with trim = 2π f_c W (v_hi - v_lo) (C1 + C2) / (f_ref R I_unit C1). The reset
-value 403 gives f_c = 3.2 MHz with W = 192, v_hi - v_lo = 0.5 V,
-R = 3 kΩ, I_unit = 16.5 µA, C1 = 75 pF and C2 = 2.5 pF. Because the pump unit
-is referenced to rsil, R I_unit and so the trim hold at every corner. If you
-change gain_len, scale trim with it.
+with trim = 4π f_c W (v_hi - v_lo) (C1 + C2) / (f_ref R I_unit C1). The reset
+value 856 gives f_c = 3.40 MHz by this formula with W = 192,
+v_hi - v_lo = 0.5 V, R = 3 kΩ, I_unit = 16.5 µA, C1 = 75 pF and C2 = 2.5 pF.
+It was chosen with the model's trim study, which places the lowest crossover
+or -3 dB frequency and the highest one of the worst trim combinations as far
+inside the bandwidth limits as it can over the fitted corners. Because the
+pump unit is referenced to rsil, R I_unit and so the trim hold at every
+corner. If you change gain_len, scale trim with it.
 
 The division is sequential: one cycle tests for a quotient of 32 or more,
 which saturates the code at 31, and five restoring steps give the quotient
@@ -133,18 +149,26 @@ clears lock and the history. With loop_en low the PFD gives no pulses, so a
 window detector alone would read in lock during calibration. lockdet itself
 also reports outside in any cycle without both pulses.
 
-## Frequency counter
+## Frequency counters
 
 fdiv reaches about 280 MHz in the fastest band at ff, so it cannot be counted
-by sampling with clk. A 12-bit counter is clocked by fdiv itself, and a gate
-from the clk domain reaches it through a two-flop synchroniser in the fdiv
-domain. The counter is cleared asynchronously from the clk domain while the
-gate is closed, so a stopped fdiv cannot leave a stale count, and the clear is
-released one cycle before the gate opens. The count is read after the gate
-has been closed for four clk cycles. The last count can land two fdiv periods
-after the gate closes, so the read is safe for fdiv above 50 MHz (1.4 GHz at
-N = 28). For timing, fdiv is a 300 MHz clock, and the paths from gate to the
-synchroniser and from the counter to the clk domain are asynchronous.
+by sampling with clk. Two 12-bit counters are clocked by fdiv itself, one on
+its rising and one on its falling edge. The gate from the clk domain reaches
+each of them through its own two-flop synchroniser, clocked on the same edge
+as its counter. The falling counter must not take the rising synchroniser's
+output, because both counters would then open and close on rising edges and
+the sum would be exactly twice the rising count. The band search reads the
+rising counter alone, and the gain steps read the sum of the two, which
+saturates at 4095 (it reaches about 1100 at the reset gain_len).
+
+Both counters are cleared asynchronously from the clk domain while the gate
+is closed, so a stopped fdiv cannot leave a stale count, and the clear is
+released one cycle before the gate opens. The counts are read after the gate
+has been closed for four clk cycles. The last count of either counter can
+land two fdiv periods after the gate closes, so the read is safe for fdiv
+above 50 MHz (1.4 GHz at N = 28). For timing, fdiv is a 300 MHz clock on
+both edges, and the paths from gate to the two synchronisers and from the
+counters to the clk domain are asynchronous.
 
 ## Verification
 
@@ -160,15 +184,18 @@ The logic bench runs pll_ctrl in Icarus Verilog under cocotb, with the loop
 closed around the analog model (model/analog.py) of the parameter files
 tests/cases/params_tt.json, params_ss.json and params_ff.json. Each reference
 cycle the model takes the logic's outputs, runs the oscillator, the dividers,
-the PFD, the pump and the filter for 10 ns, and gives back the fdiv edges,
-which the testbench replays as 700 ps pulses in the next cycle, and inwin,
-which it drives one cycle later (a 150 ps window). The bench prints each
+the PFD, the pump and the filter for 10 ns, and gives back the fdiv rising
+edges, which the testbench replays in the next cycle, and inwin, which it
+drives one cycle later (a 150 ps window). Each pulse stays high for div567's
+high time at the oscillator frequency of the moment (8 oscillator cycles at
+N = 20 and 12 at N = 24 and 28), so the falling edges fall where the divider
+puts them and the falling count differs from the rising one. The bench prints each
 case's result and counts the failures. A case that fails stays in the list.
 
 | Case | What must happen |
 |---|---|
 | registers | Reset values read back, writable registers take a write, read-only ones keep their value, a rate of 3 is ignored |
-| lock_{tt,ss,ff}_n{20,24,28} | Lock within 15 µs of enable without cal_fail and hold for 2 µs, the nearer bracketing band kept, both gain counts within 1.5 of the model's, icp equal to the trim rule on the counts read back, lock never high with loop_en low |
+| lock_{tt,ss,ff}_n{20,24,28} | Lock within 15 µs of enable without cal_fail and hold for 2 µs, the nearer bracketing band kept, both gain counts within 1.25 edges of the model's, each the sum of a rising and a falling count at most one apart, icp equal to the trim rule on the counts read back, lock never high with loop_en low |
 | grid_n{20,24,28}_step{0..3} | As above at tt with the band grid raised by 0, ¼, ½ and ¾ of the band spacing at the target |
 | r1_band_zero_counted | Band 0 at 3.09 GHz and band 1 at 2.75 GHz at vmid: band 1 kept, lock at 2.8 GHz without cal_fail |
 | r1_band_zero_kept | Band 0 at 2.86 GHz and band 1 at 2.62 GHz at vmid: band 0 kept, lock |
@@ -176,7 +203,7 @@ case's result and counts the failures. A case that fails stays in the list.
 | r2_slip_sets_lol | After lock, the output 0.5 % slow with vctrl held at its limit: lol within 4 µs, lock low, restart at the band search with the bias on |
 | acquire_limit_sets_lol | From release, the output 4 % slow with vctrl held: no lock, lol 1000 cycles after release, restart |
 | dr8_rate_write | Lock at N = 20, then a rate write for N = 28: lock drops within 3 cycles and returns within 15 µs of the write, the bias stays on |
-| dr7_count_error_low_up, dr7_count_error_low_down | One fdiv edge added to one gain count and removed from the other (both ways) at ff, N = 28: the counts move by exactly that, icp follows the rule, lock |
+| dr7_count_error_low_up, dr7_count_error_low_down | One fdiv pulse (two edges) added in the low time to one gain count and removed from the other (both ways) at ff, N = 28: the counts move by exactly two, icp follows the rule, lock |
 | dr21_lock_low_in_calibration | inwin driven high whenever loop_en is low: lock stays low until 30 cycles after release, then lock |
 
 A chosen band passes when it is the nearer of the two bands that bracket the
