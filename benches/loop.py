@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop"""
 import argparse
+import importlib.util
 import math
 import os
 import resource
@@ -21,9 +22,6 @@ from run_deck import ROOT, prepare  # noqa: E402
 RATES = {2000: (5, 0, 0), 2400: (6, 1, 0), 2800: (7, 0, 1)}
 REF_PERIOD = 10e-9
 VMID, VLO, VHI = 0.80, 0.55, 1.05
-R_FILTER = 3e3
-I_UNIT = 16.5e-6
-CROSSOVER = 3.2e6
 STROBE_LOAD = "60f"
 SEARCH_RANGE = (1.5e9, 6.0e9)
 
@@ -253,9 +251,18 @@ class Loop:
             raise RuntimeError(f"oscillator gain {chord:.3e} Hz/V is not positive")
         return curve, chord
 
-    def pump_code(self, kvco):
-        icp = self.n * 2 * math.pi * CROSSOVER / (kvco * R_FILTER)
-        return max(1, min(31, round(icp / I_UNIT)))
+    def pump_code(self, chord):
+        """The code the logic's trim gives for gain counts at vlo and vhi in
+        this band: both fdiv edges over the gain window, without count error."""
+        sys.path.insert(0, os.path.dirname(HERE))
+        from model import trim
+        bench = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "model.py"))
+        model_bench = importlib.util.module_from_spec(bench)
+        bench.loader.exec_module(model_bench)
+        constant = model_bench.rtl_parameter("TRIM_RESET")
+        cycles = 4 * model_bench.rtl_parameter("GAIN_LEN_RESET")
+        difference = trim.GAIN_EDGES * cycles * chord * (VHI - VLO) / (self.n / REF_PERIOD)
+        return trim.rtl_code(constant, round(difference))
 
     # decks
 
@@ -289,7 +296,8 @@ class Loop:
         env = dict(os.environ)
         env.setdefault("SPICE_USERINIT_DIR", os.path.join(HERE, "spiceinit"))
         log = []
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=self.run_dir, env=env, text=True,
+        # line-buffer ngspice, which otherwise holds its progress lines until it exits
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path], cwd=self.run_dir, env=env, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         for line in process.stdout:
             log.append(line)

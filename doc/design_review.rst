@@ -5,9 +5,12 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who were given only the specification, the plan and the limits. They
 worked concrete cases through it and reported the faults below, each with a
 failing case. A second reading of the plan and specification added the cases
-R1 to R3; nothing was simulated for them. The table gives the fix and the test
-or run that covers each finding, and the last column says whether that test
-has been run on the current design.
+R1 to R3. After the first transistor loop, its netlists, benches and runs
+were read as a design review, and the revised plan was given to one
+reviewer with only the specification, the plan, the limits and the measured
+figures (DR10 to DR23). The table gives the fix and the test or run that
+covers each finding, and the last column says what has been run on the
+current design and where it came from.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +33,7 @@ has been run on the current design.
        280 MHz.
      - Rows range_low and range_high at every corner (vco bench); the div2
        bench at ff up to 5.5 GHz.
-     - Run on the schematic at tt, ss and ff by sign-off: the lowest frequency is 1.58 GHz (ff) and the highest 3.39 GHz (ss); at tt the bank spans 1.26 to 4.34 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. Not yet run on an extracted ring.
+     - Run on the schematic with the oscillator bench, now fed by the bias block and loaded by the real next stages (`python3 benches/vco.py`, by hand): the lowest frequency is 1.58 GHz (ff) and the highest 3.44 GHz (ss), and at tt the bank spans 1.26 to 4.35 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. Not yet run on an extracted ring.
    * - DR2
      - With 3 kΩ, 50 pF and 2 pF the zero moves to 1.73 MHz at ff, and the
        sampled phase margin falls to 54.7°.
@@ -40,8 +43,7 @@ has been run on the current design.
        phase margin computed at each corner's passives with the trim error.
      - Row phase_margin at every corner, and a model test at ff with the
        pump code one and two steps off the trimmed code.
-     - The filter is built with these values. The model is not built, so
-       the row and the test are not run.
+     - The filter is built with these values, and the fit measures R = 3.0 kΩ, C1 = 75.2 pF and C2 = 2.61 pF at tt. The model bench gives a phase margin of 66.2° at tt, 63.4° at ss and 63.2° at ff at the worst trim combination (hand runs on the committed parameter files). The model test with the pump code one and two steps off runs in pytest (tests/test_model_loop.py).
    * - DR3
      - A one-sided binary band search keeps a band that cannot reach the
        target (band b at 3.00 GHz, b+1 at 2.78 GHz at vmid, target 2.80 GHz).
@@ -51,8 +53,7 @@ has been run on the current design.
        and vhi counts; 64-cycle counts.
      - cocotb cases with the band grid shifted across one spacing; row
        lock_time.
-     - The logic is not built. The loop bench's own band search keeps the
-       nearer bracketing band (run at tt).
+     - The logic bench (`benches/logic.py`) shifts the band grid across one spacing in four steps at each rate, with the tt, ss and ff parameter files; all 32 cases pass in a hand run. The loop bench's own search also keeps the nearer bracketing band.
    * - DR4
      - A cmlbuf output high at vdda saturates div2's lower clock pair; an
        emitter-follower shift leaves -0.10 V for the tail at ss and -40 °C.
@@ -72,7 +73,7 @@ has been run on the current design.
        a triode replica and scales the tail with it.
      - The vco bench prints the gain at five points of the window; a model
        test checks the trimmed crossover against the local gain.
-     - The vco bench, run at tt, ss and ff by sign-off, gives a gain of 710 to 847 MHz/V with a spread of at most 1.3 % over the window. The model test is not built.
+     - The oscillator bench with the bias block gives a gain spread of 0.53 % at tt, 2.26 % at ss and 1.36 % at ff, and 5.85 % at the ff, 110 °C, 1.71 V crossing, which is listed in the failure notes. The model's worst trim combination takes the local gain at its extremes between vlo and vhi.
    * - DR6
      - At a 4.2 MHz crossover the closed-loop -3 dB frequency is 6.2 to
        6.8 MHz, which fails the bandwidth row as datasheets read it.
@@ -80,7 +81,7 @@ has been run on the current design.
      - The bandwidth figures take the least and greatest of both the
        crossover and the -3 dB frequency; the crossover target is 3.5 MHz.
      - Rows bandwidth_low and bandwidth_high.
-     - The model is not built, so the rows are not run.
+     - The model bench prints the crossover, -3 dB frequency and peaking for each N. At the worst trim combination the least and greatest of them are 3.30 and 5.31 MHz at tt, 3.19 and 5.67 MHz at ss, and 3.41 and 5.56 MHz at ff (model, hand runs on the committed parameter files). The -3 dB frequency is 1.46 to 1.64 times the crossover, which DR16 follows up.
    * - DR7
      - Two 128-cycle gain counts give the gain to ±13 %, and a ladder tap
        cannot settle 52 pF to half a count in 0.16 µs.
@@ -89,7 +90,7 @@ has been run on the current design.
        during calibration.
      - A cocotb and model case with opposite ±1-count errors; the vcforce
        bench at ss reading vctrl 160 ns after each force step.
-     - The vcforce bench at ss reads 0.82 mV (vlo) and 0.78 mV (vhi) of error 160 ns after each step, on the schematic. The logic and the model are not built, so the count-error case is not run.
+     - The vcforce bench at ss reads 0.82 mV (vlo) and 0.78 mV (vhi) of error 160 ns after each step, on the schematic. The cocotb cases with opposite count errors on the two gain counts pass, and the model's worst combination includes one count at each end.
    * - DR8
      - Nothing returned the logic to calibration after a rate write or a
        band drift with temperature.
@@ -98,7 +99,7 @@ has been run on the current design.
        restarts the sequence at the band search with the bias left on.
      - A cocotb case that locks at N = 20, writes N = 28 and expects lock
        within 15 µs; a model case that moves the band 2.5 % after lock.
-     - The logic and the model are not built, so neither case is run.
+     - The cocotb case that locks at N = 20, writes N = 28 and must lock again within 15 µs passes (8.7 µs with the first parameter set). The model case that moves the band 2.5 % after lock is not built.
    * - DR9
      - The current-steering pump draws 2 × Icp × vdda at all times, the
        whole of its budget line.
@@ -114,9 +115,7 @@ has been run on the current design.
      - When the search ends between codes 0 and 1, count band 0 as well and
        keep the nearer band. The extra count fits in the lock-time margin.
      - A cocotb case with that band grid, which must lock without cal_fail.
-     - The logic is not built; the rule is in its description and the case
-       is on the pending list. The loop bench's own search counts both
-       bracketing bands, band 0 included.
+     - The cocotb case with band 1 at 2.75 GHz and band 0 at 3.09 GHz at vmid locks at 2.8 GHz without cal_fail, and a second case with band 0 the nearer one keeps band 0 (logic bench).
    * - R2
      - A frequency-count lock detector cannot see a loop that slips a cycle
        every 2 µs with vctrl at its limit, nor the 50 ps lock criterion.
@@ -126,8 +125,7 @@ has been run on the current design.
        lock on repeated slips even when they are not consecutive.
      - A cocotb case with the output 0.5 % slow, which must report loss of
        lock; a transistor case of the window detector.
-     - The logic and the detector are not built; the rule is in the logic's
-       description and the case is on the pending list.
+     - The cocotb case with the output 0.5 % slow and vctrl at its limit sets lol 0.15 µs after the shift (logic bench). The logic takes lock from lockdet's inwin, which the model drives in cocotb; the lockdet circuit itself is not built.
    * - R3
      - Count errors of one on each gain count, code rounding and a local gain
        10 % below the mean take the crossover to 2.92 MHz, and the row
@@ -138,4 +136,138 @@ has been run on the current design.
        error, code rounding and control voltage.
      - The vco bench's gain spread; the model's bandwidth rows at the worst
        combination.
-     - The gain spread is at most 1.3 % at tt, ss and ff (vco bench). The bandwidth rows at the worst combination wait for the model.
+     - The model bench computes the bandwidth and phase-margin rows at the worst combination of one count at each end, the logic's own rounding and the local gain over the control window (model/trim.py). See DR16 for the figures.
+   * - DR10
+     - The whole transistor loop costs about 27 ms a step, 68 CPU-minutes at
+       tt and 82 at ff, so lock on transistors cannot run at every corner
+       under sign-off, and CI took 66 minutes with tt alone.
+     - high
+     - The specification's two-run substitute at every corner: a settling
+       run with the oscillator and dividers behavioural and fitted at that
+       corner, and ten reference cycles on transistors. `make loop` keeps the
+       whole loop.
+     - Rows lock_typical, lock_every_corner, lock_count, lock_correction and
+       model_agreement at tt, ss and ff (loop bench); `make loop` at ss.
+     - STATUS_DR10
+   * - DR11
+     - The oscillator bench fed vtoi from an ideal 20 µA and vswing and
+       loaded stages 2 and 4 with 20 fF, so the range rows and the loop's
+       preset were not those of the product (30 mV off at ss).
+     - high
+     - The oscillator bench is cut from the top level: the bias block feeds
+       every current and vswing, stage 2's buffer drives div2 and stage 4's
+       the dummy, and I and Q see the strobe path's 60 fF.
+     - Rows range_low, range_high and band_overlap at every corner; the ten
+       transistor cycles' measured start.
+     - STATUS_DR11
+   * - DR12
+     - The planted tail slip gave no operating point in the ringcell deck at
+       ff and -40 °C, so the fault was not caught there.
+     - medium
+     - The deck reaches an operating point for any tail width: 1 TΩ rshunt,
+       gmin then source stepping and a supply ramp as the last resort, and
+       each AC gain point checked against the DC sweep.
+     - Fault ring_tail_triode at every corner.
+     - On patched copies with `signoff sim` (by hand) the tail margin reads -126 to -256 mV at tt, ss and ff at -40 and 110 °C, with no crash, and the load fault reads a gain of 0.69 to 1.16. The clean deck keeps its figures. STATUS_DR12
+   * - DR13
+     - 2.8 GHz needs band 1 of 16 at ss, and an extracted ring runs slower.
+     - medium
+     - Remove the fixed 15 fF per node first, then the bank switches' off
+       capacitance, if the extracted ring misses range_high at ss.
+     - range_high at ss on the extracted ring.
+     - Not run: the ring is not drawn. With the bias block and real loads the schematic's highest frequency at ss is 3.44 GHz.
+   * - DR14
+     - vtoi's amplifiers sit inside the loop, and the lock transient creeps
+       back with the filter zero's time constant, so a model without them
+       mispredicts peaking and settling.
+     - low
+     - The model includes vtoi's measured response and the zero, and prints
+       the time to settle within 50 ps.
+     - model_agreement at every corner.
+     - The model takes vtoi as one pole fitted below its peak (101 MHz at tt, 53 MHz at ss, 158 MHz at ff) and prints 0.41 to 0.42 µs to settle within 50 ps at tt. vtune's response peaks at 1.9 to 2.1 times its DC value at tt and ff, which the pole leaves out and the failure notes list. STATUS_DR14
+   * - DR15
+     - `make loop` ran over an hour and printed nothing on the way.
+     - low
+     - It prints the phase error and vctrl every ten reference cycles.
+     - Read in a run of `make loop`.
+     - Read in `make loop CORNER=ss`, which printed a line every ten cycles with the phase error, vctrl and the CPU time so far.
+   * - DR16
+     - With the -3 dB frequency at 1.6 to 1.75 times the crossover, the
+       bandwidth rows leave the crossover only about ±5 %, less than the
+       trim's own errors.
+     - high
+     - The gain counts count both fdiv edges, which halves their
+       quantisation, and the trim constant was set from the model's trim
+       study to 856.
+     - Rows bandwidth_low, bandwidth_high and phase_margin at the worst trim
+       combination at tt, ss and ff.
+     - The model measures the ratio at 1.46 to 1.64. With rising-edge counts bandwidth_low read 2.94 MHz at tt and 2.87 MHz at ss. The trim study's attempts are in the failure notes. With both edges the rows read 3.19 to 5.67 MHz over the corners (model, hand runs on the committed parameter files). STATUS_DR16
+   * - DR17
+     - The ten transistor cycles started at the settling run's vctrl begin
+       where the fitted oscillator, not the ring, makes the target, and 1 mV
+       leaves about 10 ps at the tenth edge.
+     - high
+     - One fdiv period of open-loop pre-roll from a known divider state
+       measures the ring's own error, vctrl is corrected and the pre-roll run
+       again while it is over 2 mV, and the model starts from the measured
+       error.
+     - model_agreement and lock_correction at tt, ss and ff.
+     - STATUS_DR17
+   * - DR18
+     - Ring cycles counted between fdiv edges are exactly N whenever the
+       dividers work, so a count reads 0 for an open loop 1 % off.
+     - medium
+     - count_error counts ring cycles between reference edges 1 and 11 from
+       interpolated crossings, less 10 N. correction_pct is net of the
+       open-loop drift.
+     - A test of the count on known traces, and lock_count at every corner.
+     - tests/test_loopcheck.py runs in pytest: a locked ring reads 0, a ring 0.2 % off either way reads 1, a wrong ratio reads 10 or more, and an open loop 0.2 % off reads a correction of 0. STATUS_DR18
+   * - DR19
+     - The ten transistor cycles alone take 14 to 17.5 CPU-minutes, and the
+       plan's caps came to 192 of 200 CPU-minutes before several benches.
+     - medium
+     - Band search, preset and fits share one set of ring runs in the loop
+       bench, and every bench prints its CPU time.
+     - Each bench's CPU time in the closing note.
+     - STATUS_DR19
+   * - DR20
+     - Four stages in a row leave the crossed return on o4 about 16 fF longer,
+       some 3.5° of quadrature error.
+     - medium
+     - Equal wiring on every stage output, a 2 × 2 ring or the order 1, 4,
+       2, 3.
+     - Row quadrature of the ring core, and iq_error.
+     - Not run: the ring is not drawn.
+   * - DR21
+     - With loop_en low the PFD gives no pulses, so a plain window reads in
+       lock during calibration and through a recalibration.
+     - medium
+     - Lock counters run only while monitoring, every restart clears lock and
+       the history, and lockdet reports outside without both pulses.
+     - cocotb cases: lock low through calibration and dropping at a rate
+       write.
+     - Both cases pass in the logic bench, and every lock case also checks that lock is never high with loop_en low.
+   * - DR22
+     - `make loop CORNER=ss` overshot to -366 ps and held near -85 ps while
+       about 18 fC a cycle entered vctrl apart from the pump's phase charge.
+     - high
+     - The source was found with a pump deck in lock-like pulses
+       (benches/pump_lock.sp): the pump's net charge at ss is -0.12 fC a
+       cycle, and the 18 fC was the loop pulling C1 back from the 30 mV
+       preset error of DR11. The preset now comes from the product's own
+       bias and loads.
+     - model_agreement, lock_every_corner and ref_spur at ss; the settling
+       run at ss against `make loop` at ss.
+     - STATUS_DR22
+   * - DR23
+     - When gmin and source stepping both fail, ngspice falls back to a
+       transient operating point that need not honour `.ic`, and a loop run
+       then reports a lock error from a slipping acquisition.
+     - high
+     - Every loop run checks its own start (vctrl at loop close within 2 mV
+       of its preset, the open-loop fdiv period within 0.5 % of the
+       reference, and 2 mV of vctrl for the ten transistor cycles) and fails
+       plainly, and any stepping failure in its log fails the run.
+     - A test of the start check on a deck whose preset is missed; the
+       operating point at every band and rate at tt, ss and ff.
+     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. STATUS_DR23

@@ -16,8 +16,8 @@ ref ──► pfd ──► cpump ──► vctrl ──► vtoi ──► ring_
          │        icp     vcforce                band              ▼                  ▼
          │                                                   div2 ──► div2      dummy of div2's input
          └──────── div567 ◄── cml2cmos ◄─────────────────────────────┘
-                     ▲ nsel        │ fdiv
-bias (bandgap) ──► all blocks      └──► pll_ctrl ──► band, icp, nsel, force, enables, lock
+  up, dn ──► lockdet   ▲ nsel      │ fdiv
+bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin ──► band, icp, nsel, force, enables, lock
 ```
 
 ## Results

@@ -25,7 +25,7 @@ loop model is not built.
 | ref | in | 1.2 V CMOS | 100 MHz reference |
 | fdiv | out | 1.2 V CMOS | Divided clock, to the logic |
 | bias_en | in | 1.2 V CMOS | Bias and reference enable |
-| loop_en | in | 1.2 V CMOS | PFD and pump enable |
+| loop_en | in | 1.2 V CMOS | PFD enable; the pump's arrays follow bias_en |
 | b3..b0 | in | 1.2 V CMOS | Band code, 0 is the fastest band |
 | ic4..ic0 | in | 1.2 V CMOS | Pump code, Icp = code × 16.5 µA |
 | nsel1, nsel0 | in | 1.2 V CMOS | Counter ratio, 00 = 5, 01 = 6, 10 = 7 |

@@ -26,23 +26,77 @@ behavioural bias drove current sources into pins that no block loaded (the
 oscillator and divider stand-ins had removed their receivers). Each stand-in
 output now has a 40 kΩ receiver.
 
-**Stop and resume in a stand-in run.** The bench stops the transient with the
-loop open, predicts the next fdiv edge and moves the reference and enable
-edges there, then resumes. With the behavioural oscillator and the real
-dividers, ngspice failed to converge at the stop point and later at the
-operating point, so the intermediate swap stages with real dividers and a
-behavioural oscillator did not complete. The full transistor loop does not
-use stand-ins and ran through.
+**Stand-in oscillator at the operating point.** The first behavioural
+oscillator integrated the ring's whole phase into a 1 F capacitor from a
+current source. At the operating point the capacitor is open, so the phase
+node had no DC path, and the swap stage with real dividers and a behavioural
+oscillator failed there. The settling run's stand-in (`bosc` in
+benches/behavioural.sp) integrates only the phase in excess of N times the
+reference, with its source off at the operating point, and the bench's
+1 TΩ rshunt gives the node its DC path. Its node then stays within a few
+cycles, where the old one grew to hundreds of volts and reltol alone was a
+large part of a cycle. The operating point of the settling run converges at
+tt, ss and ff (`make opsweep`).
 
-**CPU time.** The plan expected 430,000 steps in 30 minutes. The measured
-cost is about 27 ms a step with roughly 560 PSP MOSFETs, 60 npn13G2 and 90
-r3_cmc resistors, at four Newton iterations a step, so the 0.8 µs closed-loop
-run at tt took 68 CPU-minutes. Tolerances, `bypass`, gear and KLU did not
-change the iteration count. The band search was moved onto the oscillator
-bench's smaller circuit and the separate start-up run was folded into the
-closed run with stop and resume, which saved about 8 minutes. The run is
-still over the 30-minute budget, so sign-off runs the transistor loop at tt
-alone and the other corners run through `make loop`.
+**Stop and resume in a stand-in run.** The first swap sequence stopped the
+transient with the loop open to place the reference edge, and ngspice failed
+to converge at that stop with the behavioural oscillator and real dividers.
+The settling run needs no stop: its divided edge is made from the phase, so
+the reference edges are placed before the run starts. The failure was not
+reproduced, because no run of the new bench stops there.
+
+**Settling run time step.** With a 50 ps maximum step the settling run's
+phase errors moved by up to 13 ps against a 12.5 ps step, and by up to 16 ps
+at 100 ps, because the stand-in's divided edge is an algebraic source that
+does not bound the step across its edge. At 25 ps they stay within 2 ps of
+the 12.5 ps run, so 25 ps is used. A 200 fF capacitor on the stand-in's
+output, tried to hold the step fine across the edge, did not converge any
+better and was removed.
+
+**Pre-roll correction of the wrong sign.** The first ten-cycle run moved
+vctrl up when the pre-roll's fdiv period was short, which is a fast ring, so
+the second pre-roll at ff started twice as far off. The correction is now a
+function with a test that a long period raises vctrl
+(`loopcheck.preroll_correction`).
+
+**Operating points not judged by `op`.** A plain `op` of the whole loop
+ignores `.ic`, so the divider chain sat at its metastable balance and took
+minutes in gmin stepping. The operating-point sweep (`benches/opsweep.py`)
+takes the transient's own operating point, as a loop run does, and checks
+the log for gmin or source stepping failures and vctrl against its preset.
+
+**CPU time.** The whole transistor loop costs about 27 ms a step (some 560
+PSP MOSFETs, 60 npn13G2 and 90 r3_cmc resistors at four Newton iterations a
+step), so 0.8 µs took 68 CPU-minutes at tt. Sign-off therefore runs the
+specification's two-run substitute at every corner, and `make loop` keeps the
+whole loop. Device evaluation at 110 °C costs about twice as much as at
+27 °C for the same iterations (5.6 against 2.6 ms an iteration in one ss band
+deck), so every bench at ss takes about twice its tt time.
+
+**Pump switched on at release.** The first ten transistor cycles at tt moved
+the phase the wrong way (correction -87 %), and the settling runs acquired
+at about a third of the model's rate. The pump's arrays were gated by
+loop_en, so they switched on 3 ns before the first reference edge. A pump
+deck in lock-like pulses with the arrays switched on that way gave a charge
+offset that grew for over 80 ns, to -33 fC a cycle at tt with fdiv on time,
+against -1.2 fC with the arrays on from the start. With the arrays settled
+the charge is linear in the phase error (243 fC/ns at code 14, against
+232 µA from the DC fit). The top level now enables the pump's arrays with
+bias_en, so they settle during calibration, and loop_en enables only the
+PFD, which holds UP and DN low until release.
+
+**Slow phase offset at ss (DR22).** `make loop CORNER=ss` of the first loop
+held near -85 ps for 20 cycles while vctrl rose 6.3 mV between pump pulses.
+A pump deck in lock-like pulses (benches/pump_lock.sp) found no leak: at ss
+and code 18 the pump's net charge is -0.12 fC a cycle and its current between
+pulses -0.03 µA. The same deck with fdiv 85 ps early reproduces the sawtooth
+(-17.7 fC a cycle, vctrl 8 mV below vz between pulses), so the sawtooth is C2
+relaxing through R toward vz. A behavioural loop with an ideal pump, started
+30 mV off as the first loop was, repeats the review run's -362 ps overshoot
+and 6 mV sawtooth. The 18 fC a cycle was the loop pulling C1 back from the
+30 mV preset error of DR11. The fix is the preset from the product's own bias
+block and loads (the oscillator bench's fidelity repair), which the loop
+bench's band search and fit now use.
 
 ## Blocks
 
@@ -148,29 +202,74 @@ vctrl at 110 °C, and floating inner nodes broke the pump deck's operating
 point. When idle, the output is parked at the selected tap, every inner node
 is pinned, and the wells return to vdda.
 
+**Tail slip with no operating point at ff (DR12).** Under the planted tail
+slip, gmin stepping failed on the broken stage at ff and -40 °C and left NaN
+in the device states, so ngspice's power-up fallback could not start either.
+One clean sweep point at tt and -40 °C also needed that fallback. A 1 TΩ
+rshunt on every node lets Newton and source stepping converge at every corner
+and temperature, and `itl2` was cut from 400 to 100 because each failed gmin
+step spent the whole limit. With source stepping alone every run at 110 °C
+failed, so gmin stepping stays ahead of it. A supply ramp (`optran`) is kept
+as the last resort, and it must end exactly at its final time, because the
+ramp falls back to zero after twice its length. Any point reached from a
+transient start gave an AC gain about 1 % off, so the deck now checks each AC
+gain point against the DC sweep at the same vctrl and withholds the gain when
+they differ.
+
+**Oscillator bench edges at band 8.** A window of 5.0 cycles held only four
+rising edges when the frequency sat at the low end of its guess. The window
+stays at 5.5 cycles.
+
+**Fit of the PFD at ss.** A reference edge 0.25 ns after enable, or after a
+reset, was ignored at ss, so the fit found no pulse. The fit's events are now
+3 ns apart and start 1.3 ns after enable.
+
+**Fit of the divider delay.** Two fdiv edges gave delays 16 ps apart, because
+cml2cmos is AC coupled (about 3 ns) and took 13 ns to settle from the held
+state. The second div2 is now held only 40 mV off balance, and the front of
+the chain is timed at the last two ck edges.
+
+**Trimmed bandwidth below 3 MHz (DR16).** With 192-cycle rising-edge gain
+counts the model's bandwidth_low read 2.94 MHz at tt and 2.87 MHz at ss at
+the worst trim combination, because the -3 dB frequency is 1.46 to 1.64
+times the crossover and one count at each end with code rounding spread the
+crossover by about ±11 %. The trim study (model/trim_study.py) tried taps at
+0.40 and 1.20 V, 384-cycle counts, both fdiv edges, a half-unit pump step, a
+twice faster vtoi and C2 = 1.5 pF. The gain counts now count both fdiv edges,
+with a second counter on the falling edge, and the trim constant is 856. That
+holds 3.19 to 5.67 MHz over the corners with no lock-time or analog cost.
+
+**Model bench import.** benches/model.py shadowed the model package for any
+script in benches/, so fit.py and the loop bench import the package first.
+
 ## Cases still open
 
 **Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
-varies by 7.3 % over the control window (852 to 967 MHz/V), against the ±5 %
-aim. The V-to-I mirror's two drains sit at different voltages. A 2 µm mirror
-length cut it to about 4 % but halved the V-to-I unity gain at ss, so it was
-not kept; a cascode on the copy device is the next attempt.
+varies by 5.85 % over the control window (820.8 to 901.5 MHz/V) on the
+oscillator bench with the bias block and real loads, against the ±5 % aim.
+The first bench, with an ideal bias, read 7.3 %. The V-to-I copy device's
+drain sits away from the slope resistor's. A 2 µm mirror length cut it to
+about 4 % but halved the V-to-I unity gain at ss. A cascode on the copy
+device, tried on a copy of vtoi with the first bench, cut the crossing to
+3.43 % and left the vtoi loop's unity gain and margin as they were, but
+raised the spread at ss from 0.83 to 3.06 % and at tt from 0.84 to 1.64 %.
+That spread feeds the worst trim combination of the bandwidth rows, whose
+margin is about 0.19 MHz, so the cascode was not put into vtoi.
 
-**ff top frequency at the divider rating.** Band 0 at 1.3 V reaches 5.55 GHz
+**vtoi peaking.** vtune's response to vctrl peaks at 1.92 times its DC value
+near 100 MHz at tt (1.38 at ss, 2.07 at ff), measured at the ring's balanced
+operating point. The model takes vtoi as one pole fitted below the peak. The
+cause was not analysed.
+
+**PFD overlap and pump charge offset.** UP and DN are both on for 555, 781
+and 400 ps each cycle at tt, ss and ff, far more than the delay line alone
+gives. The pump's charge offset is small at the trimmed codes (under 7 ps at
+vmid), but reaches +43 ps at vctrl = 0.3 V and -396 ps at code 1 at ss. It
+comes from the dump follower's offset, the UP/DN mismatch away from code 25
+(where the bias copies match the arrays) and the steering switches' charge.
+These cancel near code 18 only by chance, so they must be fixed together,
+which was not done here.
+
+**ff top frequency at the divider rating.** Band 0 at 1.3 V reaches 5.48 GHz
 at ff. The div2 bench toggles up to 10 GHz at ff, so the margin is in the
 divider, not in the plan's 5.5 GHz figure.
-
-**Loop at ss not settled in 70 cycles.** `make loop CORNER=ss` (band 1,
-pump code 18) overshot to -347 ps and then crept from -90 to -74 ps over
-the last 30 cycles, so its lock error is 83.8 ps. vctrl ended 30 mV below the
-preset, because the preset comes from the oscillator bench's circuit with an
-ideal bias, and the loop then walks vctrl through the filter zero's 225 ns
-time constant. A preset taken from the loop's own bias, or a longer run, is
-the next attempt.
-
-**Tail fault not caught at ff.** The planted tail slip (each tail sized for
-the whole ring) fails the tail margin at tt and ss, but at ff and -40 °C the
-patched ringcell deck finds no operating point, and a crash is no catch. It
-stays in as a listed miss. A second planted slip, the load resistors drawn a
-decade short, fails the cell gain at every corner without a crash.
-

@@ -16,7 +16,7 @@ read_slang) and Icarus Verilog both read.
 | inwin | in | From lockdet: the last reference cycle had both PFD pulses and a phase error inside the window |
 | sel, we, addr[3:0], wdata[7:0] | in | Register bus, written on the rising clk edge when sel and we are high |
 | rdata[7:0] | out | Register read, combinational from addr while sel is high, 0 otherwise |
-| bias_en, ring_en, loop_en | out | Enables of the bias, the ring and the pump |
+| bias_en, ring_en, loop_en | out | Enables of the bias (with the pump's arrays), the ring and the PFD |
 | band[3:0] | out | Band code, 0 is the fastest band |
 | icp[4:0] | out | Pump current code |
 | nsel[1:0] | out | Counter ratio: 00 for N = 20, 01 for 24, 10 for 28 |
