@@ -2,6 +2,7 @@
 """Closed loop"""
 import argparse
 import importlib.util
+import json
 import math
 import os
 import resource
@@ -28,7 +29,7 @@ SEARCH_RANGE = (1.5e9, 6.0e9)
 WHOLE_PHASE_ERROR = 1e-9
 WHOLE_SETTLE = 30e-9
 WHOLE_CYCLES = 70
-SETTLING_CYCLES = 80
+SETTLING_CYCLES = 100
 SETTLING_FIRST_EDGE = 5e-9
 SETTLING_OPEN_CYCLES = 3
 SETTLING_MAX_STEP = 25e-12
@@ -464,6 +465,19 @@ def corner_setup(args):
     return run_dir, header, netlist, vdd, vdd_logic
 
 
+def model_trace(model_loop, params, n, band, code, vctrl, step, offset, count):
+    """The model's phase error at each reference edge from a run's measured start."""
+    sampled = model_loop.SampledLoop(params, n, band, code, vctrl, step, offset)
+    return [sampled.phase_error_s] + [sampled.cycle() for _ in range(count - 1)]
+
+
+def write_model(path, ref, errors, model):
+    with open(path, "w") as f:
+        f.write("t_ref_s,run_error_s,model_error_s\n")
+        for edge, error, predicted in zip(ref[-len(errors):], errors, model):
+            f.write(f"{edge:.6e},{error:.6e},{predicted:.6e}\n")
+
+
 def write_errors(path, ref, errors, t, vctrl):
     with open(path, "w") as f:
         f.write("t_ref_s,error_s,vctrl_v\n")
@@ -581,8 +595,10 @@ def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_l
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), settle["ref"], errors, settle["t"],
                  settle["v"]["vctrl"])
     lock_error = float(np.max(np.abs(errors[-LOCK_CYCLES:])))
-    model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0],
-                               -settle["start"][1] * loop.target, errors)
+    offset = -settle["start"][1] * loop.target
+    model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0], offset, errors)
+    write_model(os.path.join(loop.run_dir, "settling_model.csv"), settle["ref"], errors,
+                model_trace(model_loop, params, loop.n, band, code, vctrl, errors[0], offset, len(errors)))
     print(f"loop: settling run: start {1e3 * settle['start'][0]:+.2f} mV, period {100 * settle['start'][1]:+.3f} %, "
           f"errors every ten cycles {', '.join(f'{e * 1e12:.1f}' for e in errors[::10])} ps, "
           f"model against it {model:.2f} % of the step ({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
@@ -606,6 +622,12 @@ def ten_figures(loop, band, code, vctrl, kvco, params, model_loop):
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[0], ref[TEN_CYCLES])
     model = model_loop.compare(params, loop.n, band, code, ten["vctrl"], errors[0], -offset * loop.target, errors)
+    write_model(os.path.join(loop.run_dir, "ten_model.csv"), ref, errors,
+                model_trace(model_loop, params, loop.n, band, code, ten["vctrl"], errors[0], -offset * loop.target,
+                            len(errors)))
+    params_path = os.path.join(loop.run_dir, "loop_params.json")
+    with open(params_path, "w") as f:
+        json.dump(dict(params, band=band, code=code, n=loop.n), f, indent=1)
     with open(os.path.join(loop.run_dir, "ten_cycles.csv"), "w") as f:
         f.write("t_ref_s,error_s,vctrl_v\n")
         for edge, error in zip(ref, errors):

@@ -11,65 +11,102 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "doc", "plots")
+CORNERS = ("tt", "ss", "ff")
 
 
-def tuning(path, corner):
-    rows = {}
+def rows(path, *columns):
+    """Columns of a CSV file as lists of floats; a missing file or column fails."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"plots: {path} is missing")
+    found = {name: [] for name in columns}
     with open(path) as f:
         for row in csv.DictReader(f):
-            rows.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
-    if not rows:
+            for name in columns:
+                if name not in row:
+                    raise SystemExit(f"plots: {path} has no column {name}")
+                found[name].append(float(row[name]))
+    if not found[columns[0]]:
         raise SystemExit(f"plots: no rows in {path}")
+    return found
+
+
+def save(figure, name, source):
+    figure.text(0.01, 0.005, source, fontsize=6, color="grey")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    path = os.path.join(OUT, name)
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"plots: wrote {path}")
+
+
+def tuning(run, corner, source):
+    path = os.path.join(run, "vco", corner, "vco.csv")
+    bands = {}
+    with open(path) as f:
+        for row in csv.DictReader(f):
+            bands.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["frequency_ghz"])))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for band, points in sorted(rows.items()):
+    for band, points in sorted(bands.items()):
         points.sort()
         axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", markersize=3, label=str(band))
-    axes.axhline(2.8, color="grey", linestyle=":", linewidth=1)
+    for rate in (2.0, 2.4, 2.8):
+        axes.axhline(rate, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning curves, schematic, vco bench at {corner}")
+    axes.set_title(f"Tuning curves at {corner}, schematic, oscillator bench")
     axes.legend(title="band", fontsize=6, ncol=2, loc="upper left")
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    name = os.path.join(OUT, f"tuning_{corner}.png")
-    figure.savefig(name)
-    print(f"plots: wrote {name}")
+    save(figure, f"tuning_{corner}.png", source)
 
 
-def lock(path, corner):
-    times, errors, vctrl = [], [], []
-    with open(path) as f:
-        for row in csv.DictReader(f):
-            times.append(float(row["t_ref_s"]) * 1e6)
-            errors.append(float(row["error_s"]) * 1e12)
-            vctrl.append(float(row["vctrl_v"]))
-    if not times:
-        raise SystemExit(f"plots: no rows in {path}")
+def lock(run, source):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(times, errors, marker=".", markersize=3)
+    for corner in CORNERS:
+        data = rows(os.path.join(run, "loop", corner, "phase_error.csv"), "t_ref_s", "error_s", "vctrl_v")
+        start = data["t_ref_s"][0]
+        times = [(t - start) * 1e6 for t in data["t_ref_s"]]
+        top.plot(times, [e * 1e12 for e in data["error_s"]], marker=".", markersize=2, label=corner)
+        bottom.plot(times, data["vctrl_v"], label=corner)
     top.axhspan(-50, 50, color="green", alpha=0.1)
     top.set_ylabel("fdiv - ref (ps)")
-    top.set_title(f"Lock from a 1 ns phase error, schematic, loop bench, {corner}, 2.8 GHz", fontsize=10)
+    top.set_title("Settling run from a 1 ns phase error, 2.8 GHz, schematic", fontsize=10)
+    top.legend(fontsize=8)
     top.grid(alpha=0.3)
-    bottom.plot(times, vctrl)
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time from the first reference edge (us)")
     bottom.set_ylabel("vctrl (V)")
     bottom.grid(alpha=0.3)
-    figure.tight_layout()
-    name = os.path.join(OUT, f"lock_{corner}.png")
-    figure.savefig(name)
-    print(f"plots: wrote {name}")
+    save(figure, "lock.png", source)
+
+
+def step(run, source):
+    figure, axes = plt.subplots(2, 3, figsize=(9, 5), dpi=100)
+    for column, corner in enumerate(CORNERS):
+        for line, (name, title) in enumerate((("settling_model.csv", "settling run"),
+                                              ("ten_model.csv", "ten transistor cycles"))):
+            data = rows(os.path.join(run, "loop", corner, name), "t_ref_s", "run_error_s", "model_error_s")
+            edges = range(len(data["t_ref_s"]))
+            ax = axes[line][column]
+            ax.plot(edges, [e * 1e12 for e in data["run_error_s"]], marker=".", markersize=3, label="run")
+            ax.plot(edges, [e * 1e12 for e in data["model_error_s"]], linestyle="--", label="model")
+            ax.set_title(f"{title}, {corner}", fontsize=9)
+            ax.set_xlabel("reference edge", fontsize=8)
+            ax.set_ylabel("fdiv - ref (ps)", fontsize=8)
+            ax.tick_params(labelsize=7)
+            ax.grid(alpha=0.3)
+            ax.legend(fontsize=7)
+    save(figure, "step.png", source)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--vco", default=None, help="vco.csv of the vco bench")
-    parser.add_argument("--loop", default=None, help="phase_error.csv of the loop bench")
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "tekquad", "spec"),
+                        help="sign-off's spec folder, with a folder a bench and a corner")
+    parser.add_argument("--source", required=True, help="the run that made the data, printed on every plot")
     args = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
-    tuning(args.vco or os.path.join(ROOT, "build", "vco", args.corner, "vco.csv"), args.corner)
-    lock(args.loop or os.path.join(ROOT, "build", "loop", f"{args.corner}_2800", "phase_error.csv"), args.corner)
+    tuning(args.run, "tt", args.source)
+    lock(args.run, args.source)
+    step(args.run, args.source)
 
 
 if __name__ == "__main__":
