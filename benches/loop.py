@@ -465,6 +465,15 @@ def corner_setup(args):
     return run_dir, header, netlist, vdd, vdd_logic
 
 
+def start_offset_hz(target, period_offset, curve, vctrl):
+    """Frequency that the model must add to the fitted curve at vctrl so that
+    it starts at the ring's measured open-loop frequency. period_offset is the
+    relative error of the open-loop fdiv period, positive for a slow ring."""
+    v0, f0, k1, k2 = curve
+    ring = target / (1 + period_offset)
+    return ring - (f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2)
+
+
 def model_trace(model_loop, params, n, band, code, vctrl, step, offset, count):
     """The model's phase error at each reference edge from a run's measured start."""
     sampled = model_loop.SampledLoop(params, n, band, code, vctrl, step, offset)
@@ -561,17 +570,19 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
               "vtoi": {"pole_hz": fit.fit_vtoi(*common, vctrl, band)},
               "divider": {"delay_s": fit.fit_divider(*common, band, vctrl, loop.target)},
               "pfd": {"reset_s": fit.fit_pfd(*common)}}
+    params["pump"]["offset_c"] = fit.fit_pump_offset(*common, code, vctrl)
     tp = 1 / (2 * math.pi * params["vtoi"]["pole_hz"])
     code_current = float(np.interp(code, codes, currents))
     print(f"loop: fitted pump {code_current * 1e6:.1f} uA at code {code}, R {r:.0f} Ohm, C1 {c1 * 1e12:.1f} pF, "
           f"C2 {c2 * 1e12:.2f} pF, vtoi pole {params['vtoi']['pole_hz'] / 1e6:.1f} MHz, "
-          f"divider {params['divider']['delay_s'] * 1e12:.0f} ps, pfd reset {params['pfd']['reset_s'] * 1e12:.0f} ps "
+          f"divider {params['divider']['delay_s'] * 1e12:.0f} ps, pfd reset {params['pfd']['reset_s'] * 1e12:.0f} ps, "
+          f"pump offset {params['pump']['offset_c'] * 1e15:+.2f} fC a cycle "
           f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
     figures = {}
     if which in ("two", "settling"):
         figures.update(settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop))
     if which in ("two", "ten"):
-        figures.update(ten_figures(loop, band, code, vctrl, kvco, params, model_loop))
+        figures.update(ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop))
 
     # figures, each with its run
     if "lock_error_ps" in figures:
@@ -595,7 +606,7 @@ def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_l
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), settle["ref"], errors, settle["t"],
                  settle["v"]["vctrl"])
     lock_error = float(np.max(np.abs(errors[-LOCK_CYCLES:])))
-    offset = -settle["start"][1] * loop.target
+    offset = start_offset_hz(loop.target, settle["start"][1], curve, vctrl)
     model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0], offset, errors)
     write_model(os.path.join(loop.run_dir, "settling_model.csv"), settle["ref"], errors,
                 model_trace(model_loop, params, loop.n, band, code, vctrl, errors[0], offset, len(errors)))
@@ -605,7 +616,7 @@ def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_l
     return {"lock_error_ps": f"{lock_error * 1e12:.2f}", "settling_model": model}
 
 
-def ten_figures(loop, band, code, vctrl, kvco, params, model_loop):
+def ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop):
     ten = loop.ten_cycles(band, code, vctrl, kvco)
     t, v = ten["t"], ten["v"]
     half = loop.vdd_logic / 2
@@ -621,10 +632,10 @@ def ten_figures(loop, band, code, vctrl, kvco, params, model_loop):
     correction = loopcheck.correction_pct(errors, offset, REF_PERIOD, TEN_CYCLES)
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[0], ref[TEN_CYCLES])
-    model = model_loop.compare(params, loop.n, band, code, ten["vctrl"], errors[0], -offset * loop.target, errors)
+    start_hz = start_offset_hz(loop.target, offset, curve, ten["vctrl"])
+    model = model_loop.compare(params, loop.n, band, code, ten["vctrl"], errors[0], start_hz, errors)
     write_model(os.path.join(loop.run_dir, "ten_model.csv"), ref, errors,
-                model_trace(model_loop, params, loop.n, band, code, ten["vctrl"], errors[0], -offset * loop.target,
-                            len(errors)))
+                model_trace(model_loop, params, loop.n, band, code, ten["vctrl"], errors[0], start_hz, len(errors)))
     params_path = os.path.join(loop.run_dir, "loop_params.json")
     with open(params_path, "w") as f:
         json.dump(dict(params, band=band, code=code, n=loop.n), f, indent=1)

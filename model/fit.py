@@ -270,6 +270,31 @@ def fit_pump(run_dir, header, netlist, vdd, vdd_logic, vmid, codes=PUMP_CODES):
     return pump_table([(code, found[f"up{code}"], found[f"dn{code}"]) for code in codes])
 
 
+def fit_pump_offset(run_dir, header, netlist, vdd, vdd_logic, code, vctrl):
+    """Net charge into vctrl a reference cycle with ref and fdiv together, from
+    the pump-in-lock deck (pfd, cpump, bias, lfilter and idle vcforce) at the
+    code and vctrl given. Positive charge acts as UP, so the loop settles with
+    fdiv early by the charge over the pump current."""
+    with open(os.path.join(BENCHES, "pump_lock.sp")) as handle:
+        lines = handle.read().split(".control")[0].splitlines()[1:]
+    body = []
+    for line in lines:
+        if line.startswith(".param code="):
+            line = f".param code={code} vstart={vctrl:.5f} offset=0 shift=0 tedge=50p"
+        body.append(line)
+    if not any(line.startswith(".param code=") for line in body):
+        raise RuntimeError("benches/pump_lock.sp has no '.param code=' line to set")
+    values = fresh(run_dir, "pump_offset.values")
+    control = "\n".join(["run", "meas tran q1 integ i(vpump) from=61n to=71n",
+                         "meas tran q2 integ i(vpump) from=71n to=81n",
+                         f'echo "fit: q1 = $&q1" >> {values}', f'echo "fit: q2 = $&q2" >> {values}'])
+    run_spice(run_dir, "pump_offset", deck("fit pump offset", header, netlist, "\n".join(body), control))
+    charges = read_values(read_text(values), ["q1", "q2"])
+    if abs(charges["q1"] - charges["q2"]) > max(0.2e-15, 0.1 * abs(charges["q2"])):
+        raise RuntimeError(f"pump offset still settling: {charges['q1']:.3e} then {charges['q2']:.3e} C a cycle")
+    return charges["q2"]
+
+
 def fit_filter(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8):
     """R, C1 and C2 fitted to an AC run of the filter's admittance at vctrl."""
     start, stop, points = FILTER_SWEEP

@@ -26,6 +26,7 @@ class SampledLoop:
         self.n = n
         self.band = band
         self.current = params.pump_current(p, code)
+        self.offset_current = p["pump"].get("offset_c", 0.0) * p["ref_hz"]
         self.offset = float(freq_offset_hz)
         self.scale = 1.0
         self.limits = (-math.inf, math.inf)
@@ -127,10 +128,11 @@ class SampledLoop:
 
     def _pump(self):
         # The PFD's reset pulse turns UP and DN on together, and their equal charges
-        # cancel, so only the interval between the two edges moves vctrl.
+        # cancel, so only the interval between the two edges moves vctrl. The pump's
+        # measured net charge at zero phase error is spread over the cycle.
         if not self.pump_on or self.forced is not None:
             return 0.0
-        return {"up": self.current, "dn": -self.current}.get(self.state, 0.0)
+        return {"up": self.current, "dn": -self.current}.get(self.state, 0.0) + self.offset_current
 
     def _commit(self, h, current):
         self.vc, self.vz, self.ve, self.phase, _ = self._after(h, current)

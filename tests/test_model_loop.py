@@ -220,3 +220,20 @@ def test_compare_edge_by_edge():
         loop.compare(p, 28, 4, 15, v, 100e-12, 0.0, run[:1])
     with pytest.raises(ValueError):
         loop.compare(p, 28, 4, 15, v, 100e-12, 0.0, run[:3] + [float("nan")])
+
+
+def test_pump_offset_charge_settles_as_a_static_phase_offset():
+    p = params.load(os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "params_tt.json"))
+    code = 15
+    current = params.pump_current(p, code)
+    band, vctrl = 4, 0.78
+    settled = {}
+    for charge in (0.0, 5e-15, -5e-15):
+        q = dict(p, pump=dict(p["pump"], offset_c=charge))
+        sampled = loop.SampledLoop(q, 28, band, code, vctrl, 0.0)
+        for _ in range(400):
+            error = sampled.cycle()
+        settled[charge] = error
+    # an UP-like charge is balanced by fdiv leading, by the charge over the pump current
+    assert settled[5e-15] - settled[0.0] == pytest.approx(-5e-15 / current, rel=0.05)
+    assert settled[-5e-15] - settled[0.0] == pytest.approx(5e-15 / current, rel=0.05)

@@ -59,6 +59,20 @@ the second pre-roll at ff started twice as far off. The correction is now a
 function with a test that a long period raises vctrl
 (`loopcheck.preroll_correction`).
 
+**Model started twice off in the ten transistor cycles.** After a pre-roll
+correction the bench gave the model the corrected vctrl on the fitted curve
+and, on top, the ring's measured start error, so the model started some
+5 MHz off at ss and ff and disagreed by 65 % of the step. The model now
+starts at the ring's measured open-loop frequency (`start_offset_hz`).
+
+**Static phase offset at ss.** The settling run and the ten transistor cycles
+at ss both settle near -35 ps, which a model with an ideal pump cannot
+follow (41 % of the ten-cycle step). The pump-in-lock deck measures +2.3 fC a
+cycle at ss, code 16 and 0.687 V, about +12 ps, and the loop bench now gives
+that charge to the model (23 % of the step). The other 23 ps were not traced.
+Candidates are the different edges of the bench reference and of fdiv at
+the PFD and at the 0.57 V level where the bench times them.
+
 **Operating points not judged by `op`.** A plain `op` of the whole loop
 ignores `.ic`, so the divider chain sat at its metastable balance and took
 minutes in gmin stepping. The operating-point sweep (`benches/opsweep.py`)
