@@ -56,8 +56,10 @@ model: setup $(FIT) $(CODES)
 opsweep: setup
 	$(PYTHON) benches/opsweep.py --corners tt,ss,ff
 
+# plots of the last sign-off run; SOURCE names that run on every plot
+SOURCE ?= sign-off run in build/signoff, schematic
 plots: setup
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --source "$(SOURCE)"
 
 ring_gds sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -317,7 +317,9 @@ class Loop:
                                    f"transient cannot be trusted, see {name}.log")
         if "run stopped" in text:
             return None, None, text
-        if process.returncode != 0 or "error" in lowered or not os.path.exists(wave):
+        # ngspice starts its error lines with the word; the progress lines carry "phase error"
+        errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+        if process.returncode != 0 or errors or not os.path.exists(wave):
             raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
         t, v = measure.read_wrdata(wave, names)
         if t[-1] < 0.999 * stop:

@@ -33,7 +33,7 @@ current design and where it came from.
        280 MHz.
      - Rows range_low and range_high at every corner (vco bench); the div2
        bench at ff up to 5.5 GHz.
-     - Run on the schematic with the oscillator bench, now fed by the bias block and loaded by the real next stages (`python3 benches/vco.py`, by hand): the lowest frequency is 1.58 GHz (ff) and the highest 3.44 GHz (ss), and at tt the bank spans 1.26 to 4.35 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. Not yet run on an extracted ring.
+     - Run on the schematic with the oscillator bench, now fed by the bias block and loaded by the real next stages, in the sign-off run of commit 453472d: the lowest frequency is 1.58 GHz (ff) and the highest 3.44 GHz (ss), and at tt the bank spans 1.26 to 4.35 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. Not yet run on an extracted ring.
    * - DR2
      - With 3 kΩ, 50 pF and 2 pF the zero moves to 1.73 MHz at ff, and the
        sampled phase margin falls to 54.7°.
@@ -43,7 +43,7 @@ current design and where it came from.
        phase margin computed at each corner's passives with the trim error.
      - Row phase_margin at every corner, and a model test at ff with the
        pump code one and two steps off the trimmed code.
-     - The filter is built with these values, and the fit measures R = 3.0 kΩ, C1 = 75.2 pF and C2 = 2.61 pF at tt. The model bench gives a phase margin of 66.2° at tt, 63.4° at ss and 63.2° at ff at the worst trim combination (hand runs on the committed parameter files). The model test with the pump code one and two steps off runs in pytest (tests/test_model_loop.py).
+     - The filter is built with these values, and the fit measures R = 3.0 kΩ, C1 = 75.2 pF and C2 = 2.61 pF at tt. The model bench gives a phase margin of 66.2° at tt, 63.4° at ss and 63.1° at ff at the worst trim combination (sign-off run of commit 453472d). The model test with the pump code one and two steps off runs in pytest (tests/test_model_loop.py).
    * - DR3
      - A one-sided binary band search keeps a band that cannot reach the
        target (band b at 3.00 GHz, b+1 at 2.78 GHz at vmid, target 2.80 GHz).
@@ -53,7 +53,7 @@ current design and where it came from.
        and vhi counts; 64-cycle counts.
      - cocotb cases with the band grid shifted across one spacing; row
        lock_time.
-     - The logic bench (`benches/logic.py`) shifts the band grid across one spacing in four steps at each rate, with the tt, ss and ff parameter files; all 32 cases pass in a hand run. The loop bench's own search also keeps the nearer bracketing band.
+     - The logic bench (`benches/logic.py`) shifts the band grid across one spacing in four steps at each rate, with the tt, ss and ff parameter files; all 32 cases pass in the sign-off run of commit 453472d. The loop bench's own search also keeps the nearer bracketing band.
    * - DR4
      - A cmlbuf output high at vdda saturates div2's lower clock pair; an
        emitter-follower shift leaves -0.10 V for the tail at ss and -40 °C.
@@ -81,7 +81,7 @@ current design and where it came from.
      - The bandwidth figures take the least and greatest of both the
        crossover and the -3 dB frequency; the crossover target is 3.5 MHz.
      - Rows bandwidth_low and bandwidth_high.
-     - The model bench prints the crossover, -3 dB frequency and peaking for each N. At the worst trim combination the least and greatest of them are 3.30 and 5.31 MHz at tt, 3.19 and 5.67 MHz at ss, and 3.41 and 5.56 MHz at ff (model, hand runs on the committed parameter files). The -3 dB frequency is 1.46 to 1.64 times the crossover, which DR16 follows up.
+     - The model bench prints the crossover, -3 dB frequency and peaking for each N. At the worst trim combination the least and greatest of them are 3.30 and 5.31 MHz at tt, 3.19 and 5.67 MHz at ss, and 3.41 and 5.56 MHz at ff (model, sign-off run of commit 453472d). The -3 dB frequency is 1.46 to 1.64 times the crossover, which DR16 follows up.
    * - DR7
      - Two 128-cycle gain counts give the gain to ±13 %, and a ladder tap
        cannot settle 52 pF to half a count in 0.16 µs.
@@ -106,7 +106,7 @@ current design and where it came from.
      - low
      - The budget line is 3.5 mW and the total 25.3 mW.
      - Row power at tt with the highest pump code.
-     - The power row is met at tt on transistors (17.9 mW from the loop bench at the trimmed pump code 15). A static operating-point check of the pump alone (a hand deck, not committed) put code 31 at 1.54 mW against 1.37 mW at code 25, so the margin holds; the loop was not run at code 31.
+     - The power row is met at tt on transistors (17.9 mW from the ten transistor cycles at the trimmed pump code 16, sign-off run of commit 453472d). A static operating-point check of the pump alone (a hand deck, not committed) put code 31 at 1.54 mW against 1.37 mW at code 25, so the margin holds; the loop was not run at code 31.
    * - R1
      - Four binary counts from code 8 never count band 0. Slow silicon with
        band 1 at 2.75 GHz and band 0 at 3.09 GHz at vmid fails calibration
@@ -148,7 +148,7 @@ current design and where it came from.
        whole loop.
      - Rows lock_typical, lock_every_corner, lock_count, lock_correction and
        model_agreement at tt, ss and ff (loop bench); `make loop` at ss.
-     - STATUS_DR10
+     - Both runs ran at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic). Settling run: 16.9, 41.8 and 8.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 138, 149 and 102 % of the step removed, 17.9 mW at tt. The model agrees within 9.7 % at tt and 4.0 % at ff, and misses by 22.7 % at ss (listed). `make loop CORNER=ss`, by hand: 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes.
    * - DR11
      - The oscillator bench fed vtoi from an ideal 20 µA and vswing and
        loaded stages 2 and 4 with 20 fF, so the range rows and the loop's
@@ -159,7 +159,7 @@ current design and where it came from.
        the dummy, and I and Q see the strobe path's 60 fF.
      - Rows range_low, range_high and band_overlap at every corner; the ten
        transistor cycles' measured start.
-     - STATUS_DR11
+     - The range rows were run again with this bench in the sign-off run of commit 453472d in a clean clone (schematic): lowest 1.584 GHz (ff), highest 3.441 GHz (ss), overlap at least 1.63. The ten transistor cycles measured the ring in the whole loop 0.03 % from the bench's preset at tt and 0.15 to 0.18 % (4.8 to 6.5 mV) at ss and ff, so those corners needed a second pre-roll. The remaining difference is the bench's short settle and window, and is listed in the datasheet.
    * - DR12
      - The planted tail slip gave no operating point in the ringcell deck at
        ff and -40 °C, so the fault was not caught there.
@@ -168,7 +168,7 @@ current design and where it came from.
        gmin then source stepping and a supply ramp as the last resort, and
        each AC gain point checked against the DC sweep.
      - Fault ring_tail_triode at every corner.
-     - On patched copies with `signoff sim` (by hand) the tail margin reads -126 to -256 mV at tt, ss and ff at -40 and 110 °C, with no crash, and the load fault reads a gain of 0.69 to 1.16. The clean deck keeps its figures. STATUS_DR12
+     - On patched copies with `signoff sim` (by hand) the tail margin reads -126 to -256 mV at tt, ss and ff at -40 and 110 °C, with no crash, and the load fault reads a gain of 0.69 to 1.16. The clean deck keeps its figures. The ringcell deck's clean figures were run again by sign-off in the same run at every corner and temperature, without a crash.
    * - DR13
      - 2.8 GHz needs band 1 of 16 at ss, and an extracted ring runs slower.
      - medium
@@ -184,7 +184,7 @@ current design and where it came from.
      - The model includes vtoi's measured response and the zero, and prints
        the time to settle within 50 ps.
      - model_agreement at every corner.
-     - The model takes vtoi as one pole fitted below its peak (101 MHz at tt, 53 MHz at ss, 158 MHz at ff) and prints 0.41 to 0.42 µs to settle within 50 ps at tt. vtune's response peaks at 1.9 to 2.1 times its DC value at tt and ff, which the pole leaves out and the failure notes list. STATUS_DR14
+     - The model takes vtoi as one pole fitted below its peak (101 MHz at tt, 53 MHz at ss, 158 MHz at ff) and prints 0.41 to 0.42 µs to settle within 50 ps at tt. vtune's response peaks at 1.9 to 2.1 times its DC value at tt and ff, which the pole leaves out and the failure notes list. The model agrees with the settling run within 2.6, 3.7 and 2.7 % of the 1 ns step at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic).
    * - DR15
      - `make loop` ran over an hour and printed nothing on the way.
      - low
@@ -201,7 +201,7 @@ current design and where it came from.
        study to 856.
      - Rows bandwidth_low, bandwidth_high and phase_margin at the worst trim
        combination at tt, ss and ff.
-     - The model measures the ratio at 1.46 to 1.64. With rising-edge counts bandwidth_low read 2.94 MHz at tt and 2.87 MHz at ss. The trim study's attempts are in the failure notes. With both edges the rows read 3.19 to 5.67 MHz over the corners (model, hand runs on the committed parameter files). STATUS_DR16
+     - The model measures the ratio at 1.46 to 1.64. With rising-edge counts bandwidth_low read 2.94 MHz at tt and 2.87 MHz at ss. The trim study's attempts are in the failure notes. With both edges the rows read 3.19 to 5.67 MHz over the corners (model, hand runs on the committed parameter files). Measured again in the sign-off run of commit 453472d in a clean clone (schematic): 3.297 to 5.306 MHz at tt, 3.193 to 5.674 MHz at ss and 3.410 to 5.558 MHz at ff, with a phase margin of at least 63.1°.
    * - DR17
      - The ten transistor cycles started at the settling run's vctrl begin
        where the fitted oscillator, not the ring, makes the target, and 1 mV
@@ -212,7 +212,7 @@ current design and where it came from.
        again while it is over 2 mV, and the model starts from the measured
        error.
      - model_agreement and lock_correction at tt, ss and ff.
-     - STATUS_DR17
+     - Run at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic): the pre-roll found the ring 1.07 mV from the preset at tt (no correction) and 6.51 and 4.76 mV off at ss and ff, corrected in one more pre-roll each. The model starts from the ring's measured frequency. An early version added the measured error to the corrected curve and missed by 65 %; the failure notes record it.
    * - DR18
      - Ring cycles counted between fdiv edges are exactly N whenever the
        dividers work, so a count reads 0 for an open loop 1 % off.
@@ -221,7 +221,7 @@ current design and where it came from.
        interpolated crossings, less 10 N. correction_pct is net of the
        open-loop drift.
      - A test of the count on known traces, and lock_count at every corner.
-     - tests/test_loopcheck.py runs in pytest: a locked ring reads 0, a ring 0.2 % off either way reads 1, a wrong ratio reads 10 or more, and an open loop 0.2 % off reads a correction of 0. STATUS_DR18
+     - tests/test_loopcheck.py runs in pytest: a locked ring reads 0, a ring 0.2 % off either way reads 1, a wrong ratio reads 10 or more, and an open loop 0.2 % off reads a correction of 0. lock_count reads 0 at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic), with the unrounded difference +0.20, +0.30 and +0.22 cycles.
    * - DR19
      - The ten transistor cycles alone take 14 to 17.5 CPU-minutes, and the
        plan's caps came to 192 of 200 CPU-minutes before several benches.
@@ -229,7 +229,7 @@ current design and where it came from.
      - Band search, preset and fits share one set of ring runs in the loop
        bench, and every bench prints its CPU time.
      - Each bench's CPU time in the closing note.
-     - STATUS_DR19
+     - CPU time in the sign-off run of commit 453472d in a clean clone (schematic): the loop bench took 26.9, 32.2 and 37.4 minutes at tt, ss and ff against the 25 planned, the oscillator bench 4.3, 10.7 and 5.5 against 6, and the model bench 5.2, 11.0 and 6.6 against 6. Device evaluation at 110 °C costs about twice as much as at 27 °C, which the plan did not allow for.
    * - DR20
      - Four stages in a row leave the crossed return on o4 about 16 fF longer,
        some 3.5° of quadrature error.
@@ -258,7 +258,7 @@ current design and where it came from.
        bias and loads.
      - model_agreement, lock_every_corner and ref_spur at ss; the settling
        run at ss against `make loop` at ss.
-     - STATUS_DR22
+     - The pump-in-lock deck was run at tt, ss and ff and at the crossings (by hand). The settling run at ss ends near -36 ps (41.8 ps over its last 20 cycles, sign-off run of commit 453472d) and `make loop CORNER=ss` near -27 ps (32.8 ps, by hand); neither shows the -85 ps plateau. A charge offset when the pump's arrays were switched on at release was found on the way and fixed by enabling them with the bias. The reference spur row is not built.
    * - DR23
      - When gmin and source stepping both fail, ngspice falls back to a
        transient operating point that need not honour `.ic`, and a loop run
@@ -270,4 +270,4 @@ current design and where it came from.
        plainly, and any stepping failure in its log fails the run.
      - A test of the start check on a deck whose preset is missed; the
        operating point at every band and rate at tt, ss and ff.
-     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. STATUS_DR23
+     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. The operating point of the whole loop converged at every band and rate at tt and ss (`make opsweep`, by hand) before the pump's arrays moved to bias_en, and at every band at 2.0 and 2.4 GHz at tt after it; the rest was not run again. Every loop run in the sign-off run of commit 453472d in a clean clone (schematic) passed its own start check.

@@ -2,10 +2,16 @@
 
 Tekquad is an integer-N charge-pump PLL on IHP SG13G2 that makes 2.0, 2.4 or
 2.8 GHz from a 100 MHz reference and drives four quadrature phases to the
-DRAM strobe path. Every figure below names the run that made it and whether
-it comes from the model, the schematic or an extracted layout. This release
-has schematics only. No layout is drawn, so no figure is extracted, and the
-loop model is not built.
+DRAM strobe path. A four-stage npn13G2 CML ring gives I and Q at the taps of
+stages 1 and 3, a V-to-I sets its triode PMOS loads and its tail current from
+the control voltage, and a 4-bit cap_cmim bank in each stage picks one of 16
+bands. pll_ctrl, a small controller at the reference rate, searches the band,
+measures the oscillator gain, trims the pump current to it and watches lock.
+
+Every figure below names the run that made it and whether it comes from the
+model, the schematic or an extracted layout. No layout is drawn yet, so no
+figure is extracted. The loop model is fitted at each corner to the block
+benches, which sign-off runs on the schematic.
 
 ## Operating conditions
 
@@ -36,67 +42,149 @@ loop model is not built.
 
 ## Results
 
-The table is sign-off's own (`signoff run signoff/tekquad.toml`, spec/table.md
-of the CI run). Every measured figure there comes from the schematic. Rows that
-read "not measured" have no bench yet, or, for the transistor loop at ss and
-ff, are not run under sign-off because of CPU time; all of them stand on
-signoff/pending. Hand runs of `make loop` outside sign-off gave a lock error of
-16.3 ps and 22.0 mW at ff (82 CPU-minutes), and 83.8 ps at ss (68 CPU-minutes,
-not settled after 70 cycles, so unmet).
+Every figure below comes from the sign-off run (`signoff run
+signoff/tekquad.toml`) of commit 453472d in a clean clone, whose circuits,
+benches, logic and model are those submitted. Measured figures come from the
+schematic with estimated wire loads, model figures from the loop model fitted
+to the schematic at that corner. Rows that have no bench yet stand on
+signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Lowest output frequency, any band | at most 1.9 | 1.5788 | GHz | ff | 1.0146 | 1.5788 | met on the schematic |
-| Highest output frequency, any band | at least 2.9 | 3.3853 | GHz | ss | 3.3853 | 5.553 | met on the schematic |
-| Adjacent band overlap, share of spacing | at least 0.2 | 1.535 |  | ss | 1.535 | 1.8043 | met on the schematic |
-| Ring cell DC gain | at least 1.41 | 3.4979 |  | ss temp=110 | 3.4979 | 5.1 | met on the schematic |
-| Ring cell tail margin to saturation | at least 0 | 419.77 | mV | ss temp=-40 | 419.77 | 653.74 | met on the schematic |
-| Loop bandwidth after trim, least over N | at least 3 |  | MHz |  |  |  | not measured |
-| Loop bandwidth after trim, greatest over N | at most 6 |  | MHz |  |  |  | not measured |
-| Phase margin after trim, least over N | at least 55 |  | deg |  |  |  | not measured |
-| Lock from enable, with band search and trim | at most 15 |  | us |  |  |  | not measured |
-| Integrated jitter, 10 kHz to 50 MHz, estimate | at most 7 |  | ps |  |  |  | not measured |
-| Integrated jitter, stretch | at most 5 |  | ps |  |  |  | not measured (stretch) |
-| Reference spur | at most -32 |  | dBc |  |  |  | not measured |
-| I/Q phase error, untrimmed, mismatch | at most 5 |  | deg |  |  |  | not measured |
-| Output duty cycle, untrimmed | at least 48, at most 52 |  | % |  |  |  | not measured |
-| Output duty cycle, untrimmed, mismatch | at least 48, at most 52 |  | % |  |  |  | not measured |
-| Lock on transistors, typical | at most 50 | 36.11 | ps | tt | 36.11 | 36.11 | met on the schematic |
-| Lock on transistors, every corner | at most 50 |  | ps |  |  |  | not measured |
-| Model against transistors, phase step | at most 20 |  | % |  |  |  | not measured |
-| Power, transistor run | at most 30 | 17.88 | mW | tt | 17.88 | 17.88 | met on the schematic |
-| Logic bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Detailed-route violations | at most 0 |  |  |  |  |  | not measured |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Ring core area, reported only | no limit |  | um2 |  |  |  | not measured (stretch) |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest output frequency, any band (GHz) | at most 1.9 | 1.256 | 1.011 | 1.584 | schematic, oscillator bench |
+| Highest output frequency, any band (GHz) | at least 2.9 | 4.352 | 3.441 | 5.485 | schematic, oscillator bench |
+| Adjacent band overlap, share of spacing | at least 0.2 | 1.626 | 1.661 | 1.670 | schematic, oscillator bench |
+| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 4.91 / 3.59 | 4.76 / 3.50 | 5.10 / 3.67 | schematic, ringcell deck |
+| Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 511 / 566 | 420 / 473 | 600 / 654 | schematic, ringcell deck |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.297 | 3.193 | 3.410 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.306 | 5.674 | 5.558 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 66.2 | 63.4 | 63.1 | model, worst trim combination |
+| Lock from enable (µs) | at most 15 | 9.85 | 10.29 | 9.73 | model, with pll_ctrl in cocotb |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 16.9 | 41.8 | 8.7 | schematic, settling run |
+| Ten transistor cycles, count error | 0 | 0 | 0 | 0 | schematic, ten transistor cycles |
+| Ten transistor cycles, step removed (%) | at least 0 | 138.2 | 149.1 | 101.8 | schematic, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 9.7 | 22.7, unmet | 4.0 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 17.9 | 14.9 | 20.9 | schematic, ten transistor cycles |
+| Logic bench failures | 0 | 0 | | | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
+| Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus |
 
-## Swap sequence of the first loop
+The step removed is net of the open-loop drift that each run's measured
+starting error gives, so a loop that also pulls in that drift reads over
+100 %. Jitter, the reference spur, I/Q error, duty cycle, the flow's route and
+slack rows and the ring core's area are not measured yet.
 
-The loop was first closed on behavioural blocks around the kit-device loop
-filter, then blocks were swapped for transistors one at a time
-(`python3 benches/loop.py --behavioural LIST`, tt, 2.8 GHz).
+## Loop verification
 
-| Stage | Behavioural stand-ins | Result | CPU |
+The whole transistor loop costs about 27 ms a step, some 70 CPU-minutes a
+corner, so sign-off runs the specification's two-run substitute at every
+corner, in the loop bench (`python3 benches/loop.py`, or `make loop-two`).
+The bench first finds its band and control voltage on the oscillator bench's
+circuit (bias block and real loads) at its own corner: a binary search at
+vmid that keeps the nearer bracketing band, then vlo and vhi in that band,
+through which a parabola gives the preset. The pump code is the one the
+logic's trim rule gives for those gains.
+
+1. Settling run. The oscillator and dividers are one behavioural stand-in
+   (benches/behavioural.sp), fitted to that parabola and to vtoi's measured
+   pole, which integrates the phase in excess of N times the reference and
+   makes the divided edge from it. pfd, cpump, lfilter, vcforce and bias are
+   transistors. It starts at the preset with the reference 1 ns ahead of
+   fdiv and runs 100 reference cycles. loop.lock_error_ps is the largest
+   error over the last 20.
+2. Ten transistor cycles. Every block is on transistors. The dividers start
+   from a known state, and the loop stays open for about four fdiv periods.
+   The last open fdiv period gives the ring's own frequency error. Over
+   2 mV of vctrl the run stops there, vctrl is corrected and the pre-roll is
+   run again. Then the loop closes with the reference about 100 ps ahead.
+   loop.count_error is the ring cycles between reference edges 1 and 11 less
+   10 N, loop.correction_pct the share of the first edge's error removed
+   after ten cycles net of the open-loop drift, and loop.power_mw the power
+   from vdda and vddd over those cycles.
+
+loop.model_error_pct is the worse of the model against each run, edge by
+edge, as a share of that run's first error. The model starts from each run's
+measured open-loop frequency, with the pump current, filter, vtoi pole,
+divider delay and the pump's charge at zero phase error fitted in the same
+bench. Every loop run checks its own start and stops with a plain message
+when it is wrong: vctrl at loop close within 2 mV of its preset, the open
+fdiv period within 0.5 % of the reference (2 mV of vctrl in the ten cycles),
+and no gmin or source stepping failure in its log.
+
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| 1 | bias, pfd, pump, vcforce, divider, oscillator | locked, 24.6 ps over the last 20 of 70 cycles | 1.5 min |
-| 2 | bias, pump, vcforce, divider, oscillator | locked, 19.1 ps over the last 20 of 100 cycles | 14 min |
-| 3 | divider, oscillator | did not run: the operating point failed with the behavioural oscillator's phase node | |
-| 4 | oscillator | did not run: convergence failed at the stop that places the reference edge | |
-| 5 | none, every block on transistors | locked, 34.1 ps over the last 20 of 70 cycles | 68 min |
+| Band, pump code, preset vctrl (V) | 4, 16, 0.778 | 1, 16, 0.681 | 7, 14, 0.640 |
+| Fitted pump current at that code (µA) | 265.1 | 187.4 | 337.4 |
+| Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
+| Fitted vtoi pole (MHz), divider delay (ps) | 101.3, 524 | 52.5, 724 | 156.9, 387 |
+| Pump charge at zero phase error (fC a cycle) | -0.99 | +2.39 | -1.76 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 975, -98, -139, -87, -52, -34, -24, -20, -17, -16, -15 | 975, -108, -133, -99, -79, -65, -53, -46, -42, -39, -36 | 975, -140, -159, -68, -24, -12, -9, -9, -9, -9, -9 |
+| Model against the settling run (% of the step) | 2.6 | 3.7 | 2.7 |
+| Ring's start before correction (mV of vctrl) | +1.07 (not corrected) | -6.51 | +4.76 |
+| Pre-rolls | 1 | 2 | 2 |
+| Ten transistor cycles, error at each edge (ps) | 73.9, 65.3, 53.1, 41.1, 30.8, 22.6, 16.2, 11.3, 7.6, 4.9, 2.8 | 73.4, 67.4, 52.0, 34.2, 17.0, 2.1, -10.0, -19.1, -25.8, -30.3, -33.1 | 73.8, 59.0, 44.2, 31.6, 21.6, 13.6, 7.5, 2.7, -0.9, -3.5, -5.2 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.200 | +0.299 | +0.222 |
+| Model against the ten cycles (% of the step) | 9.7 | 22.7 | 4.0 |
+| Loop bench CPU time (minutes) | 26.9 | 32.2 | 37.4 |
 
-Stages 3 and 4 failed in the stand-ins, not in the blocks, and were not
-repaired because stage 5 ran with every block on transistors. The failure
-notes describe both.
+The ring in the whole loop starts 0.15 to 0.18 % away from the frequency
+that the oscillator bench gives at ss and ff, so the ten transistor cycles
+there need a second pre-roll. The oscillator bench times its runs over 5.5
+cycles after a settle of under one cycle, where the loop's pre-roll is 40 ns
+long. At ss the loop settles near -35 ps, of which the pump's measured charge
+explains about 12 ps, and the model misses the ten cycles by 22.7 % of the
+step. The failure notes give both.
+
+`make loop` runs the whole transistor loop from the preset with a 1 ns phase
+error and prints the phase error and vctrl every ten reference cycles.
+
+`make loop CORNER=ss` (schematic, by hand, band 1, code 16, preset 0.6807 V,
+80 cycles from a 973 ps error) started 0.03 mV from its preset with the open
+fdiv period 0.17 % long, and settled to a largest error of 32.8 ps over the
+last 20 cycles (-27.4 ps at the end) at 14.9 mW, in 75 CPU-minutes. The
+settling run at ss ends near -36 ps (41.8 ps over its last 20 cycles), so
+both runs settle to a similar offset, and neither shows the -85 ps plateau
+of the first loop. tt and ff were not run with `make loop` in this release.
+
+## Loop model
+
+The model bench (`python3 benches/model.py`, or `make fit`, `make cocotb` and
+`make model`) fits the model at its corner to the block benches, runs
+pll_ctrl in Icarus against it under cocotb to take the band, the pump code
+and the sequence timing that the logic chooses, and then evaluates the
+sampled loop. The PFD and pump act as a charge each reference cycle, the
+filter is the corner's measured R, C1 and C2, vtoi is one pole fitted to its
+measured response, and the divider delay is the loop delay. The bandwidth
+and phase margin are taken at the worst combination of one count error at
+each end of the two gain counts, the logic's code rounding and the local
+gain over the control window.
+
+Crossover, -3 dB frequency and phase margin at each rate, for the nominal
+trim and the two ends of the worst trim combination, from the sign-off run of
+commit 453472d (model fitted to the schematic):
+
+| Corner, N | Code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
+|---|---|---|---|---|---|---|
+| tt, 20 | 15 | 608 | 3.30 to 3.52 | 4.88 to 5.25 | 66.2 | 9.64 |
+| tt, 24 | 15 | 731 | 3.31 to 3.52 | 4.89 to 5.26 | 66.2 | 9.85 |
+| tt, 28 | 15 | 807 | 3.34 to 3.55 | 4.95 to 5.31 | 66.2 | 9.72 |
+| ss, 20 | 15 | 598 | 3.19 to 3.40 | 5.11 to 5.52 | 63.6 | 9.94 |
+| ss, 24 | 15 | 713 | 3.38 | 5.47 | 63.7 | 10.29 |
+| ss, 28 | 16 | 760 | 3.29 to 3.48 | 5.30 to 5.67 | 63.4 | 10.26 |
+| ff, 20 | 14 | 634 | 3.55 to 3.78 | 5.20 to 5.56 | 63.5 | 9.73 |
+| ff, 24 | 15 | 728 | 3.41 to 3.63 | 4.99 to 5.33 | 63.1 | 9.61 |
+| ff, 28 | 14 | 875 | 3.50 to 3.73 | 5.13 to 5.48 | 63.4 | 9.64 |
+
+The -3 dB frequency is 1.47 to 1.63 times the crossover. The model settles
+within 50 ps of a 1 ns step in 0.39 to 0.40 µs at tt. The phase margin in
+the table is the least over the three trims of that rate.
 
 ## Block figures
 
 All block figures come from schematics with estimated wire loads. Each
 bench was run by hand with `python3 benches/run_deck.py DECK --corner C`, or
-the bench script named.
+with the script named, unless the row names the sign-off run. The bias, div2,
+div567, cml2cmos, pump and vcforce rows were not run again after the first
+loop.
 
 | Block | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -117,15 +205,30 @@ the bench script named.
 | cpump | 100 MHz ripple on vctrl (mV) | 0.29 | 0.33 | 0.42 | benches/pump.sp |
 | pfd, cpump, idle vcforce | power (mW) | 1.53 | 1.45 | 1.63 | benches/pump.sp |
 | vcforce | error 160 ns after a step to vlo / vhi (mV) | 0.31 / 0.52 | 0.82 / 0.78 | 0.26 / 0.47 | benches/vcforce.sp |
-| oscillator | gain at 2.8 GHz (MHz/V) | 800 to 810 | 709 to 720 | 831 to 847 | benches/vco.py |
-| oscillator | gain spread over vctrl 0.3 to 1.3 V (%) | 0.70 | 0.83 | 1.30 | benches/vco.py |
-| oscillator | least tuning of a band (%) | 25.5 | 23.5 | 27.6 | benches/vco.py |
+| oscillator | gain at 2.8 GHz over vctrl 0.3 to 1.3 V (MHz/V) | 802.8 to 811.2 | 751.8 to 778.5 | 862.2 to 880.3 | benches/vco.py, sign-off run of commit 453472d |
+| oscillator | gain spread over the window (%) | 0.53 | 2.26 | 1.36 | benches/vco.py, same run |
+| oscillator | least tuning of a band (%) | 25.5 | 25.0 | 26.2 | benches/vco.py, same run |
+| oscillator | band holding 2.8 GHz | 4 | 1 | 7 | benches/vco.py, same run |
+| bias | vlo, vmid, vhi taps (V) | 0.550, 0.801, 1.051 | 0.553, 0.804, 1.056 | 0.548, 0.798, 1.048 | model/fit.py, by hand |
+| lfilter | R (Ω), C1 (pF), C2 (pF), fitted | 3000, 75.2, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 | model/fit.py, by hand |
+| cpump | current at code 1 and 31 (µA), UP and DN mean | 16.7, 503.6 | 11.8, 350.6 | 24.2, 737.0 | model/fit.py, by hand |
+| cpump | net charge with ref and fdiv together, code 15 or 18 (fC a cycle) | -1.37 | -0.12 | -2.30 | benches/pump_lock.sp, by hand |
+| vtoi | pole fitted to vtune's response (MHz), peak of the response | 101.4, 1.92 | 52.5, 1.38 | 158.2, 2.07 | model/fit.py, by hand |
+| dividers | stage 2 crossing to fdiv edge (ps) | 524 | 724 | 387 | model/fit.py, by hand |
+| pfd | UP and DN both on each cycle (ps) | 555 | 782 | 400 | model/fit.py, by hand |
+
+At the ff, 110 °C, 1.71 V crossing the oscillator bench gives a gain spread
+of 5.85 % (820.8 to 901.5 MHz/V), which the failure notes list.
 
 ## What was not run
 
 No layout was drawn, so no DRC, LVS or extracted figure exists and no figure
-moves from schematic to extracted ring yet. The loop model, the logic, the
-jitter and spur estimates, the I/Q and duty-cycle mismatch benches and the
-long sweeps are not built. No mismatch or noise analysis was run on any block.
-The transistor loop was run at tt by sign-off and at the other corners by
-hand only, as the results table says.
+moves from schematic to extracted ring yet. The jitter estimate (device noise
+and the ring's impulse sensitivity), the reference spur, the I/Q and
+duty-cycle mismatch benches, the lock detector's circuit, the logic's flow
+and the long sweeps are not built. No mismatch or noise analysis was run on
+any block. The whole transistor loop (`make loop`) was run by hand at ss
+only. The operating-point sweep (`make opsweep`) converged at every band and
+rate at tt and ss before the pump's arrays were moved to bias_en, and at
+every band at 2.0 and 2.4 GHz at tt after it; the rest of the sweep was not
+run again.
