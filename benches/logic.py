@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import resource
+import subprocess
 import sys
 import tempfile
 
@@ -11,6 +12,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
 import run_cocotb  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logic_reset  # noqa: E402
 import logic_cases  # noqa: E402
 
 PARAMS = os.path.join(ROOT, "tests", "cases")
@@ -83,7 +86,13 @@ def main():
             detail = "; ".join(entry.get("problems", []))
             print(f"  {entry['name']:32s} {verdict} {detail}")
         print(f"failures = {count}")
-    except (OSError, RuntimeError, ValueError) as error:
+
+        # reset test, whose figure the same bench prints
+        with tempfile.TemporaryDirectory(prefix="logic_reset_", dir=os.environ.get("SIGNOFF_DIR")) as work:
+            log = logic_reset.run(work)
+        print(log, end="", flush=True)
+        print(f"unknown_outputs = {logic_reset.parse(log)}")
+    except (OSError, RuntimeError, ValueError, subprocess.SubprocessError) as error:
         print(f"logic: failed: {error}", file=sys.stderr)
         status = 1
 

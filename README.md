@@ -46,8 +46,14 @@ given.
 | Model against transistors | at most 20 % | 22.7 % (unmet, listed) | ss | model and both loop runs |
 | Power | at most 30 mW | 17.9 mW | tt | schematic, ten transistor cycles |
 | Logic bench failures | 0 | 0 | | pll_ctrl in Icarus under cocotb |
-| Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus |
+| Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, `signoff sim` of the logic bench (the sign-off run read no value, see below) |
 | Jitter, reference spur, I/Q, duty cycle, route and slack | | not built | | on signoff/pending |
+
+In that run the row for outputs unknown after reset read no value, because
+the reset test printed its figure under a bench of its own while the row
+reads it from the logic bench. The logic bench now runs the reset test too,
+and `signoff sim signoff/tekquad.toml logic` gives 0 failures and 0 unknown
+outputs.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

@@ -66,7 +66,7 @@ signoff/pending.
 | Model against transistors (% of the step) | at most 20 | 9.7 | 22.7, unmet | 4.0 | model and both loop runs |
 | Power (mW) | at most 30, at tt | 17.9 | 14.9 | 20.9 | schematic, ten transistor cycles |
 | Logic bench failures | 0 | 0 | | | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
-| Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus |
+| Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus; `signoff sim` of the logic bench, because the row read no value in the sign-off run (the reset test printed under a bench of its own, now folded into the logic bench) |
 
 The step removed is net of the open-loop drift that each run's measured
 starting error gives, so a loop that also pulls in that drift reads over

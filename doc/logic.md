@@ -176,8 +176,8 @@ Three checks run on the logic. None of them depends on the corner.
 
 | Bench | Command | Figure |
 |---|---|---|
-| logic | `python3 benches/logic.py` | failures, the number of failed cases |
-| logic_reset | `python3 benches/logic_reset.py` | unknown_outputs, output ports that were X or Z after reset |
+| logic | `python3 benches/logic.py` | failures, the number of failed cases, and unknown_outputs from the reset test |
+| reset test alone | `python3 benches/logic_reset.py` | unknown_outputs, output ports that were X or Z after reset |
 | make cocotb | `python3 tests/logic/run_cocotb.py --params FILE --out FILE.json` | what the logic chose at N = 20, 24 and 28 |
 
 The logic bench runs pll_ctrl in Icarus Verilog under cocotb, with the loop
