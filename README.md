@@ -49,11 +49,17 @@ given.
 | Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, `signoff sim` of the logic bench (the sign-off run read no value, see below) |
 | Jitter, reference spur, I/Q, duty cycle, route and slack | | not built | | on signoff/pending |
 
-In that run the row for outputs unknown after reset read no value, because
+That run ended `SIGNOFF FAIL` on two rows. model_agreement missed at ss
+and is now listed on signoff/pending with its figure. The row for outputs
+unknown after reset read no value, because
 the reset test printed its figure under a bench of its own while the row
 reads it from the logic bench. The logic bench now runs the reset test too,
 and `signoff sim signoff/tekquad.toml logic` gives 0 failures and 0 unknown
-outputs.
+outputs. The faults check caught all four planted faults (the ring's tail in
+triode and its loads a decade short on the ringcell deck, the loop filter's
+zero resistor with its legs in parallel on the model bench's phase margin, and
+the logic keeping the farther band on the logic bench). The whole run took
+65 minutes on 8 cores, with two hand runs beside it.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

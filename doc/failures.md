@@ -253,6 +253,12 @@ twice faster vtoi and C2 = 1.5 pF. The gain counts now count both fdiv edges,
 with a second counter on the falling edge, and the trim constant is 856. That
 holds 3.19 to 5.67 MHz over the corners with no lock-time or analog cost.
 
+**Reset test under a bench of its own.** The reset test printed
+`unknown_outputs` from a bench named logic_reset, but the row reads
+logic.unknown_outputs, so the sign-off run of commit 453472d found no value
+and never ran that bench. The logic bench now runs the reset test after its
+cases and prints both figures.
+
 **Model bench import.** benches/model.py shadowed the model package for any
 script in benches/, so fit.py and the loop bench import the package first.
 
