@@ -168,7 +168,7 @@ current design and where it came from.
        gmin then source stepping and a supply ramp as the last resort, and
        each AC gain point checked against the DC sweep.
      - Fault ring_tail_triode at every corner.
-     - On patched copies with `signoff sim` (by hand) the tail margin reads -126 to -256 mV at tt, ss and ff at -40 and 110 °C, with no crash, and the load fault reads a gain of 0.69 to 1.16. The clean deck keeps its figures. The ringcell deck's clean figures were run again by sign-off in the same run at every corner and temperature, without a crash.
+     - On patched copies with `signoff sim` (by hand) the tail margin reads -126 to -256 mV at tt, ss and ff at -40 and 110 °C, with no crash, and the load fault reads a gain of 0.69 to 1.16. The clean deck keeps its figures. In the sign-off run of commit 453472d the clean deck ran at every corner and temperature, and the faults check caught both ring slips, the filter slip and the logic slip.
    * - DR13
      - 2.8 GHz needs band 1 of 16 at ss, and an extracted ring runs slower.
      - medium
