@@ -232,3 +232,15 @@ def test_preroll_correction_rejects_garbled_input():
         loopcheck.preroll_correction(10e-9, REF, 2.8e9, -800e6)
     with pytest.raises(ValueError, match="positive"):
         loopcheck.preroll_correction(float("nan"), REF, 2.8e9, 800e6)
+
+
+# the model's start from a run's measured frequency
+
+def test_start_offset_is_the_ring_against_the_curve():
+    import loop
+    curve = (0.8, 2.8e9, 800e6, 0.0)
+    assert loop.start_offset_hz(2.8e9, 0.0, curve, 0.8) == pytest.approx(0.0, abs=1e-3)
+    # a 0.1 % long fdiv period is a ring 2.797 MHz slow
+    assert loop.start_offset_hz(2.8e9, 0.001, curve, 0.8) == pytest.approx(2.8e9 / 1.001 - 2.8e9, rel=1e-9)
+    # a corrected vctrl on target: the curve's own 4 MHz is taken off, not added
+    assert loop.start_offset_hz(2.8e9, 0.0, curve, 0.805) == pytest.approx(-4e6, rel=1e-9)
