@@ -25,7 +25,7 @@ bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin �
 Every figure comes from the schematic with estimated wire loads (no layout is
 drawn yet) or from the loop model fitted to it, at the three corners of the
 limits file. The table is sign-off's own, from `signoff run
-signoff/tekquad.toml` in a clean clone (commit 453472d, whose circuits, benches and logic are those submitted); the worst corner is
+signoff/tekquad.toml` in a clean clone (commit 453472d, whose circuits, logic and model are those submitted; after it only the logic bench's wiring and the loop bench's check of ngspice's error lines changed); the worst corner is
 given.
 
 | Row | Limit | Worst | Where | Source |

@@ -44,7 +44,8 @@ benches, which sign-off runs on the schematic.
 
 Every figure below comes from the sign-off run (`signoff run
 signoff/tekquad.toml`) of commit 453472d in a clean clone, whose circuits,
-benches, logic and model are those submitted. Measured figures come from the
+logic and model are those submitted. After it only the logic bench's wiring
+and the loop bench's check of ngspice's error lines changed. Measured figures come from the
 schematic with estimated wire loads, model figures from the loop model fitted
 to the schematic at that corner. Rows that have no bench yet stand on
 signoff/pending.
