@@ -270,4 +270,4 @@ current design and where it came from.
        plainly, and any stepping failure in its log fails the run.
      - A test of the start check on a deck whose preset is missed; the
        operating point at every band and rate at tt, ss and ff.
-     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. The operating point of the whole loop converged at every band and rate at tt and ss (`make opsweep`, by hand) before the pump's arrays moved to bias_en, and at every band at 2.0 and 2.4 GHz at tt after it; the rest was not run again. Every loop run in the sign-off run of commit 453472d in a clean clone (schematic) passed its own start check.
+     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. After the pump's arrays moved to bias_en, `make opsweep` (by hand) converged at every band and rate at tt and ss, and at ff and 2.0 GHz in only 9 of 16 bands: the other 7 fail gmin and source stepping at -40 °C and fall back to a transient operating point with vctrl at 0.346 V. That is open and listed (at ff all 16 bands converged at 2.4 GHz; 2.8 GHz at ff was swept only before the change, where all 16 converged, and its sweep after it had not finished when this was written). Every loop run in the sign-off run of commit 453472d in a clean clone (schematic) passed its own start check.

@@ -229,7 +229,7 @@ and the ring's impulse sensitivity), the reference spur, the I/Q and
 duty-cycle mismatch benches, the lock detector's circuit, the logic's flow
 and the long sweeps are not built. No mismatch or noise analysis was run on
 any block. The whole transistor loop (`make loop`) was run by hand at ss
-only. The operating-point sweep (`make opsweep`) converged at every band and
-rate at tt and ss before the pump's arrays were moved to bias_en, and at
-every band at 2.0 and 2.4 GHz at tt after it; the rest of the sweep was not
-run again.
+only. The operating-point sweep (`make opsweep`, by hand, after the pump's
+arrays moved to bias_en) converged at every band and rate at tt and ss, but
+at ff and 2.0 GHz 7 of 16 bands fail gmin and source stepping (at ff all 16 bands converged at 2.4 GHz; 2.8 GHz at ff was swept only before the change, where all 16 converged, and its sweep after it had not finished when this was written); the
+failure notes list it.

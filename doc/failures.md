@@ -293,3 +293,14 @@ which was not done here.
 **ff top frequency at the divider rating.** Band 0 at 1.3 V reaches 5.48 GHz
 at ff. The div2 bench toggles up to 10 GHz at ff, so the margin is in the
 divider, not in the plan's 5.5 GHz figure.
+
+**Operating point at ff and -40 °C.** `make opsweep` after the pump's arrays
+moved to bias_en found 7 of 16 bands at 2.0 GHz (bands 3, 5, 6, 9, 10, 12
+and 15) where gmin and source stepping both fail, after "the temperature
+limiting function received NaN" (an npn13G2 self-heating node, as in the
+failure of the replica npn noted above). ngspice's transient fallback then
+leaves vctrl at 0.346 V instead of its 0.8 V preset, which is the failure of
+DR23. Every loop run checks its own start and stops with a plain message
+there, so no figure comes from such a start, and the bands that sign-off
+runs at ff converge. It is not mended yet.
+
