@@ -253,6 +253,12 @@ twice faster vtoi and C2 = 1.5 pF. The gain counts now count both fdiv edges,
 with a second counter on the falling edge, and the trim constant is 856. That
 holds 3.19 to 5.67 MHz over the corners with no lock-time or analog cost.
 
+**Progress lines read as an ngspice error.** The loop bench failed any run
+whose log held the word "error", and the progress lines of `make loop` print
+"phase error", so the 80-cycle run at ss was thrown out after it finished.
+The bench now fails only on lines that begin with ngspice's "Error", and the
+saved waveform of that run was evaluated with the bench's own functions.
+
 **Reset test under a bench of its own.** The reset test printed
 `unknown_outputs` from a bench named logic_reset, but the row reads
 logic.unknown_outputs, so the sign-off run of commit 453472d found no value
