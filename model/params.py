@@ -115,6 +115,8 @@ def validate(p):
     currents = _numbers(pump["current_a"], "pump.current_a", len(codes))
     if any(i < 0 for i in currents):
         raise ValueError("pump.current_a: currents must not be negative")
+    if "offset_c" in pump:
+        _number(pump["offset_c"], "pump.offset_c")
     return p
 
 

@@ -131,3 +131,14 @@ def test_pump_current_interpolates_in_code():
     assert params.pump_current(p, 12) == pytest.approx(198e-6)
     assert params.pump_current(p, 0) == 0.0
     print("params: pump code 12 gives", params.pump_current(p, 12))
+
+
+def test_garbled_pump_offset_fails():
+    import copy
+    p = copy.deepcopy(planning_params())
+    p["pump"]["offset_c"] = 2e-15
+    params.validate(p)
+    for bad in ("2 fC", float("nan"), None):
+        p["pump"]["offset_c"] = bad
+        with pytest.raises(ValueError, match="offset_c"):
+            params.validate(p)
