@@ -52,9 +52,10 @@ $(CODES):
 model: setup $(FIT) $(CODES)
 	$(PYTHON) benches/model.py --corner $(CORNER) --params $(FIT) --codes $(CODES)
 
-# operating point of the loop decks at every band and rate, outside CI
+# operating point of the loop decks at every band and rate, outside CI, one ngspice a core
+JOBS ?= $(shell nproc)
 opsweep: setup
-	$(PYTHON) benches/opsweep.py --corners tt,ss,ff
+	$(PYTHON) benches/opsweep.py --corners tt,ss,ff --jobs $(JOBS)
 
 # plots of the last sign-off run; SOURCE names that run on every plot
 SOURCE ?= sign-off run in build/signoff, schematic

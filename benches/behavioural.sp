@@ -9,7 +9,7 @@
 * so the node stays near zero and keeps its precision over a long run.
 * The integrator's source is off at the operating point, where the 1 F node
 * has no DC path but the bench's rshunt.
-.subckt bosc vctrl fdiv vddd vss n=28 fref=1e8 fc=2.8e9 v0=0.8 k1=800e6 k2=0 tp=2.6e-9 tf=5e-9
+.subckt bosc vctrl fdiv vddd vss n=28 fref=1e8 fc=2.8e9 v0=0.8 k1=800e6 k2=0 tp=2.6e-9 tf=5e-9 sharp=40
 bvin vin vss v={v(vctrl, vss)}
 rpole vin vf 1k
 cpole vf vss {tp/1k}
@@ -17,7 +17,8 @@ bexcess vss excess i={time > 0 ? fc + k1*(v(vf, vss) - v0) + k2*(v(vf, vss) - v0
 cexcess excess vss 1
 
 * divided edge where the divided phase is whole, through 100 Ohm
-bfdiv fx vss v={v(vddd, vss)*(0.5 + 0.5*tanh(40*sin(6.283185307*(fref*(time - tf) + v(excess, vss)/n))))}
+* sharp sets the edge: its 20 to 80 % rise takes ln(4)/(2 pi fref sharp), fitted to the divider's fdiv.
+bfdiv fx vss v={v(vddd, vss)*(0.5 + 0.5*tanh(sharp*sin(6.283185307*(fref*(time - tf) + v(excess, vss)/n))))}
 rfdiv fx fdiv 100
 .ends bosc
 

@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 
 import loopcheck  # noqa: E402
 import measure  # noqa: E402
+import thermal  # noqa: E402
 import vco  # noqa: E402
 from corner_header import CORNERS  # noqa: E402
 from run_deck import ROOT, prepare  # noqa: E402
@@ -33,13 +34,29 @@ SETTLING_CYCLES = 100
 SETTLING_FIRST_EDGE = 5e-9
 SETTLING_OPEN_CYCLES = 3
 SETTLING_MAX_STEP = 25e-12
+# the ring's settle before the preset's timing run, as long as the ten cycles' pre-roll to its timed period
+STEADY_SETTLE = 20e-9
+# The open run holds the stand-in oscillator at the target and its edges where
+# the reference's 50 ps ramp crosses half its swing, 25 ps after it starts.
+OPEN_CYCLES = 16
+OPEN_SKIP = 8
+OPEN_EDGE_LAG = 25e-12
 TEN_STEP = 100e-12
 TEN_CYCLES = 10
-TEN_PAUSE = 42.0037e-9
+TEN_PAUSE = 32.0037e-9
 TEN_ATTEMPTS = 3
 LOCK_CYCLES = 20
 OP_FAILURES = ("gmin stepping failed", "source stepping failed", "transient op started",
                "timestep too small", "singular matrix")
+OP_STEPPING = ("gmin stepping failed", "source stepping failed", "transient op started")
+
+
+class OperatingPointError(RuntimeError):
+    """gmin or source stepping failed; carries the run's log for a second start."""
+    def __init__(self, message, reason, log):
+        super().__init__(message)
+        self.reason = reason
+        self.log = log
 
 DECK = """* Tekquad loop {title}
 .include {header}
@@ -75,6 +92,9 @@ xtop ref fdiv bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
 * TSPC counter has no unique operating point and Newton fails.
 {initial}
 
+* zero temperature rise as the first guess of every npn13G2 thermal node (benches/thermal.py)
+{thermal}
+
 * A 1 TOhm shunt on every node lets the operating point settle the TSPC divider's dynamic nodes.
 .options method=trap rshunt=1e12
 .save {saves}
@@ -89,8 +109,9 @@ wrdata {{wave}} {saves}
 
 # Stop with the loop open, report the open-loop fdiv period, and give up when
 # the ring is further from the target than the start allows. Otherwise predict
-# the second fdiv edge from the last two, enable the loop 3 ns before it and
-# start the reference the phase error ahead of it.
+# the next fdiv edge from the last two (the one after it when the next comes
+# too soon), enable the loop 3 ns before it and start the reference the phase
+# error ahead of it.
 CLOSE = """stop when time = {pause}
 run
 meas tran edge0 when v(fdiv)={half} rise=last
@@ -103,7 +124,10 @@ if offset > {limit}
   echo "preroll: start error over the limit, run stopped"
   quit
 end
-let target = edge0 + 2*period
+let target = edge0 + period
+if target - 3e-9 < {pause} + 0.5e-9
+  let target = target + period
+end
 let t_enable = target - 3e-9
 let t_ref = target - {phase_error}
 echo "preroll: close $&t_enable"
@@ -154,9 +178,18 @@ def statements(text):
     return joined
 
 
-def settling_top(n, curve, tp, tf):
+def edge_gain(rise, ref_period=None):
+    """The stand-in's tanh gain whose fdiv edge rises from 20 to 80 % in `rise`."""
+    ref_period = REF_PERIOD if ref_period is None else ref_period
+    if not rise > 0:
+        raise ValueError(f"rise time {rise} must be positive")
+    return math.log(4) * ref_period / (2 * math.pi * rise)
+
+
+def settling_top(n, curve, tp, tf, sharp=40.0):
     """The top level with vtoi, the ring, the buffers and the dividers
-    replaced by the fitted oscillator and dividers."""
+    replaced by the fitted oscillator and dividers, whose fdiv edge has the
+    tanh gain sharp (40 gives a 55 ps rise, where the edge does not matter)."""
     with open(os.path.join(ROOT, "spice", "tekquad.sp")) as f:
         lines = statements(f.read())
     body = []
@@ -173,7 +206,7 @@ def settling_top(n, curve, tp, tf):
         body.append(" ".join(words))
     v0, fc, k1, k2 = curve
     extra = [f"xbosc vctrl fdiv vddd vss bosc n={n} fref={1 / REF_PERIOD:.6e} fc={fc:.9e} v0={v0:.6f} "
-             f"k1={k1:.6e} k2={k2:.6e} tp={tp:.4e} tf={tf:.4e}"]
+             f"k1={k1:.6e} k2={k2:.6e} tp={tp:.4e} tf={tf:.4e} sharp={sharp:.4f}"]
     extra += [f"xrx_{name} {name} vss breceiver" for name in RECEIVED]
     end = body.index(".ends tekquad_settling")
     body[end:end] = extra
@@ -252,6 +285,17 @@ class Loop:
             raise RuntimeError(f"oscillator gain {chord:.3e} Hz/V is not positive")
         return curve, chord
 
+    def steady(self, band, curve, vctrl):
+        """The curve moved to the ring's frequency at the preset after
+        STEADY_SETTLE. The oscillator bench times the ring within its first
+        2.5 ns, before its npn13G2 reach their running temperature, and the
+        ring moves on by -0.07 % at ss and +0.26 % at ff; the loop's pre-roll
+        times it some 20 ns after start."""
+        v0, f0, k1, k2 = curve
+        guess = f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
+        (settled,) = self.oscillator.measure(band, [(vctrl, guess)], STEADY_SETTLE)
+        return (v0, f0 + settled - guess, k1, k2), settled / guess - 1
+
     def pump_code(self, chord):
         """The code the logic's trim gives for gain counts at vlo and vhi in
         this band: both fdiv edges over the gain window, without count error."""
@@ -284,9 +328,27 @@ class Loop:
             nodes.update({"xtop.ck": 0, "xtop.d1p": high, "xtop.d1n": low, "xtop.d2p": high, "xtop.d2n": low})
         return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items())
 
+    def thermal_nodeset(self, top, top_name):
+        return thermal.nodeset_deck(self.netlist, top, top_name, "xtop")
+
     def simulate(self, name, deck, names, stop, echo=False):
         """Run one deck; return (time, vectors, log), or (None, None, log)
-        when the deck quit early on its own check."""
+        when the deck quit early on its own check. When the operating point
+        fails, the deck runs once more with its thermal nodes started from
+        the fallback solution of the failed run (benches/thermal.py)."""
+        try:
+            return self._simulate(name, deck, names, stop, echo)
+        except OperatingPointError as error:
+            lines = [line for line in deck.splitlines() if line.startswith(".nodeset ")]
+            if len(lines) != 1:
+                raise
+            retry = deck.replace(lines[0], thermal.fallback_nodeset(error.log, lines[0]))
+            print(f"loop: {name}: {error.reason}; run again with the thermal nodes of the fallback solution",
+                  flush=True)
+            os.replace(os.path.join(self.run_dir, name + ".log"), os.path.join(self.run_dir, name + "_failed_op.log"))
+            return self._simulate(name, retry, names, stop, echo)
+
+    def _simulate(self, name, deck, names, stop, echo):
         wave = os.path.join(self.run_dir, name + ".txt")
         if os.path.exists(wave):
             os.remove(wave)
@@ -313,8 +375,11 @@ class Loop:
         lowered = text.lower()
         for failure in OP_FAILURES:
             if failure in lowered:
-                raise RuntimeError(f"{name}: ngspice reports '{failure}', so the operating point or the "
-                                   f"transient cannot be trusted, see {name}.log")
+                message = (f"{name}: ngspice reports '{failure}', so the operating point or the "
+                           f"transient cannot be trusted, see {name}.log")
+                if failure in OP_STEPPING:
+                    raise OperatingPointError(message, failure, text)
+                raise RuntimeError(message)
         if "run stopped" in text:
             return None, None, text
         # ngspice starts its error lines with the word; the progress lines carry "phase error"
@@ -332,7 +397,8 @@ class Loop:
         return DECK.format(title=title, header=self.header, netlist=self.netlist, top=top, top_name="tekquad",
                            vdd=self.vdd, vdd_logic=self.vdd_logic, tref=1.0, t_enable=1.0,
                            controls=self.controls(band, code), strobe=STROBE_LOAD,
-                           initial=self.initial(vctrl, True), saves=SAVES_WHOLE,
+                           initial=self.initial(vctrl, True), thermal=self.thermal_nodeset(top, "tekquad"),
+                           saves=SAVES_WHOLE,
                            step=f"{step:.4e}", stop=f"{stop:.6e}", max_step=f"{step:.4e}", control=control)
 
     def close(self, pause, phase_error, limit, progress_stop=None):
@@ -345,18 +411,19 @@ class Loop:
 
     # runs
 
-    def settling_run(self, band, code, vctrl, curve, tp, cycles):
+    def settling_run(self, band, code, vctrl, curve, tp, cycles, sharp):
         """Behavioural oscillator and dividers, the rest on transistors, from
         the preset with the reference leading fdiv by 1 ns."""
         first_ref = SETTLING_FIRST_EDGE + SETTLING_OPEN_CYCLES * REF_PERIOD - WHOLE_PHASE_ERROR
         t_close = first_ref - 3e-9
         stop = first_ref + cycles * REF_PERIOD + 1e-9
         top = (f".include {os.path.join(HERE, 'behavioural.sp')}\n"
-               + settling_top(self.n, curve, tp, SETTLING_FIRST_EDGE))
+               + settling_top(self.n, curve, tp, SETTLING_FIRST_EDGE, sharp))
         deck = DECK.format(title="settling run", header=self.header, netlist=self.netlist, top=top,
                            top_name="tekquad_settling", vdd=self.vdd, vdd_logic=self.vdd_logic,
                            tref=f"{first_ref:.6e}", t_enable=f"{t_close:.6e}", controls=self.controls(band, code),
-                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False), saves=SAVES_SETTLING,
+                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False),
+                           thermal=self.thermal_nodeset(top, "tekquad_settling"), saves=SAVES_SETTLING,
                            step="10p", stop=f"{stop:.6e}", max_step=f"{SETTLING_MAX_STEP:.4e}", control="run")
         print(f"loop: settling run: band {band}, code {code}, vctrl {vctrl:.4f} V, {cycles} cycles", flush=True)
         t, v, _ = self.simulate("settling", deck, NAMES_SETTLING, stop)
@@ -367,12 +434,37 @@ class Loop:
         errors = loopcheck.edge_errors(ref, fdiv, 0, ref.size)
         return dict(t=t, v=v, ref=ref, fdiv=fdiv, errors=errors, start=start, t_close=t_close)
 
+    def open_charge(self, band, code, vctrl, tp, c_total, icp, sharp):
+        """The pump's net charge a reference cycle at zero phase error, from
+        the settling run's deck with the loop held open: the stand-in
+        oscillator runs at the target whatever vctrl does, with its edges on
+        the reference's, so the PFD, pump, filter, vcforce and bias see the
+        loop's own edges and wiring, and vctrl moves by the net charge."""
+        first_ref = SETTLING_FIRST_EDGE + SETTLING_OPEN_CYCLES * REF_PERIOD - WHOLE_PHASE_ERROR
+        t_close = first_ref - 3e-9
+        stop = first_ref + OPEN_CYCLES * REF_PERIOD - 1e-9
+        top = (f".include {os.path.join(HERE, 'behavioural.sp')}\n"
+               + settling_top(self.n, (vctrl, self.target, 0.0, 0.0), tp, first_ref + OPEN_EDGE_LAG, sharp))
+        deck = DECK.format(title="open loop charge", header=self.header, netlist=self.netlist, top=top,
+                           top_name="tekquad_settling", vdd=self.vdd, vdd_logic=self.vdd_logic,
+                           tref=f"{first_ref:.6e}", t_enable=f"{t_close:.6e}", controls=self.controls(band, code),
+                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False),
+                           thermal=self.thermal_nodeset(top, "tekquad_settling"), saves=SAVES_SETTLING,
+                           step="10p", stop=f"{stop:.6e}", max_step=f"{SETTLING_MAX_STEP:.4e}", control="run")
+        t, v, _ = self.simulate("open", deck, NAMES_SETTLING, stop)
+        half = self.vdd_logic / 2
+        ref = measure.crossings(t, v["ref"], half, "rise")
+        fdiv = measure.crossings(t, v["fdiv"], half, "rise")
+        loopcheck.check_start(t, v["vctrl"], fdiv, t_close, vctrl, REF_PERIOD)
+        errors = loopcheck.edge_errors(ref, fdiv, 0, ref.size)
+        return loopcheck.open_charge(t, v["vctrl"], ref, errors, c_total, icp, OPEN_SKIP)
+
     def ten_cycles(self, band, code, vctrl, kvco):
         """Every block on transistors, from a known divider state, one open
         fdiv period of pre-roll and a 100 ps step; the pre-roll is run again
         with vctrl corrected while the ring starts over 2 mV from the target."""
         step = 1 / (50 * self.target)
-        stop = TEN_PAUSE + 20e-9 + (TEN_CYCLES + 0.3) * REF_PERIOD
+        stop = TEN_PAUSE + 3.5e-9 + (TEN_CYCLES + 1.3) * REF_PERIOD
         limit = loopcheck.PRESET_TOLERANCE * kvco / self.target * REF_PERIOD
         for attempt in range(1, TEN_ATTEMPTS + 1):
             name = f"ten_{attempt}"
@@ -517,6 +609,10 @@ def main():
             print(f"loop: band {b} at vmid: {counted[b] / 1e9:.4f} GHz", flush=True)
         curve, chord = loop.fit_band(band, counted[band])
         vctrl, kvco = solve(curve, loop.target)
+        curve, moved = loop.steady(band, curve, vctrl)
+        print(f"loop: band {band} at {vctrl:.4f} V moves {100 * moved:+.3f} % after "
+              f"{STEADY_SETTLE * 1e9:.0f} ns", flush=True)
+        vctrl, kvco = solve(curve, loop.target)
         code = loop.pump_code(chord)
         print(f"loop: band {band}, preset vctrl {vctrl:.4f} V, local gain {kvco / 1e6:.1f} MHz/V, "
               f"chord gain {chord / 1e6:.1f} MHz/V, pump code {code} ({cpu_minutes():.1f} CPU-minutes so far)",
@@ -570,19 +666,26 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
               "pump": {"code": list(codes), "current_a": list(currents)},
               "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2},
               "vtoi": {"pole_hz": fit.fit_vtoi(*common, vctrl, band)},
-              "divider": {"delay_s": fit.fit_divider(*common, band, vctrl, loop.target)},
+              "divider": {},
               "pfd": {"reset_s": fit.fit_pfd(*common)}}
-    params["pump"]["offset_c"] = fit.fit_pump_offset(*common, code, vctrl)
+    # the divider's delay, and its fdiv edge for the stand-in (model_agreement attempt 4)
+    params["divider"]["delay_s"], rise = fit.fit_divider(*common, band, vctrl, loop.target, edge=True)
+    sharp = edge_gain(rise)
     tp = 1 / (2 * math.pi * params["vtoi"]["pole_hz"])
     code_current = float(np.interp(code, codes, currents))
+    # the pump's charge at zero phase error, in the loop's own deck held open (model_agreement attempt 3)
+    zero, held, error = loop.open_charge(band, code, vctrl, tp, c1 + c2, code_current, sharp)
+    params["pump"]["offset_c"] = zero
+    print(f"loop: open run: {held * 1e15:+.2f} fC a cycle at {error * 1e12:+.2f} ps, so {zero * 1e15:+.2f} fC "
+          f"at zero phase error ({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
     print(f"loop: fitted pump {code_current * 1e6:.1f} uA at code {code}, R {r:.0f} Ohm, C1 {c1 * 1e12:.1f} pF, "
           f"C2 {c2 * 1e12:.2f} pF, vtoi pole {params['vtoi']['pole_hz'] / 1e6:.1f} MHz, "
           f"divider {params['divider']['delay_s'] * 1e12:.0f} ps, pfd reset {params['pfd']['reset_s'] * 1e12:.0f} ps, "
-          f"pump offset {params['pump']['offset_c'] * 1e15:+.2f} fC a cycle "
+          f"pump offset {params['pump']['offset_c'] * 1e15:+.2f} fC a cycle, fdiv rise {rise * 1e12:.1f} ps "
           f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
     figures = {}
     if which in ("two", "settling"):
-        figures.update(settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop))
+        figures.update(settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop, sharp))
     if which in ("two", "ten"):
         figures.update(ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop))
 
@@ -602,8 +705,8 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
         print(f"{name} = {value}")
 
 
-def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop):
-    settle = loop.settling_run(band, code, vctrl, curve, tp, cycles)
+def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop, sharp):
+    settle = loop.settling_run(band, code, vctrl, curve, tp, cycles, sharp)
     errors = settle["errors"]
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), settle["ref"], errors, settle["t"],
                  settle["v"]["vctrl"])

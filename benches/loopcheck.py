@@ -116,3 +116,43 @@ def edge_errors(ref_edges, fdiv_edges, first, count):
     if ref_edges.size < first + count:
         raise ValueError(f"{ref_edges.size} reference edges, {first + count} needed")
     return measure.phase_errors(ref_edges[:first + count], fdiv_edges, cycles=count)
+
+
+def open_charge(t, vctrl, ref_edges, errors, c_total, icp, skip, lead=0.5e-9):
+    """Net charge a reference cycle into the loop filter with the loop held
+    open at a fixed phase error, and that charge carried back to zero phase
+    error.
+
+    vctrl is sampled `lead` before each reference edge; after the first `skip`
+    edges, while the pump's charge moves from C2 to C1, the samples must rise
+    or fall in a straight line, whose slope times c_total (C1 + C2) is the
+    charge a cycle. errors are the fixed phase errors (fdiv minus reference,
+    positive for a late fdiv, which draws UP charge). Returns (charge at zero
+    error, charge at the held error, held error), in C, C and s; the first is
+    the held charge less icp times the held error.
+    """
+    t = _finite(t, "time")
+    vctrl = _finite(vctrl, "vctrl")
+    if t.shape != vctrl.shape:
+        raise ValueError("time and vctrl differ in length")
+    ref_edges = _finite(ref_edges, "reference edges")
+    errors = _finite(errors, "phase errors")
+    if not (c_total > 0 and icp > 0):
+        raise ValueError("the filter capacitance and the pump current must be positive")
+    if ref_edges.size < skip + 4:
+        raise ValueError(f"{ref_edges.size} reference edges, {skip + 4} needed for the slope")
+    if np.ptp(errors) > 2e-12:
+        raise ValueError(f"the held phase error moved by {1e12 * np.ptp(errors):.1f} ps, so the loop was not open")
+    when = ref_edges[skip:] - lead
+    if when[0] < t[0] or when[-1] > t[-1]:
+        raise ValueError("the reference edges lie outside the trace")
+    samples = np.interp(when, t, vctrl)
+    cycle = np.arange(samples.size)
+    slope, intercept = np.polyfit(cycle, samples, 1)
+    residual = np.max(np.abs(samples - (intercept + slope * cycle)))
+    if residual > max(20e-6, 0.05 * abs(slope) * cycle[-1]):
+        raise ValueError(f"vctrl departs {1e6 * residual:.1f} uV from a straight line, so the charge a cycle "
+                         "is not steady")
+    held = float(c_total * slope)
+    error = float(np.mean(errors))
+    return held - icp * error, held, error

@@ -144,6 +144,22 @@ def crossings(t, v, level, edge="rise", hysteresis=0.0):
     return np.sort(np.concatenate(times))
 
 
+def rise_time(t, v, swing, after=None, low=0.2, high=0.8):
+    """Time from low to high of swing on the last rising edge of v (after
+    `after`, when given): the last crossing of the high level and the last
+    crossing of the low level before it."""
+    ups = crossings(t, v, high * swing, "rise")
+    if after is not None:
+        ups = ups[ups > after]
+    if ups.size == 0:
+        raise ValueError(f"no rising edge through {high * swing:.3g} V")
+    starts = crossings(t, v, low * swing, "rise")
+    starts = starts[starts < ups[-1]]
+    if starts.size == 0:
+        raise ValueError(f"no rising crossing of {low * swing:.3g} V before the last edge")
+    return float(ups[-1] - starts[-1])
+
+
 def frequency(t, v, level, hysteresis=0.0, start=None, stop=None):
     """Mean frequency in Hz from the rising crossings inside [start, stop]."""
     edges = _window(crossings(t, v, level, "rise", hysteresis), t, start, stop)

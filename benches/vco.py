@@ -211,15 +211,17 @@ class Bench:
         os.makedirs(run_dir, exist_ok=True)
         self.top = oscillator_top(os.path.join(run_dir, "tekquad_vco.sp"))
 
-    def simulate(self, band, points):
+    def simulate(self, band, points, settle_min=SETTLE_MIN):
         """Run one ngspice process for one band. Each point is (vctrl, low,
         high): the run lasts long enough for the lowest frequency expected
-        and steps finely enough for the highest."""
+        and steps finely enough for the highest, after at least settle_min."""
         name = f"vco_b{band}_" + "_".join(f"{vctrl:.3f}" for vctrl, _, _ in points)
+        if settle_min != SETTLE_MIN:
+            name += f"_settle{settle_min * 1e9:g}ns"
         runs, waves = [], []
         for vctrl, low, high in points:
             step = 1 / (high * STEPS_PER_CYCLE)
-            settle = max(SETTLE_MIN, SETTLE_CYCLES / low)
+            settle = max(settle_min, SETTLE_CYCLES / low)
             stop = settle + WINDOW_CYCLES / low
             wave = os.path.join(self.run_dir, f"vco_b{band}_{vctrl:.3f}.txt")
             if os.path.exists(wave):
@@ -268,13 +270,13 @@ class Bench:
                 raise RuntimeError(f"{where}: {error}, see {log}") from None
         return found
 
-    def measure(self, band, points):
+    def measure(self, band, points, settle_min=SETTLE_MIN):
         """Frequencies at the given (vctrl, guess) points of one band. A run
         whose frequency falls outside its guessed range is run again."""
         todo = [(vctrl, guess * (1 - GUESS_MARGIN), guess * (1 + GUESS_MARGIN)) for vctrl, guess in points]
         for _ in range(ATTEMPTS):
             again = []
-            for (vctrl, low, high), (frequency, swing) in zip(todo, self.simulate(band, todo)):
+            for (vctrl, low, high), (frequency, swing) in zip(todo, self.simulate(band, todo, settle_min)):
                 if frequency > high:
                     again.append((vctrl, low, frequency * (1 + GUESS_MARGIN)))
                 elif frequency < low:

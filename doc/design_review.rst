@@ -212,7 +212,7 @@ current design and where it came from.
        again while it is over 2 mV, and the model starts from the measured
        error.
      - model_agreement and lock_correction at tt, ss and ff.
-     - Run at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic): the pre-roll found the ring 1.07 mV from the preset at tt (no correction) and 6.51 and 4.76 mV off at ss and ff, corrected in one more pre-roll each. The model starts from the ring's measured frequency. An early version added the measured error to the corrected curve and missed by 65 %; the failure notes record it.
+     - Run at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic): the pre-roll found the ring 1.07 mV from the preset at tt (no correction) and 6.51 and 4.76 mV off at ss and ff, corrected in one more pre-roll each. The model starts from the ring's measured frequency. An early version added the measured error to the corrected curve and missed by 65 %; the failure notes record it. The pre-roll now stops at 32 ns, not 42, and the loop closes at the next fdiv edge that leaves 3 ns, which shortens each run by about 20 ns of 165. A ring run at the solved preset, to take out the three-point fit's error, was tried by hand at tt and ff and dropped: it moved the preset by +2.7 and +2.8 mV, while the whole loop's ring needed -1.4 and -7.4 mV from there, so the difference is between the oscillator bench and the whole loop, not in the fit.
    * - DR18
      - Ring cycles counted between fdiv edges are exactly N whenever the
        dividers work, so a count reads 0 for an open loop 1 % off.
@@ -270,4 +270,4 @@ current design and where it came from.
        plainly, and any stepping failure in its log fails the run.
      - A test of the start check on a deck whose preset is missed; the
        operating point at every band and rate at tt, ss and ff.
-     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. After the pump's arrays moved to bias_en, `make opsweep` (by hand) converged at every band and rate at tt and ss, and at ff and 2.0 GHz in only 9 of 16 bands: the other 7 fail gmin and source stepping at -40 °C and fall back to a transient operating point with vctrl at 0.346 V. That is open and listed (at ff all 16 bands converged at 2.4 GHz; 2.8 GHz at ff was swept only before the change, where all 16 converged, and its sweep after it had not finished when this was written). Every loop run in the sign-off run of commit 453472d in a clean clone (schematic) passed its own start check.
+     - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. After the pump's arrays moved to bias_en, `make opsweep` (by hand) found 7 of 16 bands at ff and 2.0 GHz failing gmin and source stepping at -40 °C (an npn13G2 self-heating node reaching NaN), with the fallback leaving vctrl at 0.346 V. Every loop deck now starts the npn13G2 thermal nodes at zero rise and, when stepping still fails, runs once more from the fallback solution's thermal nodes (failure notes). `make opsweep` then converged at every band and rate at tt, ss and ff (144 points and the settling deck at each corner, one point at the second start), by hand on this design.

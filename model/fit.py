@@ -18,6 +18,7 @@ from model import params  # noqa: E402
 # import the package first, because the bench folder holds a model.py of its own
 sys.path.append(BENCHES)
 import measure  # noqa: E402
+import thermal  # noqa: E402
 import vco  # noqa: E402
 from corner_header import CORNERS  # noqa: E402
 from run_deck import prepare  # noqa: E402
@@ -270,31 +271,6 @@ def fit_pump(run_dir, header, netlist, vdd, vdd_logic, vmid, codes=PUMP_CODES):
     return pump_table([(code, found[f"up{code}"], found[f"dn{code}"]) for code in codes])
 
 
-def fit_pump_offset(run_dir, header, netlist, vdd, vdd_logic, code, vctrl):
-    """Net charge into vctrl a reference cycle with ref and fdiv together, from
-    the pump-in-lock deck (pfd, cpump, bias, lfilter and idle vcforce) at the
-    code and vctrl given. Positive charge acts as UP, so the loop settles with
-    fdiv early by the charge over the pump current."""
-    with open(os.path.join(BENCHES, "pump_lock.sp")) as handle:
-        lines = handle.read().split(".control")[0].splitlines()[1:]
-    body = []
-    for line in lines:
-        if line.startswith(".param code="):
-            line = f".param code={code} vstart={vctrl:.5f} offset=0 shift=0 tedge=50p"
-        body.append(line)
-    if not any(line.startswith(".param code=") for line in body):
-        raise RuntimeError("benches/pump_lock.sp has no '.param code=' line to set")
-    values = fresh(run_dir, "pump_offset.values")
-    control = "\n".join(["run", "meas tran q1 integ i(vpump) from=61n to=71n",
-                         "meas tran q2 integ i(vpump) from=71n to=81n",
-                         f'echo "fit: q1 = $&q1" >> {values}', f'echo "fit: q2 = $&q2" >> {values}'])
-    run_spice(run_dir, "pump_offset", deck("fit pump offset", header, netlist, "\n".join(body), control))
-    charges = read_values(read_text(values), ["q1", "q2"])
-    if abs(charges["q1"] - charges["q2"]) > max(0.2e-15, 0.1 * abs(charges["q2"])):
-        raise RuntimeError(f"pump offset still settling: {charges['q1']:.3e} then {charges['q2']:.3e} C a cycle")
-    return charges["q2"]
-
-
 def fit_filter(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8):
     """R, C1 and C2 fitted to an AC run of the filter's admittance at vctrl."""
     start, stop, points = FILTER_SWEEP
@@ -321,7 +297,9 @@ def fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8, band=0):
                       *[f"v{n} {n}s 0 {vdd_logic * level}\nr{n} {n}s {n} 1k" for n, level in levels],
                       "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
                       *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
-                      f".nodeset v(xosc.d1p)={vdd - 0.2} v(xosc.d1n)={vdd - 0.6}"])
+                      f".nodeset v(xosc.d1p)={vdd - 0.2} v(xosc.d1n)={vdd - 0.6}",
+                      "* zero temperature rise as the first guess of every npn13G2 thermal node",
+                      thermal.nodeset_deck(netlist, f".include {top}", "tekquad_vco", "xosc")])
     control = (f"ac dec {points} {start:g} {stop:g}\nlet h = -v(xosc.vtune)\n"
                f"wrdata {wave} real(h) imag(h)")
     run_spice(run_dir, "vtoi", deck("fit vtoi", header, netlist, body, control))
@@ -332,10 +310,11 @@ def fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8, band=0):
     return pole
 
 
-def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e9):
+def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e9, edge=False):
     """Delay from a stage 2 crossing to the fdiv edge it causes, in the
     oscillator bench's circuit with the whole divider chain, the ring in
-    band at vctrl."""
+    band at vctrl, and fdiv loaded by the PFD's input. With edge, return
+    (delay, fdiv's 20 to 80 % rise time)."""
     divide, nsel0, nsel1 = RATES[rate]
     period = 4 * divide / rate
     top = vco.cut_top(os.path.join(run_dir, "tekquad_chain.sp"), "tekquad_chain", CHAIN, CHAIN_PORTS)
@@ -355,6 +334,10 @@ def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e
                       *[f"v{n} {n}s 0 {vdd_logic * level}\nr{n} {n}s {n} 1k" for n, level in levels],
                       "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n nsel0 nsel1 fdiv vdda vddd 0 tekquad_chain",
                       *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
+                      "* the PFD's fdiv input, its reference high and its flops held in reset",
+                      "xpfdload vddd fdiv 0 pu pub pd pdb vddd 0 pfd",
+                      "* zero temperature rise as the first guess of every npn13G2 thermal node",
+                      thermal.nodeset_deck(netlist, f".include {top}", "tekquad_chain", "xosc"),
                       f".ic v(xosc.d1p)={high} v(xosc.d1n)={low} v(xosc.d2p)={middle + 0.02} v(xosc.d2n)={middle - 0.02} "
                       "v(xosc.ck)=0",
                       "ikick o1n o1p pulse(0 1m 0 10p 10p 20p 1)"])
@@ -382,7 +365,10 @@ def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e
     for name, delays in (("ck", front), ("fdiv", counter)):
         if max(delays) - min(delays) > DIVIDER_AGREEMENT:
             raise RuntimeError(f"divider: delays to {name} {[f'{d * 1e12:.1f}' for d in delays]} ps disagree")
-    return float(np.mean(front) + np.mean(counter))
+    delay = float(np.mean(front) + np.mean(counter))
+    if edge:
+        return delay, measure.rise_time(t, get["fdiv"], vdd_logic, after=DIVIDER_SETTLE)
+    return delay
 
 
 def fit_pfd(run_dir, header, netlist, vdd, vdd_logic):

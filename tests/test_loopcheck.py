@@ -244,3 +244,80 @@ def test_start_offset_is_the_ring_against_the_curve():
     assert loop.start_offset_hz(2.8e9, 0.001, curve, 0.8) == pytest.approx(2.8e9 / 1.001 - 2.8e9, rel=1e-9)
     # a corrected vctrl on target: the curve's own 4 MHz is taken off, not added
     assert loop.start_offset_hz(2.8e9, 0.0, curve, 0.805) == pytest.approx(-4e6, rel=1e-9)
+
+
+# charge a cycle with the loop held open
+
+def open_trace(charge=5e-15, error=-0.2e-12, c_total=85e-12, cycles=16):
+    """vctrl sampled every 10 ps with a known charge a cycle, a decaying
+    redistribution step after each pulse, and a ripple that returns before
+    each reference edge."""
+    ref = 34e-9 + REF * np.arange(cycles)
+    t = np.arange(0, ref[-1] + 5e-9, 10e-12)
+    step = charge / c_total
+    vctrl = 0.68 + step * (t - ref[0]) / REF
+    vctrl += 1e-3 * np.exp(-np.clip(t - ref[0], 0, None) / 12e-9) * (t > ref[0])
+    return t, vctrl, ref, np.full(cycles, error)
+
+
+def test_open_charge_known_answer():
+    t, vctrl, ref, errors = open_trace()
+    zero, held, error = loopcheck.open_charge(t, vctrl, ref, errors, 85e-12, 190e-6, skip=6)
+    assert held == pytest.approx(5e-15, rel=0.03)
+    assert error == pytest.approx(-0.2e-12)
+    # a late fdiv draws UP charge, so the charge at zero error is the held one less icp times the error
+    assert zero == pytest.approx(5e-15 + 190e-6 * 0.2e-12, rel=0.03)
+
+
+def test_open_charge_sign_and_error_sign():
+    t, vctrl, ref, errors = open_trace(charge=-3e-15, error=20e-12)
+    zero, held, error = loopcheck.open_charge(t, vctrl, ref, errors, 85e-12, 190e-6, skip=6)
+    assert held == pytest.approx(-3e-15, rel=0.03)
+    assert zero == pytest.approx(-3e-15 - 190e-6 * 20e-12, rel=0.03)
+    assert zero < held
+
+
+def test_open_charge_twice_the_capacitance_gives_twice_the_charge():
+    t, vctrl, ref, errors = open_trace()
+    _, held, _ = loopcheck.open_charge(t, vctrl, ref, errors, 170e-12, 190e-6, skip=6)
+    assert held == pytest.approx(10e-15, rel=0.03)
+
+
+def test_open_charge_fails_when_the_loop_moved():
+    t, vctrl, ref, errors = open_trace()
+    errors = errors + np.linspace(0, 10e-12, errors.size)
+    with pytest.raises(ValueError):
+        loopcheck.open_charge(t, vctrl, ref, errors, 85e-12, 190e-6, skip=6)
+
+
+def test_open_charge_fails_on_a_bent_trace():
+    t, vctrl, ref, errors = open_trace()
+    vctrl = vctrl + 2e-3 * ((t - ref[0]) / (ref[-1] - ref[0])) ** 2
+    with pytest.raises(ValueError):
+        loopcheck.open_charge(t, vctrl, ref, errors, 85e-12, 190e-6, skip=6)
+
+
+def test_open_charge_fails_on_missing_or_garbled_input():
+    t, vctrl, ref, errors = open_trace()
+    with pytest.raises(ValueError):
+        loopcheck.open_charge(t, vctrl, ref[:8], errors[:8], 85e-12, 190e-6, skip=6)
+    garbled = vctrl.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        loopcheck.open_charge(t, garbled, ref, errors, 85e-12, 190e-6, skip=6)
+    with pytest.raises(ValueError):
+        loopcheck.open_charge(t, vctrl[:-1], ref, errors, 85e-12, 190e-6, skip=6)
+    with pytest.raises(ValueError):
+        loopcheck.open_charge(t, vctrl, ref, errors, 0.0, 190e-6, skip=6)
+
+
+# the stand-in's fdiv edge
+
+def test_edge_gain_known_answer():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import loop
+    # ln 4 / (2 pi fref k): a gain of 40 rises from 20 to 80 % in 55.2 ps at 100 MHz
+    assert loop.edge_gain(55.16e-12) == pytest.approx(40.0, rel=1e-3)
+    assert loop.edge_gain(27.58e-12) == pytest.approx(80.0, rel=1e-3)
+    with pytest.raises(ValueError):
+        loop.edge_gain(0.0)

@@ -355,3 +355,38 @@ def test_worst_bad_input_raises():
         measure.worst([1.0, None], "max")
     with pytest.raises(ValueError):
         measure.worst([1.0], "mean")
+
+
+# rise time
+
+def ramps(rise_0_100, fall_0_100=100e-12, period=10e-9, count=3, swing=1.2):
+    """Linear edges of a known width, sampled every picosecond."""
+    t = np.arange(0, count * period, 1e-12)
+    phase = np.mod(t, period)
+    up = np.clip((phase - 1e-9) / rise_0_100, 0, 1)
+    down = np.clip((phase - 6e-9) / fall_0_100, 0, 1)
+    return t, swing * (up - down * (phase >= 6e-9))
+
+
+def test_rise_time_of_a_ramp():
+    t, v = ramps(50e-12)
+    # 20 to 80 % of a 50 ps ramp
+    assert measure.rise_time(t, v, 1.2) == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_rise_time_is_not_the_fall_time():
+    t, v = ramps(40e-12, fall_0_100=200e-12)
+    assert measure.rise_time(t, v, 1.2) == pytest.approx(24e-12, abs=0.5e-12)
+    t, v = ramps(200e-12, fall_0_100=40e-12)
+    assert measure.rise_time(t, v, 1.2) == pytest.approx(120e-12, abs=0.5e-12)
+
+
+def test_rise_time_fails_without_an_edge():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, np.zeros_like(t), 1.2)
+    t, v = ramps(50e-12)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, v, 1.2, after=t[-1])
+    with pytest.raises(ValueError):
+        measure.rise_time(t[:5], v[:4], 1.2)

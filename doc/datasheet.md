@@ -93,7 +93,7 @@ logic's trim rule gives for those gains.
    fdiv and runs 100 reference cycles. loop.lock_error_ps is the largest
    error over the last 20.
 2. Ten transistor cycles. Every block is on transistors. The dividers start
-   from a known state, and the loop stays open for about four fdiv periods.
+   from a known state, and the loop stays open for about three fdiv periods.
    The last open fdiv period gives the ring's own frequency error. Over
    2 mV of vctrl the run stops there, vctrl is corrected and the pre-roll is
    run again. Then the loop closes with the reference about 100 ps ahead.

@@ -268,6 +268,71 @@ cases and prints both figures.
 **Model bench import.** benches/model.py shadowed the model package for any
 script in benches/, so fit.py and the loop bench import the package first.
 
+**Operating point at ff and -40 °C (DR23).** `make opsweep` after the pump's
+arrays moved to bias_en found 7 of 16 bands at 2.0 GHz at ff (bands 3, 5, 6,
+9, 10, 12 and 15) where gmin and source stepping both failed after "the
+temperature limiting function received NaN", and ngspice's transient
+fallback left vctrl at 0.346 V instead of its 0.8 V preset. The NaN comes
+from the self-heating node of the kit's npn13G2 (a VBIC transistor whose
+temperature rise is the internal node t): from ngspice's all-zero first
+guess a Newton step drives some rise far enough for the model's limiting
+function to fail. Which band fails is chaotic: turning self-heating off in
+any one of the ring, cmlbuf, div2 or dummy blocks (tried on copies only)
+let band 0 converge, and other option settings (itl1, gminsteps, srcsteps,
+noopiter, gmin, tolerances) did not. Every loop deck now sets a nodeset of
+zero rise on every npn13G2 thermal node, generated from the netlist
+(benches/thermal.py), which changes the path to the operating point and not
+the operating point. That left one of 48 points at ff failing (band 0 at
+2.0 GHz). When stepping still fails, the loop bench runs the deck once more
+with the thermal nodes started from the failed run's fallback solution,
+whose temperature rises are of the right size even where it missed the
+preset; that point then converged. `make opsweep` now converges at every
+band and rate at tt, ss and ff (144 points and the settling deck at each
+corner, one of them at the second start).
+
+**Model's charge offset and the stand-in's edge (model_agreement).** The
+model missed the ten transistor cycles at ss by 41 % with an ideal pump and
+by 22.7 % with the pump's charge at zero phase error from the pump-in-lock
+deck (+2.39 fC a cycle), whose reference and fdiv come through equal 200 Ω
+sources with 50 ps edges. Both loop runs at ss headed for about -30 ps,
+where that charge gives -12 ps. Attempt 3 took the charge from the settling
+run's own deck held open (the stand-in oscillator at the target, its edges
+on the reference's): +5.8 fC at ss, which met the row there (5.45 %), but
+the model then missed by 16.9 % at tt and 20.3 % at ff, where the
+pump-in-lock charge had given 9.7 and 4.0 % (all by hand). The charge at
+zero error depends on the fdiv edge: the stand-in's tanh edge rose from 20 to
+80 % in 55 ps at every corner, while div567's fdiv at the PFD rises in 27,
+38 and 19.5 ps at tt, ss and ff (read from the ten transistor cycles), and
+the reference's 50 ps ramp in 30 ps. Attempt 4 fits the stand-in's edge to the
+divider bench's fdiv, now loaded by the PFD's input, and takes the open
+run's charge with that edge: -0.35 fC at tt and -2.83 fC at ff. By hand the
+model then agrees within 7.9, 9.3 and 9.9 % at tt, ss and ff.
+The settling run moves with it: with the slow edge it settled near -15,
+-36 and -9 ps at tt, ss and ff, with the fitted edge near 0, -28 and
++6 ps. The open run's charge depends on the settling run's time step (at tt
+with the slow edge +3.5 fC at 25 ps, +7.3 fC at 50 ps, +2.9 fC at 10 and
+5 ps; at ff with the fitted edge -2.9 fC at 25 ps, -2.6 fC at 10 ps), so
+the settling run keeps its 25 ps step, about 1 to 2 ps of offset from
+converged. The PFD's input on the divider fit's deck with its reference low
+sent the operating point at ss into gmin and source stepping failure; with
+the reference high every corner converged.
+
+**Oscillator bench timed before the ring settles (DR17).** The ten
+transistor cycles' pre-roll found the whole loop's ring 6.5 mV of vctrl
+below the oscillator bench's preset at ss and 4.8 mV above it at ff, so each
+needed a second pre-roll (3.7 CPU-minutes at ss). A ring run at the solved
+preset, to take out the three-point fit's error, moved the preset the wrong
+way at ff and was dropped. The oscillator bench times the ring over 5.5
+cycles after a settle of under one cycle, within its first 2.5 ns. Run with
+a 25 ns settle, the same band and vctrl read -0.065 % at ss and +0.256 % at
+ff, within 0.015 % of the whole loop's open fdiv period. The npn13G2
+thermal time constant is near 5 ns (rth times cth of the kit's model), but
+the cause was not separated from the swing control's settling. The loop
+bench now times its preset once more after a 20 ns settle and moves the
+fitted curve by the difference; by hand the pre-roll then found the ring
+within 0.4 mV at every corner. The range rows still come from the short
+runs, so they carry this start-up error of at most a quarter of a percent.
+
 ## Cases still open
 
 **Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
@@ -299,14 +364,4 @@ which was not done here.
 **ff top frequency at the divider rating.** Band 0 at 1.3 V reaches 5.48 GHz
 at ff. The div2 bench toggles up to 10 GHz at ff, so the margin is in the
 divider, not in the plan's 5.5 GHz figure.
-
-**Operating point at ff and -40 °C.** `make opsweep` after the pump's arrays
-moved to bias_en found 7 of 16 bands at 2.0 GHz (bands 3, 5, 6, 9, 10, 12
-and 15) where gmin and source stepping both fail, after "the temperature
-limiting function received NaN" (an npn13G2 self-heating node, as in the
-failure of the replica npn noted above). ngspice's transient fallback then
-leaves vctrl at 0.346 V instead of its 0.8 V preset, which is the failure of
-DR23. Every loop run checks its own start and stops with a plain message
-there, so no figure comes from such a start, and the bands that sign-off
-runs at ff converge. It is not mended yet.
 
