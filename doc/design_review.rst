@@ -148,7 +148,7 @@ current design and where it came from.
        whole loop.
      - Rows lock_typical, lock_every_corner, lock_count, lock_correction and
        model_agreement at tt, ss and ff (loop bench); `make loop` at ss.
-     - Both runs ran at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic). Settling run: 16.9, 41.8 and 8.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 138, 149 and 102 % of the step removed, 17.9 mW at tt. The model agrees within 9.7 % at tt and 4.0 % at ff, and misses by 22.7 % at ss (listed). `make loop CORNER=ss`, by hand: 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes.
+     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again.
    * - DR11
      - The oscillator bench fed vtoi from an ideal 20 µA and vswing and
        loaded stages 2 and 4 with 20 fF, so the range rows and the loop's
@@ -184,7 +184,7 @@ current design and where it came from.
      - The model includes vtoi's measured response and the zero, and prints
        the time to settle within 50 ps.
      - model_agreement at every corner.
-     - The model takes vtoi as one pole fitted below its peak (101 MHz at tt, 53 MHz at ss, 158 MHz at ff) and prints 0.41 to 0.42 µs to settle within 50 ps at tt. vtune's response peaks at 1.9 to 2.1 times its DC value at tt and ff, which the pole leaves out and the failure notes list. The model agrees with the settling run within 2.6, 3.7 and 2.7 % of the 1 ns step at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic).
+     - The model takes vtoi as one pole fitted below its peak (101 MHz at tt, 53 MHz at ss, 158 MHz at ff) and prints 0.39 to 0.40 µs to settle within 50 ps at tt (sign-off run of commit 8500805). vtune's response peaks at 1.9 to 2.1 times its DC value at tt and ff, which the pole leaves out and the failure notes list. The model agrees with the settling run within 2.6, 3.7 and 2.7 % of the 1 ns step at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic). In the sign-off run of commit 8500805, with the model's charge offset from the open run and the stand-in's edge fitted to the divider's, it agrees within 2.7, 2.3 and 1.8 % with the settling run and 7.9, 9.3 and 10.1 % with the ten transistor cycles, where the transistor loop falls faster than the model at every corner; that remaining difference was not traced.
    * - DR15
      - `make loop` ran over an hour and printed nothing on the way.
      - low
@@ -212,7 +212,7 @@ current design and where it came from.
        again while it is over 2 mV, and the model starts from the measured
        error.
      - model_agreement and lock_correction at tt, ss and ff.
-     - Run at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic): the pre-roll found the ring 1.07 mV from the preset at tt (no correction) and 6.51 and 4.76 mV off at ss and ff, corrected in one more pre-roll each. The model starts from the ring's measured frequency. An early version added the measured error to the corrected curve and missed by 65 %; the failure notes record it. The pre-roll now stops at 32 ns, not 42, and the loop closes at the next fdiv edge that leaves 3 ns, which shortens each run by about 20 ns of 165. A ring run at the solved preset, to take out the three-point fit's error, was tried by hand at tt and ff and dropped: it moved the preset by +2.7 and +2.8 mV, while the whole loop's ring needed -1.4 and -7.4 mV from there, so the difference is between the oscillator bench and the whole loop, not in the fit.
+     - In the sign-off run of commit 453472d the pre-roll found the ring 1.07 mV from the preset at tt (no correction) and 6.51 and 4.76 mV off at ss and ff, corrected in one more pre-roll each. The cause was the oscillator bench timing the ring within its first 2.5 ns, before it settles (failure notes); the loop bench now times the preset once more after a 20 ns settle, and in the sign-off run of commit 8500805 the ring started 0.31, 0.36 and 0.37 mV from the preset at tt, ss and ff, with one pre-roll each. The model starts from the ring's measured frequency. An early version added the measured error to the corrected curve and missed by 65 %; the failure notes record it. The pre-roll now stops at 32 ns, not 42, and the loop closes at the next fdiv edge that leaves 3 ns, which shortens each run by about 20 ns of 165. A ring run at the solved preset, to take out the three-point fit's error, was tried by hand at tt and ff and dropped: it moved the preset by +2.7 and +2.8 mV, while the whole loop's ring needed -1.4 and -7.4 mV from there, so the difference is between the oscillator bench and the whole loop, not in the fit.
    * - DR18
      - Ring cycles counted between fdiv edges are exactly N whenever the
        dividers work, so a count reads 0 for an open loop 1 % off.
@@ -221,7 +221,7 @@ current design and where it came from.
        interpolated crossings, less 10 N. correction_pct is net of the
        open-loop drift.
      - A test of the count on known traces, and lock_count at every corner.
-     - tests/test_loopcheck.py runs in pytest: a locked ring reads 0, a ring 0.2 % off either way reads 1, a wrong ratio reads 10 or more, and an open loop 0.2 % off reads a correction of 0. lock_count reads 0 at tt, ss and ff in the sign-off run of commit 453472d in a clean clone (schematic), with the unrounded difference +0.20, +0.30 and +0.22 cycles.
+     - tests/test_loopcheck.py runs in pytest: a locked ring reads 0, a ring 0.2 % off either way reads 1, a wrong ratio reads 10 or more, and an open loop 0.2 % off reads a correction of 0. lock_count reads 0 at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic), with the unrounded difference +0.225, +0.291 and +0.213 cycles.
    * - DR19
      - The ten transistor cycles alone take 14 to 17.5 CPU-minutes, and the
        plan's caps came to 192 of 200 CPU-minutes before several benches.
@@ -229,7 +229,7 @@ current design and where it came from.
      - Band search, preset and fits share one set of ring runs in the loop
        bench, and every bench prints its CPU time.
      - Each bench's CPU time in the closing note.
-     - CPU time in the sign-off run of commit 453472d in a clean clone (schematic): the loop bench took 26.9, 32.2 and 37.4 minutes at tt, ss and ff against the 25 planned, the oscillator bench 4.3, 10.7 and 5.5 against 6, and the model bench 5.2, 11.0 and 6.6 against 6. Device evaluation at 110 °C costs about twice as much as at 27 °C, which the plan did not allow for.
+     - CPU time in the sign-off run of commit 453472d in a clean clone (schematic): the loop bench took 26.9, 32.2 and 37.4 minutes at tt, ss and ff against the 25 planned, the oscillator bench 4.3, 10.7 and 5.5 against 6, and the model bench 5.2, 11.0 and 6.6 against 6. In the sign-off run of commit 8500805, with one pre-roll at every corner and the shorter pre-roll, the loop bench took 25.7, 26.5 and 28.6 minutes, still over the 25 planned, the oscillator bench 5.2, 11.5 and 6.8 and the model bench 6.6, 12.1 and 8.6 (the oscillator bench did not change, so some 20 % of spread comes from the machine's load). Device evaluation at 110 °C costs about twice as much as at 27 °C, which the plan did not allow for.
    * - DR20
      - Four stages in a row leave the crossed return on o4 about 16 fF longer,
        some 3.5° of quadrature error.
@@ -258,7 +258,7 @@ current design and where it came from.
        bias and loads.
      - model_agreement, lock_every_corner and ref_spur at ss; the settling
        run at ss against `make loop` at ss.
-     - The pump-in-lock deck was run at tt, ss and ff and at the crossings (by hand). The settling run at ss ends near -36 ps (41.8 ps over its last 20 cycles, sign-off run of commit 453472d) and `make loop CORNER=ss` near -27 ps (32.8 ps, by hand); neither shows the -85 ps plateau. A charge offset when the pump's arrays were switched on at release was found on the way and fixed by enabling them with the bias. The reference spur row is not built.
+     - The pump-in-lock deck was run at tt, ss and ff and at the crossings (by hand). The settling run at ss ended near -36 ps (41.8 ps over its last 20 cycles, sign-off run of commit 453472d) and `make loop CORNER=ss` near -27 ps (32.8 ps, by hand); neither shows the -85 ps plateau. With the stand-in's fdiv edge fitted to the divider's, the settling run at ss ends near -28 ps (33.1 ps, sign-off run of commit 8500805), so it now agrees more closely with `make loop`, which was not run again. A charge offset when the pump's arrays were switched on at release was found on the way and fixed by enabling them with the bias. The reference spur row is not built.
    * - DR23
      - When gmin and source stepping both fail, ngspice falls back to a
        transient operating point that need not honour `.ic`, and a loop run

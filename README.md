@@ -25,8 +25,9 @@ bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin �
 Every figure comes from the schematic with estimated wire loads (no layout is
 drawn yet) or from the loop model fitted to it, at the three corners of the
 limits file. The table is sign-off's own, from `signoff run
-signoff/tekquad.toml` in a clean clone (commit 453472d, whose circuits, logic and model are those submitted; after it only the logic bench's wiring and the loop bench's check of ngspice's error lines changed); the worst corner is
-given.
+signoff/tekquad.toml` in a clean clone of commit 8500805, whose circuits, benches, logic and model
+are those submitted (only documents and plots changed after it); the worst
+corner is given.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -36,30 +37,28 @@ given.
 | Ring cell DC gain | at least 1.41 | 3.498 | ss, 110 °C | schematic, ringcell deck |
 | Ring cell tail margin | at least 0 mV | 419.8 mV | ss, -40 °C | schematic, ringcell deck |
 | Bandwidth after trim, least over N | at least 3 MHz | 3.193 MHz | ss | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.674 MHz | ss | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.675 MHz | ss | model, worst trim combination |
 | Phase margin after trim | at least 55° | 63.1° | ff | model, worst trim combination |
 | Lock from enable, with search and trim | at most 15 µs | 10.29 µs | ss | model, with pll_ctrl in cocotb |
-| Lock on transistors, typical | at most 50 ps | 16.9 ps | tt | schematic, settling run |
-| Lock on transistors, every corner | at most 50 ps | 41.8 ps | ss | schematic, settling run |
+| Lock on transistors, typical | at most 50 ps | 2.3 ps | tt | schematic, settling run |
+| Lock on transistors, every corner | at most 50 ps | 33.1 ps | ss | schematic, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | schematic, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 101.8 % | ff | schematic, ten transistor cycles |
-| Model against transistors | at most 20 % | 22.7 % (unmet, listed) | ss | model and both loop runs |
+| Ten transistor cycles, step removed | at least 0 % | 119.2 % | ff | schematic, ten transistor cycles |
+| Model against transistors | at most 20 % | 10.1 % | ff | model and both loop runs |
 | Power | at most 30 mW | 17.9 mW | tt | schematic, ten transistor cycles |
 | Logic bench failures | 0 | 0 | | pll_ctrl in Icarus under cocotb |
-| Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, `signoff sim` of the logic bench (the sign-off run read no value, see below) |
+| Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, reset test |
 | Jitter, reference spur, I/Q, duty cycle, route and slack | | not built | | on signoff/pending |
 
-That run ended `SIGNOFF FAIL` on two rows. model_agreement missed at ss
-and is now listed on signoff/pending with its figure. The row for outputs
-unknown after reset read no value, because
-the reset test printed its figure under a bench of its own while the row
-reads it from the logic bench. The logic bench now runs the reset test too,
-and `signoff sim signoff/tekquad.toml logic` gives 0 failures and 0 unknown
-outputs. The faults check caught all four planted faults (the ring's tail in
-triode and its loads a decade short on the ringcell deck, the loop filter's
-zero resistor with its legs in parallel on the model bench's phase margin, and
-the logic keeping the farther band on the logic bench). The whole run took
-65 minutes on 8 cores, with two hand runs beside it.
+That run ended `SIGNOFF OPEN`: every row that failed (jitter, reference spur,
+I/Q, duty cycle, route and slack) is on signoff/pending, and no row that has a
+bench missed. The faults check caught all four planted faults (the ring's tail
+in triode and its loads a decade short on the ringcell deck, the loop
+filter's zero resistor with its legs in parallel on the model bench's phase
+margin, and the logic keeping the farther band on the logic bench). The whole
+CI run took 51 minutes on 8 cores: pytest 3.3, the spec rows 34 and the
+faults 13. The loop bench, the longest, took 25.7, 26.5 and 28.6
+CPU-minutes at tt, ss and ff.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

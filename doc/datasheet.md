@@ -43,9 +43,7 @@ benches, which sign-off runs on the schematic.
 ## Results
 
 Every figure below comes from the sign-off run (`signoff run
-signoff/tekquad.toml`) of commit 453472d in a clean clone, whose circuits,
-logic and model are those submitted. After it only the logic bench's wiring
-and the loop bench's check of ngspice's error lines changed. Measured figures come from the
+signoff/tekquad.toml`) of commit 8500805 in a clean clone. Measured figures come from the
 schematic with estimated wire loads, model figures from the loop model fitted
 to the schematic at that corner. Rows that have no bench yet stand on
 signoff/pending.
@@ -58,16 +56,16 @@ signoff/pending.
 | Ring cell DC gain, -40 / 110 °C | at least 1.41 | 4.91 / 3.59 | 4.76 / 3.50 | 5.10 / 3.67 | schematic, ringcell deck |
 | Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 511 / 566 | 420 / 473 | 600 / 654 | schematic, ringcell deck |
 | Bandwidth after trim, least over N (MHz) | at least 3 | 3.297 | 3.193 | 3.410 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.306 | 5.674 | 5.558 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.306 | 5.675 | 5.558 | model, worst trim combination |
 | Phase margin after trim, least over N (°) | at least 55 | 66.2 | 63.4 | 63.1 | model, worst trim combination |
 | Lock from enable (µs) | at most 15 | 9.85 | 10.29 | 9.73 | model, with pll_ctrl in cocotb |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 16.9 | 41.8 | 8.7 | schematic, settling run |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.3 | 33.1 | 5.7 | schematic, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | schematic, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 138.2 | 149.1 | 101.8 | schematic, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 9.7 | 22.7, unmet | 4.0 | model and both loop runs |
+| Ten transistor cycles, step removed (%) | at least 0 | 120.4 | 151.8 | 119.2 | schematic, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 7.9 | 9.3 | 10.1 | model and both loop runs |
 | Power (mW) | at most 30, at tt | 17.9 | 14.9 | 20.9 | schematic, ten transistor cycles |
 | Logic bench failures | 0 | 0 | | | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
-| Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus; `signoff sim` of the logic bench, because the row read no value in the sign-off run (the reset test printed under a bench of its own, now folded into the logic bench) |
+| Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus, the reset test in the logic bench |
 
 The step removed is net of the open-loop drift that each run's measured
 starting error gives, so a loop that also pulls in that drift reads over
@@ -82,16 +80,19 @@ corner, in the loop bench (`python3 benches/loop.py`, or `make loop-two`).
 The bench first finds its band and control voltage on the oscillator bench's
 circuit (bias block and real loads) at its own corner: a binary search at
 vmid that keeps the nearer bracketing band, then vlo and vhi in that band,
-through which a parabola gives the preset. The pump code is the one the
-logic's trim rule gives for those gains.
+through which a parabola gives the preset. One more ring run at that preset,
+timed after a 20 ns settle as the pre-roll times it, moves the parabola to
+the settled ring. The pump code is the one the logic's trim rule gives for
+those gains.
 
 1. Settling run. The oscillator and dividers are one behavioural stand-in
-   (benches/behavioural.sp), fitted to that parabola and to vtoi's measured
-   pole, which integrates the phase in excess of N times the reference and
-   makes the divided edge from it. pfd, cpump, lfilter, vcforce and bias are
-   transistors. It starts at the preset with the reference 1 ns ahead of
-   fdiv and runs 100 reference cycles. loop.lock_error_ps is the largest
-   error over the last 20.
+   (benches/behavioural.sp), fitted to that parabola, to vtoi's measured
+   pole and to the divider bench's fdiv edge (20 to 80 % rise, with the
+   PFD's input as load), which integrates the phase in excess of N times the
+   reference and makes the divided edge from it. pfd, cpump, lfilter,
+   vcforce and bias are transistors. It starts at the preset with the
+   reference 1 ns ahead of fdiv and runs 100 reference cycles.
+   loop.lock_error_ps is the largest error over the last 20.
 2. Ten transistor cycles. Every block is on transistors. The dividers start
    from a known state, and the loop stays open for about three fdiv periods.
    The last open fdiv period gives the ring's own frequency error. Over
@@ -104,36 +105,42 @@ logic's trim rule gives for those gains.
 
 loop.model_error_pct is the worse of the model against each run, edge by
 edge, as a share of that run's first error. The model starts from each run's
-measured open-loop frequency, with the pump current, filter, vtoi pole,
-divider delay and the pump's charge at zero phase error fitted in the same
-bench. Every loop run checks its own start and stops with a plain message
-when it is wrong: vctrl at loop close within 2 mV of its preset, the open
-fdiv period within 0.5 % of the reference (2 mV of vctrl in the ten cycles),
-and no gmin or source stepping failure in its log.
+measured open-loop frequency, with the pump current, filter, vtoi pole and
+divider delay fitted in the same bench, and the pump's net charge a cycle at
+zero phase error from an open run: the settling run's deck for 16 cycles
+with the stand-in held at the target and its edges on the reference's, the
+charge read from vctrl's drift times C1 + C2. Every loop deck starts the
+npn13G2 thermal nodes at zero temperature rise, and runs once more from the
+fallback solution's thermal nodes when gmin and source stepping fail. Every
+loop run checks its own start and stops with a plain message when it is
+wrong: vctrl at loop close within 2 mV of its preset, the open fdiv period
+within 0.5 % of the reference (2 mV of vctrl in the ten cycles), and no gmin
+or source stepping failure in its log.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 4, 16, 0.778 | 1, 16, 0.681 | 7, 14, 0.640 |
+| Band, pump code, preset vctrl (V) | 4, 16, 0.7790 | 1, 16, 0.6868 | 7, 14, 0.6349 |
+| Settled ring against the parabola at the first preset (%) | -0.026 | -0.169 | +0.164 |
 | Fitted pump current at that code (µA) | 265.1 | 187.4 | 337.4 |
 | Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
-| Fitted vtoi pole (MHz), divider delay (ps) | 101.3, 524 | 52.5, 724 | 156.9, 387 |
-| Pump charge at zero phase error (fC a cycle) | -0.99 | +2.39 | -1.76 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 975, -98, -139, -87, -52, -34, -24, -20, -17, -16, -15 | 975, -108, -133, -99, -79, -65, -53, -46, -42, -39, -36 | 975, -140, -159, -68, -24, -12, -9, -9, -9, -9, -9 |
-| Model against the settling run (% of the step) | 2.6 | 3.7 | 2.7 |
-| Ring's start before correction (mV of vctrl) | +1.07 (not corrected) | -6.51 | +4.76 |
-| Pre-rolls | 1 | 2 | 2 |
-| Ten transistor cycles, error at each edge (ps) | 73.9, 65.3, 53.1, 41.1, 30.8, 22.6, 16.2, 11.3, 7.6, 4.9, 2.8 | 73.4, 67.4, 52.0, 34.2, 17.0, 2.1, -10.0, -19.1, -25.8, -30.3, -33.1 | 73.8, 59.0, 44.2, 31.6, 21.6, 13.6, 7.5, 2.7, -0.9, -3.5, -5.2 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.200 | +0.299 | +0.222 |
-| Model against the ten cycles (% of the step) | 9.7 | 22.7 | 4.0 |
-| Loop bench CPU time (minutes) | 26.9 | 32.2 | 37.4 |
+| Fitted vtoi pole (MHz), divider delay (ps) | 101.3, 529 | 52.6, 730 | 155.7, 391 |
+| fdiv rise, 20 to 80 % (ps) | 27.1 | 37.9 | 19.6 |
+| Pump charge at zero phase error, open run (fC a cycle) | -0.35 | +3.94 | -2.89 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 974, -82, -124, -74, -39, -21, -12, -6, -3, -1, 0 | 975, -98, -125, -90, -70, -55, -45, -38, -33, -30, -28 | 976, -125, -144, -53, -10, 4, 6, 6, 6, 6, 6 |
+| Model against the settling run (% of the step) | 2.7 | 2.3 | 1.8 |
+| Ring's start at the pre-roll (mV of vctrl) | -0.31 | -0.36 | -0.37 |
+| Pre-rolls | 1 | 1 | 1 |
+| Ten transistor cycles, error at each edge (ps) | 74.0, 63.2, 48.7, 35.0, 23.5, 14.5, 7.5, 2.3, -1.4, -4.2, -6.1 | 74.9, 70.2, 55.6, 38.4, 21.6, 6.8, -5.3, -14.5, -21.2, -25.9, -28.8 | 73.9, 60.2, 46.2, 34.2, 24.6, 16.8, 10.8, 6.0, 2.4, -0.3, -2.2 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.225 | +0.291 | +0.213 |
+| Model against the ten cycles (% of the step) | 7.9 | 9.3 | 10.1 |
+| Loop bench CPU time (minutes) | 25.7 | 26.5 | 28.6 |
 
-The ring in the whole loop starts 0.15 to 0.18 % away from the frequency
-that the oscillator bench gives at ss and ff, so the ten transistor cycles
-there need a second pre-roll. The oscillator bench times its runs over 5.5
-cycles after a settle of under one cycle, where the loop's pre-roll is 40 ns
-long. At ss the loop settles near -35 ps, of which the pump's measured charge
-explains about 12 ps, and the model misses the ten cycles by 22.7 % of the
-step. The failure notes give both.
+The charge at zero phase error depends on the fdiv edge that the PFD sees:
+with the stand-in's earlier fixed edge (55 ps from 20 to 80 %) the loop
+settled near -15, -36 and -9 ps, and with the divider's own edge near 0, -28
+and +6 ps. The failure notes give the four attempts at the model's
+agreement and the oscillator bench's start-up error that the settled preset
+run takes out.
 
 `make loop` runs the whole transistor loop from the preset with a 1 ns phase
 error and prints the phase error and vctrl every ten reference cycles.
@@ -141,10 +148,12 @@ error and prints the phase error and vctrl every ten reference cycles.
 `make loop CORNER=ss` (schematic, by hand, band 1, code 16, preset 0.6807 V,
 80 cycles from a 973 ps error) started 0.03 mV from its preset with the open
 fdiv period 0.17 % long, and settled to a largest error of 32.8 ps over the
-last 20 cycles (-27.4 ps at the end) at 14.9 mW, in 75 CPU-minutes. The
-settling run at ss ends near -36 ps (41.8 ps over its last 20 cycles), so
-both runs settle to a similar offset, and neither shows the -85 ps plateau
-of the first loop. tt and ff were not run with `make loop` in this release.
+last 20 cycles (-27.4 ps at the end) at 14.9 mW, in 75 CPU-minutes. That run
+was made before the preset's settled timing and the thermal nodeset, and was
+not repeated. The settling run at ss now ends near -28 ps (33.1 ps over its
+last 20 cycles), so both runs settle to a similar offset, and neither shows
+the -85 ps plateau of the first loop. tt and ff were not run with `make loop`
+in this release.
 
 ## Loop model
 
@@ -161,7 +170,7 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit 453472d (model fitted to the schematic):
+commit 8500805 (model fitted to the schematic):
 
 | Corner, N | Code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
@@ -170,7 +179,7 @@ commit 453472d (model fitted to the schematic):
 | tt, 28 | 15 | 807 | 3.34 to 3.55 | 4.95 to 5.31 | 66.2 | 9.72 |
 | ss, 20 | 15 | 598 | 3.19 to 3.40 | 5.11 to 5.52 | 63.6 | 9.94 |
 | ss, 24 | 15 | 713 | 3.38 | 5.47 | 63.7 | 10.29 |
-| ss, 28 | 16 | 760 | 3.29 to 3.48 | 5.30 to 5.67 | 63.4 | 10.26 |
+| ss, 28 | 16 | 760 | 3.29 to 3.48 | 5.30 to 5.68 | 63.4 | 10.26 |
 | ff, 20 | 14 | 634 | 3.55 to 3.78 | 5.20 to 5.56 | 63.5 | 9.73 |
 | ff, 24 | 15 | 728 | 3.41 to 3.63 | 4.99 to 5.33 | 63.1 | 9.61 |
 | ff, 28 | 14 | 875 | 3.50 to 3.73 | 5.13 to 5.48 | 63.4 | 9.64 |
@@ -229,7 +238,7 @@ and the ring's impulse sensitivity), the reference spur, the I/Q and
 duty-cycle mismatch benches, the lock detector's circuit, the logic's flow
 and the long sweeps are not built. No mismatch or noise analysis was run on
 any block. The whole transistor loop (`make loop`) was run by hand at ss
-only. The operating-point sweep (`make opsweep`, by hand, after the pump's
-arrays moved to bias_en) converged at every band and rate at tt and ss, but
-at ff and 2.0 GHz 7 of 16 bands fail gmin and source stepping (at ff all 16 bands converged at 2.4 GHz; 2.8 GHz at ff was swept only before the change, where all 16 converged, and its sweep after it had not finished when this was written); the
-failure notes list it.
+only. The operating-point sweep (`make opsweep`, by hand, with the thermal
+nodeset and the second start) converged at every band and rate at tt, ss
+and ff, one of 144 points at the second start; the failure notes give the
+cause of the earlier failures at ff.
