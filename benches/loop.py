@@ -288,9 +288,10 @@ class Loop:
     def steady(self, band, curve, vctrl):
         """The curve moved to the ring's frequency at the preset after
         STEADY_SETTLE. The oscillator bench times the ring within its first
-        2.5 ns, before its npn13G2 reach their running temperature, and the
-        ring moves on by -0.07 % at ss and +0.26 % at ff; the loop's pre-roll
-        times it some 20 ns after start."""
+        2.5 ns, before it settles: after 25 ns it read -0.07 % at ss and
+        +0.26 % at ff (by hand; the npn13G2 self-heating and the swing control
+        were not told apart), and the loop's pre-roll times it some 20 ns
+        after start."""
         v0, f0, k1, k2 = curve
         guess = f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
         (settled,) = self.oscillator.measure(band, [(vctrl, guess)], STEADY_SETTLE)
