@@ -412,20 +412,27 @@ class Loop:
 
     # runs
 
+    def stand_in_deck(self, title, band, code, vctrl, curve, tp, tf, sharp, first_ref, t_close, stop):
+        """The settling run's deck: the stand-in oscillator and dividers with
+        every other block on transistors, the reference from first_ref and
+        the loop closed at t_close."""
+        top = (f".include {os.path.join(HERE, 'behavioural.sp')}\n"
+               + settling_top(self.n, curve, tp, tf, sharp))
+        return DECK.format(title=title, header=self.header, netlist=self.netlist, top=top,
+                           top_name="tekquad_settling", vdd=self.vdd, vdd_logic=self.vdd_logic,
+                           tref=f"{first_ref:.6e}", t_enable=f"{t_close:.6e}", controls=self.controls(band, code),
+                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False),
+                           thermal=self.thermal_nodeset(top, "tekquad_settling"), saves=SAVES_SETTLING,
+                           step="10p", stop=f"{stop:.6e}", max_step=f"{SETTLING_MAX_STEP:.4e}", control="run")
+
     def settling_run(self, band, code, vctrl, curve, tp, cycles, sharp):
         """Behavioural oscillator and dividers, the rest on transistors, from
         the preset with the reference leading fdiv by 1 ns."""
         first_ref = SETTLING_FIRST_EDGE + SETTLING_OPEN_CYCLES * REF_PERIOD - WHOLE_PHASE_ERROR
         t_close = first_ref - 3e-9
         stop = first_ref + cycles * REF_PERIOD + 1e-9
-        top = (f".include {os.path.join(HERE, 'behavioural.sp')}\n"
-               + settling_top(self.n, curve, tp, SETTLING_FIRST_EDGE, sharp))
-        deck = DECK.format(title="settling run", header=self.header, netlist=self.netlist, top=top,
-                           top_name="tekquad_settling", vdd=self.vdd, vdd_logic=self.vdd_logic,
-                           tref=f"{first_ref:.6e}", t_enable=f"{t_close:.6e}", controls=self.controls(band, code),
-                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False),
-                           thermal=self.thermal_nodeset(top, "tekquad_settling"), saves=SAVES_SETTLING,
-                           step="10p", stop=f"{stop:.6e}", max_step=f"{SETTLING_MAX_STEP:.4e}", control="run")
+        deck = self.stand_in_deck("settling run", band, code, vctrl, curve, tp, SETTLING_FIRST_EDGE, sharp,
+                                  first_ref, t_close, stop)
         print(f"loop: settling run: band {band}, code {code}, vctrl {vctrl:.4f} V, {cycles} cycles", flush=True)
         t, v, _ = self.simulate("settling", deck, NAMES_SETTLING, stop)
         half = self.vdd_logic / 2
@@ -444,14 +451,8 @@ class Loop:
         first_ref = SETTLING_FIRST_EDGE + SETTLING_OPEN_CYCLES * REF_PERIOD - WHOLE_PHASE_ERROR
         t_close = first_ref - 3e-9
         stop = first_ref + OPEN_CYCLES * REF_PERIOD - 1e-9
-        top = (f".include {os.path.join(HERE, 'behavioural.sp')}\n"
-               + settling_top(self.n, (vctrl, self.target, 0.0, 0.0), tp, first_ref + OPEN_EDGE_LAG, sharp))
-        deck = DECK.format(title="open loop charge", header=self.header, netlist=self.netlist, top=top,
-                           top_name="tekquad_settling", vdd=self.vdd, vdd_logic=self.vdd_logic,
-                           tref=f"{first_ref:.6e}", t_enable=f"{t_close:.6e}", controls=self.controls(band, code),
-                           strobe=STROBE_LOAD, initial=self.initial(vctrl, False),
-                           thermal=self.thermal_nodeset(top, "tekquad_settling"), saves=SAVES_SETTLING,
-                           step="10p", stop=f"{stop:.6e}", max_step=f"{SETTLING_MAX_STEP:.4e}", control="run")
+        deck = self.stand_in_deck("open loop charge", band, code, vctrl, (vctrl, self.target, 0.0, 0.0), tp,
+                                  first_ref + OPEN_EDGE_LAG, sharp, first_ref, t_close, stop)
         t, v, _ = self.simulate("open", deck, NAMES_SETTLING, stop)
         half = self.vdd_logic / 2
         ref = measure.crossings(t, v["ref"], half, "rise")
