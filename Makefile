@@ -11,7 +11,7 @@ DECKS := ringcell div567 pump vcforce bias loop_behavioural
 FIT := build/fit/$(CORNER)/params.json
 CODES := build/cocotb/$(CORNER).json
 
-.PHONY: setup loop loop-two benches fit cocotb model opsweep ring_gds sweep plots test clean
+.PHONY: setup loop loop-two benches fit cocotb model opsweep gds ring_gds sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -62,14 +62,27 @@ SOURCE ?= sign-off run in build/signoff, schematic
 plots: setup
 	$(PYTHON) doc/plots.py --source "$(SOURCE)"
 
-ring_gds sweep:
+# drawn ring core and its sign-off
+GDS := build/gds/ring_core.gds
+gds: setup
+	$(PYTHON) layout/ring_core.py $(GDS)
+
+ring_gds: gds
+	$(PYTHON) layout/png.py $(GDS) doc/plots/ring_core_layout.png
+	signoff run signoff/ring_core.toml
+
+sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 test: setup
 	@echo "Unmet and unbuilt (signoff/pending):"
 	@cat signoff/pending
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tekquad.toml
+	$(MAKE) gds
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    echo "test: signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop"""
 import argparse
+import concurrent.futures
 import importlib.util
 import json
 import math
@@ -393,8 +394,7 @@ class Loop:
         return t, v, text
 
     def whole_deck(self, title, band, code, vctrl, stop, control, step):
-        top = (f".include {os.path.join(ROOT, 'spice', 'ring_core.sp')}\n"
-               f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}")
+        top = f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}"
         return DECK.format(title=title, header=self.header, netlist=self.netlist, top=top, top_name="tekquad",
                            vdd=self.vdd, vdd_logic=self.vdd_logic, tref=1.0, t_enable=1.0,
                            controls=self.controls(band, code), strobe=STROBE_LOAD,
@@ -685,11 +685,17 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
           f"divider {params['divider']['delay_s'] * 1e12:.0f} ps, pfd reset {params['pfd']['reset_s'] * 1e12:.0f} ps, "
           f"pump offset {params['pump']['offset_c'] * 1e15:+.2f} fC a cycle, fdiv rise {rise * 1e12:.1f} ps "
           f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+    # run the settling run and the ten cycles side by side, since neither needs the other
     figures = {}
-    if which in ("two", "settling"):
-        figures.update(settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop, sharp))
-    if which in ("two", "ten"):
-        figures.update(ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = []
+        if which in ("two", "settling"):
+            runs.append(pool.submit(settling_figures, loop, band, code, vctrl, curve, tp, cycles, params,
+                                    model_loop, sharp))
+        if which in ("two", "ten"):
+            runs.append(pool.submit(ten_figures, loop, band, code, vctrl, curve, kvco, params, model_loop))
+        for run in runs:
+            figures.update(run.result())
 
     # figures, each with its run
     if "lock_error_ps" in figures:

@@ -212,6 +212,12 @@ def phase_deg(t, a, b, period, hysteresis=0.0, start=None, stop=None):
     return _wrap(math.degrees(np.angle(mean)))
 
 
+def quadrature_error_deg(t, i, q, period, hysteresis=0.0, start=None, stop=None):
+    """Departure in degrees of q's lag behind i from a quarter period, as a
+    magnitude up to 180. A q that leads i by a quarter period reads 180."""
+    return abs(_wrap(phase_deg(t, i, q, period, hysteresis, start, stop) - 90.0))
+
+
 def phase_errors(t_ref_edges, t_fb_edges, cycles=20):
     """Signed t_fb - t_ref in s for the last `cycles` reference edges, each
     paired with the one feedback edge within half a reference period.
@@ -319,6 +325,18 @@ def worst(values, kind="min"):
     if np.any(np.isnan(values)):
         raise ValueError("a value is NaN")
     return float(values.min() if kind == "min" else values.max())
+
+
+def farthest(values, centre):
+    """The value farthest from centre, the first of equals."""
+    if not math.isfinite(centre):
+        raise ValueError(f"centre {centre} is not finite")
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value is NaN or infinite")
+    return float(values[np.argmax(np.abs(values - centre))])
 
 
 def _key(name):

@@ -13,18 +13,21 @@ import sys
 for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
+import numpy as np  # noqa: E402
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 # keep the project root ahead of benches/, whose model.py would hide the package
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
-from model import loop, params, trim  # noqa: E402
+from model import loop, noise, params, trim  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
 COCOTB = os.path.join(ROOT, "tests", "logic", "run_cocotb.py")
 SETTLE_STEP_S = 1e-9
 SETTLE_WITHIN_S = 50e-12
 SETTLE_CYCLES = 600
+JITTER_N = 28
 
 
 def cpu_minutes():
@@ -140,6 +143,69 @@ def report(per_n):
             print(f"model: N = {n}: enable to lock {r['lock_time_s'] * 1e6:.2f} us", flush=True)
 
 
+def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N):
+    """Jitter at N from the ring's noise run and the fitted noise of the
+    other blocks, or None where the parameters hold no noise fit."""
+    if "noise" not in p:
+        print("model: the parameters hold no noise fit, so no jitter estimate", flush=True)
+        return None
+    from ringnoise import ring_noise
+    if header is None:
+        from run_deck import prepare
+        header, netlist = prepare(run_dir, corner)
+
+    # ring at the lock point of N
+    nominal = r["cases"][0]
+    start = cpu_minutes()
+    ring = ring_noise(os.path.join(run_dir, "ringnoise"), header, netlist, r["band"], r["vctrl"], corner)
+    print(f"model: ring noise run at band {r['band']}, vctrl {r['vctrl']:.3f} V, "
+          f"{cpu_minutes() - start:.2f} CPU-minutes", flush=True)
+
+    # every source through the closed loop
+    result = noise.estimate(p, n, r["code"], nominal["kvco"], ring)
+    f0 = n * p["ref_hz"]
+    fitted = p["noise"]
+    if fitted["band"] != r["band"]:
+        print(f"model: the noise fit ran in band {fitted['band']} at {fitted['vctrl_v']:.3f} V, "
+              f"the logic chose band {r['band']}", flush=True)
+    print(f"model: phase noise at {f0 / 1e9:.1f} GHz, {noise.ESTIMATE}, {noise.ASSUMPTION}, "
+          f"code {r['code']}, gain {nominal['kvco'] / 1e6:.0f} MHz/V", flush=True)
+    print("model: the bias block's noise is taken through the pump from the fit and through vtoi "
+          "(vtune and vtail) from the ring run", flush=True)
+    for name, alone in sorted(result["alone_s"].items(), key=lambda item: -item[1]):
+        print(f"jitter share: {name} {100 * result['share'][name]:.1f} % of the variance, "
+              f"{alone * 1e12:.3f} ps alone ({result['sources'][name]['group']}), {noise.ESTIMATE}", flush=True)
+    for frequency in (1e5, 1e6, 1e7):
+        level = noise.l_dbc(np.interp(frequency, result["frequency_hz"], result["total"]))
+        print(f"model: phase noise {level:.1f} dBc/Hz at {frequency / 1e6:g} MHz offset, {noise.ESTIMATE}",
+              flush=True)
+
+    # check the ring run's vtoi groups, printed and not added
+    # The fitted noise at vtune checks only vtune's path of those groups, which also carry
+    # vtail, at the ring run's df/dvtune.
+    freq = result["frequency_hz"]
+    vco = np.abs(noise.loop_transfers(p, n, nominal["kvco"], params.pump_current(p, r["code"]), freq)["vco"]) ** 2
+    checks = {}
+    tune = ring.get("dfdvtune_hz_per_v")
+    for name, key in (("vtoi", "vtoi_v2_hz"), ("bias", "bias_v2_hz")):
+        if tune is None:
+            print(f"model: the ring run gives no df/dvtune, so the fitted {name} noise at vtune is not checked",
+                  flush=True)
+            continue
+        spectrum = noise.resample(freq, fitted["frequency_hz"], fitted["vtune"][key])
+        checks[f"fitted {name} noise at vtune"] = noise.free_running(tune, freq, spectrum)
+    for name, free in checks.items():
+        print(f"model: check, not added: {name} alone gives "
+              f"{noise.integrated_jitter(freq, vco * free, f0) * 1e12:.3f} ps, {noise.ESTIMATE}", flush=True)
+
+    # phase noise by source for the plot
+    path = os.path.join(run_dir, "phase_noise.json")
+    with open(path, "w") as f:
+        json.dump(noise.record(result, n, f0, corner, run_dir, p["source"]), f, indent=1, allow_nan=False)
+    print(f"model: phase noise by source written to {path}", flush=True)
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -227,11 +293,24 @@ def main():
           f"{', '.join(str(n) for n in trim.DIVIDES)}", flush=True)
     per_n, rows = corner_rows(p, constant, cycles, chosen)
     report(per_n)
-    print(f"model: {cpu_minutes():.2f} CPU-minutes", flush=True)
+    print(f"model: loop model done, {cpu_minutes():.2f} CPU-minutes so far", flush=True)
     for name, value in rows.items():
         if not math.isfinite(value):
             raise SystemExit(f"model: {name} is not finite")
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.4f}", flush=True)
+
+    # jitter at 2.8 GHz
+    try:
+        jitter = jitter_estimate(p, per_n[JITTER_N], run_dir, header, netlist, args.corner)
+    except (RuntimeError, ValueError) as error:
+        raise SystemExit(f"model: the jitter estimate failed: {error}")
+    print(f"model: {cpu_minutes():.2f} CPU-minutes", flush=True)
+    if jitter is not None:
+        value = jitter["jitter_s"] * 1e12
+        if not math.isfinite(value):
+            raise SystemExit("model: jitter_ps is not finite")
+        print(f"jitter_ps = {value:.4f} ps rms at {JITTER_N * p['ref_hz'] / 1e9:.1f} GHz, 10 kHz to 50 MHz, "
+              f"{noise.ESTIMATE}, {noise.ASSUMPTION}")
 
 
 if __name__ == "__main__":

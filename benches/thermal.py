@@ -165,3 +165,21 @@ def fallback_nodeset(log, line):
             raise ValueError(f"thermal node {node} reads {table[node]}")
         values.append(f"v({node})={value:.6g}")
     return ".nodeset " + " ".join(values)
+
+
+def thermal_lines(text):
+    """The .nodeset lines of a deck that set only npn13G2 thermal nodes."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith(".nodeset "):
+            nodes = nodes_of(line)
+            if nodes and all(node.endswith(".t") for node in nodes):
+                found.append(line)
+    return found
+
+
+def raised_nodeset(line, rise):
+    """The nodeset line again, with every thermal node at a rise of rise kelvin."""
+    if not (rise == rise and 0 < abs(rise) < 100):
+        raise ValueError(f"a rise of {rise} K is no first guess")
+    return ".nodeset " + " ".join(f"v({node})={rise:g}" for node in nodes_of(line))

@@ -38,7 +38,6 @@ DECK = """\
 vco band {band}
 .include {header}
 .include {netlist}
-.include {root}/spice/ring_core.sp
 .include {top}
 .options method=trap
 

@@ -2,6 +2,7 @@
 """Datasheet plots"""
 import argparse
 import csv
+import json
 import os
 
 import matplotlib
@@ -97,16 +98,54 @@ def step(run, source):
     save(figure, "step.png", source)
 
 
+def phase_noise(path, source):
+    """Closed-loop phase noise by source from the model bench's record."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"plots: {path} is missing")
+    with open(path) as f:
+        record = json.load(f)
+    for key in ("run", "corner", "source", "f0_hz", "kind", "assumption", "frequency_hz", "l_dbc_hz",
+                "total_l_dbc_hz", "jitter_ps", "alone_ps"):
+        if key not in record:
+            raise SystemExit(f"plots: {path} has no {key}")
+    frequency = [f / 1e6 for f in record["frequency_hz"]]
+    figure, axes = plt.subplots(figsize=(7, 5.5), dpi=100)
+    colours = plt.get_cmap("tab20").colors
+    ranked = sorted(record["l_dbc_hz"].items(), key=lambda item: -record["alone_ps"][item[0]])
+    for number, (name, level) in enumerate(ranked):
+        if len(level) != len(frequency):
+            raise SystemExit(f"plots: {path}: {name} has {len(level)} points, not {len(frequency)}")
+        axes.semilogx(frequency, level, linewidth=1, color=colours[number % len(colours)],
+                      linestyle="-" if number < len(colours) else "--",
+                      label=f"{name}, {record['alone_ps'][name]:.2f} ps")
+    axes.semilogx(frequency, record["total_l_dbc_hz"], color="black", linewidth=2,
+                  label=f"sum, {record['jitter_ps']:.2f} ps rms")
+    top = max(record["total_l_dbc_hz"])
+    axes.set_ylim(top - 80, top + 5)
+    axes.set_xlim(frequency[0], frequency[-1])
+    axes.set_xlabel("offset from the carrier (MHz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    run = os.path.relpath(record["run"], ROOT) if os.path.isabs(record["run"]) else record["run"]
+    axes.set_title(f"Phase noise by source at {record['f0_hz'] / 1e9:.1f} GHz, {record['corner']}, closed loop, "
+                   f"model from {record['source']} fits\n{record['kind']}\n{record['assumption']}\nrun {run}",
+                   fontsize=8)
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    save(figure, "phase_noise.png", source)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "signoff", "tekquad", "spec"),
                         help="sign-off's spec folder, with a folder a bench and a corner")
     parser.add_argument("--source", required=True, help="the run that made the data, printed on every plot")
+    parser.add_argument("--phase-noise", help="the model bench's phase_noise.json, by default that of tt in --run")
     args = parser.parse_args()
     os.makedirs(OUT, exist_ok=True)
     tuning(args.run, "tt", args.source)
     lock(args.run, args.source)
     step(args.run, args.source)
+    phase_noise(args.phase_noise or os.path.join(args.run, "model", "tt", "phase_noise.json"), args.source)
 
 
 if __name__ == "__main__":

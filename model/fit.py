@@ -37,6 +37,14 @@ DIVIDER_AGREEMENT = 1.5e-12
 PFD_STEP = 4e-12
 PFD_SKEW = 0.5e-9
 PFD_SKEW_TOLERANCE = 50e-12
+NOISE_SWEEP = (1e3, 2e10, 5)
+NOISE_CODES = (1, 8, 14, 20, 26, 31)
+DIVIDER_GATES = 3
+PFD_GATES = 6
+BUFFER_RETRY_V = 0.05
+STEPPING_FAILED = ("gmin stepping failed", "source stepping failed")
+SECOND_START_RISE = 0.5
+BOLTZMANN = 1.380649e-23
 
 BIAS = ("xbias bias_en ib_ring ib_vtoi ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_div1 ib_div2 ib_c2c ib_cp "
         "vswing vmid vlo vhi vdda 0 bias")
@@ -47,7 +55,29 @@ CHAIN_PORTS = vco.PORTS.replace("vdda", "nsel0 nsel1 fdiv vdda vddd")
 
 def run_spice(run_dir, name, text):
     """Run one deck in batch mode and return its output. A non-zero exit
-    or an ngspice error raises RuntimeError."""
+    or an ngspice error raises RuntimeError.
+
+    When gmin and source stepping both fail, the deck runs once more with
+    its npn13G2 thermal nodes started at a small rise instead of zero. The
+    failure moves from deck to deck with the first guess of those nodes (at
+    ff and -40 C the divider deck failed from zero and converged from
+    0.5 K), so a second start is the cheapest cure.
+    """
+    try:
+        return run_once(run_dir, name, text)
+    except RuntimeError as error:
+        log = read_text(os.path.join(run_dir, name + ".log")).lower()
+        lines = thermal.thermal_lines(text)
+        if not lines or not all(marker in log for marker in STEPPING_FAILED):
+            raise
+        for line in lines:
+            text = text.replace(line, thermal.raised_nodeset(line, SECOND_START_RISE))
+        os.replace(os.path.join(run_dir, name + ".log"), os.path.join(run_dir, name + "_first_start.log"))
+        print(f"fit: {name}: {error}; run again with the thermal nodes at {SECOND_START_RISE:g} K", flush=True)
+        return run_once(run_dir, name, text)
+
+
+def run_once(run_dir, name, text):
     os.makedirs(run_dir, exist_ok=True)
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as handle:
@@ -106,7 +136,7 @@ def read_values(text, names):
 
 
 def deck(title, header, netlist, body, control):
-    return (f"{title}\n.include {header}\n.include {netlist}\n.include {ROOT}/spice/ring_core.sp\n"
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
             f"{body}\n.control\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
 
 
@@ -282,6 +312,20 @@ def fit_filter(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8):
     return filter_elements(frequency, vectors["real(y)"] + 1j * vectors["imag(y)"])
 
 
+def oscillator_body(run_dir, netlist, vdd, vdd_logic, vctrl, band):
+    """The oscillator bench's circuit at its operating point, vctrl driven
+    with an AC source."""
+    top = vco.oscillator_top(os.path.join(run_dir, "tekquad_vco.sp"))
+    levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
+    return "\n".join([f".include {top}", f"vdda vdda 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1",
+                      *[f"v{n} {n}s 0 {vdd_logic * level}\nr{n} {n}s {n} 1k" for n, level in levels],
+                      "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
+                      *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
+                      f".nodeset v(xosc.d1p)={vdd - 0.2} v(xosc.d1n)={vdd - 0.6}",
+                      "* zero temperature rise as the first guess of every npn13G2 thermal node",
+                      thermal.nodeset_deck(netlist, f".include {top}", "tekquad_vco", "xosc")])
+
+
 def fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8, band=0):
     """Pole of vtune's response to vctrl, from an AC run of vtoi driving
     the ring at its operating point inside the oscillator bench's circuit.
@@ -290,16 +334,8 @@ def fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8, band=0):
     the response's phase lag below its peaking, which is what the loop
     sees near its crossover."""
     start, stop, points = VTOI_SWEEP
-    top = vco.oscillator_top(os.path.join(run_dir, "tekquad_vco.sp"))
     wave = fresh(run_dir, "vtoi.txt")
-    levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
-    body = "\n".join([f".include {top}", f"vdda vdda 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1",
-                      *[f"v{n} {n}s 0 {vdd_logic * level}\nr{n} {n}s {n} 1k" for n, level in levels],
-                      "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
-                      *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
-                      f".nodeset v(xosc.d1p)={vdd - 0.2} v(xosc.d1n)={vdd - 0.6}",
-                      "* zero temperature rise as the first guess of every npn13G2 thermal node",
-                      thermal.nodeset_deck(netlist, f".include {top}", "tekquad_vco", "xosc")])
+    body = oscillator_body(run_dir, netlist, vdd, vdd_logic, vctrl, band)
     control = (f"ac dec {points} {start:g} {stop:g}\nlet h = -v(xosc.vtune)\n"
                f"wrdata {wave} real(h) imag(h)")
     run_spice(run_dir, "vtoi", deck("fit vtoi", header, netlist, body, control))
@@ -450,6 +486,262 @@ def fit_bands(run_dir, header, netlist, vdd, vdd_logic):
     return bands, bench
 
 
+# noise runs
+
+def read_raw(path):
+    """Names and values of an ASCII raw file of real vectors."""
+    lines = read_text(path).splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        start = lines.index("Values:") + 1
+        names = [lines[first + k].split("\t")[2] for k in range(count)]
+        values = [float(line.split()[-1]) for line in lines[start:] if line.strip()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise ValueError(f"{path}: not an ASCII raw file ({error})") from None
+    if len(values) != count * points or points < 2:
+        raise ValueError(f"{path}: {len(values)} values, expected {count} x {points}")
+    data = np.array(values).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a vector holds a NaN or infinite value")
+    return names, data
+
+
+def read_noise(path):
+    """Spectra of an ASCII raw file written from ngspice's noise1 plot, in
+    V^2/Hz: (frequency, total, gain, {device: spectrum}), gain being the
+    output over the input source. A device's own vector is its total, so
+    the component vectors named after it are left out, and the devices
+    must add up to the total within 1 %."""
+    names, data = read_raw(path)
+    column = {}
+    for k, name in enumerate(names):
+        column.setdefault(name, k)
+    if names[0] != "frequency" or "onoise_spectrum" not in column or "inoise_spectrum" not in column:
+        raise ValueError(f"{path}: no frequency, onoise_spectrum or inoise_spectrum vector")
+
+    # keep one vector a device
+    def component(name):
+        return any(name[k] == "_" and name[:k] in column for k in range(len("onoise_") + 1, len(name)))
+
+    devices = {name[len("onoise_"):]: data[:, k] ** 2 for name, k in column.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum" and not component(name)}
+    total = data[:, column["onoise_spectrum"]] ** 2
+    if not devices or not np.allclose(sum(devices.values()), total, rtol=0.01, atol=0):
+        raise ValueError(f"{path}: the devices' spectra do not add up to the total")
+    if np.any(data[:, column["inoise_spectrum"]] <= 0):
+        raise ValueError(f"{path}: the input-referred noise is not positive")
+    gain = np.sqrt(total) / data[:, column["inoise_spectrum"]]
+    return data[:, 0], total, gain, devices
+
+
+def noise_groups(devices, prefixes):
+    """Sum of the device spectra under each instance prefix (xosc.xbias),
+    the rest under "other". Device names carry their element letter first
+    (n.xbias.xma.nsg13_hv_pmos)."""
+    groups = {name: 0.0 for name in list(prefixes) + ["other"]}
+    for device, spectrum in devices.items():
+        path = device.split(".", 1)[1] if "." in device else device
+        group = next((p for p in prefixes if path.startswith(p + ".")), "other")
+        groups[group] = groups[group] + spectrum
+    return {name: np.broadcast_to(np.asarray(value, float), next(iter(devices.values())).shape)
+            for name, value in groups.items()}
+
+
+def slew(t, v, level, after=0.0):
+    """Mean magnitude of dv/dt where v crosses level, after a time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    index = np.flatnonzero((np.sign(v[:-1]) != np.sign(v[1:])) & (t[:-1] > after))
+    if index.size < 2:
+        raise ValueError(f"fewer than two crossings of {level:.3f} V after {after:.3e} s")
+    rates = np.abs((v[index + 1] - v[index]) / (t[index + 1] - t[index]))
+    if not np.all(np.isfinite(rates)) or np.any(rates <= 0):
+        raise ValueError("a crossing has no finite slope")
+    return float(np.mean(rates))
+
+
+def thermal_nodeset(netlist, instances):
+    """A .nodeset at zero temperature rise for every npn13G2 thermal node
+    under the (instance, subcircuit) pairs."""
+    texts = thermal.read_with_includes(netlist)
+    nodes = [node for name, cell in instances for node in thermal.thermal_nodes(texts, cell, name)]
+    return ".nodeset " + " ".join(f"v({node})=0" for node in nodes) if nodes else "* no npn13G2 thermal nodes"
+
+
+def noise_deck(run_dir, name, header, netlist, body, output, source, sweep=NOISE_SWEEP, steps=("",)):
+    """Run one noise analysis for each set of alter lines in steps and
+    return the raw files. The noise runs use the sparse solver, because
+    KLU gives wrong noise."""
+    start, stop, points = sweep
+    raws, control = [], ["set filetype=ascii"]
+    for number, step in enumerate(steps):
+        raws.append(fresh(run_dir, f"{name}{number}.raw"))
+        control += [step, f"noise {output} {source} dec {points} {start:g} {stop:g} 1", "setplot noise1",
+                    f"write {raws[-1]}", "destroy all"]
+    run_spice(run_dir, name, deck(f"fit {name}", header, netlist, ".options sparse\n" + body,
+                                  "\n".join(line for line in control if line)))
+    return raws
+
+
+def fit_pump_noise(run_dir, header, netlist, vdd, vdd_logic, vctrl, codes=NOISE_CODES):
+    """Current noise into vctrl with UP and DN both on, as during the
+    reset pulse in lock, at each code: the pump's own devices and the bias
+    block's, which feeds ib_cp."""
+    high = f"{vdd_logic}"
+    body = "\n".join([
+        f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd_logic}", ENABLE.format(vdd_logic=vdd_logic), BIAS,
+        f"vctrl vhold 0 dc {vctrl:.5f} ac 1", "vsense vhold vctrl 0", "hsense isense 0 vsense 1",
+        f"ven en 0 {vdd_logic}", f"vup up 0 {high}", "vupb upb 0 0", f"vdn dn 0 {high}", "vdnb dnb 0 0",
+        *[f"vic{k} ic{k} 0 0" for k in range(5)],
+        "xpump up upb dn dnb ic0 ic1 ic2 ic3 ic4 en ib_cp vctrl vdda vddd 0 cpump",
+        thermal_nodeset(netlist, [("xbias", "bias")])])
+    steps = ["\n".join(f"alter vic{k} dc = {high if (code >> k) & 1 else 0}" for k in range(5)) for code in codes]
+    raws = noise_deck(run_dir, "pump_noise", header, netlist, body, "v(isense)", "vctrl", steps=steps)
+    table = {"code": list(codes), "pump_a2_hz": [], "bias_a2_hz": []}
+    for raw in raws:
+        frequency, _, _, devices = read_noise(raw)
+        groups = noise_groups(devices, ["xpump", "xbias"])
+        table["pump_a2_hz"].append(groups["xpump"].tolist())
+        table["bias_a2_hz"].append(groups["xbias"].tolist())
+    return frequency, table
+
+
+def fit_vtune_noise(run_dir, header, netlist, vdd, vdd_logic, vctrl, band):
+    """Noise at vtune in the oscillator bench's circuit, the bias block's
+    and vtoi's apart, and vtune's gain from vctrl at the lowest frequency.
+    The ring's own noise run carries vtoi and the bias block through both
+    vtune and vtail, so this is the check of its vtune path."""
+    body = oscillator_body(run_dir, netlist, vdd, vdd_logic, vctrl, band)
+    raw, = noise_deck(run_dir, "vtune_noise", header, netlist, body, "v(xosc.vtune)", "vctrl")
+    frequency, _, gain, devices = read_noise(raw)
+    groups = noise_groups(devices, ["xosc.xbias", "xosc.xvtoi"])
+    return frequency, {"bias_v2_hz": groups["xosc.xbias"].tolist(), "vtoi_v2_hz": groups["xosc.xvtoi"].tolist(),
+                       "gain": float(gain[0])}
+
+
+def edge_noise(raw, group, input_slew):
+    """Timing noise spectrum of one block at its switching point, in s^2/Hz:
+    its own devices' output noise over the output slope that the input
+    slew gives through the block's largest small-signal gain."""
+    _, _, gain, devices = read_noise(raw)
+    return noise_groups(devices, [group])[group] / (float(np.max(gain)) * input_slew) ** 2
+
+
+def fit_edge_noise(run_dir, header, netlist, vdd, vdd_logic):
+    """Timing noise of the edges that reach the PFD and of the output
+    buffers, in s^2/Hz, from each block's noise at its switching point and
+    the slews of the divider run (divider.txt), which must have run first.
+
+    cmlbuf and cml2cmos are run with balanced inputs. A div2 latch has no
+    balanced operating point, so each div2 takes cmlbuf's noise over its
+    own clock's slew. The CMOS stages each take the noise of one
+    sg13g2_inv_1 held at its switching point over fdiv's slew: div567's
+    flop and output, and on each side of the PFD its flop, the two
+    inverters to UP or DN and the pump's two driver stages. The I and Q
+    buffers take the noise of the buffer on the divider path."""
+    names = ["o2p", "o2n", "c2p", "c2n", "d1p", "d1n", "d2p", "d2n", "ck", "fdiv"]
+    vectors = [f"v(xosc.{n})" if n != "fdiv" else "v(fdiv)" for n in names]
+    t, v = measure.read_wrdata(os.path.join(run_dir, "divider.txt"), vectors)
+    get = {n: v[vector] for n, vector in zip(names, vectors)}
+    late = t > DIVIDER_SETTLE
+    level = {n: float(np.mean((get[n + "p"][late] + get[n + "n"][late]) / 2)) for n in ("o2", "d2")}
+    rate = {n: slew(t, get[n + "p"] - get[n + "n"], 0.0, DIVIDER_SETTLE) for n in ("o2", "c2", "d1", "d2")}
+    rate["fdiv"] = slew(t, get["fdiv"], vdd_logic / 2, DIVIDER_SETTLE)
+    supplies = [f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd_logic}", ENABLE.format(vdd_logic=vdd_logic), BIAS,
+                "* zero temperature rise as the first guess of every npn13G2 thermal node"]
+
+    # cmlbuf between the ring and div2, inputs balanced
+    # At ff the operating point with the inputs at the ring's mean level (1.73 V) does not
+    # converge, so the run is repeated 50 mV lower, which moves the balanced pair's noise little.
+    def buffer_body(common):
+        return "\n".join(supplies + [f"vinp inp 0 dc {common:.5f} ac 1", f"vinn inn 0 dc {common:.5f}",
+                                      "xbuf inp inn outp outn ib_buf2 vdda 0 cmlbuf",
+                                      "xload outp outn ib_div1 vdda 0 div2_dummy",
+                                      thermal_nodeset(netlist, [("xbias", "bias"), ("xbuf", "cmlbuf"),
+                                                                ("xload", "div2_dummy")])])
+
+    try:
+        buffer, = noise_deck(run_dir, "buffer_noise", header, netlist, buffer_body(level["o2"]), "v(outp,outn)", "vinp")
+    except RuntimeError:
+        print(f"fit: cmlbuf's noise run found no operating point with its inputs at {level['o2']:.3f} V, "
+              f"so it is run at {level['o2'] - BUFFER_RETRY_V:.3f} V", flush=True)
+        buffer, = noise_deck(run_dir, "buffer_noise", header, netlist, buffer_body(level["o2"] - BUFFER_RETRY_V),
+                             "v(outp,outn)", "vinp")
+
+    # cml2cmos, inputs balanced at div2's output level
+    body = "\n".join(supplies + [f"vinp inp 0 dc {level['d2']:.5f} ac 1", f"vinn inn 0 dc {level['d2']:.5f}",
+                                  "xc2c inp inn ck ib_c2c vdda vddd 0 cml2cmos",
+                                  "* div567's clock load as a capacitor, since its flops find no operating point "
+                                  "with the clock at mid-rail",
+                                  "cload ck 0 30f", thermal_nodeset(netlist, [("xbias", "bias")])])
+    c2c, = noise_deck(run_dir, "c2c_noise", header, netlist, body, "v(ck)", "vinp")
+
+    # one CMOS stage, held at its switching point through a noiseless inductor
+    # The input sits on 1 F, so the inductor leaves it at the trip point at DC and the
+    # AC source drives it at every frequency of the sweep.
+    body = "\n".join([f"vddd vddd 0 {vdd_logic}", "vin drive 0 dc 0 ac 1", "chold in drive 1", "lhold out in 1",
+                      "xgate out in vddd 0 sg13g2_inv_1", "xload next out vddd 0 sg13g2_inv_1"])
+    gate, = noise_deck(run_dir, "gate_noise", header, netlist, body, "v(out)", "vin")
+
+    frequency = read_noise(buffer)[0]
+    ring_side = edge_noise(buffer, "xbuf", rate["o2"])
+    stage = edge_noise(gate, "xgate", rate["fdiv"])
+    edges = {
+        "buffer_s2_hz": ring_side,
+        "divider_s2_hz": (edge_noise(buffer, "xbuf", rate["c2"]) + edge_noise(buffer, "xbuf", rate["d1"])
+                          + edge_noise(c2c, "xc2c", rate["d2"]) + DIVIDER_GATES * stage),
+        "pfd_s2_hz": 2 * PFD_GATES * stage,
+        "output_s2_hz": ring_side,
+    }
+    return frequency, {name: value.tolist() for name, value in edges.items()}, rate
+
+
+def fit_noise(run_dir, header, netlist, vdd, vdd_logic, corner, p, band, vctrl):
+    """Noise of every block outside the ring, for the jitter estimate."""
+    frequency, pump = fit_pump_noise(run_dir, header, netlist, vdd, vdd_logic, vctrl)
+    grid, vtune = fit_vtune_noise(run_dir, header, netlist, vdd, vdd_logic, vctrl, band)
+    edge_grid, edges, slews = fit_edge_noise(run_dir, header, netlist, vdd, vdd_logic)
+    if not (np.allclose(grid, frequency) and np.allclose(edge_grid, frequency)):
+        raise RuntimeError("the noise runs do not share one frequency grid")
+    temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS[corner]["temp"]))
+    r = p["filter"]["r_ohm"]
+    return {"temp_c": temp, "vctrl_v": vctrl, "band": band, "frequency_hz": frequency.tolist(),
+            "filter_v2_hz": 4 * BOLTZMANN * (temp + 273.15) * r, "pump": pump, "vtune": vtune,
+            "edges": edges, "slew_v_s": slews}
+
+
+def band_rms(frequency, spectrum, low, high):
+    """rms of a spectrum between two frequencies, log-log interpolated."""
+    grid = np.geomspace(low, high, 200)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(spectrum, 1e-300))))
+    return float(math.sqrt(np.trapezoid(values, grid)))
+
+
+def report_noise(noise):
+    frequency = np.asarray(noise["frequency_hz"])
+
+    def density(spectrum, at):
+        return math.sqrt(np.interp(at, frequency, spectrum)) * 1e12
+
+    pump = noise["pump"]
+    for code, own, bias in zip(pump["code"], pump["pump_a2_hz"], pump["bias_a2_hz"]):
+        print(f"fit: pump noise, both pairs on, code {code}: pump {density(own, 1e4):.2f} and "
+              f"{density(own, 1e8):.2f} pA/rtHz at 10 kHz and 100 MHz, bias {density(bias, 1e4):.2f} and "
+              f"{density(bias, 1e8):.2f} pA/rtHz", flush=True)
+    vtune = noise["vtune"]
+    print(f"fit: vtune noise 10 kHz to 50 MHz: bias {band_rms(frequency, vtune['bias_v2_hz'], 1e4, 5e7) * 1e6:.1f} uV, "
+          f"vtoi {band_rms(frequency, vtune['vtoi_v2_hz'], 1e4, 5e7) * 1e6:.1f} uV rms, "
+          f"gain from vctrl {vtune['gain']:.3f}", flush=True)
+    print(f"fit: filter resistor {math.sqrt(noise['filter_v2_hz']) * 1e9:.2f} nV/rtHz at {noise['temp_c']:.0f} C",
+          flush=True)
+    for name, spectrum in noise["edges"].items():
+        rms = band_rms(frequency, spectrum, frequency[0], frequency[-1])
+        print(f"fit: edge timing noise {name[:-len('_s2_hz')]} {rms * 1e15:.1f} fs rms over {frequency[0]:.0e} "
+              f"to {frequency[-1]:.0e} Hz, estimate from simulated sensitivities and device noise", flush=True)
+
+
 def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None):
     """Every model parameter of one corner, checked against the file contract."""
     os.makedirs(run_dir, exist_ok=True)
@@ -486,6 +778,14 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
     print(f"fit: divider delay {p['divider']['delay_s'] * 1e12:.1f} ps", flush=True)
     p["pfd"] = {"reset_s": fit_pfd(run_dir, header, netlist, vdd, vdd_logic)}
     print(f"fit: pfd reset {p['pfd']['reset_s'] * 1e12:.1f} ps", flush=True)
+
+    # noise outside the ring
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    p["noise"] = fit_noise(run_dir, header, netlist, vdd, vdd_logic, corner, p, band, vctrl)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    report_noise(p["noise"])
+    print(f"fit: noise runs {(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60:.2f} "
+          "CPU-minutes", flush=True)
     return params.validate(p)
 
 

@@ -14,6 +14,7 @@ GROUPS = {
     "divider": ("delay_s",),
     "pfd": ("reset_s",),
 }
+NOISE_EDGES = ("buffer_s2_hz", "divider_s2_hz", "pfd_s2_hz", "output_s2_hz")
 POSITIVE = {("filter", "r_ohm"), ("filter", "c1_f"), ("filter", "c2_f"), ("vtoi", "pole_hz")}
 
 
@@ -117,7 +118,67 @@ def validate(p):
         raise ValueError("pump.current_a: currents must not be negative")
     if "offset_c" in pump:
         _number(pump["offset_c"], "pump.offset_c")
+    if "noise" in p:
+        _noise(_group(p, "noise"))
     return p
+
+
+def _spectrum(values, where, length):
+    spectrum = _numbers(values, where, length)
+    if any(v < 0 for v in spectrum):
+        raise ValueError(f"{where}: a spectrum must not be negative")
+    return spectrum
+
+
+def _noise(noise):
+    """Check the noise fit: spectra on one rising frequency grid."""
+    for key in ("temp_c", "vctrl_v", "filter_v2_hz"):
+        if key not in noise:
+            raise ValueError(f"missing key noise.{key}")
+        _number(noise[key], f"noise.{key}")
+    if noise["filter_v2_hz"] <= 0:
+        raise ValueError("noise.filter_v2_hz: must be positive")
+    if "frequency_hz" not in noise:
+        raise ValueError("missing key noise.frequency_hz")
+    grid = _numbers(noise["frequency_hz"], "noise.frequency_hz")
+    if len(grid) < 2 or grid[0] <= 0 or any(b <= a for a, b in zip(grid, grid[1:])):
+        raise ValueError("noise.frequency_hz: needs two or more rising, positive frequencies")
+
+    # pump table
+    pump = noise.get("pump")
+    if not isinstance(pump, dict):
+        raise ValueError("missing key noise.pump")
+    for key in ("code", "pump_a2_hz", "bias_a2_hz"):
+        if key not in pump or not isinstance(pump[key], list):
+            raise ValueError(f"missing key noise.pump.{key}")
+    codes = pump["code"]
+    if len(codes) < 2 or any(isinstance(c, bool) or not isinstance(c, int) for c in codes):
+        raise ValueError("noise.pump.code: needs two or more whole codes")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ValueError("noise.pump.code: codes must rise")
+    for key in ("pump_a2_hz", "bias_a2_hz"):
+        if len(pump[key]) != len(codes):
+            raise ValueError(f"noise.pump.{key}: one spectrum a code")
+        for code, values in zip(codes, pump[key]):
+            _spectrum(values, f"noise.pump.{key}[code {code}]", len(grid))
+
+    # vtune and edges
+    vtune = noise.get("vtune")
+    if not isinstance(vtune, dict):
+        raise ValueError("missing key noise.vtune")
+    for key in ("bias_v2_hz", "vtoi_v2_hz"):
+        if key not in vtune:
+            raise ValueError(f"missing key noise.vtune.{key}")
+        _spectrum(vtune[key], f"noise.vtune.{key}", len(grid))
+    if "gain" not in vtune or _number(vtune["gain"], "noise.vtune.gain") <= 0:
+        raise ValueError("noise.vtune.gain: missing or not positive")
+    edges = noise.get("edges")
+    if not isinstance(edges, dict):
+        raise ValueError("missing key noise.edges")
+    for key in NOISE_EDGES:
+        if key not in edges:
+            raise ValueError(f"missing key noise.edges.{key}")
+        _spectrum(edges[key], f"noise.edges.{key}", len(grid))
 
 
 def load(path):

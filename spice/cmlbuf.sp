@@ -9,8 +9,20 @@ XRlp top outp vss rppd w=2u l=3.15u b=0 ; 444 Ohm, 0.4 V swing at 0.9 mA
 XRln top outn vss rppd w=2u l=3.15u b=0
 
 * switch the pair
-XQp outn inp tail vss npn13G2 Nx=1 ; smallest device, it loads the ring
-XQn outp inn tail vss npn13G2 Nx=1
+* Each side is four unit devices, because the kit draws every npn13G2's area on its own (10% sigma
+* whatever Nx) and one device a side set most of the I/Q and duty cycle spread.
+XQp1 outn inp ep vss npn13G2 Nx=1 ; four draws a side halve the offset
+XQp2 outn inp ep vss npn13G2 Nx=1
+XQp3 outn inp ep vss npn13G2 Nx=1
+XQp4 outn inp ep vss npn13G2 Nx=1
+XQn1 outp inn en vss npn13G2 Nx=1
+XQn2 outp inn en vss npn13G2 Nx=1
+XQn3 outp inn en vss npn13G2 Nx=1
+XQn4 outp inn en vss npn13G2 Nx=1
+
+* degenerate the emitters
+XRep ep tail vss rppd w=4u l=1.27u b=0 ; 100 Ohm, lowers the Miller load that four devices put on the ring
+XRen en tail vss rppd w=4u l=1.27u b=0
 
 * mirror the tail from 20 uA
 XMref ibias ibias vss vss sg13_hv_nmos w=10u l=1u ng=2 ; 0.72 to 0.88 V at 20 uA
@@ -22,6 +34,8 @@ XCwinn inn vss cparasitic c=3f
 XCwoutp outp vss cparasitic c=5f
 XCwoutn outn vss cparasitic c=5f
 XCwtop top vss cparasitic c=2f
+XCwep ep vss cparasitic c=2f
+XCwen en vss cparasitic c=2f
 XCwtail tail vss cparasitic c=3f
 
 .ends cmlbuf

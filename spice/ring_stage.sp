@@ -9,13 +9,13 @@ XMp outp vtune vdda vdda sg13_hv_pmos w=16u l=0.45u ng=4 ; 0.26 to 0.72 mS at fu
 XMn outn vtune vdda vdda sg13_hv_pmos w=16u l=0.45u ng=4
 
 * pair and tail
-XQp outn inp tail vss npn13G2 Nx=1 ; smallest device, it is the previous stage's load
-XQn outp inn tail vss npn13G2 Nx=1
+* Two devices a side, because the kit draws each npn13G2's area mismatch on its own whatever Nx.
+* Two draws average it, and that mismatch set most of the I/Q spread.
+XQp1 outn inp tail vss npn13G2 Nx=1 ; smallest device, it is the previous stage's load
+XQp2 outn inp tail vss npn13G2 Nx=1
+XQn1 outp inn tail vss npn13G2 Nx=1
+XQn2 outp inn tail vss npn13G2 Nx=1
 XMtail tail vtail vss vss sg13_hv_nmos w=96u l=1u ng=8 ; 0.45 to 0.6 mA, vdsat near 0.2 V
-
-* fixed capacitance, sets band 0 at 4.3 GHz at tt
-XCfp outp vss cap_cmim w=3.16u l=3.16u ; 15 fF
-XCfn outn vss cap_cmim w=3.16u l=3.16u
 
 * band bank, binary from a 10.5 fF unit
 * A weak PMOS holds an open plate at vdda, so the node has a DC level and the switch junction stays reverse biased.
@@ -43,9 +43,4 @@ XSp3 bp3 h3 vss vss sg13_hv_nmos w=24u l=0.45u ng=4
 XSn3 bn3 h3 vss vss sg13_hv_nmos w=24u l=0.45u ng=4
 XUp3 bp3 h3 vdda vdda sg13_hv_pmos w=0.3u l=5u
 XUn3 bn3 h3 vdda vdda sg13_hv_pmos w=0.3u l=5u
-
-* wire loads
-XWp outp vss cparasitic c=8f ; route to the next stage and the buffer
-XWn outn vss cparasitic c=8f
-XWt tail vss cparasitic c=3f
 .ends ring_stage

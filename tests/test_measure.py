@@ -223,6 +223,63 @@ def test_phase_of_unrelated_signals_raises():
         measure.phase_deg(t, a, b, 1e-9)
 
 
+# quadrature error
+
+def limited(f, cycles, phase=0.0, steps=100, gain=3.0, offset=0.3):
+    """A CML-like wave, tanh of a sine, sampled on a grid that starts off its edges."""
+    t = (np.arange(int(cycles * steps) + 1) + offset) / (f * steps)
+    return t, np.tanh(gain * np.sin(2 * math.pi * f * t + phase))
+
+
+def test_quadrature_error_known_answers():
+    f = 2.8 * GHZ
+    t, i_p = sine(f, 8)
+    for lag, error in ((92.0, 2.0), (88.0, 2.0), (90.0, 0.0), (45.0, 45.0), (-90.0, 180.0)):
+        _, q_p = sine(f, 8, phase=-math.radians(lag))
+        found = measure.quadrature_error_deg(t, (i_p, -i_p), (q_p, -q_p), 1 / f)
+        print(f"quadrature: q {lag:+.0f} deg behind i reads {found:.4f} deg")
+        assert found == pytest.approx(error, abs=0.05)
+
+
+def test_quadrature_error_is_not_i_behind_q():
+    f = 2.8 * GHZ
+    t, i_p = sine(f, 8)
+    _, q_p = sine(f, 8, phase=-math.radians(93))
+    assert measure.quadrature_error_deg(t, i_p, q_p, 1 / f) == pytest.approx(3.0, abs=0.05)
+    assert measure.quadrature_error_deg(t, q_p, i_p, 1 / f) == pytest.approx(177.0, abs=0.05)
+
+
+def test_quadrature_error_interpolates_within_a_tenth_of_a_degree():
+    # 97 steps a cycle is the coarsest that the phase benches accept
+    f = 2.8 * GHZ
+    for steps in (97, 100, 200):
+        for gain in (1.0, 3.0, 8.0):
+            for offset in (0.0, 0.3, 0.7):
+                t, i_p = limited(f, 6, steps=steps, gain=gain, offset=offset)
+                _, q_p = limited(f, 6, phase=-math.radians(91.3), steps=steps, gain=gain, offset=offset)
+                found = measure.quadrature_error_deg(t, (i_p, -i_p), (q_p, -q_p), 1 / f, hysteresis=0.1)
+                assert found == pytest.approx(1.3, abs=0.1), (steps, gain, offset, found)
+    print("quadrature: tanh waves from 97 steps a cycle read within 0.1 deg")
+
+
+def test_quadrature_error_fails_on_bad_input():
+    f = 2.8 * GHZ
+    t, i_p = sine(f, 8)
+    _, q_p = sine(f, 8, phase=-math.pi / 2)
+    with pytest.raises(ValueError):
+        measure.quadrature_error_deg(t, i_p, np.zeros_like(t), 1 / f)
+    with pytest.raises(ValueError):
+        measure.quadrature_error_deg(t, i_p, q_p[:-1], 1 / f)
+    broken = q_p.copy()
+    broken[40] = np.nan
+    with pytest.raises(ValueError):
+        measure.quadrature_error_deg(t, i_p, broken, 1 / f)
+    with pytest.raises(ValueError):
+        measure.quadrature_error_deg(t, i_p, q_p, 0.0)
+    with pytest.raises(ValueError):
+        measure.quadrature_error_deg(t, (i_p,), q_p, 1 / f)
+
+
 # lock error
 
 REFERENCE = np.arange(30) * 10e-9 + 5e-9
@@ -355,6 +412,27 @@ def test_worst_bad_input_raises():
         measure.worst([1.0, None], "max")
     with pytest.raises(ValueError):
         measure.worst([1.0], "mean")
+
+
+# farthest from a centre
+
+def test_farthest_in_both_orders():
+    assert measure.farthest([49.0, 51.5], 50.0) == 51.5
+    assert measure.farthest([51.5, 49.0], 50.0) == 51.5
+    assert measure.farthest([50.5, 48.9], 50.0) == 48.9
+    assert measure.farthest([48.9, 50.5], 50.0) == 48.9
+    assert measure.farthest([-3.0, 2.0], 0.0) == -3.0
+
+
+def test_farthest_bad_input_raises():
+    with pytest.raises(ValueError):
+        measure.farthest([], 50.0)
+    with pytest.raises(ValueError):
+        measure.farthest([49.0, float("nan")], 50.0)
+    with pytest.raises(ValueError):
+        measure.farthest([49.0, None], 50.0)
+    with pytest.raises(ValueError):
+        measure.farthest([49.0], float("nan"))
 
 
 # rise time

@@ -102,3 +102,20 @@ def test_fallback_fails_on_a_missing_node_a_nan_or_no_table():
         thermal.fallback_nodeset(LOG.split("Initial")[0], LINE)
     with pytest.raises(ValueError):
         thermal.fallback_nodeset(LOG, "* no npn13G2 thermal nodes")
+
+
+def test_thermal_lines_take_only_thermal_nodesets():
+    text = "\n".join([".nodeset v(xosc.d1p)=1.6 v(xosc.d1n)=1.2",
+                      ".nodeset v(xosc.xring.x1_xqp.t)=0 v(xosc.xbuf1.xqp1.t)=0",
+                      "* .nodeset v(x.t)=0"])
+    assert thermal.thermal_lines(text) == [".nodeset v(xosc.xring.x1_xqp.t)=0 v(xosc.xbuf1.xqp1.t)=0"]
+    assert thermal.thermal_lines("") == []
+
+
+def test_raised_nodeset_sets_every_node_to_the_rise():
+    line = ".nodeset v(a.t)=0 v(b.t)=0"
+    assert thermal.raised_nodeset(line, 0.5) == ".nodeset v(a.t)=0.5 v(b.t)=0.5"
+    with pytest.raises(ValueError):
+        thermal.raised_nodeset(line, float("nan"))
+    with pytest.raises(ValueError):
+        thermal.raised_nodeset("* no nodes", 0.5)

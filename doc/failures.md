@@ -333,6 +333,60 @@ fitted curve by the difference; by hand the pre-roll then found the ring
 within 0.4 mV at every corner. The range rows still come from the short
 runs, so they carry this start-up error of at most a quarter of a percent.
 
+## Ring, buffers and noise
+
+**I/Q error and duty cycle under mismatch.** The first iq and buffer runs
+(30 samples at tt, schematic) read an I/Q error of up to 9.50° and a duty
+cycle of 46.63 to 52.38 %, so iq_error and duty_cycle_mismatch failed while
+the nominal figures were within 0.01° and 0.01 %. The cause is the kit's
+npn13G2 mismatch model, which draws each device's emitter area with 10 %
+sigma whatever its size, so the smallest pair of one device a side carries
+the whole offset. A variance split by device groups (30 samples each, the
+other devices' mismatch off) gave the buffer pairs 2.15° and 0.76 % sigma
+and the ring pairs 1.42° and 0.67 %, with every other group under 0.4° and
+0.14 %. These attempts were recorded, each over the same 30 seeds:
+
+| Attempt | Change | I/Q worst | Duty range | Result |
+|---|---|---|---|---|
+| 1 | cmlbuf four npn13G2 a side and 100 Ω emitter rppd | 7.31° | 47.89 to 52.25 % | missed, and the buffers' load put 2.8 GHz at ss in band 0 at 1.26 V (the highest frequency at ss fell to 2.83 GHz on the extracted ring) |
+| 2 | cmlbuf two a side and 100 Ω | 5.92° | 47.73 to 51.66 % | missed, range kept (3.16 GHz at ss, extracted ring) |
+| 3 | attempt 1's cmlbuf, ring stage two npn13G2 a side and no fixed 15 fF a node | 3.92° | 48.49 to 51.41 % | met on the schematic |
+
+Emitter degeneration does not reduce the offset (the same draws moved by
+under 0.1 %), but it lowers the Miller load of the larger pair on the ring.
+Removing the fixed capacitance, the first remedy that the design review
+gave for range_high at ss, wins back the speed that the extra devices cost.
+The design carries attempt 3, and the sign-off run gives its figures on the
+extracted ring.
+
+**The phase benches' first guess.** The iq and buffer benches start their
+search for 2.8 GHz from a band and vctrl fixed for each corner, and measure
+3.5 cycles after a 0.45 ns settle. A first guess more than about 15 % slow
+leaves two rising crossings in that window, so the bench stopped with a
+plain message at ss after the ring was extracted and the buffers changed.
+The guesses now come from the extracted ring. A miss within the window
+costs one more run of some 12 CPU-seconds.
+
+**Divider fit at ff.** With the extracted ring and the larger buffers the
+divider deck of the model fit failed its operating point at ff and -40 °C
+(gmin and source stepping failed after "the temperature limiting function
+received NaN"), and so did the model bench. The same deck converged when its
+npn13G2 thermal nodes started at 0.5 K instead of 0 K. Every fit deck now
+runs once more from 0.5 K when both steppings fail, and says so in its log.
+
+**A ring include that worked by accident.** The oscillator bench and the
+model fit included spice/ring_core.sp after the cells that sign-off
+supplies. With the drawn ring listed, ngspice kept the first definition (the
+extracted ring) and only warned about the second, so the right ring ran by
+the order of two lines. Both now take ring_core from the supplied cells
+alone, which hold the schematic or the extracted ring as configured.
+
+**Impulse sensitivity before vtoi settles.** The first kick run of the ring
+read phase shifts that drifted from kick to kick. vtoi's vtail loop needs
+about 30 ring cycles to settle after the ring starts, and the kicks began
+inside that time. The ring noise run now settles on a coarse time step for
+32 cycles and starts the fine run with 20 kicks from that state.
+
 ## Cases still open
 
 **Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
