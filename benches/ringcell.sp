@@ -31,6 +31,14 @@ Xdut inp inn outp outn vtune vtail 0 0 0 0 vdda 0 ring_stage
 Xnext outp outn nextp nextn vtune vtail 0 0 0 0 vdda 0 ring_stage
 Xbuf outp outn bufp bufn ibbuf vdda 0 cmlbuf
 
+* start every npn13G2 thermal node at zero rise
+* From ngspice's own first guess the self-heating node reached NaN at ff and 110 C, and every
+* stepping failed; from zero rise the point converges. Keep the names in step with the instances.
+.nodeset v(xdrv.xqp1.t)=0 v(xdrv.xqp2.t)=0 v(xdrv.xqn1.t)=0 v(xdrv.xqn2.t)=0 v(xdut.xqp1.t)=0
++ v(xdut.xqp2.t)=0 v(xdut.xqn1.t)=0 v(xdut.xqn2.t)=0 v(xnext.xqp1.t)=0 v(xnext.xqp2.t)=0
++ v(xnext.xqn1.t)=0 v(xnext.xqn2.t)=0 v(xbuf.xqp1.t)=0 v(xbuf.xqp2.t)=0 v(xbuf.xqp3.t)=0
++ v(xbuf.xqp4.t)=0 v(xbuf.xqn1.t)=0 v(xbuf.xqn2.t)=0 v(xbuf.xqn3.t)=0 v(xbuf.xqn4.t)=0
+
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.tail) @n.xdut.xmtail.nsg13_hv_nmos[vdss]
 + @n.xdut.xmtail.nsg13_hv_nmos[ids]
 
