@@ -68,19 +68,7 @@ def cpu_seconds():
 def statements(text):
     """Logical lines of a SPICE text: continuations joined, comments dropped,
     and spaces round '=' removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
+    return [re.sub(r"\s*=\s*", "=", line) for line in thermal.logical_lines(text)]
 
 
 def instance(words):

@@ -16,7 +16,7 @@ import re
 HBTS = {"npn13g2", "npn13g2l", "npn13g2v"}
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Join '+' continuation lines and drop comments."""
     lines = []
     for raw in text.splitlines():
@@ -46,7 +46,7 @@ def subcircuits(texts):
     table = {}
     current = None
     for text in texts:
-        for line in _logical_lines(text):
+        for line in logical_lines(text):
             # parameters may carry spaces round '=', which a plain split would cut apart
             words = re.sub(r"\s*=\s*", "=", line).split()
             keyword = words[0].lower()

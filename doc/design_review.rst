@@ -8,7 +8,10 @@ failing case. A second reading of the plan and specification added the cases
 R1 to R3. After the first transistor loop, its netlists, benches and runs
 were read as a design review, and the revised plan was given to one
 reviewer with only the specification, the plan, the limits and the measured
-figures (DR10 to DR23). The table gives the fix and the test or run that
+figures (DR10 to DR23). When the ring core was drawn and the ring and
+buffers were changed for mismatch, the changed parts went to one more
+reviewer with only the specification, the plan and a page of the changes,
+who worked by hand and ran no simulator (DR24 to DR30). The table gives the fix and the test or run that
 covers each finding, and the last column says what has been run on the
 current design and where it came from.
 
@@ -33,7 +36,7 @@ current design and where it came from.
        280 MHz.
      - Rows range_low and range_high at every corner (vco bench); the div2
        bench at ff up to 5.5 GHz.
-     - Run on the schematic with the oscillator bench, now fed by the bias block and loaded by the real next stages, in the sign-off run of commit 453472d: the lowest frequency is 1.58 GHz (ff) and the highest 3.44 GHz (ss), and at tt the bank spans 1.26 to 4.35 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. Not yet run on an extracted ring.
+     - Run on the schematic with the oscillator bench, now fed by the bias block and loaded by the real next stages, in the sign-off run of commit 453472d: the lowest frequency is 1.58 GHz (ff) and the highest 3.44 GHz (ss), and at tt the bank spans 1.26 to 4.35 GHz. The div2 bench toggles at 5.5 GHz (and 10 GHz) at ff, -40 °C. On the extracted ring, in the sign-off run of commit c17733d, the lowest frequency is 1.514 GHz (ff) and the highest 3.173 GHz (ss), and at tt the bank spans 1.20 to 4.16 GHz; the top at ff is 5.40 GHz.
    * - DR2
      - With 3 kΩ, 50 pF and 2 pF the zero moves to 1.73 MHz at ff, and the
        sampled phase margin falls to 54.7°.
@@ -175,7 +178,7 @@ current design and where it came from.
      - Remove the fixed 15 fF per node first, then the bank switches' off
        capacitance, if the extracted ring misses range_high at ss.
      - range_high at ss on the extracted ring.
-     - Not run: the ring is not drawn. With the bias block and real loads the schematic's highest frequency at ss is 3.44 GHz.
+     - The ring is drawn and extracted. The first drawing (one npn13G2 a side, 15 fF a node) read 3.286 GHz at ss, by hand. The buffers' mismatch fix then cost the ring about 14 % in speed, and the fixed 15 fF a node was removed as this row's first remedy, together with a second npn13G2 a side; the redrawn ring reads 3.173 GHz at ss in the sign-off run of commit c17733d (extracted ring). The switches' off capacitance was not touched.
    * - DR14
      - vtoi's amplifiers sit inside the loop, and the lock transient creeps
        back with the filter zero's time constant, so a model without them
@@ -237,7 +240,7 @@ current design and where it came from.
      - Equal wiring on every stage output, a 2 × 2 ring or the order 1, 4,
        2, 3.
      - Row quadrature of the ring core, and iq_error.
-     - Not run: the ring is not drawn.
+     - The ring core is drawn as a 2 × 2 ring at a 56 µm pitch with an 8 µm stub on stage 4's outputs, and each output carries 16.0 to 16.4 fF of extracted wiring. The quadrature row reads 0.018, 0.001 and 0.032° at tt, ss and ff on the extracted ring, and iq_error 4.885° worst over 30 samples at tt, in the sign-off run of commit c17733d.
    * - DR21
      - With loop_en low the PFD gives no pulses, so a plain window reads in
        lock during calibration and through a recalibration.
@@ -271,3 +274,68 @@ current design and where it came from.
      - A test of the start check on a deck whose preset is missed; the
        operating point at every band and rate at tt, ss and ff.
      - tests/test_loopcheck.py runs a deck whose leak pulls vctrl from its preset, and the check fails it. After the pump's arrays moved to bias_en, `make opsweep` (by hand) found 7 of 16 bands at ff and 2.0 GHz failing gmin and source stepping at -40 °C (an npn13G2 self-heating node reaching NaN), with the fallback leaving vctrl at 0.346 V. Every loop deck now starts the npn13G2 thermal nodes at zero rise and, when stepping still fails, runs once more from the fallback solution's thermal nodes (failure notes). `make opsweep` then converged at every band and rate at tt, ss and ff (144 points and the settling deck at each corner, one point at the second start), by hand on this design.
+   * - DR24
+     - The second npn13G2 a side in the ring adds about 10.6 fF a node and
+       the four-unit buffers some 12 fF, so removing the 15 fF a node cannot
+       win back the speed. The estimate put the highest frequency at ss near
+       2.98 to 3.02 GHz, and under 2.9 GHz with 3 fF more wire, with 2.8 GHz
+       at the top of band 0.
+     - high
+     - None beyond the change: the estimate was checked by simulation first.
+     - range_high at ss on the extracted ring; the band search at ss in the
+       loop and model benches with cal_fail low.
+     - On the redrawn ring (two npn13G2 a side, no fixed 15 fF, four-unit buffers) the oscillator bench reads 3.173 GHz at ss in the sign-off run of commit c17733d (extracted ring), so the estimate of 2.98 to 3.02 GHz was pessimistic and range_high holds with about 9 % to spare. 2.8 GHz at ss does fall in band 0, near 0.85 V: pll_ctrl in the model bench chose it without cal_fail, and the loop bench's own search found the same band. The failure notes keep the band 0 case open.
+   * - DR25
+     - The wire from each ring_core port to its buffer lies outside the
+       extracted cell and in no netlist once ring_stage lost its estimated
+       wire loads.
+     - medium
+     - None needed: cmlbuf's schematic carries 3 fF of estimated wire on
+       each input (and 5 fF on each output), which the review did not have.
+     - The vco bench and the phase benches, which simulate the extracted
+       ring with the buffers' schematics.
+     - Read in spice/cmlbuf.sp. The buffers are not drawn, so the 3 fF is an estimate.
+   * - DR26
+     - The extracted capacitances and the 3.29 GHz at ss predate the second
+       npn13G2 a side, so the drawn stage no longer matched its schematic.
+     - medium
+     - Redraw and re-extract ring_core with the change, and run every ring
+       figure again on it.
+     - LVS of ring_core in its own configuration; every ring row on the
+       extracted ring.
+     - ring_core was redrawn with the change; LVS matches 148 devices, and every ring row ran on the new extraction in the sign-off run of commit c17733d (each output 16.0 to 16.4 fF of wiring, 1009 fF in all).
+   * - DR27
+     - The I/Q and duty cycle spread comes from npn13G2 area offsets, whose
+       voltage grows with absolute temperature (383/300 at 110 °C). Scaled
+       from the tt figures the worst sample would read 4.7 to 5.0° and a
+       duty cycle down to 48.1 % at ss, with the mismatch run only at tt.
+     - high
+     - The locked rows run their 30 samples at tt. A run at ss with the same
+       seeds is needed before the margin is known.
+     - iq.phase_error_deg and buffer.duty_pct with 30 samples at ss.
+     - Not run: the sign-off rows hold their samples at tt, and a 30-sample run at ss (about 16 CPU-minutes) was not made in this round. It stays an open case in the failure notes.
+   * - DR28
+     - The CPU budget was not recounted for the new benches: the ring noise
+       run in the model bench (and again under the model fault), the phase
+       benches' samples and the extra npn13G2 put a sign-off run at 220 to
+       256 CPU-minutes, over the 200 allowed.
+     - medium
+     - Recount from the measured CPU time of every bench, and cut the
+       largest items.
+     - The CPU time that every bench prints in the sign-off run.
+     - Over budget. CPU-minutes in the sign-off run of commit c17733d: loop bench 32.0, 32.8 and 37.7 at tt, ss and ff, model bench 14.5, 26.1 and 17.4 (the ring noise run 3.5 to 4.1 of it), vco bench 9.2, 21.5 and 11.4, iq and buffer about 7 each for 30 samples, pump 2.4. Not cut in this round.
+   * - DR29
+     - The spur was measured with 2.8 GHz in band 1 at 0.8 V, before the
+       ring and buffers changed.
+     - low
+     - The pump bench finds its own band and vctrl at its corner on the
+       current ring.
+     - pump.spur_dbc at ss.
+     - The pump bench searched band 0 at 0.857 V at ss on the extracted ring and read -79.6 dBc (sign-off run of commit c17733d).
+   * - DR30
+     - The 100 Ω emitter resistors of the buffer are short rppd, whose
+       mismatch adds about 1.2 mV of offset beside the pair's 1.8 mV.
+     - low
+     - None: the effect is inside the measured spread.
+     - The buffer bench's mismatch run.
+     - Inside the duty cycle and I/Q figures of the sign-off run; the resistors were not lengthened.

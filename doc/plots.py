@@ -54,7 +54,7 @@ def tuning(run, corner, source):
         axes.axhline(rate, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Tuning curves at {corner}, schematic, oscillator bench")
+    axes.set_title(f"Tuning curves at {corner}, oscillator bench")
     axes.legend(title="band", fontsize=6, ncol=2, loc="upper left")
     axes.grid(alpha=0.3)
     save(figure, f"tuning_{corner}.png", source)
@@ -70,7 +70,7 @@ def lock(run, source):
         bottom.plot(times, data["vctrl_v"], label=corner)
     top.axhspan(-50, 50, color="green", alpha=0.1)
     top.set_ylabel("fdiv - ref (ps)")
-    top.set_title("Settling run from a 1 ns phase error, 2.8 GHz, schematic", fontsize=10)
+    top.set_title("Settling run from a 1 ns phase error, 2.8 GHz", fontsize=10)
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
     bottom.set_xlabel("time from the first reference edge (us)")
@@ -127,7 +127,7 @@ def phase_noise(path, source):
     axes.set_ylabel("L(f) (dBc/Hz)")
     run = os.path.relpath(record["run"], ROOT) if os.path.isabs(record["run"]) else record["run"]
     axes.set_title(f"Phase noise by source at {record['f0_hz'] / 1e9:.1f} GHz, {record['corner']}, closed loop, "
-                   f"model from {record['source']} fits\n{record['kind']}\n{record['assumption']}\nrun {run}",
+                   f"model fitted at that corner\n{record['kind']}\n{record['assumption']}",
                    fontsize=8)
     axes.legend(fontsize=6, ncol=2, loc="lower left")
     axes.grid(alpha=0.3, which="both")

@@ -742,6 +742,14 @@ def report_noise(noise):
               f"to {frequency[-1]:.0e} Hz, estimate from simulated sensitivities and device noise", flush=True)
 
 
+def netlist_source(netlist):
+    """What the blocks of a netlist are: sign-off writes an extracted cell
+    with a title line that names the extractor."""
+    with open(netlist) as handle:
+        text = handle.read()
+    return "extracted ring and block schematics" if "extracted by Magic" in text else "schematic"
+
+
 def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None):
     """Every model parameter of one corner, checked against the file contract."""
     os.makedirs(run_dir, exist_ok=True)
@@ -753,7 +761,7 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
     # bands
     bands, bench = fit_bands(run_dir, header, netlist, vdd, vdd_logic)
     p = {"generator": generator or f"model/fit.py fit_corner at {corner}", "corner": corner,
-         "source": "schematic", "ref_hz": REF_HZ, "vdd": vdd, "vdd_logic": vdd_logic,
+         "source": netlist_source(netlist), "ref_hz": REF_HZ, "vdd": vdd, "vdd_logic": vdd_logic,
          "taps_v": taps, "bands": bands}
     print(f"fit: {bench.runs} ring runs", flush=True)
 

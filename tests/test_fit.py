@@ -248,3 +248,14 @@ def test_window_ends_predict_the_gain_points_at_every_corner():
         worst = float(np.max(np.abs(line / f - 1)))
         print(f"{curve['corner']} band {curve['band']}: worst {100 * worst:.3f}%")
         assert worst < 3e-3
+
+
+def test_netlist_source_tells_extracted_from_schematic(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* The cells of bench model\n* ring_core, extracted by Magic\n.subckt ring_core a b\n.ends\n")
+    schematic = tmp_path / "hand.spice"
+    schematic.write_text("* cells\n.include spice/ring_stage.sp\n")
+    assert fit.netlist_source(str(extracted)) == "extracted ring and block schematics"
+    assert fit.netlist_source(str(schematic)) == "schematic"
+    with pytest.raises(OSError):
+        fit.netlist_source(str(tmp_path / "missing.spice"))

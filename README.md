@@ -22,43 +22,57 @@ bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin �
 
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (no layout is
-drawn yet) or from the loop model fitted to it, at the three corners of the
-limits file. The table is sign-off's own, from `signoff run
-signoff/tekquad.toml` in a clean clone of commit 8500805, whose circuits, benches, logic and model
-are those submitted (only documents and plots changed after it); the worst
-corner is given.
+The ring core is drawn, and every bench simulates its extracted netlist
+(capacitance only); the other blocks are schematics with estimated wire
+loads. Model figures come from the loop model fitted to those blocks at the
+three corners of the limits file. The table is sign-off's own, from `signoff
+run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml` in a
+clean clone of commit c17733d, whose circuits, benches, logic and model are
+those submitted (only documents and plots changed after it); the worst
+corner is given. Jitter is an estimate from simulated sensitivities and
+device noise, with the reference taken as a 100 MHz source with a
+-150 dBc/Hz floor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output range, lowest | at most 1.9 GHz | 1.584 GHz | ff | schematic, oscillator bench |
-| Output range, highest | at least 2.9 GHz | 3.441 GHz | ss | schematic, oscillator bench |
-| Band overlap, share of spacing | at least 0.2 | 1.626 | tt | schematic, oscillator bench |
-| Ring cell DC gain | at least 1.41 | 3.498 | ss, 110 °C | schematic, ringcell deck |
-| Ring cell tail margin | at least 0 mV | 419.8 mV | ss, -40 °C | schematic, ringcell deck |
-| Bandwidth after trim, least over N | at least 3 MHz | 3.193 MHz | ss | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.675 MHz | ss | model, worst trim combination |
-| Phase margin after trim | at least 55° | 63.1° | ff | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.29 µs | ss | model, with pll_ctrl in cocotb |
-| Lock on transistors, typical | at most 50 ps | 2.3 ps | tt | schematic, settling run |
-| Lock on transistors, every corner | at most 50 ps | 33.1 ps | ss | schematic, settling run |
-| Ten transistor cycles, count error | 0 | 0 | every corner | schematic, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 119.2 % | ff | schematic, ten transistor cycles |
-| Model against transistors | at most 20 % | 10.1 % | ff | model and both loop runs |
-| Power | at most 30 mW | 17.9 mW | tt | schematic, ten transistor cycles |
+| Output range, lowest | at most 1.9 GHz | 1.514 GHz | ff | extracted ring, oscillator bench |
+| Output range, highest | at least 2.9 GHz | 3.173 GHz | ss | extracted ring, oscillator bench |
+| Band overlap, share of spacing | at least 0.2 | 1.851 | ff | extracted ring, oscillator bench |
+| Ring cell DC gain | at least 1.41 | 4.127 | ss, 110 °C | schematic, ringcell deck |
+| Ring cell tail margin | at least 0 mV | 438.8 mV | ss, -40 °C | schematic, ringcell deck |
+| Quadrature, ring core alone | at most 1° | 0.032° | ff | extracted ring, ringosc bench |
+| Bandwidth after trim, least over N | at least 3 MHz | 3.209 MHz | ss | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.890 MHz | ss | model, worst trim combination |
+| Phase margin after trim | at least 55° | 62.5° | ss | model, worst trim combination |
+| Lock from enable, with search and trim | at most 15 µs | 10.36 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 3.94 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 3.94 ps | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -79.6 dBc | ss | extracted ring's gain, pump bench |
+| I/Q phase error, 30 samples | under 5° | 4.885° | tt, sample 24 | extracted ring, iq bench |
+| Duty cycle | 48 to 52 % | 49.990 % | ff | extracted ring, buffer bench |
+| Duty cycle, 30 samples | 48 to 52 % | 48.38 % | tt, sample 24 | extracted ring, buffer bench |
+| Lock on transistors, typical | at most 50 ps | 7.7 ps | tt | extracted ring, settling run |
+| Lock on transistors, every corner | at most 50 ps | 21.7 ps | ss | extracted ring, settling run |
+| Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed | at least 0 % | 98.7 % | tt | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 6.5 % | ff | model and both loop runs |
+| Power | at most 30 mW | 18.2 mW | tt | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 | | pll_ctrl in Icarus under cocotb |
 | Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, reset test |
-| Jitter, reference spur, I/Q, duty cycle, route and slack | | not built | | on signoff/pending |
+| Route and slack | | not built | | on signoff/pending |
 
-That run ended `SIGNOFF OPEN`: every row that failed (jitter, reference spur,
-I/Q, duty cycle, route and slack) is on signoff/pending, and no row that has a
-bench missed. The faults check caught all four planted faults (the ring's tail
-in triode and its loads a decade short on the ringcell deck, the loop
-filter's zero resistor with its legs in parallel on the model bench's phase
-margin, and the logic keeping the farther band on the logic bench). The whole
-CI run took 51 minutes on 8 cores: pytest 3.3, the spec rows 34 and the
-faults 13. The loop bench, the longest, took 25.7, 26.5 and 28.6
-CPU-minutes at tt, ss and ff.
+That run did not end well: `signoff run signoff/tekquad.toml` ended
+`SIGNOFF FAIL`, for two faults that commit 288e078 mends. The ringcell deck found
+no operating point at ff and 110 °C once the ring stage had two npn13G2 a
+side, so the cell rows had no figure there, and the planted tail fault's
+patch no longer applied to the changed stage. With the thermal nodes started
+at zero rise the deck meets both rows at every corner and temperature (gain
+4.24 and tail margin 681 mV at ff and 110 °C, by hand), and the refreshed
+patch is caught on a patched copy (tail margin -106 to -251 mV), but no
+whole sign-off run has been made on commit 288e078 yet. Every other row that
+failed is on signoff/pending (route and slack). `signoff run
+signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS matched, and
+the layout fault caught. The faults check caught the logic and loop filter faults, failed on the tail fault, whose patch did not apply, and could not judge the load fault, because the clean deck gave no cell gain at ff and 110 °C. The whole CI run took 75 minutes on 8 cores: the spec rows 39 and the faults 29.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and
@@ -66,24 +80,27 @@ fitted at that corner, and ten reference cycles with every block on
 transistors. `make loop` runs the whole transistor loop instead, over an hour
 a corner.
 
-The plots are made by doc/plots.py from the same sign-off run.
+The plots are made by doc/plots.py from the same sign-off run, and the
+layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Settling run at tt, ss and ff](doc/plots/lock.png)
 ![Model against both loop runs](doc/plots/step.png)
+![Phase noise by source at tt](doc/plots/phase_noise.png)
+![ring_core, drawn layout](doc/plots/ring_core_layout.png)
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/tekquad.toml`
-is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. The jitter estimate, the reference spur,
-the I/Q and duty-cycle benches, the ring layout, the lock detector's circuit
-and the logic's flow are not built yet, and their rows are on that list.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending, which CI prints. The lock detector's circuit, the logic's
+flow and the long sweeps are not built yet, and their rows are on that list.
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus
-Verilog and the `signoff` tool on the `PATH`. Python packages (numpy, scipy,
-python-control, cocotb, matplotlib, pytest) come from PyPI through
-requirements.txt into a local `.venv`.
+Verilog, Magic, Netgen, KLayout and the `signoff` tool on the `PATH`. Python
+packages (numpy, scipy, python-control, cocotb, matplotlib, pytest, and the
+klayout module with psutil, which the kit's PCells import) come from PyPI
+through requirements.txt into a local `.venv`.
 
 Run the closed loop on transistors at the typical corner, 2.8 GHz:
 
@@ -105,6 +122,8 @@ reference cycles. Other targets:
 | `make cocotb CORNER=ss` | pll_ctrl in Icarus against the model of those parameters, recording its codes |
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
 | `make opsweep` | The loop's operating point at every band and rate at tt, ss and ff |
+| `make gds` | Draws ring_core into build/gds/ring_core.gds |
+| `make ring_gds` | Draws ring_core, renders its plot and runs its own sign-off (DRC, LVS, extraction, quadrature) |
 | `make plots SOURCE="..."` | The datasheet plots from the last sign-off run, each labelled with SOURCE |
 
 ## Layout of the project
@@ -115,7 +134,8 @@ reference cycles. Other targets:
 | rtl/ | pll_ctrl, the loop controller |
 | model/ | The loop model, its fit from the block benches and the trim study |
 | benches/ | ngspice decks and bench scripts, the measurement library |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| layout/ | The ring core's klayout.db script and its plot |
+| signoff/ | The sign-off configurations (tekquad, ring_core), the locked limits and the pending list |
 | tests/ | pytest tests, the cocotb bench (tests/logic/), planted faults (tests/faults/), inputs (tests/cases/) |
 | doc/ | Datasheet, design review table, failure notes and plots |
 

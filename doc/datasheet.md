@@ -9,9 +9,11 @@ bands. pll_ctrl, a small controller at the reference rate, searches the band,
 measures the oscillator gain, trims the pump current to it and watches lock.
 
 Every figure below names the run that made it and whether it comes from the
-model, the schematic or an extracted layout. No layout is drawn yet, so no
-figure is extracted. The loop model is fitted at each corner to the block
-benches, which sign-off runs on the schematic.
+model, the schematic or an extracted layout. The ring core is the one drawn
+block, and every bench simulates its extracted netlist (capacitance only).
+The other blocks are schematics with estimated wire loads. The loop model is
+fitted at each corner to the block benches of the same run. Jitter and
+phase noise are estimates from simulated sensitivities and device noise.
 
 ## Operating conditions
 
@@ -43,34 +45,201 @@ benches, which sign-off runs on the schematic.
 ## Results
 
 Every figure below comes from the sign-off run (`signoff run
-signoff/tekquad.toml`) of commit 8500805 in a clean clone. Measured figures come from the
-schematic with estimated wire loads, model figures from the loop model fitted
-to the schematic at that corner. Rows that have no bench yet stand on
-signoff/pending.
+signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) of commit
+c17733d in a clean clone. Measured figures come from the extracted ring with
+the other blocks' schematics, model figures from the loop model fitted to
+them at that corner. The ringcell rows come from the ring stage's schematic.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest output frequency, any band (GHz) | at most 1.9 | 1.256 | 1.011 | 1.584 | schematic, oscillator bench |
-| Highest output frequency, any band (GHz) | at least 2.9 | 4.352 | 3.441 | 5.485 | schematic, oscillator bench |
-| Adjacent band overlap, share of spacing | at least 0.2 | 1.626 | 1.661 | 1.670 | schematic, oscillator bench |
-| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 4.91 / 3.59 | 4.76 / 3.50 | 5.10 / 3.67 | schematic, ringcell deck |
-| Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 511 / 566 | 420 / 473 | 600 / 654 | schematic, ringcell deck |
-| Bandwidth after trim, least over N (MHz) | at least 3 | 3.297 | 3.193 | 3.410 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.306 | 5.675 | 5.558 | model, worst trim combination |
-| Phase margin after trim, least over N (°) | at least 55 | 66.2 | 63.4 | 63.1 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.85 | 10.29 | 9.73 | model, with pll_ctrl in cocotb |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.3 | 33.1 | 5.7 | schematic, settling run |
-| Ten transistor cycles, count error | 0 | 0 | 0 | 0 | schematic, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 120.4 | 151.8 | 119.2 | schematic, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 7.9 | 9.3 | 10.1 | model and both loop runs |
-| Power (mW) | at most 30, at tt | 17.9 | 14.9 | 20.9 | schematic, ten transistor cycles |
+| Lowest output frequency, any band (GHz) | at most 1.9 | 1.196 | 0.953 | 1.514 | extracted ring, oscillator bench |
+| Highest output frequency, any band (GHz) | at least 2.9 | 4.162 | 3.173 | 5.405 | extracted ring, oscillator bench |
+| Adjacent band overlap, share of spacing | at least 0.2 | 1.869 | 1.981 | 1.851 | extracted ring, oscillator bench |
+| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.19 | 6.05 / 4.13 | 6.30 / 4.24 | schematic, ringcell deck (ff at 110 °C from a hand run after the thermal nodeset, see the failure notes) |
+| Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
+| Quadrature, ring core alone (°) | at most 1 | 0.018 | 0.001 | 0.032 | extracted ring, ringosc bench |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.281 | 3.209 | 3.552 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.460 | 5.890 | 5.268 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 65.6 | 62.5 | 63.5 | model, worst trim combination |
+| Lock from enable (µs) | at most 15 | 9.88 | 10.36 | 9.73 | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 3.67 | 3.94 | 3.44 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss | | -79.6 | | extracted ring's gain, pump bench |
+| I/Q phase error, worst of 30 samples (°) | under 5 | 4.885 | | | extracted ring, iq bench |
+| Duty cycle (%) | 48 to 52 | 49.992 | 50.006 | 49.990 | extracted ring, buffer bench |
+| Duty cycle, 30 samples (%) | 48 to 52 | 48.38 to 51.29 | | | extracted ring, buffer bench |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 7.7 | 21.7 | 6.7 | extracted ring, settling run |
+| Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed (%) | at least 0 | 98.7 | 117.8 | 106.9 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 4.4 | 5.5 | 6.5 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 18.2 | 15.2 | 21.3 | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 | | | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
 | Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus, the reset test in the logic bench |
+| ring_core area (µm²) | reported | 12075 | | | extracted layout |
 
 The step removed is net of the open-loop drift that each run's measured
 starting error gives, so a loop that also pulls in that drift reads over
-100 %. Jitter, the reference spur, I/Q error, duty cycle, the flow's route and
-slack rows and the ring core's area are not measured yet.
+100 %. The flow's route and slack rows are not measured yet.
+
+That run did not end well: `signoff run signoff/tekquad.toml` ended
+`SIGNOFF FAIL`, for two faults that commit 288e078 mends. The ringcell deck found
+no operating point at ff and 110 °C once the ring stage had two npn13G2 a
+side, so the cell rows had no figure there, and the planted tail fault's
+patch no longer applied to the changed stage. With the thermal nodes started
+at zero rise the deck meets both rows at every corner and temperature (gain
+4.24 and tail margin 681 mV at ff and 110 °C, by hand), and the refreshed
+patch is caught on a patched copy (tail margin -106 to -251 mV), but no
+whole sign-off run has been made on commit 288e078 yet. Every other row that
+failed is on signoff/pending (route and slack). `signoff run
+signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS matched, and
+the layout fault caught. The faults check caught the logic and loop filter faults, failed on the tail fault, whose patch did not apply, and could not judge the load fault, because the clean deck gave no cell gain at ff and 110 °C. The whole CI run took 75 minutes on 8 cores: the spec rows 39 and the faults 29.
+
+## Ring core layout
+
+ring_core is the one drawn block. layout/ring_core.py draws it with the
+kit's PCells and the kit's npn13G2 cell, and `make ring_gds` writes the GDS
+to build/gds/, renders the plot below and runs `signoff run
+signoff/ring_core.toml`. One stage with its band bank is drawn once and
+placed four times as a 2 × 2 ring at a 56 µm pitch, so the row and column
+links have the same length. The crossed return from stage 4 is crossed by
+pin order, and an 8 µm stub on stage 4's outputs evens their wiring with the
+others. The four band-bit level shifters sit on the left beside the supply
+and bias lines.
+
+![ring_core, drawn layout](plots/ring_core_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Area (µm²) | 12075 | sign-off run of commit c17733d, extracted layout |
+| Wiring capacitance (fF) | 1009 | same run |
+| Wiring on each output, o1p to o4n (fF) | 16.11, 16.22, 16.36, 16.28, 16.22, 16.16, 16.02, 16.04 | sum of the extracted capacitors on each net, by hand from the same extraction |
+| DRC errors, LVS | 0, match (148 devices) | same run |
+| Quadrature error, ring core alone (°), tt / ss / ff | 0.018 / 0.001 / 0.032 | same run, extracted layout |
+
+The layout fault (tests/faults/ring_core_layout.patch) removes the via that
+joins bit 0's capacitor plates to their switch, and LVS catches it.
+
+## Jitter
+
+The jitter figure is an estimate from simulated sensitivities and device
+noise. ngspice has no periodic noise analysis and its devices are silent in
+a transient, so no figure here comes from a noiseless transient. The model
+bench makes the estimate at its corner in three parts:
+
+1. The ring's impulse sensitivity. One transient of the ring with its bias,
+   vtoi and real loads settles for 32 cycles on a coarse step and then takes
+   20 charge kicks of 1 fC into o1p, 1.55 cycles apart, at 200 steps a
+   cycle. Each kick's phase shift, fitted from the edges around it, gives
+   the impulse sensitivity at that phase. Every output node is taken to
+   have the same function shifted by its phase, which a check by hand on
+   o1n and o2p at tt bore out within 0.02 rms.
+2. The sources. `.noise` at eight points of the ring's cycle gives each
+   ring device's noise current at its output node, white at the carrier and
+   flicker fitted from 1 kHz to 100 MHz. vtoi's and the bias block's noise
+   reach the ring as frequency modulation through the measured df/dvtune
+   and df/dvtail. The pump, the filter resistor (4kTR), the PFD, the
+   dividers and the buffers come from their own `.noise` runs in the fit.
+3. The loop. Each source is shaped by its transfer through the sampled loop
+   fitted at that corner (oscillator sources by 1/(1 + G), reference-side
+   sources by N G/(1 + G)) and integrated from 10 kHz to 50 MHz at 2.8 GHz.
+   The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
+   which is an assumption, not a measurement.
+
+Jitter estimate from the sign-off run of commit c17733d (model fitted to the
+extracted ring and the block schematics), at 2.8 GHz from 10 kHz to 50 MHz:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Integrated jitter, estimate (ps rms) | 3.67 | 3.94 | 3.44 |
+| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -107.3, -95.1, -103.2 | -104.6, -94.5, -102.4 | -111.4, -97.2, -103.7 |
+| Ring impulse sensitivity, rms and dc | 0.463, 0.011 | 0.479, 0.031 | 0.487, 0.003 |
+| qmax, node capacitance times swing (fC) | 24.6 | 23.7 | 26.3 |
+
+Each source's share of the jitter variance, and the jitter it gives alone
+(ps rms), in the same run:
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| Ring npn13G2 pairs | 28.2 %, 1.95 | 25.7 %, 1.99 | 30.3 %, 1.89 |
+| Ring tails | 23.5 %, 1.78 | 24.0 %, 1.93 | 23.1 %, 1.65 |
+| Ring rppd loads | 16.9 %, 1.51 | 21.6 %, 1.83 | 14.9 %, 1.33 |
+| Ring load PMOS | 15.9 %, 1.47 | 17.8 %, 1.66 | 13.1 %, 1.24 |
+| vtoi, through vtune and vtail | 6.8 %, 0.96 | 4.6 %, 0.85 | 7.7 %, 0.95 |
+| Bias block, through vtoi | 3.8 %, 0.71 | 1.0 %, 0.39 | 7.7 %, 0.96 |
+| Ring band bank | 2.5 %, 0.58 | 0.9 %, 0.38 | 1.7 %, 0.45 |
+| Pump, bias through the pump, filter resistor | 1.4 % | 2.6 % | 0.9 % |
+| Reference, assumed -150 dBc/Hz floor | 0.3 %, 0.19 | 0.2 %, 0.19 | 0.3 %, 0.20 |
+| PFD, dividers and buffers | under 0.1 % | under 0.1 % | under 0.1 % |
+
+The ring's own devices make some 85 % of the variance, so more ring current
+or longer flicker devices are where a lower figure would come from. The
+stretch row (5 ps) is met at every corner.
+
+![Phase noise by source at tt](plots/phase_noise.png)
+
+## I/Q, duty cycle and reference spur
+
+The iq and buffer benches run the extracted ring with its bias, vtoi, the
+four buffers and their real loads (60 fF a side on I and Q, div2 on stage 2,
+div2_dummy on stage 4) near 2.8 GHz, with the band and vctrl found by a short
+search in the bench. They measure 3.5 cycles after a 0.45 ns settle at 100
+steps a cycle. The mismatch rows take 30 samples at tt with fixed seeds, in
+the kit's mismatch models. The kit draws every npn13G2's emitter area on its
+own with 10 % sigma whatever its size, so the ring has two unit devices a
+side and each buffer four, each its own draw (the failure notes give the
+attempts).
+
+The pump bench holds the PFD, pump, filter, vcforce and bias on transistors
+in lock at ss: the reference and fdiv edges sit at the offset where the net
+charge a cycle is zero, and the 100 MHz part of vctrl's ripple, times the
+ring's measured gain at 2.8 GHz and vtoi's measured gain at 100 MHz, gives
+the spur by narrowband FM.
+
+Figures of the same sign-off run (extracted ring):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| I/Q phase error, no mismatch (°) | 0.009 (schematic) | 0.002 (schematic) | 0.007 (schematic) |
+| I/Q phase error, worst of 30 samples (°) | 4.885 (sample 24) | | |
+| Duty cycle, no mismatch (%) | 49.992 | 50.006 | 49.990 |
+| Duty cycle, 30 samples (%) | 48.38 to 51.29 | | |
+| Reference spur (dBc) | | -79.6 | |
+| vctrl ripple at 100 MHz, peak (µV) | | 34.5 | |
+| Static offset in lock (ps), ring gain (MHz/V), with vtoi at 100 MHz | | +1.8, 823, 608 | |
+
+The iq bench prints no figure without mismatch, so that row comes from a
+hand run of the bench on the schematic (`signoff sim --schematic`).
+
+## Schematic against extracted ring
+
+The ring-dependent rows were run on the bare schematic of the same design
+(`signoff sim --schematic`, by hand, the ring without wiring and the other
+blocks with their estimated wire loads) where the table says so, and on the
+extracted ring in the sign-off run of commit c17733d. Rows marked "not run"
+were not simulated on the current schematic. The schematic column of the
+previous design (one npn13G2 a side, 15 fF a node, 8 fF of estimated wire a
+node, one device a side in each buffer) is the sign-off run of commit
+8500805.
+
+| Row | Previous design, schematic with estimated wire | Current design, bare schematic | Current design, extracted ring |
+|---|---|---|---|
+| Highest frequency at ss (GHz) | 3.441 | 3.757 (hand run on copies during the mismatch study) | 3.173 |
+| Lowest frequency at ff (GHz) | 1.584 | not run | 1.514 |
+| Band overlap, least | 1.626 | 1.74 at ss (same hand run) | 1.851 |
+| Quadrature of the ring core, worst (°) | not built | 0.013 (ss) | 0.032 (ff) |
+| I/Q error, worst of 30 samples at tt (°) | 9.50 (first bench run, by hand) | 3.92 (hand run on copies) | 4.885 |
+| Duty cycle, 30 samples at tt (%) | 46.63 to 52.38 (same) | 48.49 to 51.41 (same) | 48.38 to 51.29 |
+| Duty cycle, no mismatch, worst (%) | not built | 49.991 (ff) | 49.990 (ff) |
+| Reference spur at ss (dBc) | not built | -61.6 | -79.6 |
+| Jitter, estimate, worst (ps) | not built | 3.8 at ss (ring alone, by hand, previous ring) | 3.94 (ss) |
+| Lock on transistors, every corner (ps) | 33.1 (ss) | not run | 21.7 (ss) |
+| Model against transistors (%) | 10.1 (ff) | not run | 6.5 (ff) |
+| Power at tt (mW) | 17.9 | not run | 18.2 |
+
+The extracted ring's highest frequency at ss is 0.84 of its bare
+schematic's, because the wiring is short and evenly shared. The spur differs
+mostly because the band and vctrl that give 2.8 GHz differ: the schematic
+ring locks with a larger static offset and ripple (218 µV against 35 µV at
+100 MHz).
 
 ## Loop verification
 
@@ -117,28 +286,36 @@ wrong: vctrl at loop close within 2 mV of its preset, the open fdiv period
 within 0.5 % of the reference (2 mV of vctrl in the ten cycles), and no gmin
 or source stepping failure in its log.
 
+Figures of the loop bench in the sign-off run of commit c17733d (extracted
+ring, the other blocks' schematics):
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 4, 16, 0.7790 | 1, 16, 0.6868 | 7, 14, 0.6349 |
-| Settled ring against the parabola at the first preset (%) | -0.026 | -0.169 | +0.164 |
-| Fitted pump current at that code (µA) | 265.1 | 187.4 | 337.4 |
+| Band, pump code, preset vctrl (V) | 4, 14, 0.9814 | 0, 15, 0.8567 | 7, 13, 0.7581 |
+| Settled ring against the parabola at the first preset (%) | -0.050 | -0.209 | +0.085 |
+| Fitted pump current at that code (µA) | 232.2 | 175.9 | 313.4 |
 | Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
-| Fitted vtoi pole (MHz), divider delay (ps) | 101.3, 529 | 52.6, 730 | 155.7, 391 |
-| fdiv rise, 20 to 80 % (ps) | 27.1 | 37.9 | 19.6 |
-| Pump charge at zero phase error, open run (fC a cycle) | -0.35 | +3.94 | -2.89 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 974, -82, -124, -74, -39, -21, -12, -6, -3, -1, 0 | 975, -98, -125, -90, -70, -55, -45, -38, -33, -30, -28 | 976, -125, -144, -53, -10, 4, 6, 6, 6, 6, 6 |
-| Model against the settling run (% of the step) | 2.7 | 2.3 | 1.8 |
-| Ring's start at the pre-roll (mV of vctrl) | -0.31 | -0.36 | -0.37 |
+| Fitted vtoi pole (MHz), divider delay (ps) | 74.0, 534 | 45.1, 736 | 157.1, 394 |
+| fdiv rise, 20 to 80 % (ps) | 27.0 | 37.8 | 19.6 |
+| Pump charge at zero phase error, open run (fC a cycle) | -2.41 | +1.20 | -3.13 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 975, -58, -130, -78, -37, -16, -3, 3, 5, 7, 8 | 975, -78, -118, -80, -59, -44, -34, -27, -22, -18, -15 | 974, -119, -147, -54, -9, 5, 7, 7, 7, 7, 7 |
+| Model against the settling run (% of the step) | 4.4 | 4.9 | 1.8 |
+| Ring's start at the pre-roll (mV of vctrl) | -0.23 | +0.16 | -0.14 |
 | Pre-rolls | 1 | 1 | 1 |
-| Ten transistor cycles, error at each edge (ps) | 74.0, 63.2, 48.7, 35.0, 23.5, 14.5, 7.5, 2.3, -1.4, -4.2, -6.1 | 74.9, 70.2, 55.6, 38.4, 21.6, 6.8, -5.3, -14.5, -21.2, -25.9, -28.8 | 73.9, 60.2, 46.2, 34.2, 24.6, 16.8, 10.8, 6.0, 2.4, -0.3, -2.2 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.225 | +0.291 | +0.213 |
-| Model against the ten cycles (% of the step) | 7.9 | 9.3 | 10.1 |
-| Loop bench CPU time (minutes) | 25.7 | 26.5 | 28.6 |
+| Ten transistor cycles, error at each edge (ps) | 74.5, 68.3, 57.3, 46.1, 36.2, 28.1, 21.7, 16.7, 12.9, 10.0, 8.0 | 74.9, 71.3, 59.0, 44.2, 29.3, 15.9, 4.8, -4.0, -10.5, -15.1, -18.1 | 73.9, 61.1, 47.2, 35.4, 25.9, 18.2, 12.4, 7.7, 4.2, 1.6, -0.1 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.187 | +0.261 | +0.208 |
+| Model against the ten cycles (% of the step) | 2.8 | 5.5 | 6.5 |
+| Loop bench CPU time (minutes) | 32.0 | 32.8 | 37.7 |
+
+The settling run and the ten transistor cycles now run side by side after
+the common fits, so the bench's wall time is about the fits plus the longer
+of the two, while its CPU time is their sum.
 
 The charge at zero phase error depends on the fdiv edge that the PFD sees:
 with the stand-in's earlier fixed edge (55 ps from 20 to 80 %) the loop
 settled near -15, -36 and -9 ps, and with the divider's own edge near 0, -28
-and +6 ps. The failure notes give the four attempts at the model's
+and +6 ps (schematic, sign-off run of commit 8500805). On the extracted ring
+it settles near +8, -15 and +7 ps. The failure notes give the four attempts at the model's
 agreement and the oscillator bench's start-up error that the settled preset
 run takes out.
 
@@ -170,23 +347,24 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit 8500805 (model fitted to the schematic):
+commit c17733d (model fitted to the extracted ring and the block schematics):
 
-| Corner, N | Code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
+| Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
-| tt, 20 | 15 | 608 | 3.30 to 3.52 | 4.88 to 5.25 | 66.2 | 9.64 |
-| tt, 24 | 15 | 731 | 3.31 to 3.52 | 4.89 to 5.26 | 66.2 | 9.85 |
-| tt, 28 | 15 | 807 | 3.34 to 3.55 | 4.95 to 5.31 | 66.2 | 9.72 |
-| ss, 20 | 15 | 598 | 3.19 to 3.40 | 5.11 to 5.52 | 63.6 | 9.94 |
-| ss, 24 | 15 | 713 | 3.38 | 5.47 | 63.7 | 10.29 |
-| ss, 28 | 16 | 760 | 3.29 to 3.48 | 5.30 to 5.68 | 63.4 | 10.26 |
-| ff, 20 | 14 | 634 | 3.55 to 3.78 | 5.20 to 5.56 | 63.5 | 9.73 |
-| ff, 24 | 15 | 728 | 3.41 to 3.63 | 4.99 to 5.33 | 63.1 | 9.61 |
-| ff, 28 | 14 | 875 | 3.50 to 3.73 | 5.13 to 5.48 | 63.4 | 9.64 |
+| tt, 20 | 8, 14 | 663 | 3.34 to 3.58 | 5.00 to 5.42 | 65.6 | 9.81 |
+| tt, 24 | 6, 13 | 782 | 3.28 to 3.52 | 4.91 to 5.32 | 65.6 | 9.74 |
+| tt, 28 | 4, 14 | 874 | 3.38 to 3.60 | 5.07 to 5.46 | 65.6 | 9.88 |
+| ss, 20 | 5, 14 | 657 | 3.25 to 3.48 | 5.28 to 5.75 | 62.8 | 9.67 |
+| ss, 24 | 2, 14 | 778 | 3.21 to 3.44 | 5.20 to 5.66 | 62.9 | 10.12 |
+| ss, 28 | 0, 15 | 825 | 3.35 to 3.55 | 5.48 to 5.89 | 62.5 | 10.36 |
+| ff, 20 | 12, 13 | 692 | 3.59 | 5.27 | 63.6 | 9.73 |
+| ff, 24 | 9, 13 | 820 | 3.55 | 5.21 | 63.5 | 9.71 |
+| ff, 28 | 7, 13 | 965 | 3.58 | 5.25 | 63.6 | 9.70 |
 
-The -3 dB frequency is 1.47 to 1.63 times the crossover. The model settles
-within 50 ps of a 1 ns step in 0.39 to 0.40 µs at tt. The phase margin in
-the table is the least over the three trims of that rate.
+The -3 dB frequency is 1.47 to 1.66 times the crossover. The model settles
+within 50 ps of a 1 ns step in 0.33 to 0.42 µs. The phase margin in the
+table is the least over the three trims of that rate. At ss, 2.8 GHz falls
+in band 0, the fastest, near 0.85 V.
 
 ## Block figures
 
@@ -232,13 +410,18 @@ of 5.85 % (820.8 to 901.5 MHz/V), which the failure notes list.
 
 ## What was not run
 
-No layout was drawn, so no DRC, LVS or extracted figure exists and no figure
-moves from schematic to extracted ring yet. The jitter estimate (device noise
-and the ring's impulse sensitivity), the reference spur, the I/Q and
-duty-cycle mismatch benches, the lock detector's circuit, the logic's flow
-and the long sweeps are not built. No mismatch or noise analysis was run on
-any block. The whole transistor loop (`make loop`) was run by hand at ss
-only. The operating-point sweep (`make opsweep`, by hand, with the thermal
-nodeset and the second start) converged at every band and rate at tt, ss
-and ff, one of 144 points at the second start; the failure notes give the
-cause of the earlier failures at ff.
+Only the ring core is drawn. The buffers, dividers, pump, filter and bias
+are schematics with estimated wire loads, and the ring core's extraction is
+of capacitance only, so IR drop on its rails is not in any figure. The
+mismatch rows take their 30 samples at tt, and no mismatch run was made at
+ss or ff (the failure notes give a hand estimate for ss). The lock
+detector's circuit, the logic's flow and the long sweeps are not built.
+The whole transistor loop (`make loop`) was run by hand at ss only, before
+the ring was drawn. At the crossings of the corner ranges the new benches were run once by hand
+(`signoff sim`, extracted ring): the ring core's quadrature reads 0.034° at
+ss and -40 °C and 0.019° at ff, 110 °C and 1.71 V, the duty cycle 49.990 and
+49.994 % there, and the reference spur -58.3 dBc at ss and -40 °C. The
+crossing with worst-case and best-case passives at tt, the iq bench without
+mismatch and the jitter estimate were not run at the crossings. The
+operating-point sweep (`make opsweep`) was last run before the ring was
+drawn and the ring and buffers changed.

@@ -387,6 +387,17 @@ about 30 ring cycles to settle after the ring starts, and the kicks began
 inside that time. The ring noise run now settles on a coarse time step for
 32 cycles and starts the fine run with 20 kicks from that state.
 
+**Ringcell deck at ff and 110 °C with two devices a side.** In the sign-off
+run of commit c17733d the ringcell deck found no operating point at ff and
+110 °C once the ring stage had two npn13G2 a side: the self-heating node
+reached NaN and every stepping failed, so the cell rows had no figure there.
+The deck now starts every npn13G2 thermal node at zero rise, as the loop
+decks do, and then reads a gain of 4.24 and a tail margin of 681 mV at that
+point (by hand, every corner and temperature run again). The same run found
+the planted tail fault's patch no longer applying, because its context held
+the old single pair; the patch was refreshed, and on a patched copy the tail
+margin reads -106 to -251 mV at every corner and temperature.
+
 ## Cases still open
 
 **Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
@@ -419,3 +430,15 @@ which was not done here.
 at ff. The div2 bench toggles up to 10 GHz at ff, so the margin is in the
 divider, not in the plan's 5.5 GHz figure.
 
+
+**I/Q error and duty cycle under mismatch away from tt.** The mismatch rows
+run their 30 samples at tt only. The spread comes mostly from npn13G2 area
+offsets, whose voltage grows with absolute temperature, so scaled by hand
+from the tt figures the worst I/Q sample would read about 5° and the duty
+cycle about 48.1 % at ss. A 30-sample run at ss was not made in this
+release.
+
+**2.8 GHz at ss in the fastest band.** On the extracted ring, with the larger
+buffers, 2.8 GHz at ss falls in band 0 near 0.85 V, so no faster band is
+left. The band still tunes about ±10 % around vmid, and the highest
+frequency at ss is 3.17 GHz against the 2.9 GHz limit.
