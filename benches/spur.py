@@ -214,18 +214,6 @@ def cpu_minutes():
 
 # measurements
 
-def _finite_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
-        raise ValueError(f"time {t.shape} and values {v.shape} do not form a trace")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("a sample is NaN or infinite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not increase")
-    return t, v
-
-
 def _clip(t, v, start, stop):
     """Samples inside [start, stop], with values interpolated at both ends.
     A window may pass the trace's ends by a part in 1e9 of its length, which
@@ -245,7 +233,7 @@ def fourier_component(t, v, frequency, start, stop):
     time steps and a DC level give no error. A straight drift across the
     window is removed first, because a small net charge left in a locked
     cycle would otherwise read as a sine component."""
-    t, v = _finite_trace(t, v)
+    t, v = measure._trace(t, v)
     if not (math.isfinite(frequency) and frequency > 0):
         raise ValueError(f"frequency {frequency} must be positive")
     periods = (stop - start) * frequency
@@ -265,7 +253,7 @@ def fourier_component(t, v, frequency, start, stop):
 
 def window_charge(t, current, start, stop):
     """Charge in C that a current carries over [start, stop]."""
-    t, current = _finite_trace(t, current)
+    t, current = measure._trace(t, current)
     times, values = _clip(t, current, start, stop)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
 
@@ -309,7 +297,7 @@ def ring_frequency(t, v, start, edges=SEARCH_EDGES, hysteresis=vco.HYSTERESIS, m
     """Frequency in Hz of a differential ring output from its rising zero
     crossings after start, with its swing; fewer edges than the oscillator
     bench asks, for the band search's short runs."""
-    t, v = _finite_trace(t, v)
+    t, v = measure._trace(t, v)
     if not t[0] <= start < t[-1]:
         raise ValueError(f"start {start:.3e} s is outside the trace")
     swing = float(np.ptp(v[t >= start]))
