@@ -11,7 +11,7 @@ DECKS := ringcell div567 pump vcforce bias loop_behavioural
 FIT := build/fit/$(CORNER)/params.json
 CODES := build/cocotb/$(CORNER).json
 
-.PHONY: setup loop loop-two benches fit cocotb model opsweep gds ring_gds sweep plots test clean
+.PHONY: setup loop loop-two benches fit cocotb model opsweep crossings gds ring_gds sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -21,7 +21,7 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# whole transistor loop, over an hour a corner
+# whole transistor loop, on the bare ring schematic
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run whole
 
@@ -56,6 +56,15 @@ model: setup $(FIT) $(CODES)
 JOBS ?= $(shell nproc)
 opsweep: setup
 	$(PYTHON) benches/opsweep.py --corners tt,ss,ff --jobs $(JOBS)
+
+# the oscillator, phase, pump and model benches once at each crossing of the corner ranges, outside CI
+CROSSINGS := tt_wcs tt_bcs ss_cold ff_hot
+crossings: gds
+	@for crossing in $(CROSSINGS); do \
+	    echo "crossings: $$crossing on the extracted ring"; \
+	    signoff sim benches/crossings/$$crossing.toml vco ringosc iq buffer pump model \
+	        --out build/crossings/$$crossing || exit 1; \
+	done
 
 # plots of the last sign-off run; SOURCE names that run on every plot
 SOURCE ?= sign-off run in build/signoff, schematic

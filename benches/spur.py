@@ -120,6 +120,11 @@ cvtoi vctrl 0 {vtoi_input}
 .end
 """
 
+# Read each cycle's charge from integ() of the net current. In this stopped
+# and resumed run, meas ... integ read up to 0.7 fC off the trace's own
+# integral and the filter's charge at ff, 110 C and 1.71 V, and the search
+# then held a wrong offset.
+#
 # The search holds fdiv at zero offset while the pump settles, then moves it
 # each cycle against the cycle's net charge, first by the pump's expected
 # current and, once two cycles of opposite sign bracket zero, by false
@@ -145,12 +150,16 @@ stop when time ge $&next
 run
 while cycle lt {cycles}
   let inet = i(vpump) - i(vforcec) - i(vforcez)
-  let q = 1e30
-  meas tran q integ inet from=$&bound to=$&next
-  if q gt 1e29
+  let qrun = integ(inet)
+  let qfrom = 1e30
+  let qto = 1e30
+  meas tran qfrom find qrun at=$&bound
+  meas tran qto find qrun at=$&next
+  if qfrom gt 1e29 or qto gt 1e29
     echo "lock: the charge of cycle $&cycle was not measured"
     quit 1
   end
+  let q = qto - qfrom
   echo "lock: cycle $&cycle offset $&x charge $&q"
   let cycle = cycle + 1
   if cycle ge {settle}

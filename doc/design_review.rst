@@ -11,9 +11,14 @@ reviewer with only the specification, the plan, the limits and the measured
 figures (DR10 to DR23). When the ring core was drawn and the ring and
 buffers were changed for mismatch, the changed parts went to one more
 reviewer with only the specification, the plan and a page of the changes,
-who worked by hand and ran no simulator (DR24 to DR30). The table gives the fix and the test or run that
-covers each finding, and the last column says what has been run on the
-current design and where it came from.
+who worked by hand and ran no simulator (DR24 to DR30). The drawn ring's
+landing was then read again with its netlists, loop decks, waveforms and a
+whole CI run on a clean clone, with review runs of the loop bench and of
+`make loop` at points outside CI's, and the revised plan went to one fresh
+reviewer with only the specification, the plan and the measured figures
+(DR31 to DR40). The table gives the fix and the test or run that covers each
+finding, and the last column says what has been run on the current design
+and where it came from.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +344,102 @@ current design and where it came from.
      - None: the effect is inside the measured spread.
      - The buffer bench's mismatch run.
      - Inside the duty cycle and I/Q figures of the sign-off run; the resistors were not lengthened.
+   * - DR31
+     - Outside sign-off the make targets include the bare ring schematic,
+       which carries no wire load since the ring was drawn: `make loop` at
+       tt picks band 5 at 0.785 V where the extracted ring needs band 4 at
+       0.981 V, and band 2 at ss where the extracted ring needs band 0.
+     - high
+     - Every make target that simulates the ring runs the extracted ring, and
+       its first line says which ring it runs.
+     - `make loop` at tt, ss and ff on the extracted ring; the sweep records,
+       each naming the ring.
+     - Open. The make targets still include spice/ring_core.sp. The bare schematic's choice is confirmed by a hand run of the loop bench on it (`signoff sim --schematic`), which picked band 5 at 0.785 V at tt; the sign-off runs use the extracted ring.
+   * - DR32
+     - At a point outside CI's, at ff, the ten transistor cycles' operating
+       point failed in gmin stepping, source stepping and the transient
+       operating point (trouble at the bias block's npn13G2 xq3), so the
+       fallback of DR23 had no solution to start from.
+     - high
+     - The loop decks reach their operating point at every band and rate at
+       tt, ss and ff on the extracted ring, mended at the cause.
+     - `make opsweep` on the extracted ring for both loop decks at every band
+       and rate; the loop bench at 2.0 and 2.4 GHz at every corner.
+     - Open. `make opsweep` was last run before the ring was drawn.
+   * - DR33
+     - vtune's response to vctrl peaks at 1.52, 1.30 and 2.53 times its DC
+       value near 100 MHz at tt, ss and ff (2.9 at another rate at ff), so
+       one of vtoi's loops has some 25° of margin, and peaking at vtune
+       cannot judge all three loops.
+     - high
+     - Each of vtoi's loops keeps at least 45° of phase margin, measured by
+       breaking it in an AC run at five control voltages, at tt, ss, ff and
+       the crossings, and the model takes the measured vtune and vtail
+       responses.
+     - A vtoi bench printing each loop's least margin; the bandwidth and
+       phase margin rows again at ss.
+     - Open. The model still takes vtoi as one pole fitted below the peak, and no bench breaks vtoi's loops.
+   * - DR34
+     - I/Q error and duty cycle under mismatch have no margin: two 30-sample
+       draws at tt each held one sample at 4.75 and 4.89° against 5°, and
+       the offsets grow with absolute temperature at ss.
+     - high
+     - Design to a sigma of about 1.2° at tt on the extracted ring with more
+       unit devices and a larger swing, paid from the power headroom.
+     - iq and buffer with 30 samples at ss and 200 at tt, printing the sample
+       sigma; the locked 30-sample rows.
+     - Open. The locked rows hold at tt in the sign-off run (4.885° and 48.38 %); no run at ss and no 200-sample run was made.
+   * - DR35
+     - `make loop` under `signoff sim` would print nothing until it ends, and
+       a bench's `minutes` is a wall-clock time-out that the whole loop can
+       pass on a busy machine.
+     - medium
+     - `make loop` keeps its progress lines and no short time-out.
+     - A run of `make loop CORNER=ff` read for its first line, a line every
+       ten cycles and the figures.
+     - Open, together with DR31: `make loop` runs the loop script directly and prints its progress, but on the bare schematic.
+   * - DR36
+     - The CPU budget was judged from a CI run on a busy machine, where the
+       same benches took 2 to 2.6 times the CPU time and the run took
+       75 minutes.
+     - medium
+     - Judge the budget from an idle run, and make the final CI run of a
+       change with nothing else running.
+     - Every bench's CPU time from an idle CI run in the closing note.
+     - The final clean-clone CI run of this change was made with nothing else running (datasheet, CPU time).
+   * - DR37
+     - The PFD holds UP and DN both on for 555, 781 and 400 ps each cycle at
+       tt, ss and ff, far beyond its delay line's design.
+     - low
+     - lockdet judges the difference of UP and DN, never their widths; the
+       overlap is shortened only when a row or the jitter needs it.
+     - lockdet's deck at tt, ss and ff.
+     - Open: lockdet is not built. The overlap was measured by the fit (datasheet, block figures).
+   * - DR38
+     - The fit and code files that `make model` reads have no prerequisites,
+       so after a block or pll_ctrl changes it prints rows for the old
+       netlist and codes.
+     - low
+     - Both depend on spice/, rtl/ and the drawn ring.
+     - Change a block, run `make model`, see it refit.
+     - Open.
+   * - DR39
+     - The whole transistor loop at tt took 25.6 CPU-minutes in a review run,
+       under the specification's 30 minutes a corner, so at tt the whole
+       loop itself should give the lock row.
+     - medium
+     - At tt the loop bench runs the whole loop on the extracted ring for
+       lock_typical and lock_every_corner, beside the ten transistor cycles;
+       the two runs stay at ss and ff.
+     - lock_typical from the whole loop at tt in the sign-off run.
+     - Open: lock_typical still comes from the settling run.
+   * - DR40
+     - At a crossing the pre-roll accepted a start 1.9 mV of vctrl off, a ring
+       drift of some 60 ps over the ten cycles against an 80 ps step, and
+       model_agreement read 28.6 %.
+     - high
+     - Start the ten transistor cycles so that the ring's own drift stays
+       under a tenth of the step, and run the loop bench at both crossings.
+     - The loop bench at ss with -40 °C and at ff with 110 °C and 1.71 V;
+       model_agreement at every corner.
+     - Open: the pre-roll tolerance is still 2 mV, and the loop bench has not been run at the crossings.

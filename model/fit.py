@@ -37,6 +37,7 @@ DIVIDER_AGREEMENT = 1.5e-12
 PFD_STEP = 4e-12
 PFD_SKEW = 0.5e-9
 PFD_SKEW_TOLERANCE = 50e-12
+PFD_PULSE = 2.5e-9
 NOISE_SWEEP = (1e3, 2e10, 5)
 NOISE_CODES = (1, 8, 14, 20, 26, 31)
 DIVIDER_GATES = 3
@@ -412,17 +413,20 @@ def fit_pfd(run_dir, header, netlist, vdd, vdd_logic):
     outputs loaded by the pump's input inverters. Two more events with ref
     and then fb leading check that UP follows ref."""
     half = vdd_logic / 2
-    # space the events 3 ns apart, because at ss an edge 0.25 ns after enable or after a reset is lost
-    events = [(1.5e-9, 1.5e-9), (4.5e-9, 4.5e-9 + PFD_SKEW), (7.5e-9 + PFD_SKEW, 7.5e-9)]
+    # space the events 5 ns apart, because at ss an edge 0.25 ns after enable or after a reset is lost
+    events = [(1.5e-9, 1.5e-9), (6.5e-9, 6.5e-9 + PFD_SKEW), (11.5e-9 + PFD_SKEW, 11.5e-9)]
 
     # keep the stop off the step grid, where ngspice wrote the last point twice
-    stop = 9.81e-9
+    stop = 15.81e-9
 
+    # Hold both inputs high through the reset, as the loop's reference and fdiv are. With 1 ns pulses
+    # the leading flip-flop's clock had fallen before the reset, which delayed its reset by 48 ps at
+    # ff, 110 C and 1.71 V and read as a skewed UP.
     def source(name, starts):
         points = ["0 0"]
         for start in starts:
             points += [f"{start:.4e} 0", f"{start + 50e-12:.4e} {vdd_logic}",
-                       f"{start + 1e-9:.4e} {vdd_logic}", f"{start + 1.05e-9:.4e} 0"]
+                       f"{start + PFD_PULSE:.4e} {vdd_logic}", f"{start + PFD_PULSE + 50e-12:.4e} 0"]
         return f"v{name} {name}s 0 pwl({' '.join(points)})\nr{name} {name}s {name} 200"
 
     wave = fresh(run_dir, "pfd.txt")

@@ -77,8 +77,13 @@ the layout fault caught. The faults check caught the logic and loop filter fault
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and
 fitted at that corner, and ten reference cycles with every block on
-transistors. `make loop` runs the whole transistor loop instead, over an hour
-a corner.
+transistors. `make loop` runs the whole transistor loop instead. Note that
+`make loop` and the other make targets that simulate the ring (`make
+benches`, `make fit`, `make model`, `make opsweep`) still run the bare ring
+schematic, which has no wiring and picks another band than the drawn ring
+(band 5 at tt, where the extracted ring needs band 4). Only `signoff`,
+`make ring_gds` and `make crossings` simulate the extracted ring. The design
+review lists this as DR31, which is open.
 
 The plots are made by doc/plots.py from the same sign-off run, and the
 layout plot by layout/png.py from the GDS that `make ring_gds` draws.
@@ -122,6 +127,7 @@ reference cycles. Other targets:
 | `make cocotb CORNER=ss` | pll_ctrl in Icarus against the model of those parameters, recording its codes |
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
 | `make opsweep` | The loop's operating point at every band and rate at tt, ss and ff |
+| `make crossings` | The oscillator, phase, pump and model benches once on the extracted ring at each crossing of the corner ranges (benches/crossings/) |
 | `make gds` | Draws ring_core into build/gds/ring_core.gds |
 | `make ring_gds` | Draws ring_core, renders its plot and runs its own sign-off (DRC, LVS, extraction, quadrature) |
 | `make plots SOURCE="..."` | The datasheet plots from the last sign-off run, each labelled with SOURCE |

@@ -408,6 +408,50 @@ loop.
 At the ff, 110 °C, 1.71 V crossing the oscillator bench gives a gain spread
 of 5.85 % (820.8 to 901.5 MHz/V), which the failure notes list.
 
+## Crossings of the corner ranges
+
+The oscillator, phase, pump and model benches were run once, outside CI, on the
+extracted ring at each crossing that the specification's ranges allow: slow
+transistors and passives at -40 °C, fast ones at 110 °C with both supplies
+at their low end (1.71 V and 1.14 V), and typical transistors with
+worst-case and with best-case resistors and capacitors. `make crossings`
+runs them through `signoff sim` on the configurations in benches/crossings/,
+which share sign-off's benches and the drawn ring. The figures below are
+from those hand runs. The duty cycle at both hot and cold crossings and the
+model figures at ss and -40 °C came from `signoff sim signoff/tekquad.toml`
+with `--at` for the temperature and supplies, which gives the same corners,
+and the rest from the crossing configurations.
+No mismatch was applied. Every row holds at every crossing. The gain
+spread at ff, 110 °C and 1.71 V (6.81 %) is over the ±5 % that the plan
+aims at, and the failure notes keep it as an open case; the bandwidth and
+phase margin rows, which take it in, hold there.
+
+| Figure | ss, -40 °C | ff, 110 °C, 1.71 V | tt, worst-case passives | tt, best-case passives |
+|---|---|---|---|---|
+| Lowest and highest frequency, any band (GHz) | 1.035, 3.981 | 1.388, 4.299 | 1.016, 3.828 | 1.428, 4.561 |
+| Adjacent band overlap, share of spacing | 1.726 | 2.101 | 1.711 | 2.069 |
+| Band holding 2.8 GHz, gain spread over the window (%) | 3, 2.15 | 5, 6.81 | 2, 1.46 | 5, 1.57 |
+| Quadrature of the ring core (°) | 0.034 | 0.019 | 0.012 | 0.023 |
+| I/Q phase error, no mismatch (°) | 0.023 | 0.021 | 0.014 | 0.021 |
+| Duty cycle, no mismatch (%) | 49.990 | 49.994 | 49.991 | 49.991 |
+| Reference spur (dBc) | -58.3 | -54.2 | -54.3 | -51.7 |
+| Jitter, estimate (ps rms) | 3.91 | 3.71 | 3.86 | 3.45 |
+| Bandwidth after trim, least and greatest (MHz) | 3.327, 5.686 | 3.261, 5.504 | 3.251, 5.398 | 3.443, 5.561 |
+| Phase margin after trim (°) | 63.1 | 64.8 | 66.1 | 64.4 |
+| Lock from enable (µs) | 9.84 | 9.91 | 10.07 | 9.76 |
+
+The first run at ff, 110 °C and 1.71 V stopped in two benches. The model
+bench's PFD fit read UP 556 ps wider than DN with the reference 500 ps
+ahead, because its 1 ns input pulses let the leading flip-flop's clock fall
+before the reset. The pump bench's lock search held a wrong offset, because
+ngspice's `meas ... integ` misread the charge of a cycle in its stopped and
+resumed run. Both benches were mended at the cause (failure notes), and the
+figures in the table for that crossing come from the mended benches. The
+spur figures of the other crossings were run again with the mended pump
+bench and moved by at most 0.01 dB. The model runs at the other crossings
+were made before the PFD fit changed, which leaves the reset width it
+returns as it was.
+
 ## What was not run
 
 Only the ring core is drawn. The buffers, dividers, pump, filter and bias
@@ -417,11 +461,6 @@ mismatch rows take their 30 samples at tt, and no mismatch run was made at
 ss or ff (the failure notes give a hand estimate for ss). The lock
 detector's circuit, the logic's flow and the long sweeps are not built.
 The whole transistor loop (`make loop`) was run by hand at ss only, before
-the ring was drawn. At the crossings of the corner ranges the new benches were run once by hand
-(`signoff sim`, extracted ring): the ring core's quadrature reads 0.034° at
-ss and -40 °C and 0.019° at ff, 110 °C and 1.71 V, the duty cycle 49.990 and
-49.994 % there, and the reference spur -58.3 dBc at ss and -40 °C. The
-crossing with worst-case and best-case passives at tt, the iq bench without
-mismatch and the jitter estimate were not run at the crossings. The
-operating-point sweep (`make opsweep`) was last run before the ring was
-drawn and the ring and buffers changed.
+the ring was drawn. The loop bench was not run at the crossings. The operating-point sweep
+(`make opsweep`) was last run before the ring was drawn and the ring and
+buffers changed.

@@ -398,6 +398,31 @@ the planted tail fault's patch no longer applying, because its context held
 the old single pair; the patch was refreshed, and on a patched copy the tail
 margin reads -106 to -251 mV at every corner and temperature.
 
+## Crossings
+
+**PFD fit at ff, 110 °C and 1.71 V.** At this crossing the model bench
+stopped in its PFD fit, which read UP 556 ps wider than DN with the
+reference 500 ps ahead, against 500 ± 50 ps. The fit's inputs were 1 ns
+pulses, so the leading input had fallen before the reset came, and a kit
+flip-flop whose clock is low resets 48 ps later than one whose clock is
+high. In the loop the reference is high for 5 ns and fdiv for more than the
+PFD's overlap, so both clocks are high at every reset. The fit now drives
+2.5 ns pulses 5 ns apart, and the same deck then reads UP 504 ps wider at
+that crossing (by hand). The reset width it returns, from the event with
+both inputs together, is unchanged.
+
+**Pump bench's lock search at ff, 110 °C and 1.71 V.** The pump bench
+stopped because its own check of the trace found the last three held
+cycles carrying -0.44 to -0.54 fC against a 0.2 fC window, while the
+search inside ngspice had read them as +0.07 to +0.01 fC. The filter's
+voltages (C1 times vz's step plus C2 times vctrl's) agree with the trace's
+integral. In this run, which stops and resumes every cycle, ngspice's
+`meas tran ... integ` read up to 0.7 fC off the trace's integral (also in
+the first cycles, before fdiv moved), and its windows of one trace did not
+add up to the whole. The cause inside ngspice was not traced. ngspice's `integ()` of the same vector agreed
+with the trace, so the search now takes each cycle's charge from it
+(`benches/spur.py`). Nothing in the trace check was loosened.
+
 ## Cases still open
 
 **Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
@@ -410,7 +435,10 @@ device, tried on a copy of vtoi with the first bench, cut the crossing to
 3.43 % and left the vtoi loop's unity gain and margin as they were, but
 raised the spread at ss from 0.83 to 3.06 % and at tt from 0.84 to 1.64 %.
 That spread feeds the worst trim combination of the bandwidth rows, whose
-margin is about 0.19 MHz, so the cascode was not put into vtoi.
+margin is about 0.19 MHz, so the cascode was not put into vtoi. On the
+current design and the extracted ring the crossing reads 6.81 % (`make
+crossings`, by hand), while the model's bandwidth rows hold there (3.261 to
+5.504 MHz, phase margin 64.8°).
 
 **vtoi peaking.** vtune's response to vctrl peaks at 1.92 times its DC value
 near 100 MHz at tt (1.38 at ss, 2.07 at ff), measured at the ring's balanced
