@@ -632,6 +632,10 @@ def main():
 
 
 def run_whole(loop, band, code, vctrl, cycles):
+    # the model package, not the model bench beside this file
+    sys.path.insert(0, os.path.dirname(HERE))
+    from model import fit
+
     run = loop.whole_loop(band, code, vctrl, cycles, WHOLE_PHASE_ERROR)
     t, v = run["t"], run["v"]
     half = loop.vdd_logic / 2
@@ -642,7 +646,8 @@ def run_whole(loop, band, code, vctrl, cycles):
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), ref, errors, t, v["vctrl"])
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[-LOCK_CYCLES - 1], ref[-1])
-    print(f"loop: whole loop, every block on transistors (schematic): {ref.size} reference cycles, "
+    print(f"loop: whole loop, every block on transistors ({fit.netlist_source(loop.netlist)}): "
+          f"{ref.size} reference cycles, "
           f"first error {errors[0] * 1e12:.1f} ps, {cpu_minutes():.1f} CPU-minutes", flush=True)
     print(f"lock_error_ps = {np.max(np.abs(errors[-LOCK_CYCLES:])) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
@@ -697,13 +702,14 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
         for run in runs:
             figures.update(run.result())
 
-    # figures, each with its run
+    # figures, each with its run and netlist
+    source = fit.netlist_source(loop.netlist)
     if "lock_error_ps" in figures:
         print("loop: lock_error_ps from the settling run (behavioural oscillator and dividers fitted at this "
-              "corner, pfd, cpump, lfilter, vcforce and bias on transistors, schematic)", flush=True)
+              f"corner, pfd, cpump, lfilter, vcforce and bias on transistors, {source})", flush=True)
     if "count_error" in figures:
         print("loop: count_error, correction_pct and power_mw from the ten transistor cycles (every block on "
-              "transistors, schematic)", flush=True)
+              f"transistors, {source})", flush=True)
     models = [figures.pop(key) for key in ("settling_model", "ten_model") if key in figures]
     if which == "two":
         print("loop: model_error_pct is the worse of the model against both runs", flush=True)

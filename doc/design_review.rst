@@ -328,7 +328,7 @@ and where it came from.
      - Recount from the measured CPU time of every bench, and cut the
        largest items.
      - The CPU time that every bench prints in the sign-off run.
-     - Over budget. CPU-minutes in the sign-off run of commit c17733d: loop bench 32.0, 32.8 and 37.7 at tt, ss and ff, model bench 14.5, 26.1 and 17.4 (the ring noise run 3.5 to 4.1 of it), vco bench 9.2, 21.5 and 11.4, iq and buffer about 7 each for 30 samples, pump 2.4. Not cut in this round.
+     - Over budget. CPU-minutes in the sign-off run of commit c17733d: loop bench 32.0, 32.8 and 37.7 at tt, ss and ff, model bench 14.5, 26.1 and 17.4 (the ring noise run 3.5 to 4.1 of it), vco bench 9.2, 21.5 and 11.4, iq and buffer about 7 each for 30 samples, pump 2.4. Not cut in this round. That run shared the machine with other simulations. The CI run of commit b7eee56, on an otherwise idle machine, took 108 CPU-minutes and 27.6 minutes in all: loop bench 13.9, 14.1 and 17.1, model bench 4.8, 10.6 and 6.1, vco bench 3.1, 8.3 and 3.6, iq and buffer 2.6 each for their samples, pump 0.9 (datasheet, CPU time). The model bench at ss is still over its 6 CPU-minutes.
    * - DR29
      - The spur was measured with 2.8 GHz in band 1 at 0.8 V, before the
        ring and buffers changed.
@@ -336,7 +336,7 @@ and where it came from.
      - The pump bench finds its own band and vctrl at its corner on the
        current ring.
      - pump.spur_dbc at ss.
-     - The pump bench searched band 0 at 0.857 V at ss on the extracted ring and read -79.6 dBc (sign-off run of commit c17733d).
+     - The pump bench searched band 0 at 0.857 V at ss on the extracted ring and read -79.6 dBc (sign-off run of commit c17733d). With the lock search's charge taken from ngspice's integ() (failure notes, crossings) it reads -83.0 dBc there in the sign-off run of commit b7eee56, and -51.7 to -58.3 dBc at the four crossings (`make crossings`, by hand).
    * - DR30
      - The 100 Ω emitter resistors of the buffer are short rppd, whose
        mismatch adds about 1.2 mV of offset beside the pair's 1.8 mV.
@@ -406,7 +406,7 @@ and where it came from.
      - Judge the budget from an idle run, and make the final CI run of a
        change with nothing else running.
      - Every bench's CPU time from an idle CI run in the closing note.
-     - The final clean-clone CI run of this change was made with nothing else running (datasheet, CPU time).
+     - The CI run of commit b7eee56 in a clean clone was made with nothing else running: 27.6 minutes and 108 CPU-minutes (datasheet, CPU time).
    * - DR37
      - The PFD holds UP and DN both on for 555, 781 and 400 ps each cycle at
        tt, ss and ff, far beyond its delay line's design.

@@ -22,14 +22,14 @@ bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin �
 
 ## Results
 
-The ring core is drawn, and every bench simulates its extracted netlist
-(capacitance only); the other blocks are schematics with estimated wire
-loads. Model figures come from the loop model fitted to those blocks at the
-three corners of the limits file. The table is sign-off's own, from `signoff
-run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml` in a
-clean clone of commit c17733d, whose circuits, benches, logic and model are
-those submitted (only documents and plots changed after it); the worst
-corner is given. Jitter is an estimate from simulated sensitivities and
+The ring core is drawn, and every sign-off bench simulates its extracted
+netlist (capacitance only); the other blocks are schematics with estimated
+wire loads. Model figures come from the loop model fitted to those blocks at
+the three corners of the limits file. The table is sign-off's own, from CI's
+run of `signoff run signoff/tekquad.toml` and `signoff run
+signoff/ring_core.toml` in a clean clone of commit b7eee56 on an otherwise
+idle machine; the worst corner is given. After that commit only the loop
+bench's printed labels, the documents and the plots changed. Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
 
@@ -47,7 +47,7 @@ device noise, with the reference taken as a 100 MHz source with a
 | Lock from enable, with search and trim | at most 15 µs | 10.36 µs | ss | model, with pll_ctrl in cocotb |
 | Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 3.94 ps | ss | model, ring impulse sensitivity and .noise |
 | Jitter, stretch (estimate) | under 5 ps rms | 3.94 ps | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -79.6 dBc | ss | extracted ring's gain, pump bench |
+| Reference spur | under -32 dBc, at ss | -83.0 dBc | ss | extracted ring's gain, pump bench |
 | I/Q phase error, 30 samples | under 5° | 4.885° | tt, sample 24 | extracted ring, iq bench |
 | Duty cycle | 48 to 52 % | 49.990 % | ff | extracted ring, buffer bench |
 | Duty cycle, 30 samples | 48 to 52 % | 48.38 % | tt, sample 24 | extracted ring, buffer bench |
@@ -61,18 +61,14 @@ device noise, with the reference taken as a 100 MHz source with a
 | Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, reset test |
 | Route and slack | | not built | | on signoff/pending |
 
-That run did not end well: `signoff run signoff/tekquad.toml` ended
-`SIGNOFF FAIL`, for two faults that commit 288e078 mends. The ringcell deck found
-no operating point at ff and 110 °C once the ring stage had two npn13G2 a
-side, so the cell rows had no figure there, and the planted tail fault's
-patch no longer applied to the changed stage. With the thermal nodes started
-at zero rise the deck meets both rows at every corner and temperature (gain
-4.24 and tail margin 681 mV at ff and 110 °C, by hand), and the refreshed
-patch is caught on a patched copy (tail margin -106 to -251 mV), but no
-whole sign-off run has been made on commit 288e078 yet. Every other row that
-failed is on signoff/pending (route and slack). `signoff run
-signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS matched, and
-the layout fault caught. The faults check caught the logic and loop filter faults, failed on the tail fault, whose patch did not apply, and could not judge the load fault, because the clean deck gave no cell gain at ff and 110 °C. The whole CI run took 75 minutes on 8 cores: the spec rows 39 and the faults 29.
+`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`: every row that
+is built is met at every corner, and only the flow's route and slack rows
+fail, which signoff/pending lists because the flow is not built. The faults
+check caught all four planted faults (the ring load and tail slips, the
+loop filter slip and the logic slip). `signoff run signoff/ring_core.toml`
+ended `SIGNOFF PASS`: DRC clean, LVS matched (148 devices), the quadrature
+row met and the layout fault caught. The whole CI run took 27.6 minutes and
+108 CPU-minutes on 8 cores.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

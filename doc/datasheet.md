@@ -46,7 +46,8 @@ phase noise are estimates from simulated sensitivities and device noise.
 
 Every figure below comes from the sign-off run (`signoff run
 signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) of commit
-c17733d in a clean clone. Measured figures come from the extracted ring with
+b7eee56 in a clean clone, made by CI's own command on an otherwise idle
+machine. Measured figures come from the extracted ring with
 the other blocks' schematics, model figures from the loop model fitted to
 them at that corner. The ringcell rows come from the ring stage's schematic.
 
@@ -63,7 +64,7 @@ them at that corner. The ringcell rows come from the ring stage's schematic.
 | Phase margin after trim, least over N (°) | at least 55 | 65.6 | 62.5 | 63.5 | model, worst trim combination |
 | Lock from enable (µs) | at most 15 | 9.88 | 10.36 | 9.73 | model, with pll_ctrl in cocotb |
 | Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 3.67 | 3.94 | 3.44 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss | | -79.6 | | extracted ring's gain, pump bench |
+| Reference spur (dBc) | under -32, at ss | | -83.0 | | extracted ring's gain, pump bench |
 | I/Q phase error, worst of 30 samples (°) | under 5 | 4.885 | | | extracted ring, iq bench |
 | Duty cycle (%) | 48 to 52 | 49.992 | 50.006 | 49.990 | extracted ring, buffer bench |
 | Duty cycle, 30 samples (%) | 48 to 52 | 48.38 to 51.29 | | | extracted ring, buffer bench |
@@ -80,18 +81,35 @@ The step removed is net of the open-loop drift that each run's measured
 starting error gives, so a loop that also pulls in that drift reads over
 100 %. The flow's route and slack rows are not measured yet.
 
-That run did not end well: `signoff run signoff/tekquad.toml` ended
-`SIGNOFF FAIL`, for two faults that commit 288e078 mends. The ringcell deck found
-no operating point at ff and 110 °C once the ring stage had two npn13G2 a
-side, so the cell rows had no figure there, and the planted tail fault's
-patch no longer applied to the changed stage. With the thermal nodes started
-at zero rise the deck meets both rows at every corner and temperature (gain
-4.24 and tail margin 681 mV at ff and 110 °C, by hand), and the refreshed
-patch is caught on a patched copy (tail margin -106 to -251 mV), but no
-whole sign-off run has been made on commit 288e078 yet. Every other row that
-failed is on signoff/pending (route and slack). `signoff run
-signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS matched, and
-the layout fault caught. The faults check caught the logic and loop filter faults, failed on the tail fault, whose patch did not apply, and could not judge the load fault, because the clean deck gave no cell gain at ff and 110 °C. The whole CI run took 75 minutes on 8 cores: the spec rows 39 and the faults 29.
+`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`. Every row that is
+built is met at every corner, and only the flow's route and slack rows fail,
+which signoff/pending lists because the flow is not built. The faults check
+caught all four planted faults. `signoff run signoff/ring_core.toml` ended
+`SIGNOFF PASS`, with DRC clean, LVS matched and the layout fault caught.
+
+## CPU time
+
+The CI run of commit b7eee56 took 27.6 minutes and 108 CPU-minutes on an
+otherwise idle 8-core machine. Each bench prints its own CPU time, and the
+table gives them against the plan's budget.
+
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| loop (CPU-minutes) | 13.9 | 14.1 | 17.1 | 25 a corner |
+| model (CPU-minutes) | 4.8 | 10.6 | 6.1 | 6 a corner |
+| vco (CPU-minutes) | 3.1 | 8.3 | 3.6 | 6 a corner |
+| pump (CPU-minutes) | | 0.9 | | |
+| iq, 30 samples (CPU-seconds, worst sample) | 6.6 | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run) | 8.5 | | | 20 a sample |
+| ringcell, six points (CPU-seconds, all) | 32 | | | 6 minutes with pump and ringosc |
+| ringosc (CPU-seconds) | 5.4 | 6.1 | 7.5 | |
+| logic bench and reset test (CPU-seconds) | 7.3 | | | 3 minutes |
+
+pytest took 109 seconds and the faults check 499 seconds of wall time. The
+model bench at ss is over its budget, because device evaluation at 110 °C
+costs about twice as much as at 27 °C. The same benches took 2 to 2.6 times
+as much CPU time in the run of commit c17733d, which shared the machine with
+other simulations.
 
 ## Ring core layout
 
@@ -109,7 +127,7 @@ and bias lines.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (µm²) | 12075 | sign-off run of commit c17733d, extracted layout |
+| Area (µm²) | 12075 | sign-off run of commit b7eee56, extracted layout |
 | Wiring capacitance (fF) | 1009 | same run |
 | Wiring on each output, o1p to o4n (fF) | 16.11, 16.22, 16.36, 16.28, 16.22, 16.16, 16.02, 16.04 | sum of the extracted capacitors on each net, by hand from the same extraction |
 | DRC errors, LVS | 0, match (148 devices) | same run |
@@ -144,7 +162,7 @@ bench makes the estimate at its corner in three parts:
    The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
    which is an assumption, not a measurement.
 
-Jitter estimate from the sign-off run of commit c17733d (model fitted to the
+Jitter estimate from the sign-off run of commit b7eee56 (model fitted to the
 extracted ring and the block schematics), at 2.8 GHz from 10 kHz to 50 MHz:
 
 | Figure | tt | ss | ff |
@@ -198,48 +216,60 @@ Figures of the same sign-off run (extracted ring):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| I/Q phase error, no mismatch (°) | 0.009 (schematic) | 0.002 (schematic) | 0.007 (schematic) |
+| I/Q phase error, no mismatch (°) | 0.015 | 0.003 | 0.037 |
 | I/Q phase error, worst of 30 samples (°) | 4.885 (sample 24) | | |
 | Duty cycle, no mismatch (%) | 49.992 | 50.006 | 49.990 |
 | Duty cycle, 30 samples (%) | 48.38 to 51.29 | | |
-| Reference spur (dBc) | | -79.6 | |
-| vctrl ripple at 100 MHz, peak (µV) | | 34.5 | |
-| Static offset in lock (ps), ring gain (MHz/V), with vtoi at 100 MHz | | +1.8, 823, 608 | |
+| Reference spur (dBc) | | -83.0 | |
+| vctrl ripple at 100 MHz, peak (µV) | | 23.4 | |
+| Static offset in lock (ps), ring gain (MHz/V), with vtoi at 100 MHz | | +1.3, 823, 608 | |
 
-The iq bench prints no figure without mismatch, so that row comes from a
-hand run of the bench on the schematic (`signoff sim --schematic`).
+Sign-off runs the iq bench only with mismatch, so the row without mismatch
+comes from a hand run of the same bench on the extracted ring (`signoff sim
+signoff/tekquad.toml iq --samples 0`, commit b7eee56).
 
 ## Schematic against extracted ring
 
-The ring-dependent rows were run on the bare schematic of the same design
-(`signoff sim --schematic`, by hand, the ring without wiring and the other
-blocks with their estimated wire loads) where the table says so, and on the
-extracted ring in the sign-off run of commit c17733d. Rows marked "not run"
-were not simulated on the current schematic. The schematic column of the
-previous design (one npn13G2 a side, 15 fF a node, 8 fF of estimated wire a
-node, one device a side in each buffer) is the sign-off run of commit
-8500805.
+Every ring-dependent row was run on the bare schematic of the current design
+and on its extracted ring. The bare schematic is the ring without wiring,
+with the other blocks and their estimated wire loads, run by hand with
+`signoff sim signoff/tekquad.toml BENCH --schematic` (and `signoff sim
+signoff/ring_core.toml ringosc --schematic`) on commit bd4bceb, whose
+circuits are those of this release. The pump bench on the schematic ran
+after its charge reading was mended. The extracted column is the sign-off
+run of commit b7eee56. The first column is the previous design (one npn13G2
+a side, 15 fF a node, 8 fF of estimated wire a node, one device a side in
+each buffer), from the sign-off run of commit 8500805.
 
 | Row | Previous design, schematic with estimated wire | Current design, bare schematic | Current design, extracted ring |
 |---|---|---|---|
-| Highest frequency at ss (GHz) | 3.441 | 3.757 (hand run on copies during the mismatch study) | 3.173 |
-| Lowest frequency at ff (GHz) | 1.584 | not run | 1.514 |
-| Band overlap, least | 1.626 | 1.74 at ss (same hand run) | 1.851 |
+| Highest frequency at ss (GHz) | 3.441 | 3.757 | 3.173 |
+| Lowest frequency at ff (GHz) | 1.584 | 1.615 | 1.514 |
+| Band overlap, least | 1.626 | 1.601 (ff) | 1.851 (ff) |
+| Band and preset vctrl for 2.8 GHz at tt | | 5, 0.785 V | 4, 0.981 V |
 | Quadrature of the ring core, worst (°) | not built | 0.013 (ss) | 0.032 (ff) |
-| I/Q error, worst of 30 samples at tt (°) | 9.50 (first bench run, by hand) | 3.92 (hand run on copies) | 4.885 |
-| Duty cycle, 30 samples at tt (%) | 46.63 to 52.38 (same) | 48.49 to 51.41 (same) | 48.38 to 51.29 |
+| I/Q error, worst of 30 samples at tt (°) | 9.50 (first bench run, by hand) | 3.903 (sample 16) | 4.885 (sample 24) |
+| Duty cycle, 30 samples at tt (%) | 46.63 to 52.38 (same) | 48.50 to 51.41 | 48.38 to 51.29 |
 | Duty cycle, no mismatch, worst (%) | not built | 49.991 (ff) | 49.990 (ff) |
-| Reference spur at ss (dBc) | not built | -61.6 | -79.6 |
-| Jitter, estimate, worst (ps) | not built | 3.8 at ss (ring alone, by hand, previous ring) | 3.94 (ss) |
-| Lock on transistors, every corner (ps) | 33.1 (ss) | not run | 21.7 (ss) |
-| Model against transistors (%) | 10.1 (ff) | not run | 6.5 (ff) |
-| Power at tt (mW) | 17.9 | not run | 18.2 |
+| Reference spur at ss (dBc) | not built | -61.7 | -83.0 |
+| Jitter, estimate, worst (ps) | not built | 4.70 (ss) | 3.94 (ss) |
+| Bandwidth after trim, least and greatest (MHz) | 3.193, 5.675 | 3.184, 5.635 | 3.209, 5.890 |
+| Phase margin after trim, least (°) | 63.1 | 63.2 (ff) | 62.5 (ss) |
+| Lock from enable, greatest (µs) | 10.29 | 10.20 | 10.36 |
+| Lock on transistors, every corner (ps) | 33.1 (ss) | 26.7 (ss) | 21.7 (ss) |
+| Model against transistors (%) | 10.1 (ff) | 5.3 (ss) | 6.5 (ff) |
+| Power at tt (mW) | 17.9 | 17.9 | 18.2 |
 
 The extracted ring's highest frequency at ss is 0.84 of its bare
-schematic's, because the wiring is short and evenly shared. The spur differs
-mostly because the band and vctrl that give 2.8 GHz differ: the schematic
-ring locks with a larger static offset and ripple (218 µV against 35 µV at
-100 MHz).
+schematic's, because the wiring is short and evenly shared. The bare
+schematic therefore makes 2.8 GHz in slower bands (5 at tt and 2 at ss,
+where the extracted ring uses 4 and 0), and most of its other differences
+follow from that. Its jitter estimate is higher at ss (4.70 ps against
+3.94 ps), where its ring tails and pairs give 2.45 and 2.30 ps alone
+against 1.93 and 1.99 ps on the extracted ring. Why they differ by that much
+was not traced. The spur differs because the band and vctrl differ: the bare
+schematic locks with a larger static offset and ripple (215 µV against
+23 µV at 100 MHz).
 
 ## Loop verification
 
@@ -286,7 +316,7 @@ wrong: vctrl at loop close within 2 mV of its preset, the open fdiv period
 within 0.5 % of the reference (2 mV of vctrl in the ten cycles), and no gmin
 or source stepping failure in its log.
 
-Figures of the loop bench in the sign-off run of commit c17733d (extracted
+Figures of the loop bench in the sign-off run of commit b7eee56 (extracted
 ring, the other blocks' schematics):
 
 | Figure | tt | ss | ff |
@@ -305,7 +335,7 @@ ring, the other blocks' schematics):
 | Ten transistor cycles, error at each edge (ps) | 74.5, 68.3, 57.3, 46.1, 36.2, 28.1, 21.7, 16.7, 12.9, 10.0, 8.0 | 74.9, 71.3, 59.0, 44.2, 29.3, 15.9, 4.8, -4.0, -10.5, -15.1, -18.1 | 73.9, 61.1, 47.2, 35.4, 25.9, 18.2, 12.4, 7.7, 4.2, 1.6, -0.1 |
 | Ring cycles between edges 1 and 11, less 10 N | +0.187 | +0.261 | +0.208 |
 | Model against the ten cycles (% of the step) | 2.8 | 5.5 | 6.5 |
-| Loop bench CPU time (minutes) | 32.0 | 32.8 | 37.7 |
+| Loop bench CPU time (minutes) | 13.9 | 14.1 | 17.1 |
 
 The settling run and the ten transistor cycles now run side by side after
 the common fits, so the bench's wall time is about the fits plus the longer
@@ -347,7 +377,7 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit c17733d (model fitted to the extracted ring and the block schematics):
+commit b7eee56 (model fitted to the extracted ring and the block schematics):
 
 | Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
