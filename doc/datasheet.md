@@ -107,9 +107,11 @@ table gives them against the plan's budget.
 
 pytest took 109 seconds and the faults check 499 seconds of wall time. The
 model bench at ss is over its budget, because device evaluation at 110 °C
-costs about twice as much as at 27 °C. The same benches took 2 to 2.6 times
-as much CPU time in the run of commit c17733d, which shared the machine with
-other simulations.
+costs about twice as much as at 27 °C. The loop, model and vco benches took
+2.3 to 3 times as much CPU time in the run of commit c17733d, which shared
+the machine with other simulations. A second idle CI run, of the final
+commit, gave the same figures with these benches' CPU times up to about
+50 % apart from the table's, so read them as rough.
 
 ## Ring core layout
 
@@ -234,9 +236,11 @@ Every ring-dependent row was run on the bare schematic of the current design
 and on its extracted ring. The bare schematic is the ring without wiring,
 with the other blocks and their estimated wire loads, run by hand with
 `signoff sim signoff/tekquad.toml BENCH --schematic` (and `signoff sim
-signoff/ring_core.toml ringosc --schematic`) on commit bd4bceb, whose
-circuits are those of this release. The pump bench on the schematic ran
-after its charge reading was mended. The extracted column is the sign-off
+signoff/ring_core.toml ringosc --schematic`). The loop, model, vco, iq and
+buffer runs at tt were made on commit bd4bceb, whose circuits are those of
+this release. The pump, ringosc and remaining buffer runs were made later on
+the work that became commit b7eee56, with the pump bench's charge reading
+already mended. The extracted column is the sign-off
 run of commit b7eee56. The first column is the previous design (one npn13G2
 a side, 15 fF a node, 8 fF of estimated wire a node, one device a side in
 each buffer), from the sign-off run of commit 8500805.
