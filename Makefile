@@ -11,7 +11,14 @@ DECKS := ringcell div567 pump vcforce bias loop_behavioural
 FIT := build/fit/$(CORNER)/params.json
 CODES := build/cocotb/$(CORNER).json
 
-.PHONY: setup loop loop-two benches fit cocotb model opsweep crossings gds ring_gds sweep plots test clean
+# the drawn ring core and sign-off's extraction of it, which every target that simulates the ring includes
+GDS := build/gds/ring_core.gds
+RING := build/extracted/netlists/ring_core.spice
+# what the model's parameters and the logic's codes are made from
+BLOCKS := $(wildcard spice/*.sp) $(RING)
+LOGIC := $(wildcard rtl/*.sv) $(wildcard tests/logic/*)
+
+.PHONY: setup loop loop-two benches fit cocotb model opsweep crossings gds extracted ring_gds sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -21,32 +28,36 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# whole transistor loop, on the bare ring schematic
-loop: setup
+# whole transistor loop, on the extracted ring
+loop: setup $(RING)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run whole
 
 # the settling run and the ten transistor cycles, as sign-off runs them
-loop-two: setup
+loop-two: setup $(RING)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run two
 
-benches: setup
+benches: setup $(RING)
 	@for deck in $(DECKS); do \
 	    echo "benches: $$deck at $(CORNER)"; \
 	    $(PYTHON) benches/run_deck.py benches/$$deck.sp --corner $(CORNER) || exit 1; \
 	done
+	$(PYTHON) benches/run_deck.py benches/vtoi.sp --corner $(CORNER)
+	SIGNOFF_DIR=build/benches/vtoi/$(CORNER) $(PYTHON) benches/vtoi_margin.py
 	$(PYTHON) benches/vco.py --corner $(CORNER)
 	$(PYTHON) benches/div2.py --corner $(CORNER)
 
-fit: setup
+fit: setup $(RING)
 	$(PYTHON) model/fit.py --corner $(CORNER) --out $(FIT)
 
-$(FIT):
+# refit when a block, the drawn ring or the fit changes
+$(FIT): $(BLOCKS) model/fit.py
 	$(MAKE) fit CORNER=$(CORNER)
 
 cocotb: setup $(FIT)
 	$(PYTHON) tests/logic/run_cocotb.py --params $(FIT) --out $(CODES)
 
-$(CODES):
+# choose the codes again when the parameters or the logic change
+$(CODES): $(FIT) $(LOGIC)
 	$(MAKE) cocotb CORNER=$(CORNER)
 
 model: setup $(FIT) $(CODES)
@@ -54,7 +65,7 @@ model: setup $(FIT) $(CODES)
 
 # operating point of the loop decks at every band and rate, outside CI, one ngspice a core
 JOBS ?= $(shell nproc)
-opsweep: setup
+opsweep: setup $(RING)
 	$(PYTHON) benches/opsweep.py --corners tt,ss,ff --jobs $(JOBS)
 
 # the oscillator, phase, pump and model benches once at each crossing of the corner ranges, outside CI
@@ -72,9 +83,19 @@ plots: setup
 	$(PYTHON) doc/plots.py --source "$(SOURCE)"
 
 # drawn ring core and its sign-off
-GDS := build/gds/ring_core.gds
 gds: setup
 	$(PYTHON) layout/ring_core.py $(GDS)
+
+$(GDS): layout/ring_core.py
+	$(MAKE) gds
+
+# sign-off's own extraction of the drawn ring, through its short ring oscillator bench at tt
+extracted: $(RING)
+
+$(RING): $(GDS) spice/ring_core.sp spice/ring_stage.sp signoff/ring_core.toml
+	signoff sim signoff/ring_core.toml ringosc --corner tt --out build/extracted
+	@test -f $@ || { echo "extracted: signoff sim left no $@"; exit 1; }
+	@touch $@
 
 ring_gds: gds
 	$(PYTHON) layout/png.py $(GDS) doc/plots/ring_core_layout.png

@@ -45,7 +45,7 @@ OPEN_EDGE_LAG = 25e-12
 TEN_STEP = 100e-12
 TEN_CYCLES = 10
 TEN_PAUSE = 32.0037e-9
-TEN_ATTEMPTS = 3
+TEN_ATTEMPTS = 4
 LOCK_CYCLES = 20
 OP_FAILURES = ("gmin stepping failed", "source stepping failed", "transient op started",
                "timestep too small", "singular matrix")
@@ -328,6 +328,9 @@ class Loop:
         if dividers:
             high, low = self.vdd - 0.2, self.vdd - 0.6
             nodes.update({"xtop.ck": 0, "xtop.d1p": high, "xtop.d1n": low, "xtop.d2p": high, "xtop.d2n": low})
+            # Hold the counter's state too. With ck low every TSPC output floats on its 1 TOhm shunt, and
+            # at ff and -40 C, where leakage is least, Newton failed at half the bands of N = 20.
+            nodes.update({f"xtop.xdiv567.q{k}": 0 for k in range(1, 5)})
         return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items())
 
     def thermal_nodeset(self, top, top_name):
@@ -464,10 +467,11 @@ class Loop:
     def ten_cycles(self, band, code, vctrl, kvco):
         """Every block on transistors, from a known divider state, one open
         fdiv period of pre-roll and a 100 ps step; the pre-roll is run again
-        with vctrl corrected while the ring starts over 2 mV from the target."""
+        with vctrl corrected while the ring's own drift over the ten cycles
+        would pass a tenth of the step."""
         step = 1 / (50 * self.target)
         stop = TEN_PAUSE + 3.5e-9 + (TEN_CYCLES + 1.3) * REF_PERIOD
-        limit = loopcheck.PRESET_TOLERANCE * kvco / self.target * REF_PERIOD
+        limit = loopcheck.drift_tolerance(TEN_STEP, TEN_CYCLES, REF_PERIOD) * REF_PERIOD
         for attempt in range(1, TEN_ATTEMPTS + 1):
             name = f"ten_{attempt}"
             print(f"loop: ten transistor cycles, attempt {attempt}: band {band}, code {code}, "
@@ -481,8 +485,8 @@ class Loop:
             if t is not None:
                 return dict(t=t, v=v, period=period, vctrl=vctrl, attempts=attempt, t_close=preroll_close(log))
             vctrl += correction
-        raise RuntimeError(f"the ring still starts over {1e3 * loopcheck.PRESET_TOLERANCE:.0f} mV from the "
-                           f"target after {TEN_ATTEMPTS} pre-rolls")
+        raise RuntimeError(f"the ring's own drift over the ten cycles is still over "
+                           f"{100 * loopcheck.DRIFT_SHARE:.0f} % of the step after {TEN_ATTEMPTS} pre-rolls")
 
     def whole_loop(self, band, code, vctrl, cycles, phase_error):
         """Every block on transistors from the preset, printing progress."""
@@ -597,6 +601,9 @@ def main():
     parser.add_argument("--run", default="two", choices=("two", "settling", "ten", "whole"),
                         help="two: the settling run and the ten transistor cycles, as sign-off runs them; "
                              "settling or ten: one of them; whole: every block on transistors until settled")
+    parser.add_argument("--lock-run", default="auto", choices=("auto", "whole", "settling"),
+                        help="what gives lock_error_ps in a run of two: the whole loop or the settling run; "
+                             "auto takes the whole loop at tt, where it fits the time of a corner")
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--run-dir")
     args = parser.parse_args()
@@ -621,8 +628,16 @@ def main():
               flush=True)
         if not 0.3 <= vctrl <= 1.3:
             raise RuntimeError(f"preset vctrl {vctrl:.3f} V is outside the window")
+        whole = args.lock_run == "whole" or (args.lock_run == "auto" and args.corner == "tt")
         if args.run == "whole":
             run_whole(loop, band, code, vctrl, args.cycles or WHOLE_CYCLES)
+        elif args.run == "two" and whole:
+            # start the whole loop first, since it runs longest and needs no fit
+            print("loop: the whole loop gives lock_error_ps at this corner, beside the ten transistor cycles",
+                  flush=True)
+            with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+                future = pool.submit(loop.whole_loop, band, code, vctrl, WHOLE_CYCLES, WHOLE_PHASE_ERROR)
+                run_two(loop, band, code, vctrl, curve, kvco, args.cycles or SETTLING_CYCLES, "ten", whole=future)
         else:
             run_two(loop, band, code, vctrl, curve, kvco, args.cycles or SETTLING_CYCLES, args.run)
     except (RuntimeError, ValueError) as error:
@@ -636,24 +651,31 @@ def run_whole(loop, band, code, vctrl, cycles):
     sys.path.insert(0, os.path.dirname(HERE))
     from model import fit
 
-    run = loop.whole_loop(band, code, vctrl, cycles, WHOLE_PHASE_ERROR)
+    result = whole_result(loop, loop.whole_loop(band, code, vctrl, cycles, WHOLE_PHASE_ERROR), vctrl)
+    print(f"loop: whole loop, every block on transistors ({fit.netlist_source(loop.netlist)}): "
+          f"{result['ref'].size} reference cycles, first error {result['errors'][0] * 1e12:.1f} ps, "
+          f"{cpu_minutes():.1f} CPU-minutes", flush=True)
+    print(f"lock_error_ps = {result['lock_error'] * 1e12:.2f}")
+    print(f"power_mw = {result['power'] * 1e3:.3f}")
+
+
+def whole_result(loop, run, vctrl):
+    """Phase errors at every reference edge of a whole-loop run, its start,
+    the worst error over its last cycles and the power over them."""
     t, v = run["t"], run["v"]
     half = loop.vdd_logic / 2
     ref = measure.crossings(t, v["ref"], half, "rise")
     fdiv = measure.crossings(t, v["fdiv"], half, "rise")
-    loopcheck.check_start(t, v["vctrl"], fdiv, run["t_close"], vctrl, REF_PERIOD)
+    start = loopcheck.check_start(t, v["vctrl"], fdiv, run["t_close"], vctrl, REF_PERIOD)
     errors = loopcheck.edge_errors(ref, fdiv, 0, ref.size)
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), ref, errors, t, v["vctrl"])
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[-LOCK_CYCLES - 1], ref[-1])
-    print(f"loop: whole loop, every block on transistors ({fit.netlist_source(loop.netlist)}): "
-          f"{ref.size} reference cycles, "
-          f"first error {errors[0] * 1e12:.1f} ps, {cpu_minutes():.1f} CPU-minutes", flush=True)
-    print(f"lock_error_ps = {np.max(np.abs(errors[-LOCK_CYCLES:])) * 1e12:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    return dict(t=t, v=v, ref=ref, errors=errors, start=start, power=power,
+                lock_error=float(np.max(np.abs(errors[-LOCK_CYCLES:]))))
 
 
-def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
+def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two", whole=None):
     # the model package, not the model bench beside this file
     sys.path.insert(0, os.path.dirname(HERE))
     from model import fit
@@ -672,7 +694,7 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
                          "freq_hz": (f0 + k1 * (points - v0) + k2 * (points - v0) ** 2).tolist()}],
               "pump": {"code": list(codes), "current_a": list(currents)},
               "filter": {"r_ohm": r, "c1_f": c1, "c2_f": c2},
-              "vtoi": {"pole_hz": fit.fit_vtoi(*common, vctrl, band)},
+              "vtoi": fit.fit_vtoi(*common, vctrl, band),
               "divider": {},
               "pfd": {"reset_s": fit.fit_pfd(*common)}}
     # the divider's delay, and its fdiv edge for the stand-in (model_agreement attempt 4)
@@ -701,22 +723,39 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two"):
             runs.append(pool.submit(ten_figures, loop, band, code, vctrl, curve, kvco, params, model_loop))
         for run in runs:
             figures.update(run.result())
+    if whole is not None:
+        figures.update(whole_figures(loop, whole.result(), band, code, vctrl, curve, params, model_loop))
 
     # figures, each with its run and netlist
     source = fit.netlist_source(loop.netlist)
-    if "lock_error_ps" in figures:
+    if whole is not None:
+        print(f"loop: lock_error_ps from the whole loop, every block on transistors ({source})", flush=True)
+    elif "lock_error_ps" in figures:
         print("loop: lock_error_ps from the settling run (behavioural oscillator and dividers fitted at this "
               f"corner, pfd, cpump, lfilter, vcforce and bias on transistors, {source})", flush=True)
     if "count_error" in figures:
         print("loop: count_error, correction_pct and power_mw from the ten transistor cycles (every block on "
               f"transistors, {source})", flush=True)
-    models = [figures.pop(key) for key in ("settling_model", "ten_model") if key in figures]
-    if which == "two":
-        print("loop: model_error_pct is the worse of the model against both runs", flush=True)
+    models = [figures.pop(key) for key in ("settling_model", "ten_model", "whole_model") if key in figures]
+    if which == "two" or whole is not None:
+        print("loop: model_error_pct is the worst of the model against every run", flush=True)
         figures["model_error_pct"] = f"{max(models):.2f}"
     print(f"loop: {cpu_minutes():.1f} CPU-minutes", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value}")
+
+
+def whole_figures(loop, run, band, code, vctrl, curve, params, model_loop):
+    result = whole_result(loop, run, vctrl)
+    errors = result["errors"]
+    offset = start_offset_hz(loop.target, result["start"][1], curve, vctrl)
+    model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0], offset, errors)
+    write_model(os.path.join(loop.run_dir, "whole_model.csv"), result["ref"], errors,
+                model_trace(model_loop, params, loop.n, band, code, vctrl, errors[0], offset, len(errors)))
+    print(f"loop: whole loop: start {1e3 * result['start'][0]:+.2f} mV, period {100 * result['start'][1]:+.3f} %, "
+          f"errors every ten cycles {', '.join(f'{e * 1e12:.1f}' for e in errors[::10])} ps, "
+          f"model against it {model:.2f} % of the step ({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+    return {"lock_error_ps": f"{result['lock_error'] * 1e12:.2f}", "whole_model": model}
 
 
 def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_loop, sharp):
@@ -744,8 +783,9 @@ def ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop):
     ref = ref[ref > t_close]
     fdiv = measure.crossings(t, v["fdiv"], half, "rise")
     offset = ten["period"] / REF_PERIOD - 1
-    loopcheck.check_start(t, v["vctrl"], fdiv, t_close, ten["vctrl"], REF_PERIOD,
-                          period_tolerance=loopcheck.PRESET_TOLERANCE * kvco / loop.target)
+    tolerance = loopcheck.drift_tolerance(TEN_STEP, TEN_CYCLES, REF_PERIOD)
+    loopcheck.check_start(t, v["vctrl"], fdiv, t_close, ten["vctrl"], REF_PERIOD, period_tolerance=tolerance)
+    drift = loopcheck.open_drift(fdiv, t_close, REF_PERIOD, TEN_CYCLES)
     errors = loopcheck.edge_errors(ref, fdiv, 0, TEN_CYCLES + 1)
     count, difference = loopcheck.count_error(ring_crossings(t, v), ref, loop.n, TEN_CYCLES)
     correction = loopcheck.correction_pct(errors, offset, REF_PERIOD, TEN_CYCLES)
@@ -763,6 +803,8 @@ def ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop):
         for edge, error in zip(ref, errors):
             f.write(f"{edge:.6e},{error:.6e},{float(np.interp(edge, t, v['vctrl'])):.5f}\n")
     print(f"loop: ten transistor cycles: start {100 * offset:+.4f} % after {ten['attempts']} pre-roll(s), "
+          f"the ring's own drift over the ten cycles {drift * 1e12:+.1f} ps "
+          f"(limit {tolerance * TEN_CYCLES * REF_PERIOD * 1e12:.0f} ps), "
           f"errors {', '.join(f'{e * 1e12:.1f}' for e in errors)} ps, ring cycles less 10 N {difference:+.3f}, "
           f"model against it {model:.2f} % of the step", flush=True)
     return {"count_error": f"{count}", "correction_pct": f"{correction:.2f}", "power_mw": f"{power * 1e3:.3f}",

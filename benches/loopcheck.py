@@ -5,6 +5,8 @@ import measure
 
 PRESET_TOLERANCE = 2e-3
 PERIOD_TOLERANCE = 0.005
+# share of the step that the ring's own drift may add over a short run
+DRIFT_SHARE = 0.1
 
 
 def _finite(values, what):
@@ -49,6 +51,29 @@ def check_start(t, vctrl, fdiv_edges, t_close, preset, ref_period,
         raise ValueError(f"open-loop fdiv period {1e9 * period:.4f} ns is {100 * offset:+.2f} % from the "
                          f"reference period (limit {100 * period_tolerance:.2f} %)")
     return error, offset
+
+
+def drift_tolerance(step, cycles, ref_period, share=DRIFT_SHARE):
+    """Largest relative error of the open-loop fdiv period whose drift over
+    `cycles` reference cycles stays within `share` of the step."""
+    if not (abs(step) > 0 and cycles > 0 and ref_period > 0 and 0 < share < 1):
+        raise ValueError("step, cycles, reference period and share must be positive, the share under one")
+    return share * abs(step) / (cycles * ref_period)
+
+
+def open_drift(fdiv_edges, t_close, ref_period, cycles):
+    """The ring's own drift in seconds over `cycles` reference cycles, from
+    the last open-loop fdiv period before t_close; positive for a slow ring,
+    whose fdiv edges fall later each cycle."""
+    edges = _finite(fdiv_edges, "fdiv edges")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("fdiv edges must rise")
+    edges = edges[edges <= t_close]
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} fdiv edges before loop close, 2 needed for the open-loop period")
+    if not (ref_period > 0 and cycles > 0):
+        raise ValueError("reference period and cycles must be positive")
+    return float(cycles * (edges[-1] - edges[-2] - ref_period))
 
 
 def preroll_correction(period, ref_period, target, kvco):

@@ -85,11 +85,13 @@ def main():
             with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
                 results = list(pool.map(lambda band: operating_point(sweep, f"op_{rate}_b{band}", decks[band],
                                                                      args.vctrl), range(16)))
-            failures += sum(reason is not None for reason, _ in results)
+            # a point that needs the second start counts as failed, since that start may have nothing to start from
             bad = [f"band {b}: {r}" for b, (r, _) in enumerate(results) if r]
             second = [str(b) for b, (r, starts) in enumerate(results) if starts == 2 and r is None]
-            print(f"opsweep: {corner}, {rate} MHz, transistor loop: {16 - len(bad)} of 16 bands converged"
-                  + (f", band {', '.join(second)} at the second start" if second else "")
+            failures += len(bad) + len(second)
+            print(f"opsweep: {corner}, {rate} MHz, transistor loop: {16 - len(bad) - len(second)} of 16 bands "
+                  "converged at the first start"
+                  + (f", band {', '.join(second)} only at the second start" if second else "")
                   + (f"; {'; '.join(bad)}" if bad else ""), flush=True)
 
         # the settling run's deck has no ring or dividers, so one point serves every band and rate
@@ -102,8 +104,8 @@ def main():
                                 initial=sweep.initial(args.vctrl, False),
                                 thermal=sweep.thermal_nodeset(top, "tekquad_settling"), saves=loop.SAVES_SETTLING,
                                 step="1e-11", stop="1e-9", max_step="1e-11", control=CONTROL)
-        reason, _ = operating_point(sweep, "op_settling", deck, args.vctrl)
-        failures += reason is not None
+        reason, starts = operating_point(sweep, "op_settling", deck, args.vctrl)
+        failures += reason is not None or starts == 2
         print(f"opsweep: {corner}, settling run: {'converged' if reason is None else reason}", flush=True)
     print(f"opsweep: {loop.cpu_minutes():.1f} CPU-minutes")
     print(f"failures = {failures}")

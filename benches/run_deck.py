@@ -5,12 +5,42 @@ import glob
 import os
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from corner_header import header  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP_LEVELS = {"tekquad.sp", "ring_core.sp"}
+# sign-off's configuration, whose [[cell]] entries with a layout key are the drawn blocks
+CONFIG = os.path.join(ROOT, "signoff", "tekquad.toml")
+# where `make extracted` leaves sign-off's extraction of each drawn block
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "netlists")
+
+
+def drawn_cells(config=CONFIG):
+    """Names of the blocks that sign-off simulates from their layout."""
+    with open(config, "rb") as f:
+        cells = tomllib.load(f).get("cell", [])
+    return [cell["name"] for cell in cells if "layout" in cell]
+
+
+def ring_netlist(config=CONFIG, extracted=EXTRACTED):
+    """The ring core that a hand run includes, and the words that name it:
+    its extraction once the ring is drawn, as sign-off simulates it, and the
+    bare schematic only while it is not drawn. A drawn ring with no
+    extraction in build/ is an error, never a quiet fall back to the
+    schematic, which carries no wire load."""
+    if "ring_core" not in drawn_cells(config):
+        return os.path.join(ROOT, "spice", "ring_core.sp"), "ring_core: bare schematic (not drawn)"
+    path = os.path.join(extracted, "ring_core.spice")
+    if not os.path.exists(path):
+        raise SystemExit(f"run_deck: the ring core is drawn but {path} does not exist; "
+                         "`make extracted` writes it through signoff sim")
+    with open(path) as f:
+        if "extracted by Magic" not in f.readline():
+            raise SystemExit(f"run_deck: {path} does not start with sign-off's extraction title")
+    return path, f"ring_core: extracted by Magic from the drawn layout ({os.path.relpath(path, ROOT)})"
 
 
 def cell_files():
@@ -19,14 +49,16 @@ def cell_files():
 
 
 def write_netlist(path):
+    ring, source = ring_netlist()
     stdcells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     with open(path, "w") as out:
         out.write("* cells\n")
         out.write(f".include {stdcells}\n")
         for p in cell_files():
             out.write(f".include {p}\n")
-        for name in ("ring_core.sp",):
-            out.write(f".include {os.path.join(ROOT, 'spice', name)}\n")
+        out.write(f"* {source}\n")
+        out.write(f".include {ring}\n")
+    return source
 
 
 def prepare(run_dir, corner, temp=None, vdd=None, vdd_logic=None, res=None, cap=None, seed=1):
@@ -35,7 +67,8 @@ def prepare(run_dir, corner, temp=None, vdd=None, vdd_logic=None, res=None, cap=
     net = os.path.join(run_dir, "cells.spice")
     with open(head, "w") as f:
         f.write(header(corner, temp, vdd, vdd_logic, res, cap, seed))
-    write_netlist(net)
+    # every hand run names the ring it simulates first
+    print(write_netlist(net), flush=True)
     return head, net
 
 

@@ -29,8 +29,12 @@ WINDOW = (vco.VLOW, vco.VHIGH)
 PUMP_CODES = (1, 8, 14, 20, 26, 31)
 FILTER_SWEEP = (1e3, 3e9, 10)
 VTOI_SWEEP = (1e5, 1e10, 20)
+VTOI_FIT_HZ = 3e8
+VTOI_CHECK_HZ = 3e7
+VTOI_LIMITS = (2.0, 2.0)
+VTOI_ORDERS = [(poles, zeros) for poles in range(1, 9) for zeros in range(poles)]
+CROSSOVER_HZ = 3.3e6
 FILTER_RESIDUAL = 0.02
-POLE_LAG = (0.5, 10.0)
 DIVIDER_SETTLE = 1.5e-9
 DIVIDER_RUN = 15e-9
 DIVIDER_AGREEMENT = 1.5e-12
@@ -180,41 +184,119 @@ def filter_elements(frequency, admittance):
     return r, c1, c2
 
 
-def one_pole(frequency, response, lag=POLE_LAG):
-    """Pole in Hz of the one-pole response with the same phase lag as
-    response where that lag lies within lag (degrees), well below any
-    peaking. The lowest frequency point must be positive and real to 5
-    degrees, so a response of the wrong sign fails."""
+def rational_fit(frequency, response, top=VTOI_FIT_HZ, check=VTOI_CHECK_HZ, limits=VTOI_LIMITS,
+                 orders=VTOI_ORDERS):
+    """Poles and zeros in Hz (complex, s / 2 pi) of a rational function,
+    unity at DC, fitted to response divided by its lowest-frequency point
+    up to top. Each order is started by Sanathanan-Koerner iteration and
+    refined by least squares on log-magnitude and phase, and the lowest
+    order within half the limits (magnitude %, phase degrees) over the
+    whole range is kept, else the closest. A fit that misses by more than
+    the limits below check, or has a pole in the right half plane, raises."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if frequency.size < 3 or response.shape != frequency.shape:
-        raise ValueError("the response needs three or more points")
+    if frequency.size < 10 or response.shape != frequency.shape:
+        raise ValueError("the response needs ten or more points")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
         raise ValueError("the response holds a NaN or infinite value")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError("frequencies must be positive and rise")
-    if response[0].real <= 0 or abs(np.angle(response[0], deg=True)) > 5:
-        raise ValueError(f"low-frequency response {response[0]:.3g} is not positive")
+    dc = response[0]
+    if dc == 0 or abs(dc.imag) > math.tan(math.radians(1)) * abs(dc.real):
+        raise ValueError(f"lowest-frequency response {dc:.3g} is not real, so it is no DC value")
+    inside = frequency <= top
+    if frequency[inside][-1] < 0.9 * top or frequency[0] > check / 10:
+        raise ValueError(f"the sweep does not cover {check / 10:.3g} to {top:.3g} Hz")
+    f, h = frequency[inside], response[inside] / dc.real
+    s = 1j * f / top
 
-    # take the points before the lag first leaves the range
-    delay = -np.unwrap(np.angle(response))
-    inside = (delay >= math.radians(lag[0])) & (delay <= math.radians(lag[1]))
-    beyond = np.flatnonzero(delay > math.radians(lag[1]))
-    if beyond.size:
-        inside[beyond[0]:] = False
-    if np.count_nonzero(inside) < 3:
-        raise ValueError(f"fewer than three points lag by {lag[0]} to {lag[1]} degrees")
+    # linearised fit, each pass weighted by the last denominator
+    def start(poles, zeros):
+        denominator = np.ones(f.size, complex)
+        for _ in range(30):
+            weight = 1 / np.abs(denominator * h)
+            columns = [s ** k for k in range(1, zeros + 1)] + [-h * s ** k for k in range(1, poles + 1)]
+            matrix = np.array(columns).T * weight[:, None]
+            target = (h - 1) * weight
+            x = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]), np.concatenate([target.real, target.imag]),
+                                rcond=None)[0]
+            denominator = np.polyval(np.r_[x[zeros:][::-1], 1.0], s)
+        return x
 
-    # fit atan(f / pole) to the lag
-    f, d = frequency[inside], delay[inside]
-    fit = optimize.least_squares(lambda x: np.arctan(f / math.exp(x[0])) - d, [math.log(np.median(f / np.tan(d)))])
-    return float(math.exp(fit.x[0]))
+    def model(x, zeros):
+        return np.polyval(np.r_[x[:zeros][::-1], 1.0], s) / np.polyval(np.r_[x[zeros:][::-1], 1.0], s)
+
+    def errors(x, zeros, below=np.inf):
+        ratio = model(x, zeros)[f <= below] / h[f <= below]
+        return float(np.max(np.abs(np.abs(ratio) - 1)) * 100), float(np.max(np.abs(np.angle(ratio, deg=True))))
+
+    # fit each order and keep the lowest good enough
+    fits = []
+    for poles, zeros in orders:
+        if f.size < 2 * (poles + zeros) + 2:
+            continue
+        x = start(poles, zeros)
+
+        def residual(x):
+            ratio = np.log(model(x, zeros) / h)
+            return np.concatenate([ratio.real, ratio.imag])
+
+        # skip an order whose start lands on a zero of the model
+        if not np.all(np.isfinite(residual(x))):
+            continue
+        x = optimize.least_squares(residual, x, xtol=1e-14, ftol=1e-14, gtol=1e-14).x
+        found = {"poles_hz": top * np.roots(np.r_[x[zeros:][::-1], 1.0]),
+                 "zeros_hz": top * np.roots(np.r_[x[:zeros][::-1], 1.0]) if zeros else np.array([], complex)}
+        if np.any(found["poles_hz"].real >= 0):
+            continue
+        found["errors"] = errors(x, zeros)
+        found["check_errors"] = errors(x, zeros, check)
+        found["score"] = max(e / limit for e, limit in zip(found["errors"], limits))
+        fits.append(found)
+        if found["score"] <= 0.5:
+            break
+    if not fits:
+        raise ValueError("no order gives a stable fit")
+    best = fits[-1] if fits[-1]["score"] <= 0.5 else min(fits, key=lambda fit: fit["score"])
+    magnitude, phase = best["check_errors"]
+    if magnitude > limits[0] or phase > limits[1]:
+        raise ValueError(f"the best fit misses by {magnitude:.2f} % and {phase:.2f} degrees below "
+                         f"{check / 1e6:g} MHz, more than {limits[0]:g} % or {limits[1]:g} degrees")
+    best["dc"] = float(dc.real)
+    return best
 
 
-def peaking(response):
-    """Largest magnitude of response relative to its first point."""
-    response = np.asarray(response, dtype=complex)
-    return float(np.max(np.abs(response / response[0])))
+def rational_response(fitted, frequency):
+    """A fitted rational function at the given frequencies, unity at DC."""
+    s = 1j * np.asarray(frequency, dtype=float)
+    value = np.ones(s.shape, complex)
+    for zero in fitted["zeros_hz"]:
+        value *= 1 - s / zero
+    for pole in fitted["poles_hz"]:
+        value /= 1 - s / pole
+    return value
+
+
+def lag_pole(fitted, at=CROSSOVER_HZ):
+    """The one pole in Hz with the fitted response's phase lag at a frequency."""
+    lag = -float(np.angle(rational_response(fitted, [at])[0]))
+    if not 0 < lag < math.pi / 2:
+        raise ValueError(f"the fitted response lags by {math.degrees(lag):.1f} degrees at {at / 1e6:g} MHz, "
+                         "not 0 to 90")
+    return at / math.tan(lag)
+
+
+def roots_json(roots):
+    """Roots as [re, im] pairs, real ones first, each complex one followed by its conjugate."""
+    roots = [complex(root) for root in roots]
+    real = sorted((root.real for root in roots if abs(root.imag) <= 1e-9 * abs(root)), key=abs)
+    upper = sorted((root for root in roots if root.imag > 1e-9 * abs(root)), key=abs)
+    pairs = [[float(re), 0.0] for re in real]
+    for root in upper:
+        pairs += [[float(root.real), float(root.imag)], [float(root.real), -float(root.imag)]]
+    if len(pairs) != len(roots):
+        raise ValueError("the roots do not come in conjugate pairs")
+    return pairs
 
 
 def chain_delay(output_edge, stages):
@@ -328,23 +410,58 @@ def oscillator_body(run_dir, netlist, vdd, vdd_logic, vctrl, band):
 
 
 def fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl=0.8, band=0):
-    """Pole of vtune's response to vctrl, from an AC run of vtoi driving
-    the ring at its operating point inside the oscillator bench's circuit.
-    The load conductance set by vtune sets the frequency, and vtail only
-    holds the swing, so vtune stands for the frequency. The pole matches
-    the response's phase lag below its peaking, which is what the loop
-    sees near its crossover."""
+    """vtoi's vtune and vtail responses to vctrl, from an AC run of vtoi
+    driving the ring at its operating point inside the oscillator bench's
+    circuit, each fitted by a rational function. Returns the group
+    p["vtoi"]: both fits, the measured points and pole_hz, the one pole
+    with vtune's phase lag at the loop's crossover."""
     start, stop, points = VTOI_SWEEP
     wave = fresh(run_dir, "vtoi.txt")
     body = oscillator_body(run_dir, netlist, vdd, vdd_logic, vctrl, band)
-    control = (f"ac dec {points} {start:g} {stop:g}\nlet h = -v(xosc.vtune)\n"
-               f"wrdata {wave} real(h) imag(h)")
+    control = (f"ac dec {points} {start:g} {stop:g}\nlet h = -v(xosc.vtune)\nlet g = v(xosc.vtail)\n"
+               f"wrdata {wave} real(h) imag(h) real(g) imag(g)")
     run_spice(run_dir, "vtoi", deck("fit vtoi", header, netlist, body, control))
-    frequency, vectors = measure.read_wrdata(wave, ["real(h)", "imag(h)"])
-    response = vectors["real(h)"] + 1j * vectors["imag(h)"]
-    pole = one_pole(frequency, response)
-    print(f"fit: vtune's response to vctrl peaks at {peaking(response):.2f} of its DC value", flush=True)
-    return pole
+    names = ["real(h)", "imag(h)", "real(g)", "imag(g)"]
+    frequency, vectors = measure.read_wrdata(wave, names)
+    measured = {"vtune": vectors["real(h)"] + 1j * vectors["imag(h)"],
+                "vtail": vectors["real(g)"] + 1j * vectors["imag(g)"]}
+    return vtoi_group(frequency, measured)
+
+
+def vtoi_group(frequency, measured):
+    """Fit vtune's and vtail's responses and gather p["vtoi"]. vtune falls
+    as vctrl rises, so its response comes in negated and must be positive
+    at DC like the response of one pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    group = {}
+    for name in ("vtune", "vtail"):
+        response = np.asarray(measured[name], dtype=complex)
+        found = rational_fit(frequency, response)
+        if name == "vtune" and not found["dc"] > 0:
+            raise ValueError(f"vtune's negated DC gain {found['dc']:.3g} is not positive, so vtune rises with vctrl")
+        normalised = response / found["dc"]
+        peak = int(np.argmax(np.abs(normalised)))
+        lag = -math.degrees(np.angle(rational_response(found, [CROSSOVER_HZ])[0]))
+        magnitude, phase = found["errors"]
+        check_magnitude, check_phase = found["check_errors"]
+        print(f"fit: {name}'s response to vctrl, DC gain {found['dc']:+.4f}, peaks at "
+              f"{abs(normalised[peak]):.2f} of DC at {frequency[peak] / 1e6:.1f} MHz, lags {lag:.2f} degrees at "
+              f"{CROSSOVER_HZ / 1e6:g} MHz", flush=True)
+        print(f"fit: {name} fitted with {len(found['poles_hz'])} poles "
+              f"({', '.join(f'{p / 1e6:.1f}' for p in found['poles_hz'])} MHz) and {len(found['zeros_hz'])} zeros "
+              f"({', '.join(f'{z / 1e6:.1f}' for z in found['zeros_hz']) or 'none'} MHz); worst error "
+              f"{magnitude:.2f} % and {phase:.2f} degrees to {VTOI_FIT_HZ / 1e6:g} MHz, {check_magnitude:.2f} % "
+              f"and {check_phase:.2f} degrees to {VTOI_CHECK_HZ / 1e6:g} MHz", flush=True)
+        group[name] = {"poles_hz": roots_json(found["poles_hz"]), "zeros_hz": roots_json(found["zeros_hz"]),
+                       "dc": found["dc"]}
+        if name == "vtune":
+            group["pole_hz"] = lag_pole(found)
+    group["measured"] = {"frequency_hz": frequency.tolist()}
+    for name in ("vtune", "vtail"):
+        group["measured"][name] = [[float(v.real), float(v.imag)] for v in measured[name]]
+    print("fit: the model takes vtune's response alone as vtoi's, since the ring's frequency sensitivities to "
+          "vtune and vtail are not measured; vtail's fit is stored beside it", flush=True)
+    return group
 
 
 def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e9, edge=False):
@@ -782,8 +899,9 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
 
     # vtoi in the band nearest 2.8 GHz
     band, vctrl = operating_point(p, 2.8e9)
-    p["vtoi"] = {"pole_hz": fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl, band)}
-    print(f"fit: vtoi pole {p['vtoi']['pole_hz'] / 1e6:.1f} MHz", flush=True)
+    p["vtoi"] = fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl, band)
+    print(f"fit: vtoi pole {p['vtoi']['pole_hz'] / 1e6:.1f} MHz, the one pole with vtune's lag at "
+          f"{CROSSOVER_HZ / 1e6:g} MHz", flush=True)
 
     # divider and pfd
     p["divider"] = {"delay_s": fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl)}

@@ -1,5 +1,6 @@
 """Sampled loop model"""
 import bisect
+import cmath
 import math
 
 import numpy as np
@@ -39,11 +40,13 @@ class SampledLoop:
         self.r, self.c1, self.c2 = f["r_ohm"], f["c1_f"], f["c2_f"]
         self.ct = self.c1 + self.c2
         self.tau = self.r * self.c1 * self.c2 / self.ct
-        self.wp = 2 * math.pi * p["vtoi"]["pole_hz"]
 
-        # keep the two decays apart, because equal rates make the closed form singular
-        if abs(self.wp * self.tau - 1) < 1e-6:
-            self.wp *= 1 + 2e-6
+        # keep each vtoi decay apart from the filter's, because equal rates make the closed form singular
+        self.modes = []
+        for pole, residue in params.vtoi_modes(p):
+            if abs(pole * self.tau + 1) < 1e-6:
+                pole, residue = pole * (1 + 2e-6), residue * (1 + 2e-6)
+            self.modes.append((pole, residue))
         self.start(vctrl, phase_error_s)
 
     # oscillator
@@ -75,6 +78,7 @@ class SampledLoop:
     def start(self, vctrl, phase_error_s):
         """Settle the filter and vtoi at vctrl and place fdiv edge 0 at the phase error."""
         self.vc = self.vz = self.ve = float(vctrl)
+        self.vtoi = [-residue / pole * self.ve for pole, residue in self.modes]
         crossing = phase_error_s - self.delay
         self.t = min(0.0, crossing) - 1e-12
         self.phase = self.n - self.frequency_hz * (crossing - self.t)
@@ -98,7 +102,7 @@ class SampledLoop:
         if self.forced is not None:
             vc0 = vz0 = self.forced
             current = 0.0
-        ct, tau, wp = self.ct, self.tau, self.wp
+        ct, tau = self.ct, self.tau
 
         # filter: the mean voltage integrates the charge and the difference decays with tau
         vm0 = (self.c1 * vz0 + self.c2 * vc0) / ct
@@ -113,18 +117,26 @@ class SampledLoop:
         vc = vm + d * self.c1 / ct
         vz = vm - d * self.c2 / ct
 
-        # vtoi: one pole from vctrl to the oscillator's control
-        g = c * wp * tau / (wp * tau - 1)
-        hh = ve0 - (a - b / wp + g)
-        pole = math.exp(-wp * h)
-        ve = a + b * (h - 1 / wp) + g * decay + hh * pole
-        integral = a * h + b * (h * h / 2 - h / wp) + g * tau * (1 - decay) + hh * (1 - pole) / wp
+        # vtoi: each mode driven by vctrl's ramp and decay, its own decay added
+        ve = integral = 0.0
+        states = []
+        for (pole, residue), z0 in zip(self.modes, self.vtoi):
+            share = -residue / pole
+            ramp = share * b / pole
+            g = -c * residue * tau / (1 + pole * tau)
+            hh = z0 - (share * a + ramp + g)
+            pole_decay = cmath.exp(pole * h)
+            z = share * (a + b * h) + ramp + g * decay + hh * pole_decay
+            states.append(z)
+            ve += z.real
+            integral += (share * (a * h + b * h * h / 2) + ramp * h + g * tau * (1 - decay)
+                         + hh * (pole_decay - 1) / pole).real
 
         # oscillator phase in cycles, from the band's segment at the start
         f0 = self.oscillator_hz(ve0)
         k = self.gain_hz_per_v(ve0)
         phase = self.phase + (f0 - k * ve0) * h + k * integral
-        return vc, vz, ve, phase, f0 + k * (ve - ve0)
+        return vc, vz, states, ve, phase, f0 + k * (ve - ve0)
 
     def _pump(self):
         # The PFD's reset pulse turns UP and DN on together, and their equal charges
@@ -135,7 +147,7 @@ class SampledLoop:
         return {"up": self.current, "dn": -self.current}.get(self.state, 0.0) + self.offset_current
 
     def _commit(self, h, current):
-        self.vc, self.vz, self.ve, self.phase, _ = self._after(h, current)
+        self.vc, self.vz, self.vtoi, self.ve, self.phase, _ = self._after(h, current)
         if self.forced is not None:
             self.vc = self.vz = self.forced
         low, high = self.limits
@@ -198,7 +210,7 @@ class SampledLoop:
         t_next = min(t_ref, self.pending[0] if self.pending else math.inf, self.t + SEGMENT_S, stop)
         h = max(t_next - self.t, 0.0)
         current = self._pump()
-        if self.frequency_hz > 0 and self._after(h, current)[3] >= self.n:
+        if self.frequency_hz > 0 and self._after(h, current)[4] >= self.n:
             hc = self._crossing(h, current)
             self._commit(hc, current)
             self.phase -= self.n
@@ -233,16 +245,44 @@ class SampledLoop:
 
 # small-signal loop
 
+def vtoi_blocks(modes):
+    """Real state-space (a, b, c) of a sum of modes: a real pole as one
+    state and a complex pair as a 2x2 rotation block, each input scaled by
+    the pole's magnitude so that the states sit near the input's size."""
+    blocks = []
+    for pole, residue in modes:
+        size = abs(pole)
+        if pole.imag == 0:
+            blocks.append((np.array([[pole.real]]), np.array([size]), np.array([residue.real / size])))
+        elif pole.imag > 0:
+            a = np.array([[pole.real, -pole.imag], [pole.imag, pole.real]])
+            blocks.append((a, np.array([size, 0.0]), np.array([2 * residue.real, -2 * residue.imag]) / size))
+    order = sum(len(b) for _, b, _ in blocks)
+    a, b, c = np.zeros((order, order)), np.zeros(order), np.zeros(order)
+    k = 0
+    for block_a, block_b, block_c in blocks:
+        m = len(block_b)
+        a[k:k + m, k:k + m], b[k:k + m], c[k:k + m] = block_a, block_b, block_c
+        k += m
+    return a, b, c
+
+
 def _matrices(p, kvco):
     f = p["filter"]
     r, c1, c2 = f["r_ohm"], f["c1_f"], f["c2_f"]
-    wp = 2 * math.pi * p["vtoi"]["pole_hz"]
-    a = np.array([[-1 / (r * c2), 1 / (r * c2), 0, 0],
-                  [1 / (r * c1), -1 / (r * c1), 0, 0],
-                  [wp, 0, -wp, 0],
-                  [0, 0, kvco, 0]])
-    b = np.array([1 / c2, 0, 0, 0])
-    c = np.array([0, 0, 0, 1.0])
+    va, vb, vc = vtoi_blocks(params.vtoi_modes(p))
+    m = len(vb)
+
+    # states: vctrl, vz, vtoi's states and the oscillator phase
+    a = np.zeros((m + 3, m + 3))
+    a[:2, :2] = [[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]]
+    a[2:m + 2, 0] = vb
+    a[2:m + 2, 2:m + 2] = va
+    a[m + 2, 2:m + 2] = kvco * vc
+    b = np.zeros(m + 3)
+    b[0] = 1 / c2
+    c = np.zeros(m + 3)
+    c[-1] = 1.0
     return a, b, c
 
 
@@ -259,18 +299,18 @@ def sampled_gain(p, n, kvco, current, freq_hz):
     held = c @ expm(a * (first * period - delay))
     transition = expm(a * period)
     z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(freq_hz, float)) * period)
-    x = np.linalg.solve(z[:, None, None] * np.eye(4) - transition, np.broadcast_to(b, (len(z), 4))[..., None])
+    size = len(b)
+    x = np.linalg.solve(z[:, None, None] * np.eye(size) - transition, np.broadcast_to(b, (len(z), size))[..., None])
     return current / (n * p["ref_hz"]) * z ** (1 - first) * (x[..., 0] @ held)
 
 
 def continuous_gain(p, n, kvco, current, freq_hz, delay=True):
-    """Open-loop gain of the continuous-time loop with vtoi's pole and the loop delay."""
+    """Open-loop gain of the continuous-time loop with vtoi's response and the loop delay."""
     f = p["filter"]
     r, c1, c2 = f["r_ohm"], f["c1_f"], f["c2_f"]
     s = 2j * math.pi * np.atleast_1d(np.asarray(freq_hz, float))
-    wp = 2 * math.pi * p["vtoi"]["pole_hz"]
     z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    gain = current * kvco * z * wp / (s + wp) / (n * s)
+    gain = current * kvco * z * params.vtoi_response(p, freq_hz) / (n * s)
     if delay:
         gain = gain * np.exp(-s * p["divider"]["delay_s"])
     return gain

@@ -113,9 +113,8 @@ def loop_transfers(p, n, kvco, current, freq):
 
 
 def vtoi_response(p, freq):
-    """vtoi's one pole, from vctrl to the oscillator's control."""
-    wp = 2 * math.pi * p["vtoi"]["pole_hz"]
-    return wp / (2j * math.pi * np.asarray(freq, float) + wp)
+    """vtoi's response from vctrl to the oscillator's control, as the loop model takes it."""
+    return params.vtoi_response(p, freq)
 
 
 def resistor_to_vctrl(p, freq):

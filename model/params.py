@@ -16,6 +16,8 @@ GROUPS = {
 }
 NOISE_EDGES = ("buffer_s2_hz", "divider_s2_hz", "pfd_s2_hz", "output_s2_hz")
 POSITIVE = {("filter", "r_ohm"), ("filter", "c1_f"), ("filter", "c2_f"), ("vtoi", "pole_hz")}
+VTOI_RESPONSES = ("vtune", "vtail")
+VTOI_ORDER = 8
 
 
 def _number(value, where):
@@ -118,9 +120,73 @@ def validate(p):
         raise ValueError("pump.current_a: currents must not be negative")
     if "offset_c" in pump:
         _number(pump["offset_c"], "pump.offset_c")
+    _vtoi(p["vtoi"])
     if "noise" in p:
         _noise(_group(p, "noise"))
     return p
+
+
+def _roots(values, where):
+    """[re, im] pairs in Hz as complex numbers, complex ones in conjugate pairs."""
+    if not isinstance(values, list):
+        raise ValueError(f"{where}: expected a list of [re, im] pairs")
+    roots = [complex(*_numbers(v, f"{where}[{k}]", 2)) for k, v in enumerate(values)]
+    for root in roots:
+        if root.imag != 0 and roots.count(root) != roots.count(root.conjugate()):
+            raise ValueError(f"{where}: {root} has no conjugate")
+    return roots
+
+
+def _response(group, where):
+    """Check one fitted response: stable, distinct poles, fewer zeros, a DC gain."""
+    if not isinstance(group, dict):
+        raise ValueError(f"{where}: expected an object")
+    for key in ("poles_hz", "zeros_hz", "dc"):
+        if key not in group:
+            raise ValueError(f"missing key {where}.{key}")
+    poles = _roots(group["poles_hz"], f"{where}.poles_hz")
+    zeros = _roots(group["zeros_hz"], f"{where}.zeros_hz")
+    if not 1 <= len(poles) <= VTOI_ORDER:
+        raise ValueError(f"{where}.poles_hz: {len(poles)} poles, expected 1 to {VTOI_ORDER}")
+    if len(zeros) >= len(poles):
+        raise ValueError(f"{where}.zeros_hz: {len(zeros)} zeros, fewer than the {len(poles)} poles expected")
+    if any(pole.real >= 0 for pole in poles):
+        raise ValueError(f"{where}.poles_hz: a pole is not in the left half plane")
+    if any(zero == 0 for zero in zeros):
+        raise ValueError(f"{where}.zeros_hz: a zero at the origin leaves no DC gain")
+
+    # the model takes the response apart into one mode a pole
+    for k, pole in enumerate(poles):
+        if any(abs(pole - other) <= 1e-9 * abs(pole) for other in poles[k + 1:]):
+            raise ValueError(f"{where}.poles_hz: the pole at {pole} is repeated")
+    if _number(group["dc"], f"{where}.dc") == 0:
+        raise ValueError(f"{where}.dc: must not be zero")
+
+
+def _vtoi(vtoi):
+    """Check the fitted vtune and vtail responses, both or neither, and
+    the measured points if present."""
+    present = [key for key in VTOI_RESPONSES if key in vtoi]
+    if present and len(present) != len(VTOI_RESPONSES):
+        missing = next(key for key in VTOI_RESPONSES if key not in vtoi)
+        raise ValueError(f"missing key vtoi.{missing}")
+    for key in present:
+        _response(vtoi[key], f"vtoi.{key}")
+    if "measured" in vtoi:
+        measured = vtoi["measured"]
+        if not isinstance(measured, dict) or "frequency_hz" not in measured:
+            raise ValueError("missing key vtoi.measured.frequency_hz")
+        grid = _numbers(measured["frequency_hz"], "vtoi.measured.frequency_hz")
+        if len(grid) < 2 or grid[0] <= 0 or any(b <= a for a, b in zip(grid, grid[1:])):
+            raise ValueError("vtoi.measured.frequency_hz: needs two or more rising, positive frequencies")
+        for key in VTOI_RESPONSES:
+            if key not in measured:
+                raise ValueError(f"missing key vtoi.measured.{key}")
+            values = measured[key]
+            if not isinstance(values, list) or len(values) != len(grid):
+                raise ValueError(f"vtoi.measured.{key}: expected {len(grid)} [re, im] pairs")
+            for k, value in enumerate(values):
+                _numbers(value, f"vtoi.measured.{key}[{k}]", 2)
 
 
 def _spectrum(values, where, length):
@@ -245,3 +311,36 @@ def pump_current(p, code):
     currents = np.asarray(p["pump"]["current_a"], float)
     current = _extend(code, codes, currents)
     return np.where(np.asarray(code) == 0, 0.0, current) if np.ndim(code) else (0.0 if code == 0 else current)
+
+
+def response_modes(group):
+    """Poles and residues in rad/s of a fitted response normalised to
+    unity at DC, so that H(s) is the sum of residue / (s - pole)."""
+    poles = [2 * math.pi * complex(*pair) for pair in group["poles_hz"]]
+    zeros = [2 * math.pi * complex(*pair) for pair in group["zeros_hz"]]
+    scale = np.prod([-pole for pole in poles]) / np.prod([-zero for zero in zeros])
+    modes = []
+    for k, pole in enumerate(poles):
+        others = np.prod([pole - other for j, other in enumerate(poles) if j != k])
+        modes.append((complex(pole), complex(scale * np.prod([pole - zero for zero in zeros]) / others)))
+    return modes
+
+
+def vtoi_modes(p):
+    """Modes of vtoi's response from vctrl to the oscillator's control:
+    vtune's fitted response, or the one pole of an older fit."""
+    vtoi = p["vtoi"]
+    if "vtune" in vtoi:
+        return response_modes(vtoi["vtune"])
+    wp = 2 * math.pi * vtoi["pole_hz"]
+    return [(complex(-wp), complex(wp))]
+
+
+def modes_response(modes, freq):
+    s = 2j * math.pi * np.asarray(freq, float)
+    return sum(residue / (s - pole) for pole, residue in modes)
+
+
+def vtoi_response(p, freq):
+    """vtoi's response at the given frequencies, unity at DC."""
+    return modes_response(vtoi_modes(p), freq)

@@ -14,7 +14,7 @@ from model import loop, params, trim  # noqa: E402
 LOW_MHZ, HIGH_MHZ = 3.0, 6.0
 
 # each attempt: gain-count cycles, edges counted a cycle, taps, code rounding in code steps
-# (None for the logic's own whole codes), vtoi pole and C2 relative to the fit
+# (None for the logic's own whole codes), vtoi's speed and C2 relative to the fit
 ATTEMPTS = [
     ("192-cycle rising counts, taps 0.55 and 1.05 V", dict(cycles=192, edges=1)),
     ("192-cycle rising counts, taps 0.40 and 1.20 V", dict(cycles=192, edges=1, vlo=0.40, vhi=1.20)),
@@ -33,7 +33,13 @@ ATTEMPTS = [
 def variant(p, attempt):
     """A corner's parameters with the attempt's changes to vtoi or the filter."""
     q = copy.deepcopy(p)
-    q["vtoi"]["pole_hz"] *= attempt.get("pole", 1.0)
+    speed = attempt.get("pole", 1.0)
+    q["vtoi"]["pole_hz"] *= speed
+    for key in params.VTOI_RESPONSES:
+        if key in q["vtoi"]:
+            scaled = {roots: [[speed * re, speed * im] for re, im in q["vtoi"][key][roots]]
+                      for roots in ("poles_hz", "zeros_hz")}
+            q["vtoi"][key] = dict(q["vtoi"][key], **scaled)
     q["filter"]["c2_f"] *= attempt.get("c2", 1.0)
     return q
 
@@ -99,7 +105,7 @@ def main():
     parser.add_argument("files", nargs="+", help="parameter files, one a corner")
     parser.add_argument("--constants", default="340:480:2",
                         help="trim constants to try, start:stop:step, for one edge a cycle in 192 cycles and 0.5 V")
-    parser.add_argument("--trim", type=int, default=856, help="the logic's trim constant, both edges counted")
+    parser.add_argument("--trim", type=int, default=832, help="the logic's trim constant, both edges counted")
     args = parser.parse_args()
     corners = [params.load(path) for path in args.files]
     start, stop, step = (int(x) for x in args.constants.split(":"))

@@ -17,19 +17,19 @@ XMk2 d k vss vss sg13_hv_nmos w=10u l=1u ng=2
 
 * Ic replica, half of one load PMOS
 * It runs at the full 0.35 V drop, so the load current at the bottom of the swing follows vctrl linearly.
-XMrep d vtune vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2
+XMrep d tf vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2
 
 * error amplifier, rail to rail
 * vctrl = 0.3 V is below an NMOS threshold and 1.3 V leaves a PMOS pair no room, so both pairs are used.
 * XMsw moves the PMOS tail current to the NMOS pair above the pin voltage, which keeps the gain of the loop nearly flat.
 XMtp tp pb vdda vdda sg13_hv_pmos w=10u l=2u ; 25 uA
 XMp1 c1 vctrl tp vdda sg13_hv_pmos w=20u l=1u ; weak inversion
-XMp2 x1 n tp vdda sg13_hv_pmos w=20u l=1u
+XMp2 x1 nf tp vdda sg13_hv_pmos w=20u l=1u
 XMsw sw ibias tp vdda sg13_hv_pmos w=20u l=1u
 XMsd sw sw vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMtn tn sw vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMn1 a1 vctrl tn vss sg13_hv_nmos w=10u l=1u ; weak inversion
-XMn2 a2 n tn vss sg13_hv_nmos w=10u l=1u
+XMn2 a2 nf tn vss sg13_hv_nmos w=10u l=1u
 XMa1 a1 a1 vdda vdda sg13_hv_pmos w=4u l=1u
 XMa1o x1 a1 vdda vdda sg13_hv_pmos w=4u l=1u
 XMa2 a2 a2 vdda vdda sg13_hv_pmos w=4u l=1u
@@ -40,8 +40,9 @@ XMc1 c1 c1 vss vss sg13_hv_nmos w=2u l=1u
 XMc1o a2 c1 vss vss sg13_hv_nmos w=2u l=1u
 
 * Miller compensation
-XCc gp cz cap_cmim w=9u l=9u ; 120 fF, unity gain 37 to 123 MHz over the corners
-XRz cz n vss rppd w=1u l=60u b=0 ; 15.7 kOhm, puts the zero near the second pole
+* Broken at its feedback input in the vtoi bench, 120 fF and 15.7 kOhm left 32.5 deg at ff (vmid, 119 MHz).
+XCc gp cz cap_cmim w=12.7u l=12.7u ; 242 fF, least margin 60 deg at ff, unity gain 23 to 86 MHz over the corners
+XRz cz n vss rppd w=1u l=40u b=0 ; 10.5 kOhm, a larger one (31 kOhm) left 14 deg at ff
 
 * vtune loop, common gate
 * The 18 uA through XMcg also comes out of the replica and is the offset for the lowest load conductance.
@@ -58,7 +59,7 @@ XRr3 r2 r3 vss rppd w=1u l=3.6u b=0
 XRr4 r3 x vss rppd w=1u l=3.6u b=0
 XMrl x vtune vdda vdda sg13_hv_pmos w=4u l=0.45u ; one of the four load fingers
 XMc x vdda er vss sg13_hv_nmos w=10u l=0.45u ; puts er within 0.1 V of the ring tail node
-XMrt er vtail vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of the ring tail
+XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of the ring tail
 
 * vtail amplifier
 XMt3 t3 ibias vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA
@@ -76,4 +77,14 @@ XWt vtune vss cparasitic c=20f ; runs to all eight load gates
 XWa vtail vss cparasitic c=20f
 XWn n vss cparasitic c=5f
 XWd d vss cparasitic c=5f
+* loop probes, as a schematic's stability probes: 0 V in series and 0 A into the node, so they
+* carry nothing except in the vtoi bench, which breaks each loop here in turn by voltage and
+* current injection (the error amplifier at its feedback input, the vtune common-gate loop at the
+* replica's gate, the vtail loop at the replica tail's gate)
+Vla n nf 0
+Ila vss nf 0
+Vlt vtune tf 0
+Ilt vss tf 0
+Vlv vtail af 0
+Ilv vss af 0
 .ends vtoi

@@ -57,39 +57,109 @@ def test_filter_rejects_bad_tables():
         fit.filter_elements(frequency, -y)
 
 
-# vtoi pole
+# vtoi responses
 
-@pytest.mark.parametrize("pole", [60e6, 120e6])
-def test_one_pole_of_a_known_response(pole):
+def resonant(frequency, peak_hz=90e6, zeta=0.3, zero_hz=200e6, gain=0.4):
+    """Two complex poles and a zero, peaking about 1.9 times near 90 MHz."""
+    s = 2j * math.pi * np.asarray(frequency)
+    wn, wz = 2 * math.pi * peak_hz, 2 * math.pi * zero_hz
+    return gain * (1 + s / wz) * wn ** 2 / (s * s + 2 * zeta * wn * s + wn ** 2)
+
+
+def poles_of(peak_hz=90e6, zeta=0.3):
+    upper = peak_hz * complex(-zeta, math.sqrt(1 - zeta ** 2))
+    return upper, upper.conjugate()
+
+
+def test_rational_fit_finds_two_poles_and_a_zero():
     frequency = sweep(1e5, 1e10, 20)
-    found = fit.one_pole(frequency, 0.4 / (1 + 1j * frequency / pole))
-    print(f"pole: {found / 1e6:.2f} MHz")
-    assert found == pytest.approx(pole, rel=5e-3)
+    response = resonant(frequency)
+    found = fit.rational_fit(frequency, response)
+    print(f"vtoi fit: poles {found['poles_hz'] / 1e6} MHz, zeros {found['zeros_hz'] / 1e6} MHz, "
+          f"errors {found['errors']}, peaking {np.max(np.abs(response)) / 0.4:.2f}")
+    assert len(found["poles_hz"]) == 2 and len(found["zeros_hz"]) == 1
+    assert sorted(found["poles_hz"], key=lambda p: p.imag) == pytest.approx(sorted(poles_of(), key=lambda p: p.imag),
+                                                                            rel=1e-3)
+    assert found["zeros_hz"][0] == pytest.approx(-200e6, rel=1e-3)
+    assert found["dc"] == pytest.approx(0.4, rel=1e-4)
+    assert max(found["errors"]) < 0.01
 
 
-def test_one_pole_ignores_peaking_above_the_fitted_lag():
+def test_rational_fit_keeps_the_sign_of_a_zero():
+    # the same magnitude with the zero in the right half plane, and a falling response
     frequency = sweep(1e5, 1e10, 20)
-    s = 1j * frequency / 100e6
-    resonant = 1 / (1 + 0.3 * s + s ** 2)
-    found = fit.one_pole(frequency, resonant)
-    print(f"pole: {found / 1e6:.1f} MHz, peaking {fit.peaking(resonant):.2f}")
-    assert found == pytest.approx(100e6 / 0.3, rel=0.15)
-    assert fit.peaking(resonant) == pytest.approx(3.37, rel=0.03)
+    response = -resonant(frequency, zero_hz=-200e6)
+    found = fit.rational_fit(frequency, response)
+    print(f"vtoi fit: zeros {found['zeros_hz'] / 1e6} MHz, DC {found['dc']:.3f}")
+    assert found["zeros_hz"][0] == pytest.approx(200e6, rel=1e-3)
+    assert found["dc"] == pytest.approx(-0.4, rel=1e-4)
 
 
-def test_one_pole_rejects_bad_responses():
+def test_rational_fit_of_one_pole_stays_one_pole():
     frequency = sweep(1e5, 1e10, 20)
-    response = 0.4 / (1 + 1j * frequency / 60e6)
-    with pytest.raises(ValueError, match="not positive"):
-        fit.one_pole(frequency, -response)
-    with pytest.raises(ValueError, match="fewer than three"):
-        fit.one_pole(frequency, 0.4 / (1 + 1j * frequency / 1e13))
+    found = fit.rational_fit(frequency, 0.4 / (1 + 1j * frequency / 60e6))
+    assert len(found["poles_hz"]) == 1 and len(found["zeros_hz"]) == 0
+    assert found["poles_hz"][0] == pytest.approx(-60e6, rel=1e-4)
+    assert fit.lag_pole(found) == pytest.approx(60e6, rel=1e-5)
+
+
+def test_lag_pole_matches_the_phase_at_the_crossover():
+    found = {"poles_hz": np.array(poles_of()), "zeros_hz": np.array([-200e6])}
+    pole = fit.lag_pole(found)
+    lag = -np.angle(resonant([fit.CROSSOVER_HZ])[0])
+    print(f"vtoi fit: lag {math.degrees(lag):.3f} degrees at 3.3 MHz, one pole at {pole / 1e6:.1f} MHz")
+    assert math.atan(fit.CROSSOVER_HZ / pole) == pytest.approx(lag, rel=1e-9)
+
+
+def test_rational_fit_fails_where_no_order_fits():
+    # a 4 degree phase ripple, three periods a decade, is more than four poles follow
+    frequency = sweep(1e5, 1e10, 20)
+    rippled = resonant(frequency) * np.exp(1j * math.radians(4) * np.sin(6 * math.pi * np.log10(frequency)))
+    with pytest.raises(ValueError, match="misses"):
+        fit.rational_fit(frequency, rippled)
+
+
+def test_rational_fit_rejects_bad_responses():
+    frequency = sweep(1e5, 1e10, 20)
+    response = resonant(frequency)
     broken = response.copy()
-    broken[3] = np.inf
+    broken[3] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        fit.rational_fit(frequency, broken)
+    with pytest.raises(ValueError, match="ten or more"):
+        fit.rational_fit(frequency[:5], response[:5])
+    with pytest.raises(ValueError, match="rise"):
+        fit.rational_fit(frequency[::-1], response[::-1])
+    with pytest.raises(ValueError, match="not cover"):
+        fit.rational_fit(frequency[frequency < 1e8], response[frequency < 1e8])
+    with pytest.raises(ValueError, match="no DC value"):
+        fit.rational_fit(frequency, 1j * response)
+
+
+def test_vtoi_group_holds_both_fits_and_checks():
+    frequency = sweep(1e5, 1e10, 20)
+    measured = {"vtune": resonant(frequency), "vtail": resonant(frequency, peak_hz=70e6, zeta=0.4, gain=-0.2)}
+    group = fit.vtoi_group(frequency, measured)
+    for name in ("vtune", "vtail"):
+        assert group[name].keys() == {"poles_hz", "zeros_hz", "dc"}
+    assert group["vtail"]["dc"] == pytest.approx(-0.2, rel=1e-4)
+    p = dict(json.load(open(os.path.join(CASES, "params_tt.json"))), vtoi=group)
+    params.validate(json.loads(json.dumps(p)))
+    expected = resonant(frequency) / 0.4
+    got = params.vtoi_response(p, frequency)
+    low = frequency < 3e8
+    assert np.max(np.abs(got[low] / expected[low] - 1)) < 1e-3
+
+    # vtune rising with vctrl is a sign error
+    with pytest.raises(ValueError, match="not positive"):
+        fit.vtoi_group(frequency, dict(measured, vtune=-measured["vtune"]))
+
+
+def test_roots_json_pairs_conjugates():
+    pairs = fit.roots_json([complex(-3, 4), -1.0, complex(-3, -4)])
+    assert pairs == [[-1.0, 0.0], [-3.0, 4.0], [-3.0, -4.0]]
     with pytest.raises(ValueError):
-        fit.one_pole(frequency, broken)
-    with pytest.raises(ValueError):
-        fit.one_pole(frequency[:2], response[:2])
+        fit.roots_json([complex(-3, 4)])
 
 
 # divider delay

@@ -321,3 +321,51 @@ def test_edge_gain_known_answer():
     assert loop.edge_gain(27.58e-12) == pytest.approx(80.0, rel=1e-3)
     with pytest.raises(ValueError):
         loop.edge_gain(0.0)
+
+
+# the ring's own drift over the ten cycles
+
+def test_drift_tolerance_is_a_tenth_of_the_step_over_the_cycles():
+    # 100 ps step, ten cycles of 10 ns: 1 ps a period
+    assert loopcheck.drift_tolerance(100e-12, 10, REF) == pytest.approx(1e-4, rel=1e-9)
+    assert loopcheck.drift_tolerance(-100e-12, 10, REF) == pytest.approx(1e-4, rel=1e-9)
+    assert loopcheck.drift_tolerance(100e-12, 20, REF) == pytest.approx(0.5e-4, rel=1e-9)
+
+
+def test_open_drift_of_a_trace_with_a_known_drift():
+    # a slow ring, 0.8 ps a period late, drifts 8 ps over ten cycles, inside a tenth of 100 ps
+    fdiv = 3e-9 + (REF + 0.8e-12) * np.arange(4)
+    drift = loopcheck.open_drift(fdiv, 35e-9, REF, 10)
+    assert drift == pytest.approx(8e-12, abs=1e-14)
+    tolerance = loopcheck.drift_tolerance(100e-12, 10, REF)
+    t, vctrl, _ = start_trace()
+    loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance)
+
+    # a fast ring 1.9 mV off at 1 GHz/V and 2.8 GHz drifts some -68 ps, which the check refuses
+    period = REF / (1 + 1.9e-3 * 1e9 / 2.8e9)
+    fdiv = 3e-9 + period * np.arange(4)
+    assert loopcheck.open_drift(fdiv, 35e-9, REF, 10) == pytest.approx(-67.8e-12, abs=0.5e-12)
+    with pytest.raises(ValueError, match="fdiv period"):
+        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance)
+
+    # and the pre-roll's correction of that ring lowers vctrl by the 1.9 mV
+    assert loopcheck.preroll_correction(period, REF, 2.8e9, 1e9) == pytest.approx(-1.9e-3, rel=1e-3)
+
+
+def test_open_drift_takes_the_last_period_before_close():
+    # the ring settles: the period before close counts, not the first one
+    fdiv = np.cumsum([3e-9, REF + 5e-12, REF + 0.2e-12, REF + 3e-12])
+    assert loopcheck.open_drift(fdiv, fdiv[2] + 1e-9, REF, 10) == pytest.approx(2e-12, abs=1e-15)
+
+
+def test_open_drift_fails_on_missing_or_garbled_edges():
+    with pytest.raises(ValueError):
+        loopcheck.open_drift([3e-9], 35e-9, REF, 10)
+    with pytest.raises(ValueError):
+        loopcheck.open_drift([3e-9, float("nan"), 23e-9], 35e-9, REF, 10)
+    with pytest.raises(ValueError):
+        loopcheck.open_drift([13e-9, 3e-9, 23e-9], 35e-9, REF, 10)
+    with pytest.raises(ValueError):
+        loopcheck.open_drift([], 35e-9, REF, 10)
+    with pytest.raises(ValueError):
+        loopcheck.drift_tolerance(0.0, 10, REF)

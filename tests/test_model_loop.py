@@ -1,10 +1,12 @@
 """Sampled loop model"""
+import json
 import math
 import os
 import sys
 
 import numpy as np
 import pytest
+from scipy import signal
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -237,3 +239,113 @@ def test_pump_offset_charge_settles_as_a_static_phase_offset():
     # an UP-like charge is balanced by fdiv leading, by the charge over the pump current
     assert settled[5e-15] - settled[0.0] == pytest.approx(-5e-15 / current, rel=0.05)
     assert settled[-5e-15] - settled[0.0] == pytest.approx(5e-15 / current, rel=0.05)
+
+
+# vtoi's rational response
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def peaking_vtoi(peak_hz=90e6, zeta=0.3, zero_hz=200e6):
+    """A vtune fit of two complex poles and a zero, as fit_vtoi stores it."""
+    re, im = -zeta * peak_hz, peak_hz * math.sqrt(1 - zeta ** 2)
+    return {"poles_hz": [[re, im], [re, -im]], "zeros_hz": [[-zero_hz, 0.0]], "dc": 0.4}
+
+
+def rational_params(**kwargs):
+    p = linear_params(**kwargs)
+    p["vtoi"] = {"pole_hz": 60e6, "vtune": peaking_vtoi(), "vtail": peaking_vtoi(70e6, 0.4, 300e6)}
+    return params.validate(p)
+
+
+def transfer(group):
+    zeros = [2 * math.pi * complex(*pair) for pair in group["zeros_hz"]]
+    poles = [2 * math.pi * complex(*pair) for pair in group["poles_hz"]]
+    gain = np.prod([-pole for pole in poles]).real / np.prod([-zero for zero in zeros]).real
+    return signal.ZerosPolesGain(zeros, poles, gain)
+
+
+def test_vtoi_step_matches_scipy():
+    # vctrl held 10 mV up from the start, so vtoi's output follows its step response
+    p = rational_params()
+    sampled = loop.SampledLoop(p, 28, 4, 0, 0.8, 0.0)
+    sampled.forced = 0.81
+    times = np.linspace(0, 40e-9, 81)
+    _, expected = signal.step(transfer(p["vtoi"]["vtune"]), T=times)
+    got = np.array([sampled._after(h, 0.0)[3] for h in times])
+    print(f"model: vtoi step peaks at {(got.max() - 0.8) / 0.01:.3f}, scipy {expected.max():.3f}")
+    assert np.max(np.abs((got - 0.8) / 0.01 - expected)) < 1e-6
+    assert expected.max() > 1.2
+
+    # the phase takes the integral of the same step
+    kvco = params.gain(p, 4, 0.8)
+    start = sampled.phase
+    phases = np.array([sampled._after(h, 0.0)[4] for h in times]) - start - sampled.oscillator_hz(0.8) * times
+    fine = np.linspace(0, 40e-9, 40001)
+    _, step = signal.step(transfer(p["vtoi"]["vtune"]), T=fine)
+    area = np.interp(times, fine, np.concatenate([[0], np.cumsum((step[1:] + step[:-1]) / 2 * np.diff(fine))]))
+    assert np.max(np.abs(phases - kvco * 0.01 * area)) < 1e-6 * kvco * 0.01 * 40e-9
+
+
+def test_pump_segment_matches_the_state_space():
+    # one constant pump current from rest: the closed form against lsim of _matrices
+    p = rational_params()
+    kvco = params.gain(p, 4, 0.8)
+    current = 100e-6
+    sampled = loop.SampledLoop(p, 28, 4, 0, 0.8, 0.0)
+    sampled.pump_on = False
+    times = np.linspace(0, 20e-9, 41)
+    start = sampled.phase
+    got = np.array([sampled._after(h, current)[4] for h in times]) - start - sampled.oscillator_hz(0.8) * times
+    a, b, c = loop._matrices(p, kvco)
+    _, expected, _ = signal.lsim((a, b[:, None] * current, c[None, :], 0.0), np.ones(times.size), times)
+    print(f"model: phase after 20 ns {got[-1]:.6e} cycles, lsim {expected[-1]:.6e}")
+    assert np.max(np.abs(got - expected)) < 1e-6 * np.max(np.abs(expected))
+
+
+def test_one_pole_reproduces_the_earlier_model():
+    # edge errors and margins the one-pole model gave at ss before vtoi took a rational response
+    with open(os.path.join(CASES, "loop_one_pole_ss.json")) as handle:
+        before = json.load(handle)
+    p = params.load(os.path.join(CASES, "params_ss.json"))
+    n, band, code, vctrl = before["n"], before["band"], before["code"], before["vctrl_start_v"]
+    sampled = loop.SampledLoop(p, n, band, code, vctrl, 100e-12)
+    errors = [sampled.phase_error_s] + [sampled.cycle() for _ in before["errors_s"][1:]]
+    worst = max(abs(e - b) for e, b in zip(errors, before["errors_s"])) / max(abs(b) for b in before["errors_s"])
+    print(f"model: one pole against the earlier model, worst {worst:.2e} of the step")
+    assert worst < 1e-9
+    assert sampled.frequency_hz == pytest.approx(before["frequency_hz"], rel=1e-12)
+    current = float(params.pump_current(p, code))
+    for kind in ("sampled", "continuous"):
+        got = loop.response(p, n, before["kvco"], current, kind == "sampled")
+        for key, value in before[kind].items():
+            assert got[key] == pytest.approx(value, rel=1e-9), (kind, key)
+
+    # the same pole given as a one-pole vtune fit
+    q = json.loads(json.dumps(p))
+    q["vtoi"]["vtune"] = {"poles_hz": [[-p["vtoi"]["pole_hz"], 0.0]], "zeros_hz": [], "dc": 0.3}
+    q["vtoi"]["vtail"] = q["vtoi"]["vtune"]
+    again = loop.SampledLoop(q, n, band, code, vctrl, 100e-12)
+    assert [again.phase_error_s] + [again.cycle() for _ in range(10)] == pytest.approx(errors[:11], rel=1e-9)
+
+
+def test_continuous_gain_takes_the_rational_response():
+    p = rational_params()
+    ideal = json.loads(json.dumps(p))
+    del ideal["vtoi"]["vtune"], ideal["vtoi"]["vtail"]
+    ideal["vtoi"]["pole_hz"] = 1e15
+    freq = np.geomspace(1e5, 3e8, 50)
+    ratio = loop.continuous_gain(p, 28, 800e6, 240e-6, freq) / loop.continuous_gain(ideal, 28, 800e6, 240e-6, freq)
+    _, expected = signal.freqresp(transfer(p["vtoi"]["vtune"]), 2 * math.pi * freq)
+    print(f"model: vtoi peaks at {np.max(np.abs(ratio)):.3f} in the open loop, scipy {np.max(np.abs(expected)):.3f}")
+    assert np.max(np.abs(ratio / expected - 1)) < 1e-6
+
+
+def test_sampled_takes_the_rational_response():
+    p = rational_params(delay=0.6e-9, ref=1e10)
+    continuous = loop.response(p, 28, 800e6, 240e-6, sampled=False)
+    sampled = loop.response(p, 28, 800e6, 240e-6, sampled=True)
+    print(f"model: rational vtoi, sampled margin {sampled['phase_margin_deg']:.2f}, "
+          f"continuous {continuous['phase_margin_deg']:.2f}")
+    assert sampled["crossover_hz"] == pytest.approx(continuous["crossover_hz"], rel=0.01)
+    assert sampled["phase_margin_deg"] == pytest.approx(continuous["phase_margin_deg"], abs=0.5)

@@ -7,7 +7,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model import trim_study  # noqa: E402
+from model import params, trim_study  # noqa: E402
 from test_params import planning_params  # noqa: E402
 
 
@@ -35,3 +35,14 @@ def test_variant_leaves_the_corner_alone():
     assert q["vtoi"]["pole_hz"] == pytest.approx(2 * p["vtoi"]["pole_hz"])
     assert q["filter"]["c2_f"] == pytest.approx(0.6 * p["filter"]["c2_f"])
     assert p["filter"]["c2_f"] == pytest.approx(2.75e-12)
+
+
+def test_variant_speeds_up_a_fitted_vtoi():
+    p = planning_params("ss")
+    vtune = {"poles_hz": [[-27e6, 85.9e6], [-27e6, -85.9e6]], "zeros_hz": [[-200e6, 0.0]], "dc": 0.4}
+    p["vtoi"] = {"pole_hz": 40e6, "vtune": vtune, "vtail": vtune}
+    q = trim_study.variant(p, {"pole": 2.0})
+    assert q["vtoi"]["vtune"]["poles_hz"] == [[-54e6, pytest.approx(171.8e6)], [-54e6, pytest.approx(-171.8e6)]]
+    assert q["vtoi"]["vtune"]["zeros_hz"] == [[-400e6, 0.0]]
+    assert p["vtoi"]["vtune"]["zeros_hz"] == [[-200e6, 0.0]]
+    assert params.vtoi_response(q, [180e6]) == pytest.approx(params.vtoi_response(p, [90e6]), rel=1e-12)

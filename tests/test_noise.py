@@ -269,3 +269,21 @@ def test_slew_of_a_known_sine():
     assert fit.slew(t, v, 0.0) == pytest.approx(0.2 * 2 * math.pi * 1e9, rel=1e-3)
     with pytest.raises(ValueError):
         fit.slew(t, v, 0.5)
+
+
+def test_vtoi_response_takes_the_fitted_vtune():
+    # two poles and a zero: the fitted response, and the old one pole when there is no fit
+    p = noise_params()
+    freq = np.array([1e3, 3.3e6, 90e6])
+    one = noise.vtoi_response(p, freq)
+    assert one == pytest.approx(1 / (1 + 1j * freq / p["vtoi"]["pole_hz"]), rel=1e-12)
+    re, im = -27e6, 85.9e6
+    vtune = {"poles_hz": [[re, im], [re, -im]], "zeros_hz": [[-200e6, 0.0]], "dc": 0.4}
+    p["vtoi"] = {"pole_hz": 60e6, "vtune": vtune, "vtail": vtune}
+    params.validate(p)
+    s = 1j * freq
+    expected = (1 - s / -200e6) / ((1 - s / complex(re, im)) * (1 - s / complex(re, -im)))
+    got = noise.vtoi_response(p, freq)
+    print(f"noise: fitted vtoi {abs(got[2]):.3f} at 90 MHz, one pole {abs(one[2]):.3f}")
+    assert got == pytest.approx(expected, rel=1e-9)
+    assert abs(got[2]) > 1.5

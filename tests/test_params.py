@@ -142,3 +142,46 @@ def test_garbled_pump_offset_fails():
         p["pump"]["offset_c"] = bad
         with pytest.raises(ValueError, match="offset_c"):
             params.validate(p)
+
+
+def fitted_vtoi():
+    pair = [[-27e6, 85.9e6], [-27e6, -85.9e6]]
+    return {"pole_hz": 60e6, "vtune": {"poles_hz": pair, "zeros_hz": [[-200e6, 0.0]], "dc": 0.4},
+            "vtail": {"poles_hz": [[-50e6, 0.0]] + pair, "zeros_hz": [], "dc": 0.1},
+            "measured": {"frequency_hz": [1e5, 1e6], "vtune": [[0.4, 0.0], [0.4, -0.01]],
+                         "vtail": [[0.1, 0.0], [0.1, -0.002]]}}
+
+
+def test_fitted_vtoi_round_trip(tmp_path):
+    p = planning_params()
+    p["vtoi"] = fitted_vtoi()
+    q = params.load(write(tmp_path, p))
+    assert q["vtoi"]["vtune"]["poles_hz"][1] == [-27e6, -85.9e6]
+    response = params.vtoi_response(q, [0.0, 90e6])
+    assert response[0] == pytest.approx(1.0)
+    assert abs(response[1]) > 1.5
+    print(f"params: fitted vtoi peaks at {abs(response[1]):.2f} at 90 MHz")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda v: v.pop("vtail"), "missing key vtoi.vtail"),
+    (lambda v: v["vtune"].pop("poles_hz"), "missing key vtoi.vtune.poles_hz"),
+    (lambda v: v["vtune"].pop("dc"), "missing key vtoi.vtune.dc"),
+    (lambda v: v["vtune"].update(poles_hz=[[-27e6, 85.9e6]]), "no conjugate"),
+    (lambda v: v["vtune"].update(poles_hz=[[27e6, 85.9e6], [27e6, -85.9e6]]), "left half plane"),
+    (lambda v: v["vtune"].update(poles_hz=[["-27M", 85.9e6], [-27e6, -85.9e6]]), "not a number"),
+    (lambda v: v["vtune"].update(poles_hz=[[-27e6]]), "expected 2"),
+    (lambda v: v["vtune"].update(poles_hz=-27e6), "expected a list"),
+    (lambda v: v["vtune"].update(zeros_hz=[[-1e8, 0.0], [-2e8, 0.0]]), "fewer than"),
+    (lambda v: v["vtune"].update(zeros_hz=[[0.0, 0.0]]), "origin"),
+    (lambda v: v["vtail"].update(poles_hz=[[-5e7, 0.0], [-5e7, 0.0]]), "repeated"),
+    (lambda v: v["vtail"].update(dc=0), "must not be zero"),
+    (lambda v: v["measured"].update(vtail=[[0.1, 0.0]]), "expected 2"),
+    (lambda v: v["measured"].pop("frequency_hz"), "missing key vtoi.measured.frequency_hz"),
+])
+def test_garbled_vtoi_fails(tmp_path, change, message):
+    p = planning_params()
+    p["vtoi"] = fitted_vtoi()
+    change(p["vtoi"])
+    with pytest.raises(ValueError, match=message):
+        params.load(write(tmp_path, p))

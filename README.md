@@ -70,16 +70,19 @@ ended `SIGNOFF PASS`: DRC clean, LVS matched (148 devices), the quadrature
 row met and the layout fault caught. The whole CI run took 27.6 minutes and
 108 CPU-minutes on 8 cores.
 
-The transistor loop is judged by the specification's two-run substitute at
-every corner: a settling run with the oscillator and dividers behavioural and
-fitted at that corner, and ten reference cycles with every block on
-transistors. `make loop` runs the whole transistor loop instead. Note that
-`make loop` and the other make targets that simulate the ring (`make
-benches`, `make fit`, `make model`, `make opsweep`) still run the bare ring
-schematic, which has no wiring and picks another band than the drawn ring
-(band 5 at tt, where the extracted ring needs band 4). Only `signoff`,
-`make ring_gds` and `make crossings` simulate the extracted ring. The design
-review lists this as DR31, which is open.
+At tt the loop bench runs the whole transistor loop, every block on
+transistors for 70 reference cycles from a 1 ns phase error, and that run
+gives the lock row. At ss and ff, where the whole loop takes longer than a
+corner's time, the bench runs the specification's two-run substitute: a
+settling run with the oscillator and dividers behavioural and fitted at that
+corner. At every corner it also runs ten reference cycles with every block on
+transistors, which give the count, correction, power and model rows.
+
+Every make target that simulates the ring (`make loop`, `make loop-two`,
+`make benches`, `make fit`, `make model`, `make opsweep`) includes the
+extracted ring that `signoff sim` writes to build/extracted/, as sign-off
+does, and its first line names the ring it runs. The bare schematic of the
+drawn ring carries no wire load, so it answers a different circuit.
 
 The plots are made by doc/plots.py from the same sign-off run, and the
 layout plot by layout/png.py from the GDS that `make ring_gds` draws.
@@ -117,8 +120,9 @@ reference cycles. Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make loop-two CORNER=ss` | The settling run and the ten transistor cycles, as sign-off runs them |
-| `make benches CORNER=ff` | The block benches at one corner |
+| `make loop-two CORNER=ss` | The loop bench as sign-off runs it: the whole loop at tt or the settling run at ss and ff, and the ten transistor cycles |
+| `make extracted` | Sign-off's extraction of the drawn ring into build/extracted/, which the other targets include |
+| `make benches CORNER=ff` | The block benches at one corner, vtoi's loop margins among them |
 | `make fit CORNER=ss` | The block runs that give the model's parameters, into build/fit/ |
 | `make cocotb CORNER=ss` | pll_ctrl in Icarus against the model of those parameters, recording its codes |
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
