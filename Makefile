@@ -6,6 +6,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
+# one BLAS thread a Python process, as one thread an ngspice run
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
 
 DECKS := ringcell div567 pump vcforce bias loop_behavioural
 FIT := build/fit/$(CORNER)/params.json

@@ -108,26 +108,35 @@ wrdata {{wave}} {saves}
 .end
 """
 
-# Stop with the loop open, report the open-loop fdiv period, and give up when
-# the ring is further from the target than the start allows. Otherwise predict
-# the next fdiv edge from the last two (the one after it when the next comes
-# too soon), enable the loop 3 ns before it and start the reference the phase
-# error ahead of it.
+# Stop with the loop open, report the fdiv period that the ring's own last N
+# cycles give, and give up when the ring is further from the target than the
+# start allows. Otherwise predict the next fdiv edge from the last two (the
+# one after it when the next comes too soon), enable the loop 3 ns before it
+# and start the reference the phase error ahead of it.
 CLOSE = """stop when time = {pause}
 run
 meas tran edge0 when v(fdiv)={half} rise=last
 let before = edge0 - 1e-9
 meas tran edge1 when v(fdiv)={half} rise=last to=$&before
-let period = edge0 - edge1
+let fdiv_period = edge0 - edge1
+echo "preroll: fdiv period $&fdiv_period"
+* Time the ring itself, since the dividers' delay still settles from the held start
+* (at ss and -40 C fdiv's period read 7 ps short of N ring periods).
+let ringdiff = v(xtop.o2p) - v(xtop.o2n)
+let ring_from = {pause} - {ring_window}
+meas tran ring0 when ringdiff=0 rise=1 from=$&ring_from
+meas tran ring1 when ringdiff=0 rise={ring_rise} from=$&ring_from
+unlet ringdiff
+let period = ring1 - ring0
 echo "preroll: period $&period"
 let offset = abs(period - {ref_period})
 if offset > {limit}
   echo "preroll: start error over the limit, run stopped"
   quit
 end
-let target = edge0 + period
+let target = edge0 + fdiv_period
 if target - 3e-9 < {pause} + 0.5e-9
-  let target = target + period
+  let target = target + fdiv_period
 end
 let t_enable = target - 3e-9
 let t_ref = target - {phase_error}
@@ -411,7 +420,8 @@ class Loop:
             progress = PROGRESS.format(stop=f"{progress_stop:.6e}", half=self.vdd_logic / 2)
         return CLOSE.format(pause=f"{pause:.6e}", half=self.vdd_logic / 2, vdd_logic=self.vdd_logic,
                             phase_error=f"{phase_error:.4e}", ref_period=f"{REF_PERIOD:.4e}",
-                            limit=f"{limit:.4e}", progress=progress)
+                            limit=f"{limit:.4e}", progress=progress, ring_window=f"{1.1 * REF_PERIOD:.4e}",
+                            ring_rise=self.n + 1)
 
     # runs
 
@@ -666,7 +676,8 @@ def whole_result(loop, run, vctrl):
     half = loop.vdd_logic / 2
     ref = measure.crossings(t, v["ref"], half, "rise")
     fdiv = measure.crossings(t, v["fdiv"], half, "rise")
-    start = loopcheck.check_start(t, v["vctrl"], fdiv, run["t_close"], vctrl, REF_PERIOD)
+    period = loopcheck.open_period(ring_crossings(t, v), run["t_close"], loop.n)
+    start = loopcheck.check_start(t, v["vctrl"], fdiv, run["t_close"], vctrl, REF_PERIOD, period=period)
     errors = loopcheck.edge_errors(ref, fdiv, 0, ref.size)
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), ref, errors, t, v["vctrl"])
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
@@ -782,18 +793,20 @@ def ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop):
     ref = measure.crossings(t, v["ref"], half, "rise")
     ref = ref[ref > t_close]
     fdiv = measure.crossings(t, v["fdiv"], half, "rise")
+    ring = ring_crossings(t, v)
     offset = ten["period"] / REF_PERIOD - 1
     tolerance = loopcheck.drift_tolerance(TEN_STEP, TEN_CYCLES, REF_PERIOD)
-    loopcheck.check_start(t, v["vctrl"], fdiv, t_close, ten["vctrl"], REF_PERIOD, period_tolerance=tolerance)
-    drift = loopcheck.open_drift(fdiv, t_close, REF_PERIOD, TEN_CYCLES)
+    loopcheck.check_start(t, v["vctrl"], fdiv, t_close, ten["vctrl"], REF_PERIOD, period_tolerance=tolerance,
+                          period=loopcheck.open_period(ring, t_close, loop.n))
+    drift = loopcheck.open_drift(ring, t_close, REF_PERIOD, TEN_CYCLES, loop.n)
     errors = loopcheck.edge_errors(ref, fdiv, 0, TEN_CYCLES + 1)
-    count, difference = loopcheck.count_error(ring_crossings(t, v), ref, loop.n, TEN_CYCLES)
+    count, difference = loopcheck.count_error(ring, ref, loop.n, TEN_CYCLES)
     correction = loopcheck.correction_pct(errors, offset, REF_PERIOD, TEN_CYCLES)
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[0], ref[TEN_CYCLES])
     start_hz = start_offset_hz(loop.target, offset, curve, ten["vctrl"])
     model = model_loop.compare(params, loop.n, band, code, ten["vctrl"], errors[0], start_hz, errors)
-    write_model(os.path.join(loop.run_dir, "ten_model.csv"), ref, errors,
+    write_model(os.path.join(loop.run_dir, "ten_model.csv"), ref[:len(errors)], errors,
                 model_trace(model_loop, params, loop.n, band, code, ten["vctrl"], errors[0], start_hz, len(errors)))
     params_path = os.path.join(loop.run_dir, "loop_params.json")
     with open(params_path, "w") as f:

@@ -17,15 +17,16 @@ def _finite(values, what):
 
 
 def check_start(t, vctrl, fdiv_edges, t_close, preset, ref_period,
-                preset_tolerance=PRESET_TOLERANCE, period_tolerance=PERIOD_TOLERANCE):
+                preset_tolerance=PRESET_TOLERANCE, period_tolerance=PERIOD_TOLERANCE, period=None):
     """Check a loop run's own start and return (vctrl error in V, relative
     fdiv period error) at loop close.
 
     vctrl at t_close must lie within preset_tolerance of the preset, and the
-    last open-loop fdiv period before t_close within period_tolerance of the
-    reference period. Raises ValueError with a plain message otherwise, and
-    when the trace does not reach t_close or holds fewer than two fdiv edges
-    before it.
+    open-loop fdiv period within period_tolerance of the reference period:
+    `period` when given (the ring's own, from open_period), else the last
+    fdiv period before t_close. Raises ValueError with a plain message
+    otherwise, and when the trace does not reach t_close or holds fewer than
+    two fdiv edges before it.
     """
     t = _finite(t, "time")
     vctrl = _finite(vctrl, "vctrl")
@@ -45,7 +46,10 @@ def check_start(t, vctrl, fdiv_edges, t_close, preset, ref_period,
                          f"(limit {1e3 * preset_tolerance:.1f} mV), so the run did not start where it was set")
 
     # open-loop fdiv period against the reference
-    period = float(edges[-1] - edges[-2])
+    if period is None:
+        period = float(edges[-1] - edges[-2])
+    elif not period > 0:
+        raise ValueError(f"open-loop period {period} must be positive")
     offset = period / ref_period - 1
     if abs(offset) > period_tolerance:
         raise ValueError(f"open-loop fdiv period {1e9 * period:.4f} ns is {100 * offset:+.2f} % from the "
@@ -61,19 +65,28 @@ def drift_tolerance(step, cycles, ref_period, share=DRIFT_SHARE):
     return share * abs(step) / (cycles * ref_period)
 
 
-def open_drift(fdiv_edges, t_close, ref_period, cycles):
+def open_period(ring_crossings, t_close, n):
+    """The fdiv period that the ring alone gives before loop close: the time
+    of its last n cycles before t_close. The dividers' own delay is left out,
+    which still settles from a held start."""
+    crossings = _finite(ring_crossings, "ring crossings")
+    if np.any(np.diff(crossings) <= 0):
+        raise ValueError("ring crossings must rise")
+    if not (isinstance(n, int) and n > 0):
+        raise ValueError(f"division ratio {n!r} must be a positive whole number")
+    crossings = crossings[crossings <= t_close]
+    if crossings.size < n + 1:
+        raise ValueError(f"{crossings.size} ring crossings before loop close, {n + 1} needed")
+    return float(crossings[-1] - crossings[-1 - n])
+
+
+def open_drift(ring_crossings, t_close, ref_period, cycles, n):
     """The ring's own drift in seconds over `cycles` reference cycles, from
-    the last open-loop fdiv period before t_close; positive for a slow ring,
-    whose fdiv edges fall later each cycle."""
-    edges = _finite(fdiv_edges, "fdiv edges")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError("fdiv edges must rise")
-    edges = edges[edges <= t_close]
-    if edges.size < 2:
-        raise ValueError(f"{edges.size} fdiv edges before loop close, 2 needed for the open-loop period")
+    its last n cycles before t_close; positive for a slow ring, whose fdiv
+    edges fall later each cycle."""
     if not (ref_period > 0 and cycles > 0):
         raise ValueError("reference period and cycles must be positive")
-    return float(cycles * (edges[-1] - edges[-2] - ref_period))
+    return float(cycles * (open_period(ring_crossings, t_close, n) - ref_period))
 
 
 def preroll_correction(period, ref_period, target, kvco):

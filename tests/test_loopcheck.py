@@ -333,39 +333,67 @@ def test_drift_tolerance_is_a_tenth_of_the_step_over_the_cycles():
 
 
 def test_open_drift_of_a_trace_with_a_known_drift():
-    # a slow ring, 0.8 ps a period late, drifts 8 ps over ten cycles, inside a tenth of 100 ps
-    fdiv = 3e-9 + (REF + 0.8e-12) * np.arange(4)
-    drift = loopcheck.open_drift(fdiv, 35e-9, REF, 10)
-    assert drift == pytest.approx(8e-12, abs=1e-14)
+    # a slow ring, 0.8 ps a fdiv period late at N = 28, drifts 8 ps over ten cycles, inside a tenth of 100 ps
+    crossings = ring(N / (REF + 0.8e-12), 0.0, 40e-9)
+    drift = loopcheck.open_drift(crossings, 35e-9, REF, 10, N)
+    assert drift == pytest.approx(8e-12, abs=0.05e-12)
     tolerance = loopcheck.drift_tolerance(100e-12, 10, REF)
-    t, vctrl, _ = start_trace()
-    loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance)
+    t, vctrl, fdiv = start_trace()
+    period = loopcheck.open_period(crossings, 35e-9, N)
+    loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance, period=period)
 
     # a fast ring 1.9 mV off at 1 GHz/V and 2.8 GHz drifts some -68 ps, which the check refuses
     period = REF / (1 + 1.9e-3 * 1e9 / 2.8e9)
-    fdiv = 3e-9 + period * np.arange(4)
-    assert loopcheck.open_drift(fdiv, 35e-9, REF, 10) == pytest.approx(-67.8e-12, abs=0.5e-12)
+    crossings = ring(N / period, 0.0, 40e-9)
+    assert loopcheck.open_drift(crossings, 35e-9, REF, 10, N) == pytest.approx(-67.8e-12, abs=0.5e-12)
     with pytest.raises(ValueError, match="fdiv period"):
-        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance)
+        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance,
+                              period=loopcheck.open_period(crossings, 35e-9, N))
 
     # and the pre-roll's correction of that ring lowers vctrl by the 1.9 mV
     assert loopcheck.preroll_correction(period, REF, 2.8e9, 1e9) == pytest.approx(-1.9e-3, rel=1e-3)
 
 
-def test_open_drift_takes_the_last_period_before_close():
-    # the ring settles: the period before close counts, not the first one
-    fdiv = np.cumsum([3e-9, REF + 5e-12, REF + 0.2e-12, REF + 3e-12])
-    assert loopcheck.open_drift(fdiv, fdiv[2] + 1e-9, REF, 10) == pytest.approx(2e-12, abs=1e-15)
+def test_open_period_reads_the_ring_not_the_dividers():
+    # The ring runs 0.07 % slow while the dividers' delay shrinks by 7 ps a period, so fdiv's
+    # own period reads the reference's and only the ring's cycles show the drift.
+    slow = REF * 1.0007
+    crossings = ring(N / slow, 0.0, 40e-9)
+    fdiv = 3e-9 + np.arange(4) * slow - 7e-12 * np.arange(4)
+    assert fdiv[-1] - fdiv[-2] == pytest.approx(REF, abs=1e-15)
+    assert loopcheck.open_period(crossings, 35e-9, N) == pytest.approx(slow, rel=1e-9)
+    assert loopcheck.open_drift(crossings, 35e-9, REF, 10, N) == pytest.approx(70e-12, abs=0.05e-12)
+    t, vctrl, _ = start_trace()
+    tolerance = loopcheck.drift_tolerance(100e-12, 10, REF)
+    loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance)
+    with pytest.raises(ValueError, match="fdiv period"):
+        loopcheck.check_start(t, vctrl, fdiv, 35e-9, 0.8, REF, period_tolerance=tolerance,
+                              period=loopcheck.open_period(crossings, 35e-9, N))
 
 
-def test_open_drift_fails_on_missing_or_garbled_edges():
+def test_open_period_takes_the_last_cycles_before_close():
+    # a ring that settles: 0.5 % slow for 20 ns, then on the reference, so the last N cycles count
+    first = ring(N / (REF * 1.005), 0.0, 20e-9)
+    second = first[-1] + np.arange(1, 60) * REF / N
+    crossings = np.concatenate([first, second])
+    assert loopcheck.open_period(crossings, second[40], N) == pytest.approx(REF, rel=1e-9)
+    # six cycles after the settle and 22 before it
+    assert loopcheck.open_period(crossings, second[5], N) == pytest.approx(REF * (1 + 0.005 * 22 / N), rel=1e-9)
+
+
+def test_open_drift_fails_on_missing_or_garbled_crossings():
+    crossings = ring(N / REF, 0.0, 40e-9)
     with pytest.raises(ValueError):
-        loopcheck.open_drift([3e-9], 35e-9, REF, 10)
+        loopcheck.open_drift(crossings[:N], 35e-9, REF, 10, N)
     with pytest.raises(ValueError):
-        loopcheck.open_drift([3e-9, float("nan"), 23e-9], 35e-9, REF, 10)
+        loopcheck.open_drift(np.where(np.arange(crossings.size) == 5, np.nan, crossings), 35e-9, REF, 10, N)
     with pytest.raises(ValueError):
-        loopcheck.open_drift([13e-9, 3e-9, 23e-9], 35e-9, REF, 10)
+        loopcheck.open_drift(crossings[::-1], 35e-9, REF, 10, N)
     with pytest.raises(ValueError):
-        loopcheck.open_drift([], 35e-9, REF, 10)
+        loopcheck.open_drift([], 35e-9, REF, 10, N)
+    with pytest.raises(ValueError):
+        loopcheck.open_period(crossings, 35e-9, 0)
+    with pytest.raises(ValueError):
+        loopcheck.check_start(*start_trace()[:2], start_trace()[2], 35e-9, 0.8, REF, period=-1.0)
     with pytest.raises(ValueError):
         loopcheck.drift_tolerance(0.0, 10, REF)

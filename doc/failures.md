@@ -398,6 +398,77 @@ the planted tail fault's patch no longer applying, because its context held
 the old single pair; the patch was refreshed, and on a patched copy the tail
 margin reads -106 to -251 mV at every corner and temperature.
 
+## vtoi's loops
+
+**The error amplifier's loop at ff.** The vtoi bench breaks each of vtoi's
+three loops at a probe by voltage and current injection and reads the loop
+gain with both sides' loading kept. With the first compensation (120 fF
+Miller capacitor and a 15.7 kΩ zero resistor) the error amplifier on the
+slope resistor had 32.5° at ff and 46.4° at tt, both at vmid, where both
+input pairs conduct and the loop gain is highest (unity gain at 119 and
+76 MHz). The vtune and vtail loops had at least 57.5° everywhere. The
+unity-gain frequency at ff hardly moves with the Miller capacitor (114 to
+119 MHz from 120 to 365 fF), and a larger zero resistor cost margin, so the
+attempts at ff (by hand, on copies of the netlist) traded capacitor against
+resistor:
+
+| Attempt | Least margin of the amplifier at ff |
+|---|---|
+| 180 fF, 15.7 kΩ | 42.4° |
+| 242 fF, 15.7 kΩ | 48.2° |
+| 365 fF, 15.7 kΩ | 53.7° |
+| 120 fF, 7.8 kΩ | 32.4° |
+| 120 fF, 31 kΩ | 14.0° |
+| 365 fF, 10.5 kΩ | 75.7°, but 17.5 MHz unity gain at ss |
+| 242 fF, 7.8 kΩ | 58.0° |
+| 242 fF, 10.5 kΩ | 59.6° |
+
+vtoi now has 242 fF and 10.5 kΩ. The vtoi bench reads at least 60.8° at tt,
+65.5° at ss and 57.5° at ff over vctrl 0.3 V, vlo, vmid, vhi and 1.3 V
+(every loop, signoff sim), and 57.5° at ss with -40 °C and 63.6° at ff with
+110 °C and 1.71 V (by hand). The price is the amplifier's unity gain at ss,
+down from about 47 MHz to 23 MHz at 0.3 V, some 7 times the loop's crossover.
+
+**What makes vtune's peak.** vtune's response to vctrl still rises above its
+DC value (1.19 at ss near 32 MHz, 2 to 5 % from 5 to 10 MHz) with every loop
+at 57° or more. The cause below comes from the netlist and the measured
+response's shape, not from a run that separates it. The replica's current is a copy of the slope device's, and
+that device must also charge the slope node's capacitance, the Miller
+capacitor included, while the node follows vctrl. The copied current thus
+has a zero near 1/(2π 12.8 kΩ (Cc + Cn)), about 28 MHz, which the
+amplifier's own roll-off turns into the peak. With the first compensation the
+zero sat higher and the amplifier's poorer margin made the larger peaks of
+1.3 to 2.5 near 100 MHz.
+
+**Bandwidth at ss with vtoi's measured response.** The model took vtoi as one
+pole fitted below the peak, which missed the rise at 5 to 10 MHz. With the
+measured vtune response, fitted by a rational function (5 poles and 3 zeros
+at ss, within 0.6 % and 0.9° up to 300 MHz), the -3 dB frequency is about
+1.69 times the crossover at ss, and bandwidth_high read 6.04 MHz against
+6 MHz there (model bench at ss, by hand). The trim constant was moved from
+856 to 832 (logic description, trim), which gives 3.17 to 5.79 MHz over the
+fitted tt, ss and ff. The model takes vtune's response alone: the ring's
+frequency sensitivities to vtune and vtail, which would weight the vtail
+response in, were not measured for this (see the open cases).
+
+## Operating points
+
+**The loop decks at ff and 2.0 GHz.** `make opsweep` on the extracted ring
+stopped at 10 points, all at ff and N = 20: at 9 of the 16 bands gmin
+stepping, true gmin stepping, source stepping and the transient operating
+point failed, and 5 of those had no fallback solution for a second start.
+Every other band, rate and corner converged. The cause is the fdiv counter.
+The loop decks hold the dividers and the counter's clock low for the
+operating point, and with its clock low every TSPC stage's output floats on
+the 1 TΩ shunt alone. At -40 °C, where leakage is least, that left Newton
+with near-singular nodes, and which bands failed depended on the band bits
+only by chance. The loop decks now hold the counter's four outputs low as
+well. The second `make opsweep` converged at all 144 points of the
+transistor loop deck (16 bands, 3 rates, 3 corners) and the settling run's
+deck at every corner, each at its first start, in 67.4 CPU-minutes with
+four points at once on a busy machine. The sweep now counts a point that
+converges only at the second start as failed.
+
 ## Crossings
 
 **PFD fit at ff, 110 °C and 1.71 V.** At this crossing the model bench
@@ -440,10 +511,14 @@ current design and the extracted ring the crossing reads 6.81 % (`make
 crossings`, by hand), while the model's bandwidth rows hold there (3.261 to
 5.504 MHz, phase margin 64.8°).
 
-**vtoi peaking.** vtune's response to vctrl peaks at 1.92 times its DC value
-near 100 MHz at tt (1.38 at ss, 2.07 at ff), measured at the ring's balanced
-operating point. The model takes vtoi as one pole fitted below the peak. The
-cause was not analysed.
+**The ring's frequency sensitivities.** The ring run of the jitter estimate
+steps vtune and vtail by 10 mV each with the other held, and reads df/dvtune
+-479 MHz/V and df/dvtail -167 MHz/V at ss in band 0. Weighted by vtoi's DC
+gains from vctrl (-0.362 and +0.058), they give about 164 MHz/V, against
+825 MHz/V from the band's tuning curve. The two vtoi noise paths of the
+jitter estimate agree (0.85 ps from the ring run, 0.92 ps from the fitted
+vtune noise), so the difference was not traced, and the model does not
+weight vtail's response in by these figures.
 
 **PFD overlap and pump charge offset.** UP and DN are both on for 555, 781
 and 400 ps each cycle at tt, ss and ff, far more than the delay line alone
