@@ -35,9 +35,11 @@ $(VENV)/.done: requirements.txt
 loop: setup $(RING)
 	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run whole
 
-# the settling run and the ten transistor cycles, as sign-off runs them
+# the settling run and the ten transistor cycles, as sign-off runs them; LOCK_RUN=whole runs the whole loop in
+# place of the settling run
+LOCK_RUN ?= settling
 loop-two: setup $(RING)
-	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run two
+	$(PYTHON) benches/loop.py --corner $(CORNER) --rate $(RATE) --run two --lock-run $(LOCK_RUN)
 
 benches: setup $(RING)
 	@for deck in $(DECKS); do \

@@ -611,9 +611,11 @@ def main():
     parser.add_argument("--run", default="two", choices=("two", "settling", "ten", "whole"),
                         help="two: the settling run and the ten transistor cycles, as sign-off runs them; "
                              "settling or ten: one of them; whole: every block on transistors until settled")
-    parser.add_argument("--lock-run", default="auto", choices=("auto", "whole", "settling"),
-                        help="what gives lock_error_ps in a run of two: the whole loop or the settling run; "
-                             "auto takes the whole loop at tt, where it fits the time of a corner")
+    # The whole loop at tt took 31.9 minutes in an idle CI run, over the specification's 30 minutes
+    # a corner, so sign-off keeps the settling run at every corner.
+    parser.add_argument("--lock-run", default="settling", choices=("whole", "settling"),
+                        help="what gives lock_error_ps in a run of two: the settling run, as sign-off runs it, "
+                             "or the whole loop beside the ten transistor cycles")
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--run-dir")
     args = parser.parse_args()
@@ -638,7 +640,7 @@ def main():
               flush=True)
         if not 0.3 <= vctrl <= 1.3:
             raise RuntimeError(f"preset vctrl {vctrl:.3f} V is outside the window")
-        whole = args.lock_run == "whole" or (args.lock_run == "auto" and args.corner == "tt")
+        whole = args.lock_run == "whole"
         if args.run == "whole":
             run_whole(loop, band, code, vctrl, args.cycles or WHOLE_CYCLES)
         elif args.run == "two" and whole:

@@ -85,5 +85,6 @@ while k < 5
   setplot const
   let k = k + 1
 end
+rusage time
 .endc
 .end

@@ -354,7 +354,7 @@ and where it came from.
        its first line says which ring it runs.
      - `make loop` at tt, ss and ff on the extracted ring; the sweep records,
        each naming the ring.
-     - Open. The make targets still include spice/ring_core.sp. The bare schematic's choice is confirmed by a hand run of the loop bench on it (`signoff sim --schematic`), which picked band 5 at 0.785 V at tt; the sign-off runs use the extracted ring.
+     - Fixed. benches/run_deck.py includes the extraction that `make extracted` takes through `signoff sim` into build/extracted/ whenever signoff/tekquad.toml gives ring_core a layout, fails when it is missing, and prints the ring on the first line (tests/test_run_deck.py). `make loop` at tt, ss and ff (by hand, commit 7694f0e) picked band 4 at 0.9816 V, band 0 at 0.8567 V and band 7 at 0.7581 V, as sign-off's extracted ring does, and `make opsweep` and the loop bench's hand runs at 2.0 and 2.4 GHz name the extracted ring.
    * - DR32
      - At a point outside CI's, at ff, the ten transistor cycles' operating
        point failed in gmin stepping, source stepping and the transient
@@ -365,7 +365,7 @@ and where it came from.
        tt, ss and ff on the extracted ring, mended at the cause.
      - `make opsweep` on the extracted ring for both loop decks at every band
        and rate; the loop bench at 2.0 and 2.4 GHz at every corner.
-     - Open. `make opsweep` was last run before the ring was drawn.
+     - Fixed at the cause. The first `make opsweep` on the extracted ring failed 9 bands at ff and N = 20: with the counter's clock held low every TSPC output floats on its 1 TΩ shunt, and at -40 °C Newton failed. The loop decks now hold the counter's outputs as well, and the second sweep converged at all 144 points and the settling deck at every corner at the first start (failure notes, operating points). The sweep counts a second start as a failure. The loop bench at 2.0 and 2.4 GHz at every corner is in the datasheet (loop verification).
    * - DR33
      - vtune's response to vctrl peaks at 1.52, 1.30 and 2.53 times its DC
        value near 100 MHz at tt, ss and ff (2.9 at another rate at ff), so
@@ -378,7 +378,7 @@ and where it came from.
        responses.
      - A vtoi bench printing each loop's least margin; the bandwidth and
        phase margin rows again at ss.
-     - Open. The model still takes vtoi as one pole fitted below the peak, and no bench breaks vtoi's loops.
+     - Fixed. The vtoi bench (benches/vtoi.sp) breaks each loop at a probe by double injection; the first compensation left the error amplifier 32.5° at ff. With 242 fF and 10.5 kΩ the least margin is 60.8°, 65.5° and 57.5° at tt, ss and ff (row vtoi_margin, signoff sim) and 57.5° and 63.6° at the two crossings (by hand). The peak that remains is the slope node's charging current in the replica's copy (failure notes). The model takes vtune's measured response as a rational fit, and vtail's is fitted and stored but not weighted in. With it bandwidth_high read 6.04 MHz at ss, and the trim constant moved from 856 to 832.
    * - DR34
      - I/Q error and duty cycle under mismatch have no margin: two 30-sample
        draws at tt each held one sample at 4.75 and 4.89° against 5°, and
@@ -397,7 +397,7 @@ and where it came from.
      - `make loop` keeps its progress lines and no short time-out.
      - A run of `make loop CORNER=ff` read for its first line, a line every
        ten cycles and the figures.
-     - Open, together with DR31: `make loop` runs the loop script directly and prints its progress, but on the bare schematic.
+     - Fixed. `make loop` runs benches/loop.py directly on the extracted ring with no time-out. Its run at ff (by hand, commit 7694f0e) printed the ring on its first line, a progress line every ten cycles and the figures at the end.
    * - DR36
      - The CPU budget was judged from a CI run on a busy machine, where the
        same benches took 2 to 2.6 times the CPU time and the run took
@@ -422,7 +422,7 @@ and where it came from.
      - low
      - Both depend on spice/, rtl/ and the drawn ring.
      - Change a block, run `make model`, see it refit.
-     - Open.
+     - Fixed. The parameter file depends on spice/, the extracted ring and model/fit.py, and the codes file on the parameter file, rtl/ and the logic bench; `make -n model` after a block's change shows the fit, the cocotb run and the model running again.
    * - DR39
      - The whole transistor loop at tt took 25.6 CPU-minutes in a review run,
        under the specification's 30 minutes a corner, so at tt the whole
@@ -432,7 +432,7 @@ and where it came from.
        lock_typical and lock_every_corner, beside the ten transistor cycles;
        the two runs stay at ss and ff.
      - lock_typical from the whole loop at tt in the sign-off run.
-     - Open: lock_typical still comes from the settling run.
+     - Measured and not taken into sign-off. In the idle CI run of commit 0939197 the loop bench ran the whole loop at tt on the extracted ring beside the ten cycles: lock_typical 10.43 ps, the model against it 6.38 %, but 31.9 minutes of wall time (about 30 CPU-minutes by its progress once the other benches had ended), over the specification's 30 minutes a corner, and the CI run took some 50 minutes. Sign-off therefore keeps the two runs at every corner. The whole loop stays in `make loop` (tt, ss and ff by hand: 10.43, 42.24 and 9.30 ps) and in `make loop-two LOCK_RUN=whole`.
    * - DR40
      - At a crossing the pre-roll accepted a start 1.9 mV of vctrl off, a ring
        drift of some 60 ps over the ten cycles against an 80 ps step, and
@@ -442,4 +442,4 @@ and where it came from.
        under a tenth of the step, and run the loop bench at both crossings.
      - The loop bench at ss with -40 °C and at ff with 110 °C and 1.71 V;
        model_agreement at every corner.
-     - Open: the pre-roll tolerance is still 2 mV, and the loop bench has not been run at the crossings.
+     - Fixed, with a different cause. The ten cycles now start only when the ring's own drift over them is under a tenth of the step (loopcheck.drift_tolerance and open_drift, tested on traces with a known drift). At ss and -40 °C that alone left model_agreement at 27.99 %, because the pre-roll timed fdiv while the dividers' delay still settled from its held start. The pre-roll now times the ring's own last N cycles, and the loop bench at both crossings (by hand, commit 0939197) meets every row, model_agreement 7.18 % and 5.26 % (datasheet, loop verification; failure notes).

@@ -70,13 +70,15 @@ ended `SIGNOFF PASS`: DRC clean, LVS matched (148 devices), the quadrature
 row met and the layout fault caught. The whole CI run took 27.6 minutes and
 108 CPU-minutes on 8 cores.
 
-At tt the loop bench runs the whole transistor loop, every block on
-transistors for 70 reference cycles from a 1 ns phase error, and that run
-gives the lock row. At ss and ff, where the whole loop takes longer than a
-corner's time, the bench runs the specification's two-run substitute: a
-settling run with the oscillator and dividers behavioural and fitted at that
-corner. At every corner it also runs ten reference cycles with every block on
-transistors, which give the count, correction, power and model rows.
+The transistor loop is judged by the specification's two-run substitute at
+every corner: a settling run with the oscillator and dividers behavioural and
+fitted at that corner gives the lock rows, and ten reference cycles with
+every block on transistors give the count, correction, power and model rows.
+The whole transistor loop, every block on transistors for 70 reference
+cycles from a 1 ns phase error, took 31.9 minutes at tt in an idle CI run,
+over the specification's 30 minutes a corner, so sign-off does not run it.
+`make loop` runs it, and `make loop-two LOCK_RUN=whole` runs it in the loop
+bench in place of the settling run.
 
 Every make target that simulates the ring (`make loop`, `make loop-two`,
 `make benches`, `make fit`, `make model`, `make opsweep`) includes the
@@ -120,7 +122,7 @@ reference cycles. Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make loop-two CORNER=ss` | The loop bench as sign-off runs it: the whole loop at tt or the settling run at ss and ff, and the ten transistor cycles |
+| `make loop-two CORNER=ss` | The loop bench as sign-off runs it: the settling run and the ten transistor cycles (`LOCK_RUN=whole` for the whole loop in place of the settling run) |
 | `make extracted` | Sign-off's extraction of the drawn ring into build/extracted/, which the other targets include |
 | `make benches CORNER=ff` | The block benches at one corner, vtoi's loop margins among them |
 | `make fit CORNER=ss` | The block runs that give the model's parameters, into build/fit/ |

@@ -277,94 +277,118 @@ schematic locks with a larger static offset and ripple (215 µV against
 
 ## Loop verification
 
-The whole transistor loop costs about 27 ms a step, some 70 CPU-minutes a
-corner, so sign-off runs the specification's two-run substitute at every
-corner, in the loop bench (`python3 benches/loop.py`, or `make loop-two`).
-The bench first finds its band and control voltage on the oscillator bench's
-circuit (bias block and real loads) at its own corner: a binary search at
-vmid that keeps the nearer bracketing band, then vlo and vhi in that band,
-through which a parabola gives the preset. One more ring run at that preset,
-timed after a 20 ns settle as the pre-roll times it, moves the parabola to
-the settled ring. The pump code is the one the logic's trim rule gives for
-those gains.
+The loop bench (`python3 benches/loop.py`, or `make loop-two`) first finds
+its band and control voltage on the oscillator bench's circuit (bias block
+and real loads) at its own corner: a binary search at vmid that keeps the
+nearer bracketing band, then vlo and vhi in that band, through which a
+parabola gives the preset. One more ring run at that preset, timed after a
+20 ns settle, moves the parabola to the settled ring. The pump code is the
+one the logic's trim rule gives for those gains. The bench then runs the
+specification's two-run substitute at every corner. With `--lock-run whole`
+(`make loop-two LOCK_RUN=whole`) it runs the whole transistor loop in place of
+the settling run: every block on transistors from the preset with the
+reference 1 ns ahead of fdiv for 70 reference cycles, started as soon as the
+preset is known, beside the fits and the ten cycles. In an idle CI run of
+commit 0939197, where the bench ran it at tt, the whole loop took 31.9 minutes
+of wall time, about 30 CPU-minutes by its progress after the other benches
+had ended. That is over the specification's 30 minutes a corner, so sign-off
+runs the settling run at tt as well.
 
-1. Settling run. The oscillator and dividers are one behavioural stand-in
-   (benches/behavioural.sp), fitted to that parabola, to vtoi's measured
-   pole and to the divider bench's fdiv edge (20 to 80 % rise, with the
-   PFD's input as load), which integrates the phase in excess of N times the
+1. Settling run. The oscillator and dividers are one
+   behavioural stand-in (benches/behavioural.sp), fitted to that parabola, to
+   the single pole with vtoi's measured lag at 3.3 MHz and to the divider
+   bench's fdiv edge, which integrates the phase in excess of N times the
    reference and makes the divided edge from it. pfd, cpump, lfilter,
    vcforce and bias are transistors. It starts at the preset with the
    reference 1 ns ahead of fdiv and runs 100 reference cycles.
    loop.lock_error_ps is the largest error over the last 20.
-2. Ten transistor cycles. Every block is on transistors. The dividers start
-   from a known state, and the loop stays open for about three fdiv periods.
-   The last open fdiv period gives the ring's own frequency error. Over
-   2 mV of vctrl the run stops there, vctrl is corrected and the pre-roll is
-   run again. Then the loop closes with the reference about 100 ps ahead.
-   loop.count_error is the ring cycles between reference edges 1 and 11 less
-   10 N, loop.correction_pct the share of the first edge's error removed
-   after ten cycles net of the open-loop drift, and loop.power_mw the power
-   from vdda and vddd over those cycles.
+2. Ten transistor cycles. Every block is on transistors. The dividers and
+   the fdiv counter start from a held state, and the loop stays open for
+   about three fdiv periods. The ring's own last N cycles before the loop
+   closes give its frequency error, and the run stops there and starts again
+   with vctrl corrected while that error would drift the fdiv edges by more
+   than a tenth of the 100 ps step over the ten cycles (1 ps a period, up to
+   four pre-rolls). The fdiv period itself is not used for this, because the
+   dividers' delay still settles from its held start (7 ps short of N ring
+   periods at ss and -40 °C). Then the loop closes with the reference about
+   100 ps ahead. loop.count_error is the ring cycles between reference edges
+   1 and 11 less 10 N, loop.correction_pct the share of the first edge's
+   error removed after ten cycles net of the ring's own drift, and
+   loop.power_mw the power from vdda and vddd over those cycles.
 
-loop.model_error_pct is the worse of the model against each run, edge by
+loop.model_error_pct is the worst of the model against each run, edge by
 edge, as a share of that run's first error. The model starts from each run's
-measured open-loop frequency, with the pump current, filter, vtoi pole and
-divider delay fitted in the same bench, and the pump's net charge a cycle at
-zero phase error from an open run: the settling run's deck for 16 cycles
-with the stand-in held at the target and its edges on the reference's, the
-charge read from vctrl's drift times C1 + C2. Every loop deck starts the
+measured open-loop frequency, with the pump current, filter, vtoi's measured
+response and divider delay fitted in the same bench, and the pump's net charge
+a cycle at zero phase error from an open run: the settling run's deck for 16
+cycles with the stand-in held at the target and its edges on the reference's,
+the charge read from vctrl's drift times C1 + C2. Every loop deck starts the
 npn13G2 thermal nodes at zero temperature rise, and runs once more from the
-fallback solution's thermal nodes when gmin and source stepping fail. Every
+fallback solution's thermal nodes if gmin and source stepping fail. Every
 loop run checks its own start and stops with a plain message when it is
-wrong: vctrl at loop close within 2 mV of its preset, the open fdiv period
-within 0.5 % of the reference (2 mV of vctrl in the ten cycles), and no gmin
-or source stepping failure in its log.
+wrong: vctrl at loop close within 2 mV of its preset, the ring's open-loop
+period within 0.5 % of the reference's (a tenth of the step over the ten
+cycles in the ten cycles), and no gmin or source stepping failure in its
+log.
 
-Figures of the loop bench in the sign-off run of commit b7eee56 (extracted
-ring, the other blocks' schematics):
+Figures of the loop bench at 2.8 GHz in the sign-off run of commit
+SIGNOFF_COMMIT (extracted ring, the other blocks' schematics):
+
+SIGNOFF_TABLE
+
+The loop bench at 2.0 and 2.4 GHz (`make loop-two`, by hand, commit 0939197,
+on a machine that was running other benches at the same time, so the CPU
+times are high; extracted ring and block schematics). That commit ran the
+whole loop at tt, so there lock_error_ps comes from the whole loop and the
+CPU time includes it, and at ss and ff from the settling run:
+
+| Figure | tt, 2.0 | tt, 2.4 | ss, 2.0 | ss, 2.4 | ff, 2.0 | ff, 2.4 |
+|---|---|---|---|---|---|---|
+| Band, pump code, preset vctrl (V) | 8, 13, 0.8096 | 6, 13, 0.8829 | 5, 13, 0.8544 | 2, 13, 0.7675 | 13, 13, 0.8326 | 9, 13, 0.7661 |
+| Lock error over the last 20 cycles (ps) | 17.79 | 15.47 | 19.45 | 26.66 | 6.21 | 6.62 |
+| Pre-rolls, ring's own drift over the ten cycles (ps) | 2, -1.3 | 1, -0.3 | 1, +7.5 | 1, +1.1 | 2, -2.8 | 2, -3.4 |
+| Count error | 0 | 0 | 0 | 0 | 0 | 0 |
+| Step removed after ten cycles (%) | 103.6 | 101.0 | 127.1 | 136.7 | 99.0 | 100.3 |
+| Model against the runs, worst (% of the step) | 6.05 | 5.65 | 10.06 | 11.76 | 4.04 | 5.37 |
+| Power (mW) | 17.86 | 18.03 | 15.12 | 14.99 | 21.49 | 21.29 |
+| CPU time (minutes) | 27.8 | 30.6 | 10.6 | 11.0 | 13.1 | 14.2 |
+
+The loop bench at the two crossings (`signoff sim signoff/tekquad.toml loop`
+with `--at temp=-40` at ss, and `--at temp=110 --at vdd=1.71 --at
+vdd_logic=1.14` at ff, by hand, commit 0939197, same busy machine):
+
+| Figure | ss, -40 °C | ff, 110 °C, 1.71 V |
+|---|---|---|
+| Band, pump code, preset vctrl (V) | 3, 13, 0.8771 | 5, 13, 0.8433 |
+| Settling run, lock error over the last 20 cycles (ps) | 12.94 | 19.22 |
+| Pre-rolls, ring's own drift over the ten cycles (ps) | 1, +7.0 | 1, +5.6 |
+| Count error | 0 | 0 |
+| Step removed after ten cycles (%) | 131.1 | 134.5 |
+| Model against the settling run, the ten cycles (% of the step) | 4.26, 7.18 | 5.26, 4.21 |
+| Power (mW) | 15.32 | 18.52 |
+| CPU time (minutes) | 13.2 | 11.6 |
+
+Every row holds in these runs. At ss and -40 °C the first run of this
+release, whose pre-roll still timed fdiv, missed model_agreement with
+27.99 %: the failure notes give the cause.
+
+`make loop` runs the whole transistor loop from the preset with a 1 ns phase
+error on the extracted ring and prints the phase error and vctrl every ten
+reference cycles. Its three runs at 2.8 GHz (by hand, commit 7694f0e, whose
+loop decks differ from 0939197's only in how the pre-roll times the ring,
+which the whole loop's start check does not use; the three ran side by side
+with other benches, so the CPU times are high):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 4, 14, 0.9814 | 0, 15, 0.8567 | 7, 13, 0.7581 |
-| Settled ring against the parabola at the first preset (%) | -0.050 | -0.209 | +0.085 |
-| Fitted pump current at that code (µA) | 232.2 | 175.9 | 313.4 |
-| Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
-| Fitted vtoi pole (MHz), divider delay (ps) | 74.0, 534 | 45.1, 736 | 157.1, 394 |
-| fdiv rise, 20 to 80 % (ps) | 27.0 | 37.8 | 19.6 |
-| Pump charge at zero phase error, open run (fC a cycle) | -2.41 | +1.20 | -3.13 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 975, -58, -130, -78, -37, -16, -3, 3, 5, 7, 8 | 975, -78, -118, -80, -59, -44, -34, -27, -22, -18, -15 | 974, -119, -147, -54, -9, 5, 7, 7, 7, 7, 7 |
-| Model against the settling run (% of the step) | 4.4 | 4.9 | 1.8 |
-| Ring's start at the pre-roll (mV of vctrl) | -0.23 | +0.16 | -0.14 |
-| Pre-rolls | 1 | 1 | 1 |
-| Ten transistor cycles, error at each edge (ps) | 74.5, 68.3, 57.3, 46.1, 36.2, 28.1, 21.7, 16.7, 12.9, 10.0, 8.0 | 74.9, 71.3, 59.0, 44.2, 29.3, 15.9, 4.8, -4.0, -10.5, -15.1, -18.1 | 73.9, 61.1, 47.2, 35.4, 25.9, 18.2, 12.4, 7.7, 4.2, 1.6, -0.1 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.187 | +0.261 | +0.208 |
-| Model against the ten cycles (% of the step) | 2.8 | 5.5 | 6.5 |
-| Loop bench CPU time (minutes) | 13.9 | 14.1 | 17.1 |
+| Band, pump code, preset vctrl (V) | 4, 14, 0.9816 | 0, 15, 0.8567 | 7, 13, 0.7581 |
+| Phase error every ten cycles from cycle 10 (ps) | -57.9, -126.9, -73.9, -35.0, -13.4, -1.7, +4.6 | -98.8, -118.8, -80.4, -59.4, -44.6, -33.9, -26.3 | -103.0, -144.8, -54.2, -7.0, +6.5, +9.2, +9.3 |
+| Lock error over the last 20 cycles (ps) | 10.43 | 42.24 | 9.30 |
+| Power over the last 20 cycles (mW) | 18.20 | 15.19 | 21.28 |
+| CPU time (minutes) | 46.6 | 46.6 | 58.4 |
 
-The settling run and the ten transistor cycles now run side by side after
-the common fits, so the bench's wall time is about the fits plus the longer
-of the two, while its CPU time is their sum.
-
-The charge at zero phase error depends on the fdiv edge that the PFD sees:
-with the stand-in's earlier fixed edge (55 ps from 20 to 80 %) the loop
-settled near -15, -36 and -9 ps, and with the divider's own edge near 0, -28
-and +6 ps (schematic, sign-off run of commit 8500805). On the extracted ring
-it settles near +8, -15 and +7 ps. The failure notes give the four attempts at the model's
-agreement and the oscillator bench's start-up error that the settled preset
-run takes out.
-
-`make loop` runs the whole transistor loop from the preset with a 1 ns phase
-error and prints the phase error and vctrl every ten reference cycles.
-
-`make loop CORNER=ss` (schematic, by hand, band 1, code 16, preset 0.6807 V,
-80 cycles from a 973 ps error) started 0.03 mV from its preset with the open
-fdiv period 0.17 % long, and settled to a largest error of 32.8 ps over the
-last 20 cycles (-27.4 ps at the end) at 14.9 mW, in 75 CPU-minutes. That run
-was made before the preset's settled timing and the thermal nodeset, and was
-not repeated. The settling run at ss now ends near -28 ps (33.1 ps over its
-last 20 cycles), so both runs settle to a similar offset, and neither shows
-the -85 ps plateau of the first loop. tt and ff were not run with `make loop`
-in this release.
+At ss the loop is still settling at cycle 70, because the filter's zero is
+slowest there (about 0.36 µs), as the settling run shows over 100 cycles.
 
 ## Loop model
 
@@ -373,8 +397,9 @@ The model bench (`python3 benches/model.py`, or `make fit`, `make cocotb` and
 pll_ctrl in Icarus against it under cocotb to take the band, the pump code
 and the sequence timing that the logic chooses, and then evaluates the
 sampled loop. The PFD and pump act as a charge each reference cycle, the
-filter is the corner's measured R, C1 and C2, vtoi is one pole fitted to its
-measured response, and the divider delay is the loop delay. The bandwidth
+filter is the corner's measured R, C1 and C2, vtoi is a rational fit of its
+measured vtune response to vctrl (vtoi's loops above), and the divider delay
+is the loop delay. The bandwidth
 and phase margin are taken at the worst combination of one count error at
 each end of the two gain counts, the logic's code rounding and the local
 gain over the control window.
@@ -399,6 +424,47 @@ The -3 dB frequency is 1.47 to 1.66 times the crossover. The model settles
 within 50 ps of a 1 ns step in 0.33 to 0.42 µs. The phase margin in the
 table is the least over the three trims of that rate. At ss, 2.8 GHz falls
 in band 0, the fastest, near 0.85 V.
+
+## vtoi's loops
+
+vtoi holds three loops: the rail-to-rail error amplifier that forces vctrl
+onto the slope resistor, the common-gate loop that sets vtune from the
+replica, and the amplifier that sets vtail from the load replica. The vtoi
+bench (benches/vtoi.sp, with benches/vtoi_margin.py after it) breaks each loop
+in turn at a probe in vtoi's netlist, a 0 V source in series and a 0 A source
+into the node, with the bias block, vtoi and the extracted ring core at their
+operating point. One AC run drives the voltage source and one the current
+source, and the loop gain follows from both runs with the loading of both
+sides kept (Middlebrook's double injection). The bench repeats this at vctrl
+0.3 V, at the bias block's vlo, vmid and vhi taps and at 1.3 V, prints every
+loop's unity-gain frequency and phase margin at each point, and gives the
+least margin as vtoi.vtoi_margin_deg, the project's own row vtoi_margin (at
+least 45°). tests/test_vtoi_margin.py checks the measurement on a two-pole
+loop whose margin follows from its poles, in Python and in ngspice.
+
+Least phase margin of each loop over the five control voltages, with its
+unity-gain frequency (signoff sim of the vtoi bench at tt, ss and ff, and by
+hand at the crossings):
+
+| Loop | tt | ss | ff | ss, -40 °C | ff, 110 °C, 1.71 V |
+|---|---|---|---|---|---|
+| Error amplifier | 69.3° at 35.2 MHz | 72.1° at 23.3 MHz | 59.6° at 85.7 MHz | 73.8° at 38.4 MHz | 63.6° at 46.7 MHz |
+| vtune loop | 82.2° at 75.0 MHz | 83.2° at 60.0 MHz | 81.1° at 90.7 MHz | 81.5° at 83.8 MHz | 83.2° at 65.9 MHz |
+| vtail loop | 60.8° at 53.5 MHz | 65.5° at 37.1 MHz | 57.5° at 70.2 MHz | 57.5° at 62.5 MHz | 66.1° at 40.2 MHz |
+
+The error amplifier's unity-gain frequency is least at ss with -40 °C, where
+it falls to 13.1 MHz at vhi and 13.3 MHz at 1.3 V, about four times the
+loop's crossover where the plan asks for ten. At ss it is 22.8 to 29.7 MHz.
+The model takes this in through vtoi's measured response. The failure notes
+give the first compensation's 32.5° at ff and the attempts that led to the
+present 242 fF and 10.5 kΩ.
+
+vtune's response to vctrl rises above its DC value (1.19 near 32 MHz at ss,
+2 to 5 % from 5 to 10 MHz), which the model now takes from the measured
+response: fit_vtoi fits both vtune's and vtail's response to vctrl by a
+rational function up to 300 MHz and fails when the fit misses by over 2 % or
+2° below 30 MHz. The model uses vtune's response, since the ring's
+sensitivities that would weight vtail's response in were not measured for it.
 
 ## Block figures
 
@@ -469,10 +535,18 @@ phase margin rows, which take it in, hold there.
 | I/Q phase error, no mismatch (°) | 0.023 | 0.021 | 0.014 | 0.021 |
 | Duty cycle, no mismatch (%) | 49.990 | 49.994 | 49.991 | 49.991 |
 | Reference spur (dBc) | -58.3 | -54.2 | -54.3 | -51.7 |
-| Jitter, estimate (ps rms) | 3.91 | 3.71 | 3.86 | 3.45 |
-| Bandwidth after trim, least and greatest (MHz) | 3.327, 5.686 | 3.261, 5.504 | 3.251, 5.398 | 3.443, 5.561 |
-| Phase margin after trim (°) | 63.1 | 64.8 | 66.1 | 64.4 |
-| Lock from enable (µs) | 9.84 | 9.91 | 10.07 | 9.76 |
+| Jitter, estimate (ps rms) | 4.07 | 3.79 | 3.91 | 3.41 |
+| Bandwidth after trim, least and greatest (MHz) | 3.190, 5.603 | 3.263, 5.317 | 3.191, 5.152 | 3.192, 5.071 |
+| Phase margin after trim (°) | 62.3 | 66.1 | 68.2 | 65.4 |
+| Lock from enable (µs) | 9.84 | 9.92 | 10.09 | 9.76 |
+| vtoi's least loop margin (°) | 57.5 | 63.6 | not run | not run |
+| Loop bench: lock error (ps), model against the runs (%) | 12.94, 7.18 | 19.22, 5.26 | not run | not run |
+
+The model rows were run again at every crossing on commit 0939197, with
+vtoi's measured response in the model and the trim constant of 832 (the
+crossing configurations, by hand). The loop bench and the vtoi bench ran at
+the hot and cold crossings only, through `signoff sim signoff/tekquad.toml`
+with `--at`.
 
 The first run at ff, 110 °C and 1.71 V stopped in two benches. The model
 bench's PFD fit read UP 556 ps wider than DN with the reference 500 ps
@@ -494,7 +568,10 @@ of capacitance only, so IR drop on its rails is not in any figure. The
 mismatch rows take their 30 samples at tt, and no mismatch run was made at
 ss or ff (the failure notes give a hand estimate for ss). The lock
 detector's circuit, the logic's flow and the long sweeps are not built.
-The whole transistor loop (`make loop`) was run by hand at ss only, before
-the ring was drawn. The loop bench was not run at the crossings. The operating-point sweep
-(`make opsweep`) was last run before the ring was drawn and the ring and
-buffers changed.
+The model takes vtune's measured response as vtoi's and leaves vtail's out,
+because the ring's frequency sensitivities that would weight it were not
+measured for the model. The oscillator, phase and pump benches at the
+crossings were not run again after vtoi's compensation changed, which moves
+only its response above DC. The loop bench and the vtoi bench were not run
+at the crossings of typical transistors with worst-case or best-case
+passives.

@@ -112,6 +112,25 @@ and 6 mV sawtooth. The 18 fC a cycle was the loop pulling C1 back from the
 block and loads (the oscillator bench's fidelity repair), which the loop
 bench's band search and fit now use.
 
+**The ten cycles' start at ss and -40 °C.** With the pre-roll's tolerance cut
+from 2 mV of vctrl to a drift of a tenth of the step over the ten cycles
+(1 ps a fdiv period), the loop bench at ss and -40 °C still missed
+model_agreement with 27.99 %, although the pre-roll read its start as 0.3 ps
+of drift. The run's errors lagged the model's by about one cycle. The ring's
+own cycles showed why: N ring periods were 10.0070 ns before the loop closed,
+while fdiv's period read 10.0000 ns, because the dividers' delay was still
+settling from the held start of the operating point (the AC-coupled
+cml2cmos among them) and shortened each fdiv period by some 7 ps. The
+pre-roll had trimmed vctrl to that wrong period, which left the ring 0.07 %
+slow, about 70 ps over the ten cycles, and told the model it started on
+frequency. The same cause stopped the run at ss and 2.4 GHz, where Python's
+check of the fdiv period read 10.0019 ns against the deck's 10.0001 ns.
+The pre-roll and the start checks now time the ring's own last N cycles
+before the loop closes (loopcheck.open_period, tested on a trace whose
+dividers drift). At ss and -40 °C the bench then read a drift of +7.0 ps and
+model_agreement 7.18 %, and at ss and 2.4 GHz it ran through (by hand,
+commit 0939197).
+
 ## Blocks
 
 **V-to-I without headroom.** A PMOS source follower on vctrl shifts 1.3 V
