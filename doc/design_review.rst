@@ -406,7 +406,7 @@ and where it came from.
      - Judge the budget from an idle run, and make the final CI run of a
        change with nothing else running.
      - Every bench's CPU time from an idle CI run in the closing note.
-     - The CI run of commit b7eee56 in a clean clone was made with nothing else running: 27.6 minutes and 108 CPU-minutes (datasheet, CPU time).
+     - The CI runs of commits b7eee56 and c2c4a1b in clean clones were made with nothing else running: 27.6 minutes and 108 CPU-minutes, and 29.2 minutes and 115 CPU-minutes (datasheet, CPU time). The run of commit 0939197, with the whole loop at tt, took 50.1 minutes and 140 CPU-minutes.
    * - DR37
      - The PFD holds UP and DN both on for 555, 781 and 400 ps each cycle at
        tt, ss and ff, far beyond its delay line's design.

@@ -27,9 +27,9 @@ netlist (capacitance only); the other blocks are schematics with estimated
 wire loads. Model figures come from the loop model fitted to those blocks at
 the three corners of the limits file. The table is sign-off's own, from CI's
 run of `signoff run signoff/tekquad.toml` and `signoff run
-signoff/ring_core.toml` in a clean clone of commit b7eee56 on an otherwise
-idle machine; the worst corner is given. After that commit only the loop
-bench's printed labels, the documents and the plots changed. Jitter is an estimate from simulated sensitivities and
+signoff/ring_core.toml` in a clean clone of commit c2c4a1b on an otherwise
+idle machine; the worst corner is given. After that commit only the
+documents changed. Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
 
@@ -41,24 +41,25 @@ device noise, with the reference taken as a 100 MHz source with a
 | Ring cell DC gain | at least 1.41 | 4.127 | ss, 110 °C | schematic, ringcell deck |
 | Ring cell tail margin | at least 0 mV | 438.8 mV | ss, -40 °C | schematic, ringcell deck |
 | Quadrature, ring core alone | at most 1° | 0.032° | ff | extracted ring, ringosc bench |
-| Bandwidth after trim, least over N | at least 3 MHz | 3.209 MHz | ss | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.890 MHz | ss | model, worst trim combination |
-| Phase margin after trim | at least 55° | 62.5° | ss | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.36 µs | ss | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 3.94 ps | ss | model, ring impulse sensitivity and .noise |
-| Jitter, stretch (estimate) | under 5 ps rms | 3.94 ps | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -83.0 dBc | ss | extracted ring's gain, pump bench |
+| vtoi's least loop margin (the project's own row) | at least 45° | 57.5° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
+| Bandwidth after trim, least over N | at least 3 MHz | 3.151 MHz | tt | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.788 MHz | ss | model, worst trim combination |
+| Phase margin after trim | at least 55° | 63.1° | ss | model, worst trim combination |
+| Lock from enable, with search and trim | at most 15 µs | 10.38 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 4.04 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 4.04 ps | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -85.0 dBc | ss | extracted ring's gain, pump bench |
 | I/Q phase error, 30 samples | under 5° | 4.885° | tt, sample 24 | extracted ring, iq bench |
 | Duty cycle | 48 to 52 % | 49.990 % | ff | extracted ring, buffer bench |
 | Duty cycle, 30 samples | 48 to 52 % | 48.38 % | tt, sample 24 | extracted ring, buffer bench |
 | Lock on transistors, typical | at most 50 ps | 7.7 ps | tt | extracted ring, settling run |
 | Lock on transistors, every corner | at most 50 ps | 21.7 ps | ss | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 98.7 % | tt | extracted ring, ten transistor cycles |
-| Model against transistors | at most 20 % | 6.5 % | ff | model and both loop runs |
+| Ten transistor cycles, step removed | at least 0 % | 98.2 % | tt | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 10.6 % | ss | model and both loop runs |
 | Power | at most 30 mW | 18.2 mW | tt | extracted ring, ten transistor cycles |
-| Logic bench failures | 0 | 0 | | pll_ctrl in Icarus under cocotb |
-| Outputs unknown after reset | 0 | 0 | | pll_ctrl in Icarus, reset test |
+| Logic bench failures | 0 | 0 |  | pll_ctrl in Icarus under cocotb |
+| Outputs unknown after reset | 0 | 0 |  | pll_ctrl in Icarus, reset test |
 | Route and slack | | not built | | on signoff/pending |
 
 `signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`: every row that
@@ -67,8 +68,8 @@ fail, which signoff/pending lists because the flow is not built. The faults
 check caught all four planted faults (the ring load and tail slips, the
 loop filter slip and the logic slip). `signoff run signoff/ring_core.toml`
 ended `SIGNOFF PASS`: DRC clean, LVS matched (148 devices), the quadrature
-row met and the layout fault caught. The whole CI run took 27.6 minutes and
-108 CPU-minutes on 8 cores.
+row met and the layout fault caught. The whole CI run took 29.2 minutes and
+115 CPU-minutes on 8 cores.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

@@ -46,7 +46,7 @@ phase noise are estimates from simulated sensitivities and device noise.
 
 Every figure below comes from the sign-off run (`signoff run
 signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) of commit
-b7eee56 in a clean clone, made by CI's own command on an otherwise idle
+c2c4a1b in a clean clone, made by CI's own command on an otherwise idle
 machine. Measured figures come from the extracted ring with
 the other blocks' schematics, model figures from the loop model fitted to
 them at that corner. The ringcell rows come from the ring stage's schematic.
@@ -56,26 +56,27 @@ them at that corner. The ringcell rows come from the ring stage's schematic.
 | Lowest output frequency, any band (GHz) | at most 1.9 | 1.196 | 0.953 | 1.514 | extracted ring, oscillator bench |
 | Highest output frequency, any band (GHz) | at least 2.9 | 4.162 | 3.173 | 5.405 | extracted ring, oscillator bench |
 | Adjacent band overlap, share of spacing | at least 0.2 | 1.869 | 1.981 | 1.851 | extracted ring, oscillator bench |
-| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.19 | 6.05 / 4.13 | 6.30 / 4.24 | schematic, ringcell deck (ff at 110 °C from a hand run after the thermal nodeset, see the failure notes) |
+| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.19 | 6.05 / 4.13 | 6.30 / 4.24 | schematic, ringcell deck |
 | Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
 | Quadrature, ring core alone (°) | at most 1 | 0.018 | 0.001 | 0.032 | extracted ring, ringosc bench |
-| Bandwidth after trim, least over N (MHz) | at least 3 | 3.281 | 3.209 | 3.552 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.460 | 5.890 | 5.268 | model, worst trim combination |
-| Phase margin after trim, least over N (°) | at least 55 | 65.6 | 62.5 | 63.5 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.88 | 10.36 | 9.73 | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 3.67 | 3.94 | 3.44 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss | | -83.0 | | extracted ring's gain, pump bench |
-| I/Q phase error, worst of 30 samples (°) | under 5 | 4.885 | | | extracted ring, iq bench |
-| Duty cycle (%) | 48 to 52 | 49.992 | 50.006 | 49.990 | extracted ring, buffer bench |
-| Duty cycle, 30 samples (%) | 48 to 52 | 48.38 to 51.29 | | | extracted ring, buffer bench |
+| vtoi's least loop margin (°), the project's own row | at least 45 | 60.8 | 65.5 | 57.5 | schematic of bias and vtoi, extracted ring, vtoi bench |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.151 | 3.165 | 3.299 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.205 | 5.788 | 5.073 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 66.8 | 63.1 | 64.7 | model, worst trim combination |
+| Lock from enable (µs) | at most 15 | 9.88 | 10.38 | 9.73 | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 3.64 | 4.04 | 3.37 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss |  | -85.0 |  | extracted ring's gain, pump bench |
+| I/Q phase error, worst of 30 samples (°) | under 5 | 4.885 |  |  | extracted ring, iq bench |
+| Duty cycle (%) | 48 to 52 | 49.992 | 50.005 | 49.990 | extracted ring, buffer bench |
+| Duty cycle, 30 samples (%) | 48 to 52 | 48.38 to 51.29 |  |  | extracted ring, buffer bench |
 | Lock on transistors, last 20 cycles (ps) | at most 50 | 7.7 | 21.7 | 6.7 | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 98.7 | 117.8 | 106.9 | extracted ring, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 4.4 | 5.5 | 6.5 | model and both loop runs |
-| Power (mW) | at most 30, at tt | 18.2 | 15.2 | 21.3 | extracted ring, ten transistor cycles |
-| Logic bench failures | 0 | 0 | | | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
-| Outputs unknown after reset | 0 | 0 | | | pll_ctrl in Icarus, the reset test in the logic bench |
-| ring_core area (µm²) | reported | 12075 | | | extracted layout |
+| Ten transistor cycles, step removed (%) | at least 0 | 98.2 | 129.4 | 105.0 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 5.5 | 10.6 | 6.2 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 18.2 |  |  | extracted ring, ten transistor cycles |
+| Logic bench failures | 0 | 0 |  |  | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
+| Outputs unknown after reset | 0 | 0 |  |  | pll_ctrl in Icarus, the reset test in the logic bench |
+| ring_core area (µm²) | reported | 12075 |  |  | extracted layout |
 
 The step removed is net of the open-loop drift that each run's measured
 starting error gives, so a loop that also pulls in that drift reads over
@@ -89,29 +90,29 @@ caught all four planted faults. `signoff run signoff/ring_core.toml` ended
 
 ## CPU time
 
-The CI run of commit b7eee56 took 27.6 minutes and 108 CPU-minutes on an
+The CI run of commit c2c4a1b took 29.2 minutes and 115 CPU-minutes on an
 otherwise idle 8-core machine. Each bench prints its own CPU time, and the
 table gives them against the plan's budget.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 13.9 | 14.1 | 17.1 | 25 a corner |
-| model (CPU-minutes) | 4.8 | 10.6 | 6.1 | 6 a corner |
-| vco (CPU-minutes) | 3.1 | 8.3 | 3.6 | 6 a corner |
-| pump (CPU-minutes) | | 0.9 | | |
-| iq, 30 samples (CPU-seconds, worst sample) | 6.6 | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run) | 8.5 | | | 20 a sample |
-| ringcell, six points (CPU-seconds, all) | 32 | | | 6 minutes with pump and ringosc |
-| ringosc (CPU-seconds) | 5.4 | 6.1 | 7.5 | |
-| logic bench and reset test (CPU-seconds) | 7.3 | | | 3 minutes |
+| loop (CPU-minutes) | 12.8 | 14.3 | 15.6 | 25 a corner |
+| model (CPU-minutes) | 5.1 | 10.3 | 6.4 | 6 a corner |
+| vco (CPU-minutes) | 3.2 | 8.3 | 4.0 | 6 a corner |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 26 | 34 | 34 | |
+| pump (CPU-minutes) | | 0.8 | | |
+| iq, 30 samples (CPU-seconds, worst sample) | 7.2 | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run) | 7.7 | | | 20 a sample |
+| ringcell, six points (CPU-seconds, ngspice's analysis time, all) | 27 | | | 6 minutes with pump and ringosc |
+| logic bench and reset test (CPU-seconds) | 10.2 | | | 3 minutes |
 
-pytest took 109 seconds and the faults check 499 seconds of wall time. The
+pytest took 85 seconds and the faults check 721 seconds of wall time. The
 model bench at ss is over its budget, because device evaluation at 110 °C
-costs about twice as much as at 27 °C. The loop, model and vco benches took
-2.3 to 3 times as much CPU time in the run of commit c17733d, which shared
-the machine with other simulations. A second idle CI run, of the final
-commit, gave the same figures with these benches' CPU times up to about
-50 % apart from the table's, so read them as rough.
+costs about twice as much as at 27 °C, and so is the oscillator bench at ss.
+The CI run of commit 0939197, in which the loop bench ran the whole transistor
+loop at tt beside the ten cycles, took 50.1 minutes and 140 CPU-minutes, and
+the whole loop alone 31.9 minutes of wall time. CPU times of the same bench
+have moved by up to about 50 % between two idle runs, so read them as rough.
 
 ## Ring core layout
 
@@ -129,7 +130,7 @@ and bias lines.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (µm²) | 12075 | sign-off run of commit b7eee56, extracted layout |
+| Area (µm²) | 12075 | sign-off run of commit c2c4a1b, extracted layout |
 | Wiring capacitance (fF) | 1009 | same run |
 | Wiring on each output, o1p to o4n (fF) | 16.11, 16.22, 16.36, 16.28, 16.22, 16.16, 16.02, 16.04 | sum of the extracted capacitors on each net, by hand from the same extraction |
 | DRC errors, LVS | 0, match (148 devices) | same run |
@@ -163,6 +164,12 @@ bench makes the estimate at its corner in three parts:
    sources by N G/(1 + G)) and integrated from 10 kHz to 50 MHz at 2.8 GHz.
    The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
    which is an assumption, not a measurement.
+
+In the sign-off run of commit c2c4a1b, with vtoi's present compensation, its
+measured response in the model and the trim constant of 832, the integrated
+estimate reads 3.64, 4.04 and 3.37 ps at tt, ss and ff, and at ss vtoi gives
+4.7 % of the variance (0.87 ps alone). The tables below are from the sign-off
+run of commit b7eee56, before those changes, and were not made again.
 
 Jitter estimate from the sign-off run of commit b7eee56 (model fitted to the
 extracted ring and the block schematics), at 2.8 GHz from 10 kHz to 50 MHz:
@@ -332,9 +339,25 @@ cycles in the ten cycles), and no gmin or source stepping failure in its
 log.
 
 Figures of the loop bench at 2.8 GHz in the sign-off run of commit
-SIGNOFF_COMMIT (extracted ring, the other blocks' schematics):
+c2c4a1b (extracted ring, the other blocks' schematics):
 
-SIGNOFF_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, pump code, preset vctrl (V) | 4, 14, 0.9816 | 0, 15, 0.8567 | 7, 13, 0.7581 |
+| Settled ring against the parabola at the first preset (%) | -0.055 | -0.210 | +0.085 |
+| Fitted pump current at that code (µA) | 232.2 | 175.9 | 313.4 |
+| Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
+| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 84.8, 534 | 45.7, 736 | 529.3, 394 |
+| fdiv rise, 20 to 80 % (ps) | 27.0 | 37.8 | 19.6 |
+| Pump charge at zero phase error, open run (fC a cycle) | -2.42 | +1.20 | -3.13 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 974.8, -55.7, -129.7, -77.7, -36.8, -15.7, -3.2, 2.6, 5.2, 6.8, 7.7 | 974.7, -78.1, -118.1, -79.8, -58.7, -43.7, -33.7, -27.4, -22.1, -18.2, -15.3 | 972.7, -116.2, -146.1, -54.0, -9.0, 4.9, 6.6, 6.7, 6.7, 6.6, 6.6 |
+| Model against the settling run (% of the step) | 5.46 | 5.71 | 3.85 |
+| Ring's start error at each pre-roll (mV of vctrl) | -0.16 | -0.14 | -0.12 |
+| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, +3.8 | 1, +1.3 | 1, +1.4 |
+| Ten transistor cycles, error at each edge (ps) | 74.7, 68.5, 56.8, 44.9, 34.7, 26.3, 19.9, 14.9, 11.1, 8.4, 6.3 | 75.4, 72.1, 59.9, 44.7, 29.5, 15.9, 4.6, -4.2, -10.7, -15.2, -18.2 | 73.7, 59.4, 45.7, 34.6, 25.5, 18.3, 12.6, 8.1, 4.7, 2.1, 0.3 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.192 | +0.262 | +0.206 |
+| Model against the ten cycles (% of the step) | 3.96 | 10.55 | 6.21 |
+| Loop bench CPU time (minutes) | 12.8 | 14.3 | 15.6 |
 
 The loop bench at 2.0 and 2.4 GHz (`make loop-two`, by hand, commit 0939197,
 on a machine that was running other benches at the same time, so the CPU
@@ -406,24 +429,26 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit b7eee56 (model fitted to the extracted ring and the block schematics):
+commit c2c4a1b (model fitted to the extracted ring and the block schematics):
 
 | Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
-| tt, 20 | 8, 14 | 663 | 3.34 to 3.58 | 5.00 to 5.42 | 65.6 | 9.81 |
-| tt, 24 | 6, 13 | 782 | 3.28 to 3.52 | 4.91 to 5.32 | 65.6 | 9.74 |
-| tt, 28 | 4, 14 | 874 | 3.38 to 3.60 | 5.07 to 5.46 | 65.6 | 9.88 |
-| ss, 20 | 5, 14 | 657 | 3.25 to 3.48 | 5.28 to 5.75 | 62.8 | 9.67 |
-| ss, 24 | 2, 14 | 778 | 3.21 to 3.44 | 5.20 to 5.66 | 62.9 | 10.12 |
-| ss, 28 | 0, 15 | 825 | 3.35 to 3.55 | 5.48 to 5.89 | 62.5 | 10.36 |
-| ff, 20 | 12, 13 | 692 | 3.59 | 5.27 | 63.6 | 9.73 |
-| ff, 24 | 9, 13 | 820 | 3.55 | 5.21 | 63.5 | 9.71 |
-| ff, 28 | 7, 13 | 965 | 3.58 | 5.25 | 63.6 | 9.70 |
+| tt, 20 | 8, 13 | 663 | 3.34 | 4.90 | 66.9 | 9.83 |
+| tt, 24 | 6, 13 | 782 | 3.28 to 3.52 | 4.81 to 5.21 | 66.9 | 9.74 |
+| tt, 28 | 4, 14 | 874 | 3.15 to 3.38 | 4.59 to 4.97 | 66.8 | 9.88 |
+| ss, 20 | 5, 13 | 657 | 3.27 | 5.39 | 63.7 | 9.69 |
+| ss, 24 | 2, 13 | 778 | 3.23 to 3.46 | 5.29 to 5.79 | 63.1 | 10.15 |
+| ss, 28 | 0, 14 | 825 | 3.17 to 3.37 | 5.16 to 5.60 | 63.4 | 10.38 |
+| ff, 20 | 12, 12 | 692 | 3.33 to 3.59 | 4.72 to 5.07 | 64.8 | 9.73 |
+| ff, 24 | 9, 12 | 820 | 3.30 to 3.55 | 4.67 to 5.02 | 64.7 | 9.72 |
+| ff, 28 | 7, 13 | 965 | 3.32 to 3.58 | 4.70 to 5.06 | 64.8 | 9.70 |
 
-The -3 dB frequency is 1.47 to 1.66 times the crossover. The model settles
-within 50 ps of a 1 ns step in 0.33 to 0.42 µs. The phase margin in the
-table is the least over the three trims of that rate. At ss, 2.8 GHz falls
-in band 0, the fastest, near 0.85 V.
+The -3 dB frequency is 1.41 to 1.67 times the crossover, higher at ss, where
+vtune's measured response rises above its DC value below the -3 dB frequency.
+The model settles within 50 ps of a 1 ns step in 0.33 to 0.45 µs. The phase
+margin in the table is the least over the three trims of that rate. At ss,
+2.8 GHz falls in band 0, the fastest, near 0.85 V. The trim constant is 832
+(logic description, trim).
 
 ## vtoi's loops
 

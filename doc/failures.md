@@ -527,8 +527,9 @@ raised the spread at ss from 0.83 to 3.06 % and at tt from 0.84 to 1.64 %.
 That spread feeds the worst trim combination of the bandwidth rows, whose
 margin is about 0.19 MHz, so the cascode was not put into vtoi. On the
 current design and the extracted ring the crossing reads 6.81 % (`make
-crossings`, by hand), while the model's bandwidth rows hold there (3.261 to
-5.504 MHz, phase margin 64.8°).
+crossings`, by hand), while the model's bandwidth rows hold there (3.263 to
+5.317 MHz, phase margin 66.1°, with vtoi's measured response and the trim of
+832, commit 0939197 by hand).
 
 **The ring's frequency sensitivities.** The ring run of the jitter estimate
 steps vtune and vtail by 10 mV each with the other held, and reads df/dvtune
