@@ -758,16 +758,22 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two", whole=Non
         print(f"{name} = {value}")
 
 
-def whole_figures(loop, run, band, code, vctrl, curve, params, model_loop):
-    result = whole_result(loop, run, vctrl)
-    errors = result["errors"]
-    offset = start_offset_hz(loop.target, result["start"][1], curve, vctrl)
+def model_against(loop, label, csv, ref, errors, start, band, code, vctrl, curve, params, model_loop):
+    """The model against one run from its measured start, written beside the run and printed."""
+    offset = start_offset_hz(loop.target, start[1], curve, vctrl)
     model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0], offset, errors)
-    write_model(os.path.join(loop.run_dir, "whole_model.csv"), result["ref"], errors,
+    write_model(os.path.join(loop.run_dir, csv), ref, errors,
                 model_trace(model_loop, params, loop.n, band, code, vctrl, errors[0], offset, len(errors)))
-    print(f"loop: whole loop: start {1e3 * result['start'][0]:+.2f} mV, period {100 * result['start'][1]:+.3f} %, "
+    print(f"loop: {label}: start {1e3 * start[0]:+.2f} mV, period {100 * start[1]:+.3f} %, "
           f"errors every ten cycles {', '.join(f'{e * 1e12:.1f}' for e in errors[::10])} ps, "
           f"model against it {model:.2f} % of the step ({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+    return model
+
+
+def whole_figures(loop, run, band, code, vctrl, curve, params, model_loop):
+    result = whole_result(loop, run, vctrl)
+    model = model_against(loop, "whole loop", "whole_model.csv", result["ref"], result["errors"], result["start"],
+                          band, code, vctrl, curve, params, model_loop)
     return {"lock_error_ps": f"{result['lock_error'] * 1e12:.2f}", "whole_model": model}
 
 
@@ -777,13 +783,8 @@ def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_l
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), settle["ref"], errors, settle["t"],
                  settle["v"]["vctrl"])
     lock_error = float(np.max(np.abs(errors[-LOCK_CYCLES:])))
-    offset = start_offset_hz(loop.target, settle["start"][1], curve, vctrl)
-    model = model_loop.compare(params, loop.n, band, code, vctrl, errors[0], offset, errors)
-    write_model(os.path.join(loop.run_dir, "settling_model.csv"), settle["ref"], errors,
-                model_trace(model_loop, params, loop.n, band, code, vctrl, errors[0], offset, len(errors)))
-    print(f"loop: settling run: start {1e3 * settle['start'][0]:+.2f} mV, period {100 * settle['start'][1]:+.3f} %, "
-          f"errors every ten cycles {', '.join(f'{e * 1e12:.1f}' for e in errors[::10])} ps, "
-          f"model against it {model:.2f} % of the step ({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
+    model = model_against(loop, "settling run", "settling_model.csv", settle["ref"], errors, settle["start"],
+                          band, code, vctrl, curve, params, model_loop)
     return {"lock_error_ps": f"{lock_error * 1e12:.2f}", "settling_model": model}
 
 

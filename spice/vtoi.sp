@@ -4,79 +4,79 @@
 
 * bias mirrors
 XMb ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; 0.79 V on the pin at 20 uA, tt
-XMbp pb ibias vss vss sg13_hv_nmos w=20u l=2u ng=2
-XMpb pb pb vdda vdda sg13_hv_pmos w=8u l=2u
+XMbp pb ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; copy of XMb, 20 uA into XMpb
+XMpb pb pb vdda vdda sg13_hv_pmos w=8u l=2u ; diode for XMtp, whose 10u gives 25 uA
 
 * V-to-I, 78 uA/V into the slope resistor and a copy into the replica
 * The copy is mirrored because a pass device under the replica would have no headroom at vctrl = 1.3 V.
 XRv n vss vss rppd w=0.5u l=25u b=0 ; 12.8 kOhm, tracks the ring loads
 XMv n gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; saturated up to vctrl = 1.3 V at 1.71 V
 XMv2 k gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; long channel, its drain sits at k, not at n
-XMk k k vss vss sg13_hv_nmos w=10u l=1u ng=2
-XMk2 d k vss vss sg13_hv_nmos w=10u l=1u ng=2
+XMk k k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; 1:1 with XMk2, 1 um for matching
+XMk2 d k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; sinks the copied V-to-I current from the replica
 
 * Ic replica, half of one load PMOS
 * It runs at the full 0.35 V drop, so the load current at the bottom of the swing follows vctrl linearly.
-XMrep d tf vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2
+XMrep d tf vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 ; the loads' length, so it tracks them
 
 * error amplifier, rail to rail
 * vctrl = 0.3 V is below an NMOS threshold and 1.3 V leaves a PMOS pair no room, so both pairs are used.
 * XMsw moves the PMOS tail current to the NMOS pair above the pin voltage, which keeps the gain of the loop nearly flat.
 XMtp tp pb vdda vdda sg13_hv_pmos w=10u l=2u ; 25 uA
 XMp1 c1 vctrl tp vdda sg13_hv_pmos w=20u l=1u ; weak inversion
-XMp2 x1 nf tp vdda sg13_hv_pmos w=20u l=1u
-XMsw sw ibias tp vdda sg13_hv_pmos w=20u l=1u
-XMsd sw sw vss vss sg13_hv_nmos w=20u l=2u ng=2
-XMtn tn sw vss vss sg13_hv_nmos w=20u l=2u ng=2
+XMp2 x1 nf tp vdda sg13_hv_pmos w=20u l=1u ; matches XMp1
+XMsw sw ibias tp vdda sg13_hv_pmos w=20u l=1u ; as wide as the pair, so it takes the tail as the inputs rise
+XMsd sw sw vss vss sg13_hv_nmos w=20u l=2u ng=2 ; 1:1 with XMtn
+XMtn tn sw vss vss sg13_hv_nmos w=20u l=2u ng=2 ; NMOS pair tail, the current XMsw steers
 XMn1 a1 vctrl tn vss sg13_hv_nmos w=10u l=1u ; weak inversion
-XMn2 a2 nf tn vss sg13_hv_nmos w=10u l=1u
-XMa1 a1 a1 vdda vdda sg13_hv_pmos w=4u l=1u
-XMa1o x1 a1 vdda vdda sg13_hv_pmos w=4u l=1u
-XMa2 a2 a2 vdda vdda sg13_hv_pmos w=4u l=1u
-XMa2o gp a2 vdda vdda sg13_hv_pmos w=4u l=1u
-XMx1 x1 x1 vss vss sg13_hv_nmos w=2u l=1u
-XMx1o gp x1 vss vss sg13_hv_nmos w=2u l=1u
-XMc1 c1 c1 vss vss sg13_hv_nmos w=2u l=1u
-XMc1o a2 c1 vss vss sg13_hv_nmos w=2u l=1u
+XMn2 a2 nf tn vss sg13_hv_nmos w=10u l=1u ; matches XMn1
+XMa1 a1 a1 vdda vdda sg13_hv_pmos w=4u l=1u ; 1:1 mirrors fold the NMOS pair's currents
+XMa1o x1 a1 vdda vdda sg13_hv_pmos w=4u l=1u ; matches XMa1
+XMa2 a2 a2 vdda vdda sg13_hv_pmos w=4u l=1u ; as XMa1
+XMa2o gp a2 vdda vdda sg13_hv_pmos w=4u l=1u ; matches XMa2
+XMx1 x1 x1 vss vss sg13_hv_nmos w=2u l=1u ; 1:1 with XMx1o, small, as it carries the folded current only
+XMx1o gp x1 vss vss sg13_hv_nmos w=2u l=1u ; matches XMx1
+XMc1 c1 c1 vss vss sg13_hv_nmos w=2u l=1u ; 1:1 with XMc1o, folds the PMOS pair's current
+XMc1o a2 c1 vss vss sg13_hv_nmos w=2u l=1u ; matches XMc1
 
 * Miller compensation
 * Broken at its feedback input in the vtoi bench, 120 fF and 15.7 kOhm left 32.5 deg at ff (vmid, 119 MHz).
-XCc gp cz cap_cmim w=12.7u l=12.7u ; 242 fF, least margin 60 deg at ff, unity gain 23 to 86 MHz over the corners
+XCc gp cz cap_cmim w=12.7u l=12.7u ; 242 fF, 59.6 deg at ff, unity gain 23 to 86 MHz at tt, ss and ff (13 MHz at ss, -40 C)
 XRz cz n vss rppd w=1u l=40u b=0 ; 10.5 kOhm, a larger one (31 kOhm) left 14 deg at ff
 
 * vtune loop, common gate
 * The 18 uA through XMcg also comes out of the replica and is the offset for the lowest load conductance.
 XRd vdda dref vss rppd w=0.5u l=38u b=0 ; 19.4 kOhm, 0.35 V at 18 uA
-XMg2 g2 g2 dref vdda sg13_hv_pmos w=20u l=0.5u ng=2
+XMg2 g2 g2 dref vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; diode that sets XMcg's gate, matched to it
 XMs2 g2 ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
 XMcg vtune g2 d vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; matches XMg2, so d sits at dref
-XMst vtune ibias vss vss sg13_hv_nmos w=18u l=2u ng=2
+XMst vtune ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA, as XMs2
 
 * full load replica, a quarter of one side
-XRr1 vdda r1 vss rppd w=1u l=3.6u b=0
-XRr2 r1 r2 vss rppd w=1u l=3.6u b=0
-XRr3 r2 r3 vss rppd w=1u l=3.6u b=0
-XRr4 r3 x vss rppd w=1u l=3.6u b=0
+XRr1 vdda r1 vss rppd w=1u l=3.6u b=0 ; the ring's load, four in series for a quarter of its current
+XRr2 r1 r2 vss rppd w=1u l=3.6u b=0 ; as XRr1
+XRr3 r2 r3 vss rppd w=1u l=3.6u b=0 ; as XRr1
+XRr4 r3 x vss rppd w=1u l=3.6u b=0 ; as XRr1
 XMrl x vtune vdda vdda sg13_hv_pmos w=4u l=0.45u ; one of the four load fingers
 XMc x vdda er vss sg13_hv_nmos w=10u l=0.45u ; puts er within 0.1 V of the ring tail node
 XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of the ring tail
 
 * vtail amplifier
 XMt3 t3 ibias vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA
-XM31 e31 x t3 vss sg13_hv_nmos w=20u l=1u ng=2
-XM32 e32 vswing t3 vss sg13_hv_nmos w=20u l=1u ng=2
+XM31 e31 x t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; input pair on the 40 uA tail
+XM32 e32 vswing t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; matches XM31
 XM31d e31 e31 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; wide, so the input pair keeps 0.2 V at 1.71 V
-XM31o vtail e31 vdda vdda sg13_hv_pmos w=20u l=1u ng=2
-XM32d e32 e32 vdda vdda sg13_hv_pmos w=20u l=1u ng=2
-XM32o f3 e32 vdda vdda sg13_hv_pmos w=20u l=1u ng=2
-XMf3 f3 f3 vss vss sg13_hv_nmos w=2u l=1u
-XMf3o vtail f3 vss vss sg13_hv_nmos w=2u l=1u
+XM31o vtail e31 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; 1:1 with XM31d
+XM32d e32 e32 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; as XM31d
+XM32o f3 e32 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; 1:1 with XM32d
+XMf3 f3 f3 vss vss sg13_hv_nmos w=2u l=1u ; 1:1 with XMf3o, small, as it carries the folded current only
+XMf3o vtail f3 vss vss sg13_hv_nmos w=2u l=1u ; matches XMf3
 
 * wire loads
 XWt vtune vss cparasitic c=20f ; runs to all eight load gates
-XWa vtail vss cparasitic c=20f
-XWn n vss cparasitic c=5f
-XWd d vss cparasitic c=5f
+XWa vtail vss cparasitic c=20f ; runs to the ring's tails
+XWn n vss cparasitic c=5f ; slope node wiring estimate
+XWd d vss cparasitic c=5f ; replica drain wiring estimate
 * loop probes, as a schematic's stability probes: 0 V in series and 0 A into the node, so they
 * carry nothing except in the vtoi bench, which breaks each loop here in turn by voltage and
 * current injection (the error amplifier at its feedback input, the vtune common-gate loop at the

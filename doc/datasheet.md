@@ -468,8 +468,11 @@ least 45°). tests/test_vtoi_margin.py checks the measurement on a two-pole
 loop whose margin follows from its poles, in Python and in ngspice.
 
 Least phase margin of each loop over the five control voltages, with its
-unity-gain frequency (signoff sim of the vtoi bench at tt, ss and ff, and by
-hand at the crossings):
+unity-gain frequency, from the schematics of bias and vtoi with the extracted
+ring (by hand with `signoff sim`, `--at` for the crossings, on the vtoi
+netlist of commit 7694f0e, unchanged since; the sign-off run of commit
+c2c4a1b gave the same least margins at tt, ss and ff, 60.83, 65.54 and
+57.47°):
 
 | Loop | tt | ss | ff | ss, -40 °C | ff, 110 °C, 1.71 V |
 |---|---|---|---|---|---|
