@@ -21,7 +21,7 @@ RING := build/extracted/netlists/ring_core.spice
 BLOCKS := $(wildcard spice/*.sp) $(RING)
 LOGIC := $(wildcard rtl/*.sv) $(wildcard tests/logic/*)
 
-.PHONY: setup loop loop-two benches fit cocotb model opsweep crossings gds extracted ring_gds sweep plots test clean
+.PHONY: setup loop loop-two benches fit cocotb model opsweep mismatch crossings gds extracted ring_gds sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -73,6 +73,13 @@ JOBS ?= $(shell nproc)
 opsweep: setup $(RING)
 	$(PYTHON) benches/opsweep.py --corners tt,ss,ff --jobs $(JOBS)
 
+# the iq and buffer benches over mismatch samples on the extracted ring, outside CI, with each one's spread
+SAMPLES ?= 30
+mismatch: setup $(RING)
+	signoff sim signoff/tekquad.toml iq buffer --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) \
+	    --out build/mismatch/$(CORNER)
+	$(PYTHON) benches/mismatch_summary.py build/mismatch/$(CORNER)/spec --samples $(SAMPLES)
+
 # the oscillator, phase, pump and model benches once at each crossing of the corner ranges, outside CI
 CROSSINGS := tt_wcs tt_bcs ss_cold ff_hot
 crossings: gds
@@ -105,6 +112,7 @@ $(RING): $(GDS) spice/ring_core.sp spice/ring_stage.sp signoff/ring_core.toml
 ring_gds: gds
 	$(PYTHON) layout/png.py $(GDS) doc/plots/ring_core_layout.png
 	signoff run signoff/ring_core.toml
+	$(MAKE) extracted && $(PYTHON) layout/net_caps.py $(RING)
 
 sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

@@ -123,8 +123,8 @@ OUT_X, IN_X, RUN_X, OUT_Y, IN_Y = 1.0, 2.0, 2.6, 1.13, -1.14
 DROP = 7.6
 TAIL = -19.5 - DROP
 # The return from stage 4 has no crossover, so each of its wires gets a dead-end stub of this length
-# to carry as much capacitance as the other outputs (about 0.6 fF).
-STUB = 8.0
+# to carry as much capacitance as the other outputs (about 1 fF on the extracted netlist).
+STUB = 12.5
 
 
 def side():
@@ -333,9 +333,19 @@ def link(cell, points, layers):
 def core():
     top = layout.create_cell("ring_core")
     ring_stage = stage()
-    centres = [(0, 0), (PITCH, 0), (PITCH, -PITCH), (0, -PITCH)]
+
+    # place each stage as two copies, the second one pitch below the first
+    centres = [(0, 0), (PITCH, 0), (PITCH, -2 * PITCH), (0, -2 * PITCH)]
     for x, y in centres:
-        place(top, ring_stage.cell_index(), x, y)
+        for row in (y, y - PITCH):
+            place(top, ring_stage.cell_index(), x, row)
+
+    # strap the copies' pins in parallel
+    # Each strap runs straight down its pin's column, so the p and n straps have the same length at every position.
+    for x, y in centres:
+        for sign in (-1, 1):
+            for pin_x, pin_y in ((OUT_X, OUT_Y), (IN_X, IN_Y)):
+                wire(top, "Metal5", [(x + sign * pin_x, y + pin_y), (x + sign * pin_x, y + pin_y - PITCH)], 0.3)
 
     # label the outputs
     for number, (x, y) in enumerate(centres, 1):
@@ -344,41 +354,41 @@ def core():
 
     # link along each row, the longer wire on the lower track
     vertical, horizontal = "Metal5", "Metal4"
-    for (x, y), outer, inner in (((0, 0), (-1, 1), (1, -1)), ((PITCH, -PITCH), (1, -1), (-1, 1))):
+    for (x, y), outer, inner in (((0, 0), (-1, 1), (1, -1)), ((PITCH, -2 * PITCH), (1, -1), (-1, 1))):
         step = PITCH if x == 0 else -PITCH
         for (sign_out, sign_in), track in ((outer, 1.8), (inner, 4.8)):
             start, end = x + sign_out * OUT_X, x + step + sign_in * IN_X
             link(top, [(start, y + OUT_Y), (start, y + track), (end, y + track), (end, y + IN_Y)], [vertical, horizontal, vertical])
 
-    # link stage 2 down to stage 3, swapping sides between the rows
-    x, low = PITCH, -PITCH
+    # link stage 2's lower copy down to stage 3, swapping sides between the rows
+    x, upper, low = PITCH, -PITCH, -2 * PITCH
     for sign, path in ((1, [(-RUN_X, -48.3, horizontal), (-RUN_X, -49.7, horizontal)]), (-1, [(RUN_X, -49.0, vertical)])):
-        points = [(x + sign * OUT_X, OUT_Y), (x + sign * OUT_X, -3.0), (x + sign * RUN_X, -3.0), (x + sign * RUN_X, path[0][1])]
+        points = [(x + sign * OUT_X, upper + OUT_Y), (x + sign * OUT_X, upper - 3.0), (x + sign * RUN_X, upper - 3.0), (x + sign * RUN_X, upper + path[0][1])]
         layers = [vertical, horizontal, vertical]
         for across, y, layer in path:
-            points.append((x + across, y))
+            points.append((x + across, upper + y))
             layers.append(layer)
         points += [(points[-1][0], low), (x - sign * IN_X, low), (x - sign * IN_X, low + IN_Y)]
         layers += [vertical, horizontal, vertical]
         link(top, points, layers)
 
-    # link stage 4 up to stage 1, crossed by the pin order alone
+    # link stage 4 up to stage 1's lower copy, crossed by the pin order alone
     for sign in (1, -1):
-        points = [(sign * OUT_X, low + OUT_Y), (sign * OUT_X, -48.6), (sign * RUN_X, -48.6), (sign * RUN_X, -3.0), (sign * IN_X, -3.0), (sign * IN_X, IN_Y)]
+        points = [(sign * OUT_X, low + OUT_Y), (sign * OUT_X, upper - 48.6), (sign * RUN_X, upper - 48.6), (sign * RUN_X, upper - 3.0), (sign * IN_X, upper - 3.0), (sign * IN_X, upper + IN_Y)]
         link(top, points, [vertical, horizontal, vertical, horizontal, vertical])
-        wire(top, horizontal, [(sign * RUN_X, -48.6), (sign * (RUN_X + STUB), -48.6)], 0.3)
+        wire(top, horizontal, [(sign * RUN_X, upper - 48.6), (sign * (RUN_X + STUB), upper - 48.6)], 0.3)
 
     # join rails and lines on the spines
     spines = {net: -19.0 - 0.6 * index for index, net in enumerate(["vss", "vdda", "vtune", "vtail", "h0", "h1", "h2", "h3"])}
     right = PITCH + EDGE
-    for row in (0, -PITCH):
+    for row in (0, -PITCH, -2 * PITCH, -3 * PITCH):
         rect(top, "Metal2", spines["vdda"] - 0.2, row + RAIL - 0.2, right, row + RAIL + 0.2)
         via(top, spines["vdda"], row + RAIL, "Metal2", "Metal4")
         for net, y in LINES.items():
             rect(top, "Metal3", spines[net] - 0.15, row + y - 0.15, right, row + y + 0.15)
             via(top, spines[net], row + y, "Metal3", "Metal4")
     for net, x in spines.items():
-        wire(top, "Metal4", [(x, RAIL), (x, LINES[net] - PITCH)], 0.3)
+        wire(top, "Metal4", [(x, RAIL), (x, LINES[net] - 3 * PITCH)], 0.3)
         if net in ("vss", "vdda", "vtune", "vtail"):
             label(top, "Metal4", net, x, LINES[net] - PITCH / 2)
 

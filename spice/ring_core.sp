@@ -21,8 +21,15 @@ Xs2 b2 h2 vdda vss ring_shift
 Xs3 b3 h3 vdda vss ring_shift
 
 * four stages, crossed from stage 4 back to stage 1
-X1 o4n o4p o1p o1n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
-X2 o1p o1n o2p o2n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
-X3 o2p o2n o3p o3n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
-X4 o3p o3n o4p o4n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+* Each stage is two ring_stage cells in parallel: four npn13G2 a side, each its own area draw, halve
+* the pair's offset variance, which set two thirds of the I/Q spread with two a side. Both cells
+* keep vtoi's replica ratio, so vtune and vtail are unchanged and the stage runs at twice the current.
+X1a o4n o4p o1p o1n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X1b o4n o4p o1p o1n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X2a o1p o1n o2p o2n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X2b o1p o1n o2p o2n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X3a o2p o2n o3p o3n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X3b o2p o2n o3p o3n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X4a o3p o3n o4p o4n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
+X4b o3p o3n o4p o4n vtune vtail h0 h1 h2 h3 vdda vss ring_stage
 .ends ring_core

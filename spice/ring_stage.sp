@@ -10,7 +10,7 @@ XMn outn vtune vdda vdda sg13_hv_pmos w=16u l=0.45u ng=4
 
 * pair and tail
 * Two devices a side, because the kit draws each npn13G2's area mismatch on its own whatever Nx.
-* Two draws average it, and that mismatch set most of the I/Q spread.
+* ring_core places two cells a stage, so four draws a side average the pair's offset.
 XQp1 outn inp tail vss npn13G2 Nx=1 ; smallest device, it is the previous stage's load
 XQp2 outn inp tail vss npn13G2 Nx=1
 XQn1 outp inn tail vss npn13G2 Nx=1

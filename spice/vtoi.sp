@@ -15,7 +15,7 @@ XMv2 k gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; long channel, its drain sits 
 XMk k k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; 1:1 with XMk2, 1 um for matching
 XMk2 d k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; sinks the copied V-to-I current from the replica
 
-* Ic replica, half of one load PMOS
+* Ic replica, half of one ring_stage cell's load PMOS
 * It runs at the full 0.35 V drop, so the load current at the bottom of the swing follows vctrl linearly.
 XMrep d tf vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 ; the loads' length, so it tracks them
 
@@ -52,14 +52,14 @@ XMs2 g2 ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
 XMcg vtune g2 d vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; matches XMg2, so d sits at dref
 XMst vtune ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA, as XMs2
 
-* full load replica, a quarter of one side
+* full load replica, a quarter of one side of a ring_stage cell
 XRr1 vdda r1 vss rppd w=1u l=3.6u b=0 ; the ring's load, four in series for a quarter of its current
 XRr2 r1 r2 vss rppd w=1u l=3.6u b=0 ; as XRr1
 XRr3 r2 r3 vss rppd w=1u l=3.6u b=0 ; as XRr1
 XRr4 r3 x vss rppd w=1u l=3.6u b=0 ; as XRr1
 XMrl x vtune vdda vdda sg13_hv_pmos w=4u l=0.45u ; one of the four load fingers
 XMc x vdda er vss sg13_hv_nmos w=10u l=0.45u ; puts er within 0.1 V of the ring tail node
-XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of the ring tail
+XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of a cell's tail
 
 * vtail amplifier
 XMt3 t3 ibias vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA
@@ -73,7 +73,7 @@ XMf3 f3 f3 vss vss sg13_hv_nmos w=2u l=1u ; 1:1 with XMf3o, small, as it carries
 XMf3o vtail f3 vss vss sg13_hv_nmos w=2u l=1u ; matches XMf3
 
 * wire loads
-XWt vtune vss cparasitic c=20f ; runs to all eight load gates
+XWt vtune vss cparasitic c=20f ; runs to the ring, whose sixteen load gates and spine are in its extraction
 XWa vtail vss cparasitic c=20f ; runs to the ring's tails
 XWn n vss cparasitic c=5f ; slope node wiring estimate
 XWd d vss cparasitic c=5f ; replica drain wiring estimate

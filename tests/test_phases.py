@@ -224,6 +224,19 @@ def test_each_bench_reads_its_own_pairs():
     assert outputs == pytest.approx(1.5, abs=0.05)
 
 
+def test_iq_takes_the_worse_edge():
+    # a delay moves both edges, a duty error only one way each
+    t, vectors = trace(outputs_lag=92.0)
+    assert iq.figures(t, vectors, FREQUENCY)["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+    for q_duty, i_duty in ((52.0, 50.0), (48.0, 50.0), (50.0, 52.0)):
+        t, vectors = trace(i_duty=i_duty, q_duty=q_duty)
+        assert iq.figures(t, vectors, FREQUENCY)["phase_error_deg"] == pytest.approx(3.6, abs=0.05)
+    t, vectors = trace(outputs_lag=91.0, q_duty=52.0)
+    assert iq.figures(t, vectors, FREQUENCY)["phase_error_deg"] == pytest.approx(4.6, abs=0.05)
+    t, vectors = trace(outputs_lag=89.0, q_duty=52.0)
+    assert iq.figures(t, vectors, FREQUENCY)["phase_error_deg"] == pytest.approx(4.6, abs=0.05)
+
+
 def test_leading_q_reads_far_from_quadrature():
     t, vectors = trace(outputs_lag=-90.0)
     assert iq.figures(t, vectors, FREQUENCY)["phase_error_deg"] == pytest.approx(180.0, abs=0.05)
