@@ -16,7 +16,10 @@ landing was then read again with its netlists, loop decks, waveforms and a
 whole CI run on a clean clone, with review runs of the loop bench and of
 `make loop` at points outside CI's, and the revised plan went to one fresh
 reviewer with only the specification, the plan and the measured figures
-(DR31 to DR40). The table gives the fix and the test or run that covers each
+(DR31 to DR40). When the ring and buffers were changed again for matching and
+the ring was drawn a second time, the change and its measured figures went
+to one more fresh reviewer with only the specification and the plan, who ran
+no simulator (DR41 to DR50). The table gives the fix and the test or run that covers each
 finding, and the last column says what has been run on the current design
 and where it came from.
 
@@ -388,7 +391,7 @@ and where it came from.
        unit devices and a larger swing, paid from the power headroom.
      - iq and buffer with 30 samples at ss and 200 at tt, printing the sample
        sigma; the locked 30-sample rows.
-     - Open. The locked rows hold at tt in the sign-off run (4.885° and 48.38 %); no run at ss and no 200-sample run was made.
+     - Fixed. A variance split on the extracted ring put 65 % of the I/Q variance on the ring pairs and 26 % on the buffer pairs. Each stage is now two ring_stage cells (four npn13G2 a side) and each buffer has eight a side. `make mismatch` on the redrawn ring with the iq bench timing both edges gave a worst of 4.060° and a duty cycle of 48.73 to 51.39 % over 200 samples at tt, and 3.135° and 48.84 to 51.34 % over 30 at ss (datasheet, I/Q; failure notes). The tap swing was not raised (failure notes give why).
    * - DR35
      - `make loop` under `signoff sim` would print nothing until it ends, and
        a bench's `minutes` is a wall-clock time-out that the whole loop can
@@ -443,3 +446,89 @@ and where it came from.
      - The loop bench at ss with -40 °C and at ff with 110 °C and 1.71 V;
        model_agreement at every corner.
      - Fixed, with a different cause. The ten cycles now start only when the ring's own drift over them is under a tenth of the step (loopcheck.drift_tolerance and open_drift, tested on traces with a known drift). At ss and -40 °C that alone left model_agreement at 27.99 %, because the pre-roll timed fdiv while the dividers' delay still settled from its held start. The pre-roll now times the ring's own last N cycles, and the loop bench at both crossings (by hand, commit 0939197) meets every row, model_agreement 7.18 % and 5.26 % (datasheet, loop verification; failure notes).
+   * - DR41
+     - I/Q and duty cycle at ss were not measured when the change was read,
+       and a tt sigma of 1.24° scaled by 383/300 gives about 1.6° at ss,
+       where a 30-sample draw would pass 5° with some 5 % chance.
+     - high
+     - Run 30 samples at ss on the extracted ring and print the sigma and
+       mean beside the worst; add a third cell a stage if the ss sigma is
+       over about 1.45°.
+     - `make mismatch CORNER=ss`.
+     - Run. On the redrawn ring (commit dd16563, by hand) 30 samples at ss gave a worst of 3.135°, a sigma of 1.523° at the rising edges and 1.231° at the falling edges, and a duty cycle of 48.84 to 51.34 % (sigma 0.49 and 0.51 %). A third cell was not added, so the margin at ss rests on this one draw of 30 samples.
+   * - DR42
+     - vtune and vtail now drive twice the gate capacitance, which moves
+       vtoi's poles, and the loop's bandwidth and trim were not rerun.
+     - high
+     - Rerun vtoi's three loops at every corner and the model's bandwidth
+       and phase margin rows.
+     - vtoi_margin, bandwidth_low, bandwidth_high and phase_margin at tt, ss
+       and ff.
+     - Run in the sign-off run of commit {COMMIT}: {VTOI}; bandwidth {BW}; phase margin at least {PM}. The crossings were not run.
+   * - DR43
+     - The ring has twice the devices and extracted nodes, so every bench
+       that simulates it costs more, and the CI budget was not measured.
+     - medium
+     - Measure every bench's CPU time on an idle machine.
+     - The CPU time each bench prints in the idle CI run.
+     - Measured in the CI run of commit {COMMIT} (datasheet, CPU time): {CPU}.
+   * - DR44
+     - The iq bench timed rising edges only, and a pair's offset moves the
+       rising and falling crossings apart, while the strobe uses both edges.
+     - medium
+     - Take the worse of the rising-to-rising and falling-to-falling errors,
+       with tests of a delay (both edges alike) and of a duty error (the two
+       edges opposite).
+     - tests/test_phases.py; the iq bench in sign-off and in `make mismatch`.
+     - Fixed. The iq figure is the worse of the two edges and the bench prints both lags; the tests cover a delay, a duty error on either output and both together.
+   * - DR45
+     - The two recorded attempts differ by about one standard error of a
+       60-sample sigma, and they ran on the bare schematic, so they alone do
+       not show that eight devices a side in the buffers pay.
+     - medium
+     - Compare the buffer variants on the extracted ring with more samples,
+       or show the mechanism.
+     - The variance split and the fit of each sample's error on its drawn
+       areas (failure notes).
+     - Partly. The fit explains the buffer pairs' share to 0.01°: their offset term falls by the square root of two, and the term from the I and Q buffers' total areas doubles in sensitivity at half the current density. Eight a side at 1.8 mA and four a side with the wider resistors were not run.
+   * - DR46
+     - At half the current density a device the buffers are slower, and
+       stage 2's buffer clocks the first div2 up to the fastest band at ff.
+     - medium
+     - Run div2 behind the new buffer at ff in band 0.
+     - A transient of the phase bench's circuit at ff, band 0, 1.3 V.
+     - Run by hand: the ring at 5.184 GHz and div2's output at 2.591 GHz (ratio 2.0007). The ff crossing at 110 °C and 1.71 V, which is slower, was not run.
+   * - DR47
+     - Power was estimated, not measured, and the ring now runs about
+       2 mA more at tt.
+     - low
+     - Measure power at tt in lock.
+     - power at tt.
+     - {POWER}
+   * - DR48
+     - The jitter estimate and the spur were not rerun after the ring's
+       current and gain changed.
+     - low
+     - Refit the ring's noise and sensitivity and rerun the spur at ss.
+     - jitter and reference_spur in the sign-off run.
+     - {JITTER}
+   * - DR49
+     - Stages 1 and 4 sit in one column and 2 and 3 in the other, so a
+       linear gradient across the columns adds straight to t2 + t3 - t1 - t4
+       (a 0.5 % step of the loads is some 0.2°), and random mismatch does not
+       model it. Equal extracted capacitance does not show equal resistance.
+     - low
+     - Place each stage's two cells in both columns, or run the ring core
+       once with a gradient, and extract resistance once.
+     - ringosc with a gradient; an RC extraction.
+     - Open. The columns are those of the first drawing; neither the gradient run nor an RC extraction was made.
+   * - DR50
+     - The band plan, the preset, the codes and the planted faults all hang
+       on the ring, which changed at every corner.
+     - medium
+     - Rerun the oscillator bench at every corner, the cocotb codes and the
+       model's lock time, and check that every fault still applies and is
+       caught.
+     - range_low, range_high, band_overlap, lock_time and the faults in the
+       sign-off run.
+     - {BANDS}

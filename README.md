@@ -130,6 +130,7 @@ reference cycles. Other targets:
 | `make cocotb CORNER=ss` | pll_ctrl in Icarus against the model of those parameters, recording its codes |
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
 | `make opsweep` | The loop's operating point at every band and rate at tt, ss and ff |
+| `make mismatch CORNER=ss SAMPLES=30` | The iq and buffer benches over mismatch samples on the extracted ring, with each one's worst, mean and sigma |
 | `make crossings` | The oscillator, phase, pump and model benches once on the extracted ring at each crossing of the corner ranges (benches/crossings/) |
 | `make gds` | Draws ring_core into build/gds/ring_core.gds |
 | `make ring_gds` | Draws ring_core, renders its plot and runs its own sign-off (DRC, LVS, extraction, quadrature) |

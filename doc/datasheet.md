@@ -118,24 +118,29 @@ have moved by up to about 50 % between two idle runs, so read them as rough.
 
 ring_core is the one drawn block. layout/ring_core.py draws it with the
 kit's PCells and the kit's npn13G2 cell, and `make ring_gds` writes the GDS
-to build/gds/, renders the plot below and runs `signoff run
-signoff/ring_core.toml`. One stage with its band bank is drawn once and
-placed four times as a 2 × 2 ring at a 56 µm pitch, so the row and column
-links have the same length. The crossed return from stage 4 is crossed by
-pin order, and an 8 µm stub on stage 4's outputs evens their wiring with the
-others. The four band-bit level shifters sit on the left beside the supply
-and bias lines.
+to build/gds/, renders the plot below, runs `signoff run
+signoff/ring_core.toml` and prints each output's extracted capacitance
+(layout/net_caps.py). One ring_stage cell with its band bank is drawn once.
+Each stage is two copies of it, one 56 µm pitch apart and strapped in
+parallel on Metal5 down their pin columns, and the four stages form a 2 × 2
+ring at the same pitch, so the row and column links have the same length.
+The crossed return from stage 4 is crossed by pin order, and a 12.5 µm stub
+on stage 4's outputs evens their wiring with the others. The four band-bit
+level shifters sit on the left beside the supply and bias lines.
 
 ![ring_core, drawn layout](plots/ring_core_layout.png)
 
 | Figure | Value | Run |
 |---|---|---|
-| Area (µm²) | 12075 | sign-off run of commit c2c4a1b, extracted layout |
-| Wiring capacitance (fF) | 1009 | same run |
-| Wiring on each output, o1p to o4n (fF) | 16.11, 16.22, 16.36, 16.28, 16.22, 16.16, 16.02, 16.04 | sum of the extracted capacitors on each net, by hand from the same extraction |
-| DRC errors, LVS | 0, match (148 devices) | same run |
-| Quadrature error, ring core alone (°), tt / ss / ff | 0.018 / 0.001 / 0.032 | same run, extracted layout |
+| Area (µm²) | 24386 | `signoff run signoff/ring_core.toml` of commit dd16563, by hand, extracted layout |
+| Wiring capacitance (fF) | 2029 | same run |
+| Wiring on each output, o1p to o4n (fF) | 40.28, 40.34, 40.59, 40.43, 40.45, 40.32, 40.42, 40.57 (spread 0.31) | layout/net_caps.py on sign-off's extraction of the same layout |
+| DRC errors, LVS | 0, match (280 devices) | same run |
+| Quadrature error, ring core alone (°), tt / ss / ff | {RINGOSC} | {RINGOSC_RUN} |
 
+The first drawing, with one stage cell a stage, had 12075 µm², about 16 fF
+on each output and 148 devices. Each output's wiring now holds some 5 fF of
+coupling to the neighbouring phases' straps, which run 1 µm apart.
 The layout fault (tests/faults/ring_core_layout.patch) removes the via that
 joins bit 0's capacitor plates to their switch, and LVS catches it.
 
@@ -209,11 +214,31 @@ The iq and buffer benches run the extracted ring with its bias, vtoi, the
 four buffers and their real loads (60 fF a side on I and Q, div2 on stage 2,
 div2_dummy on stage 4) near 2.8 GHz, with the band and vctrl found by a short
 search in the bench. They measure 3.5 cycles after a 0.45 ns settle at 100
-steps a cycle. The mismatch rows take 30 samples at tt with fixed seeds, in
-the kit's mismatch models. The kit draws every npn13G2's emitter area on its
-own with 10 % sigma whatever its size, so the ring has two unit devices a
-side and each buffer four, each its own draw (the failure notes give the
-attempts).
+steps a cycle. The I/Q figure is the worse of the rising-edge and the
+falling-edge errors, since the strobe uses both edges. The mismatch rows take
+30 samples at tt with fixed seeds, in the kit's mismatch models. The kit
+draws every npn13G2's emitter area on its own with 10 % sigma whatever its
+size, so every stage of the ring is two ring_stage cells (four unit devices
+a side) and each buffer has eight a side, each its own draw (the failure
+notes give the variance split and the attempts).
+
+`make mismatch CORNER=C SAMPLES=N` runs both benches over N samples on the
+extracted ring and prints each one's worst beside its sample mean and sigma.
+These runs were made once by hand:
+
+| Run | I/Q worst | I/Q sigma, rising / falling | Duty range | Duty sigma, I / Q |
+|---|---|---|---|---|
+| 200 samples at tt, commit dd16563 | 4.060° (sample 123, rising edge) | 1.242° / 1.172° | 48.73 to 51.39 % | 0.428 % / 0.451 % |
+| 30 samples at ss, commit dd16563 | 3.135° (sample 10, falling edge) | 1.523° / 1.231° | 48.84 to 51.34 % | 0.490 % / 0.507 % |
+
+The I/Q rows are `signoff sim signoff/tekquad.toml iq --samples N` with the
+bench that times both edges, the duty rows `make mismatch` of the same
+circuits (the buffer bench is unchanged between the two). At ss the rising
+edges' sigma is 1.23 times that at tt, close to the ratio of absolute
+temperatures (1.28). At that sigma a 30-sample draw at ss would pass 5° at one
+edge or the other with a chance of some 3 to 6 %, so the margin at ss rests on
+this one draw.
+
 
 The pump bench holds the PFD, pump, filter, vcforce and bias on transistors
 in lock at ss: the reference and fdiv edges sit at the offset where the net
@@ -592,14 +617,17 @@ returns as it was.
 
 Only the ring core is drawn. The buffers, dividers, pump, filter and bias
 are schematics with estimated wire loads, and the ring core's extraction is
-of capacitance only, so IR drop on its rails is not in any figure. The
-mismatch rows take their 30 samples at tt, and no mismatch run was made at
-ss or ff (the failure notes give a hand estimate for ss). The lock
-detector's circuit, the logic's flow and the long sweeps are not built.
-The model takes vtune's measured response as vtoi's and leaves vtail's out,
-because the ring's frequency sensitivities that would weight it were not
-measured for the model. The oscillator, phase and pump benches at the
-crossings were not run again after vtoi's compensation changed, which moves
-only its response above DC. The loop bench and the vtoi bench were not run
-at the crossings of typical transistors with worst-case or best-case
+of capacitance only, so IR drop on its rails and straps is not in any
+figure. The mismatch rows take their 30 samples at tt under sign-off, and
+the 200 samples at tt and 30 at ss were run once by hand; no mismatch run was
+made at ff or at the crossings, and no gradient across the ring was
+simulated. The lock detector's circuit, the logic's flow and the long
+sweeps are not built. The model takes vtune's measured response as vtoi's
+and leaves vtail's out, because the ring's frequency sensitivities that
+would weight it were not measured for the model. After the ring was drawn
+with two cells a stage, the crossings (`make crossings`), the operating-point
+sweep, the loop bench at 2.0 and 2.4 GHz and `make loop` were not run
+again, so the tables of those runs above are of the ring with one cell a
+stage and name their commits. The loop bench and the vtoi bench were not
+run at the crossings of typical transistors with worst-case or best-case
 passives.

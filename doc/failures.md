@@ -417,6 +417,63 @@ the planted tail fault's patch no longer applying, because its context held
 the old single pair; the patch was refreshed, and on a patched copy the tail
 margin reads -106 to -251 mV at every corner and temperature.
 
+**I/Q error and duty cycle with no margin.** With two npn13G2 a side in the
+ring and four in each buffer, the sign-off run's worst I/Q sample read
+4.885° and the lowest duty cycle 48.38 % (30 samples at tt). To find where
+the spread came from, benches/mismatch_split.py reran 60 samples of the iq
+bench at tt (seeds 1 to 60, extracted ring of commit 6cf3106) once whole and
+once for each device group with only that group's draws. The kit draws
+every device's mismatch from one stream in instance order, and a device
+with mm_ok=0 shifts every later draw (checked on a two-device deck), so the
+script draws the whole sample and sets the other groups back to nominal
+with `alter`. Each group keeps exactly its draws from the sample, and the
+groups' errors add up to the whole within 0.1° in the worst sample.
+
+| Group | I/Q sigma (°) | Share of variance | Duty sigma, I (%) |
+|---|---|---|---|
+| Whole sample | 1.694 | 1.00 | 0.589 |
+| Ring pairs | 1.363 | 0.65 | 0.503 |
+| Buffer pairs (I and Q) | 0.859 | 0.26 | 0.282 |
+| Buffer resistors and tails | 0.438 | 0.07 | 0.151 |
+| Ring loads (rppd) | 0.408 | 0.06 | 0.150 |
+| Ring load PMOS | 0.201 | 0.01 | 0.066 |
+| Buffers 2 and 4, ring tails, band bank, the rest | under 0.13 each | under 0.01 | under 0.01 |
+
+In the worst sample (24, 4.885°) the ring pairs gave 2.19°, the buffer pairs
+1.95° and the ring loads 0.64°. A fit of each sample's error on its drawn
+areas explains the ring pairs' share to within 0.02°. It comes from each
+stage's offset (the log ratio of its two sides' summed area), mostly of
+stages 2 and 3, which lie between I and Q (9.7 and 7.1° per unit log ratio,
+stages 1 and 4 2.0 and -3.0), while each stage's total area hardly counts.
+These attempts were recorded, 60 samples at tt on the same seeds, on the
+bare schematic of the ring:
+
+| Attempt | Change | I/Q sigma | Worst | Ring pairs | Buffer pairs |
+|---|---|---|---|---|---|
+| 1 | two ring_stage cells a stage (four npn13G2 a side), buffers as before | 1.319° | 3.09° | 0.912° | 0.797° |
+| 2 | attempt 1 and eight npn13G2 a side in every buffer, the same 0.9 mA, wider resistors | 1.193° | 2.87° | 0.936° | 0.727° |
+
+Eight devices a side in the buffers gained less than the expected factor of
+1.4. The same fit on the buffers' areas shows why: besides each buffer's
+offset (8.5° per unit log ratio), the I and Q buffers' total areas set their
+delay difference, and at half the current density a device that sensitivity
+doubled (6.3 to 11.8° per unit log area). Twice the buffer current would win
+it back for 6.5 mW, about 0.05° of sigma, so the buffers keep 0.9 mA.
+The design carries attempt 2, drawn again (two copies of the stage cell at
+each place of the 2 × 2 ring, strapped in parallel). On the extracted ring,
+`make mismatch` gave:
+
+| Run | I/Q worst | I/Q sigma | Duty range | Duty sigma |
+|---|---|---|---|---|
+| 200 samples at tt | 4.060° (sample 123) | 1.242° | 48.73 to 51.39 % | 0.439 % |
+| 30 samples at ss | 3.111° (sample 25) | 1.523° | 48.84 to 51.34 % | 0.497 % |
+
+The ss sigma is 1.23 times the tt one, close to the ratio of absolute
+temperatures (1.28). The tap swing at 2.8 GHz is about 0.69 of the DC swing,
+as four stages at 45° each give, so only a larger DC swing would make the
+edges faster, and the pairs' base-collector forward bias equals that swing
+(0.35 V). It was not raised.
+
 ## vtoi's loops
 
 **The error amplifier's loop at ff.** The vtoi bench breaks each of vtoi's
@@ -469,6 +526,19 @@ at ss, within 0.6 % and 0.9° up to 300 MHz), the -3 dB frequency is about
 fitted tt, ss and ff. The model takes vtune's response alone: the ring's
 frequency sensitivities to vtune and vtail, which would weight the vtail
 response in, were not measured for this (see the open cases).
+
+**Bandwidth at ss with two ring cells a stage.** With twice the gate load on
+vtune and vtail, vtoi's response at ss moved, the loop's phase margin there
+fell to about 60° and the -3 dB frequency rose to 1.79 times the crossover.
+The model bench on the redrawn ring (tt, ss and ff by hand, commit dd16563)
+read bandwidth_high 6.14 MHz at ss with the trim constant of 832 (N = 24 at
+code 14, one above its nominal code). The model's trim study on the same
+fits gives 3.10 to 5.95 MHz for every constant from 813 to 823, 6.14 MHz at
+824 and above, and 3.04 MHz at 812 and below, so the constant moved to 820.
+The margin to 6 MHz is 0.05 MHz, one pump code's step at N = 24 being
+7 %. A faster vtoi (a smaller Miller capacitor, with its own loop margin at
+ff 59.6°) would raise the loop's phase margin and is where more room would
+come from. It was not tried.
 
 ## Operating points
 
@@ -554,14 +624,23 @@ at ff. The div2 bench toggles up to 10 GHz at ff, so the margin is in the
 divider, not in the plan's 5.5 GHz figure.
 
 
-**I/Q error and duty cycle under mismatch away from tt.** The mismatch rows
-run their 30 samples at tt only. The spread comes mostly from npn13G2 area
-offsets, whose voltage grows with absolute temperature, so scaled by hand
-from the tt figures the worst I/Q sample would read about 5° and the duty
-cycle about 48.1 % at ss. A 30-sample run at ss was not made in this
-release.
+**2.8 GHz at ss in the fastest band.** On the extracted ring 2.8 GHz at ss
+falls in band 0 near 0.85 V, so no faster band is left. The band still tunes
+about ±10 % around vmid. With two cells a stage and the larger buffers the
+highest frequency at ss is 3.109 GHz against the 2.9 GHz limit (3.173 GHz
+before, oscillator bench at ss by hand on commit dd16563's extraction).
 
-**2.8 GHz at ss in the fastest band.** On the extracted ring, with the larger
-buffers, 2.8 GHz at ss falls in band 0 near 0.85 V, so no faster band is
-left. The band still tunes about ±10 % around vmid, and the highest
-frequency at ss is 3.17 GHz against the 2.9 GHz limit.
+**The pump bench on the bare schematic.** In the schematic run of the
+ring-dependent rows (commit dd16563, by hand) the pump bench at ss stopped
+in its band search at band 3, where ngspice warned of a singular matrix at
+buffer 2's top node before gmin stepping found the operating point. The
+bench counts any such warning as a failure, so that run gave no spur. On
+the extracted ring the same bench read -72.0 dBc. The warning was not
+traced.
+
+**A gradient across the ring's columns.** Stages 1 and 4 sit in the left
+column and stages 2 and 3 in the right, as in the first drawing, so a linear
+gradient across the columns adds straight to the quadrature error (some
+0.2° for a 0.5 % step of the loads). The kit's mismatch models hold no
+gradient, and no gradient run or resistance extraction was made. Placing
+each stage's two cells in both columns would cancel it.
