@@ -37,7 +37,9 @@ Xbuf outp outn bufp bufn ibbuf vdda 0 cmlbuf
 .nodeset v(xdrv.xqp1.t)=0 v(xdrv.xqp2.t)=0 v(xdrv.xqn1.t)=0 v(xdrv.xqn2.t)=0 v(xdut.xqp1.t)=0
 + v(xdut.xqp2.t)=0 v(xdut.xqn1.t)=0 v(xdut.xqn2.t)=0 v(xnext.xqp1.t)=0 v(xnext.xqp2.t)=0
 + v(xnext.xqn1.t)=0 v(xnext.xqn2.t)=0 v(xbuf.xqp1.t)=0 v(xbuf.xqp2.t)=0 v(xbuf.xqp3.t)=0
-+ v(xbuf.xqp4.t)=0 v(xbuf.xqn1.t)=0 v(xbuf.xqn2.t)=0 v(xbuf.xqn3.t)=0 v(xbuf.xqn4.t)=0
++ v(xbuf.xqp4.t)=0 v(xbuf.xqp5.t)=0 v(xbuf.xqp6.t)=0 v(xbuf.xqp7.t)=0 v(xbuf.xqp8.t)=0
++ v(xbuf.xqn1.t)=0 v(xbuf.xqn2.t)=0 v(xbuf.xqn3.t)=0 v(xbuf.xqn4.t)=0 v(xbuf.xqn5.t)=0
++ v(xbuf.xqn6.t)=0 v(xbuf.xqn7.t)=0 v(xbuf.xqn8.t)=0
 
 .save v(inp) v(inn) v(outp) v(outn) v(xdut.tail) @n.xdut.xmtail.nsg13_hv_nmos[vdss]
 + @n.xdut.xmtail.nsg13_hv_nmos[ids]

@@ -464,14 +464,14 @@ and where it came from.
        and phase margin rows.
      - vtoi_margin, bandwidth_low, bandwidth_high and phase_margin at tt, ss
        and ff.
-     - Run in the sign-off run of commit {COMMIT}: {VTOI}; bandwidth {BW}; phase margin at least {PM}. The crossings were not run.
+     - Run in the sign-off run of commit 6f3d646: vtoi's least loop margin 69.2, 72.2 and 59.6° at tt, ss and ff. With the trim constant of 832 the model read 6.14 MHz at ss, so the constant moved to 820 (failure notes), and the run gives 3.10 to 5.95 MHz and a phase margin of at least 60.0°. The crossings were not run.
    * - DR43
      - The ring has twice the devices and extracted nodes, so every bench
        that simulates it costs more, and the CI budget was not measured.
      - medium
      - Measure every bench's CPU time on an idle machine.
      - The CPU time each bench prints in the idle CI run.
-     - Measured in the CI run of commit {COMMIT} (datasheet, CPU time): {CPU}.
+     - Measured, and over the aim. In the CI run of commit 6f3d646 the loop bench took 18.0 to 21.4 CPU-minutes a corner, the model bench 8.9 to 22.2 and the oscillator bench 6.1 to 18.4, and the whole run about 52 minutes against about 30 (datasheet, CPU time). A cheaper fit at ss or a filter fault on a cheaper bench was not done.
    * - DR44
      - The iq bench timed rising edges only, and a pair's offset moves the
        rising and falling crossings apart, while the strobe uses both edges.
@@ -504,14 +504,14 @@ and where it came from.
      - low
      - Measure power at tt in lock.
      - power at tt.
-     - {POWER}
+     - Measured: 21.4 mW at tt in the sign-off run of commit 6f3d646 (18.2 mW with one cell a stage).
    * - DR48
      - The jitter estimate and the spur were not rerun after the ring's
        current and gain changed.
      - low
      - Refit the ring's noise and sensitivity and rerun the spur at ss.
      - jitter and reference_spur in the sign-off run.
-     - {JITTER}
+     - Run in the sign-off run of commit 6f3d646: the jitter estimate reads 2.65, 2.99 and 2.43 ps at tt, ss and ff (3.64, 4.04 and 3.37 ps before), and the spur at ss -72.0 dBc (-85.0 dBc before), with 207 µV of 100 MHz ripple against 23 µV, because the loop now locks in band 0 at 0.93 V.
    * - DR49
      - Stages 1 and 4 sit in one column and 2 and 3 in the other, so a
        linear gradient across the columns adds straight to t2 + t3 - t1 - t4
@@ -531,4 +531,4 @@ and where it came from.
        caught.
      - range_low, range_high, band_overlap, lock_time and the faults in the
        sign-off run.
-     - {BANDS}
+     - Run in the sign-off run of commit 6f3d646: lowest frequency 1.481 GHz at ff, highest 3.109 GHz at ss, least overlap 1.947, lock from enable at most 10.68 µs. In that run the ring tail fault was not caught, because the ringcell deck started only four of the buffer's eight thermal nodes a side at zero rise and found no operating point at tt and 110 °C on the faulted copy. The deck now names all sixteen, and on the faulted copies both ring faults are caught at every corner and temperature (by hand).

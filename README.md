@@ -4,8 +4,9 @@ Tekquad is the clock PLL of a DRAM interface on IHP SG13G2. It multiplies a
 100 MHz reference by 20, 24 or 28 to 2.0, 2.4 or 2.8 GHz and drives four
 quadrature phases to the strobe path. The oscillator is a four-stage
 differential CML ring of npn13G2 pairs with rppd loads, each load shunted by
-a triode sg13_hv PMOS. The taps of stages 1 and 3 give I and Q directly, so
-there is no separate phase generator. A V-to-I converts the control voltage
+a triode sg13_hv PMOS. Each stage is two identical cells in parallel, so
+the pairs' offsets average over four devices a side. The taps of stages 1
+and 3 give I and Q directly, so there is no separate phase generator. A V-to-I converts the control voltage
 into the load conductance and scales the tail current with it, so the swing
 holds while the frequency tunes. A 4-bit cap_cmim bank in every stage sets
 the band.
@@ -27,49 +28,51 @@ netlist (capacitance only); the other blocks are schematics with estimated
 wire loads. Model figures come from the loop model fitted to those blocks at
 the three corners of the limits file. The table is sign-off's own, from CI's
 run of `signoff run signoff/tekquad.toml` and `signoff run
-signoff/ring_core.toml` in a clean clone of commit c2c4a1b on an otherwise
-idle machine; the worst corner is given. After that commit only the
-documents changed. Jitter is an estimate from simulated sensitivities and
+signoff/ring_core.toml` in a clean clone of commit 6f3d646 on an otherwise
+idle machine; the worst corner is given. The commit after it only mends the ringcell deck (below) and the documents. Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output range, lowest | at most 1.9 GHz | 1.514 GHz | ff | extracted ring, oscillator bench |
-| Output range, highest | at least 2.9 GHz | 3.173 GHz | ss | extracted ring, oscillator bench |
-| Band overlap, share of spacing | at least 0.2 | 1.851 | ff | extracted ring, oscillator bench |
-| Ring cell DC gain | at least 1.41 | 4.127 | ss, 110 °C | schematic, ringcell deck |
+| Output range, lowest | at most 1.9 GHz | 1.481 GHz | ff | extracted ring, oscillator bench |
+| Output range, highest | at least 2.9 GHz | 3.109 GHz | ss | extracted ring, oscillator bench |
+| Band overlap, share of spacing | at least 0.2 | 1.947 | tt | extracted ring, oscillator bench |
+| Ring cell DC gain | at least 1.41 | 4.125 | ss, 110 °C | schematic, ringcell deck |
 | Ring cell tail margin | at least 0 mV | 438.8 mV | ss, -40 °C | schematic, ringcell deck |
-| Quadrature, ring core alone | at most 1° | 0.032° | ff | extracted ring, ringosc bench |
-| vtoi's least loop margin (the project's own row) | at least 45° | 57.5° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
-| Bandwidth after trim, least over N | at least 3 MHz | 3.151 MHz | tt | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.788 MHz | ss | model, worst trim combination |
-| Phase margin after trim | at least 55° | 63.1° | ss | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.38 µs | ss | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 4.04 ps | ss | model, ring impulse sensitivity and .noise |
-| Jitter, stretch (estimate) | under 5 ps rms | 4.04 ps | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -85.0 dBc | ss | extracted ring's gain, pump bench |
-| I/Q phase error, 30 samples | under 5° | 4.885° | tt, sample 24 | extracted ring, iq bench |
-| Duty cycle | 48 to 52 % | 49.990 % | ff | extracted ring, buffer bench |
-| Duty cycle, 30 samples | 48 to 52 % | 48.38 % | tt, sample 24 | extracted ring, buffer bench |
-| Lock on transistors, typical | at most 50 ps | 7.7 ps | tt | extracted ring, settling run |
-| Lock on transistors, every corner | at most 50 ps | 21.7 ps | ss | extracted ring, settling run |
+| Quadrature, ring core alone | at most 1° | 0.023° | tt | extracted ring, ringosc bench |
+| vtoi's least loop margin (the project's own row) | at least 45° | 59.6° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
+| Bandwidth after trim, least over N | at least 3 MHz | 3.102 MHz | ss | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.954 MHz | ss | model, worst trim combination |
+| Phase margin after trim | at least 55° | 60.0° | ss | model, worst trim combination |
+| Lock from enable, with search and trim | at most 15 µs | 10.68 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 2.99 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 2.99 ps | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -72.0 dBc | ss | extracted ring's gain, pump bench |
+| I/Q phase error, 30 samples | under 5° | 2.621° | tt, sample 10 | extracted ring, iq bench |
+| Duty cycle | 48 to 52 % | 49.994 % | ff | extracted ring, buffer bench |
+| Duty cycle, 30 samples | 48 to 52 % | 51.07 % | tt, sample 10 | extracted ring, buffer bench |
+| Lock on transistors, typical | at most 50 ps | 1.2 ps | tt | extracted ring, settling run |
+| Lock on transistors, every corner | at most 50 ps | 17.5 ps | ss | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 98.2 % | tt | extracted ring, ten transistor cycles |
-| Model against transistors | at most 20 % | 10.6 % | ss | model and both loop runs |
-| Power | at most 30 mW | 18.2 mW | tt | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed | at least 0 % | 98.8 % | ff | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 9.7 % | tt | model and both loop runs |
+| Power | at most 30 mW | 21.4 mW | tt | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  | pll_ctrl in Icarus under cocotb |
 | Outputs unknown after reset | 0 | 0 |  | pll_ctrl in Icarus, reset test |
 | Route and slack | | not built | | on signoff/pending |
 
-`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`: every row that
-is built is met at every corner, and only the flow's route and slack rows
-fail, which signoff/pending lists because the flow is not built. The faults
-check caught all four planted faults (the ring load and tail slips, the
-loop filter slip and the logic slip). `signoff run signoff/ring_core.toml`
-ended `SIGNOFF PASS`: DRC clean, LVS matched (148 devices), the quadrature
-row met and the layout fault caught. The whole CI run took 29.2 minutes and
-115 CPU-minutes on 8 cores.
+In that run every row that is built was met at every corner, and only the
+flow's route and slack rows failed, which signoff/pending lists because the
+flow is not built. The faults check caught three of the four planted
+faults: on the ring tail fault's copy the ringcell deck found no operating
+point at tt and 110 °C, because its start of the thermal nodes still named
+four of the buffer's eight devices a side, so that run ended `SIGNOFF FAIL`.
+The deck was mended in the next commit, whose CI run is given in the
+datasheet. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC
+clean, LVS matched (280 devices), the quadrature row met and the layout
+fault caught. The whole CI run took about 52 minutes on 8 cores, over the
+aim of about 30 (datasheet, CPU time).
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

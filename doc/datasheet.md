@@ -46,73 +46,80 @@ phase noise are estimates from simulated sensitivities and device noise.
 
 Every figure below comes from the sign-off run (`signoff run
 signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) of commit
-c2c4a1b in a clean clone, made by CI's own command on an otherwise idle
+6f3d646 in a clean clone, made by CI's own command on an otherwise idle
 machine. Measured figures come from the extracted ring with
 the other blocks' schematics, model figures from the loop model fitted to
 them at that corner. The ringcell rows come from the ring stage's schematic.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest output frequency, any band (GHz) | at most 1.9 | 1.196 | 0.953 | 1.514 | extracted ring, oscillator bench |
-| Highest output frequency, any band (GHz) | at least 2.9 | 4.162 | 3.173 | 5.405 | extracted ring, oscillator bench |
-| Adjacent band overlap, share of spacing | at least 0.2 | 1.869 | 1.981 | 1.851 | extracted ring, oscillator bench |
-| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.19 | 6.05 / 4.13 | 6.30 / 4.24 | schematic, ringcell deck |
+| Lowest output frequency, any band (GHz) | at most 1.9 | 1.173 | 0.935 | 1.481 | extracted ring, oscillator bench |
+| Highest output frequency, any band (GHz) | at least 2.9 | 4.031 | 3.109 | 5.181 | extracted ring, oscillator bench |
+| Adjacent band overlap, share of spacing | at least 0.2 | 1.947 | 2.036 | 1.955 | extracted ring, oscillator bench |
+| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.18 | 6.05 / 4.12 | 6.30 / 4.24 | schematic, ringcell deck |
 | Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
-| Quadrature, ring core alone (°) | at most 1 | 0.018 | 0.001 | 0.032 | extracted ring, ringosc bench |
-| vtoi's least loop margin (°), the project's own row | at least 45 | 60.8 | 65.5 | 57.5 | schematic of bias and vtoi, extracted ring, vtoi bench |
-| Bandwidth after trim, least over N (MHz) | at least 3 | 3.151 | 3.165 | 3.299 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.205 | 5.788 | 5.073 | model, worst trim combination |
-| Phase margin after trim, least over N (°) | at least 55 | 66.8 | 63.1 | 64.7 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.88 | 10.38 | 9.73 | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 3.64 | 4.04 | 3.37 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss |  | -85.0 |  | extracted ring's gain, pump bench |
-| I/Q phase error, worst of 30 samples (°) | under 5 | 4.885 |  |  | extracted ring, iq bench |
-| Duty cycle (%) | 48 to 52 | 49.992 | 50.005 | 49.990 | extracted ring, buffer bench |
-| Duty cycle, 30 samples (%) | 48 to 52 | 48.38 to 51.29 |  |  | extracted ring, buffer bench |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 7.7 | 21.7 | 6.7 | extracted ring, settling run |
+| Quadrature, ring core alone (°) | at most 1 | 0.023 | 0.012 | 0.011 | extracted ring, ringosc bench |
+| vtoi's least loop margin (°), the project's own row | at least 45 | 69.2 | 72.2 | 59.6 | schematic of bias and vtoi, extracted ring, vtoi bench |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.175 | 3.102 | 3.218 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.240 | 5.954 | 5.081 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 65.2 | 60.0 | 63.1 | model, worst trim combination |
+| Lock from enable (µs) | at most 15 | 9.95 | 10.68 | 9.64 | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 2.65 | 2.99 | 2.43 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss |  | -72.0 |  | extracted ring's gain, pump bench |
+| I/Q phase error, worst of 30 samples (°) | under 5 | 2.621 |  |  | extracted ring, iq bench |
+| Duty cycle (%) | 48 to 52 | 49.999 | 50.005 | 49.994 | extracted ring, buffer bench |
+| Duty cycle, 30 samples (%) | 48 to 52 | 49.01 to 51.07 |  |  | extracted ring, buffer bench |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 1.2 | 17.5 | 6.0 | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 98.2 | 129.4 | 105.0 | extracted ring, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 5.5 | 10.6 | 6.2 | model and both loop runs |
-| Power (mW) | at most 30, at tt | 18.2 |  |  | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed (%) | at least 0 | 111.6 | 120.5 | 98.8 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 9.7 | 8.0 | 4.1 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 21.4 |  |  | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  |  | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
 | Outputs unknown after reset | 0 | 0 |  |  | pll_ctrl in Icarus, the reset test in the logic bench |
-| ring_core area (µm²) | reported | 12075 |  |  | extracted layout |
+| ring_core area (µm²) | reported | 24386 |  |  | extracted layout |
 
 The step removed is net of the open-loop drift that each run's measured
 starting error gives, so a loop that also pulls in that drift reads over
 100 %. The flow's route and slack rows are not measured yet.
 
-`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`. Every row that is
-built is met at every corner, and only the flow's route and slack rows fail,
-which signoff/pending lists because the flow is not built. The faults check
-caught all four planted faults. `signoff run signoff/ring_core.toml` ended
-`SIGNOFF PASS`, with DRC clean, LVS matched and the layout fault caught.
+In that run every row that is built was met at every corner, and only the
+flow's route and slack rows failed, which signoff/pending lists because the
+flow is not built. The faults check caught three of the four planted
+faults, and `signoff run signoff/tekquad.toml` ended `SIGNOFF FAIL`: on the
+ring tail fault's copy the ringcell deck found no operating point at tt and
+110 °C (failure notes). `signoff run signoff/ring_core.toml` ended `SIGNOFF
+PASS`, with DRC clean, LVS matched and the layout fault caught. The next
+commit mends the ringcell deck; its CI run is to be read in the next
+commit's notes.
 
 ## CPU time
 
-The CI run of commit c2c4a1b took 29.2 minutes and 115 CPU-minutes on an
-otherwise idle 8-core machine. Each bench prints its own CPU time, and the
-table gives them against the plan's budget.
+Each bench prints its own CPU time. The table gives them from the CI run of
+commit 6f3d646 on an otherwise idle 8-core machine, against the plan's
+budget.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 12.8 | 14.3 | 15.6 | 25 a corner |
-| model (CPU-minutes) | 5.1 | 10.3 | 6.4 | 6 a corner |
-| vco (CPU-minutes) | 3.2 | 8.3 | 4.0 | 6 a corner |
-| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 26 | 34 | 34 | |
-| pump (CPU-minutes) | | 0.8 | | |
-| iq, 30 samples (CPU-seconds, worst sample) | 7.2 | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run) | 7.7 | | | 20 a sample |
-| ringcell, six points (CPU-seconds, ngspice's analysis time, all) | 27 | | | 6 minutes with pump and ringosc |
-| logic bench and reset test (CPU-seconds) | 10.2 | | | 3 minutes |
+| loop (CPU-minutes) | 18.0 | 20.5 | 21.4 | 25 a corner |
+| model (CPU-minutes) | 8.9 | 22.2 | 11.6 | 6 a corner |
+| vco (CPU-minutes) | 6.1 | 18.4 | 8.0 | 6 a corner |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 45 | 48 | 66 | |
+| pump (CPU-minutes) | | 1.7 | | |
+| iq, 30 samples (CPU-seconds, worst sample) | 19.2 | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run) | 23.4 | | | 20 a sample |
+| ringcell, six points (CPU-seconds, ngspice's analysis time, all) | 37 | | | 6 minutes with pump and ringosc |
+| ringosc (CPU-seconds a corner) | 7.9 to 9.7 | | | |
+| logic bench and reset test (CPU-seconds) | 7.9 | | | 3 minutes |
 
-pytest took 85 seconds and the faults check 721 seconds of wall time. The
-model bench at ss is over its budget, because device evaluation at 110 °C
-costs about twice as much as at 27 °C, and so is the oscillator bench at ss.
-The CI run of commit 0939197, in which the loop bench ran the whole transistor
-loop at tt beside the ten cycles, took 50.1 minutes and 140 CPU-minutes, and
-the whole loop alone 31.9 minutes of wall time. CPU times of the same bench
-have moved by up to about 50 % between two idle runs, so read them as rough.
+In that run pytest took 103 seconds, the spec checks 1552 seconds and the
+faults check 1335 seconds of wall time, and the whole run about 52 minutes,
+against the aim of about 30. With two ring cells a stage and eight devices a
+side in the buffers every bench that simulates the ring costs 1.4 to 2.2
+times as much as with one cell (the CI run of commit c2c4a1b took 29.2
+minutes and 115 CPU-minutes). The model bench at ss, whose fit sweeps all
+sixteen bands at 110 °C, sets the length of both the spec checks and the
+faults check, since the loop filter's planted fault runs the model bench
+again at every corner. The CI run of the next commit, which mends the ringcell deck, is given at the end of the Results section.
 
 ## Ring core layout
 
@@ -136,7 +143,7 @@ level shifters sit on the left beside the supply and bias lines.
 | Wiring capacitance (fF) | 2029 | same run |
 | Wiring on each output, o1p to o4n (fF) | 40.28, 40.34, 40.59, 40.43, 40.45, 40.32, 40.42, 40.57 (spread 0.31) | layout/net_caps.py on sign-off's extraction of the same layout |
 | DRC errors, LVS | 0, match (280 devices) | same run |
-| Quadrature error, ring core alone (°), tt / ss / ff | {RINGOSC} | {RINGOSC_RUN} |
+| Quadrature error, ring core alone (°), tt / ss / ff | 0.023 / 0.012 / 0.011 | `signoff run signoff/ring_core.toml` in the CI run of commit 6f3d646, extracted layout |
 
 The first drawing, with one stage cell a stage, had 12075 µm², about 16 fF
 on each output and 148 devices. Each output's wiring now holds some 5 fF of
@@ -170,41 +177,43 @@ bench makes the estimate at its corner in three parts:
    The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
    which is an assumption, not a measurement.
 
-In the sign-off run of commit c2c4a1b, with vtoi's present compensation, its
-measured response in the model and the trim constant of 832, the integrated
-estimate reads 3.64, 4.04 and 3.37 ps at tt, ss and ff, and at ss vtoi gives
-4.7 % of the variance (0.87 ps alone). The tables below are from the sign-off
-run of commit b7eee56, before those changes, and were not made again.
-
-Jitter estimate from the sign-off run of commit b7eee56 (model fitted to the
-extracted ring and the block schematics), at 2.8 GHz from 10 kHz to 50 MHz:
+Jitter estimate from the sign-off run of commit 6f3d646 (model fitted to the
+extracted ring with two cells a stage and the block schematics), at 2.8 GHz
+from 10 kHz to 50 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Integrated jitter, estimate (ps rms) | 3.67 | 3.94 | 3.44 |
-| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -107.3, -95.1, -103.2 | -104.6, -94.5, -102.4 | -111.4, -97.2, -103.7 |
-| Ring impulse sensitivity, rms and dc | 0.463, 0.011 | 0.479, 0.031 | 0.487, 0.003 |
-| qmax, node capacitance times swing (fC) | 24.6 | 23.7 | 26.3 |
+| Integrated jitter, estimate (ps rms) | 2.65 | 2.99 | 2.43 |
+| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -110.1, -98.1, -105.8 | -106.0, -96.6, -105.2 | -113.2, -99.9, -106.9 |
 
 Each source's share of the jitter variance, and the jitter it gives alone
 (ps rms), in the same run:
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring npn13G2 pairs | 28.2 %, 1.95 | 25.7 %, 1.99 | 30.3 %, 1.89 |
-| Ring tails | 23.5 %, 1.78 | 24.0 %, 1.93 | 23.1 %, 1.65 |
-| Ring rppd loads | 16.9 %, 1.51 | 21.6 %, 1.83 | 14.9 %, 1.33 |
-| Ring load PMOS | 15.9 %, 1.47 | 17.8 %, 1.66 | 13.1 %, 1.24 |
-| vtoi, through vtune and vtail | 6.8 %, 0.96 | 4.6 %, 0.85 | 7.7 %, 0.95 |
-| Bias block, through vtoi | 3.8 %, 0.71 | 1.0 %, 0.39 | 7.7 %, 0.96 |
-| Ring band bank | 2.5 %, 0.58 | 0.9 %, 0.38 | 1.7 %, 0.45 |
-| Pump, bias through the pump, filter resistor | 1.4 % | 2.6 % | 0.9 % |
-| Reference, assumed -150 dBc/Hz floor | 0.3 %, 0.19 | 0.2 %, 0.19 | 0.3 %, 0.20 |
+| Ring npn13G2 pairs | 27.4 %, 1.39 | 25.1 %, 1.50 | 30.1 %, 1.33 |
+| Ring tails | 24.4 %, 1.31 | 23.4 %, 1.45 | 21.3 %, 1.12 |
+| Ring rppd loads | 19.3 %, 1.16 | 20.9 %, 1.37 | 14.9 %, 0.94 |
+| Ring load PMOS | 15.6 %, 1.04 | 18.0 %, 1.27 | 14.0 %, 0.91 |
+| vtoi, through vtune and vtail | 3.7 %, 0.51 | 3.2 %, 0.54 | 5.2 %, 0.55 |
+| Bias block, through vtoi | 2.7 %, 0.44 | 1.5 %, 0.36 | 10.0 %, 0.77 |
+| Ring band bank | 2.2 %, 0.39 | 0.9 %, 0.28 | 1.7 %, 0.32 |
+| Pump | 1.5 %, 0.33 | 2.7 %, 0.49 | 0.7 %, 0.21 |
+| Filter resistor | 1.1 %, 0.27 | 1.3 %, 0.34 | 0.6 %, 0.19 |
+| Buffer inputs on the ring | 1.0 %, 0.26 | 1.7 %, 0.39 | 0.5 %, 0.17 |
+| Bias block, through the pump | 0.6 %, 0.21 | 1.1 %, 0.31 | 0.3 %, 0.14 |
+| Reference, assumed -150 dBc/Hz floor | 0.5 %, 0.19 | 0.4 %, 0.19 | 0.7 %, 0.20 |
 | PFD, dividers and buffers | under 0.1 % | under 0.1 % | under 0.1 % |
 
-The ring's own devices make some 85 % of the variance, so more ring current
-or longer flicker devices are where a lower figure would come from. The
-stretch row (5 ps) is met at every corner.
+With one ring cell a stage the same estimate read 3.64, 4.04 and 3.37 ps
+(sign-off run of commit c2c4a1b), with the ring pairs alone at 1.95, 1.99 and
+1.89 ps (commit b7eee56). Twice the ring current at the same swing lowers
+each ring device group's share alone by about 1.4 times, as the doubled
+charge a node predicts. The ring's own devices still make some 87 % of the
+variance, so more ring current or longer flicker devices are where a lower
+figure would come from. The stretch row (5 ps) is met at every corner. The
+plot below and the others in this datasheet come from the same run (`make
+plots`).
 
 ![Phase noise by source at tt](plots/phase_noise.png)
 
@@ -246,66 +255,60 @@ charge a cycle is zero, and the 100 MHz part of vctrl's ripple, times the
 ring's measured gain at 2.8 GHz and vtoi's measured gain at 100 MHz, gives
 the spur by narrowband FM.
 
-Figures of the same sign-off run (extracted ring):
+Figures of the sign-off run of commit 6f3d646 (extracted ring):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| I/Q phase error, no mismatch (°) | 0.015 | 0.003 | 0.037 |
-| I/Q phase error, worst of 30 samples (°) | 4.885 (sample 24) | | |
-| Duty cycle, no mismatch (%) | 49.992 | 50.006 | 49.990 |
-| Duty cycle, 30 samples (%) | 48.38 to 51.29 | | |
-| Reference spur (dBc) | | -83.0 | |
-| vctrl ripple at 100 MHz, peak (µV) | | 23.4 | |
-| Static offset in lock (ps), ring gain (MHz/V), with vtoi at 100 MHz | | +1.3, 823, 608 | |
+| I/Q phase error, worst of 30 samples (°) | 2.621 (sample 10) | | |
+| Duty cycle, no mismatch (%) | 49.999 | 50.005 | 49.994 |
+| Duty cycle, 30 samples (%) | 49.01 to 51.07 | | |
+| Reference spur (dBc) | | -72.0 | |
+| vctrl ripple at 100 MHz, peak (µV) | | 206.6 | |
+| Static offset in lock (ps), ring gain (MHz/V), with vtoi at 100 MHz | | +7.3, 817, 242 | |
 
-Sign-off runs the iq bench only with mismatch, so the row without mismatch
-comes from a hand run of the same bench on the extracted ring (`signoff sim
-signoff/tekquad.toml iq --samples 0`, commit b7eee56).
+Sign-off runs the iq bench only with mismatch. The ripple is some nine times
+that of the ring with one cell a stage (23 µV), because the loop now locks
+in band 0 at 0.93 V at ss, where the static offset and the pump's charge
+differ; the spur keeps 40 dB of margin. Why the offset grew from 1.3 to
+7.3 ps was not traced.
 
 ## Schematic against extracted ring
 
 Every ring-dependent row was run on the bare schematic of the current design
 and on its extracted ring. The bare schematic is the ring without wiring,
-with the other blocks and their estimated wire loads, run by hand with
-`signoff sim signoff/tekquad.toml BENCH --schematic` (and `signoff sim
-signoff/ring_core.toml ringosc --schematic`). The loop, model, vco, iq and
-buffer runs at tt were made on commit bd4bceb, whose circuits are those of
-this release. The pump, ringosc and remaining buffer runs were made later on
-the work that became commit b7eee56, with the pump bench's charge reading
-already mended. The extracted column is the sign-off
-run of commit b7eee56. The first column is the previous design (one npn13G2
-a side, 15 fF a node, 8 fF of estimated wire a node, one device a side in
-each buffer), from the sign-off run of commit 8500805.
+with the other blocks and their estimated wire loads, run by hand on commit
+dd16563 with `signoff sim signoff/tekquad.toml vco iq buffer pump loop model
+--schematic`, the vtoi bench and `signoff sim signoff/ring_core.toml ringosc
+--schematic`, with the trim constant of 832 and the iq bench timing both
+edges. The extracted column is the sign-off run of commit 6f3d646 (trim
+constant 820), and the first column the sign-off run of commit c2c4a1b, with
+one ring_stage cell a stage and four devices a side in each buffer.
 
-| Row | Previous design, schematic with estimated wire | Current design, bare schematic | Current design, extracted ring |
+| Row | One cell a stage, extracted ring | Two cells a stage, bare schematic | Two cells a stage, extracted ring |
 |---|---|---|---|
-| Highest frequency at ss (GHz) | 3.441 | 3.757 | 3.173 |
-| Lowest frequency at ff (GHz) | 1.584 | 1.615 | 1.514 |
-| Band overlap, least | 1.626 | 1.601 (ff) | 1.851 (ff) |
-| Band and preset vctrl for 2.8 GHz at tt | | 5, 0.785 V | 4, 0.981 V |
-| Quadrature of the ring core, worst (°) | not built | 0.013 (ss) | 0.032 (ff) |
-| I/Q error, worst of 30 samples at tt (°) | 9.50 (first bench run, by hand) | 3.903 (sample 16) | 4.885 (sample 24) |
-| Duty cycle, 30 samples at tt (%) | 46.63 to 52.38 (same) | 48.50 to 51.41 | 48.38 to 51.29 |
-| Duty cycle, no mismatch, worst (%) | not built | 49.991 (ff) | 49.990 (ff) |
-| Reference spur at ss (dBc) | not built | -61.7 | -83.0 |
-| Jitter, estimate, worst (ps) | not built | 4.70 (ss) | 3.94 (ss) |
-| Bandwidth after trim, least and greatest (MHz) | 3.193, 5.675 | 3.184, 5.635 | 3.209, 5.890 |
-| Phase margin after trim, least (°) | 63.1 | 63.2 (ff) | 62.5 (ss) |
-| Lock from enable, greatest (µs) | 10.29 | 10.20 | 10.36 |
-| Lock on transistors, every corner (ps) | 33.1 (ss) | 26.7 (ss) | 21.7 (ss) |
-| Model against transistors (%) | 10.1 (ff) | 5.3 (ss) | 6.5 (ff) |
-| Power at tt (mW) | 17.9 | 17.9 | 18.2 |
+| Highest frequency at ss (GHz) | 3.173 | 4.041 | 3.109 |
+| Lowest frequency at ff (GHz) | 1.514 | 1.642 | 1.481 |
+| Band overlap, least | 1.851 (ff) | 1.496 (ff) | 1.947 (tt) |
+| Quadrature of the ring core, worst (°) | 0.032 (ff) | 0.025 (ff) | 0.023 (tt) |
+| I/Q error, worst of 30 samples at tt (°) | 4.885 (sample 24, rising edges) | 3.177 (sample 16) | 2.621 (sample 10) |
+| Duty cycle, 30 samples at tt (%) | 48.38 to 51.29 | 48.83 to 50.99 | 49.01 to 51.07 |
+| Duty cycle, no mismatch, worst (%) | 49.990 (ff) | 49.991 (ff) | 49.994 (ff) |
+| Reference spur at ss (dBc) | -85.0 | no figure (failure notes) | -72.0 |
+| Jitter, estimate, worst (ps) | 4.04 (ss) | 3.64 (ss) | 2.99 (ss) |
+| Bandwidth after trim, least and greatest (MHz) | 3.151, 5.788 | 3.119, 6.021 | 3.102, 5.954 |
+| Phase margin after trim, least (°) | 63.1 (ss) | 61.5 (ss) | 60.0 (ss) |
+| Lock from enable, greatest (µs) | 10.38 | 10.19 | 10.68 |
+| Lock on transistors, every corner (ps) | 21.7 (ss) | 24.6 (ss) | 17.5 (ss) |
+| Model against transistors (%) | 10.6 (ss) | 10.7 (ss) | 9.7 (tt) |
+| vtoi's least loop margin (°) | 57.5 (ff) | 59.6 (ff) | 59.6 (ff) |
+| Power at tt (mW) | 18.2 | 22.0 | 21.4 |
 
-The extracted ring's highest frequency at ss is 0.84 of its bare
-schematic's, because the wiring is short and evenly shared. The bare
-schematic therefore makes 2.8 GHz in slower bands (5 at tt and 2 at ss,
-where the extracted ring uses 4 and 0), and most of its other differences
-follow from that. Its jitter estimate is higher at ss (4.70 ps against
-3.94 ps), where its ring tails and pairs give 2.45 and 2.30 ps alone
-against 1.93 and 1.99 ps on the extracted ring. Why they differ by that much
-was not traced. The spur differs because the band and vctrl differ: the bare
-schematic locks with a larger static offset and ripple (215 µV against
-23 µV at 100 MHz).
+The extracted ring's highest frequency at ss is 0.77 of its bare
+schematic's, because each output carries some 40 fF of wiring and straps.
+The bare schematic therefore makes 2.8 GHz in slower bands, and most of its
+other differences follow from that. Its greatest -3 dB frequency at ss read
+6.02 MHz with the trim constant of 832, which the extracted ring's fit moved
+to 820.
 
 ## Loop verification
 
@@ -364,25 +367,25 @@ cycles in the ten cycles), and no gmin or source stepping failure in its
 log.
 
 Figures of the loop bench at 2.8 GHz in the sign-off run of commit
-c2c4a1b (extracted ring, the other blocks' schematics):
+6f3d646 (extracted ring, the other blocks' schematics):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 4, 14, 0.9816 | 0, 15, 0.8567 | 7, 13, 0.7581 |
-| Settled ring against the parabola at the first preset (%) | -0.055 | -0.210 | +0.085 |
-| Fitted pump current at that code (µA) | 232.2 | 175.9 | 313.4 |
+| Band, pump code, preset vctrl (V) | 3, 13, 0.7247 | 0, 15, 0.9319 | 7, 13, 0.8505 |
+| Settled ring against the parabola at the first preset (%) | -0.099 | -0.205 | +0.084 |
+| Fitted pump current at that code (µA) | 215.7 | 175.9 | 313.4 |
 | Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
-| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 84.8, 534 | 45.7, 736 | 529.3, 394 |
-| fdiv rise, 20 to 80 % (ps) | 27.0 | 37.8 | 19.6 |
-| Pump charge at zero phase error, open run (fC a cycle) | -2.42 | +1.20 | -3.13 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 974.8, -55.7, -129.7, -77.7, -36.8, -15.7, -3.2, 2.6, 5.2, 6.8, 7.7 | 974.7, -78.1, -118.1, -79.8, -58.7, -43.7, -33.7, -27.4, -22.1, -18.2, -15.3 | 972.7, -116.2, -146.1, -54.0, -9.0, 4.9, 6.6, 6.7, 6.7, 6.6, 6.6 |
-| Model against the settling run (% of the step) | 5.46 | 5.71 | 3.85 |
-| Ring's start error at each pre-roll (mV of vctrl) | -0.16 | -0.14 | -0.12 |
-| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, +3.8 | 1, +1.3 | 1, +1.4 |
-| Ten transistor cycles, error at each edge (ps) | 74.7, 68.5, 56.8, 44.9, 34.7, 26.3, 19.9, 14.9, 11.1, 8.4, 6.3 | 75.4, 72.1, 59.9, 44.7, 29.5, 15.9, 4.6, -4.2, -10.7, -15.2, -18.2 | 73.7, 59.4, 45.7, 34.6, 25.5, 18.3, 12.6, 8.1, 4.7, 2.1, 0.3 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.192 | +0.262 | +0.206 |
-| Model against the ten cycles (% of the step) | 3.96 | 10.55 | 6.21 |
-| Loop bench CPU time (minutes) | 12.8 | 14.3 | 15.6 |
+| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 51.9, 541 | 25.2, 744 | 102.4, 398 |
+| fdiv rise, 20 to 80 % (ps) | 27.1 | 37.8 | 19.7 |
+| Pump charge at zero phase error, open run (fC a cycle) | -0.58 | +0.42 | -2.85 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 973.8, -89.6, -127.3, -74.1, -39.0, -21.1, -11.8, -5.3, -1.4, 0.3, 1.2 | 974.8, -86.4, -123.2, -76.9, -55.4, -39.9, -30.4, -23.5, -18.0, -13.9, -10.9 | 974.3, -106.5, -162.3, -64.4, -10.6, 5.1, 6.4, 6.1, 6.0, 5.9, 5.9 |
+| Model against the settling run (% of the step) | 2.70 | 6.90 | 4.12 |
+| Ring's start error at each pre-roll (mV of vctrl) | -0.29, -0.00 | -0.38, -0.03 | -0.33, -0.00 |
+| Pre-rolls, the ring's own drift over the ten cycles (ps) | 2, -1.5 | 2, +0.2 | 2, -0.5 |
+| Ten transistor cycles, error at each edge (ps) | 74.6, 67.2, 52.3, 36.8, 23.5, 13.1, 5.3, -0.3, -4.3, -6.9, -8.7 | 76.5, 74.9, 66.2, 53.1, 38.7, 24.7, 12.5, 2.4, -5.4, -11.0, -14.6 | 74.1, 62.3, 48.7, 37.3, 27.8, 20.2, 14.2, 9.5, 5.7, 2.9, 0.9 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.233 | +0.256 | +0.205 |
+| Model against the ten cycles (% of the step) | 9.70 | 7.95 | 2.36 |
+| Loop bench CPU time (minutes) | 18.0 | 20.5 | 21.4 |
 
 The loop bench at 2.0 and 2.4 GHz (`make loop-two`, by hand, commit 0939197,
 on a machine that was running other benches at the same time, so the CPU
@@ -454,26 +457,27 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit c2c4a1b (model fitted to the extracted ring and the block schematics):
+commit 6f3d646 (model fitted to the extracted ring and the block schematics):
 
 | Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
-| tt, 20 | 8, 13 | 663 | 3.34 | 4.90 | 66.9 | 9.83 |
-| tt, 24 | 6, 13 | 782 | 3.28 to 3.52 | 4.81 to 5.21 | 66.9 | 9.74 |
-| tt, 28 | 4, 14 | 874 | 3.15 to 3.38 | 4.59 to 4.97 | 66.8 | 9.88 |
-| ss, 20 | 5, 13 | 657 | 3.27 | 5.39 | 63.7 | 9.69 |
-| ss, 24 | 2, 13 | 778 | 3.23 to 3.46 | 5.29 to 5.79 | 63.1 | 10.15 |
-| ss, 28 | 0, 14 | 825 | 3.17 to 3.37 | 5.16 to 5.60 | 63.4 | 10.38 |
-| ff, 20 | 12, 12 | 692 | 3.33 to 3.59 | 4.72 to 5.07 | 64.8 | 9.73 |
-| ff, 24 | 9, 12 | 820 | 3.30 to 3.55 | 4.67 to 5.02 | 64.7 | 9.72 |
-| ff, 28 | 7, 13 | 965 | 3.32 to 3.58 | 4.70 to 5.06 | 64.8 | 9.70 |
+| tt, 20 | 8, 13 | 651 | 3.28 | 4.97 | 65.2 | 9.77 |
+| tt, 24 | 5, 12 | 819 | 3.18 to 3.42 | 4.80 to 5.24 | 65.2 | 9.85 |
+| tt, 28 | 3, 13 | 954 | 3.17 to 3.42 | 4.79 to 5.24 | 65.2 | 9.95 |
+| ss, 20 | 4, 12 | 674 | 3.10 to 3.34 | 5.40 to 5.95 | 60.0 | 10.21 |
+| ss, 24 | 2, 13 | 772 | 3.20 | 5.62 | 60.6 | 9.65 |
+| ss, 28 | 0, 14 | 821 | 3.14 to 3.34 | 5.48 to 5.95 | 60.0 | 10.68 |
+| ff, 20 | 12, 13 | 678 | 3.26 to 3.51 | 4.72 to 5.08 | 63.3 | 9.62 |
+| ff, 24 | 9, 13 | 801 | 3.22 to 3.46 | 4.66 to 5.01 | 63.1 | 9.44 |
+| ff, 28 | 7, 13 | 939 | 3.23 to 3.48 | 4.68 to 5.04 | 63.2 | 9.64 |
 
-The -3 dB frequency is 1.41 to 1.67 times the crossover, higher at ss, where
+The -3 dB frequency is 1.45 to 1.78 times the crossover, higher at ss, where
 vtune's measured response rises above its DC value below the -3 dB frequency.
-The model settles within 50 ps of a 1 ns step in 0.33 to 0.45 µs. The phase
+The model settles within 50 ps of a 1 ns step in 0.33 to 0.46 µs. The phase
 margin in the table is the least over the three trims of that rate. At ss,
-2.8 GHz falls in band 0, the fastest, near 0.85 V. The trim constant is 832
-(logic description, trim).
+2.8 GHz falls in band 0, the fastest, near 0.93 V. The trim constant is 820
+(logic description, trim), and the greatest -3 dB frequency at ss, 5.95 MHz,
+is 0.05 MHz inside its limit.
 
 ## vtoi's loops
 
@@ -495,9 +499,10 @@ loop whose margin follows from its poles, in Python and in ngspice.
 Least phase margin of each loop over the five control voltages, with its
 unity-gain frequency, from the schematics of bias and vtoi with the extracted
 ring (by hand with `signoff sim`, `--at` for the crossings, on the vtoi
-netlist of commit 7694f0e, unchanged since; the sign-off run of commit
-c2c4a1b gave the same least margins at tt, ss and ff, 60.83, 65.54 and
-57.47°):
+netlist of commit 7694f0e and the ring with one cell a stage; the sign-off
+run of commit c2c4a1b gave the same least margins at tt, ss and ff, 60.83,
+65.54 and 57.47°, and that of commit 6f3d646, with two ring cells a stage
+and so twice the gate load on vtune and vtail, 69.2, 72.2 and 59.6°):
 
 | Loop | tt | ss | ff | ss, -40 °C | ff, 110 °C, 1.71 V |
 |---|---|---|---|---|---|

@@ -460,19 +460,53 @@ delay difference, and at half the current density a device that sensitivity
 doubled (6.3 to 11.8° per unit log area). Twice the buffer current would win
 it back for 6.5 mW, about 0.05° of sigma, so the buffers keep 0.9 mA.
 The design carries attempt 2, drawn again (two copies of the stage cell at
-each place of the 2 × 2 ring, strapped in parallel). On the extracted ring,
-`make mismatch` gave:
+each place of the 2 × 2 ring, strapped in parallel). On its extraction
+(commit dd16563, by hand) `make mismatch` and a second iq run with the bench
+that times both edges gave:
 
-| Run | I/Q worst | I/Q sigma | Duty range | Duty sigma |
+| Run | I/Q worst | I/Q sigma, rising / falling edges | Duty range | Duty sigma, I / Q |
 |---|---|---|---|---|
-| 200 samples at tt | 4.060° (sample 123) | 1.242° | 48.73 to 51.39 % | 0.439 % |
-| 30 samples at ss | 3.111° (sample 25) | 1.523° | 48.84 to 51.34 % | 0.497 % |
+| 200 samples at tt | 4.060° (sample 123) | 1.242° / 1.172° | 48.73 to 51.39 % | 0.428 % / 0.451 % |
+| 30 samples at ss | 3.135° (sample 10) | 1.523° / 1.231° | 48.84 to 51.34 % | 0.490 % / 0.507 % |
+
+The iq bench takes the worse of the two edges (design review), and the
+duty rows are the unchanged buffer bench's. The
+same split on the redrawn ring (samples 1 to 30 at tt, rising edges) now
+shares the variance about equally between the ring pairs and the buffer
+pairs:
+
+| Group | I/Q sigma (°) | Share of variance | Duty sigma, I (%) |
+|---|---|---|---|
+| Whole sample | 1.267 | 1.00 | 0.406 |
+| Ring pairs | 0.806 | 0.40 | 0.356 |
+| Buffer pairs (I and Q) | 0.791 | 0.39 | 0.254 |
+| Buffer resistors and tails | 0.285 | 0.05 | 0.103 |
+| Ring loads (rppd) | 0.216 | 0.03 | 0.072 |
+| Ring load PMOS | 0.163 | 0.02 | 0.053 |
 
 The ss sigma is 1.23 times the tt one, close to the ratio of absolute
 temperatures (1.28). The tap swing at 2.8 GHz is about 0.69 of the DC swing,
 as four stages at 45° each give, so only a larger DC swing would make the
 edges faster, and the pairs' base-collector forward bias equals that swing
 (0.35 V). It was not raised.
+
+**The ringcell deck after the buffers grew.** In the CI run of commit
+6f3d646 the faults check missed the planted ring tail fault: on the faulted
+copy the ringcell deck found no operating point at tt and 110 °C (timestep
+too small at one swing point), so tail_saturation had no value there. The
+deck starts every npn13G2 thermal node at zero rise, and its list still
+named four buffer devices a side where cmlbuf now has eight. With all
+sixteen named, the faulted copy reads a tail margin of -106 to -251 mV and
+the load fault a gain of 0.79 to 1.38 at every corner and temperature, and
+the unfaulted deck gives the same figures as before (by hand).
+
+**CI time with two ring cells a stage.** The CI run of commit 6f3d646 took
+about 52 minutes on 8 cores, against about 30 with one cell a stage. Every
+bench that simulates the ring costs 1.4 to 2.2 times as much, most at ss,
+where the model bench took 22.2 CPU-minutes and the oscillator bench 18.4.
+The model bench at ss sets the length of the spec checks and, through the
+loop filter's planted fault that runs it again at every corner, of the
+faults check as well. A cheaper fit at ss, or a planted filter fault judged on a cheaper bench, would bring it back towards 30 minutes; neither was done.
 
 ## vtoi's loops
 
