@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Split the I/Q and duty cycle spread by device group.
-
-Takes the mismatch samples that `signoff sim ... iq --samples N` leaves
-(one folder a sample, each with its deck, header and cells), and runs each
-sample's measuring deck again once with all its mismatch and once for each
-group with only that group's mismatch. The kit draws every device's mismatch
-from one stream in instance order, so a device with mm_ok=0 shifts every
-later draw; here the sample is drawn whole and the other groups are then set
-back to their nominal values with `alter`, so each group keeps exactly the
-draw it had in the sample.
-
-    python3 benches/mismatch_split.py build/split/iq_tt/spec/iq -j 7 --out build/split/tt
-"""
+"""Mismatch split by device group"""
 import argparse
 import concurrent.futures
 import glob
@@ -172,7 +160,12 @@ def figures(t, vectors):
 
 def sample(folder, out, prefix, groups):
     """Every group's run of one sample: a dict from group ('all' for the
-    whole sample) to its figures."""
+    whole sample) to its figures.
+
+    The kit draws every device's mismatch from one stream in instance order,
+    and mm_ok=0 on one device shifts every later draw. So the sample is drawn
+    whole and the other groups are set back to nominal with alter, which
+    leaves each group exactly the draws it had in the sample."""
     deck = measuring_deck(folder, prefix)
     header = os.path.join(folder, "header.spice")
     name = os.path.basename(folder.rstrip("/"))
@@ -226,8 +219,10 @@ def table(results, groups):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("samples", help="folder holding one folder a sample, as signoff sim leaves it")
+    parser = argparse.ArgumentParser(description="Run each mismatch sample again once whole and once for each "
+                                     "device group with only that group's draws, and split the I/Q and duty spread.")
+    parser.add_argument("samples", help="folder holding one folder a sample, as signoff sim leaves it "
+                        "(build/split/iq_tt/spec/iq)")
     parser.add_argument("--out", required=True)
     parser.add_argument("--prefix", default="iq")
     parser.add_argument("-j", type=int, default=1)

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Spread of the iq and buffer benches over mismatch samples.
-
-Reads the log that each sample's run left under a `signoff sim` folder
-(spec/iq/tt_sample_N/command.log) and prints the worst sample beside the
-sample mean and sigma. The I/Q sigma is taken over the signed error, Q's lag
-behind I less 90 degrees, at each edge, and the duty cycle's at each output.
-
-    python3 benches/mismatch_summary.py build/mismatch/tt/spec --samples 200
-"""
+"""Mismatch run spread"""
 import argparse
 import glob
 import os
@@ -93,8 +85,9 @@ def spread(values, bench):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("folder", help="the spec folder of a signoff sim run")
+    parser = argparse.ArgumentParser(description="The worst sample of the iq and buffer benches beside the "
+                                     "sample mean and sigma, at each edge or output.")
+    parser.add_argument("folder", help="the spec folder of a signoff sim run (build/mismatch/tt/spec)")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--benches", nargs="+", default=["iq", "buffer"])
     args = parser.parse_args()
