@@ -176,9 +176,13 @@ class Bench:
         self.runs = 0
         self.seconds = 0.0
         self.nodeset = ""
+        self.nodeset_decided = False
         os.makedirs(run_dir, exist_ok=True)
         self.top = phases_top(os.path.join(run_dir, "tekquad_phases.sp"))
         self.includes = includes(netlist, ("ring_core", "vtoi", "bias", "cmlbuf", "div2", "div2_dummy"))
+
+    # the oscillator bench's rule for the nodeset of later runs
+    keep_nodeset = vco.Bench.keep_nodeset
 
     def simulate(self, band, vctrl, expected, steps, settle, cycles, signals):
         """One transient at (band, vctrl), stepped for the expected frequency.
@@ -217,9 +221,9 @@ class Bench:
         if result.returncode != 0:
             raise RuntimeError(f"{tag}: ngspice failed, see {log}")
 
-        # start later runs from this operating point
-        if not self.nodeset:
-            self.nodeset = vco.starting_point(log)
+        # start later runs from this operating point, while that spares the stepping (the oscillator bench's
+        # keep_nodeset gives the figures)
+        self.keep_nodeset(log)
 
         # read the trace
         try:

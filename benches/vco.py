@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Oscillator bench"""
 import argparse
+import concurrent.futures
 import csv
 import os
 import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -138,6 +140,14 @@ def starting_point(log, prefix="xosc.", held=("xosc.d1p", "xosc.d1n")):
     return "\n".join(".nodeset " + " ".join(values[k:k + 6]) for k in range(0, len(values), 6))
 
 
+def stepped(log):
+    """Whether ngspice noted gmin or source stepping in a run's log, that is,
+    whether Newton alone did not reach some operating point of the run."""
+    with open(log) as handle:
+        text = handle.read().lower()
+    return "gmin stepping" in text or "source stepping" in text
+
+
 def oscillation(t, v, start, hysteresis=HYSTERESIS, min_swing=MIN_SWING, max_drift=MAX_DRIFT):
     """Frequency in Hz of a differential signal from its rising zero
     crossings after start, with its peak-to-peak swing there.
@@ -207,8 +217,30 @@ class Bench:
         self.results = {}
         self.runs = 0
         self.nodeset = ""
+        self.nodeset_decided = False
+        self.count = threading.Lock()
         os.makedirs(run_dir, exist_ok=True)
         self.top = oscillator_top(os.path.join(run_dir, "tekquad_vco.sp"))
+
+    def keep_nodeset(self, log):
+        """Take the first run's operating point as the nodeset of later runs,
+        and keep it only if the second run, the first that has it, needed no
+        stepping. The choice is made once, so that it does not hang on the
+        order in which parallel runs end.
+
+        At tt Newton converges from it in some 70 iterations (1.2 s, against
+        2.8 s of gmin stepping with no nodeset). At ss and ff its first steps
+        take the npn13G2 thermal limiting to NaN even from the exact
+        solution, and the gmin stepping that follows took 20 s at ss against
+        4 s with no nodeset."""
+        if self.nodeset_decided:
+            return
+        if not self.nodeset:
+            self.nodeset = starting_point(log)
+            return
+        if stepped(log):
+            self.nodeset = ""
+        self.nodeset_decided = True
 
     def simulate(self, band, points, settle_min=SETTLE_MIN):
         """Run one ngspice process for one band. Each point is (vctrl, low,
@@ -244,14 +276,13 @@ class Bench:
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", path], cwd=self.run_dir, env=env,
                                     stdout=handle, stderr=subprocess.STDOUT)
-        self.runs += len(points)
+        with self.count:
+            self.runs += len(points)
         if result.returncode != 0:
             raise RuntimeError(f"{name}: ngspice failed, see {log}")
 
-        # start later runs from this operating point
-        # Every operating point of the bias block otherwise goes through gmin stepping, some 1.5 s a run.
-        if not self.nodeset:
-            self.nodeset = starting_point(log)
+        # start later runs from this operating point, while that spares the stepping
+        self.keep_nodeset(log)
 
         # measure each run
         found = []
@@ -307,14 +338,19 @@ def measure_ranges(bench):
     slow = bench.first(0, VLOW, *FIRST_RANGE)
     fast = bench.first(0, VHIGH, slow * FIRST_TUNING[0], slow * FIRST_TUNING[1])
 
-    # guess each band from the two before it, since the period grows about linearly with the code
-    for band in BANDS[1:]:
-        if band == 1:
-            guesses = [(VLOW, slow * FIRST_BAND_STEP), (VHIGH, fast * FIRST_BAND_STEP)]
-        else:
-            guesses = [(v, 1 / (2 / bench.results[(band - 1, v)] - 1 / bench.results[(band - 2, v)]))
-                       for v in (VLOW, VHIGH)]
-        bench.measure(band, guesses)
+    # guess each band from the two before it, since the period grows about linearly with the code; each end
+    # of the window needs only its own earlier bands, so the two ends run side by side, an ngspice each
+    def stream(vctrl, band_0):
+        for band in BANDS[1:]:
+            if band == 1:
+                guess = band_0 * FIRST_BAND_STEP
+            else:
+                guess = 1 / (2 / bench.results[(band - 1, vctrl)] - 1 / bench.results[(band - 2, vctrl)])
+            bench.measure(band, [(vctrl, guess)])
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for done in [pool.submit(stream, VLOW, slow), pool.submit(stream, VHIGH, fast)]:
+            done.result()
     ranges = [(bench.results[(b, VLOW)], bench.results[(b, VHIGH)]) for b in BANDS]
     for band, (low, high) in enumerate(ranges):
         if not high > low:

@@ -143,3 +143,43 @@ def test_starting_point_fails_without_a_solution(tmp_path):
     log.write_text(LOG.replace("xosc.", "top."))
     with pytest.raises(RuntimeError, match="lists no"):
         vco.starting_point(str(log))
+
+
+def test_nodeset_kept_when_the_second_run_needs_no_stepping(tmp_path):
+    bench = vco.Bench.__new__(vco.Bench)
+    bench.nodeset, bench.nodeset_decided = "", False
+    first = tmp_path / "first.log"
+    first.write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" + LOG)
+    bench.keep_nodeset(str(first))
+    assert bench.nodeset == ".nodeset v(xosc.vswing)=1.44997 v(xosc.vtune)=0.626033"
+    direct = tmp_path / "direct.log"
+    direct.write_text(LOG.replace("1.44997", "1.5"))
+    bench.keep_nodeset(str(direct))
+    assert "1.44997" in bench.nodeset and bench.nodeset_decided
+    # decided once: a later run that stepped does not drop it
+    bench.keep_nodeset(str(first))
+    assert "1.44997" in bench.nodeset
+
+
+def test_nodeset_dropped_when_the_second_run_steps(tmp_path):
+    bench = vco.Bench.__new__(vco.Bench)
+    bench.nodeset, bench.nodeset_decided = "", False
+    direct = tmp_path / "direct.log"
+    direct.write_text(LOG)
+    bench.keep_nodeset(str(direct))
+    stepped = tmp_path / "stepped.log"
+    stepped.write_text("Note: Starting source stepping\n" + LOG)
+    bench.keep_nodeset(str(stepped))
+    assert bench.nodeset == "" and bench.nodeset_decided
+    bench.keep_nodeset(str(direct))
+    assert bench.nodeset == ""
+
+
+def test_stepped_reads_gmin_and_source_notes_and_fails_on_a_missing_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG)
+    assert not vco.stepped(str(log))
+    log.write_text("Note: Starting true gmin stepping\n" + LOG)
+    assert vco.stepped(str(log))
+    with pytest.raises(OSError):
+        vco.stepped(str(tmp_path / "none.log"))
