@@ -391,7 +391,7 @@ and where it came from.
        unit devices and a larger swing, paid from the power headroom.
      - iq and buffer with 30 samples at ss and 200 at tt, printing the sample
        sigma; the locked 30-sample rows.
-     - Fixed. A variance split on the extracted ring put 65 % of the I/Q variance on the ring pairs and 26 % on the buffer pairs. Each stage is now two ring_stage cells (four npn13G2 a side) and each buffer has eight a side. `make mismatch` on the redrawn ring with the iq bench timing both edges gave a worst of 4.060° and a duty cycle of 48.73 to 51.39 % over 200 samples at tt, and 3.135° and 48.84 to 51.34 % over 30 at ss (datasheet, I/Q; failure notes). The tap swing was not raised (failure notes give why).
+     - Fixed. A variance split on the extracted ring put 65 % of the I/Q variance on the ring pairs and 26 % on the buffer pairs. Each stage is now two ring_stage cells (four npn13G2 a side) and each buffer has eight a side. `make mismatch` on the redrawn ring with the iq bench timing both edges gave a worst of 4.060°, a sample sigma of 1.242° at rising and 1.172° at falling edges, and a duty cycle of 48.73 to 51.39 % over 200 samples at tt, and 3.135° and 48.84 to 51.34 % over 30 at ss (datasheet, I/Q; failure notes). The tap swing was not raised (failure notes give why).
    * - DR35
      - `make loop` under `signoff sim` would print nothing until it ends, and
        a bench's `minutes` is a wall-clock time-out that the whole loop can
@@ -471,7 +471,7 @@ and where it came from.
      - medium
      - Measure every bench's CPU time on an idle machine.
      - The CPU time each bench prints in the idle CI run.
-     - Measured, and over the aim. In the CI run of commit 6f3d646 the loop bench took 18.0 to 21.4 CPU-minutes a corner, the model bench 8.9 to 22.2 and the oscillator bench 6.1 to 18.4, and the whole run about 52 minutes against about 30 (datasheet, CPU time). A cheaper fit at ss or a filter fault on a cheaper bench was not done.
+     - Measured, and over the aim. In the CI run of commit 6f3d646 the loop bench took 18.0 to 21.4 CPU-minutes a corner, the model bench 8.9 to 22.2 and the oscillator bench 6.1 to 18.4, and the whole run about 52 minutes against about 30. Most of the cost at ss was the oscillator bench's nodeset, from which Newton failed at ss and ff (failure notes); with it kept only where Newton converges, and the band sweep's two ends run side by side, the CI run of commit ef86bf6 took 39.8 minutes and 158 CPU-minutes, the model bench 9.0 to 12.0 and the oscillator bench 5.9 to 8.5 CPU-minutes (datasheet, CPU time). Still over about 30 minutes, because sign-off starts the loop bench after the mismatch samples and runs the filter fault's model bench two corners at a time. A filter fault on a cheaper bench was not done.
    * - DR44
      - The iq bench timed rising edges only, and a pair's offset moves the
        rising and falling crossings apart, while the strobe uses both edges.

@@ -28,8 +28,11 @@ netlist (capacitance only); the other blocks are schematics with estimated
 wire loads. Model figures come from the loop model fitted to those blocks at
 the three corners of the limits file. The table is sign-off's own, from CI's
 run of `signoff run signoff/tekquad.toml` and `signoff run
-signoff/ring_core.toml` in a clean clone of commit 6f3d646 on an otherwise
-idle machine; the worst corner is given. The commit after it only mends the ringcell deck (below) and the documents. Jitter is an estimate from simulated sensitivities and
+signoff/ring_core.toml` in a clean clone of commit ef86bf6 on an otherwise
+idle machine; the worst corner is given. Every figure in it equals that of
+the run of commit 6f3d646, the first with two ring cells a stage; the commits
+between mend the ringcell deck and make the oscillator bench cheaper at ss
+and ff (failure notes). Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
 
@@ -64,15 +67,16 @@ device noise, with the reference taken as a 100 MHz source with a
 
 In that run every row that is built was met at every corner, and only the
 flow's route and slack rows failed, which signoff/pending lists because the
-flow is not built. The faults check caught three of the four planted
-faults: on the ring tail fault's copy the ringcell deck found no operating
-point at tt and 110 °C, because its start of the thermal nodes still named
-four of the buffer's eight devices a side, so that run ended `SIGNOFF FAIL`.
-The deck was mended in the next commit, whose CI run is given in the
-datasheet. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC
+flow is not built. The faults check caught all four planted faults, so
+`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`, which is not a
+sign-off. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC
 clean, LVS matched (280 devices), the quadrature row met and the layout
-fault caught. The whole CI run took about 52 minutes on 8 cores, over the
-aim of about 30 (datasheet, CPU time).
+fault caught. In the run of commit 6f3d646 the faults check had missed the
+ring tail fault, because the ringcell deck started only four of the
+buffer's eight thermal nodes a side; the deck now starts all sixteen. The
+whole CI run took 39.8 minutes and 158 CPU-minutes on 8 cores, against 47.1
+minutes and 194 CPU-minutes before the oscillator bench's change, still over
+the aim of about 30 minutes (datasheet, CPU time).
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

@@ -46,8 +46,9 @@ phase noise are estimates from simulated sensitivities and device noise.
 
 Every figure below comes from the sign-off run (`signoff run
 signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) of commit
-6f3d646 in a clean clone, made by CI's own command on an otherwise idle
-machine. Measured figures come from the extracted ring with
+ef86bf6 in a clean clone, made by CI's own command on an otherwise idle
+machine. Each equals that of the run of commit 6f3d646, the first with two
+ring cells a stage, which the sections below name. Measured figures come from the extracted ring with
 the other blocks' schematics, model figures from the loop model fitted to
 them at that corner. The ringcell rows come from the ring stage's schematic.
 
@@ -84,42 +85,56 @@ starting error gives, so a loop that also pulls in that drift reads over
 
 In that run every row that is built was met at every corner, and only the
 flow's route and slack rows failed, which signoff/pending lists because the
-flow is not built. The faults check caught three of the four planted
-faults, and `signoff run signoff/tekquad.toml` ended `SIGNOFF FAIL`: on the
-ring tail fault's copy the ringcell deck found no operating point at tt and
-110 °C (failure notes). `signoff run signoff/ring_core.toml` ended `SIGNOFF
-PASS`, with DRC clean, LVS matched and the layout fault caught. The next
-commit mends the ringcell deck; its CI run is to be read in the next
-commit's notes.
+flow is not built. The faults check caught all four planted faults, and
+`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`, which is not a
+sign-off. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`, with
+DRC clean, LVS matched and the layout fault caught. In the run of commit
+6f3d646 the faults check had missed the ring tail fault: on its copy the
+ringcell deck found no operating point at tt and 110 °C (failure notes).
 
 ## CPU time
 
 Each bench prints its own CPU time. The table gives them from the CI run of
-commit 6f3d646 on an otherwise idle 8-core machine, against the plan's
-budget.
+commit ef86bf6 on an otherwise idle 8-core machine, against the plan's
+budget, and in brackets from that of commit 6f3d646 where they differ by
+more than the machine's spread.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 18.0 | 20.5 | 21.4 | 25 a corner |
-| model (CPU-minutes) | 8.9 | 22.2 | 11.6 | 6 a corner |
-| vco (CPU-minutes) | 6.1 | 18.4 | 8.0 | 6 a corner |
-| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 45 | 48 | 66 | |
+| loop (CPU-minutes) | 16.1 | 17.1 | 19.4 | 25 a corner |
+| model (CPU-minutes) | 9.0 | 11.3 (22.2) | 12.0 | 6 a corner |
+| vco (CPU-minutes) | 5.9 | 7.2 (18.4) | 8.5 | 6 a corner |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 46 | 50 | 60 | |
 | pump (CPU-minutes) | | 1.7 | | |
-| iq, 30 samples (CPU-seconds, worst sample) | 19.2 | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run) | 23.4 | | | 20 a sample |
-| ringcell, six points (CPU-seconds, ngspice's analysis time, all) | 37 | | | 6 minutes with pump and ringosc |
-| ringosc (CPU-seconds a corner) | 7.9 to 9.7 | | | |
-| logic bench and reset test (CPU-seconds) | 7.9 | | | 3 minutes |
+| iq, 30 samples (CPU-seconds, worst sample) | 17.9 | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run) | 19.2 | | | 20 a sample |
+| ringcell, six points (CPU-seconds, ngspice's analysis time, all) | 30 | | | 6 minutes with pump and ringosc |
+| ringosc (CPU-seconds a corner) | 7.8 to 18.8 | | | |
+| logic bench and reset test (CPU-seconds) | 10.6 | | | 3 minutes |
 
-In that run pytest took 103 seconds, the spec checks 1552 seconds and the
-faults check 1335 seconds of wall time, and the whole run about 52 minutes,
-against the aim of about 30. With two ring cells a stage and eight devices a
-side in the buffers every bench that simulates the ring costs 1.4 to 2.2
-times as much as with one cell (the CI run of commit c2c4a1b took 29.2
-minutes and 115 CPU-minutes). The model bench at ss, whose fit sweeps all
-sixteen bands at 110 °C, sets the length of both the spec checks and the
-faults check, since the loop filter's planted fault runs the model bench
-again at every corner. The CI run of the next commit, which mends the ringcell deck, is given at the end of the Results section.
+In that run pytest took 91 seconds, the spec checks 1454 seconds and the
+faults check 804 seconds of wall time, and the whole run 39.8 minutes and
+158 CPU-minutes (2391 s of wall time, 9443 s user and 60 s system time by
+`/usr/bin/time` around `.ci/run`), against the aim of about 30 minutes and
+200 CPU-minutes. The CI run of commit 19183b9, before the oscillator bench's
+change, took 47.1 minutes and 194 CPU-minutes, and that of commit 6f3d646
+about 52 minutes. The oscillator bench now keeps its nodeset only where
+Newton converges from it, and sweeps the two ends of the control window side
+by side (failure notes); the model bench's band sweep and the loop bench's
+search use the same code. With two ring cells a stage and eight devices a side in the buffers
+every bench that simulates the ring costs 1.4 to 2.2 times as much as with
+one cell (the CI run of commit c2c4a1b took 29.2 minutes and 115
+CPU-minutes).
+
+What sets the length now is the order of the runs: sign-off starts the
+loop bench after the iq and buffer samples, about 8 minutes in, and it
+takes about 16 minutes at ss and ff, so the spec checks end after some 24
+minutes; the faults check runs the model bench again for the loop filter's
+fault, two corners at a time (5.7 and 7.7 minutes). Since that run the
+loop bench's ten transistor cycles start beside its fits rather than after
+them; at tt alone, by hand, the bench then took 11.1 minutes of wall time
+against 13.0 in that run, with the same figures. The CI run with that change
+is not in this table.
 
 ## Ring core layout
 

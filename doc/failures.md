@@ -501,12 +501,41 @@ the load fault a gain of 0.79 to 1.38 at every corner and temperature, and
 the unfaulted deck gives the same figures as before (by hand).
 
 **CI time with two ring cells a stage.** The CI run of commit 6f3d646 took
-about 52 minutes on 8 cores, against about 30 with one cell a stage. Every
-bench that simulates the ring costs 1.4 to 2.2 times as much, most at ss,
-where the model bench took 22.2 CPU-minutes and the oscillator bench 18.4.
-The model bench at ss sets the length of the spec checks and, through the
-loop filter's planted fault that runs it again at every corner, of the
-faults check as well. A cheaper fit at ss, or a planted filter fault judged on a cheaper bench, would bring it back towards 30 minutes; neither was done.
+about 52 minutes on 8 cores, against about 30 with one cell a stage, and
+that of commit 19183b9 47.1 minutes and 194 CPU-minutes. Every bench that
+simulates the ring costs 1.4 to 2.2 times as much, most at ss, where the
+model bench took 22.2 CPU-minutes and the oscillator bench 18.4. The model
+bench at ss set the length of the spec checks and, through the loop
+filter's planted fault that runs it again at every corner, of the faults
+check as well.
+
+**The oscillator bench's nodeset at ss and ff.** Cause: the oscillator
+bench, the model's band sweep and the loop bench's search start every run
+after the first from the first run's operating point, a .nodeset of every
+block node. At tt Newton reaches the operating point from it in some 70
+iterations (1.2 s, against 2.8 s of gmin stepping with no nodeset). At ss
+and ff its first steps take an npn13G2 thermal node to NaN in the model's
+temperature limiting, even when the nodeset is that run's own solution, and
+the gmin stepping that follows costs about 26 ms an iteration against 5 ms
+with no nodeset: 20 s an operating point at ss against 4 s, and a band deck
+of two runs 52 s against 14 s at tt (one deck of the model bench at ss and
+tt, run by hand with ngspice's rusage). Thermal nodes alone at zero rise,
+as the spur bench presets, cost 4.9 to 6.9 s here, more than no nodeset.
+Fix: the bench keeps the nodeset only if the second run, the first that has
+it, needed no stepping, and decides once; and it sweeps the two ends of the
+control window side by side, an ngspice each, since each end's guess needs
+only its own two earlier bands. In a trial by hand (`signoff sim
+signoff/tekquad.toml vco model`, every corner) every printed figure equals
+that of the CI run of commit 19183b9, and at ss the oscillator bench took
+6.4 CPU-minutes against 18.0 and the model bench 10.5 against 21.3. The CI
+run of commit ef86bf6 took 39.8 minutes and 158 CPU-minutes, with every
+figure as before. Still over about 30 minutes: sign-off starts the loop
+bench about 8 minutes in, after the iq and buffer samples, and the faults
+check runs the model bench for the filter fault two corners at a time. The
+loop bench's ten transistor cycles, which need only the band, code and
+preset, now start beside its fits: a trial at tt by hand (`signoff sim
+signoff/tekquad.toml loop --corner tt`) gave the same figures in 11.1
+minutes of wall time, against 13.0 in the CI run of commit ef86bf6.
 
 ## vtoi's loops
 
