@@ -694,11 +694,6 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two", whole=Non
     from model import fit
     from model import loop as model_loop
 
-    # The ten cycles need only the band, code, preset and gain, so they start before the fits and run beside
-    # them; their figures wait for the fitted model below.
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
-    ten = pool.submit(loop.ten_cycles, band, code, vctrl, kvco) if which in ("two", "ten") else None
-
     # fit the blocks that the model needs at this corner, the band from the search's own runs
     fit_dir = os.path.join(loop.run_dir, "fit")
     os.makedirs(fit_dir, exist_ok=True)
@@ -730,15 +725,15 @@ def run_two(loop, band, code, vctrl, curve, kvco, cycles, which="two", whole=Non
           f"divider {params['divider']['delay_s'] * 1e12:.0f} ps, pfd reset {params['pfd']['reset_s'] * 1e12:.0f} ps, "
           f"pump offset {params['pump']['offset_c'] * 1e15:+.2f} fC a cycle, fdiv rise {rise * 1e12:.1f} ps "
           f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
-    # the settling run beside the ten cycles, since neither needs the other
+    # run the settling run and the ten cycles side by side, since neither needs the other
     figures = {}
-    with pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = []
         if which in ("two", "settling"):
             runs.append(pool.submit(settling_figures, loop, band, code, vctrl, curve, tp, cycles, params,
                                     model_loop, sharp))
-        if ten is not None:
-            figures.update(ten_figures(loop, ten.result(), band, code, curve, params, model_loop))
+        if which in ("two", "ten"):
+            runs.append(pool.submit(ten_figures, loop, band, code, vctrl, curve, kvco, params, model_loop))
         for run in runs:
             figures.update(run.result())
     if whole is not None:
@@ -793,7 +788,8 @@ def settling_figures(loop, band, code, vctrl, curve, tp, cycles, params, model_l
     return {"lock_error_ps": f"{lock_error * 1e12:.2f}", "settling_model": model}
 
 
-def ten_figures(loop, ten, band, code, curve, params, model_loop):
+def ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop):
+    ten = loop.ten_cycles(band, code, vctrl, kvco)
     t, v = ten["t"], ten["v"]
     half = loop.vdd_logic / 2
     t_close = ten["t_close"]

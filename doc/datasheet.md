@@ -130,11 +130,12 @@ What sets the length now is the order of the runs: sign-off starts the
 loop bench after the iq and buffer samples, about 8 minutes in, and it
 takes about 16 minutes at ss and ff, so the spec checks end after some 24
 minutes; the faults check runs the model bench again for the loop filter's
-fault, two corners at a time (5.7 and 7.7 minutes). Since that run the
-loop bench's ten transistor cycles start beside its fits rather than after
-them; at tt alone, by hand, the bench then took 11.1 minutes of wall time
-against 13.0 in that run, with the same figures. The CI run with that change
-is not in this table.
+fault, two corners at a time (5.7 and 7.7 minutes). Starting the loop
+bench's ten transistor cycles beside its fits was tried and taken back: the
+CI run of that commit (15dac63) took 45.5 minutes and 180 CPU-minutes, but
+the unchanged model bench took some 35 % more CPU time in its faults check
+than in that of commit ef86bf6, so the machine was slower in part of that
+run and it does not tell the change's effect (failure notes).
 
 ## Ring core layout
 

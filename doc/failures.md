@@ -531,11 +531,23 @@ that of the CI run of commit 19183b9, and at ss the oscillator bench took
 run of commit ef86bf6 took 39.8 minutes and 158 CPU-minutes, with every
 figure as before. Still over about 30 minutes: sign-off starts the loop
 bench about 8 minutes in, after the iq and buffer samples, and the faults
-check runs the model bench for the filter fault two corners at a time. The
-loop bench's ten transistor cycles, which need only the band, code and
-preset, now start beside its fits: a trial at tt by hand (`signoff sim
-signoff/tekquad.toml loop --corner tt`) gave the same figures in 11.1
-minutes of wall time, against 13.0 in the CI run of commit ef86bf6.
+check runs the model bench for the filter fault two corners at a time.
+
+**The loop bench's ten cycles beside its fits, taken back.** The ten
+transistor cycles need only the band, code and preset, so commit 15dac63
+started them beside the loop bench's fits rather than after them. Alone, at
+tt (`signoff sim signoff/tekquad.toml loop --corner tt`, by hand), the bench
+gave the same figures in 11.1 minutes of wall time, against 13.0 in the CI
+run of commit ef86bf6. The CI run of commit 15dac63 took 45.5 minutes and
+180 CPU-minutes, with every figure as before, and the loop bench 20.2, 21.8
+and 24.3 CPU-minutes at tt, ss and ff against 16.1, 17.1 and 19.4. The
+model bench, whose code had not changed, took the same CPU time in the spec
+checks of both runs (8.7 to 11.9 against 9.0 to 12.0 minutes) but some 35 %
+more in the faults check of commit 15dac63 (10.9 to 14.0 against 7.8 to
+10.7, with at most four runs at once), so the machine itself was slower in
+part of that run, and the run cannot tell the change's own effect.
+The change was taken back, so that the code is that of the measured run of
+commit ef86bf6, whose length the datasheet gives.
 
 ## vtoi's loops
 
