@@ -471,7 +471,7 @@ and where it came from.
      - medium
      - Measure every bench's CPU time on an idle machine.
      - The CPU time each bench prints in the idle CI run.
-     - Measured, and over the aim. In the CI run of commit 6f3d646 the loop bench took 18.0 to 21.4 CPU-minutes a corner, the model bench 8.9 to 22.2 and the oscillator bench 6.1 to 18.4, and the whole run about 52 minutes against about 30. Most of the cost at ss was the oscillator bench's nodeset, from which Newton failed at ss and ff (failure notes); with it kept only where Newton converges, and the band sweep's two ends run side by side, the CI run of commit ef86bf6 took 39.8 minutes and 158 CPU-minutes, the model bench 9.0 to 12.0 and the oscillator bench 5.9 to 8.5 CPU-minutes (datasheet, CPU time). Still over about 30 minutes, because sign-off starts the loop bench after the mismatch samples and runs the filter fault's model bench two corners at a time. A filter fault on a cheaper bench was not done.
+     - Measured, and over the aim. In the CI run of commit 6f3d646 the loop bench took 18.0 to 21.4 CPU-minutes a corner, the model bench 8.9 to 22.2 and the oscillator bench 6.1 to 18.4, and the whole run about 52 minutes against about 30. Most of the cost at ss was the oscillator bench's nodeset, from which Newton failed at ss and ff (failure notes); with it kept only where Newton converges, and the band sweep's two ends run side by side, the CI run of commit ef86bf6 took 39.8 minutes and 158 CPU-minutes, the model bench 9.0 to 12.0 and the oscillator bench 5.9 to 8.5 CPU-minutes (datasheet, CPU time). The run of commit 118151c, with the same benches, took 47.9 minutes and 188 CPU-minutes, every bench some 20 % slower. Still over about 30 minutes, because sign-off starts the loop bench after the mismatch samples and runs the filter fault's model bench two corners at a time. A filter fault on a cheaper bench was not done.
    * - DR44
      - The iq bench timed rising edges only, and a pair's offset moves the
        rising and falling crossings apart, while the strobe uses both edges.

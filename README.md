@@ -76,7 +76,9 @@ ring tail fault, because the ringcell deck started only four of the
 buffer's eight thermal nodes a side; the deck now starts all sixteen. The
 whole CI run took 39.8 minutes and 158 CPU-minutes on 8 cores, against 47.1
 minutes and 194 CPU-minutes before the oscillator bench's change, still over
-the aim of about 30 minutes (datasheet, CPU time).
+the aim of about 30 minutes; a later idle run of the same benches (commit
+118151c) took 47.9 minutes and 188 CPU-minutes, as this machine's speed
+varies (datasheet, CPU time).
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and

@@ -135,7 +135,11 @@ bench's ten transistor cycles beside its fits was tried and taken back: the
 CI run of that commit (15dac63) took 45.5 minutes and 180 CPU-minutes, but
 the unchanged model bench took some 35 % more CPU time in its faults check
 than in that of commit ef86bf6, so the machine was slower in part of that
-run and it does not tell the change's effect (failure notes).
+run and it does not tell the change's effect (failure notes). The CI run of
+the commit that took it back (118151c), with the bench code of commit
+ef86bf6 and the same figures, took 47.9 minutes and 188 CPU-minutes, every
+bench some 20 % slower than in the run of commit ef86bf6, so the length of
+an idle run of the same code moves by that much on this machine.
 
 ## Ring core layout
 

@@ -539,7 +539,8 @@ started them beside the loop bench's fits rather than after them. Alone, at
 tt (`signoff sim signoff/tekquad.toml loop --corner tt`, by hand), the bench
 gave the same figures in 11.1 minutes of wall time, against 13.0 in the CI
 run of commit ef86bf6. The CI run of commit 15dac63 took 45.5 minutes and
-180 CPU-minutes, with every figure as before, and the loop bench 20.2, 21.8
+180 CPU-minutes, with every built row met (of its figures only its log
+was kept, whose jitter figures are unchanged), and the loop bench 20.2, 21.8
 and 24.3 CPU-minutes at tt, ss and ff against 16.1, 17.1 and 19.4. The
 model bench, whose code had not changed, took the same CPU time in the spec
 checks of both runs (8.7 to 11.9 against 9.0 to 12.0 minutes) but some 35 %
@@ -547,7 +548,13 @@ more in the faults check of commit 15dac63 (10.9 to 14.0 against 7.8 to
 10.7, with at most four runs at once), so the machine itself was slower in
 part of that run, and the run cannot tell the change's own effect.
 The change was taken back, so that the code is that of the measured run of
-commit ef86bf6, whose length the datasheet gives.
+commit ef86bf6, whose length the datasheet gives. The CI run of the commit
+that took it back (118151c), with the bench code of commit ef86bf6, took
+47.9 minutes and 188 CPU-minutes, every figure equal to that of commit
+ef86bf6 and every bench some 20 % slower (the loop bench 18.9, 19.8 and
+22.9 CPU-minutes, the oscillator bench 7.2, 8.5 and 10.0 against 5.9, 7.2
+and 8.5): the machine's speed moves by that much between idle runs of the
+same code.
 
 ## vtoi's loops
 
