@@ -163,6 +163,7 @@ end"""
 
 NAMES_WHOLE = ["ref", "fdiv", "vctrl", "o2p", "o2n", "ivdda", "ivddd"]
 SAVES_WHOLE = "v(ref) v(fdiv) v(vctrl) v(xtop.o2p) v(xtop.o2n) i(vdda) i(vddd)"
+SUPPLIES = ("vdda", "vddd")
 NAMES_SETTLING = ["ref", "fdiv", "vctrl", "loop_en", "ivdda", "ivddd"]
 SAVES_SETTLING = "v(ref) v(fdiv) v(vctrl) v(loop_en) i(vdda) i(vddd)"
 
@@ -221,6 +222,49 @@ def settling_top(n, curve, tp, tf, sharp=40.0):
     end = body.index(".ends tekquad_settling")
     body[end:end] = extra
     return "\n".join(body) + "\n"
+
+
+def metered_top(text, name="tekquad_metered"):
+    """The top level with each block's supply pins fed through a 0 V source
+    of its own, and the (block, supply, source) of each meter. Instance lines
+    carry no parameters, so every word between the name and the subcircuit
+    is a node."""
+    body, meters = [], []
+    for line in statements(text):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            words[1] = name
+        elif head == ".ends":
+            words = [".ends", name]
+        elif head.startswith("x"):
+            if any("=" in word for word in words):
+                raise ValueError(f"instance {words[0]} has parameters, which the meters do not expect")
+            for supply in SUPPLIES:
+                if supply in words[1:-1]:
+                    node = f"{supply}_{words[0]}"
+                    words = words[:1] + [node if word == supply else word for word in words[1:-1]] + words[-1:]
+                    meters.append((words[0], supply, f"vm_{supply}_{words[0]}"))
+        body.append(" ".join(words))
+    if f".ends {name}" not in body:
+        raise ValueError("the top level has no .ends")
+    if not meters:
+        raise ValueError("the top level has no block on a supply")
+    end = body.index(f".ends {name}")
+    body[end:end] = [f"{source} {supply} {supply}_{block} 0" for block, supply, source in meters]
+    return "\n".join(body) + "\n", meters
+
+
+def block_power(t, v, meters, supplies, start, stop):
+    """Average power of each block in W over [start, stop], by block, from
+    the meters' currents (positive into the block) and the supply voltages."""
+    power = {}
+    for block, supply, source in meters:
+        current = -np.asarray(v[source], dtype=float)
+        power[block] = power.get(block, 0.0) + measure.average_power(t, [(supplies[supply], current)], start, stop)
+    return power
 
 
 def bits(value, width):
@@ -406,13 +450,34 @@ class Loop:
         return t, v, text
 
     def whole_deck(self, title, band, code, vctrl, stop, control, step):
-        top = f".include {os.path.join(ROOT, 'spice', 'tekquad.sp')}"
-        return DECK.format(title=title, header=self.header, netlist=self.netlist, top=top, top_name="tekquad",
-                           vdd=self.vdd, vdd_logic=self.vdd_logic, tref=1.0, t_enable=1.0,
-                           controls=self.controls(band, code), strobe=STROBE_LOAD,
-                           initial=self.initial(vctrl, True), thermal=self.thermal_nodeset(top, "tekquad"),
-                           saves=SAVES_WHOLE,
+        """The deck with every block on transistors, each block's supply
+        through its own meter; returns the deck and the vector names."""
+        with open(os.path.join(ROOT, "spice", "tekquad.sp")) as f:
+            top, meters = metered_top(f.read())
+        saves = SAVES_WHOLE + "".join(f" i(v.xtop.{source})" for _, _, source in meters)
+        names = NAMES_WHOLE + [source for _, _, source in meters]
+        deck = DECK.format(title=title, header=self.header, netlist=self.netlist, top=top,
+                           top_name="tekquad_metered", vdd=self.vdd, vdd_logic=self.vdd_logic, tref=1.0,
+                           t_enable=1.0, controls=self.controls(band, code), strobe=STROBE_LOAD,
+                           initial=self.initial(vctrl, True), thermal=self.thermal_nodeset(top, "tekquad_metered"),
+                           saves=saves,
                            step=f"{step:.4e}", stop=f"{stop:.6e}", max_step=f"{step:.4e}", control=control)
+        return deck, names, meters
+
+    def report_block_power(self, label, t, v, meters, start, stop):
+        """Print the power of every block over [start, stop] and check that
+        the blocks add up to what the supplies deliver."""
+        supplies = {"vdda": self.vdd, "vddd": self.vdd_logic}
+        power = block_power(t, v, meters, supplies, start, stop)
+        total = measure.average_power(t, [(self.vdd, v["ivdda"]), (self.vdd_logic, v["ivddd"])], start, stop)
+        blocks = sum(power.values())
+        if abs(blocks - total) > 0.01 * abs(total):
+            raise RuntimeError(f"{label}: the blocks' power adds up to {blocks * 1e3:.3f} mW, "
+                               f"the supplies deliver {total * 1e3:.3f} mW")
+        print(f"loop: {label}: power by block, mW: "
+              + ", ".join(f"{block[1:]} {value * 1e3:.3f}" for block, value in power.items())
+              + f"; {blocks * 1e3:.3f} in all", flush=True)
+        return power
 
     def close(self, pause, phase_error, limit, progress_stop=None):
         progress = ""
@@ -486,14 +551,16 @@ class Loop:
             name = f"ten_{attempt}"
             print(f"loop: ten transistor cycles, attempt {attempt}: band {band}, code {code}, "
                   f"vctrl {vctrl:.5f} V", flush=True)
-            deck = self.whole_deck(name, band, code, vctrl, stop, self.close(TEN_PAUSE, TEN_STEP, limit), step)
-            t, v, log = self.simulate(name, deck, NAMES_WHOLE, stop, echo=True)
+            deck, names, meters = self.whole_deck(name, band, code, vctrl, stop,
+                                                  self.close(TEN_PAUSE, TEN_STEP, limit), step)
+            t, v, log = self.simulate(name, deck, names, stop, echo=True)
             period = preroll_period(log)
             correction = loopcheck.preroll_correction(period, REF_PERIOD, self.target, kvco)
             print(f"loop: pre-roll period {period * 1e9:.5f} ns, start error {1e3 * -correction:+.2f} mV "
                   f"({cpu_minutes():.1f} CPU-minutes so far)", flush=True)
             if t is not None:
-                return dict(t=t, v=v, period=period, vctrl=vctrl, attempts=attempt, t_close=preroll_close(log))
+                return dict(t=t, v=v, period=period, vctrl=vctrl, attempts=attempt, t_close=preroll_close(log),
+                            meters=meters)
             vctrl += correction
         raise RuntimeError(f"the ring's own drift over the ten cycles is still over "
                            f"{100 * loopcheck.DRIFT_SHARE:.0f} % of the step after {TEN_ATTEMPTS} pre-rolls")
@@ -504,13 +571,13 @@ class Loop:
         stop = WHOLE_SETTLE + 12.0037e-9 + 20e-9 + cycles * REF_PERIOD
         limit = loopcheck.PERIOD_TOLERANCE * REF_PERIOD
         control = self.close(WHOLE_SETTLE + 12.0037e-9, phase_error, limit, progress_stop=stop - 1e-9)
-        deck = self.whole_deck("whole loop", band, code, vctrl, stop, control, step)
+        deck, names, meters = self.whole_deck("whole loop", band, code, vctrl, stop, control, step)
         print(f"loop: whole loop: band {band}, code {code}, vctrl {vctrl:.4f} V, {cycles} cycles", flush=True)
-        t, v, log = self.simulate("whole", deck, NAMES_WHOLE, stop, echo=True)
+        t, v, log = self.simulate("whole", deck, names, stop, echo=True)
         if t is None:
             raise RuntimeError("the open-loop fdiv period is over 0.5 % from the reference period, "
                                "so the run did not start where it was set")
-        return dict(t=t, v=v, period=preroll_period(log), t_close=preroll_close(log))
+        return dict(t=t, v=v, period=preroll_period(log), t_close=preroll_close(log), meters=meters)
 
 
 def running_cpu_minutes(pid):
@@ -684,6 +751,7 @@ def whole_result(loop, run, vctrl):
     write_errors(os.path.join(loop.run_dir, "phase_error.csv"), ref, errors, t, v["vctrl"])
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[-LOCK_CYCLES - 1], ref[-1])
+    loop.report_block_power("whole loop, last 20 cycles", t, v, run["meters"], ref[-LOCK_CYCLES - 1], ref[-1])
     return dict(t=t, v=v, ref=ref, errors=errors, start=start, power=power,
                 lock_error=float(np.max(np.abs(errors[-LOCK_CYCLES:]))))
 
@@ -807,6 +875,7 @@ def ten_figures(loop, band, code, vctrl, curve, kvco, params, model_loop):
     correction = loopcheck.correction_pct(errors, offset, REF_PERIOD, TEN_CYCLES)
     power = measure.average_power(t, [(loop.vdd, v["ivdda"]), (loop.vdd_logic, v["ivddd"])],
                                   ref[0], ref[TEN_CYCLES])
+    loop.report_block_power("ten transistor cycles", t, v, ten["meters"], ref[0], ref[TEN_CYCLES])
     start_hz = start_offset_hz(loop.target, offset, curve, ten["vctrl"])
     model = model_loop.compare(params, loop.n, band, code, ten["vctrl"], errors[0], start_hz, errors)
     write_model(os.path.join(loop.run_dir, "ten_model.csv"), ref[:len(errors)], errors,

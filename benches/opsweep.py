@@ -80,7 +80,7 @@ def main():
         vdd, vdd_logic = CORNERS[corner]["vdd"], CORNERS[corner]["vdd_logic"]
         for rate in sorted(loop.RATES):
             sweep = loop.Loop(corner, rate, run_dir, header, netlist, vdd, vdd_logic)
-            decks = [sweep.whole_deck("operating point", band, 15, args.vctrl, 1e-9, CONTROL, 1e-11)
+            decks = [sweep.whole_deck("operating point", band, 15, args.vctrl, 1e-9, CONTROL, 1e-11)[0]
                      for band in range(16)]
             with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
                 results = list(pool.map(lambda band: operating_point(sweep, f"op_{rate}_b{band}", decks[band],
