@@ -21,7 +21,7 @@ RING := build/extracted/netlists/ring_core.spice
 BLOCKS := $(wildcard spice/*.sp) $(RING)
 LOGIC := $(wildcard rtl/*.sv) $(wildcard tests/logic/*)
 
-.PHONY: setup loop loop-two benches fit cocotb model opsweep mismatch crossings gds extracted ring_gds sweep plots test clean
+.PHONY: setup loop loop-two benches fit cocotb model opsweep mismatch crossings gds extracted ring_gds flow sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -113,6 +113,10 @@ ring_gds: gds
 	$(PYTHON) layout/png.py $(GDS) doc/plots/ring_core_layout.png
 	signoff run signoff/ring_core.toml
 	$(MAKE) extracted && $(PYTHON) layout/net_caps.py $(RING)
+
+# pll_ctrl through the stock OpenROAD flow into build/flow, with the bench's figures
+flow: setup
+	$(PYTHON) benches/flow.py
 
 sweep:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
