@@ -24,8 +24,9 @@ set_input_delay -clock clk -min 0.1 $bus_inputs
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# rst_n is asserted at any time and released through the two-flop reset synchroniser, so it gets a bound in
-# place of an input delay and no hold check.
+# rst_n is asserted at any time and released through the two-flop reset synchroniser, so it is held to a path
+# delay with no hold check. Its zero input delay only clocks it, so that no input is left unclocked.
+set_input_delay -clock clk 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
