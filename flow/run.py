@@ -20,7 +20,7 @@ def command(flow_home, work):
 def run(work=WORK):
     """Run the stock flow from synthesis to the final report in work, and return make's exit code."""
     flow_home = os.environ.get("FLOW_HOME", "")
-    if not os.path.isfile(os.path.join(flow_home, "Makefile")):
+    if not os.path.isabs(flow_home) or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise RuntimeError(f"FLOW_HOME={flow_home!r} holds no OpenROAD-flow-scripts Makefile")
     if not os.path.isdir(os.environ.get("PDK_ROOT", "")):
         raise RuntimeError("PDK_ROOT is not set to the kit's folder")
@@ -36,7 +36,7 @@ def run(work=WORK):
     # Keep the whole log, and echo each stage as it starts
     with open(log_path, "w") as log:
         process = subprocess.Popen(command(flow_home, work), cwd=work, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
         for line in process.stdout:
             log.write(line)
             if line.startswith("Running ") or "Error" in line or "ERROR" in line:

@@ -174,8 +174,8 @@ released one cycle before the gate opens. The counts are read after the gate
 has been closed for four clk cycles. The last count of either counter can
 land two fdiv periods after the gate closes, so the read is safe for fdiv
 above 50 MHz (1.4 GHz at N = 28). For timing, fdiv is a 300 MHz clock on
-both edges, and the paths from gate to the two synchronisers and from the
-counters to the clk domain are asynchronous.
+both edges, and the crossings between clk and fdiv keep a bound on their
+delay but no hold check (see Flow).
 
 ## Verification
 
@@ -232,3 +232,75 @@ trimmed codes from it.
 The planted fault tests/faults/logic_far_band.patch makes the band search keep
 the farther of the two bracketing bands. The logic bench must report failures
 above zero on the patched copy.
+
+## Flow
+
+pll_ctrl is placed and routed by OpenROAD-flow-scripts' stock flow for
+ihp-sg13g2 ($FLOW_HOME). You run it with `make flow` or
+`python3 benches/flow.py`, which is also the sign-off bench flow. The bench
+starts flow/run.py, which clears build/flow and runs the flow's Makefile with
+flow/config.mk from Yosys synthesis (read_verilog -sv) to the final report,
+with all results, logs and reports in build/flow. The bench then reads its
+figures from the flow's own reports and exits non-zero when the flow fails or
+a report is missing or cannot be parsed. At the end it prints the CPU time of
+the flow and all its child processes.
+
+| Figure | Report it is read from |
+|---|---|
+| route_violations | The detailed router's last violation count in logs/.../5_2_route.log, which must equal the markers in reports/.../5_route_drc.rpt, plus the nets that the antenna check after routing finds |
+| setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | reports/.../6_corner_slack.rpt, the worst path of each path group at each corner, written by flow/corner_slack.tcl at the end of the final report on the extracted parasitics |
+
+The flow times and repairs both corners of the standard cells at once
+(CORNERS = slow fast, with the kit's Liberty for 1.08 V and 125 °C and for
+1.32 V and -40 °C). Repair works to a margin of 0.1 ns on hold and on setup.
+The derate of 0.95 early and 1.05 late on every cell and net delay is part of
+the constraints, so that repair sees it as well, and the bench fails unless
+the constraints that the final report read still carry it.
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORE_UTILIZATION, PLACE_DENSITY | 25 %, 0.35 | Detailed routing takes most of the CPU time and runs shortest in a sparse core. In trials the whole flow took 426 CPU-seconds at 25 %, 445 at 35 % and 543 at 50 % |
+| MAKE_TRACKS | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid. In a trial at 35 % utilisation they made pin access take 4.2 CPU-minutes in place of 0.6, and left 1685 violations after the first routing pass in place of 881 |
+| FASTROUTE_TCL | Layer adjustment 0.3 on Metal2 to Metal5 | Shorter detailed routing |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | Liberty's fanout limit of 8 binds the clock nets too |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | Decap cells break the kit's rule M1.b |
+| NUM_CORES | 2 | |
+
+The constraints are in flow/constraint.sdc.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| clk | 10 ns | The 100 MHz reference |
+| fdiv | 3.333 ns | fdiv reaches about 280 MHz in the fastest band at ff |
+| Clock uncertainty | 0.2 ns setup, 0.05 ns hold | |
+| Inputs enable, inwin, sel, we, addr, wdata | 2.0 ns late and 0.1 ns early on clk, driven by sg13g2_buf_4 | They come from logic clocked by the reference, and inwin is stable for the next clk edge |
+| Outputs | 2.0 ns late and 0 ns early on clk, 10 fF | |
+| rst_n | 5 ns path delay, no hold check | It is asserted at any time and released through the reset synchroniser. Its zero input delay on clk only clocks it |
+| clk to fdiv | One fdiv period of path delay without clock latency, no hold check | The gate goes through the two-flop synchronisers, and the counter clear is released a clk cycle before the gate opens |
+| fdiv to clk | One clk period of path delay without clock latency, no hold check | The counts are read only after the gate has been shut for four clk cycles |
+
+Port delays count from the clock ports, not from the mean arrival of the
+clock tree, so every input's hold check and every output's setup check carry
+the tree's whole latency.
+
+The figures below come from the routed layout with the flow's own RC
+extraction, in the run of commit 50466e8 by
+`signoff sim signoff/tekquad.toml flow`.
+
+| Figure | Value | Worst path |
+|---|---|---|
+| route_violations | 0 | |
+| setup_slack_slow_ns | 0.537 | Falling-edge fdiv counter, bit 0 to bit 11 |
+| hold_slack_slow_ns | 0.282 | wdata to the gain_len register |
+| setup_slack_fast_ns | 2.107 | Falling-edge fdiv counter, bit 0 to bit 11 |
+| hold_slack_fast_ns | 0.099 | The history shift register |
+| Die | 418.54 µm × 418.54 µm | |
+| Cells | 2829 without fill, 277 of them registers | |
+
+That run took 508 CPU-seconds (8.5 CPU-minutes) and 303 s on a machine with
+other jobs running, of which detailed routing took 350 CPU-seconds. The
+commit before it (1abe858), whose constraints left rst_n without an input
+delay, gave the same figures in 463 CPU-seconds and 279 s.
+
+The flow's own `make lvs` fails as installed, so the script leaves it out,
+and neither the flow's DRC nor an LVS of the block was run.
