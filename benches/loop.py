@@ -47,6 +47,8 @@ TEN_CYCLES = 10
 TEN_PAUSE = 32.0037e-9
 TEN_ATTEMPTS = 4
 LOCK_CYCLES = 20
+# the master node of lockdet's capture flop, high for a low inwin
+CAPTURE_MASTER = "xtop.xlockdet.xcapture.net6"
 OP_FAILURES = ("gmin stepping failed", "source stepping failed", "transient op started",
                "timestep too small", "singular matrix")
 OP_STEPPING = ("gmin stepping failed", "source stepping failed", "transient op started")
@@ -85,7 +87,7 @@ cin in 0 {strobe}
 cqp qp 0 {strobe}
 cqn qn 0 {strobe}
 
-xtop ref fdiv bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
+xtop ref fdiv inwin bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
 + force sel0 sel1 ip in qp qn vctrl vdda vddd 0 {top_name}
 
 * preset control voltage and a defined divider state for the operating point
@@ -340,6 +342,9 @@ class Loop:
             # Hold the counter's state too. With ck low every TSPC output floats on its 1 TOhm shunt, and
             # at ff and -40 C, where leakage is least, Newton failed at half the bands of N = 20.
             nodes.update({f"xtop.xdiv567.q{k}": 0 for k in range(1, 5)})
+        # Hold lockdet's capture flop at outside. With ref low its master latch holds whatever it
+        # has, so the operating point has no unique solution there.
+        nodes[CAPTURE_MASTER] = self.vdd_logic
         return ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in nodes.items())
 
     def thermal_nodeset(self, top, top_name):

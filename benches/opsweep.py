@@ -70,15 +70,21 @@ def one_point(sweep, name, deck, vctrl):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--rates", default=",".join(str(rate) for rate in sorted(loop.RATES)),
+                        help="rates in MHz, a comma list")
     parser.add_argument("--vctrl", type=float, default=loop.VMID)
     parser.add_argument("--jobs", type=int, default=1, help="operating points run at once, one ngspice thread each")
     args = parser.parse_args()
+    rates = sorted(int(rate) for rate in args.rates.split(","))
+    unknown = [rate for rate in rates if rate not in loop.RATES]
+    if unknown:
+        parser.error(f"no rate {', '.join(map(str, unknown))} MHz, only {', '.join(map(str, sorted(loop.RATES)))}")
     failures = 0
     for corner in args.corners.split(","):
         run_dir = os.path.join(ROOT, "build", "opsweep", corner)
         header, netlist = prepare(run_dir, corner)
         vdd, vdd_logic = CORNERS[corner]["vdd"], CORNERS[corner]["vdd_logic"]
-        for rate in sorted(loop.RATES):
+        for rate in rates:
             sweep = loop.Loop(corner, rate, run_dir, header, netlist, vdd, vdd_logic)
             decks = [sweep.whole_deck("operating point", band, 15, args.vctrl, 1e-9, CONTROL, 1e-11)
                      for band in range(16)]

@@ -1,6 +1,6 @@
 * Tekquad top level
 
-.subckt tekquad ref fdiv bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
+.subckt tekquad ref fdiv inwin bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
 + force sel0 sel1 ip in qp qn vctrl vdda vddd vss
 
 * bias
@@ -31,4 +31,7 @@ xpfd ref fdiv loop_en up upb dn dnb vddd vss pfd
 xpump up upb dn dnb ic0 ic1 ic2 ic3 ic4 bias_en ib_cp vctrl vdda vddd vss cpump
 xfilter vctrl vz vss lfilter
 xforce vctrl vz vmid vlo vhi force sel0 sel1 vdda vss vcforce
+
+* lock detector
+xlockdet up dn ref inwin vddd vss lockdet
 .ends tekquad
