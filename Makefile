@@ -114,8 +114,11 @@ ring_gds: gds
 	signoff run signoff/ring_core.toml
 	$(MAKE) extracted && $(PYTHON) layout/net_caps.py $(RING)
 
-sweep:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# the long runs outside CI, each recorded in build/sweep/records and doc/sweeps.md, failures too; ONLY picks
+# kinds (loop, jitter, mismatch) or items
+ONLY ?=
+sweep: setup $(RING)
+	$(PYTHON) benches/sweep.py --jobs $(JOBS) $(if $(ONLY),--only $(ONLY))
 
 test: setup
 	@echo "Unmet and unbuilt (signoff/pending):"

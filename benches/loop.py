@@ -619,6 +619,8 @@ def main():
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--run-dir")
     args = parser.parse_args()
+    if args.cycles is not None and args.cycles < LOCK_CYCLES:
+        parser.error(f"--cycles must be at least {LOCK_CYCLES}, the cycles that the lock error is taken over")
     run_dir, header, netlist, vdd, vdd_logic = corner_setup(args)
     loop = Loop(args.corner, args.rate, run_dir, header, netlist, vdd, vdd_logic)
     print(f"loop: {args.corner}, {args.rate} MHz, N = {loop.n}, in {run_dir}", flush=True)

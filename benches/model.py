@@ -143,13 +143,13 @@ def report(per_n):
             print(f"model: N = {n}: enable to lock {r['lock_time_s'] * 1e6:.2f} us", flush=True)
 
 
-def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N):
+def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N, kicks=None):
     """Jitter at N from the ring's noise run and the fitted noise of the
     other blocks, or None where the parameters hold no noise fit."""
     if "noise" not in p:
         print("model: the parameters hold no noise fit, so no jitter estimate", flush=True)
         return None
-    from ringnoise import ring_noise
+    from ringnoise import KICKS, ring_noise
     if header is None:
         from run_deck import prepare
         header, netlist = prepare(run_dir, corner)
@@ -157,8 +157,9 @@ def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N):
     # ring at the lock point of N
     nominal = r["cases"][0]
     start = cpu_minutes()
-    ring = ring_noise(os.path.join(run_dir, "ringnoise"), header, netlist, r["band"], r["vctrl"], corner)
-    print(f"model: ring noise run at band {r['band']}, vctrl {r['vctrl']:.3f} V, "
+    ring = ring_noise(os.path.join(run_dir, "ringnoise"), header, netlist, r["band"], r["vctrl"], corner,
+                      kicks=kicks or KICKS)
+    print(f"model: ring noise run at band {r['band']}, vctrl {r['vctrl']:.3f} V, {ring['kicks']} kicks, "
           f"{cpu_minutes() - start:.2f} CPU-minutes", flush=True)
 
     # every source through the closed loop
@@ -213,6 +214,8 @@ def main():
     parser.add_argument("--run-dir")
     parser.add_argument("--codes", help="cocotb record of `make cocotb` to use in place of a cocotb run "
                         "(not under sign-off)")
+    parser.add_argument("--kicks", type=int, help="charge kicks of the ring's impulse sensitivity run "
+                        "(default: ringnoise's own count, as sign-off runs it)")
     parser.add_argument("--python-trim", action="store_true",
                         help="take band and code from the trim rule in Python instead of cocotb (not under sign-off)")
     args = parser.parse_args()
@@ -301,7 +304,7 @@ def main():
 
     # jitter at 2.8 GHz
     try:
-        jitter = jitter_estimate(p, per_n[JITTER_N], run_dir, header, netlist, args.corner)
+        jitter = jitter_estimate(p, per_n[JITTER_N], run_dir, header, netlist, args.corner, kicks=args.kicks)
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"model: the jitter estimate failed: {error}")
     print(f"model: {cpu_minutes():.2f} CPU-minutes", flush=True)

@@ -407,11 +407,17 @@ def sweep():
     return f"dec {count} {start:g} {stop:g} 1"
 
 
-def schedule(period, charge=KICK_CHARGE):
-    """Kick centres, KICK_CYCLES and a KICKS-th of a period apart so that
+def schedule(period, charge=KICK_CHARGE, count=KICKS):
+    """Kick centres, KICK_CYCLES and a count-th of a period apart so that
     they walk once through the cycle, and the times of the two steps."""
+    if count < 2:
+        raise ValueError(f"{count} kicks cannot walk through the cycle")
+    phases = np.sort(np.mod(np.arange(count) * (KICK_CYCLES + 1 / count) + 0.25 / count, 1.0))
+    if np.max(np.abs(phases - (np.arange(count) + 0.25) / count)) > 0.1 / count:
+        raise ValueError(f"{count} kicks {KICK_CYCLES + 1 / count:.4f} cycles apart do not fall evenly "
+                         "through the cycle")
     first = (SETTLE_CYCLES + CLEAN_CYCLES) * period
-    kicks = [first + k * (KICK_CYCLES + 1 / KICKS) * period for k in range(KICKS)]
+    kicks = [first + k * (KICK_CYCLES + 1 / count) * period for k in range(count)]
     tune = kicks[-1] + (RECOVERY_CYCLES + CLEAN_CYCLES) * period
     tail = tune + (STEP_SETTLE_CYCLES + STEP_WINDOW_CYCLES) * period
     stop = tail + (STEP_SETTLE_CYCLES + STEP_WINDOW_CYCLES + 0.1) * period
@@ -709,7 +715,7 @@ def differential_edges(t, wave, names=OUTPUTS):
 
 
 def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logic=None,
-               charge=KICK_CHARGE, log=print):
+               charge=KICK_CHARGE, kicks=KICKS, log=print):
     """Free-running phase noise of the ring by source group.
 
     header and netlist are the paths of $SIGNOFF_HEADER and $SIGNOFF_NETLIST
@@ -749,7 +755,7 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
     # settle coarsely, then one transient: kicks, then a step on vtune and one on vtail
     state, period_guess = circuit.warm_start(bias, 1 / TARGET)
     progress(f"settled at {1e-9 / period_guess:.4f} GHz on the coarse step")
-    plan = schedule(period_guess, charge)
+    plan = schedule(period_guess, charge, kicks)
     t, wave = circuit.transient(bias, period_guess, plan, state)
     edges = differential_edges(t, wave)
     recovery = RECOVERY_CYCLES * period_guess
@@ -849,6 +855,7 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
         "node_capacitance_f": capacitance,
         "swing_v": swing,
         "kick_fraction": charge / qmax,
+        "kicks": len(phases),
         "isf": {"phase_rad": [float(p) for p in phases], "gamma": [float(g) for g in gamma]},
         "edge_residual_s": residual,
         "dfdvtune_hz_per_v": gains["tune"],
@@ -873,6 +880,7 @@ def main():
     parser.add_argument("--vctrl", type=float, help="control voltage at 2.8 GHz (default: from --params)")
     parser.add_argument("--params", help="fitted parameter file that gives band and vctrl")
     parser.add_argument("--charge", type=float, default=KICK_CHARGE, help="kick charge in C")
+    parser.add_argument("--kicks", type=int, default=KICKS, help="charge kicks through the cycle")
     parser.add_argument("--run-dir")
     args = parser.parse_args()
 
@@ -897,7 +905,7 @@ def main():
 
     try:
         figures = ring_noise(run_dir, header, netlist, band, vctrl, args.corner, charge=args.charge,
-                             log=lambda text: print(text, flush=True))
+                             kicks=args.kicks, log=lambda text: print(text, flush=True))
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"ringnoise: failed: {error}")
     total2 = total3 = 0.0

@@ -254,3 +254,20 @@ def test_grid_wraps_phases_from_any_turn():
     assert np.allclose(ringnoise.on_grid(phases - math.pi, np.cos(phases), grid + math.pi), expected)
     assert np.allclose(ringnoise.on_grid(phases + 2 * math.pi, np.cos(phases), grid), expected)
     assert np.max(np.abs(expected - np.cos(grid))) < 0.01
+
+
+def test_kick_schedule_walks_once_through_the_cycle():
+    for count in (20, 60):
+        plan = ringnoise.schedule(PERIOD, count=count)
+        kicks = np.array(plan["kicks"])
+        assert kicks.size == count
+        phases = np.sort(np.mod((kicks - kicks[0]) / PERIOD + 1e-9, 1.0))
+        print(f"{count} kicks: phases {phases[:3]} ...")
+        assert phases == pytest.approx(np.arange(count) / count, abs=1e-6)
+        assert plan["tune"] > kicks[-1] and plan["stop"] > plan["tail"] > plan["tune"]
+    assert len(ringnoise.schedule(PERIOD)["kicks"]) == ringnoise.KICKS == 20
+    with pytest.raises(ValueError, match="cannot walk"):
+        ringnoise.schedule(PERIOD, count=1)
+    # 1.52 cycles apart, 50 kicks land on 25 phases twice
+    with pytest.raises(ValueError, match="evenly"):
+        ringnoise.schedule(PERIOD, count=50)
