@@ -50,6 +50,7 @@ benches: setup $(RING)
 	SIGNOFF_DIR=build/benches/vtoi/$(CORNER) $(PYTHON) benches/vtoi_margin.py
 	$(PYTHON) benches/vco.py --corner $(CORNER)
 	$(PYTHON) benches/div2.py --corner $(CORNER)
+	$(PYTHON) benches/lockdet.py --corner $(CORNER)
 
 fit: setup $(RING)
 	$(PYTHON) model/fit.py --corner $(CORNER) --out $(FIT)

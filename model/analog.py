@@ -2,7 +2,7 @@
 import random
 
 from model import params
-from model.loop import WINDOW_S, SampledLoop
+from model.loop import SampledLoop
 
 DIVIDES = {0: 20, 1: 24, 2: 28}
 TAPS = {0: "vmid", 1: "vlo", 2: "vhi"}
@@ -23,6 +23,7 @@ class AnalogLoop:
 
     def __init__(self, p, seed=1):
         self.p = params.validate(p)
+        self.window = params.lockdet_window(p)
         self.random = random.Random(seed)
         self.period = 1.0 / p["ref_hz"]
         self.controls = dict(bias_en=0, ring_en=0, loop_en=0, band=0, icp=0, nsel=0, force=0, vsel=0)
@@ -125,5 +126,5 @@ class AnalogLoop:
         self.seen = len(core.edges)
         if core.pump_on and index in core.errors:
             self.phase_error_s = core.errors[index]
-            self.inwin = abs(self.phase_error_s) <= WINDOW_S
+            self.inwin = params.in_window(self.window, self.phase_error_s)
         return edges

@@ -49,6 +49,8 @@ PFD_GATES = 6
 BUFFER_RETRY_V = 0.05
 STEPPING_FAILED = ("gmin stepping failed", "source stepping failed")
 SECOND_START_RISE = 0.5
+# the parameter files that the lock detector bench writes its measured window into
+LOCKDET_PARAMS = os.path.join(ROOT, "tests", "cases", "params_{corner}.json")
 BOLTZMANN = 1.380649e-23
 
 BIAS = ("xbias bias_en ib_ring ib_vtoi ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_div1 ib_div2 ib_c2c ib_cp "
@@ -560,6 +562,16 @@ def fit_pfd(run_dir, header, netlist, vdd, vdd_logic):
     return reset_width(pulses(t, v["v(up)"], half), pulses(t, v["v(dn)"], half), events)
 
 
+def carry_lockdet(corner, path=None):
+    """lockdet's window at the corner, carried from the parameter file that
+    the lock detector bench wrote it into. That bench's model_error row holds
+    the file to the circuit at every corner, and measuring it here again
+    would double its CPU time in every model run."""
+    p = params.load(path or LOCKDET_PARAMS.format(corner=corner))
+    params.lockdet_window(p)
+    return dict(p["lockdet"])
+
+
 def reset_width(up, dn, events, skew=PFD_SKEW, tolerance=PFD_SKEW_TOLERANCE):
     """Reset width from the UP and DN pulses of three events: both inputs
     together, ref leading by skew, fb leading by skew."""
@@ -908,6 +920,11 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
     print(f"fit: divider delay {p['divider']['delay_s'] * 1e12:.1f} ps", flush=True)
     p["pfd"] = {"reset_s": fit_pfd(run_dir, header, netlist, vdd, vdd_logic)}
     print(f"fit: pfd reset {p['pfd']['reset_s'] * 1e12:.1f} ps", flush=True)
+
+    # lock detector window
+    p["lockdet"] = carry_lockdet(corner)
+    print(f"fit: lockdet window early {p['lockdet']['early_s'] * 1e12:.1f} ps, late "
+          f"{p['lockdet']['late_s'] * 1e12:.1f} ps, carried from {p['lockdet']['source']}", flush=True)
 
     # noise outside the ring
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

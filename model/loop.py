@@ -9,7 +9,6 @@ from scipy.optimize import brentq
 
 from model import params
 
-WINDOW_S = 150e-12
 SEGMENT_S = 2.5e-9
 
 

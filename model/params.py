@@ -16,6 +16,7 @@ GROUPS = {
 }
 NOISE_EDGES = ("buffer_s2_hz", "divider_s2_hz", "pfd_s2_hz", "output_s2_hz")
 POSITIVE = {("filter", "r_ohm"), ("filter", "c1_f"), ("filter", "c2_f"), ("vtoi", "pole_hz")}
+LOCKDET = ("early_s", "late_s")
 VTOI_RESPONSES = ("vtune", "vtail")
 VTOI_ORDER = 8
 
@@ -121,9 +122,22 @@ def validate(p):
     if "offset_c" in pump:
         _number(pump["offset_c"], "pump.offset_c")
     _vtoi(p["vtoi"])
+    if "lockdet" in p:
+        _lockdet(_group(p, "lockdet"))
     if "noise" in p:
         _noise(_group(p, "noise"))
     return p
+
+
+def _lockdet(group):
+    """Check lockdet's measured window: both edges positive, and the run that measured them."""
+    for key in LOCKDET:
+        if key not in group:
+            raise ValueError(f"missing key lockdet.{key}")
+        if _number(group[key], f"lockdet.{key}") <= 0:
+            raise ValueError(f"lockdet.{key}: must be positive")
+    if not isinstance(group.get("source"), str) or not group["source"]:
+        raise ValueError("lockdet.source: expected a non-empty string")
 
 
 def _roots(values, where):
@@ -303,6 +317,21 @@ def gain(p, band, vctrl):
     index = np.clip(np.searchsorted(vs, np.asarray(vctrl, float), side="right") - 1, 0, len(slopes) - 1)
     k = slopes[index]
     return float(k) if np.ndim(k) == 0 else k
+
+
+def lockdet_window(p):
+    """Edges of lockdet's window in seconds, (early, late): a phase error e,
+    the fdiv edge less the reference edge, reads inside for -early < e < late."""
+    if "lockdet" not in p:
+        raise ValueError("the parameters carry no lockdet window")
+    _lockdet(_group(p, "lockdet"))
+    return float(p["lockdet"]["early_s"]), float(p["lockdet"]["late_s"])
+
+
+def in_window(window, phase_error_s):
+    """lockdet's decision on one cycle's phase error, with window from lockdet_window."""
+    early, late = window
+    return -early < phase_error_s < late
 
 
 def pump_current(p, code):

@@ -329,3 +329,22 @@ def test_netlist_source_tells_extracted_from_schematic(tmp_path):
     assert fit.netlist_source(str(schematic)) == "schematic"
     with pytest.raises(OSError):
         fit.netlist_source(str(tmp_path / "missing.spice"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_lockdet_window_is_carried_from_its_corner(corner):
+    carried = fit.carry_lockdet(corner)
+    p = params.load(os.path.join(CASES, f"params_{corner}.json"))
+    assert carried == p["lockdet"]
+    print(f"fit: {corner} lockdet window {carried['early_s'] * 1e12:.1f} and {carried['late_s'] * 1e12:.1f} ps")
+
+
+def test_lockdet_window_missing_fails(tmp_path):
+    p = json.load(open(os.path.join(CASES, "params_tt.json")))
+    p.pop("lockdet", None)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(p))
+    with pytest.raises(ValueError, match="no lockdet window"):
+        fit.carry_lockdet("tt", str(path))
+    with pytest.raises(ValueError):
+        fit.carry_lockdet("tt", str(tmp_path / "none.json"))

@@ -8,7 +8,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model import loop, trim  # noqa: E402
+from model import loop, params, trim  # noqa: E402
 from model.analog import AnalogLoop  # noqa: E402
 from test_params import planning_params  # noqa: E402
 
@@ -124,3 +124,44 @@ def test_no_pulses_with_the_ring_stopped():
     analog = AnalogLoop(p)
     analog.set_controls(**dict(ON, ring_en=0))
     assert analog.reference_pulses() == [] and analog.high_time_s == 0.0
+
+
+def released_trace(p, cycles=300, seed=2):
+    analog = AnalogLoop(p, seed=seed)
+    run(analog, 20)
+    analog.set_controls(**dict(ON, force=0, loop_en=1))
+    trace = []
+    for _ in range(cycles):
+        analog.reference_cycle()
+        trace.append((analog.phase_error_s, analog.inwin))
+    return trace
+
+
+def test_window_judges_each_side_by_its_own_edge():
+    p = planning_params("tt")
+    p["lockdet"] = dict(p["lockdet"], early_s=20e-12, late_s=400e-12)
+    trace = released_trace(p)
+    errors = [e for e, _ in trace if e is not None]
+    print(f"model: errors from {min(errors) * 1e12:.0f} to {max(errors) * 1e12:.0f} ps")
+
+    # the acquisition passes both edges, so a swapped or symmetric window reads differently
+    assert any(-400e-12 < e < -20e-12 for e in errors) and any(20e-12 < e < 400e-12 for e in errors)
+    for error, inside in trace:
+        assert inside == (error is not None and -20e-12 < error < 400e-12)
+
+
+def test_window_known_answer():
+    window = (100e-12, 180e-12)
+    for error, inside in ((0.0, True), (150e-12, True), (-150e-12, False), (179e-12, True), (181e-12, False),
+                          (-99e-12, True), (-101e-12, False)):
+        assert params.in_window(window, error) == inside
+
+
+def test_no_window_fails():
+    p = planning_params("tt")
+    del p["lockdet"]
+    with pytest.raises(ValueError, match="no lockdet window"):
+        AnalogLoop(p)
+    p["lockdet"] = {"early_s": 1e-10, "late_s": 0.0, "source": "test"}
+    with pytest.raises(ValueError, match="positive"):
+        AnalogLoop(p)

@@ -41,6 +41,7 @@ def planning_params(corner="tt"):
         "vtoi": {"pole_hz": c["pole"]},
         "divider": {"delay_s": c["delay"]},
         "pfd": {"reset_s": 0.15e-9},
+        "lockdet": {"early_s": 150e-12, "late_s": 150e-12, "source": "planning window, not measured"},
     }
 
 

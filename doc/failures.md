@@ -726,3 +726,31 @@ gradient across the columns adds straight to the quadrature error (some
 0.2° for a 0.5 % step of the loads). The kit's mismatch models hold no
 gradient, and no gradient run or resistance extraction was made. Placing
 each stage's two cells in both columns would cancel it.
+
+**lockdet's window spread.** Every kit cell delay grows about 2.0 times from
+ff to ss at these corners (dlygate4sd1, inv_1, nand2_1, nor2_1, and2_1 and
+or2_1 measured 1.90 to 2.07 times with one inv_1 of load, by hand). The
+window is a difference of such delays, so it spread 2.0 to 2.1 times in every
+arrangement of the first-edge gate, the both-high gate and the delay cells
+that was tried. It cannot sit inside 100 to 200 ps at both ends, and reads
+97.4 ps (fdiv early) at ff and 206.7 ps (fdiv late) at ss. A MIM capacitor on
+the both-high node brought the spread to 1.7 to 1.8 times, but only because
+the slow corner pairs the slow process with worst-case capacitors, so it was
+not kept. The model takes the window measured at each corner instead.
+
+**Default tolerances in the lockdet bench.** With ngspice's default
+tolerances and a 1 ns step limit the first arrangement's window read 155 to
+167 ps at tt, with the decisions mixed over 13 ps, against 118 ps with
+reltol 1e-5 (by hand). The sample flop's race is decided within a
+picosecond, and the default truncation error lets the edges move by more.
+The bench runs with reltol 3e-4 and trtol 2, within 2 ps of reltol 1e-5.
+
+**lockdet's load on UP and DN.** Gates on up and dn directly (nor2_2 and
+and2_1) moved UP's edges about 10 ps against upb's at tt, where the PFD keeps
+them within 6 ps for the pump's steering gates. One inv_1 on each line
+leaves the worst skew at 8.7 ps at tt and ss and 6.1 ps at ff (lock detector
+bench), against 4.6, 2.9 and 2.9 ps without lockdet (by hand). An inv_1 and
+2 fF on upb and dnb inside the PFD brought it to 4.8 ps worst with lockdet
+(by hand). That was not done, because the pump bench and the fit load the PFD
+without lockdet, where the same load would skew it the other way. It needs
+lockdet on the PFD in those benches too.
