@@ -136,7 +136,7 @@ and where it came from.
        lock on repeated slips even when they are not consecutive.
      - A cocotb case with the output 0.5 % slow, which must report loss of
        lock; a transistor case of the window detector.
-     - The cocotb case with the output 0.5 % slow and vctrl at its limit sets lol 0.15 µs after the shift (logic bench). The logic takes lock from lockdet's inwin, which the model drives in cocotb; the lockdet circuit itself is not built.
+     - The cocotb case with the output 0.5 % slow and vctrl at its limit sets lol 0.15 µs after the shift (logic bench). The logic takes lock from lockdet's inwin. lockdet is built of kit cells and placed on the PFD's UP and DN in the top level. Its bench reads every judged cycle right at tt, ss and ff, and the model in cocotb uses the window that bench measured at each corner (lock detector bench, commit 8aee8eb).
    * - R3
      - Count errors of one on each gain count, code rounding and a local gain
        10 % below the mean take the crossover to 2.92 MHz, and the row
@@ -257,7 +257,7 @@ and where it came from.
        the history, and lockdet reports outside without both pulses.
      - cocotb cases: lock low through calibration and dropping at a rate
        write.
-     - Both cases pass in the logic bench, and every lock case also checks that lock is never high with loop_en low.
+     - Both cases pass in the logic bench, and every lock case also checks that lock is never high with loop_en low. lockdet reads outside in the cycle of a missing fdiv edge and the one after it, and in every cycle with the PFD disabled, at tt, ss and ff (lock detector bench, commit 8aee8eb).
    * - DR22
      - `make loop CORNER=ss` overshot to -366 ps and held near -85 ps while
        about 18 fC a cycle entered vctrl apart from the pump's phase charge.
@@ -417,7 +417,7 @@ and where it came from.
      - lockdet judges the difference of UP and DN, never their widths; the
        overlap is shortened only when a row or the jitter needs it.
      - lockdet's deck at tt, ss and ff.
-     - Open: lockdet is not built. The overlap was measured by the fit (datasheet, block figures).
+     - lockdet clocks its sample with the first pulse's delayed edge and samples whether both pulses are high, so the overlap does not enter. Its window measured 139.6 and 144.4 ps at tt, 197.2 and 206.7 ps at ss and 97.4 and 102.1 ps at ff (fdiv early and late) with the overlap unchanged (lock detector bench, commit 8aee8eb).
    * - DR38
      - The fit and code files that `make model` reads have no prerequisites,
        so after a block or pll_ctrl changes it prints rows for the old

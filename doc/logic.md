@@ -156,6 +156,11 @@ clears lock and the history. With loop_en low the PFD gives no pulses, so a
 window detector alone would read in lock during calibration. lockdet itself
 also reports outside in any cycle without both pulses.
 
+lockdet samples both PFD pulses once each reference cycle and holds its
+decision from the falling ref edge, so inwin is steady at the next rising clk
+edge, where pll_ctrl registers it. Its circuit and measured window are
+described under Lock detector below.
+
 ## Frequency counters
 
 fdiv reaches about 280 MHz in the fastest band at ff, so it cannot be counted
@@ -177,6 +182,70 @@ above 50 MHz (1.4 GHz at N = 28). For timing, fdiv is a 300 MHz clock on
 both edges, and the paths from gate to the two synchronisers and from the
 counters to the clk domain are asynchronous.
 
+## Lock detector
+
+lockdet (spice/lockdet.sp) is built of kit standard cells on vddd and sits
+beside the PFD on its UP and DN outputs. Each line enters through one inv_1,
+which is all the load it adds to the PFD. The earlier of the two pulses,
+delayed by two dlygate4sd1 cells, clocks a sample flop whose data input is
+high while both pulses are high. The sample therefore reads high only when
+the second pulse rose within the window after the first, whatever the pulse
+widths, which the PFD's reset holds at 400 to 780 ps. The sample flop is
+cleared while ref is low, so a cycle without an UP or a DN pulse reads
+outside. A second flop takes the sample on the falling ref edge and drives
+inwin. It holds 96 MOSFETs.
+
+| Port | Direction | Function |
+|---|---|---|
+| up, dn | in | PFD outputs |
+| ref | in | Reference clock, the logic's clk |
+| inwin | out | Set just after each falling ref edge, high when the cycle that began at the rising edge before it had both pulses within the window |
+| vddd, vss | supply | 1.2 V logic supply and ground |
+
+A missing fdiv edge leaves UP high into the next cycle, which then has no
+fresh UP pulse, so two cycles read outside. With loop_en low every cycle
+reads outside.
+
+The window is not symmetric, because the cells' two inputs differ. A phase
+error e is the fdiv edge less the reference edge at the PFD's inputs, so it is
+positive when fdiv is late. The cycle reads inside for -early < e < late.
+
+| Corner | early (ps) | late (ps) | Wrong decisions | inwin steady before and after a clk edge (ns) | CPU (minutes) |
+|---|---|---|---|---|---|
+| tt | 139.6 | 144.4 | 0 of 20 | 4.73 | 1.00 |
+| ss | 197.2 | 206.7 | 0 of 20 | 4.62 | 1.02 |
+| ff | 97.4 | 102.1 | 0 of 20 | 4.81 | 1.10 |
+
+These come from `signoff sim signoff/tekquad.toml lockdet --corner CORNER`
+on commit 8aee8eb, on the pfd and lockdet schematics with estimated wire
+loads. With reltol 1e-5 and trtol 1 in place of the bench's tolerances the
+late edges read 1.8 ps and 1.5 ps lower at tt and ss and the early edges
+the same (by hand). The spread of about 2 to 1 from ff to ss is that of
+every kit cell delay at these corners, so the window reaches 2.6 % below
+100 ps at ff and 3.4 % above 200 ps at ss.
+
+The lock detector bench (benches/lockdet.py) drives the real PFD from ref and
+fdiv sources through 200 Ω with 50 ps edges and loads UP, upb, DN and dnb with
+the pump's input inverters. It judges 20 cycles. Ten must read inside: fdiv
+with the reference and 50 ps either side of it, and the centred cycles that
+follow each disturbance. Six must read outside: fdiv 300 ps, 1 ns and 3 ns
+early and late. Four have missing pulses and must read outside: a missing
+fdiv edge with the cycle after it, and two cycles with the PFD disabled. Each
+decision is inwin at the next rising ref edge. It then finds each edge of the
+window by stepping the phase error from 40 to 280 ps in 20 ps steps and again
+in 2.5 ps steps between the last inside and the first outside step, and
+takes the mid-point. Its rows are the wrong decisions (none), the time from
+any inwin transition to a clk edge (at least 2 ns), and the difference of the
+model's window from the measured one (at most 2.5 ps).
+
+The model takes the window from the parameter file's lockdet group. The
+bench writes it there with `--params-out tests/cases/params_CORNER.json`, the
+fit carries it from those files into its own, and the bench's model row
+compares them at every corner. A change to lockdet or the PFD that moves the
+window by more than 2.5 ps therefore fails that row until you write the files
+again with `python3 benches/lockdet.py --corner CORNER --params-out
+tests/cases/params_CORNER.json` at tt, ss and ff.
+
 ## Verification
 
 Three checks run on the logic. None of them depends on the corner.
@@ -193,7 +262,10 @@ tests/cases/params_tt.json, params_ss.json and params_ff.json. Each reference
 cycle the model takes the logic's outputs, runs the oscillator, the dividers,
 the PFD, the pump and the filter for 10 ns, and gives back the fdiv rising
 edges, which the testbench replays in the next cycle, and inwin, which it
-drives one cycle later (a 150 ps window). Each pulse stays high for div567's
+drives one cycle later. inwin is high when the cycle's phase error lies
+inside lockdet's window as the lock detector bench measured it at that
+corner, which the parameter file carries in its lockdet group (early_s and
+late_s, fdiv early and fdiv late). Each pulse stays high for div567's
 high time at the oscillator frequency of the moment (8 oscillator cycles at
 N = 20 and 12 at N = 24 and 28), so the falling edges fall where the divider
 puts them and the falling count differs from the rising one. The bench prints each
