@@ -67,12 +67,12 @@ ven ens 0 pwl({enable})
 ren ens en {enable_ohms}
 
 * PFD with the pump's input inverters on its outputs, and lockdet as in the top level
-xpfd ref fb en up upb dn dnb vddd 0 pfd
+xpfd ref fb en up upb dn dnb qup qdn vddd 0 pfd
 xpumpup pumpup up vddd 0 sg13g2_inv_2
 xpumpupb pumpupb upb vddd 0 sg13g2_inv_2
 xpumpdn pumpdn dn vddd 0 sg13g2_inv_2
 xpumpdnb pumpdnb dnb vddd 0 sg13g2_inv_2
-xdut up dn ref inwin vddd 0 lockdet
+xdut qup qdn ref inwin vddd 0 lockdet
 
 * start with inwin low, since the capture flop holds either state with ref low
 .ic v({capture})={vdd_logic}
@@ -454,7 +454,7 @@ def main():
         difference = model_error(modelled, measured)
         print(f"lockdet: model window from {os.path.relpath(model_path, ROOT)}: early "
               f"{edge(modelled['early']) * 1e12:.1f} ps, late {edge(modelled['late']) * 1e12:.1f} ps", flush=True)
-        print(f"lockdet: PFD output skew with lockdet on UP and DN: {result['skew'] * 1e12:.1f} ps "
+        print(f"lockdet: PFD output skew with lockdet on the PFD's state flops: {result['skew'] * 1e12:.1f} ps "
               "(UP against upb, DN against dnb, worst)")
     except (OSError, RuntimeError, ValueError, KeyError) as error:
         print(f"lockdet: failed: {error}", flush=True)
@@ -470,6 +470,7 @@ def main():
     print(f"wrong_decisions = {sum(wrong.values())}")
     print(f"inwin_margin_ns = {result['margin'] * 1e9:.2f}")
     print(f"model_error_ps = {difference * 1e12:.2f}")
+    print(f"pfd_skew_ps = {result['skew'] * 1e12:.2f}")
     return 0
 
 

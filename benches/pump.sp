@@ -14,7 +14,8 @@ ren ens en 200
 
 * pfd and pump at code 25, with its own 20 uA bias source
 .subckt pump_leg ref fb en vctrl vdda vddd vss
-xpfd ref fb en up upb dn dnb vddd vss pfd
+xpfd ref fb en up upb dn dnb qup qdn vddd vss pfd
+xlockdet qup qdn ref inwin vddd vss lockdet
 xcp up upb dn dnb vddd vss vss vddd vddd vddd ib vctrl vdda vddd vss cpump
 iib vdda ib 20u
 .ends pump_leg

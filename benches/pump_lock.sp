@@ -43,7 +43,8 @@ bfb fbsum 0 v = v(fbs) + v(fbl)
 rfb fbsum fb 200
 
 * pfd and pump, the pump output sensed
-xpfd ref fb en up upb dn dnb vddd 0 pfd
+xpfd ref fb en up upb dn dnb qup qdn vddd 0 pfd
+xlockdet qup qdn ref inwin vddd 0 lockdet
 xcp up upb dn dnb ic0 ic1 ic2 ic3 ic4 vddd ib_cp pout vdda vddd 0 cpump
 vpump pout vctrl 0
 

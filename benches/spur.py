@@ -98,8 +98,9 @@ rref refs ref 200
 vfb fbs 0 pulse(0 {vdd_logic} {first} {edge} {edge} {high} {period})
 rfb fbs fb 200
 
-* phase detector and pump, the pump output sensed
-xpfd ref fb en up upb dn dnb vddd 0 pfd
+* phase detector with the lock detector on its outputs as in the top level, and the pump with its output sensed
+xpfd ref fb en up upb dn dnb qup qdn vddd 0 pfd
+xlockdet qup qdn ref inwin vddd 0 lockdet
 xcp up upb dn dnb ic0 ic1 ic2 ic3 ic4 vddd ib_cp pout vdda vddd 0 cpump
 vpump pout vctrl 0
 
@@ -110,6 +111,8 @@ vforcez vz forcez 0
 xforce forcec forcez vmid vlo vhi 0 0 0 vdda 0 vcforce
 cvtoi vctrl 0 {vtoi_input}
 .ic v(vctrl)={vctrl} v(vz)={vctrl}
+* lockdet's capture flop held at outside, since with ref low its master latch has no unique state
+.ic v(xlockdet.xcapture.net6)={vdd_logic}
 
 * zero temperature rise as the first guess of every npn13G2 thermal node (benches/thermal.py)
 {thermal}

@@ -491,7 +491,7 @@ def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e
                       "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n nsel0 nsel1 fdiv vdda vddd 0 tekquad_chain",
                       *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
                       "* the PFD's fdiv input, its reference high and its flops held in reset",
-                      "xpfdload vddd fdiv 0 pu pub pd pdb vddd 0 pfd",
+                      "xpfdload vddd fdiv 0 pu pub pd pdb pq pqd vddd 0 pfd",
                       "* zero temperature rise as the first guess of every npn13G2 thermal node",
                       thermal.nodeset_deck(netlist, f".include {top}", "tekquad_chain", "xosc"),
                       f".ic v(xosc.d1p)={high} v(xosc.d1n)={low} v(xosc.d2p)={middle + 0.02} v(xosc.d2n)={middle - 0.02} "
@@ -551,7 +551,9 @@ def fit_pfd(run_dir, header, netlist, vdd, vdd_logic):
     wave = fresh(run_dir, "pfd.txt")
     body = "\n".join([f"vddd vddd 0 {vdd_logic}", f"ven en 0 pwl(0 0 0.2n 0 0.25n {vdd_logic})",
                       source("ref", [r for r, _ in events]), source("fb", [f for _, f in events]),
-                      "xpfd ref fb en up upb dn dnb vddd 0 pfd",
+                      "xpfd ref fb en up upb dn dnb qup qdn vddd 0 pfd",
+                      "xlockdet qup qdn ref inwin vddd 0 lockdet",
+                      f".ic v(xlockdet.xcapture.net6)={vdd_logic}",
                       *[f"xl{n} l{n} {n} vddd 0 sg13g2_inv_2" for n in ("up", "upb", "dn", "dnb")],
                       ".options method=trap"])
     control = f"tran {PFD_STEP:.3e} {stop:.3e} 0 {PFD_STEP:.3e}\nwrdata {wave} v(up) v(dn)"

@@ -2,9 +2,11 @@
 
 .subckt lockdet up dn ref inwin vddd vss
 
-* buffer the PFD outputs
-* One inv_1 on each line is the whole load that the detector puts on UP and DN. Gates on up and dn
-* directly (nor2_2 and and2_1) moved UP 10 ps against upb at tt, where the pump wants them matched.
+* buffer the PFD's flip-flop outputs
+* up and dn are the PFD's state flops (qup, qdn), ahead of its split into true and complement, so
+* this load delays UP and upb alike. One inv_1 on UP and DN themselves moved UP 5.8 ps against upb
+* at ss and the lock offset from +7.3 to -27.0 ps, because the pump steers on both. Gates on up and
+* dn directly (nor2_2 and and2_1) moved UP 10 ps against upb at tt.
 xupn upn up vddd vss sg13g2_inv_1
 xdnn dnn dn vddd vss sg13g2_inv_1
 

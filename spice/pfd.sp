@@ -1,6 +1,6 @@
 * Phase-frequency detector
 
-.subckt pfd ref fb en up upb dn dnb vddd vss
+.subckt pfd ref fb en up upb dn dnb qup qdn vddd vss
 
 * state flip-flops
 xffup qup qupn ref vddd rstb vddd vss sg13g2_dfrbp_1

@@ -27,11 +27,11 @@ xdiv567 ck nsel0 nsel1 fdiv vddd vss div567
 * phase detector, pump and filter
 * The pump's arrays are enabled with the bias, not with the loop, so they have settled by release.
 * Switching them on with loop_en left a charge offset that grew for over 80 ns (-33 fC a cycle at tt).
-xpfd ref fdiv loop_en up upb dn dnb vddd vss pfd
+xpfd ref fdiv loop_en up upb dn dnb qup qdn vddd vss pfd
 xpump up upb dn dnb ic0 ic1 ic2 ic3 ic4 bias_en ib_cp vctrl vdda vddd vss cpump
 xfilter vctrl vz vss lfilter
 xforce vctrl vz vmid vlo vhi force sel0 sel1 vdda vss vcforce
 
 * lock detector
-xlockdet up dn ref inwin vddd vss lockdet
+xlockdet qup qdn ref inwin vddd vss lockdet
 .ends tekquad

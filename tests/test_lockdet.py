@@ -251,3 +251,42 @@ def test_committed_parameters_carry_the_bench_window(corner):
     print(f"lockdet: params_{corner}.json window early {early / PS:.1f} ps, late {late / PS:.1f} ps")
     assert f"benches/lockdet.py --corner {corner}" in p["lockdet"]["source"]
     assert 50 * PS < early < 300 * PS and 50 * PS < late < 300 * PS
+
+
+def complementary(delay_up=0.0, delay_dn=0.0, cycles=3):
+    """UP, upb, DN and dnb as 1.2 V ramps, each complement lagging its true line."""
+    t = np.linspace(0, cycles * 10e-9, cycles * 20001)
+    period = 10e-9
+
+    def pulse(offset):
+        phase = np.mod(t - offset, period)
+        return 1.2 * np.clip(np.minimum(phase, 0.5e-9 + 20e-12 - phase) / 20e-12, 0, 1)
+
+    return t, {"up": pulse(1e-9), "upb": 1.2 - pulse(1e-9 + delay_up),
+               "dn": pulse(1e-9), "dnb": 1.2 - pulse(1e-9 + delay_dn)}
+
+
+def test_skew_known_answer_on_either_line():
+    t, v = complementary(delay_up=8e-12)
+    assert lockdet.skew(t, v, 0.6) == pytest.approx(8e-12, abs=0.2e-12)
+    t, v = complementary(delay_dn=3e-12, delay_up=1e-12)
+    assert lockdet.skew(t, v, 0.6) == pytest.approx(3e-12, abs=0.2e-12)
+
+
+def test_skew_takes_the_worse_pair_in_either_order():
+    t, v = complementary(delay_up=2e-12, delay_dn=6e-12)
+    assert lockdet.skew(t, v, 0.6) == pytest.approx(6e-12, abs=0.2e-12)
+    t, v = complementary(delay_up=6e-12, delay_dn=2e-12)
+    assert lockdet.skew(t, v, 0.6) == pytest.approx(6e-12, abs=0.2e-12)
+
+
+def test_skew_of_a_complement_leading_counts_too():
+    t, v = complementary(delay_up=-5e-12)
+    assert lockdet.skew(t, v, 0.6) == pytest.approx(5e-12, abs=0.2e-12)
+
+
+def test_skew_with_a_missing_edge_fails():
+    t, v = complementary()
+    v["upb"] = np.full_like(t, 1.2)
+    with pytest.raises(ValueError):
+        lockdet.skew(t, v, 0.6)

@@ -33,11 +33,13 @@ ridle vctrl vss 1e12
 """
 
 PFD_STUB = """
-.subckt pfd ref fb en up upb dn dnb vddd vss
+.subckt pfd ref fb en up upb dn dnb qup qdn vddd vss
 bup up vss v = v(ref)
 bdn dn vss v = v(fb)
 bupb upb vss v = v(vddd) - v(ref)
 bdnb dnb vss v = v(vddd) - v(fb)
+bqup qup vss v = v(ref)
+bqdn qdn vss v = v(fb)
 .ends pfd
 """
 
@@ -89,7 +91,8 @@ def run(name, deck_path, cells, tmp_path, edit=None):
 def pump_cells(pfd, iup, idn0, idn_slope, ileak=1e-6, iripple=20e-6, rload=1.8e3):
     stub = PUMP_STUB.format(iup=iup, idn0=idn0, idn_slope=idn_slope, ileak=ileak, iripple=iripple, rload=rload)
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
-    return f"* stand-ins\n.include {stdcells}\n{pfd}\n{cell('lfilter.sp')}\n{stub}\n{FORCE_IDLE_STUB}\n"
+    return (f"* stand-ins\n.include {stdcells}\n{pfd}\n{cell('lfilter.sp')}\n{cell('lockdet.sp')}\n{stub}\n"
+            f"{FORCE_IDLE_STUB}\n")
 
 
 def filter_impedance(tmp_path):
@@ -266,8 +269,8 @@ def lock_cells(filter_stub, iup, idn, ileak, iforce=0.0, iforce_z=0.0, iripple=0
     pump = PUMP_STUB.format(iup=iup, idn0=idn, idn_slope=0, ileak=ileak, iripple=iripple, rload=1e6)
     force = FORCE_CURRENT_STUB.format(iforce=iforce, iforce_z=iforce_z)
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
-    return (f"* stand-ins\n.include {stdcells}\n{pfd or cell('pfd.sp')}\n{BIAS_STUB}\n{filter_stub}\n"
-            f"{pump}\n{force}\n")
+    return (f"* stand-ins\n.include {stdcells}\n{pfd or cell('pfd.sp')}\n{cell('lockdet.sp')}\n{BIAS_STUB}\n"
+            f"{filter_stub}\n{pump}\n{force}\n")
 
 
 def test_lock_known_currents(tmp_path):
