@@ -19,7 +19,11 @@ reviewer with only the specification, the plan and the measured figures
 (DR31 to DR40). When the ring and buffers were changed again for matching and
 the ring was drawn a second time, the change and its measured figures went
 to one more fresh reviewer with only the specification and the plan, who ran
-no simulator (DR41 to DR50). The table gives the fix and the test or run that covers each
+no simulator (DR41 to DR50). A reading of the two-cell ring and vtoi's loops on
+main at commit d206c20 added DR51 to DR54. When the lock detector and the logic's
+flow were added, those parts went to one more fresh reviewer with only the
+specification and the plan, who ran small decks of the PFD, lockdet and pump
+(DR55 and DR56). The table gives the fix and the test or run that covers each
 finding, and the last column says what has been run on the current design
 and where it came from.
 
@@ -532,3 +536,71 @@ and where it came from.
      - range_low, range_high, band_overlap, lock_time and the faults in the
        sign-off run.
      - Run in the sign-off run of commit 6f3d646: lowest frequency 1.481 GHz at ff, highest 3.109 GHz at ss, least overlap 1.947, lock from enable at most 10.68 µs. In that run the ring tail fault was not caught, because the ringcell deck started only four of the buffer's eight thermal nodes a side at zero rise and found no operating point at tt and 110 °C on the faulted copy. The deck now names all sixteen, and on the faulted copies both ring faults are caught at every corner and temperature (by hand).
+   * - DR51
+     - The greatest -3 dB bandwidth at ss reads 5.954 MHz against 6 MHz,
+       because vtune's response to vctrl rises above its DC value below the
+       -3 dB frequency, and the trim constant was moved twice to stay inside.
+     - medium
+     - Flatten vtune's response within 1 dB to ten times the crossover at
+       every corner and hold both bandwidth ends 5 % inside their limits.
+     - bandwidth_low and bandwidth_high at tt, ss and ff; vtoi's AC run.
+     - Open. Not worked on yet.
+   * - DR52
+     - df/dvtune and df/dvtail from the jitter bench's ring run add up to
+       about a fifth of the oscillator gain, and vtail is not weighted into
+       the model, so the vtune and vtail jitter shares rest on an unexplained
+       factor.
+     - medium
+     - Trace and mend the sensitivity measurement or the model, with a
+       known-answer test, and weight vtail in.
+     - The model bench's ring run against the oscillator bench's gain.
+     - Open. Not worked on yet. The model bench at tt (commit 8aee8eb, by
+       hand) printed df/dvtune -452.8 MHz/V and df/dvtail -412.1 MHz/V.
+   * - DR53
+     - The lock offset grew from 1.3 to 7.3 ps and the spur from -85 to
+       -72 dBc with the two-cell ring, cause not traced.
+     - medium
+     - Tell the pump's mismatch, leakage and the band-0 operating point apart.
+     - The pump bench at ss.
+     - Open. The pump bench at ss now reads +8.04 ps and -72.34 dBc with
+       lockdet on the PFD (commit e80f14c, by hand), against +7.28 ps and
+       -72.04 dBc without it.
+   * - DR54
+     - CI takes 45 minutes and 177 CPU-minutes against the 30-minute aim,
+       mostly the sixteen-band sweeps and the filter fault's three reruns of
+       the model bench.
+     - medium
+     - Cut the cost without weakening a bench.
+     - Every bench's CPU time in an idle clean-clone CI run.
+     - Open. The logic's flow (about 8 CPU-minutes) and the lock detector
+       bench (about 3.3) came in since, and lockdet made the whole transistor
+       deck some 14 % and the settling deck some 35 % dearer (by hand at
+       tt). The CI run of this change gives each bench's time (datasheet, CPU
+       time).
+   * - DR55
+     - lockdet's first input inverters sat on UP and DN, which slowed them
+       against upb and dnb: at ss UP to upb grew from 2.6 to 8.0 ps, the
+       pump took 4.2 to 4.9 fC more UP charge a cycle, and the static lock
+       offset moved by 22 to 33 ps at the codes the ss loops use. No pump
+       bench carried lockdet, so the spur figure described another circuit.
+     - high
+     - The PFD brings out its state flops (qup, qdn) ahead of the split into
+       true and complement, and lockdet senses those, so its load delays UP
+       and upb alike. Every deck that loads the PFD carries lockdet.
+     - Row lockdet_pfd_skew (UP against upb and DN against dnb at most
+       6 ps) at tt, ss and ff; the pump bench at ss.
+     - Fixed in commit e80f14c. By hand: skew 3.5, 3.6 and 5.2 ps at tt, ss
+       and ff (8.7, 8.7 and 6.1 ps on UP and DN). The pump bench at ss reads
+       a lock offset of +8.04 ps and -72.34 dBc, against -27.02 ps and
+       -68.92 dBc with lockdet on UP and DN and +7.28 ps and -72.04 dBc
+       without lockdet. The PFD's ports grew by qup and qdn, which the plan's
+       block table does not list.
+   * - DR56
+     - inwin changes 0.19 to 0.38 ns after the falling ref edge, but the
+       logic's constraints gave it the register bus's 2.0 ns after the rising
+       clk edge, so its setup was checked some 3.3 ns too optimistically.
+     - low
+     - Time inwin from the falling clk edge, 0.6 ns late and 0.15 ns early.
+     - The flow bench's slack rows.
+     - Fixed in flow/constraint.sdc; the flow bench's figures with it are
+       in the datasheet.

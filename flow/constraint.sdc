@@ -18,9 +18,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-set bus_inputs [get_ports {enable inwin sel we addr[*] wdata[*]}]
+set bus_inputs [get_ports {enable sel we addr[*] wdata[*]}]
 set_input_delay -clock clk -max 2.0 $bus_inputs
 set_input_delay -clock clk -min 0.1 $bus_inputs
+
+# lockdet's capture flop changes inwin 0.19 to 0.38 ns after the falling ref edge (ff to ss), so the
+# input is timed from the falling clk edge with room for the route.
+set_input_delay -clock clk -clock_fall -max 0.6 [get_ports inwin]
+set_input_delay -clock clk -clock_fall -min 0.15 [get_ports inwin]
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

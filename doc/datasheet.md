@@ -32,6 +32,7 @@ phase noise are estimates from simulated sensitivities and device noise.
 |---|---|---|---|
 | ref | in | 1.2 V CMOS | 100 MHz reference |
 | fdiv | out | 1.2 V CMOS | Divided clock, to the logic |
+| inwin | out | 1.2 V CMOS | Lock detector's decision for the last reference cycle, to the logic |
 | bias_en | in | 1.2 V CMOS | Bias and reference enable |
 | loop_en | in | 1.2 V CMOS | PFD enable; the pump's arrays follow bias_en |
 | b3..b0 | in | 1.2 V CMOS | Band code, 0 is the fastest band |
@@ -41,6 +42,26 @@ phase noise are estimates from simulated sensitivities and device noise.
 | ip, in, qp, qn | out | CML, about vdda - 0.4 V common mode, 0.4 V swing | I (stage 1) and Q (stage 3) |
 | vctrl | analog | 0.3 to 1.3 V | Control voltage, for test |
 | vdda, vddd, vss | supply | | |
+
+## Registers of pll_ctrl
+
+pll_ctrl is written and read over its register bus on the rising clk edge
+(doc/logic.md gives its ports and sequence). The lengths, the settling time
+and the trim constant are read at every step, so write them while enable is
+low or follow them with a rate write.
+
+| Address | Name | Access | Reset | Function |
+|---|---|---|---|---|
+| 0x0 | rate | read, write | 0x02 | nsel. A write restarts calibration at the band search. A write of 3 is ignored. |
+| 0x1 | status | read | 0x00 | Bit 0 lock, bit 1 lol, bit 2 cal_fail, bits 7:4 the state code of the sequence |
+| 0x2 | band | read | 0x08 | Band code |
+| 0x3 | icp | read | 0x01 | Pump code |
+| 0x4, 0x5 | count_vlo | read | 0 | Last gain count at vlo in fdiv edges, bits 7:0 and 11:8 |
+| 0x6, 0x7 | count_vhi | read | 0 | Last gain count at vhi in fdiv edges, bits 7:0 and 11:8 |
+| 0x8 | search_len | read, write | 64 | Reference cycles of a band search count |
+| 0x9 | gain_len | read, write | 48 | Gain count length in units of four reference cycles (192 cycles) |
+| 0xA, 0xB | trim | read, write | 820 | Trim constant for counts of both edges, bits 7:0 and 11:8 |
+| 0xC | settle | read, write | 16 | Settling cycles after each band or tap change |
 
 ## Results
 
@@ -543,6 +564,42 @@ response: fit_vtoi fits both vtune's and vtail's response to vctrl by a
 rational function up to 300 MHz and fails when the fit misses by over 2 % or
 2° below 30 MHz. The model uses vtune's response, since the ring's
 sensitivities that would weight vtail's response in were not measured for it.
+
+## Lock detector
+
+lockdet tells the logic once each reference cycle whether the PFD's two
+pulses both came and their leading edges stayed within a window. It senses
+the PFD's state flops (qup, qdn) through one inv_1 each. The earlier of the
+two edges, delayed by two dlygate4sd1 cells, clocks a flop that samples
+whether both are high, so the window is a difference of cell delays and
+never depends on the pulses' widths. The flop is cleared while ref is low,
+and a second flop captures its result on the falling ref edge, so inwin is
+steady around every rising clk edge and a cycle with a missing pulse reads
+outside. lockdet adds 96 MOSFETs, all in kit standard cells.
+
+The window follows the cells' delay, which grows about 2 times from ff to
+ss, so it cannot sit inside the plan's 100 to 200 ps at both ends (failure
+notes). The logic's model takes the window measured at its own corner from
+the parameter files, and the bench's lockdet_model row holds those files to
+the circuit.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Window, fdiv early (ps) | 137.3 | 194.8 | 94.9 | reported |
+| Window, fdiv late (ps) | 144.4 | 204.5 | 102.1 | reported |
+| Wrong decisions of 20 judged cycles | 0 | 0 | 0 | at most 0 |
+| inwin steady either side of a clk edge (ns) | 4.73 | 4.62 | 4.81 | at least 2 |
+| Model's window against the measured one (ps) | 0.03 | 0.04 | 0.04 | at most 2.5 |
+| UP against upb, DN against dnb, worst skew (ps) | 3.5 | 3.6 | 5.2 | at most 6 |
+| CPU time (minutes) | 1.12 | 1.11 | 1.15 | |
+
+The figures come from `python3 benches/lockdet.py --corner C` run by hand on
+commit e80f14c (schematics of pfd and lockdet, the PFD loaded by the pump's
+input inverters). The 20 judged cycles hold phase errors of 0 and ±50 ps,
+±300 ps, ±1 ns and ±3 ns, a missing fdiv edge and two cycles with the PFD
+disabled. With lockdet on UP and DN themselves the skew was 8.7, 8.7 and
+6.1 ps, and the pump bench's lock offset at ss moved from +7.3 to -27.0 ps
+(design review DR55).
 
 ## Block figures
 

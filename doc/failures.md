@@ -747,10 +747,19 @@ The bench runs with reltol 3e-4 and trtol 2, within 2 ps of reltol 1e-5.
 
 **lockdet's load on UP and DN.** Gates on up and dn directly (nor2_2 and
 and2_1) moved UP's edges about 10 ps against upb's at tt, where the PFD keeps
-them within 6 ps for the pump's steering gates. One inv_1 on each line
-leaves the worst skew at 8.7 ps at tt and ss and 6.1 ps at ff (lock detector
-bench), against 4.6, 2.9 and 2.9 ps without lockdet (by hand). An inv_1 and
-2 fF on upb and dnb inside the PFD brought it to 4.8 ps worst with lockdet
-(by hand). That was not done, because the pump bench and the fit load the PFD
-without lockdet, where the same load would skew it the other way. It needs
-lockdet on the PFD in those benches too.
+them within 6 ps for the pump's steering gates. One inv_1 on each line left
+the worst skew at 8.7 ps at tt and ss and 6.1 ps at ff, against 4.6, 2.9 and
+2.9 ps without lockdet (by hand). The pump steers on both lines, so at ss it
+took 4.2 to 4.9 fC more UP charge a cycle, and the pump bench's lock offset
+moved from +7.28 to -27.02 ps and its spur from -72.04 to -68.92 dBc (the
+pump bench at ss by hand, with and without lockdet on UP and DN, before
+commit e80f14c). Dummy
+inv_1 loads on upb and dnb corrected the skew but left the ss offset at
++17.67 ps in the pump bench (-11.5 ps in a review run of the pump-in-lock
+deck), because the charge also follows the pulses' own edges. The fix
+brings the PFD's state flops (qup, qdn) out as ports and puts lockdet on
+them, ahead of the split into true and complement, so its load delays UP
+and upb alike: the skew is 3.5, 3.6 and 5.2 ps at tt, ss and ff, and the
+pump bench at ss reads +8.04 ps and -72.34 dBc. Every deck that loads the
+PFD now carries lockdet, and the lock detector bench holds the skew to 6 ps
+as a row.

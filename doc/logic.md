@@ -345,7 +345,8 @@ The constraints are in flow/constraint.sdc.
 | clk | 10 ns | The 100 MHz reference |
 | fdiv | 3.333 ns | fdiv reaches about 280 MHz in the fastest band at ff |
 | Clock uncertainty | 0.2 ns setup, 0.05 ns hold | |
-| Inputs enable, inwin, sel, we, addr, wdata | 2.0 ns late and 0.1 ns early on clk, driven by sg13g2_buf_4 | They come from logic clocked by the reference, and inwin is stable for the next clk edge |
+| Inputs enable, sel, we, addr, wdata | 2.0 ns late and 0.1 ns early on clk, driven by sg13g2_buf_4 | They come from logic clocked by the reference |
+| Input inwin | 0.6 ns late and 0.15 ns early on the falling clk edge | lockdet's capture flop changes it 0.19 to 0.38 ns after the falling reference edge, ff to ss |
 | Outputs | 2.0 ns late and 0 ns early on clk, 10 fF | |
 | rst_n | 5 ns path delay, no hold check | It is asserted at any time and released through the reset synchroniser. Its zero input delay on clk only clocks it |
 | clk to fdiv | One fdiv period of path delay without clock latency, no hold check | The gate goes through the two-flop synchronisers, and the counter clear is released a clk cycle before the gate opens |
@@ -356,23 +357,24 @@ clock tree, so every input's hold check and every output's setup check carry
 the tree's whole latency.
 
 The figures below come from the routed layout with the flow's own RC
-extraction, in the run of commit 50466e8 by
-`signoff sim signoff/tekquad.toml flow`.
+extraction, in the run of `make flow` on commit e80f14c with inwin timed from
+the falling clk edge (design review DR56). There inwin reaches inwin_q's D
+pin 5.66 ns after the rising clk edge at the fast corner.
 
 | Figure | Value | Worst path |
 |---|---|---|
 | route_violations | 0 | |
 | setup_slack_slow_ns | 0.537 | Falling-edge fdiv counter, bit 0 to bit 11 |
-| hold_slack_slow_ns | 0.282 | wdata to the gain_len register |
+| hold_slack_slow_ns | 0.279 | wdata to the gain_len register |
 | setup_slack_fast_ns | 2.107 | Falling-edge fdiv counter, bit 0 to bit 11 |
-| hold_slack_fast_ns | 0.099 | The history shift register |
+| hold_slack_fast_ns | 0.097 | The history shift register |
 | Die | 418.54 µm × 418.54 µm | |
-| Cells | 2829 without fill, 277 of them registers | |
+| Cells | 2827 without fill, 277 of them registers | |
 
-That run took 508 CPU-seconds (8.5 CPU-minutes) and 303 s on a machine with
-other jobs running, of which detailed routing took 350 CPU-seconds. The
-commit before it (1abe858), whose constraints left rst_n without an input
-delay, gave the same figures in 463 CPU-seconds and 279 s.
+That run took 383 CPU-seconds (6.4 CPU-minutes) and 230 s on a machine with
+other jobs running. The run of commit 50466e8, with inwin timed as a bus
+input, gave the same setup slacks, 0.282 and 0.099 ns of hold slack and 2829
+cells in 508 CPU-seconds.
 
 The flow's own `make lvs` fails as installed, so the script leaves it out,
 and neither the flow's DRC nor an LVS of the block was run.
