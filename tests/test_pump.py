@@ -43,6 +43,16 @@ bqdn qdn vss v = v(fb)
 .ends pfd
 """
 
+# lockdet's input load alone, since these decks test the pump benches' measurements
+LOCKDET_STUB = """
+.subckt lockdet up dn ref inwin vddd vss
+cup up vss 3f
+cdn dn vss 3f
+cref ref vss 3f
+rinwin inwin vss 1meg
+.ends lockdet
+"""
+
 FORCE_STUB = """
 .subckt vcforce vctrl vz vmid vlo vhi force sel0 sel1 vdda vss
 btarget target vss v = v(sel0) > 0.6 ? v(vlo) : (v(sel1) > 0.6 ? v(vhi) : v(vmid))
@@ -91,7 +101,7 @@ def run(name, deck_path, cells, tmp_path, edit=None):
 def pump_cells(pfd, iup, idn0, idn_slope, ileak=1e-6, iripple=20e-6, rload=1.8e3):
     stub = PUMP_STUB.format(iup=iup, idn0=idn0, idn_slope=idn_slope, ileak=ileak, iripple=iripple, rload=rload)
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
-    return (f"* stand-ins\n.include {stdcells}\n{pfd}\n{cell('lfilter.sp')}\n{cell('lockdet.sp')}\n{stub}\n"
+    return (f"* stand-ins\n.include {stdcells}\n{pfd}\n{cell('lfilter.sp')}\n{LOCKDET_STUB}\n{stub}\n"
             f"{FORCE_IDLE_STUB}\n")
 
 
@@ -269,7 +279,7 @@ def lock_cells(filter_stub, iup, idn, ileak, iforce=0.0, iforce_z=0.0, iripple=0
     pump = PUMP_STUB.format(iup=iup, idn0=idn, idn_slope=0, ileak=ileak, iripple=iripple, rload=1e6)
     force = FORCE_CURRENT_STUB.format(iforce=iforce, iforce_z=iforce_z)
     stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
-    return (f"* stand-ins\n.include {stdcells}\n{pfd or cell('pfd.sp')}\n{cell('lockdet.sp')}\n{BIAS_STUB}\n"
+    return (f"* stand-ins\n.include {stdcells}\n{pfd or cell('pfd.sp')}\n{LOCKDET_STUB}\n{BIAS_STUB}\n"
             f"{filter_stub}\n{pump}\n{force}\n")
 
 
