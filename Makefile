@@ -114,8 +114,7 @@ ring_gds: gds
 	signoff run signoff/ring_core.toml
 	$(MAKE) extracted && $(PYTHON) layout/net_caps.py $(RING)
 
-# the long runs outside CI, each recorded in build/sweep/records and doc/sweeps.md, failures too; ONLY picks
-# kinds (loop, jitter, mismatch) or items
+# long runs outside CI, recorded with their failures; ONLY picks kinds (loop, jitter, mismatch) or items
 ONLY ?=
 sweep: setup $(RING)
 	$(PYTHON) benches/sweep.py --jobs $(JOBS) $(if $(ONLY),--only $(ONLY))

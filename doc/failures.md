@@ -726,3 +726,14 @@ gradient across the columns adds straight to the quadrature error (some
 0.2° for a 0.5 % step of the loads). The kit's mismatch models hold no
 gradient, and no gradient run or resistance extraction was made. Placing
 each stage's two cells in both columns would cancel it.
+
+**Kick counts of the impulse sensitivity run.** The ring's charge kicks are
+1.5 cycles plus one count-th of a cycle apart, so only a count that is a
+multiple of four spreads them evenly through the cycle: 50 kicks land on 25
+phases, twice each. The kick schedule now refuses such a count. Sign-off
+keeps its 20 kicks, and the sweep's jitter runs take 60.
+
+**A whole loop shorter than its lock window.** The loop bench takes the lock
+error and the power over the last 20 reference cycles, and a whole loop run
+with fewer cycles stopped on an index error instead of a plain message. The
+bench now refuses `--cycles` under 20.
