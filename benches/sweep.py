@@ -71,7 +71,7 @@ def python():
 
 
 def crossing_configs(folder=CROSSINGS):
-    """Each crossing's configuration and the name of its one corner."""
+    """Each crossing's name, configuration, corner name and conditions."""
     found = []
     for path in sorted(glob.glob(os.path.join(folder, "*.toml"))):
         if os.path.basename(path) == "blocks.toml":
@@ -80,7 +80,11 @@ def crossing_configs(folder=CROSSINGS):
             corners = tomllib.load(handle).get("corner", [])
         if len(corners) != 1:
             raise ValueError(f"{path}: {len(corners)} corners, one expected")
-        found.append((os.path.splitext(os.path.basename(path))[0], os.path.relpath(path, ROOT), corners[0]["name"]))
+        corner = corners[0]
+        label = (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} °C, "
+                 f"{corner.get('res', 'typ')} passives")
+        found.append((os.path.splitext(os.path.basename(path))[0], os.path.relpath(path, ROOT), corner["name"],
+                      label))
     return found
 
 
@@ -114,7 +118,7 @@ def items(jobs, kicks=KICKS, check=False):
 
     # the model bench runs two ngspice at once in its band sweep
     points = [(corner, SIGNOFF, corner, corner) for corner in JITTER_CORNERS]
-    points += [(name, config, corner, name.replace("_", ", ")) for name, config, corner in crossing_configs()]
+    points += crossing_configs()
     for point, config, corner, label in points:
         name = f"jitter-{point}"
         out = os.path.relpath(os.path.join(BUILD, name, "out"), ROOT)
@@ -587,7 +591,9 @@ def mismatch_section(records, rows):
 
 
 def document(records, rows):
-    ordered = sorted(records.values(), key=lambda r: order_key(r["item"]))
+    labels = {i.name: i.label for i in items(1)}
+    ordered = [dict(r, label=labels.get(r["item"], r.get("label", r["item"])))
+               for r in sorted(records.values(), key=lambda r: order_key(r["item"]))]
     failed = [r for r in ordered if r["status"] != "pass"]
     cpu = sum(r.get("cpu_minutes", 0) for r in ordered)
     lines = ["# Long sweeps", "",

@@ -159,7 +159,7 @@ and where it came from.
        whole loop.
      - Rows lock_typical, lock_every_corner, lock_count, lock_correction and
        model_agreement at tt, ss and ff (loop bench); `make loop` at ss.
-     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again.
+     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again. `make sweep` now runs the whole loop at tt, ss and ff at 2.8 GHz (140 cycles at ss) and at tt at 2.0 and 2.4 GHz, and records the cycle from which the error stays under 50 ps; that part has not been run on this design (Long sweeps).
    * - DR11
      - The oscillator bench fed vtoi from an ideal 20 µA and vswing and
        loaded stages 2 and 4 with 20 fF, so the range rows and the loop's
@@ -391,7 +391,7 @@ and where it came from.
        unit devices and a larger swing, paid from the power headroom.
      - iq and buffer with 30 samples at ss and 200 at tt, printing the sample
        sigma; the locked 30-sample rows.
-     - Fixed. A variance split on the extracted ring put 65 % of the I/Q variance on the ring pairs and 26 % on the buffer pairs. Each stage is now two ring_stage cells (four npn13G2 a side) and each buffer has eight a side. `make mismatch` on the redrawn ring with the iq bench timing both edges gave a worst of 4.060°, a sample sigma of 1.242° at rising and 1.172° at falling edges, and a duty cycle of 48.73 to 51.39 % over 200 samples at tt, and 3.135° and 48.84 to 51.34 % over 30 at ss (datasheet, I/Q; failure notes). The tap swing was not raised (failure notes give why).
+     - Fixed. A variance split on the extracted ring put 65 % of the I/Q variance on the ring pairs and 26 % on the buffer pairs. Each stage is now two ring_stage cells (four npn13G2 a side) and each buffer has eight a side. `make mismatch` on the redrawn ring with the iq bench timing both edges gave a worst of 4.060°, a sample sigma of 1.242° at rising and 1.172° at falling edges, and a duty cycle of 48.73 to 51.39 % over 200 samples at tt, and 3.135° and 48.84 to 51.34 % over 30 at ss (datasheet, I/Q; failure notes). The tap swing was not raised (failure notes give why). `make sweep` ran both benches again on commit 2eb3e55, 200 samples at tt and 30 at ss with the same seeds, and gave the same figures (Long sweeps).
    * - DR35
      - `make loop` under `signoff sim` would print nothing until it ends, and
        a bench's `minutes` is a wall-clock time-out that the whole loop can
