@@ -119,8 +119,7 @@ ring_gds: gds
 flow: setup
 	$(PYTHON) benches/flow.py
 
-# the long runs outside CI, each recorded in build/sweep/records and doc/sweeps.md, failures too; ONLY picks
-# kinds (loop, jitter, mismatch) or items
+# long runs outside CI, recorded with their failures; ONLY picks kinds (loop, jitter, mismatch) or items
 ONLY ?=
 sweep: setup $(RING)
 	$(PYTHON) benches/sweep.py --jobs $(JOBS) $(if $(ONLY),--only $(ONLY))

@@ -9,6 +9,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -70,7 +71,7 @@ def python():
 
 
 def crossing_configs(folder=CROSSINGS):
-    """Each crossing's configuration and the name of its one corner."""
+    """Each crossing's name, configuration, corner name and conditions."""
     found = []
     for path in sorted(glob.glob(os.path.join(folder, "*.toml"))):
         if os.path.basename(path) == "blocks.toml":
@@ -79,7 +80,11 @@ def crossing_configs(folder=CROSSINGS):
             corners = tomllib.load(handle).get("corner", [])
         if len(corners) != 1:
             raise ValueError(f"{path}: {len(corners)} corners, one expected")
-        found.append((os.path.splitext(os.path.basename(path))[0], os.path.relpath(path, ROOT), corners[0]["name"]))
+        corner = corners[0]
+        label = (f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} °C, "
+                 f"{corner.get('res', 'typ')} passives")
+        found.append((os.path.splitext(os.path.basename(path))[0], os.path.relpath(path, ROOT), corner["name"],
+                      label))
     return found
 
 
@@ -113,7 +118,7 @@ def items(jobs, kicks=KICKS, check=False):
 
     # the model bench runs two ngspice at once in its band sweep
     points = [(corner, SIGNOFF, corner, corner) for corner in JITTER_CORNERS]
-    points += [(name, config, corner, name.replace("_", ", ")) for name, config, corner in crossing_configs()]
+    points += crossing_configs()
     for point, config, corner, label in points:
         name = f"jitter-{point}"
         out = os.path.relpath(os.path.join(BUILD, name, "out"), ROOT)
@@ -341,8 +346,7 @@ def run_item(item, folder, tree):
               "started": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
               "extra": item.extra, "source": SOURCES.get(item.extra.get("bench"), SOURCES.get(item.kind))}
     write_record(folder, record)
-    if os.path.isdir(item.folder):
-        subprocess.run(["rm", "-rf", item.folder], check=True)
+    shutil.rmtree(item.folder, ignore_errors=True)
     os.makedirs(item.folder)
     log_path = os.path.join(item.folder, "sweep.log")
     began = time.monotonic()
@@ -478,7 +482,7 @@ def kept(record):
 
 def result_cell(record):
     if record["status"] == "running":
-        return "did not end (the sweep stopped while it ran)"
+        return "no result (still running when this file was written, or the sweep stopped during it)"
     if record["status"] == "pass":
         return "met"
     return "**failed**: " + "; ".join(record.get("reasons", []))
@@ -515,13 +519,14 @@ def loop_section(records, rows):
             lock = f"{f['lock_error_ps']:.2f}" if "lock_error_ps" in f else "none"
             body.append([r["label"], f.get("cycles", ""), lock, settled, every,
                          f"{f['power_mw']:.2f}" if "power_mw" in f else ""] + common_cells(r) + [result_cell(r)])
-        head = ["Point", "Cycles", "Lock error (ps)", "Settled from cycle", "Error every tenth cycle (ps)",
+        head = ["Point", "Cycles run", "Lock error (ps)", "Settled from cycle", "Error every tenth cycle (ps)",
                 "Power (mW)", "Command", "Commit", "Ring", "Source", "CPU-minutes", "Wall minutes", "Result"]
         lines += table(head, body)
         lines.append("")
     missing = [i for i in items(1) if i.kind == "loop" and i.name not in {r["item"] for r in done}]
     if missing:
-        lines += ["These points have not been run. Each runs with `make sweep ONLY=loop` or alone as shown:", ""]
+        lines += [f"These points have not been run. `{MAKE} ONLY=loop` runs and records them all, each with the "
+                  "command shown:", ""]
         lines += [f"- {i.label}, {i.extra['cycles']} cycles: `{' '.join(i.commands[0])}`" for i in missing]
         lines.append("")
     return lines
@@ -530,7 +535,8 @@ def loop_section(records, rows):
 def jitter_section(records, rows):
     lines = ["## Jitter with more kicks", "",
              "The model bench runs as sign-off runs it, on sign-off's header and netlist for the corner or the "
-             "crossing, but its ring impulse sensitivity run takes more charge kicks. The figure is an "
+             f"crossing, but its ring impulse sensitivity run takes more charge kicks than the {ringnoise.KICKS} "
+             "that sign-off runs. The figure is an "
              "estimate from simulated sensitivities and device noise at 2.8 GHz from 10 kHz to 50 MHz, with "
              "the reference taken as a 100 MHz source with a -150 dBc/Hz floor. The specification's limit is "
              f"{rows['jitter']['max']:g} ps and its stretch goal {rows['jitter_stretch']['max']:g} ps.", ""]
@@ -585,21 +591,26 @@ def mismatch_section(records, rows):
 
 
 def document(records, rows):
-    ordered = sorted(records.values(), key=lambda r: order_key(r["item"]))
+    labels = {i.name: i.label for i in items(1)}
+    ordered = [dict(r, label=labels.get(r["item"], r.get("label", r["item"])))
+               for r in sorted(records.values(), key=lambda r: order_key(r["item"]))]
     failed = [r for r in ordered if r["status"] != "pass"]
     cpu = sum(r.get("cpu_minutes", 0) for r in ordered)
     lines = ["# Long sweeps", "",
-             f"This file is generated by `{MAKE}` (benches/sweep.py) from its records in build/sweep/records/ "
-             f"and the records that it already holds. `{MAKE} ONLY=loop` runs one kind (loop, jitter or "
-             "mismatch) or named items, and `.venv/bin/python benches/sweep.py --doc` writes the file again "
-             "without running anything.", "",
+             f"This file is generated by `{MAKE}` (benches/sweep.py) from the records in build/sweep/records/ "
+             "and those that it already carries at its end. Do not edit it by hand: "
+             "`.venv/bin/python benches/sweep.py --doc` writes it again without running anything.", "",
              "The sweeps run what CI cannot fit in its time: the whole transistor loop at every corner and "
              "rate, the jitter estimate with a finer impulse sensitivity at the corners and at the crossings "
-             "of the corner ranges, and the mismatch runs of 200 samples at tt and 30 at ss. Every make "
-             "target and every `signoff sim` run simulates the extracted ring core, named in each table with "
-             "a hash of its netlist, and the other blocks as schematics with estimated wire loads. Each item "
-             "runs in its own folder under build/sweep/ with one ngspice thread a worker and fixed seeds. "
-             "CPU time counts the item's own processes and their children.", ""]
+             "of the corner ranges, and the mismatch runs of 200 samples at tt and 30 at ss. Every item "
+             "simulates the extracted ring core, named in each table with a hash of its netlist, and the other "
+             "blocks as schematics with estimated wire loads. Each item runs in its own folder under "
+             "build/sweep/ with one ngspice thread a core and fixed seeds, and its CPU time counts its own "
+             "processes and their children.", "",
+             f"You run every item with `{MAKE} JOBS=3`, one kind with `{MAKE} JOBS=3 ONLY=loop` (loop, jitter "
+             f"or mismatch), or single items with `{MAKE} ONLY=loop-ss-2800`. A new record replaces only the "
+             "item of the same name, so parts run at different times merge here. An item that fails or stops "
+             "is kept as a failure with its reason.", ""]
     lines += loop_section(ordered, rows) + jitter_section(ordered, rows) + mismatch_section(ordered, rows)
     lines += ["## Failures", ""]
     if failed:

@@ -753,9 +753,8 @@ the worst skew at 8.7 ps at tt and ss and 6.1 ps at ff, against 4.6, 2.9 and
 took 4.2 to 4.9 fC more UP charge a cycle, and the pump bench's lock offset
 moved from +7.28 to -27.02 ps and its spur from -72.04 to -68.92 dBc (the
 pump bench at ss by hand, with and without lockdet on UP and DN, before
-commit e80f14c). Dummy
-inv_1 loads on upb and dnb corrected the skew but left the ss offset at
-+17.67 ps in the pump bench (-11.5 ps in a review run of the pump-in-lock
+commit e80f14c). Dummy inv_1 loads on upb and dnb corrected the skew but
+left the ss offset at +17.67 ps in the pump bench (-11.5 ps in a review run of the pump-in-lock
 deck), because the charge also follows the pulses' own edges. The fix
 brings the PFD's state flops (qup, qdn) out as ports and puts lockdet on
 them, ahead of the split into true and complement, so its load delays UP
@@ -763,3 +762,14 @@ and upb alike: the skew is 3.5, 3.6 and 5.2 ps at tt, ss and ff, and the
 pump bench at ss reads +8.04 ps and -72.34 dBc. Every deck that loads the
 PFD now carries lockdet, and the lock detector bench holds the skew to 6 ps
 as a row.
+
+**Kick counts of the impulse sensitivity run.** The ring's charge kicks are
+1.5 cycles plus one count-th of a cycle apart, so only a count that is a
+multiple of four spreads them evenly through the cycle: 50 kicks land on 25
+phases, twice each. The kick schedule now refuses such a count. Sign-off
+keeps its 20 kicks, and the sweep's jitter runs take 60.
+
+**A whole loop shorter than its lock window.** The loop bench takes the lock
+error and the power over the last 20 reference cycles, and a whole loop run
+with fewer cycles stopped on an index error instead of a plain message. The
+bench now refuses `--cycles` under 20.
