@@ -163,7 +163,7 @@ and where it came from.
        whole loop.
      - Rows lock_typical, lock_every_corner, lock_count, lock_correction and
        model_agreement at tt, ss and ff (loop bench); `make loop` at ss.
-     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again. `make sweep` now runs the whole loop at tt, ss and ff at 2.8 GHz (140 cycles at ss) and at tt at 2.0 and 2.4 GHz, and records the cycle from which the error stays under 50 ps; that part has not been run on this design (Long sweeps).
+     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again. `make sweep` now runs the whole loop at tt, ss and ff at 2.8 GHz (140 cycles at ss) and at tt at 2.0 and 2.4 GHz, and records the cycle from which the error stays under 50 ps. On commit 1ae7dfd, whose lock detector still sat on UP and DN (DR55), it read 19.00, 35.10 and 22.89 ps at tt at 2.8, 2.0 and 2.4 GHz and 1.22 ps at ff, and the ss run was stopped at cycle 90 of 140 at -46.6 ps; it was not run again on the current circuit (Long sweeps).
    * - DR11
      - The oscillator bench fed vtoi from an ideal 20 µA and vswing and
        loaded stages 2 and 4 with 20 fF, so the range rows and the loop's
@@ -575,8 +575,9 @@ and where it came from.
      - Open. The logic's flow (about 8 CPU-minutes) and the lock detector
        bench (about 3.3) came in since, and lockdet made the whole transistor
        deck some 14 % and the settling deck some 35 % dearer (by hand at
-       tt). The CI run of this change gives each bench's time (datasheet, CPU
-       time).
+       tt). The idle CI run of commit fd401d0 took 61.9 minutes and 238
+       CPU-minutes, the loop bench 25.8, 28.5 and 32.4 CPU-minutes at tt, ss
+       and ff (datasheet, CPU time), so the run is over 200 CPU-minutes.
    * - DR55
      - lockdet's first input inverters sat on UP and DN, which slowed them
        against upb and dnb: at ss UP to upb grew from 2.6 to 8.0 ps, the
@@ -589,7 +590,7 @@ and where it came from.
        and upb alike. Every deck that loads the PFD carries lockdet.
      - Row lockdet_pfd_skew (UP against upb and DN against dnb at most
        6 ps) at tt, ss and ff; the pump bench at ss.
-     - Fixed in commit e80f14c. By hand: skew 3.5, 3.6 and 5.2 ps at tt, ss
+     - Fixed in commit e80f14c. By hand: skew 5.2, 3.6 and 3.5 ps at tt, ss
        and ff (8.7, 8.7 and 6.1 ps on UP and DN). The pump bench at ss reads
        a lock offset of +8.04 ps and -72.34 dBc, against -27.02 ps and
        -68.92 dBc with lockdet on UP and DN and +7.28 ps and -72.04 dBc

@@ -24,15 +24,13 @@ bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin �
 ## Results
 
 The ring core is drawn, and every sign-off bench simulates its extracted
-netlist (capacitance only); the other blocks are schematics with estimated
-wire loads. Model figures come from the loop model fitted to those blocks at
-the three corners of the limits file. The table is sign-off's own, from CI's
-run of `signoff run signoff/tekquad.toml` and `signoff run
-signoff/ring_core.toml` in a clean clone of commit ef86bf6 on an otherwise
-idle machine; the worst corner is given. Every figure in it equals that of
-the run of commit 6f3d646, the first with two ring cells a stage; the commits
-between mend the ringcell deck and make the oscillator bench cheaper at ss
-and ff (failure notes). Jitter is an estimate from simulated sensitivities and
+netlist (capacitance only); the other blocks, the lock detector among them,
+are schematics with estimated wire loads. Model figures come from the loop
+model fitted to those blocks at the three corners of the limits file. The
+table is sign-off's own, from CI's command (`bash .ci/run`, which runs
+`signoff run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`)
+in a clean clone of commit fd401d0 on an otherwise idle machine; the worst
+corner is given. Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
 
@@ -48,37 +46,40 @@ device noise, with the reference taken as a 100 MHz source with a
 | Bandwidth after trim, least over N | at least 3 MHz | 3.102 MHz | ss | model, worst trim combination |
 | Bandwidth after trim, greatest over N | at most 6 MHz | 5.954 MHz | ss | model, worst trim combination |
 | Phase margin after trim | at least 55° | 60.0° | ss | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.68 µs | ss | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 2.99 ps | ss | model, ring impulse sensitivity and .noise |
-| Jitter, stretch (estimate) | under 5 ps rms | 2.99 ps | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -72.0 dBc | ss | extracted ring's gain, pump bench |
+| Lock from enable, with search and trim | at most 15 µs | 10.59 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 3.00 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 3.00 ps | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -72.3 dBc | ss | extracted ring's gain, pump bench with lockdet |
 | I/Q phase error, 30 samples | under 5° | 2.621° | tt, sample 10 | extracted ring, iq bench |
 | Duty cycle | 48 to 52 % | 49.994 % | ff | extracted ring, buffer bench |
 | Duty cycle, 30 samples | 48 to 52 % | 51.07 % | tt, sample 10 | extracted ring, buffer bench |
-| Lock on transistors, typical | at most 50 ps | 1.2 ps | tt | extracted ring, settling run |
-| Lock on transistors, every corner | at most 50 ps | 17.5 ps | ss | extracted ring, settling run |
+| Lock on transistors, typical | at most 50 ps | 2.54 ps | tt | extracted ring, settling run |
+| Lock on transistors, every corner | at most 50 ps | 15.00 ps | ss | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 98.8 % | ff | extracted ring, ten transistor cycles |
-| Model against transistors | at most 20 % | 9.7 % | tt | model and both loop runs |
+| Ten transistor cycles, step removed | at least 0 % | 98.2 % | ff | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 8.77 % | tt | model and both loop runs |
 | Power | at most 30 mW | 21.4 mW | tt | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  | pll_ctrl in Icarus under cocotb |
 | Outputs unknown after reset | 0 | 0 |  | pll_ctrl in Icarus, reset test |
-| Route and slack | | not built | | on signoff/pending |
+| Detailed-route violations | 0 | 0 | | pll_ctrl through the stock OpenROAD flow |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.537 and 0.279 ns | slow | routed pll_ctrl, the flow's RC extraction |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 2.107 and 0.097 ns | fast | routed pll_ctrl, the flow's RC extraction |
+| lockdet's wrong decisions (the project's own row) | 0 | 0 | every corner | schematic, lock detector bench |
+| lockdet's window in the logic's model (the project's own row) | within 2.5 ps | 0.04 ps | ss, ff | schematic, lock detector bench |
+| inwin steady at a clk edge (the project's own row) | at least 2 ns | 4.62 ns | ss | schematic, lock detector bench |
+| PFD skew with lockdet (the project's own row) | at most 6 ps | 5.22 ps | tt | schematic, lock detector bench |
 
-In that run every row that is built was met at every corner, and only the
-flow's route and slack rows failed, which signoff/pending lists because the
-flow is not built. The faults check caught all four planted faults, so
-`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`, which is not a
-sign-off. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC
-clean, LVS matched (280 devices), the quadrature row met and the layout
-fault caught. In the run of commit 6f3d646 the faults check had missed the
-ring tail fault, because the ringcell deck started only four of the
-buffer's eight thermal nodes a side; the deck now starts all sixteen. The
-whole CI run took 39.8 minutes and 158 CPU-minutes on 8 cores, against 47.1
-minutes and 194 CPU-minutes before the oscillator bench's change, still over
-the aim of about 30 minutes; a later idle run of the same benches (commit
-118151c) took 47.9 minutes and 188 CPU-minutes, as this machine's speed
-varies (datasheet, CPU time).
+Every row was met at every corner in that run (spec, 32 of 32). The lock
+detector's window is 137 to 144 ps at tt, 195 to 205 ps at ss and 95 to
+102 ps at ff (datasheet, lock detector). The faults check caught all four planted
+faults (1300 s), and `signoff run signoff/tekquad.toml` ended `SIGNOFF PASS`.
+`signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS
+matched, the quadrature row met and the layout fault caught. The whole CI run took 61.9 minutes and
+238 CPU-minutes on 8 cores (3712 s of wall time, 14212 s user and 101 s
+system time by `/usr/bin/time` around `.ci/run`), over both the aim of about
+30 minutes and the 200 CPU-minutes that a CI run must stay under; the lock
+detector in the loop decks and the logic's flow added most of it (datasheet,
+CPU time). Cutting it back is open.
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and
@@ -96,7 +97,8 @@ extracted ring that `signoff sim` writes to build/extracted/, as sign-off
 does, and its first line names the ring it runs. The bare schematic of the
 drawn ring carries no wire load, so it answers a different circuit.
 
-The plots are made by doc/plots.py from the same sign-off run, and the
+The plots are made by doc/plots.py from the same sign-off run (commit
+fd401d0), and the
 layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -107,13 +109,16 @@ layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. The lock detector's circuit, the logic's
-flow and the long sweeps are not built yet, and their rows are on that list.
+signoff/pending, which CI prints. Its one row today says that the whole
+transistor loop of `make sweep` ran before the lock detector moved to the
+PFD's state flops and was not run again on the current circuit
+(doc/sweeps.md holds every sweep result, failures too).
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Icarus
-Verilog, Magic, Netgen, KLayout and the `signoff` tool on the `PATH`. Python
+Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts
+under `$FLOW_HOME`, and the `signoff` tool on the `PATH`. Python
 packages (numpy, scipy, python-control, cocotb, matplotlib, pytest, and the
 klayout module with psutil, which the kit's PCells import) come from PyPI
 through requirements.txt into a local `.venv`.
@@ -134,7 +139,7 @@ reference cycles. Other targets:
 |---|---|
 | `make loop-two CORNER=ss` | The loop bench as sign-off runs it: the settling run and the ten transistor cycles (`LOCK_RUN=whole` for the whole loop in place of the settling run) |
 | `make extracted` | Sign-off's extraction of the drawn ring into build/extracted/, which the other targets include |
-| `make benches CORNER=ff` | The block benches at one corner, vtoi's loop margins among them |
+| `make benches CORNER=ff` | The block benches at one corner, vtoi's loop margins and the lock detector among them |
 | `make fit CORNER=ss` | The block runs that give the model's parameters, into build/fit/ |
 | `make cocotb CORNER=ss` | pll_ctrl in Icarus against the model of those parameters, recording its codes |
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
@@ -144,6 +149,8 @@ reference cycles. Other targets:
 | `make gds` | Draws ring_core into build/gds/ring_core.gds |
 | `make ring_gds` | Draws ring_core, renders its plot and runs its own sign-off (DRC, LVS, extraction, quadrature) |
 | `make plots SOURCE="..."` | The datasheet plots from the last sign-off run, each labelled with SOURCE |
+| `make flow` | pll_ctrl through the stock OpenROAD flow for ihp-sg13g2 into build/flow/, with its route and slack figures |
+| `make sweep JOBS=3` | The long runs outside CI, recorded with their failures in doc/sweeps.md: the whole transistor loop at every corner and rate, jitter with 60 kicks at the corners and crossings, and iq and buffer over 200 samples at tt and 30 at ss (`ONLY=loop`, `jitter` or `mismatch` for one kind) |
 
 ## Layout of the project
 

@@ -65,13 +65,14 @@ low or follow them with a rate write.
 
 ## Results
 
-Every figure below comes from the sign-off run (`signoff run
-signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) of commit
-ef86bf6 in a clean clone, made by CI's own command on an otherwise idle
-machine. Each equals that of the run of commit 6f3d646, the first with two
-ring cells a stage, which the sections below name. Measured figures come from the extracted ring with
-the other blocks' schematics, model figures from the loop model fitted to
-them at that corner. The ringcell rows come from the ring stage's schematic.
+Every figure below comes from the sign-off run of commit fd401d0 in a clean
+clone (`bash .ci/run`, which runs `signoff run signoff/tekquad.toml` and
+`signoff run signoff/ring_core.toml`) on an otherwise idle machine. Measured
+figures come from the extracted ring with the other blocks' schematics,
+model figures from the loop model fitted to them at that corner. The
+ringcell rows come from the ring stage's schematic, the lock detector rows
+from the schematics of the PFD and lockdet, and the flow rows from the
+routed pll_ctrl with the flow's own RC extraction.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -81,86 +82,102 @@ them at that corner. The ringcell rows come from the ring stage's schematic.
 | Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.18 | 6.05 / 4.12 | 6.30 / 4.24 | schematic, ringcell deck |
 | Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
 | Quadrature, ring core alone (°) | at most 1 | 0.023 | 0.012 | 0.011 | extracted ring, ringosc bench |
-| vtoi's least loop margin (°), the project's own row | at least 45 | 69.2 | 72.2 | 59.6 | schematic of bias and vtoi, extracted ring, vtoi bench |
+| vtoi's least loop margin (°), the project's own row | at least 45 | 69.3 | 72.2 | 59.6 | schematic of bias and vtoi, extracted ring, vtoi bench |
 | Bandwidth after trim, least over N (MHz) | at least 3 | 3.175 | 3.102 | 3.218 | model, worst trim combination |
 | Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.240 | 5.954 | 5.081 | model, worst trim combination |
 | Phase margin after trim, least over N (°) | at least 55 | 65.2 | 60.0 | 63.1 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.95 | 10.68 | 9.64 | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 2.65 | 2.99 | 2.43 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss |  | -72.0 |  | extracted ring's gain, pump bench |
+| Lock from enable (µs) | at most 15 | 9.97 | 10.59 | 9.68 | model, with pll_ctrl in cocotb and lockdet's measured window |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 2.65 | 3.00 | 2.43 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss |  | -72.3 |  | extracted ring's gain, pump bench with lockdet on the PFD |
 | I/Q phase error, worst of 30 samples (°) | under 5 | 2.621 |  |  | extracted ring, iq bench |
 | Duty cycle (%) | 48 to 52 | 49.999 | 50.005 | 49.994 | extracted ring, buffer bench |
 | Duty cycle, 30 samples (%) | 48 to 52 | 49.01 to 51.07 |  |  | extracted ring, buffer bench |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 1.2 | 17.5 | 6.0 | extracted ring, settling run |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.54 | 15.00 | 6.50 | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 111.6 | 120.5 | 98.8 | extracted ring, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 9.7 | 8.0 | 4.1 | model and both loop runs |
-| Power (mW) | at most 30, at tt | 21.4 |  |  | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed (%) | at least 0 | 112.4 | 116.2 | 98.2 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 8.77 | 7.04 | 4.30 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 21.4 | 18.7 | 26.1 | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  |  | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
 | Outputs unknown after reset | 0 | 0 |  |  | pll_ctrl in Icarus, the reset test in the logic bench |
+| Detailed-route violations | 0 | 0 |  |  | routed pll_ctrl, stock OpenROAD flow |
+| Setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.537 / 2.107 |  |  | routed pll_ctrl, flow's RC extraction |
+| Hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.279 / 0.097 |  |  | routed pll_ctrl, flow's RC extraction |
+| lockdet's wrong decisions, the project's own row | 0 | 0 | 0 | 0 | schematic, lock detector bench |
+| lockdet's window in the logic's model (ps), the project's own row | at most 2.5 | 0.03 | 0.04 | 0.04 | schematic, lock detector bench |
+| inwin steady at a clk edge (ns), the project's own row | at least 2 | 4.73 | 4.62 | 4.81 | schematic, lock detector bench |
+| PFD skew with lockdet (ps), the project's own row | at most 6 | 5.22 | 3.58 | 3.51 | schematic, lock detector bench |
 | ring_core area (µm²) | reported | 24386 |  |  | extracted layout |
 
-The step removed is net of the open-loop drift that each run's measured
-starting error gives, so a loop that also pulls in that drift reads over
-100 %. The flow's route and slack rows are not measured yet.
+Power is a row at tt only; the ss and ff figures are printed by the same
+bench. The step removed is net of the open-loop drift that each run's
+measured starting error gives, so a loop that also pulls in that drift reads
+over 100 %. The flow rows sit at tt in the limits file because the flow
+sets its own slow and fast corners.
 
-In that run every row that is built was met at every corner, and only the
-flow's route and slack rows failed, which signoff/pending lists because the
-flow is not built. The faults check caught all four planted faults, and
-`signoff run signoff/tekquad.toml` ended `SIGNOFF OPEN`, which is not a
-sign-off. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`, with
-DRC clean, LVS matched and the layout fault caught. In the run of commit
-6f3d646 the faults check had missed the ring tail fault: on its copy the
-ringcell deck found no operating point at tt and 110 °C (failure notes).
+Every row was met at every corner (spec, 32 of 32, 2232 s). The faults
+check caught all four planted faults in 1300 s, and both `signoff run
+signoff/tekquad.toml` and `signoff run signoff/ring_core.toml` ended
+`SIGNOFF PASS`. signoff/pending holds one row of the project's own: the
+whole transistor loop of `make sweep` was not run again on the current
+circuit (Long sweeps).
+
+## Power by block
+
+The loop bench feeds every block's supply pins through a 0 V meter of its
+own in both transistor decks, and prints each block's power beside the total
+(the meters must add up to the supplies within 1 %). The figures are the
+ten transistor cycles of the sign-off run of commit fd401d0, every block on
+transistors with the extracted ring, in lock at 2.8 GHz. vcforce is off
+after calibration.
+
+| Block | tt (mW) | ss (mW) | ff (mW) |
+|---|---|---|---|
+| ring_core | 7.385 | 6.819 | 8.897 |
+| vtoi | 0.848 | 0.797 | 1.088 |
+| cmlbuf, each of four | 1.627 | 1.384 | 1.921 |
+| div2, first and second | 1.608, 1.610 | 1.363, 1.364 | 1.900, 1.902 |
+| div2_dummy | 1.060 | 0.896 | 1.252 |
+| cml2cmos | 0.641 | 0.528 | 0.791 |
+| div567 | 0.026 | 0.024 | 0.030 |
+| pfd | 0.053 | 0.048 | 0.059 |
+| cpump | 1.027 | 0.815 | 1.660 |
+| lockdet | 0.028 | 0.025 | 0.031 |
+| bias | 0.623 | 0.512 | 0.772 |
+| Total | 21.417 | 18.728 | 26.066 |
+
+pll_ctrl's power is not simulated; the flow does not report it.
 
 ## CPU time
 
 Each bench prints its own CPU time. The table gives them from the CI run of
-commit ef86bf6 on an otherwise idle 8-core machine, against the plan's
-budget, and in brackets from that of commit 6f3d646 where they differ by
-more than the machine's spread.
+commit fd401d0 on an otherwise idle 8-core machine, against the plan's
+budget.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 16.1 | 17.1 | 19.4 | 25 a corner |
-| model (CPU-minutes) | 9.0 | 11.3 (22.2) | 12.0 | 6 a corner |
-| vco (CPU-minutes) | 5.9 | 7.2 (18.4) | 8.5 | 6 a corner |
-| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 46 | 50 | 60 | |
-| pump (CPU-minutes) | | 1.7 | | |
-| iq, 30 samples (CPU-seconds, worst sample) | 17.9 | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run) | 19.2 | | | 20 a sample |
-| ringcell, six points (CPU-seconds, ngspice's analysis time, all) | 30 | | | 6 minutes with pump and ringosc |
-| ringosc (CPU-seconds a corner) | 7.8 to 18.8 | | | |
-| logic bench and reset test (CPU-seconds) | 10.6 | | | 3 minutes |
+| loop (CPU-minutes) | 25.8 | 28.5 | 32.4 | 25 a corner |
+| model (CPU-minutes) | 11.1 | 13.8 | 14.6 | 6 a corner |
+| vco (CPU-minutes) | 7.8 | 9.2 | 10.6 | 6 a corner |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 50 | 58 | 69 | |
+| pump (CPU-minutes) | | 2.2 | | |
+| lockdet (CPU-minutes) | 0.99 | 1.04 | 1.04 | |
+| iq, 30 samples (CPU-seconds, worst sample; all) | 26.2; 513 | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 25.6; 460 | | | 20 a sample |
+| logic bench and reset test (CPU-seconds) | 11.7 | | | 3 minutes |
+| flow (CPU-seconds) | 410 | | | 10 minutes |
 
-In that run pytest took 91 seconds, the spec checks 1454 seconds and the
-faults check 804 seconds of wall time, and the whole run 39.8 minutes and
-158 CPU-minutes (2391 s of wall time, 9443 s user and 60 s system time by
-`/usr/bin/time` around `.ci/run`), against the aim of about 30 minutes and
-200 CPU-minutes. The CI run of commit 19183b9, before the oscillator bench's
-change, took 47.1 minutes and 194 CPU-minutes, and that of commit 6f3d646
-about 52 minutes. The oscillator bench now keeps its nodeset only where
-Newton converges from it, and sweeps the two ends of the control window side
-by side (failure notes); the model bench's band sweep and the loop bench's
-search use the same code. With two ring cells a stage and eight devices a side in the buffers
-every bench that simulates the ring costs 1.4 to 2.2 times as much as with
-one cell (the CI run of commit c2c4a1b took 29.2 minutes and 115
-CPU-minutes).
+In that run pytest took 126 seconds (607 tests), the spec checks 2232
+seconds and the faults check 1300 seconds of wall time, and the whole run
+61.9 minutes and 238 CPU-minutes (3712 s of wall time, 14212 s user and
+101 s system time by `/usr/bin/time` around `.ci/run`). That is over the aim
+of about 30 minutes and over the 200 CPU-minutes that a CI run must stay
+under.
 
-What sets the length now is the order of the runs: sign-off starts the
-loop bench after the iq and buffer samples, about 8 minutes in, and it
-takes about 16 minutes at ss and ff, so the spec checks end after some 24
-minutes; the faults check runs the model bench again for the loop filter's
-fault, two corners at a time (5.7 and 7.7 minutes). Starting the loop
-bench's ten transistor cycles beside its fits was tried and taken back: the
-CI run of that commit (15dac63) took 45.5 minutes and 180 CPU-minutes, but
-the unchanged model bench took some 35 % more CPU time in its faults check
-than in that of commit ef86bf6, so the machine was slower in part of that
-run and it does not tell the change's effect (failure notes). The CI run of
-the commit that took it back (118151c), with the bench code of commit
-ef86bf6 and the same figures, took 47.9 minutes and 188 CPU-minutes, every
-bench some 20 % slower than in the run of commit ef86bf6, so the length of
-an idle run of the same code moves by that much on this machine.
+The lock detector made the loop bench dearer than the plan's 25 CPU-minutes
+a corner: by hand at tt it made the whole transistor deck some 14 % and the
+settling deck some 35 % dearer, and the loop bench took 18.9, 19.8 and 22.9
+CPU-minutes at tt, ss and ff in the CI run of commit 118151c. Cutting the
+cost back is open (design review DR54).
 
 ## Ring core layout
 
@@ -565,6 +582,53 @@ rational function up to 300 MHz and fails when the fit misses by over 2 % or
 2° below 30 MHz. The model uses vtune's response, since the ring's
 sensitivities that would weight vtail's response in were not measured for it.
 
+## Logic flow
+
+pll_ctrl runs through OpenROAD-flow-scripts' stock flow for ihp-sg13g2 by
+one script (flow/run.py, `make flow`), timed and repaired at the kit's slow
+(1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners at once, with a
+derate of 0.95 early and 1.05 late on every cell and net. doc/logic.md gives
+the settings and the constraints with their reasons.
+
+| Figure | Value | Row |
+|---|---|---|
+| Detailed-route violations | 0 | at most 0 |
+| Setup slack, slow corner (ns) | 0.537 | at least 0 |
+| Hold slack, slow corner (ns) | 0.279 | at least 0 |
+| Setup slack, fast corner (ns) | 2.107 | at least 0 |
+| Hold slack, fast corner (ns) | 0.097 | at least 0 |
+| Die (µm) | 418.54 × 418.54 | reported |
+| Cells | 2827 without fill, 277 registers | reported |
+
+The figures come from the routed layout with the flow's own RC extraction,
+in the run of `make flow` on commit e80f14c with inwin timed from the
+falling clk edge (383 CPU-seconds on a busy machine). The flow's `make lvs`
+fails as installed, so it is left out.
+
+## Long sweeps
+
+`make sweep` runs what CI cannot fit and records every result, failures
+included, in doc/sweeps.md with its command, commit and CPU time. All its
+runs simulate the extracted ring.
+
+| Run | Result | Source |
+|---|---|---|
+| iq, 200 samples at tt | worst 4.060° (sample 123), sigma 1.242° rising and 1.172° falling | extracted ring, commit 2eb3e55 |
+| iq, 30 samples at ss | worst 3.135° (sample 10), sigma 1.523° and 1.231° | extracted ring, commit 2eb3e55 |
+| buffer, 200 samples at tt | 48.733 to 51.394 %, sigma 0.428 and 0.451 % | extracted ring, commit 2eb3e55 |
+| buffer, 30 samples at ss | 48.841 to 51.341 %, sigma 0.490 and 0.507 % | extracted ring, commit 2eb3e55 |
+| Jitter, 60 kicks, tt / ss / ff (ps rms) | 2.781 / 3.082 / 2.512 | model, estimate, commit c1fc536 |
+| Jitter, 60 kicks, the four crossings (ps rms) | 2.643 to 3.033 | model, estimate, commit c1fc536 |
+| Whole loop, tt at 2.0 / 2.4 / 2.8 GHz, lock error (ps) | 35.10 / 22.89 / 19.00, under 50 ps from cycle 44 / 38 / 37 | extracted ring, commit 1ae7dfd |
+| Whole loop, ff at 2.8 GHz, lock error (ps) | 1.22, under 50 ps from cycle 33 | extracted ring, commit 1ae7dfd |
+| Whole loop, ss at 2.8 GHz | stopped at cycle 90 of 140, -46.6 ps there and still settling | extracted ring, commit 1ae7dfd |
+
+The jitter estimates with 60 kicks read 3 to 5 % above sign-off's 20. The
+whole-loop runs were made on commit 1ae7dfd, whose lock detector sat on UP
+and DN, which moved the pump's lock offset at ss by about -34 ps (design
+review DR55). The whole loop at ss came under 50 ps near cycle 85 in that
+run, and it was not run again once lockdet moved to the PFD's state flops.
+
 ## Lock detector
 
 lockdet tells the logic once each reference cycle whether the PFD's two
@@ -590,7 +654,7 @@ the circuit.
 | Wrong decisions of 20 judged cycles | 0 | 0 | 0 | at most 0 |
 | inwin steady either side of a clk edge (ns) | 4.73 | 4.62 | 4.81 | at least 2 |
 | Model's window against the measured one (ps) | 0.03 | 0.04 | 0.04 | at most 2.5 |
-| UP against upb, DN against dnb, worst skew (ps) | 3.5 | 3.6 | 5.2 | at most 6 |
+| UP against upb, DN against dnb, worst skew (ps) | 5.2 | 3.6 | 3.5 | at most 6 |
 | CPU time (minutes) | 1.12 | 1.11 | 1.15 | |
 
 The figures come from `python3 benches/lockdet.py --corner C` run by hand on
@@ -670,14 +734,18 @@ phase margin rows, which take it in, hold there.
 | I/Q phase error, no mismatch (°) | 0.023 | 0.021 | 0.014 | 0.021 |
 | Duty cycle, no mismatch (%) | 49.990 | 49.994 | 49.991 | 49.991 |
 | Reference spur (dBc) | -58.3 | -54.2 | -54.3 | -51.7 |
-| Jitter, estimate (ps rms) | 4.07 | 3.79 | 3.91 | 3.41 |
+| Jitter, estimate (ps rms), one cell a stage | 4.07 | 3.79 | 3.91 | 3.41 |
+| Jitter, estimate (ps rms), two cells a stage, 60 kicks | 3.03 | 2.82 | 2.97 | 2.64 |
 | Bandwidth after trim, least and greatest (MHz) | 3.190, 5.603 | 3.263, 5.317 | 3.191, 5.152 | 3.192, 5.071 |
 | Phase margin after trim (°) | 62.3 | 66.1 | 68.2 | 65.4 |
 | Lock from enable (µs) | 9.84 | 9.92 | 10.09 | 9.76 |
 | vtoi's least loop margin (°) | 57.5 | 63.6 | not run | not run |
 | Loop bench: lock error (ps), model against the runs (%) | 12.94, 7.18 | 19.22, 5.26 | not run | not run |
 
-The model rows were run again at every crossing on commit 0939197, with
+The jitter row of the two-cell ring comes from `make sweep ONLY=jitter`
+(commit c1fc536, doc/sweeps.md), whose model bench is sign-off's with 60
+charge kicks in the ring's impulse sensitivity run. Every other row of the
+table is of the ring with one cell a stage. The model rows were run again at every crossing on commit 0939197, with
 vtoi's measured response in the model and the trim constant of 832 (the
 crossing configurations, by hand). The loop bench and the vtoi bench ran at
 the hot and cold crossings only, through `signoff sim signoff/tekquad.toml`
@@ -697,19 +765,20 @@ returns as it was.
 
 ## What was not run
 
-Only the ring core is drawn. The buffers, dividers, pump, filter and bias
-are schematics with estimated wire loads, and the ring core's extraction is
-of capacitance only, so IR drop on its rails and straps is not in any
-figure. The mismatch rows take their 30 samples at tt under sign-off, and
-the 200 samples at tt and 30 at ss were run once by hand; no mismatch run was
-made at ff or at the crossings, and no gradient across the ring was
-simulated. The lock detector's circuit, the logic's flow and the long
-sweeps are not built. The model takes vtune's measured response as vtoi's
-and leaves vtail's out, because the ring's frequency sensitivities that
-would weight it were not measured for the model. After the ring was drawn
-with two cells a stage, the crossings (`make crossings`), the operating-point
-sweep, the loop bench at 2.0 and 2.4 GHz and `make loop` were not run
-again, so the tables of those runs above are of the ring with one cell a
-stage and name their commits. The loop bench and the vtoi bench were not
-run at the crossings of typical transistors with worst-case or best-case
-passives.
+Only the ring core is drawn. The buffers, dividers, pump, filter, lock
+detector and bias are schematics with estimated wire loads, and the ring
+core's extraction is of capacitance only, so IR drop on its rails and straps
+is not in any figure. pll_ctrl is placed and routed by the stock flow, but
+its layout has had neither the flow's DRC nor an LVS, because the flow's
+`make lvs` fails as installed. The mismatch rows take their 30 samples at tt
+under sign-off, and `make sweep` ran 200 samples at tt and 30 at ss; no
+mismatch run was made at ff or at the crossings, and no gradient across the
+ring was simulated. The model takes vtune's measured response as vtoi's and
+leaves vtail's out, because the ring's frequency sensitivities that would
+weight it are not consistent with the oscillator bench's gain (design review
+DR52). The whole transistor loop of `make sweep` ran on commit 1ae7dfd,
+whose lock detector still sat on UP and DN (design review DR55), and at ss
+it was stopped at cycle 90 of 140; it was not run again on the current
+circuit. The crossings of the corner ranges were run on the ring with one
+cell a stage, except the jitter estimate. The lock detector bench was not
+run at the crossings.

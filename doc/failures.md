@@ -758,7 +758,7 @@ left the ss offset at +17.67 ps in the pump bench (-11.5 ps in a review run of t
 deck), because the charge also follows the pulses' own edges. The fix
 brings the PFD's state flops (qup, qdn) out as ports and puts lockdet on
 them, ahead of the split into true and complement, so its load delays UP
-and upb alike: the skew is 3.5, 3.6 and 5.2 ps at tt, ss and ff, and the
+and upb alike: the skew is 5.2, 3.6 and 3.5 ps at tt, ss and ff, and the
 pump bench at ss reads +8.04 ps and -72.34 dBc. Every deck that loads the
 PFD now carries lockdet, and the lock detector bench holds the skew to 6 ps
 as a row.
