@@ -3,19 +3,19 @@
 .subckt pfd ref fb en up upb dn dnb qup qdn vddd vss
 
 * state flip-flops
-xffup qup qupn ref vddd rstb vddd vss sg13g2_dfrbp_1
-xffdn qdn qdnn fb vddd rstb vddd vss sg13g2_dfrbp_1
+xffup qup qupn ref vddd rstb vddd vss sg13g2_dfrbp_1 ; kit flop, both outputs for the matched drivers
+xffdn qdn qdnn fb vddd rstb vddd vss sg13g2_dfrbp_1 ; the same as UP so both paths match
 
 * reset when both are high
-xboth bothn qup qdn vddd vss sg13g2_nand2_1
+xboth bothn qup qdn vddd vss sg13g2_nand2_1 ; smallest gate, drives one inverter
 
 * delay the reset
 * The delay keeps both outputs high long enough for the pump to switch fully, which removes the
 * dead zone. Four inverters give 175 ps at ss and 87 ps at ff.
-xdly1 dly1 bothn vddd vss sg13g2_inv_1
-xdly2 dly2 dly1 vddd vss sg13g2_inv_1
-xdly3 dly3 dly2 vddd vss sg13g2_inv_1
-xdly4 dly4 dly3 vddd vss sg13g2_inv_1
+xdly1 dly1 bothn vddd vss sg13g2_inv_1 ; reset delay stage 1 of 4
+xdly2 dly2 dly1 vddd vss sg13g2_inv_1 ; stage 2
+xdly3 dly3 dly2 vddd vss sg13g2_inv_1 ; stage 3
+xdly4 dly4 dly3 vddd vss sg13g2_inv_1 ; stage 4
 xrst rstb dly4 en vddd vss sg13g2_and2_2 ; drives both reset pins, 12 gates
 
 * UP and its complement
