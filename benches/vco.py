@@ -229,10 +229,11 @@ class Bench:
         order in which parallel runs end.
 
         At tt Newton converges from it in some 70 iterations (1.2 s, against
-        2.8 s of gmin stepping with no nodeset). At ss and ff its first steps
-        take the npn13G2 thermal limiting to NaN even from the exact
-        solution, and the gmin stepping that follows took 20 s at ss against
-        4 s with no nodeset."""
+        2.8 s of gmin stepping with no nodeset). At ss and ff Newton fails
+        from it. At ss its first steps take the npn13G2 thermal limiting to
+        NaN even from the exact solution, and the gmin stepping that follows
+        took 20 s against 4 s with no nodeset; at ff it took 4.0 s against
+        2.9 s, and no NaN was looked for there."""
         if self.nodeset_decided:
             return
         if not self.nodeset:

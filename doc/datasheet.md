@@ -554,6 +554,12 @@ least margin as vtoi.vtoi_margin_deg, the project's own row vtoi_margin (at
 least 45°). tests/test_vtoi_margin.py checks the measurement on a two-pole
 loop whose margin follows from its poles, in Python and in ngspice.
 
+The six probe sources stay in vtoi's netlist, as stability probes do in a
+schematic, and carry nothing outside the vtoi bench. vtoi has not been
+drawn. When it is, its LVS must short the three 0 V sources (Vla, Vlt, Vlv)
+and drop the three 0 A sources (Ila, Ilt, Ilv), since the layout holds a
+plain wire at each probe.
+
 Least phase margin of each loop over the five control voltages, with its
 unity-gain frequency, from the schematics of bias and vtoi with the extracted
 ring (by hand with `signoff sim`, `--at` for the crossings, on the vtoi

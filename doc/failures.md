@@ -514,13 +514,17 @@ bench, the model's band sweep and the loop bench's search start every run
 after the first from the first run's operating point, a .nodeset of every
 block node. At tt Newton reaches the operating point from it in some 70
 iterations (1.2 s, against 2.8 s of gmin stepping with no nodeset). At ss
-and ff its first steps take an npn13G2 thermal node to NaN in the model's
-temperature limiting, even when the nodeset is that run's own solution, and
-the gmin stepping that follows costs about 26 ms an iteration against 5 ms
-with no nodeset: 20 s an operating point at ss against 4 s, and a band deck
-of two runs 52 s against 14 s at tt (one deck of the model bench at ss and
-tt, run by hand with ngspice's rusage). Thermal nodes alone at zero rise,
-as the spur bench presets, cost 4.9 to 6.9 s here, more than no nodeset.
+and ff Newton fails from it and falls back to gmin stepping. At ss its
+first steps take an npn13G2 thermal node to NaN in the model's temperature
+limiting, even when the nodeset is that run's own solution, and the gmin
+stepping that follows costs about 26 ms an iteration against 5 ms with no
+nodeset: 20 s an operating point at ss against 4 s, and a band deck of two
+runs 52 s against 14 s at tt (one deck of the model bench at ss and tt, run
+by hand with ngspice's rusage). At ff the operating point from the nodeset
+took 4.0 s against 2.9 s with none; the NaN message was looked for only at
+ss, not at ff. Thermal nodes alone at zero rise, as the spur bench presets,
+cost 4.9 to 6.9 s here, more than no nodeset, in three runs made at once
+while a CI run was using the machine, so that cost is rough.
 Fix: the bench keeps the nodeset only if the second run, the first that has
 it, needed no stepping, and decides once; and it sweeps the two ends of the
 control window side by side, an ngspice each, since each end's guess needs
@@ -550,11 +554,13 @@ part of that run, and the run cannot tell the change's own effect.
 The change was taken back, so that the code is that of the measured run of
 commit ef86bf6, whose length the datasheet gives. The CI run of the commit
 that took it back (118151c), with the bench code of commit ef86bf6, took
-47.9 minutes and 188 CPU-minutes, every figure equal to that of commit
-ef86bf6 and every bench some 20 % slower (the loop bench 18.9, 19.8 and
-22.9 CPU-minutes, the oscillator bench 7.2, 8.5 and 10.0 against 5.9, 7.2
-and 8.5): the machine's speed moves by that much between idle runs of the
-same code.
+47.9 minutes and 188 CPU-minutes, and every bench was some 20 % slower
+(the loop bench 18.9, 19.8 and 22.9 CPU-minutes, the oscillator bench 7.2,
+8.5 and 10.0 against 5.9, 7.2 and 8.5), so the machine's speed moves by
+that much between idle runs of the same code. The rows compared (range,
+bandwidth, phase margin, lock, jitter, spur, model error, power, vtoi
+margin, correction, and the I/Q and duty cycle extremes) equal those of
+commit ef86bf6. No other printed figure was compared.
 
 ## vtoi's loops
 
