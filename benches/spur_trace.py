@@ -321,8 +321,9 @@ def lock_text(header, netlist, vdd, vdd_logic, code, vctrl, vtoi_input, wave, fo
 def lock_variant(run_dir, header, netlist, vdd, vdd_logic, code, vctrl, vtoi_input, force=True, ideal=False,
                  lockdet=True, name="lock"):
     """The lock run of lock_text, its search's trail and the bench's own
-    check of the held cycles, with each cycle's charge split, vcforce's
-    charge and the UP and DN widths of the last cycle."""
+    check of the held cycles, with each cycle's charge split, the charge
+    that vcforce delivers into vctrl and vz in the last cycle and the UP and
+    DN widths of the last cycle."""
     wave = fit.fresh(run_dir, name + ".txt")
     text = lock_text(header, netlist, vdd, vdd_logic, code, vctrl, vtoi_input, wave, force, ideal, lockdet)
     output = spur.run(run_dir, name, text)
@@ -334,8 +335,8 @@ def lock_variant(run_dir, header, netlist, vdd, vdd_logic, code, vctrl, vtoi_inp
     last = edges[-1:]
     locked.update(
         trail=trail, rows=rows,
-        force=spur.window_charge(t, vectors["i(vforcec)"] + vectors["i(vforcez)"], edges[-1] - spur.CYCLE_LEAD,
-                                 edges[-1] - spur.CYCLE_LEAD + spur.REF_PERIOD),
+        force=-spur.window_charge(t, vectors["i(vforcec)"] + vectors["i(vforcez)"], edges[-1] - spur.CYCLE_LEAD,
+                                  edges[-1] - spur.CYCLE_LEAD + spur.REF_PERIOD),
         up=high_widths(t, vectors["v(up)"], vdd_logic / 2, last)[0],
         dn=high_widths(t, vectors["v(dn)"], vdd_logic / 2, last)[0])
     return locked
@@ -415,7 +416,7 @@ def main():
                 spur_dbc = spur.spur_dbc(args.kvco_eff, locked["ripple"])
                 print(f"trace: {name}: offset {locked['offset'] * 1e12:+.2f} ps, zero-offset charge "
                       f"{np.mean(zero) * 1e15:+.3f} fC, vctrl {locked['mean']:.4f} V, UP {locked['up'] * 1e12:.1f} ps, "
-                      f"DN {locked['dn'] * 1e12:.1f} ps, vcforce {locked['force'] * 1e15:+.4f} fC a cycle, ripple "
+                      f"DN {locked['dn'] * 1e12:.1f} ps, vcforce {locked['force'] * 1e15:+.4f} fC a cycle into vctrl and vz, ripple "
                       f"{locked['ripple'] * 1e6:.1f} uV, spur {spur_dbc:.2f} dBc at {args.kvco_eff / 1e6:.2f} MHz/V",
                       flush=True)
     except (RuntimeError, ValueError) as error:

@@ -773,3 +773,114 @@ keeps its 20 kicks, and the sweep's jitter runs take 60.
 error and the power over the last 20 reference cycles, and a whole loop run
 with fewer cycles stopped on an index error instead of a plain message. The
 bench now refuses `--cycles` under 20.
+
+## Lock offset and spur at ss
+
+**What sets the pump bench's lock offset (DR53).** The offset at ss and the
+spur both follow the vctrl at which the loop locks, through the switching
+charge of the pump's PMOS steering pair. Leakage on vctrl is negligible, and
+the pump's UP/DN current mismatch is large but does not change over the
+window. Every run below is `benches/spur_trace.py` at ss, code 15, by hand
+on the circuits of commit 398bffc. It runs the pump bench's own lock deck on the schematic
+PFD, pump, filter, vcforce, bias and lockdet with vtoi's input of 75.0 fF,
+and gives the spur at the bench's gain of 242.02 MHz/V, so that only the
+pump's side moves. A positive offset is fdiv late, which adds UP charge.
+
+The lock run with its start vctrl moved (`spur_trace.py lock --vctrl V`):
+
+| vctrl (V) | Offset (ps) | Charge at zero offset (fC a cycle) | 100 MHz ripple (µV) | Spur (dBc) |
+|---|---|---|---|---|
+| 0.55 | -18.12 | +3.388 | 540.8 | -63.68 |
+| 0.80 | -1.98 | +0.441 | 148.1 | -74.93 |
+| 0.8567 | +3.17 | -0.493 | 45.0 | -85.29 |
+| 0.9268 (the bench's lock point) | +8.04 | -1.260 | 199.7 | -72.34 |
+| 1.00 | +10.17 | -1.532 | 429.6 | -65.68 |
+| 1.05 | +9.60 | -1.332 | 615.7 | -62.56 |
+| 1.25 | -10.67 | +1.711 | 1651.1 | -53.99 |
+
+At 0.9268 V the run repeats the pump bench to the last digit. The pump bench
+itself (`signoff sim signoff/tekquad.toml pump --corner ss`, commit 398bffc,
+extracted ring) read +8.04 ps and -72.34 dBc in 2.42 CPU-minutes, as in the
+clean-clone CI run of fd401d0. The same run with one part taken out:
+
+| Variant | At 0.8567 V | At 0.9268 V |
+|---|---|---|
+| As the bench | +3.17 ps, 45.0 µV | +8.04 ps, 199.7 µV |
+| Without vcforce (`--no-force`) | not run | +8.10 ps, 200.6 µV |
+| Dump node an ideal copy of vctrl (`--ideal-follower`) | +6.15 ps, 39.2 µV | +10.76 ps, 217.8 µV |
+| Without lockdet (`--no-lockdet`) | +1.60 ps, 26.0 µV | +7.28 ps, 206.6 µV |
+
+The pump's DC currents into a held vctrl (`spur_trace.py currents`) are
+178.31 µA UP and 173.44 µA DN at 0.9268 V, 2.8 % apart, and the difference
+stays between 4.79 and 4.93 µA from 0.80 to 1.05 V. With both sides off the
+pump gives +0.03 nA, and the filter alone passes a few fA. With the PFD's own
+pulses at zero offset into a held vctrl (`spur_trace.py held`), and one side's
+steering pair parked with its current to the dump node, each side's charge a
+cycle is:
+
+| vctrl (V) | Both sides (fC) | UP side alone (fC) | DN side alone (fC) | UP side, PMOS pair at half width (fC) |
+|---|---|---|---|---|
+| 0.80 | +0.638 | +136.819 | -137.419 | +142.617 |
+| 0.8567 | -0.535 | +135.454 | -137.461 | not run |
+| 0.9268 | -1.780 | +133.901 | -137.506 | +140.696 |
+| 1.00 | -2.568 | +132.640 | -137.554 | +139.457 |
+
+At the bench's lock point the charge at zero offset splits as follows, each
+part over the pump's 175.9 µA (the mean of UP and DN), with the sign that
+cancels it:
+
+| Part | Charge a cycle (fC) | Offset (ps) |
+|---|---|---|
+| Leakage: pump off +0.03 nA, vcforce into vctrl and vz, filter | +0.003 | -0.02 |
+| UP/DN mismatch, 4.86 µA over DN's 0.808 ns | +3.93 | -22.3 |
+| Switching charge of both steering pairs, the rest | -5.19 | +29.5 |
+| Total | -1.26 | +7.2 |
+
+The bench reads +8.04 ps because its search stops once three cycles lie
+within its 0.2 fC window, the last at -0.136 fC. Note that the bench zeroes
+the charge that the pump and vcforce deliver, so the filter's own leakage
+never enters its offset. From 0.8567 to 0.9268 V the charge at zero offset
+moves by -0.77 fC (+4.4 ps expected, +4.87 ps in the bench). The mismatch
+moves by -0.04 µA (+0.2 ps) and the leakage by a tenth of an attocoulomb,
+while in the held runs the UP side's charge falls by 1.55 fC and the DN
+side's grows by 0.05 fC.
+
+The UP side moves because its steering pair is a triode switch whose source
+follows vctrl, since its gates swing down to vss, so its channel charge and
+the swing of its source node at each commutation grow with vctrl. The NMOS
+pair sits as a saturated cascode, whose source is set by its gate at vddd,
+and its charge does not change. Halving the PMOS pair's width took about a
+quarter of the slope away (-3.16 against -4.18 fC from 0.80 to 1.00 V), so
+the channel charge is part of it. The rest, the source node's and the
+cascode's charge, was not split further. The dump follower is not the cause,
+because an ideal one moves the offset by about as much between the two
+points (4.6 against 4.9 ps). Ideal 50 ps edges in place of the PFD's
+(`spur_trace.py pulses`) give +5.4 fC a cycle for 0.8 ns pulses at 0.9268 V
+and a charge that rises with vctrl, so the switching charge depends on the
+PFD's own edges, and the split above uses only runs with the PFD.
+
+The redrawn ring changed nothing in the pump's path. At ss 2.8 GHz still
+falls in band 0 at code 15, and only the lock point rose from about 0.857 to
+0.927 V. The run without lockdet at 0.8567 V reads +1.60 ps and 26.0 µV,
+close to the one-cell ring's +1.3 ps and 23.4 µV, and at 0.9268 V exactly
+the first two-cell run's +7.28 ps and 206.6 µV. The rest of the gap at
+0.857 V was not traced (vtoi's input capacitance on the old ring was not
+rerun). lockdet on the state flops widens both pulses by about 30 ps and
+adds +0.8 ps at 0.9268 V. The spur rose by less than the ripple because
+vtoi's response at 100 MHz fell from 0.74 to 0.296 of its DC value.
+
+The ripple, and so the spur, comes from the shape of the pump's switching
+current around the 0.81 ns overlap, not from the offset. Its 100 MHz part is
+smallest near 0.86 V and grows both ways (148 µV at 0.80 V with only -2 ps
+of offset), while an 8 ps offset alone, 1.4 fC moved within the overlap,
+would make about 40 µV. From 0.55 to 1.25 V the spur stays under -54 dBc at
+the bench's gain, so the -32 dBc limit keeps over 20 dB of margin wherever
+the loop locks in that range.
+
+No change to the pump is proposed. The offset is the difference of the
+mismatch and the switching charge, so trimming either alone moves it
+further (UP matched to DN would give about +30 ps at 0.93 V). A PMOS pair
+whose charge does not follow vctrl needs its gates driven to a bias rather
+than to vss, so that it works as a cascode like the NMOS pair, which was not
+tried because it takes headroom from the source cascode at the top of the
+window.
