@@ -344,7 +344,7 @@ def lock_variant(run_dir, header, netlist, vdd, vdd_logic, code, vctrl, vtoi_inp
 
 # reports
 
-def report_currents(scale, found, dump, vctrl):
+def report_currents(scale, found, dump):
     print("trace: vctrl (V)  UP (uA)  DN (uA)  both on (uA)  off (nA)  UP-DN (%)  dump-vctrl off, UP, DN (mV)",
           flush=True)
     for k, volts in enumerate(scale):
@@ -352,8 +352,6 @@ def report_currents(scale, found, dump, vctrl):
         print(f"trace: {volts:.3f}  {up * 1e6:8.3f}  {dn * 1e6:8.3f}  {found['both'][k] * 1e6:+8.3f}  "
               f"{found['off'][k] * 1e9:+8.3f}  {200 * (up - dn) / (up + dn):+6.2f}  "
               f"{dump['off'][k] * 1e3:+7.2f} {dump['up'][k] * 1e3:+7.2f} {dump['dn'][k] * 1e3:+7.2f}", flush=True)
-    at = {state: float(np.interp(vctrl, scale, values)) for state, values in found.items()}
-    return at
 
 
 def main():
@@ -380,9 +378,9 @@ def main():
         if args.what == "currents":
             scale, found, dump, filtered = currents(run_dir, header, netlist, vdd, vdd_logic, args.code, args.vctrl[0])
             print(f"trace: the loop filter alone draws {-filtered * 1e12:+.3f} pA at {args.vctrl[0]:.4f} V", flush=True)
+            report_currents(scale, found, dump)
             for vctrl in args.vctrl:
-                at = report_currents(scale, found, dump, vctrl) if vctrl == args.vctrl[0] else \
-                    {state: float(np.interp(vctrl, scale, values)) for state, values in found.items()}
+                at = {state: float(np.interp(vctrl, scale, values)) for state, values in found.items()}
                 up, dn = at["up"], -at["dn"]
                 print(f"trace: at {vctrl:.4f} V UP {up * 1e6:.3f} uA, DN {dn * 1e6:.3f} uA, both on "
                       f"{at['both'] * 1e6:+.3f} uA, off {at['off'] * 1e9:+.3f} nA", flush=True)

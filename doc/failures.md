@@ -851,8 +851,13 @@ the swing of its source node at each commutation grow with vctrl. The NMOS
 pair sits as a saturated cascode, whose source is set by its gate at vddd,
 and its charge does not change. Halving the PMOS pair's width took about a
 quarter of the slope away (-3.16 against -4.18 fC from 0.80 to 1.00 V), so
-the channel charge is part of it. The rest, the source node's and the
-cascode's charge, was not split further. The dump follower is not the cause,
+the channel charge is part of it. The held deck of the UP side, run again by
+hand with the pump's inner nodes written out at 0.80 and 1.00 V, shows the
+pair's source node resting 81 and 41 mV above vctrl, and both slow gate
+edges of the pair (the dump switch's turn-off as UP starts, the vctrl
+switch's turn-off as it ends) crossing mid-supply 24 ps later at 1.00 V.
+How the rest of the charge divides between the source node, the cascode and
+the split of the current while both switches conduct was not traced. The dump follower is not the cause,
 because an ideal one moves the offset by about as much between the two
 points (4.6 against 4.9 ps). Ideal 50 ps edges in place of the PFD's
 (`spur_trace.py pulses`) give +5.4 fC a cycle for 0.8 ns pulses at 0.9268 V
