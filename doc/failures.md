@@ -781,10 +781,10 @@ spur both follow the vctrl at which the loop locks, through the switching
 charge of the pump's PMOS steering pair. Leakage on vctrl is negligible, and
 the pump's UP/DN current mismatch is large but does not change over the
 window. Every run below is `benches/spur_trace.py` at ss, code 15, by hand
-on the circuits of commit 398bffc. It runs the pump bench's own lock deck on the schematic
-PFD, pump, filter, vcforce, bias and lockdet with vtoi's input of 75.0 fF,
-and gives the spur at the bench's gain of 242.02 MHz/V, so that only the
-pump's side moves. A positive offset is fdiv late, which adds UP charge.
+on the circuits of commit 398bffc. It runs the pump bench's own lock deck on
+the schematic PFD, pump, filter, vcforce, bias and lockdet with vtoi's input
+of 75.0 fF, and gives the spur at the bench's gain of 242.02 MHz/V, so that
+only the pump's side moves. A positive offset is fdiv late, which adds UP charge.
 
 The lock run with its start vctrl moved (`spur_trace.py lock --vctrl V`):
 
@@ -847,17 +847,17 @@ side's grows by 0.05 fC.
 
 The UP side moves because its steering pair is a triode switch whose source
 follows vctrl, since its gates swing down to vss, so its channel charge and
-the swing of its source node at each commutation grow with vctrl. The NMOS
-pair sits as a saturated cascode, whose source is set by its gate at vddd,
-and its charge does not change. Halving the PMOS pair's width took about a
-quarter of the slope away (-3.16 against -4.18 fC from 0.80 to 1.00 V), so
-the channel charge is part of it. The held deck of the UP side, run again by
-hand with the pump's inner nodes written out at 0.80 and 1.00 V, shows the
-pair's source node resting 81 and 41 mV above vctrl, and both slow gate
-edges of the pair (the dump switch's turn-off as UP starts, the vctrl
-switch's turn-off as it ends) crossing mid-supply 24 ps later at 1.00 V.
-How the rest of the charge divides between the source node, the cascode and
-the split of the current while both switches conduct was not traced. The dump follower is not the cause,
+its drive change with vctrl. The NMOS pair is a saturated cascode whose
+source is set by its gate at vddd, and its charge stays put. Halving the
+PMOS pair's width took about a quarter of the slope away (-3.16 against
+-4.18 fC from 0.80 to 1.00 V), so the channel charge is part of it. The held
+deck of the UP side, run again by hand with the pump's inner nodes written
+out at 0.80 and 1.00 V, shows the pair's source node resting 81 and 41 mV
+above vctrl, and both slow gate edges of the pair (the dump switch's
+turn-off as UP starts, the vctrl switch's turn-off as it ends) crossing
+mid-supply 24 ps later at 1.00 V. How the rest of the charge divides
+between the source node, the cascode and the split of the current while
+both switches conduct was not traced. The dump follower is not the cause,
 because an ideal one moves the offset by about as much between the two
 points (4.6 against 4.9 ps). Ideal 50 ps edges in place of the PFD's
 (`spur_trace.py pulses`) give +5.4 fC a cycle for 0.8 ns pulses at 0.9268 V
@@ -884,8 +884,9 @@ the loop locks in that range.
 
 No change to the pump is proposed. The offset is the difference of the
 mismatch and the switching charge, so trimming either alone moves it
-further (UP matched to DN would give about +30 ps at 0.93 V). A PMOS pair
-whose charge does not follow vctrl needs its gates driven to a bias rather
-than to vss, so that it works as a cascode like the NMOS pair, which was not
-tried because it takes headroom from the source cascode at the top of the
+further (UP matched to DN would give about +30 ps at 0.93 V if the
+switching charge stayed as it is). A PMOS pair whose charge does not follow
+vctrl needs its gates driven to a bias rather than to vss, so that it works
+as a cascode like the NMOS pair. That was not tried, because at ss it would
+leave the source cascode and array little headroom at the top of the
 window.
