@@ -784,7 +784,8 @@ window. Every run below is `benches/spur_trace.py` at ss, code 15, by hand
 on the circuits of commit 398bffc. It runs the pump bench's own lock deck on
 the schematic PFD, pump, filter, vcforce, bias and lockdet with vtoi's input
 of 75.0 fF, and gives the spur at the bench's gain of 242.02 MHz/V, so that
-only the pump's side moves. A positive offset is fdiv late, which adds UP charge.
+only the pump's side moves. A positive offset is fdiv late, which adds UP
+charge.
 
 The lock run with its start vctrl moved (`spur_trace.py lock --vctrl V`):
 
