@@ -562,9 +562,24 @@ and where it came from.
      - medium
      - Tell the pump's mismatch, leakage and the band-0 operating point apart.
      - The pump bench at ss.
-     - Open. The pump bench at ss now reads +8.04 ps and -72.34 dBc with
-       lockdet on the PFD (commit e80f14c, by hand), against +7.28 ps and
-       -72.04 dBc without it.
+     - Traced, with no change to the pump. benches/spur_trace.py at ss and
+       code 15 (by hand on the circuits of commit 398bffc, schematic PFD,
+       pump, filter, vcforce, bias and lockdet, failure notes): the offset
+       and the spur follow the lock vctrl through the switching charge of
+       the pump's PMOS steering pair, whose source follows vctrl. With
+       vctrl moved from 0.857 to 0.927 V the lock run goes from +3.17 to
+       +8.04 ps and from 45.0 to 199.7 µV of ripple, and with the PFD's
+       pulses into a held vctrl the UP side's charge falls by 1.55 fC while
+       the DN side's moves by 0.05 fC. The UP/DN mismatch is 4.86 µA
+       (2.8 %) and stays within 0.14 µA from 0.80 to 1.05 V. It stands for
+       -22.3 ps at the lock point, against +29.5 ps of switching charge.
+       Leakage (pump off 0.03 nA, vcforce, filter) accounts for -0.02 ps,
+       and the run without vcforce reads +8.10 ps. The redrawn ring moved
+       only the lock point, with band 0 and code 15 at ss both times.
+       Without lockdet the run at 0.857 V reads +1.60 ps and 26.0 µV,
+       against the one-cell ring's +1.3 ps and 23.4 µV. From 0.55 to
+       1.25 V the spur stays under -54 dBc at the bench's gain. The pump
+       bench at ss (commit 398bffc) reads +8.04 ps and -72.34 dBc.
    * - DR54
      - CI takes 45 minutes and 177 CPU-minutes against the 30-minute aim,
        mostly the sixteen-band sweeps and the filter fault's three reruns of

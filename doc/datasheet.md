@@ -327,8 +327,22 @@ Figures of the sign-off run of commit 6f3d646 (extracted ring):
 Sign-off runs the iq bench only with mismatch. The ripple is some nine times
 that of the ring with one cell a stage (23 µV), because the loop now locks
 in band 0 at 0.93 V at ss, where the static offset and the pump's charge
-differ; the spur keeps 40 dB of margin. Why the offset grew from 1.3 to
-7.3 ps was not traced.
+differ; the spur keeps 40 dB of margin.
+
+The offset and the ripple follow the vctrl at which the loop locks, through
+the switching charge of the pump's PMOS steering pair, whose source follows
+vctrl. Leakage on vctrl gives less than 0.1 ps, and the pump's UP and DN
+currents differ by 4.8 to 4.9 µA all over the window. The redrawn ring
+raised the lock point at ss from about 0.857 to 0.927 V in the same band and
+code. The pump bench's lock deck with its vctrl moved (benches/spur_trace.py
+at ss and code 15, by hand on commit 398bffc, schematic PFD, pump, filter,
+vcforce, bias and lockdet, spur at the bench's 242 MHz/V) reads:
+
+| Lock vctrl at ss (V) | 0.55 | 0.80 | 0.857 | 0.927 | 1.00 | 1.05 | 1.25 |
+|---|---|---|---|---|---|---|---|
+| Static offset (ps) | -18.1 | -2.0 | +3.2 | +8.0 | +10.2 | +9.6 | -10.7 |
+| 100 MHz ripple (µV) | 541 | 148 | 45 | 200 | 430 | 616 | 1651 |
+| Reference spur (dBc) | -63.7 | -74.9 | -85.3 | -72.3 | -65.7 | -62.6 | -54.0 |
 
 ## Schematic against extracted ring
 
