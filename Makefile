@@ -81,12 +81,12 @@ mismatch: setup $(RING)
 	    --out build/mismatch/$(CORNER)
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/$(CORNER)/spec --samples $(SAMPLES)
 
-# the oscillator, phase, pump and model benches once at each crossing of the corner ranges, outside CI
+# the oscillator, phase, pump, model and lock detector benches once at each crossing of the corner ranges, outside CI
 CROSSINGS := tt_wcs tt_bcs ss_cold ff_hot
 crossings: gds
 	@for crossing in $(CROSSINGS); do \
 	    echo "crossings: $$crossing on the extracted ring"; \
-	    signoff sim benches/crossings/$$crossing.toml vco ringosc iq buffer pump model \
+	    signoff sim benches/crossings/$$crossing.toml vco ringosc iq buffer pump model lockdet \
 	        --out build/crossings/$$crossing || exit 1; \
 	done
 

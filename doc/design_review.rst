@@ -610,7 +610,12 @@ and where it came from.
        a lock offset of +8.04 ps and -72.34 dBc, against -27.02 ps and
        -68.92 dBc with lockdet on UP and DN and +7.28 ps and -72.04 dBc
        without lockdet. The PFD's ports grew by qup and qdn, which the plan's
-       block table does not list.
+       block table does not list. At the four crossings (by hand on commit fee44f2,
+       datasheet, Lock detector) the skew is 4.76, 5.67, 8.86 and 5.91 ps
+       at tt with wcs, tt with bcs, ss at -40 °C and ff at 110 °C. The
+       8.86 ps at ss and -40 °C is over the row's 6 ps, which holds only at
+       tt, ss and ff. It was not traced, and the pump bench was not run at
+       that crossing with lockdet attached.
    * - DR56
      - inwin changes 0.19 to 0.38 ns after the falling ref edge, but the
        logic's constraints gave it the register bus's 2.0 ns after the rising

@@ -685,6 +685,20 @@ disabled. With lockdet on UP and DN themselves the skew was 8.7, 8.7 and
 6.1 ps, and the pump bench's lock offset at ss moved from +7.3 to -27.0 ps
 (design review DR55).
 
+At the four crossings of the corner ranges (`signoff sim
+benches/crossings/C.toml lockdet`, by hand on commit fee44f2, schematics of
+pfd and lockdet) every one of the 20 cycles was read right. The model's
+window there is still the one of the crossing's own process corner, so its
+difference is no check of the circuit. The skew at ss and -40 °C is over the
+6 ps that the row holds at tt, ss and ff.
+
+| Figure | tt, wcs | tt, bcs | ss, -40 °C | ff, 110 °C, 1.71 V |
+|---|---|---|---|---|
+| Window, fdiv early and late (ps) | 139.6, 146.7 | 137.4, 142.2 | 184.7, 195.2 | 122.1, 126.5 |
+| Wrong decisions of 20 judged cycles | 0 | 0 | 0 | 0 |
+| inwin steady either side of a clk edge (ns) | 4.72 | 4.74 | 4.63 | 4.77 |
+| UP against upb, DN against dnb, worst skew (ps) | 4.76 | 5.67 | 8.86 | 5.91 |
+
 ## Block figures
 
 All block figures come from schematics with estimated wire loads. Each
