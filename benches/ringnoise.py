@@ -32,10 +32,12 @@ RECOVERY_CYCLES = 0.6
 KICK_CHARGE = 1e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 2e-12
-STEP_V = 0.01
-STEP_RAMP = 20e-12
-STEP_SETTLE_CYCLES = 1
-STEP_WINDOW_CYCLES = 2
+GAIN_STEP_V = 0.01
+CONTROL_STEP_V = 0.02
+GAIN_STEPS_PER_CYCLE = 50
+GAIN_SETTLE_CYCLES = 3
+GAIN_WINDOW_CYCLES = 5
+GAIN_AGREEMENT = 0.10
 HYSTERESIS = 0.05
 BIAS_POINTS = 8
 NOISE_SWEEP = (3, 1e3, 1e10)
@@ -341,9 +343,7 @@ class Circuit:
     def transient(self, bias, period, plan, state, name="isf", node=DUT_OUTPUT[0]):
         lines = self.ideal_bias("ringnoise impulse sensitivity", bias)
 
-        # steps of vtune and vtail in series with the vtoi outputs
-        for net, at in (("vtune", plan["tune"]), ("vtail", plan["tail"])):
-            lines.append(f"Vstep_{net} {net} {net}_v pwl(0 0 {at:.6e} 0 {at + STEP_RAMP:.6e} {STEP_V})")
+        lines += ["Vstep_vtune vtune vtune_v 0", "Vstep_vtail vtail vtail_v 0"]
 
         # charge kicks into o1p, each a trapezoid centred on its time
         current = plan["charge"] / (KICK_RISE + KICK_FLAT)
@@ -370,6 +370,54 @@ class Circuit:
         if t[-1] < 0.999 * plan["stop"]:
             raise RuntimeError(f"{name}: the transient ended at {t[-1]:.3e} s of {plan['stop']:.3e} s")
         return t, {n: vectors[f"v({n})"] for n in saved}
+
+    # frequency sensitivities
+
+    def control_gains(self, step=CONTROL_STEP_V, name="control"):
+        """vtune and vtail at operating points a step either side of vctrl."""
+        values = self.fresh(name + ".values")
+        control = []
+        for label, level in (("low", self.vctrl - step), ("high", self.vctrl + step)):
+            control += [f"alter Vctrl dc={level:.6f}", "op"]
+            control += [f'echo "ringnoise: {net}_{label} = $&v({net})" >> {values}' for net in ("vtune", "vtail")]
+        self.run(name, self.with_bias("ringnoise vtoi gains"), "\n".join(control))
+        found = read_values(values, [f"{net}_{label}" for net in ("vtune", "vtail") for label in ("low", "high")])
+        return {net[1:]: central_slope(found[f"{net}_low"], found[f"{net}_high"], step) for net in ("vtune", "vtail")}
+
+    def frequencies(self, name, lines, settings, period):
+        """Frequency after each setting, a list of alter commands, each run
+        from its own operating point with the ring kicked off balance."""
+        step = period / GAIN_STEPS_PER_CYCLE
+        settle = GAIN_SETTLE_CYCLES * period
+        stop = settle + GAIN_WINDOW_CYCLES * period
+        lines = lines + [f"Istart {DUT_OUTPUT[1]} {DUT_OUTPUT[0]} pulse(0 1m 0 10p 10p 20p 1)",
+                         ".save " + " ".join(f"v({n})" for n in OUTPUTS)]
+        control = ["set wr_singlescale", "set wr_vecnames"]
+        waves = []
+        for number, alters in enumerate(settings):
+            waves.append(self.fresh(f"{name}{number}.txt"))
+            control += list(alters) + [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                                       f"wrdata {waves[-1]} " + " ".join(f"v({n})" for n in OUTPUTS), "destroy all"]
+        self.run(name, lines, "\n".join(control))
+        found = []
+        for wave, alters in zip(waves, settings):
+            t, vectors = measure.read_wrdata(wave, [f"v({n})" for n in OUTPUTS])
+            if t[-1] < 0.999 * stop:
+                raise RuntimeError(f"{name}: the transient after {' '.join(alters)} ended at {t[-1]:.3e} s")
+            found.append(wave_frequency(t, {n: vectors[f"v({n})"] for n in OUTPUTS}, settle, stop, period))
+        return found
+
+    def held(self, bias):
+        """Deck lines with vtune and vtail held at their operating point by
+        ideal sources, vtoi left out."""
+        lines = self.ideal_bias("ringnoise ring held", bias, vtoi=False)
+        kept = [b[0] for b in self.blocks if b[0] not in ("xbias", "xvtoi")]
+        return lines + [f".ic v(d1p)={self.vdd - 0.2} v(d1n)={self.vdd - 0.6}", self.nodeset(kept)]
+
+    def driven(self):
+        """Deck lines of the whole oscillator, vtoi driving the ring, as the
+        oscillator bench runs it."""
+        return self.with_bias("ringnoise oscillator")
 
     # noise
 
@@ -402,6 +450,69 @@ class Circuit:
         return files
 
 
+def central_slope(low, high, step):
+    """Slope of a figure measured a step either side of a point."""
+    if not step > 0:
+        raise ValueError(f"step {step!r} is not positive")
+    if not (math.isfinite(low) and math.isfinite(high)):
+        raise ValueError(f"figures {low!r} and {high!r} are not both finite")
+    return (high - low) / (2 * step)
+
+
+def wave_frequency(t, wave, start, stop, period_guess):
+    """Ring frequency from every output's crossings between start and stop."""
+    missing = [n for n in OUTPUTS if n not in wave]
+    if missing:
+        raise ValueError(f"no trace of {', '.join(missing)}")
+    period = window_period(differential_edges(t, wave), start, stop, period_guess)
+    if not period > 0:
+        raise ValueError(f"period {period:.3e} s is not positive")
+    return 1 / period
+
+
+def gain_check(ring, control, oscillator, tolerance=GAIN_AGREEMENT):
+    """Oscillator gain that the ring's sensitivities and vtoi's DC gains
+    add up to, dvtune/dvctrl df/dvtune + dvtail/dvctrl df/dvtail, and its
+    departure from the oscillator's own as a fraction. Raises where they
+    differ by more than tolerance, since the jitter shares through vtune
+    and vtail rest on them."""
+    if not oscillator > 0:
+        raise ValueError(f"oscillator gain {oscillator!r} Hz/V is not positive")
+    total = control["tune"] * ring["tune"] + control["tail"] * ring["tail"]
+    departure = (total - oscillator) / oscillator
+    if not abs(departure) <= tolerance:
+        raise ValueError(f"the ring's sensitivities give {total / 1e6:.1f} MHz/V, the oscillator "
+                         f"{oscillator / 1e6:.1f} MHz/V, {100 * departure:+.1f} % apart")
+    return total, departure
+
+
+def ring_gains(circuit, bias, period, log=print):
+    """df/dvtune and df/dvtail with the ring held by ideal sources, vtoi's DC
+    gains, and the oscillator's gain with vtoi driving the ring, each from
+    points a step either side of the operating point, and their check."""
+    vtune, vtail = bias["v_vtune"], bias["v_vtail"]
+    held = [[f"alter Vvtune dc={vtune + sign * GAIN_STEP_V:.6f}", f"alter Vvtail dc={vtail:.6f}"]
+            for sign in (-1, 1)]
+    held += [[f"alter Vvtune dc={vtune:.6f}", f"alter Vvtail dc={vtail + sign * GAIN_STEP_V:.6f}"]
+             for sign in (-1, 1)]
+    tune_low, tune_high, tail_low, tail_high = circuit.frequencies("held", circuit.held(bias), held, period)
+    ring = {"tune": central_slope(tune_low, tune_high, GAIN_STEP_V),
+            "tail": central_slope(tail_low, tail_high, GAIN_STEP_V)}
+    control = circuit.control_gains()
+    driven = [[f"alter Vctrl dc={circuit.vctrl + sign * CONTROL_STEP_V:.6f}"] for sign in (-1, 1)]
+    low, high = circuit.frequencies("driven", circuit.driven(), driven, period)
+    oscillator = central_slope(low, high, CONTROL_STEP_V)
+    log(f"df/dvtune {ring['tune'] / 1e6:.1f} MHz/V, df/dvtail {ring['tail'] / 1e6:.1f} MHz/V, ring held, "
+        f"{1e3 * GAIN_STEP_V:g} mV either side; dvtune/dvctrl {control['tune']:+.4f}, "
+        f"dvtail/dvctrl {control['tail']:+.4f}")
+    total, departure = gain_check(ring, control, oscillator)
+    log(f"check: {control['tune']:+.4f} df/dvtune {control['tail']:+.4f} df/dvtail = {total / 1e6:.1f} MHz/V "
+        f"against the oscillator's {oscillator / 1e6:.1f} MHz/V (vctrl {1e3 * CONTROL_STEP_V:g} mV either side, "
+        f"vtoi driving the ring), {100 * departure:+.1f} %, within {100 * GAIN_AGREEMENT:.0f} %")
+    return {"ring": ring, "control": control, "oscillator": oscillator, "sum": total,
+            "frequency_hz": (tune_low + tune_high + tail_low + tail_high) / 4}
+
+
 def sweep():
     count, start, stop = NOISE_SWEEP
     return f"dec {count} {start:g} {stop:g} 1"
@@ -409,7 +520,8 @@ def sweep():
 
 def schedule(period, charge=KICK_CHARGE, count=KICKS):
     """Kick centres, KICK_CYCLES and a count-th of a period apart so that
-    they walk once through the cycle, and the times of the two steps."""
+    they walk once through the cycle, and the end of the quiet window after
+    the last."""
     if count < 2:
         raise ValueError(f"{count} kicks cannot walk through the cycle")
     phases = np.sort(np.mod(np.arange(count) * (KICK_CYCLES + 1 / count) + 0.25 / count, 1.0))
@@ -418,11 +530,9 @@ def schedule(period, charge=KICK_CHARGE, count=KICKS):
                          "through the cycle")
     first = (SETTLE_CYCLES + CLEAN_CYCLES) * period
     kicks = [first + k * (KICK_CYCLES + 1 / count) * period for k in range(count)]
-    tune = kicks[-1] + (RECOVERY_CYCLES + CLEAN_CYCLES) * period
-    tail = tune + (STEP_SETTLE_CYCLES + STEP_WINDOW_CYCLES) * period
-    stop = tail + (STEP_SETTLE_CYCLES + STEP_WINDOW_CYCLES + 0.1) * period
-    return {"kicks": kicks, "charge": charge, "start": SETTLE_CYCLES * period, "tune": tune, "tail": tail,
-            "stop": stop}
+    quiet = kicks[-1] + (RECOVERY_CYCLES + CLEAN_CYCLES) * period
+    return {"kicks": kicks, "charge": charge, "start": SETTLE_CYCLES * period, "quiet": quiet,
+            "stop": quiet + 0.1 * period}
 
 
 def read_values(path, names):
@@ -752,15 +862,16 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
     bias, control_noise = circuit.operating_point()
     progress(f"{corner} band {band} at {vctrl:.4f} V: vtune {bias['v_vtune']:.4f} V, vtail {bias['v_vtail']:.4f} V")
 
-    # settle coarsely, then one transient: kicks, then a step on vtune and one on vtail
+    # settle coarsely, then the frequency sensitivities and one transient of kicks
     state, period_guess = circuit.warm_start(bias, 1 / TARGET)
     progress(f"settled at {1e-9 / period_guess:.4f} GHz on the coarse step")
+    gains = ring_gains(circuit, bias, period_guess, log=progress)
     plan = schedule(period_guess, charge, kicks)
     t, wave = circuit.transient(bias, period_guess, plan, state)
     edges = differential_edges(t, wave)
     recovery = RECOVERY_CYCLES * period_guess
     period, phases, advances, residual = kick_response(edges, plan["kicks"], period_guess, plan["start"],
-                                                       plan["tune"], recovery, drift=True)
+                                                       plan["quiet"], recovery, drift=True)
     frequency = 1 / period
     sensitivity = isf(advances, period, charge)
     progress(f"{frequency / 1e9:.4f} GHz, {len(phases)} kicks of {charge * 1e15:.2f} fC, "
@@ -771,20 +882,14 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
     after = np.array(plan["kicks"]) + KICK_RISE + KICK_FLAT / 2
     steps = np.interp(after, t, node) - np.interp(after - period, t, node)
     capacitance = float(np.median(charge / steps))
-    window = (t >= plan["kicks"][-1] + recovery) & (t <= plan["tune"])
+    window = (t >= plan["kicks"][-1] + recovery) & (t <= plan["quiet"])
     swing = float(np.ptp(node[window]))
     qmax = capacitance * swing
     gamma = sensitivity * qmax
 
-    # frequency sensitivities to vtune and vtail
-    base = 1 / window_period(edges, plan["kicks"][-1] + recovery, plan["tune"], period)
-    tuned = 1 / window_period(edges, plan["tune"] + STEP_SETTLE_CYCLES * period, plan["tail"], period)
-    tailed = 1 / window_period(edges, plan["tail"] + STEP_SETTLE_CYCLES * period, plan["stop"], period)
-    gains = {"tune": (tuned - base) / STEP_V, "tail": (tailed - tuned) / STEP_V}
-    progress(f"df/dvtune {gains['tune'] / 1e6:.1f} MHz/V, df/dvtail {gains['tail'] / 1e6:.1f} MHz/V")
 
     # bias points over one cycle, on the reference edge's phase
-    rises = edges[0][(edges[0] >= plan["kicks"][-1] + recovery) & (edges[0] <= plan["tune"] - period)]
+    rises = edges[0][(edges[0] >= plan["kicks"][-1] + recovery) & (edges[0] <= plan["quiet"] - period)]
     if rises.size == 0:
         raise RuntimeError("no rising edge of stage 1 in the last quiet window")
     rise = rises[0]
@@ -833,7 +938,7 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
         problems.update(bad)
     for g in FM_GROUPS:
         tune, tail, difference = (densities[k].get(g, np.zeros_like(f)) for k in ("tune", "tail", "difference"))
-        density = modulation(tune, tail, difference, gains["tune"], gains["tail"])
+        density = modulation(tune, tail, difference, gains["ring"]["tune"], gains["ring"]["tail"])
         results[g] = dict(zip(("white", "flicker"), frequency_noise(*fit_noise(f, density, FM_FIT_BAND))))
 
     # tails through vtail: gate-referred noise of all tails in parallel, times df/dvtail
@@ -843,7 +948,7 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
     if gate is None:
         raise RuntimeError("the tail probe run lists no noise of the tail copies")
     white, flicker = fit_noise(f, gate, NODE_FIT_BAND)
-    results["tails"]["flicker"] = gains["tail"] ** 2 * flicker
+    results["tails"]["flicker"] = gains["ring"]["tail"] ** 2 * flicker
 
     cpu = cpu_seconds() - began
     figures = {
@@ -858,9 +963,13 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
         "kicks": len(phases),
         "isf": {"phase_rad": [float(p) for p in phases], "gamma": [float(g) for g in gamma]},
         "edge_residual_s": residual,
-        "dfdvtune_hz_per_v": gains["tune"],
-        "dfdvtail_hz_per_v": gains["tail"],
-        "tails_fm_white_h2": gains["tail"] ** 2 * white,
+        "dfdvtune_hz_per_v": gains["ring"]["tune"],
+        "dfdvtail_hz_per_v": gains["ring"]["tail"],
+        "dvtune_dvctrl": gains["control"]["tune"],
+        "dvtail_dvctrl": gains["control"]["tail"],
+        "oscillator_hz_per_v": gains["oscillator"],
+        "sensitivity_sum_hz_per_v": gains["sum"],
+        "tails_fm_white_h2": gains["ring"]["tail"] ** 2 * white,
         "stage_delay_s": delay,
         "negative_noise": sorted(problems),
         "cpu_s": cpu,
@@ -918,7 +1027,8 @@ def main():
           f"jitter {loop_jitter(total2, total3) * 1e12:.3f} ps rms under a 3.2 MHz highpass, 10 kHz to 50 MHz",
           flush=True)
     for key in ("frequency_hz", "gamma_rms", "gamma_dc", "qmax_c", "node_capacitance_f", "swing_v",
-                "kick_fraction", "edge_residual_s", "dfdvtune_hz_per_v", "dfdvtail_hz_per_v", "stage_delay_s",
+                "kick_fraction", "edge_residual_s", "dfdvtune_hz_per_v", "dfdvtail_hz_per_v", "dvtune_dvctrl",
+                "dvtail_dvctrl", "oscillator_hz_per_v", "sensitivity_sum_hz_per_v", "stage_delay_s",
                 "tails_fm_white_h2"):
         print(f"ringnoise: {key} {figures[key]:.5g}", flush=True)
     isf_points = sorted(zip(figures["isf"]["phase_rad"], figures["isf"]["gamma"]))

@@ -264,10 +264,81 @@ def test_kick_schedule_walks_once_through_the_cycle():
         phases = np.sort(np.mod((kicks - kicks[0]) / PERIOD + 1e-9, 1.0))
         print(f"{count} kicks: phases {phases[:3]} ...")
         assert phases == pytest.approx(np.arange(count) / count, abs=1e-6)
-        assert plan["tune"] > kicks[-1] and plan["stop"] > plan["tail"] > plan["tune"]
+        assert plan["stop"] > plan["quiet"] > kicks[-1] + ringnoise.RECOVERY_CYCLES * PERIOD
     assert len(ringnoise.schedule(PERIOD)["kicks"]) == ringnoise.KICKS == 20
     with pytest.raises(ValueError, match="cannot walk"):
         ringnoise.schedule(PERIOD, count=1)
     # 1.52 cycles apart, 50 kicks land on 25 phases twice
     with pytest.raises(ValueError, match="evenly"):
         ringnoise.schedule(PERIOD, count=50)
+
+
+# frequency sensitivities
+
+VTUNE, VTAIL, VCTRL = 0.6514, 0.9417, 0.7205
+DF_DVTUNE, DF_DVTAIL = -2.66e9, 1.83e9
+DVTUNE_DVCTRL, DVTAIL_DVCTRL = -0.3225, 0.0515
+
+
+def ring_wave(frequency, cycles=12, steps=50, skew=0.0):
+    """Eight outputs of a four-stage ring, stage k lagging by k eighths."""
+    t = np.arange(int(cycles * steps) + 1) / (steps * frequency)
+    wave = {}
+    for k in range(ringnoise.STAGES):
+        phase = 2 * math.pi * (frequency * t - k / 8 + skew)
+        wave[f"o{k + 1}p"] = 1.6 + 0.12 * np.sin(phase)
+        wave[f"o{k + 1}n"] = 1.6 - 0.12 * np.sin(phase)
+    return t, wave
+
+
+def synthetic_ring(vtune, vtail):
+    return 2.797e9 + DF_DVTUNE * (vtune - VTUNE) + DF_DVTAIL * (vtail - VTAIL) + 4e10 * (vtune - VTUNE) ** 2
+
+
+def measured(vtune, vtail, skew=0.0):
+    t, wave = ring_wave(synthetic_ring(vtune, vtail), skew=skew)
+    period = 1 / 2.8e9
+    return ringnoise.wave_frequency(t, wave, 3 * period, 9 * period, period)
+
+
+def test_synthetic_ring_gives_its_sensitivities():
+    step = ringnoise.GAIN_STEP_V
+    tune = ringnoise.central_slope(measured(VTUNE - step, VTAIL), measured(VTUNE + step, VTAIL, skew=0.3), step)
+    tail = ringnoise.central_slope(measured(VTUNE, VTAIL - step, skew=0.7), measured(VTUNE, VTAIL + step), step)
+    print(f"gains: df/dvtune {tune / 1e6:.1f} MHz/V, df/dvtail {tail / 1e6:.1f} MHz/V")
+    assert tune == pytest.approx(DF_DVTUNE, rel=0.005)
+    assert tail == pytest.approx(DF_DVTAIL, rel=0.005)
+
+    # the two paths add up to the oscillator's gain, and a halved or reversed one does not
+    oscillator = DVTUNE_DVCTRL * DF_DVTUNE + DVTAIL_DVCTRL * DF_DVTAIL
+    control = {"tune": DVTUNE_DVCTRL, "tail": DVTAIL_DVCTRL}
+    total, departure = ringnoise.gain_check({"tune": tune, "tail": tail}, control, oscillator)
+    print(f"gains: sum {total / 1e6:.1f} MHz/V against {oscillator / 1e6:.1f} MHz/V, {100 * departure:+.2f} %")
+    assert abs(departure) < 0.005
+    for wrong in ({"tune": tune / 2, "tail": tail}, {"tune": -tune, "tail": tail}, {"tune": tail, "tail": tune},
+                  {"tune": tune, "tail": -tail}):
+        with pytest.raises(ValueError, match="apart"):
+            ringnoise.gain_check(wrong, control, oscillator)
+
+
+def test_slope_reads_the_order_of_its_points():
+    assert ringnoise.central_slope(2.80e9, 2.82e9, 0.01) == pytest.approx(1e9)
+    assert ringnoise.central_slope(2.82e9, 2.80e9, 0.01) == pytest.approx(-1e9)
+
+
+def test_missing_or_garbled_ring_runs_fail():
+    t, wave = ring_wave(2.8e9)
+    period = 1 / 2.8e9
+    with pytest.raises(ValueError, match="no trace"):
+        ringnoise.wave_frequency(t, {k: v for k, v in wave.items() if k != "o3n"}, 3 * period, 9 * period, period)
+    flat = {k: np.full_like(t, 1.6) for k in wave}
+    with pytest.raises(ValueError, match="edge"):
+        ringnoise.wave_frequency(t, flat, 3 * period, 9 * period, period)
+    with pytest.raises(ValueError):
+        ringnoise.wave_frequency(t, wave, 20 * period, 30 * period, period)
+    for low, high, step in ((math.nan, 2.8e9, 0.01), (2.8e9, math.inf, 0.01), (2.8e9, 2.81e9, 0.0)):
+        with pytest.raises(ValueError):
+            ringnoise.central_slope(low, high, step)
+    with pytest.raises(ValueError, match="not positive"):
+        ringnoise.gain_check({"tune": DF_DVTUNE, "tail": DF_DVTAIL}, {"tune": DVTUNE_DVCTRL, "tail": DVTAIL_DVCTRL},
+                             0.0)
