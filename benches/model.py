@@ -149,18 +149,30 @@ def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N, kicks=No
     if "noise" not in p:
         print("model: the parameters hold no noise fit, so no jitter estimate", flush=True)
         return None
-    from ringnoise import KICKS, ring_noise
+    from ringnoise import CARRY_TOLERANCE_V, GAIN_AGREEMENT, KICKS, ring_noise
     if header is None:
         from run_deck import prepare
         header, netlist = prepare(run_dir, corner)
 
-    # ring at the lock point of N
+    # ring at the lock point of N, with the fit's sensitivities where they were measured there
     nominal = r["cases"][0]
     start = cpu_minutes()
+    sensitivity = p["vtoi"].get("sensitivity")
+    if sensitivity and (sensitivity["band"] != r["band"] or abs(sensitivity["vctrl_v"] - r["vctrl"]) > CARRY_TOLERANCE_V):
+        sensitivity = None
     ring = ring_noise(os.path.join(run_dir, "ringnoise"), header, netlist, r["band"], r["vctrl"], corner,
-                      kicks=kicks or KICKS)
+                      kicks=kicks or KICKS, sensitivity=sensitivity)
     print(f"model: ring noise run at band {r['band']}, vctrl {r['vctrl']:.3f} V, {ring['kicks']} kicks, "
           f"{cpu_minutes() - start:.2f} CPU-minutes", flush=True)
+
+    # check the ring's sensitivities against the oscillator bench's gain at the lock point
+    total = ring["dvtune_dvctrl"] * ring["dfdvtune_hz_per_v"] + ring["dvtail_dvctrl"] * ring["dfdvtail_hz_per_v"]
+    departure = total / nominal["kvco"] - 1
+    verdict = "within" if abs(departure) <= GAIN_AGREEMENT else "outside"
+    print(f"model: check: {ring['dvtune_dvctrl']:+.4f} df/dvtune {ring['dvtail_dvctrl']:+.4f} df/dvtail = "
+          f"{total / 1e6:.1f} MHz/V against the oscillator bench's {nominal['kvco'] / 1e6:.1f} MHz/V in band "
+          f"{r['band']} at {r['vctrl']:.4f} V, {100 * departure:+.1f} %, {verdict} {100 * GAIN_AGREEMENT:.0f} %",
+          flush=True)
 
     # every source through the closed loop
     result = noise.estimate(p, n, r["code"], nominal["kvco"], ring)

@@ -38,6 +38,7 @@ GAIN_STEPS_PER_CYCLE = 50
 GAIN_SETTLE_CYCLES = 3
 GAIN_WINDOW_CYCLES = 5
 GAIN_AGREEMENT = 0.10
+CARRY_TOLERANCE_V = 0.001
 HYSTERESIS = 0.05
 BIAS_POINTS = 8
 NOISE_SWEEP = (3, 1e3, 1e10)
@@ -273,10 +274,10 @@ class Circuit:
 
     # operating point
 
-    def operating_point(self, name="op"):
+    def operating_point(self, name="op", noise=True):
         """Bias block outputs, vtune, vtail and the tail nodes with the ring
-        balanced, and the noise of vtune, vtail and their difference for
-        the frequency noise from vtoi and the bias block."""
+        balanced, and with noise the noise of vtune, vtail and their
+        difference for the frequency noise from vtoi and the bias block."""
         values = self.fresh(name + ".values")
         probes = {f"i_{n}": f"i(Vsense_{n})" for n in self.currents}
         probes.update({f"v_{n}": f"v({n})" for n in self.voltages + ["vtune", "vtail"]})
@@ -286,7 +287,8 @@ class Circuit:
         control = ["op"] + [f'echo "ringnoise: {k} = $&{v}" >> {values}' for k, v in probes.items()]
         control += ["set sqrnoise", "set filetype=ascii"]
         files = {}
-        for key, output in (("tune", "v(vtune)"), ("tail", "v(vtail)"), ("difference", "v(vtune,vtail)")):
+        outputs = (("tune", "v(vtune)"), ("tail", "v(vtail)"), ("difference", "v(vtune,vtail)")) if noise else ()
+        for key, output in outputs:
             files[key] = self.fresh(f"{name}_{key}.raw")
             control += [f"noise {output} Vctrl {sweep()}", "setplot noise1", f"write {files[key]}", "destroy all"]
         self.run(name, self.with_bias("ringnoise operating point"), "\n".join(control))
@@ -824,8 +826,24 @@ def differential_edges(t, wave, names=OUTPUTS):
     return edges
 
 
+def carried_gains(group, band, vctrl, log=print):
+    """ring_gains' figures from a parameter file's vtoi.sensitivity group
+    measured at the same band and vctrl, checked again."""
+    if group["band"] != band or abs(group["vctrl_v"] - vctrl) > CARRY_TOLERANCE_V:
+        raise ValueError(f"the sensitivities were measured in band {group['band']} at {group['vctrl_v']:.4f} V, "
+                         f"not in band {band} at {vctrl:.4f} V")
+    ring = {"tune": group["dfdvtune_hz_per_v"], "tail": group["dfdvtail_hz_per_v"]}
+    control = {"tune": group["dvtune_dvctrl"], "tail": group["dvtail_dvctrl"]}
+    total, departure = gain_check(ring, control, group["oscillator_hz_per_v"])
+    log(f"df/dvtune {ring['tune'] / 1e6:.1f} MHz/V, df/dvtail {ring['tail'] / 1e6:.1f} MHz/V, from the fit's runs "
+        f"in band {band} at {group['vctrl_v']:.4f} V; {control['tune']:+.4f} df/dvtune {control['tail']:+.4f} "
+        f"df/dvtail = {total / 1e6:.1f} MHz/V against the oscillator's {group['oscillator_hz_per_v'] / 1e6:.1f} "
+        f"MHz/V, {100 * departure:+.1f} %, within {100 * GAIN_AGREEMENT:.0f} %")
+    return {"ring": ring, "control": control, "oscillator": group["oscillator_hz_per_v"], "sum": total}
+
+
 def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logic=None,
-               charge=KICK_CHARGE, kicks=KICKS, log=print):
+               charge=KICK_CHARGE, kicks=KICKS, sensitivity=None, log=print):
     """Free-running phase noise of the ring by source group.
 
     header and netlist are the paths of $SIGNOFF_HEADER and $SIGNOFF_NETLIST
@@ -843,8 +861,10 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
     group's density at the carrier, flicker its 1/f fit below 100 MHz.
     Flicker of the tails and all noise of vtoi and of the bias block
     reach the ring as frequency modulation through the measured df/dvtail
-    and df/dvtune. The transients replace the bias block by its operating
-    point, which holds the same currents and vswing.
+    and df/dvtune, taken with vtune and vtail held by ideal sources, or
+    from sensitivity, a parameter file's vtoi.sensitivity group of the same
+    point. The transients replace the bias block by its operating point,
+    which holds the same currents and vswing.
     """
     from corner_header import CORNERS
     began = cpu_seconds()
@@ -865,7 +885,10 @@ def ring_noise(run_dir, header, netlist, band, vctrl, corner, vdd=None, vdd_logi
     # settle coarsely, then the frequency sensitivities and one transient of kicks
     state, period_guess = circuit.warm_start(bias, 1 / TARGET)
     progress(f"settled at {1e-9 / period_guess:.4f} GHz on the coarse step")
-    gains = ring_gains(circuit, bias, period_guess, log=progress)
+    if sensitivity is None:
+        gains = ring_gains(circuit, bias, period_guess, log=progress)
+    else:
+        gains = carried_gains(sensitivity, band, vctrl, log=progress)
     plan = schedule(period_guess, charge, kicks)
     t, wave = circuit.transient(bias, period_guess, plan, state)
     edges = differential_edges(t, wave)

@@ -18,6 +18,7 @@ from model import params  # noqa: E402
 # import the package first, because the bench folder holds a model.py of its own
 sys.path.append(BENCHES)
 import measure  # noqa: E402
+import ringnoise  # noqa: E402
 import thermal  # noqa: E402
 import vco  # noqa: E402
 from corner_header import CORNERS  # noqa: E402
@@ -461,9 +462,19 @@ def vtoi_group(frequency, measured):
     group["measured"] = {"frequency_hz": frequency.tolist()}
     for name in ("vtune", "vtail"):
         group["measured"][name] = [[float(v.real), float(v.imag)] for v in measured[name]]
-    print("fit: the model takes vtune's response alone as vtoi's, since the ring's frequency sensitivities to "
-          "vtune and vtail are not measured; vtail's fit is stored beside it", flush=True)
     return group
+
+
+def fit_sensitivity(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, target=2.8e9):
+    """The ring's frequency sensitivities to vtune and vtail at band and
+    vctrl, with vtoi's DC gains and the oscillator's gain there, from the
+    ring noise bench's runs with the ring held and with vtoi driving it."""
+    circuit = ringnoise.Circuit(os.path.join(run_dir, "sensitivity"), header, netlist, band, vctrl, vdd, vdd_logic)
+    bias, _ = circuit.operating_point(noise=False)
+    found = ringnoise.ring_gains(circuit, bias, 1 / target, log=lambda text: print(f"fit: {text}", flush=True))
+    return {"band": band, "vctrl_v": vctrl, "dfdvtune_hz_per_v": found["ring"]["tune"],
+            "dfdvtail_hz_per_v": found["ring"]["tail"], "dvtune_dvctrl": found["control"]["tune"],
+            "dvtail_dvctrl": found["control"]["tail"], "oscillator_hz_per_v": found["oscillator"]}
 
 
 def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e9, edge=False):
@@ -916,6 +927,12 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
     p["vtoi"] = fit_vtoi(run_dir, header, netlist, vdd, vdd_logic, vctrl, band)
     print(f"fit: vtoi pole {p['vtoi']['pole_hz'] / 1e6:.1f} MHz, the one pole with vtune's lag at "
           f"{CROSSOVER_HZ / 1e6:g} MHz", flush=True)
+
+    # weight vtail's response into vtoi's by the ring's sensitivities
+    p["vtoi"]["sensitivity"] = fit_sensitivity(run_dir, header, netlist, vdd, vdd_logic, band, vctrl)
+    tune, tail = params.vtoi_weights(p)
+    print(f"fit: vtoi's response in the model is vtune's and vtail's weighted by df/dvtune and df/dvtail, "
+          f"{100 * tune:.1f} % and {100 * tail:.1f} % of the oscillator gain at DC", flush=True)
 
     # divider and pfd
     p["divider"] = {"delay_s": fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl)}

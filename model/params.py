@@ -19,6 +19,8 @@ POSITIVE = {("filter", "r_ohm"), ("filter", "c1_f"), ("filter", "c2_f"), ("vtoi"
 LOCKDET = ("early_s", "late_s")
 VTOI_RESPONSES = ("vtune", "vtail")
 VTOI_ORDER = 8
+SENSITIVITY = ("vctrl_v", "dfdvtune_hz_per_v", "dfdvtail_hz_per_v", "dvtune_dvctrl", "dvtail_dvctrl",
+               "oscillator_hz_per_v")
 
 
 def _number(value, where):
@@ -186,6 +188,10 @@ def _vtoi(vtoi):
         raise ValueError(f"missing key vtoi.{missing}")
     for key in present:
         _response(vtoi[key], f"vtoi.{key}")
+    if "sensitivity" in vtoi:
+        if not present:
+            raise ValueError("vtoi.sensitivity: the ring's sensitivities need vtune's and vtail's fits")
+        _sensitivity(vtoi)
     if "measured" in vtoi:
         measured = vtoi["measured"]
         if not isinstance(measured, dict) or "frequency_hz" not in measured:
@@ -201,6 +207,36 @@ def _vtoi(vtoi):
                 raise ValueError(f"vtoi.measured.{key}: expected {len(grid)} [re, im] pairs")
             for k, value in enumerate(values):
                 _numbers(value, f"vtoi.measured.{key}[{k}]", 2)
+
+
+def _sensitivity(vtoi):
+    """Check the ring's frequency sensitivities and that, weighted by vtoi's
+    DC gains, they give a frequency that rises with vctrl."""
+    group = vtoi["sensitivity"]
+    if not isinstance(group, dict):
+        raise ValueError("vtoi.sensitivity: expected an object")
+    band = group.get("band")
+    if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+        raise ValueError(f"vtoi.sensitivity.band: {band!r} is not a code 0 to {BANDS - 1}")
+    for key in SENSITIVITY:
+        if key not in group:
+            raise ValueError(f"missing key vtoi.sensitivity.{key}")
+        if _number(group[key], f"vtoi.sensitivity.{key}") == 0:
+            raise ValueError(f"vtoi.sensitivity.{key}: must not be zero")
+    if group["oscillator_hz_per_v"] < 0:
+        raise ValueError("vtoi.sensitivity.oscillator_hz_per_v: must be positive")
+    tune, tail = _weights(vtoi)
+    if not tune + tail > 0:
+        raise ValueError(f"vtoi.sensitivity: df/dvtune and df/dvtail give {(tune + tail) / 1e6:.1f} MHz/V at DC, "
+                         "not a frequency that rises with vctrl")
+
+
+def _weights(vtoi):
+    """Each path's part of the oscillator gain at DC in Hz/V, vtune's and
+    vtail's. vtune's fit is stored negated, so its part is -df/dvtune
+    times its DC gain."""
+    group = vtoi["sensitivity"]
+    return (-group["dfdvtune_hz_per_v"] * vtoi["vtune"]["dc"], group["dfdvtail_hz_per_v"] * vtoi["vtail"]["dc"])
 
 
 def _spectrum(values, where, length):
@@ -355,10 +391,26 @@ def response_modes(group):
     return modes
 
 
+def vtoi_weights(p):
+    """vtune's and vtail's shares of the oscillator gain at DC, adding to one."""
+    tune, tail = _weights(p["vtoi"])
+    return tune / (tune + tail), tail / (tune + tail)
+
+
 def vtoi_modes(p):
-    """Modes of vtoi's response from vctrl to the oscillator's control:
-    vtune's fitted response, or the one pole of an older fit."""
+    """Modes of vtoi's response from vctrl to the oscillator's control,
+    unity at DC. With the ring's sensitivities it is
+
+        H(s) = (df/dvtune Hvtune(s) + df/dvtail Hvtail(s)) / K(0)
+
+    with Hvtune and Hvtail the responses of vtune and vtail to vctrl and
+    K(0) the oscillator gain they give at DC; without them it is vtune's
+    fitted response alone, or the one pole of an older fit."""
     vtoi = p["vtoi"]
+    if "sensitivity" in vtoi:
+        weights = vtoi_weights(p)
+        return [(pole, weight * residue) for weight, key in zip(weights, VTOI_RESPONSES)
+                for pole, residue in response_modes(vtoi[key])]
     if "vtune" in vtoi:
         return response_modes(vtoi["vtune"])
     wp = 2 * math.pi * vtoi["pole_hz"]

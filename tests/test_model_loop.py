@@ -349,3 +349,27 @@ def test_sampled_takes_the_rational_response():
           f"continuous {continuous['phase_margin_deg']:.2f}")
     assert sampled["crossover_hz"] == pytest.approx(continuous["crossover_hz"], rel=0.01)
     assert sampled["phase_margin_deg"] == pytest.approx(continuous["phase_margin_deg"], abs=0.5)
+
+
+def test_vtail_weighted_into_both_loops():
+    p = rational_params(delay=0.6e-9, ref=1e10)
+    p["vtoi"]["sensitivity"] = {"band": 4, "vctrl_v": 0.8, "dfdvtune_hz_per_v": -2.0e9, "dfdvtail_hz_per_v": 2.0e9,
+                                "dvtune_dvctrl": -0.4, "dvtail_dvctrl": 0.4, "oscillator_hz_per_v": 1.6e9}
+    params.validate(p)
+    ideal = json.loads(json.dumps(p))
+    del ideal["vtoi"]["vtune"], ideal["vtoi"]["vtail"], ideal["vtoi"]["sensitivity"]
+    ideal["vtoi"]["pole_hz"] = 1e15
+
+    # vtune and vtail each carry 0.8 GHz/V at DC, so their responses count alike
+    freq = np.geomspace(1e5, 3e8, 50)
+    ratio = loop.continuous_gain(p, 28, 800e6, 240e-6, freq) / loop.continuous_gain(ideal, 28, 800e6, 240e-6, freq)
+    _, tune = signal.freqresp(transfer(p["vtoi"]["vtune"]), 2 * math.pi * freq)
+    _, tail = signal.freqresp(transfer(p["vtoi"]["vtail"]), 2 * math.pi * freq)
+    print(f"model: weighted vtoi peaks at {np.max(np.abs(ratio)):.3f}, vtune alone {np.max(np.abs(tune)):.3f}")
+    assert np.max(np.abs(ratio / ((tune + tail) / 2) - 1)) < 1e-6
+
+    # the sampled loop's state space takes the same modes
+    continuous = loop.response(p, 28, 800e6, 240e-6, sampled=False)
+    sampled = loop.response(p, 28, 800e6, 240e-6, sampled=True)
+    assert sampled["crossover_hz"] == pytest.approx(continuous["crossover_hz"], rel=0.01)
+    assert sampled["phase_margin_deg"] == pytest.approx(continuous["phase_margin_deg"], abs=0.5)

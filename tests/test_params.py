@@ -3,6 +3,7 @@ import json
 import os
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -183,6 +184,64 @@ def test_fitted_vtoi_round_trip(tmp_path):
 def test_garbled_vtoi_fails(tmp_path, change, message):
     p = planning_params()
     p["vtoi"] = fitted_vtoi()
+    change(p["vtoi"])
+    with pytest.raises(ValueError, match=message):
+        params.load(write(tmp_path, p))
+
+
+def sensitivity(tune=-2.66e9, tail=1.83e9):
+    return {"band": 3, "vctrl_v": 0.7205, "dfdvtune_hz_per_v": tune, "dfdvtail_hz_per_v": tail,
+            "dvtune_dvctrl": -0.3225, "dvtail_dvctrl": 0.0515, "oscillator_hz_per_v": 9.53e8}
+
+
+def normalised(group, freq):
+    """A fitted response at freq from its poles and zeros, unity at DC."""
+    f = np.asarray(freq, dtype=float)
+    value = np.ones(f.shape, dtype=complex)
+    for zero in group["zeros_hz"]:
+        value *= 1 - 1j * f / complex(*zero)
+    for pole in group["poles_hz"]:
+        value /= 1 - 1j * f / complex(*pole)
+    return value
+
+
+def test_sensitivities_weight_vtail_into_vtoi():
+    p = planning_params()
+    p["vtoi"] = dict(fitted_vtoi(), sensitivity=sensitivity())
+    freq = np.array([0.0, 1e6, 3.3e6, 30e6, 90e6])
+
+    # vtune's fit is stored negated, so its part is -df/dvtune times 0.4
+    tune, tail = 2.66e9 * 0.4, 1.83e9 * 0.1
+    assert params.vtoi_weights(p) == pytest.approx((tune / (tune + tail), tail / (tune + tail)), rel=1e-12)
+    expected = (tune * normalised(p["vtoi"]["vtune"], freq) + tail * normalised(p["vtoi"]["vtail"], freq)) / (tune + tail)
+    got = params.vtoi_response(p, freq)
+    print(f"params: vtail takes {100 * tail / (tune + tail):.1f} % at DC, weighted response "
+          f"{abs(got[3]):.3f} at 30 MHz against vtune's {abs(normalised(p['vtoi']['vtune'], [30e6])[0]):.3f}")
+    assert got[0] == pytest.approx(1.0, abs=1e-12)
+    assert np.max(np.abs(got - expected)) < 1e-9
+
+    # a reversed df/dvtail moves the response, and a zero one leaves vtune's
+    p["vtoi"]["sensitivity"]["dfdvtail_hz_per_v"] = -1.83e9
+    assert np.max(np.abs(params.vtoi_response(p, freq) - expected)) > 1e-3
+    p["vtoi"]["sensitivity"]["dfdvtail_hz_per_v"] = 1e-9
+    assert np.max(np.abs(params.vtoi_response(p, freq) - normalised(p["vtoi"]["vtune"], freq))) < 1e-9
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda v: v["sensitivity"].pop("dfdvtail_hz_per_v"), "missing key vtoi.sensitivity.dfdvtail_hz_per_v"),
+    (lambda v: v["sensitivity"].update(dfdvtune_hz_per_v=0.0), "must not be zero"),
+    (lambda v: v["sensitivity"].update(dfdvtune_hz_per_v="-2.66 GHz/V"), "not a number"),
+    (lambda v: v["sensitivity"].update(dfdvtune_hz_per_v=float("nan")), "not finite"),
+    (lambda v: v["sensitivity"].update(dfdvtune_hz_per_v=2.66e9), "rises with vctrl"),
+    (lambda v: v["sensitivity"].update(oscillator_hz_per_v=-9.53e8), "must be positive"),
+    (lambda v: v["sensitivity"].update(band=True), "not a code"),
+    (lambda v: v.update(sensitivity=[-2.66e9, 1.83e9]), "expected an object"),
+    (lambda v: [v.pop("vtune"), v.pop("vtail")], "need vtune's and vtail's fits"),
+])
+def test_garbled_sensitivity_fails(tmp_path, change, message):
+    p = planning_params()
+    p["vtoi"] = dict(fitted_vtoi(), sensitivity=sensitivity())
+    params.load(write(tmp_path, p))
     change(p["vtoi"])
     with pytest.raises(ValueError, match=message):
         params.load(write(tmp_path, p))
