@@ -447,7 +447,9 @@ def vtoi_group(frequency, measured):
         lag = -math.degrees(np.angle(rational_response(found, [CROSSOVER_HZ])[0]))
         magnitude, phase = found["errors"]
         check_magnitude, check_phase = found["check_errors"]
-        print(f"fit: {name}'s response to vctrl, DC gain {found['dc']:+.4f}, peaks at "
+        # print vtune's DC gain with its own sign, as the ring's sensitivities are weighted by it
+        sign, stored = (-1, ", stored negated") if name == "vtune" else (1, "")
+        print(f"fit: {name}'s response to vctrl, DC gain {sign * found['dc']:+.4f}{stored}, peaks at "
               f"{abs(normalised[peak]):.2f} of DC at {frequency[peak] / 1e6:.1f} MHz, lags {lag:.2f} degrees at "
               f"{CROSSOVER_HZ / 1e6:g} MHz", flush=True)
         print(f"fit: {name} fitted with {len(found['poles_hz'])} poles "
