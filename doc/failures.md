@@ -690,7 +690,8 @@ gains from vctrl (-0.362 and +0.058), they give about 164 MHz/V, against
 825 MHz/V from the band's tuning curve. The two vtoi noise paths of the
 jitter estimate agree (0.85 ps from the ring run, 0.92 ps from the fitted
 vtune noise), so the difference was not traced, and the model does not
-weight vtail's response in by these figures.
+weight vtail's response in by these figures. It has since been traced to the
+way the steps were applied (see the ring's frequency sensitivities below).
 
 **PFD overlap and pump charge offset.** UP and DN are both on for 555, 781
 and 400 ps each cycle at tt, ss and ff, far more than the delay line alone
@@ -773,3 +774,51 @@ keeps its 20 kicks, and the sweep's jitter runs take 60.
 error and the power over the last 20 reference cycles, and a whole loop run
 with fewer cycles stopped on an index error instead of a plain message. The
 bench now refuses `--cycles` under 20.
+
+## The ring's frequency sensitivities
+
+**Steps in series with vtoi's outputs.** The ring run of the jitter estimate
+read df/dvtune -452.8 MHz/V and df/dvtail -412.1 MHz/V at tt in band 3 at
+0.7205 V (sign-off run of commit fd401d0). With vtoi's DC gains from vctrl
+these add up to some 125 MHz/V, against the oscillator's 956.6 MHz/V there
+(loop bench, same run). The fit prints vtune's DC gain as +0.3225, but it
+stores vtune's response negated, so vtune falls by 0.3225 V per volt of vctrl.
+Operating points 20 mV either side of vctrl confirm -0.3225 for vtune and
++0.0515 for vtail (by hand, tt, commit 51831db, extracted ring).
+
+The run put each 10 mV step in a voltage source between vtoi's output and
+the ring. vtoi drives vtune and vtail from high-impedance nodes, so the
+ring's load and tail gates pulled vtoi's side of the source down by most of
+the step, and vtoi's loops brought it back only at their own speed, some tens
+of nanoseconds. In that run's waveforms the ring's vtune averaged 2.0 mV
+above its earlier level in the window after its step and was still rising by
+some 2 mV a nanosecond, and vtail averaged 0.6 mV up in its own window, while
+the frequency change was divided by the full 10 mV. vtail's window also
+held vtune's further 2.1 mV, which gave df/dvtail the wrong sign. With the
+gains measured with the ring held (below), the voltages the ring actually saw
+predict -5.2 and -4.5 MHz in the two windows, against the -4.5 and -4.1 MHz
+read (fd401d0's waveforms, by hand).
+
+The ring run now takes each sensitivity from two runs 10 mV either side of
+the operating point with vtune and vtail held by ideal sources and vtoi left
+out. It also takes vtoi's DC gains from operating points 20 mV either side of
+vctrl and the oscillator's gain from two runs with vtoi driving the ring as
+the oscillator bench runs it, and fails when the sum departs from that gain
+by more than 10 %. At tt it reads df/dvtune -2654.5 MHz/V and df/dvtail
++1838.6 MHz/V, which add up to 950.7 MHz/V against 951.1 MHz/V
+(model bench at tt, commit 4781355). A larger tail current speeds the ring up at this point.
+
+**vtail in the model.** The fit now measures the sensitivities at the
+2.8 GHz point and stores them beside vtoi's two responses. The model takes
+vtoi's response as (df/dvtune Hvtune(s) + df/dvtail Hvtail(s)) normalised to
+its DC value, with vtail 9.9 % of the gain at tt. vtail lags more than vtune
+at the crossover, so the phase margin fell from 65.2° to 64.4° and the
+greatest -3 dB frequency rose from 5.24 to 5.33 MHz at tt.
+
+**vtoi's noise in the jitter estimate.** The larger df/dvtune raises vtoi's
+noise through vtune and vtail from 0.51 to 3.77 ps alone at tt, 59 % of the
+variance, and the bias block's through vtoi from 0.44 to 1.75 ps. The jitter
+estimate at tt rose from 2.65 to 4.89 ps (model bench at tt, commit 4781355,
+estimate from simulated sensitivities and device noise). vtoi's noise on
+vtune (183 µV rms from 10 kHz to 50 MHz) is now the largest source.
+
