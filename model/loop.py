@@ -304,7 +304,12 @@ def sampled_gain(p, n, kvco, current, freq_hz):
 
 
 def continuous_gain(p, n, kvco, current, freq_hz, delay=True):
-    """Open-loop gain of the continuous-time loop with vtoi's response and the loop delay."""
+    """Open-loop gain of the continuous-time loop with vtoi's response and the loop delay,
+
+        G(s) = Icp K(0) Z(s) Hvtoi(s) exp(-s td) / (N s)
+
+    with Hvtoi(s) = (df/dvtune Hvtune(s) + df/dvtail Hvtail(s)) / K(0)
+    where the parameters hold the ring's sensitivities (params.vtoi_modes)."""
     f = p["filter"]
     r, c1, c2 = f["r_ohm"], f["c1_f"], f["c2_f"]
     s = 2j * math.pi * np.atleast_1d(np.asarray(freq_hz, float))

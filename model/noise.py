@@ -113,7 +113,9 @@ def loop_transfers(p, n, kvco, current, freq):
 
 
 def vtoi_response(p, freq):
-    """vtoi's response from vctrl to the oscillator's control, as the loop model takes it."""
+    """vtoi's response from vctrl to the oscillator's control, unity at DC,
+    as the loop model takes it: vtune's and vtail's responses weighted by
+    df/dvtune and df/dvtail where the parameters hold them."""
     return params.vtoi_response(p, freq)
 
 
