@@ -804,21 +804,56 @@ the operating point with vtune and vtail held by ideal sources and vtoi left
 out. It also takes vtoi's DC gains from operating points 20 mV either side of
 vctrl and the oscillator's gain from two runs with vtoi driving the ring as
 the oscillator bench runs it, and fails when the sum departs from that gain
-by more than 10 %. At tt it reads df/dvtune -2654.5 MHz/V and df/dvtail
-+1838.6 MHz/V, which add up to 950.7 MHz/V against 951.1 MHz/V
-(model bench at tt, commit 4781355). A larger tail current speeds the ring up at this point.
+by more than 10 %. The known-answer tests run the same measurement on a
+synthetic ring whose sensitivities are given. The model bench's figures,
+with the extracted ring and the block schematics, are below (model bench by
+hand under signoff sim, tt at commit 4781355, ss and ff at commit 6d50a64).
+
+| Corner, band, vctrl | df/dvtune (MHz/V) | df/dvtail (MHz/V) | dvtune/dvctrl, dvtail/dvctrl | Sum (MHz/V) | Oscillator, driven (MHz/V) | Oscillator bench (MHz/V) |
+|---|---|---|---|---|---|---|
+| tt, 3, 0.7205 V | -2654.5 | +1838.6 | -0.3225, +0.0515 | 950.7 | 951.1 | 954.2 |
+| ss, 0, 0.9233 V | -1871.7 | +2424.1 | -0.3593, +0.0578 | 812.7 | 814.2 | 820.5 |
+| ff, 7, 0.8548 V | -3438.8 | -568.3 | -0.2795, +0.0456 | 935.3 | 935.3 | 939.2 |
+
+df/dvtail changes sign between corners, so the tail current's effect on
+the ring's delay is a balance of its swing and its pair's speed, not a
+fixed direction.
 
 **vtail in the model.** The fit now measures the sensitivities at the
 2.8 GHz point and stores them beside vtoi's two responses. The model takes
 vtoi's response as (df/dvtune Hvtune(s) + df/dvtail Hvtail(s)) normalised to
-its DC value, with vtail 9.9 % of the gain at tt. vtail lags more than vtune
-at the crossover, so the phase margin fell from 65.2° to 64.4° and the
-greatest -3 dB frequency rose from 5.24 to 5.33 MHz at tt.
+its DC value. vtail carries 9.9 %, 17.2 % and -2.8 % of the gain at DC at
+tt, ss and ff. vtail lags vtune at the crossover (18.3° against 7.4° at ss),
+so where it adds to the gain the phase margin falls and the -3 dB frequency
+rises. The rows, against the sign-off run of commit fd401d0:
 
-**vtoi's noise in the jitter estimate.** The larger df/dvtune raises vtoi's
-noise through vtune and vtail from 0.51 to 3.77 ps alone at tt, 59 % of the
-variance, and the bias block's through vtoi from 0.44 to 1.75 ps. The jitter
-estimate at tt rose from 2.65 to 4.89 ps (model bench at tt, commit 4781355,
-estimate from simulated sensitivities and device noise). vtoi's noise on
-vtune (183 µV rms from 10 kHz to 50 MHz) is now the largest source.
+| Row | tt | ss | ff |
+|---|---|---|---|
+| bandwidth_min_mhz | 3.1751 to 3.1731 | 3.1016 to 3.0922 | 3.2183 to 3.2189 |
+| bandwidth_max_mhz (at most 6) | 5.2403 to 5.3296 | 5.9536 to 6.1080 | 5.0813 to 5.0678 |
+| phase_margin_deg | 65.16 to 64.36 | 60.03 to 58.17 | 63.15 to 63.29 |
+
+bandwidth_high now misses at ss, at N = 28 (band 0, code 15 of the worst
+trim, 6.108 MHz) and N = 20 (band 4, code 13, 6.102 MHz). The earlier 5.95 MHz
+rested on vtune's response alone. The sensitivities are measured at the
+2.8 GHz point only and are applied at N = 20 and 24 as well, whose bands
+differ. Both are left open.
+
+**vtoi's noise in the jitter estimate.** The larger sensitivities raise
+vtoi's noise through vtune and vtail and the bias block's through vtoi. The
+estimates below (same runs, estimates from simulated sensitivities and
+device noise) give each share of the variance and the jitter alone.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Integrated jitter, ps rms (fd401d0 in brackets) | 4.89 (2.65) | 6.57 (3.00) | 3.94 (2.43) |
+| vtoi, through vtune and vtail | 59.3 %, 3.77 ps | 58.0 %, 5.01 ps | 62.3 %, 3.11 ps |
+| Bias block, through vtoi | 12.8 %, 1.75 ps | 21.4 %, 3.04 ps | 5.6 %, 0.93 ps |
+| Ring npn13G2 pairs | 8.2 %, 1.40 ps | 5.4 %, 1.53 ps | 11.4 %, 1.33 ps |
+| Ring tails | 7.3 %, 1.32 ps | 5.0 %, 1.48 ps | 8.0 %, 1.12 ps |
+
+The jitter row (7 ps) holds at every corner, and the stretch row (5 ps)
+misses at ss. vtoi's own noise (183 µV rms on vtune from 10 kHz to 50 MHz at
+tt) is now the largest source. The fitted vtune noise through df/dvtune
+alone gives 3.40, 3.97 and 3.27 ps, close to the ring run's vtoi share.
 
