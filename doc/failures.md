@@ -815,9 +815,8 @@ hand under signoff sim, tt at commit 4781355, ss and ff at commit 6d50a64).
 | ss, 0, 0.9233 V | -1871.7 | +2424.1 | -0.3593, +0.0578 | 812.7 | 814.2 | 820.5 |
 | ff, 7, 0.8548 V | -3438.8 | -568.3 | -0.2795, +0.0456 | 935.3 | 935.3 | 939.2 |
 
-df/dvtail changes sign between corners, so the tail current's effect on
-the ring's delay is a balance of its swing and its pair's speed, not a
-fixed direction.
+df/dvtail changes sign between these points, so vtail's path can add to the
+oscillator gain or take from it.
 
 **vtail in the model.** The fit now measures the sensitivities at the
 2.8 GHz point and stores them beside vtoi's two responses. The model takes
