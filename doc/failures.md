@@ -781,7 +781,7 @@ bench now refuses `--cycles` under 20.
 read df/dvtune -452.8 MHz/V and df/dvtail -412.1 MHz/V at tt in band 3 at
 0.7205 V (sign-off run of commit fd401d0). With vtoi's DC gains from vctrl
 these add up to some 125 MHz/V, against the oscillator's 956.6 MHz/V there
-(loop bench, same run). The fit prints vtune's DC gain as +0.3225, but it
+(loop bench, same run). The fit printed vtune's DC gain as +0.3225, but it
 stores vtune's response negated, so vtune falls by 0.3225 V per volt of vctrl.
 Operating points 20 mV either side of vctrl confirm -0.3225 for vtune and
 +0.0515 for vtail (by hand, tt, commit 51831db, extracted ring).
