@@ -768,6 +768,8 @@ phase margin rows, which take it in, hold there.
 | I/Q phase error, no mismatch (°) | 0.023 | 0.021 | 0.014 | 0.021 |
 | Duty cycle, no mismatch (%) | 49.990 | 49.994 | 49.991 | 49.991 |
 | Reference spur (dBc) | -58.3 | -54.2 | -54.3 | -51.7 |
+| Reference spur (dBc), two cells a stage, lockdet on the PFD | -57.7 | -64.1 | -79.2 | -64.5 |
+| Static offset in lock (ps), same runs | -15.5 | -8.0 | +15.4 | +5.2 |
 | Jitter, estimate (ps rms), one cell a stage | 4.07 | 3.79 | 3.91 | 3.41 |
 | Jitter, estimate (ps rms), two cells a stage, 60 kicks | 3.03 | 2.82 | 2.97 | 2.64 |
 | Bandwidth after trim, least and greatest (MHz) | 3.190, 5.603 | 3.263, 5.317 | 3.191, 5.152 | 3.192, 5.071 |
@@ -776,6 +778,9 @@ phase margin rows, which take it in, hold there.
 | vtoi's least loop margin (°) | 57.5 | 63.6 | not run | not run |
 | Loop bench: lock error (ps), model against the runs (%) | 12.94, 7.18 | 19.22, 5.26 | not run | not run |
 
+The second spur row and the offset row come from `signoff sim
+benches/crossings/C.toml pump` by hand on commit d48c051 (extracted ring,
+block schematics, lockdet on the PFD's state flops).
 The jitter row of the two-cell ring comes from `make sweep ONLY=jitter`
 (commit c1fc536, doc/sweeps.md), whose model bench is sign-off's with 60
 charge kicks in the ring's impulse sensitivity run. Every other row of the
