@@ -779,8 +779,9 @@ phase margin rows, which take it in, hold there.
 | Loop bench: lock error (ps), model against the runs (%) | 12.94, 7.18 | 19.22, 5.26 | not run | not run |
 
 The second spur row and the offset row come from `signoff sim
-benches/crossings/C.toml pump` by hand on commit d48c051 (extracted ring,
-block schematics, lockdet on the PFD's state flops).
+benches/crossings/C.toml pump` by hand on commit ed6734b (ss, -40 °C) and
+d48c051 (the others), whose pump bench and circuits are the same (extracted
+ring, block schematics, lockdet on the PFD's state flops).
 The jitter row of the two-cell ring comes from `make sweep ONLY=jitter`
 (commit c1fc536, doc/sweeps.md), whose model bench is sign-off's with 60
 charge kicks in the ring's impulse sensitivity run. Every other row of the
