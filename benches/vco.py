@@ -333,31 +333,41 @@ class Bench:
         return frequency
 
 
-def measure_ranges(bench):
-    """Frequencies of every band at both ends of the control window."""
+def measure_bands(bench, top):
+    """Frequencies of bands 0 to top at both ends of the control window.
+    A band already measured is not run again, so a later call with a higher
+    top carries on where the last one stopped."""
     # find band 0 at the low end with a wide range, then its top
-    slow = bench.first(0, VLOW, *FIRST_RANGE)
-    fast = bench.first(0, VHIGH, slow * FIRST_TUNING[0], slow * FIRST_TUNING[1])
+    if not bench.results:
+        slow = bench.first(0, VLOW, *FIRST_RANGE)
+        bench.first(0, VHIGH, slow * FIRST_TUNING[0], slow * FIRST_TUNING[1])
 
     # guess each band from the two before it, since the period grows about linearly with the code; each end
     # of the window needs only its own earlier bands, so the two ends run side by side, an ngspice each
-    def stream(vctrl, band_0):
-        for band in BANDS[1:]:
+    def stream(vctrl):
+        for band in BANDS[1:top + 1]:
+            if (band, vctrl) in bench.results:
+                continue
             if band == 1:
-                guess = band_0 * FIRST_BAND_STEP
+                guess = bench.results[(0, vctrl)] * FIRST_BAND_STEP
             else:
                 guess = 1 / (2 / bench.results[(band - 1, vctrl)] - 1 / bench.results[(band - 2, vctrl)])
             bench.measure(band, [(vctrl, guess)])
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        for done in [pool.submit(stream, VLOW, slow), pool.submit(stream, VHIGH, fast)]:
+        for done in [pool.submit(stream, VLOW), pool.submit(stream, VHIGH)]:
             done.result()
-    ranges = [(bench.results[(b, VLOW)], bench.results[(b, VHIGH)]) for b in BANDS]
+    ranges = [(bench.results[(b, VLOW)], bench.results[(b, VHIGH)]) for b in BANDS[:top + 1]]
     for band, (low, high) in enumerate(ranges):
         if not high > low:
             raise RuntimeError(f"band {band}: {high / 1e9:.4f} GHz at {VHIGH} V is not above "
                                f"{low / 1e9:.4f} GHz at {VLOW} V")
     return ranges
+
+
+def measure_ranges(bench):
+    """Frequencies of every band at both ends of the control window."""
+    return measure_bands(bench, BANDS[-1])
 
 
 def measure_corner(bench):

@@ -13,7 +13,7 @@ from scipy import optimize
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, ROOT)
-from model import params  # noqa: E402
+from model import loop, params, trim  # noqa: E402
 
 # import the package first, because the bench folder holds a model.py of its own
 sys.path.append(BENCHES)
@@ -607,18 +607,42 @@ def tap_bands(ranges, vmid, targets=tuple(RATES)):
     return sorted(chosen)
 
 
-def fit_bands(run_dir, header, netlist, vdd, vdd_logic):
-    """f(vctrl) of every band at the window ends, from the oscillator
-    bench's circuit. A straight line between the ends predicts f at the
-    bias taps within 0.3 % in the bands the search compares, so no tap is
-    run. Returns the band list and the bench."""
+def fit_bands(run_dir, header, netlist, vdd, vdd_logic, taps, every=False):
+    """f(vctrl) at the window ends of the bands that the logic's search can
+    read for 2.0, 2.4 and 2.8 GHz, or of every band with every, from the
+    oscillator bench's circuit. A straight line between the ends predicts f
+    at the bias taps within 0.3 % in the bands the search compares, so no
+    tap is run. Returns the band list and the bench.
+
+    Each band's run is timed from a guess made from the two bands before
+    it, and its frequency moves by up to 8e-4 with that timing, so bands 0
+    to the highest that the search reads are all run, in order, and every
+    band reads exactly as in the full sweep. A count at vmid that may read
+    either side of a decision is followed both ways, so that no band the
+    logic reads is missing."""
     bench = vco.Bench(os.path.join(run_dir, "bands"), header, netlist)
-    vco.measure_ranges(bench)
-    bands = []
-    for band in vco.BANDS:
-        points = sorted((v, f) for (b, v), f in bench.results.items() if b == band)
-        bands.append({"band": band, "vctrl_v": [v for v, _ in points], "freq_hz": [f for _, f in points]})
-    return bands, bench
+    grid = {"ref_hz": REF_HZ, "taps_v": taps, "bands": []}
+
+    def measured():
+        return [{"band": band, "vctrl_v": [vco.VLOW, vco.VHIGH],
+                 "freq_hz": [bench.results[(band, vco.VLOW)], bench.results[(band, vco.VHIGH)]]}
+                for band in vco.BANDS if (band, vco.VLOW) in bench.results and (band, vco.VHIGH) in bench.results]
+
+    def readings(n, band):
+        if band not in params.band_codes(grid):
+            vco.measure_bands(bench, band)
+            grid["bands"] = measured()
+        exact = loop.count(grid, n, band, taps["vmid"], trim.SEARCH_CYCLES)
+        return trim.whole_counts(exact, trim.edge_error(n, edges=1))
+
+    if every:
+        vco.measure_ranges(bench)
+        return measured(), bench
+    for n in trim.DIVIDES:
+        kept, read = trim.search(lambda band: readings(n, band))
+        print(f"fit: N = {n}: the search reads bands {', '.join(map(str, read))} and keeps "
+              f"{' or '.join(map(str, sorted(kept)))}", flush=True)
+    return grid["bands"], bench
 
 
 # noise runs
@@ -877,6 +901,12 @@ def report_noise(noise):
               f"to {frequency[-1]:.0e} Hz, estimate from simulated sensitivities and device noise", flush=True)
 
 
+def cpu_seconds():
+    """CPU time of the runs that this process started."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def netlist_source(netlist):
     """What the blocks of a netlist are: sign-off writes an extracted cell
     with a title line that names the extractor."""
@@ -885,7 +915,7 @@ def netlist_source(netlist):
     return "extracted ring and block schematics" if "extracted by Magic" in text else "schematic"
 
 
-def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None):
+def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None, every_band=False):
     """Every model parameter of one corner, checked against the file contract."""
     os.makedirs(run_dir, exist_ok=True)
 
@@ -894,11 +924,13 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
     print(f"fit: taps vlo {taps['vlo']:.4f} V, vmid {taps['vmid']:.4f} V, vhi {taps['vhi']:.4f} V", flush=True)
 
     # bands
-    bands, bench = fit_bands(run_dir, header, netlist, vdd, vdd_logic)
+    before = cpu_seconds()
+    bands, bench = fit_bands(run_dir, header, netlist, vdd, vdd_logic, taps, every_band)
     p = {"generator": generator or f"model/fit.py fit_corner at {corner}", "corner": corner,
          "source": netlist_source(netlist), "ref_hz": REF_HZ, "vdd": vdd, "vdd_logic": vdd_logic,
          "taps_v": taps, "bands": bands}
-    print(f"fit: {bench.runs} ring runs", flush=True)
+    print(f"fit: bands {', '.join(str(entry['band']) for entry in bands)}, {bench.runs} ring runs, "
+          f"{(cpu_seconds() - before) / 60:.2f} CPU-minutes", flush=True)
 
     # pump
     codes, currents = fit_pump(run_dir, header, netlist, vdd, vdd_logic, taps["vmid"])
@@ -929,12 +961,10 @@ def fit_corner(run_dir, header, netlist, vdd, vdd_logic, corner, generator=None)
           f"{p['lockdet']['late_s'] * 1e12:.1f} ps, carried from {p['lockdet']['source']}", flush=True)
 
     # noise outside the ring
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = cpu_seconds()
     p["noise"] = fit_noise(run_dir, header, netlist, vdd, vdd_logic, corner, p, band, vctrl)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     report_noise(p["noise"])
-    print(f"fit: noise runs {(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60:.2f} "
-          "CPU-minutes", flush=True)
+    print(f"fit: noise runs {(cpu_seconds() - before) / 60:.2f} CPU-minutes", flush=True)
     return params.validate(p)
 
 
@@ -942,7 +972,7 @@ def operating_point(p, target):
     """Band and control voltage at which the fitted bands make target,
     the band taken nearest at vmid."""
     vmid = p["taps_v"]["vmid"]
-    band = min(range(params.BANDS), key=lambda b: abs(params.frequency(p, b, vmid) - target))
+    band = min(params.band_codes(p), key=lambda b: abs(params.frequency(p, b, vmid) - target))
     vs = np.linspace(WINDOW[0], WINDOW[1], 201)
     fs = params.frequency(p, band, vs)
     if not fs[0] <= target <= fs[-1]:
@@ -955,6 +985,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(CORNERS))
     parser.add_argument("--out", required=True)
     parser.add_argument("--run-dir")
+    parser.add_argument("--every-band", action="store_true",
+                        help="fit all sixteen bands, as the logic bench's parameter files need for its shifted grids")
     args = parser.parse_args()
 
     run_dir = os.path.abspath(args.run_dir or os.path.join(ROOT, "build", "fit", args.corner))
@@ -962,8 +994,10 @@ def main():
     vdd, vdd_logic = CORNERS[args.corner]["vdd"], CORNERS[args.corner]["vdd_logic"]
     print(f"fit: {args.corner} in {run_dir}", flush=True)
     generator = f"python3 model/fit.py --corner {args.corner} --out {args.out}"
+    if args.every_band:
+        generator += " --every-band"
     try:
-        p = fit_corner(run_dir, header, netlist, vdd, vdd_logic, args.corner, generator)
+        p = fit_corner(run_dir, header, netlist, vdd, vdd_logic, args.corner, generator, args.every_band)
     except (RuntimeError, ValueError) as error:
         print(f"fit: failed: {error}", flush=True)
         sys.exit(1)

@@ -78,8 +78,8 @@ def validate(p):
     if "bands" not in p:
         raise ValueError("missing key bands")
     bands = p["bands"]
-    if not isinstance(bands, list) or len(bands) != BANDS:
-        raise ValueError(f"bands: expected a list of {BANDS}")
+    if not isinstance(bands, list) or not 1 <= len(bands) <= BANDS:
+        raise ValueError(f"bands: expected a list of 1 to {BANDS} bands")
     seen = set()
     for entry in bands:
         if not isinstance(entry, dict):
@@ -286,11 +286,16 @@ def dump(p, path):
         f.write("\n")
 
 
+def band_codes(p):
+    """Codes of the bands that the file holds, in order."""
+    return sorted(entry["band"] for entry in p["bands"])
+
+
 def band_points(p, band):
     for entry in p["bands"]:
         if entry["band"] == band:
             return np.asarray(entry["vctrl_v"], float), np.asarray(entry["freq_hz"], float)
-    raise ValueError(f"no band {band}")
+    raise ValueError(f"no band {band} in the parameters, which hold bands {', '.join(map(str, band_codes(p)))}")
 
 
 def _extend(x, xs, ys):

@@ -51,26 +51,56 @@ def lock_vctrl(p, n, band, scale=1.0):
     return brentq(error, -1.0, 3.0, xtol=1e-7)
 
 
+def nearer_fast(fast, slow, cycles=SEARCH_CYCLES):
+    """Whether the fast band of a bracketing pair is at least as near the target as the slow one."""
+    return fast - cycles <= cycles - slow
+
+
+def search(readings, cycles=SEARCH_CYCLES):
+    """Bands that pll_ctrl's search keeps and the bands that it reads.
+
+    readings(band) gives the whole counts that a band may read at vmid, and
+    every one is followed. As in the logic, the search is a successive
+    approximation from band 8 (a count of cycles or more keeps the bit),
+    then the nearer of the last fast and last slow band, which are always
+    neighbours. Band 0 is counted only when band 1 is slow and no fast band
+    was found.
+    """
+    kept, read = set(), []
+
+    def counts(band):
+        if band not in read:
+            read.append(band)
+        return readings(band)
+
+    def step(band, mask, fast, slow):
+        for count in counts(band):
+            is_fast = count >= cycles
+            last_fast, last_slow = ((band, count), slow) if is_fast else (fast, (band, count))
+            if mask != 1:
+                step((band if is_fast else band & ~mask) | (mask >> 1), mask >> 1, last_fast, last_slow)
+            elif is_fast:
+                kept.add(band + 1 if last_slow and not nearer_fast(count, last_slow[1], cycles) else band)
+            elif band == 1 and last_fast is None:
+                for zero in counts(0):
+                    kept.add(1 if zero >= cycles and not nearer_fast(zero, count, cycles) else 0)
+            else:
+                kept.add(last_fast[0] if nearer_fast(last_fast[1], count, cycles) else band)
+
+    step(8, 8, None, None)
+    return kept, read
+
+
 def band_search(p, n, scale=1.0, cycles=SEARCH_CYCLES):
-    """Band that the binary search at vmid keeps: the nearer of the two bracketing counts."""
+    """Band that the logic's search keeps with the model's whole counts at vmid."""
     vmid = p["taps_v"]["vmid"]
-    counted = {}
+    kept, _ = search(lambda band: [math.floor(loop.count(p, n, band, vmid, cycles, scale))], cycles)
+    return kept.pop()
 
-    def reading(band):
-        counted[band] = math.floor(loop.count(p, n, band, vmid, cycles, scale))
-        return counted[band]
 
-    low, high = 0, 15
-    while low <= high:
-        band = (low + high) // 2
-        if reading(band) >= cycles:
-            low = band + 1
-        else:
-            high = band - 1
-    for band in (high, low):
-        if 0 <= band <= 15 and band not in counted:
-            reading(band)
-    return min(counted, key=lambda b: (abs(counted[b] - cycles), b))
+def whole_counts(exact, error):
+    """Whole counts less than error away from an exact count."""
+    return list(range(math.floor(exact - error) + 1, math.ceil(exact + error)))
 
 
 def gain_counts(p, n, band, cycles=GAIN_CYCLES, scale=1.0, taps=None, edges=GAIN_EDGES):

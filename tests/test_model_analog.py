@@ -165,3 +165,12 @@ def test_no_window_fails():
     p["lockdet"] = {"early_s": 1e-10, "late_s": 0.0, "source": "test"}
     with pytest.raises(ValueError, match="positive"):
         AnalogLoop(p)
+
+
+def test_a_band_missing_from_the_file_fails():
+    p = planning_params("tt")
+    p["bands"] = [entry for entry in p["bands"] if entry["band"] != 5]
+    analog = AnalogLoop(p)
+    run(analog, 3, band=4)
+    with pytest.raises(ValueError, match="no band 5"):
+        run(analog, 1, band=5)

@@ -114,6 +114,24 @@ def test_band_missing(tmp_path):
         params.validate(p)
 
 
+def test_some_bands_are_a_valid_file(tmp_path):
+    p = planning_params()
+    p["bands"] = [entry for entry in p["bands"] if entry["band"] in (2, 3, 8)]
+    q = params.load(write(tmp_path, p))
+    assert params.band_codes(q) == [2, 3, 8]
+    assert params.frequency(q, 3, 0.8) == pytest.approx(params.frequency(planning_params(), 3, 0.8))
+    with pytest.raises(ValueError, match="no band 5 in the parameters, which hold bands 2, 3, 8"):
+        params.frequency(q, 5, 0.8)
+
+
+@pytest.mark.parametrize("count", [0, 17])
+def test_band_list_length(tmp_path, count):
+    p = planning_params()
+    p["bands"] = (p["bands"] * 2)[:count]
+    with pytest.raises(ValueError, match="1 to 16 bands"):
+        params.load(write(tmp_path, p))
+
+
 def test_frequency_interpolates_and_extends():
     p = planning_params()
     p["bands"][2] = {"band": 2, "vctrl_v": [0.4, 0.6, 1.0], "freq_hz": [2.0e9, 2.2e9, 2.3e9]}

@@ -96,15 +96,17 @@ def expected_count(p, band, tap, rate, cycles, scale=1.0, edges=1):
 def expected_band(p, rate, scale=1.0, tolerance=2.0):
     """Bands that bracket the target at vmid, the nearer one, and the bands a
     search with one-count errors may keep (within `tolerance` counts of a tie)."""
-    counts = [expected_count(p, band, "vmid", rate, SEARCH_CYCLES, scale) for band in range(16)]
-    fast = [band for band in range(16) if counts[band] >= SEARCH_CYCLES]
+    # take the bands that the file holds, since the fit stops at the highest band that the search reads
+    codes = params.band_codes(p)
+    counts = {band: expected_count(p, band, "vmid", rate, SEARCH_CYCLES, scale) for band in codes}
+    fast = [band for band in codes if counts[band] >= SEARCH_CYCLES]
     if not fast:
         return {"bracket": [None, 0], "nearer": 0, "acceptable": [0]}
-    if len(fast) == 16:
-        return {"bracket": [15, None], "nearer": 15, "acceptable": [15]}
     low = max(fast)
+    if low == 15:
+        return {"bracket": [15, None], "nearer": 15, "acceptable": [15]}
     above = counts[low] - SEARCH_CYCLES
-    below = SEARCH_CYCLES - counts[low + 1]
+    below = SEARCH_CYCLES - expected_count(p, low + 1, "vmid", rate, SEARCH_CYCLES, scale)
     nearer = low if above <= below else low + 1
     acceptable = [low, low + 1] if abs(above - below) < tolerance else [nearer]
     return {"bracket": [low, low + 1], "nearer": nearer, "acceptable": acceptable}
