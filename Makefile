@@ -49,6 +49,7 @@ benches: setup $(RING)
 	$(PYTHON) benches/run_deck.py benches/vtoi.sp --corner $(CORNER)
 	SIGNOFF_DIR=build/benches/vtoi/$(CORNER) $(PYTHON) benches/vtoi_margin.py
 	$(PYTHON) benches/vco.py --corner $(CORNER)
+	$(PYTHON) benches/filter.py --corner $(CORNER)
 	$(PYTHON) benches/div2.py --corner $(CORNER)
 	$(PYTHON) benches/lockdet.py --corner $(CORNER)
 
