@@ -26,8 +26,9 @@ def main():
     if p["corner"] != args.corner:
         raise SystemExit(f"fit_taps: {args.params} is for {p['corner']}, not {args.corner}")
     taps = [p["taps_v"][name] for name in ("vlo", "vmid", "vhi")]
-    ranges = [(params.frequency(p, band, vco.VLOW), params.frequency(p, band, vco.VHIGH)) for band in vco.BANDS]
-    bands = fit.tap_bands(ranges, p["taps_v"]["vmid"])
+    codes = params.band_codes(p)
+    ranges = [(params.frequency(p, band, vco.VLOW), params.frequency(p, band, vco.VHIGH)) for band in codes]
+    bands = [codes[k] for k in fit.tap_bands(ranges, p["taps_v"]["vmid"])]
     print(f"fit_taps: bands {bands} at {', '.join(f'{v:.4f}' for v in taps)} V", flush=True)
 
     # run every tap in those bands

@@ -779,3 +779,43 @@ keeps its 20 kicks, and the sweep's jitter runs take 60.
 error and the power over the last 20 reference cycles, and a whole loop run
 with fewer cycles stopped on an index error instead of a plain message. The
 bench now refuses `--cycles` under 20.
+
+## CI cost
+
+**Fitting only the bands that the search reads.** The model fit ran every
+band at both window ends (39 ring runs at tt in the CI run of commit
+fd401d0), although the logic's band search reads four or five bands a rate.
+A first attempt, not kept, ran only the bands that the search reads, each
+guessed from the nearest band already measured. At tt it needed 14 ring
+runs, and the model bench took 7.44 CPU-minutes (`signoff sim` by hand on a
+busy machine), but every row moved in its fourth digit and the pump code at
+N = 24 went from 12 to 13 (gain counts 357 and 422 against 357 and 423).
+Each ring run is timed at 50 steps a cycle of its guessed frequency, and the
+frequency it reads moves with that timing: band 3 at 0.3 V read 1.3e-6
+lower with a guess 2 % higher and 8.0e-5 lower with one 3 % lower, and band
+8 at 0.3 V, found first with a wide range, read 8e-4 higher. The oscillator
+bench guesses each band from the two before it, so a band reads as in the
+full sweep only when every band below it ran as there. The fit now runs
+bands 0 to the highest band that the search reads, in the full sweep's
+order, and follows both ways every count within one edge of a decision. At
+tt that is bands 0 to 8 in 23 ring runs, and the model bench (`signoff sim`
+at tt by hand, on the tree of commit 87866b6 before its CPU print was added)
+printed the same bands, codes, counts, lock times and rows as the CI run of
+commit fd401d0. Run back to back in one process at tt, one ngspice at a
+time on a busy machine, the band runs took 4.48 CPU-minutes for bands 0 to
+8 and 7.00 for all sixteen, and bands 0 to 8 read the same in both. On that
+run's fits the search reads up to band 8 at ss and up to band 14 at ff, so
+the fit saves little at ff.
+
+**The filter fault's cost.** The planted filter fault (the zero resistor's
+legs in parallel) failed the model bench's phase margin row, so the faults
+check ran the whole model bench at tt, ss and ff, about 40 CPU-minutes. The
+filter bench now fits the taps, the pump, the filter and vtoi of its corner
+and gives the loop model's phase margin at the loop gain that the trim aims
+for, and the fault fails that row. The divider's delay was left out of that
+bench, because its fit alone took 59 CPU-seconds at tt (by hand, on a busy
+machine), and 0.5 ns costs about 0.6 degrees at the 3.3 MHz crossover. The
+model bench's phase margin row carries it. On the patched copy the filter
+bench reads 0.22, -0.10 and 0.36 degrees at tt, ss and ff, with R fitted at
+46.5, 66.6 and 31.8 Ohm (`signoff sim` by hand, commit b40ce37 with the
+patch applied).

@@ -289,6 +289,14 @@ A chosen band passes when it is the nearer of the two bands that bracket the
 target at vmid in the model, or either of them when their distances from the
 target differ by less than two counts.
 
+The model bench's fit runs bands 0 to the highest band that the search can
+read at its corner, so its parameter file may hold fewer than sixteen bands.
+The analog model fails with the band's number when the logic selects a band
+that the file does not hold. The shifted grids and the band 0 cases need
+every band, so the files in tests/cases are written with `python3
+model/fit.py --corner CORNER --out tests/cases/params_CORNER.json
+--every-band`.
+
 The reset test (tests/logic/reset_tb.sv) drives every input, holds rst_n low,
 releases it with enable low and then high, resets again in the middle of the
 band search, and flags every output port that is X or Z in any clk cycle
