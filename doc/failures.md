@@ -803,9 +803,10 @@ at tt by hand, on the tree of commit 87866b6 before its CPU print was added)
 printed the same bands, codes, counts, lock times and rows as the CI run of
 commit fd401d0. Run back to back in one process at tt, one ngspice at a
 time on a busy machine, the band runs took 4.48 CPU-minutes for bands 0 to
-8 and 7.00 for all sixteen, and bands 0 to 8 read the same in both. On that
-run's fits the search reads up to band 8 at ss and up to band 14 at ff, so
-the fit saves little at ff.
+8 and 7.00 for all sixteen, and bands 0 to 8 read the same in both. The
+band runs alone at ss and ff (by hand, the same way) read up to band 8 in 24
+ring runs and up to band 14 in 37, each band exactly as in the CI run of
+commit fd401d0 (40 and 39 ring runs there), so the fit saves little at ff.
 
 **The filter fault's cost.** The planted filter fault (the zero resistor's
 legs in parallel) failed the model bench's phase margin row, so the faults
