@@ -816,7 +816,8 @@ and gives the loop model's phase margin at the loop gain that the trim aims
 for, and the fault fails that row. The divider's delay was left out of that
 bench, because its fit alone took 59 CPU-seconds at tt (by hand, on a busy
 machine), and 0.5 ns costs about 0.6 degrees at the 3.3 MHz crossover. The
-model bench's phase margin row carries it. On the patched copy the filter
-bench reads 0.22, -0.10 and 0.36 degrees at tt, ss and ff, with R fitted at
-46.5, 66.6 and 31.8 Ohm (`signoff sim` by hand, commit b40ce37 with the
-patch applied).
+model bench's phase margin row carries it. The filter bench reads 65.95,
+62.03 and 63.91 degrees at tt, ss and ff, and on the patched copy 0.22,
+-0.10 and 0.36 degrees, with R fitted at 46.5, 66.6 and 31.8 Ohm
+(`signoff sim` by hand, commit b40ce37 and a copy of it with the patch
+applied).
