@@ -27,6 +27,11 @@ REF_PERIOD = 10e-9
 VMID, VLO, VHI = 0.80, 0.55, 1.05
 STROBE_LOAD = "60f"
 SEARCH_RANGE = (1.5e9, 6.0e9)
+# Every run of the whole deck, and the preset's own timing run, takes this
+# many steps a target period. Keep them equal, since trapezoidal integration
+# slows a ring by about (2 pi f h)^2 / 12, and 52.5 steps against 50 put the
+# preset 1.1 ps off over the pre-roll's 28 ring periods at every corner.
+STEPS_PER_PERIOD = 50
 
 WHOLE_PHASE_ERROR = 1e-9
 WHOLE_SETTLE = 30e-9
@@ -35,8 +40,6 @@ SETTLING_CYCLES = 100
 SETTLING_FIRST_EDGE = 5e-9
 SETTLING_OPEN_CYCLES = 3
 SETTLING_MAX_STEP = 25e-12
-# the ring's settle before the preset's timing run, as long as the ten cycles' pre-roll to its timed period
-STEADY_SETTLE = 20e-9
 # The open run holds the stand-in oscillator at the target and its edges where
 # the reference's 50 ps ramp crosses half its swing, 25 ps after it starts.
 OPEN_CYCLES = 16
@@ -45,6 +48,11 @@ OPEN_EDGE_LAG = 25e-12
 TEN_STEP = 100e-12
 TEN_CYCLES = 10
 TEN_PAUSE = 32.0037e-9
+# the pre-roll's ring timing window before the pause
+RING_WINDOW = 1.1 * REF_PERIOD
+# The ten cycles end half a reference period after their last reference
+# edge, so that every fdiv edge that pairs with it is in the trace.
+TEN_TAIL = 0.5 * REF_PERIOD + 0.1e-9
 TEN_ATTEMPTS = 4
 LOCK_CYCLES = 20
 # the master node of lockdet's capture flop, high for a low inwin
@@ -130,7 +138,9 @@ meas tran ring0 when ringdiff=0 rise=1 from=$&ring_from
 meas tran ring1 when ringdiff=0 rise={ring_rise} from=$&ring_from
 unlet ringdiff
 let period = ring1 - ring0
-echo "preroll: period $&period"
+* Echo the period less the reference in fs, since echo gives six digits and the period alone would print to 0.1 ps.
+let period_offset = (period - {ref_period}) * 1e15
+echo "preroll: period offset in fs $&period_offset"
 let offset = abs(period - {ref_period})
 if offset > {limit}
   echo "preroll: start error over the limit, run stopped"
@@ -147,6 +157,11 @@ alter @ven[pulse] = [ 0 {vdd_logic} $&t_enable 100p 100p 1 2 ]
 alter @vref[pulse] = [ 0 {vdd_logic} $&t_ref 50p 50p 4.95n 10n ]
 {progress}
 resume"""
+
+# End the run a fixed span after the reference's first edge.
+END = """let t_end = t_ref + {span}
+echo "preroll: end $&t_end"
+stop when time = $&t_end"""
 
 # Report the phase error and vctrl every ten reference cycles of a long run.
 PROGRESS = """let next = t_ref + 100.5e-9
@@ -306,6 +321,7 @@ class Loop:
         self.divide, self.nsel0, self.nsel1 = RATES[rate]
         self.n = 4 * self.divide
         self.target = rate * 1e6
+        self.step = 1 / (STEPS_PER_PERIOD * self.target)
         search_dir = os.path.join(run_dir, "search")
         os.makedirs(search_dir, exist_ok=True)
         self.oscillator = vco.Bench(search_dir, header, netlist)
@@ -342,15 +358,17 @@ class Loop:
         return curve, chord
 
     def steady(self, band, curve, vctrl):
-        """The curve moved to the ring's frequency at the preset after
-        STEADY_SETTLE. The oscillator bench times the ring within its first
-        2.5 ns, before it settles: after 25 ns it read -0.07 % at ss and
-        +0.26 % at ff (by hand; the npn13G2 self-heating and the swing control
-        were not told apart), and the loop's pre-roll times it some 20 ns
-        after start."""
+        """The curve moved to the ring's frequency at the preset, timed as
+        the ten cycles' pre-roll times it: N periods from the first edge
+        RING_WINDOW before the pause, at the whole deck's step. The
+        oscillator bench times the ring within its first 2.5 ns, before it
+        settles: after 25 ns it read -0.07 % at ss and +0.26 % at ff (by
+        hand; the npn13G2 self-heating and the swing control were not told
+        apart)."""
         v0, f0, k1, k2 = curve
         guess = f0 + k1 * (vctrl - v0) + k2 * (vctrl - v0) ** 2
-        (settled,) = self.oscillator.measure(band, [(vctrl, guess)], STEADY_SETTLE)
+        (settled,) = self.oscillator.measure(band, [(vctrl, guess)], TEN_PAUSE - RING_WINDOW,
+                                             timing=(self.step, self.n))
         return (v0, f0 + settled - guess, k1, k2), settled / guess - 1
 
     def pump_code(self, chord):
@@ -395,8 +413,9 @@ class Loop:
         return thermal.nodeset_deck(self.netlist, top, top_name, "xtop")
 
     def simulate(self, name, deck, names, stop, echo=False):
-        """Run one deck; return (time, vectors, log), or (None, None, log)
-        when the deck quit early on its own check. When the operating point
+        """Run one deck to `stop`, or to the end it echoes when stop is None;
+        return (time, vectors, log), or (None, None, log) when the deck quit
+        early on its own check. When the operating point
         fails, the deck runs once more with its thermal nodes started from
         the fallback solution of the failed run (benches/thermal.py)."""
         try:
@@ -445,6 +464,8 @@ class Loop:
                 raise RuntimeError(message)
         if "run stopped" in text:
             return None, None, text
+        if stop is None:
+            stop = preroll_end(text)
         # ngspice starts its error lines with the word; the progress lines carry "phase error"
         errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
         if process.returncode != 0 or errors or not os.path.exists(wave):
@@ -484,13 +505,17 @@ class Loop:
               + f"; {blocks * 1e3:.3f} in all", flush=True)
         return power
 
-    def close(self, pause, phase_error, limit, progress_stop=None):
+    def close(self, pause, phase_error, limit, progress_stop=None, span=None):
+        """The pre-roll's control block; with `span` the run ends that long
+        after the reference's first edge."""
         progress = ""
         if progress_stop is not None:
             progress = PROGRESS.format(stop=f"{progress_stop:.6e}", half=self.vdd_logic / 2)
+        if span is not None:
+            progress += END.format(span=f"{span:.6e}")
         return CLOSE.format(pause=f"{pause:.6e}", half=self.vdd_logic / 2, vdd_logic=self.vdd_logic,
                             phase_error=f"{phase_error:.4e}", ref_period=f"{REF_PERIOD:.4e}",
-                            limit=f"{limit:.4e}", progress=progress, ring_window=f"{1.1 * REF_PERIOD:.4e}",
+                            limit=f"{limit:.4e}", progress=progress, ring_window=f"{RING_WINDOW:.4e}",
                             ring_rise=self.n + 1)
 
     # runs
@@ -549,16 +574,17 @@ class Loop:
         fdiv period of pre-roll and a 100 ps step; the pre-roll is run again
         with vctrl corrected while the ring's own drift over the ten cycles
         would pass a tenth of the step."""
-        step = 1 / (50 * self.target)
-        stop = TEN_PAUSE + 3.5e-9 + (TEN_CYCLES + 1.3) * REF_PERIOD
+        # The loop closes 3.5 to 13.5 ns after the pause, and the run ends at its echoed end.
+        span = TEN_CYCLES * REF_PERIOD + TEN_TAIL
+        stop = TEN_PAUSE + 3.5e-9 + REF_PERIOD + span
         limit = loopcheck.drift_tolerance(TEN_STEP, TEN_CYCLES, REF_PERIOD) * REF_PERIOD
         for attempt in range(1, TEN_ATTEMPTS + 1):
             name = f"ten_{attempt}"
             print(f"loop: ten transistor cycles, attempt {attempt}: band {band}, code {code}, "
                   f"vctrl {vctrl:.5f} V", flush=True)
             deck, names, meters = self.whole_deck(name, band, code, vctrl, stop,
-                                                  self.close(TEN_PAUSE, TEN_STEP, limit), step)
-            t, v, log = self.simulate(name, deck, names, stop, echo=True)
+                                                  self.close(TEN_PAUSE, TEN_STEP, limit, span=span), self.step)
+            t, v, log = self.simulate(name, deck, names, None, echo=True)
             period = preroll_period(log)
             correction = loopcheck.preroll_correction(period, REF_PERIOD, self.target, kvco)
             print(f"loop: pre-roll period {period * 1e9:.5f} ns, start error {1e3 * -correction:+.2f} mV "
@@ -572,11 +598,10 @@ class Loop:
 
     def whole_loop(self, band, code, vctrl, cycles, phase_error):
         """Every block on transistors from the preset, printing progress."""
-        step = 1 / (50 * self.target)
         stop = WHOLE_SETTLE + 12.0037e-9 + 20e-9 + cycles * REF_PERIOD
         limit = loopcheck.PERIOD_TOLERANCE * REF_PERIOD
         control = self.close(WHOLE_SETTLE + 12.0037e-9, phase_error, limit, progress_stop=stop - 1e-9)
-        deck, names, meters = self.whole_deck("whole loop", band, code, vctrl, stop, control, step)
+        deck, names, meters = self.whole_deck("whole loop", band, code, vctrl, stop, control, self.step)
         print(f"loop: whole loop: band {band}, code {code}, vctrl {vctrl:.4f} V, {cycles} cycles", flush=True)
         t, v, log = self.simulate("whole", deck, names, stop, echo=True)
         if t is None:
@@ -612,11 +637,15 @@ def progress_line(line, pid=None):
 
 
 def preroll_period(log):
-    return _echoed(log, "preroll: period")
+    return REF_PERIOD + 1e-15 * _echoed(log, "preroll: period offset in fs")
 
 
 def preroll_close(log):
     return _echoed(log, "preroll: close")
+
+
+def preroll_end(log):
+    return _echoed(log, "preroll: end")
 
 
 def _echoed(log, key):
@@ -705,8 +734,8 @@ def main():
         curve, chord = loop.fit_band(band, counted[band])
         vctrl, kvco = solve(curve, loop.target)
         curve, moved = loop.steady(band, curve, vctrl)
-        print(f"loop: band {band} at {vctrl:.4f} V moves {100 * moved:+.3f} % after "
-              f"{STEADY_SETTLE * 1e9:.0f} ns", flush=True)
+        print(f"loop: band {band} at {vctrl:.4f} V moves {100 * moved:+.3f} % over {loop.n} periods from "
+              f"{(TEN_PAUSE - RING_WINDOW) * 1e9:.1f} ns", flush=True)
         vctrl, kvco = solve(curve, loop.target)
         code = loop.pump_code(chord)
         print(f"loop: band {band}, preset vctrl {vctrl:.4f} V, local gain {kvco / 1e6:.1f} MHz/V, "

@@ -148,9 +148,11 @@ def stepped(log):
     return "gmin stepping" in text or "source stepping" in text
 
 
-def oscillation(t, v, start, hysteresis=HYSTERESIS, min_swing=MIN_SWING, max_drift=MAX_DRIFT):
+def oscillation(t, v, start, hysteresis=HYSTERESIS, min_swing=MIN_SWING, max_drift=MAX_DRIFT, cycles=None):
     """Frequency in Hz of a differential signal from its rising zero
-    crossings after start, with its peak-to-peak swing there.
+    crossings after start, with its peak-to-peak swing there. With `cycles`
+    the frequency is that of exactly so many periods from the first rising
+    crossing after start, as the loop bench's pre-roll times the ring.
 
     Raises ValueError when the signal is missing, too small, has too few
     edges, or its two half windows differ by more than max_drift.
@@ -173,6 +175,12 @@ def oscillation(t, v, start, hysteresis=HYSTERESIS, min_swing=MIN_SWING, max_dri
     # time the rising edges
     edges = measure.crossings(t, v, 0.0, "rise", hysteresis)
     edges = edges[edges >= start]
+    if cycles is not None:
+        if not (isinstance(cycles, (int, np.integer)) and cycles >= 4):
+            raise ValueError(f"cycles {cycles!r} must be a whole number of 4 or more")
+        if edges.size < cycles + 1:
+            raise ValueError(f"{edges.size} rising edges after {start:.3e} s, {cycles + 1} needed")
+        edges = edges[:cycles + 1]
     if edges.size < 5:
         raise ValueError(f"{edges.size} rising edges after {start:.3e} s, 5 needed")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
@@ -242,18 +250,25 @@ class Bench:
             self.nodeset = ""
         self.nodeset_decided = True
 
-    def simulate(self, band, points, settle_min=SETTLE_MIN):
+    def simulate(self, band, points, settle_min=SETTLE_MIN, timing=None):
         """Run one ngspice process for one band. Each point is (vctrl, low,
         high): the run lasts long enough for the lowest frequency expected
-        and steps finely enough for the highest, after at least settle_min."""
+        and steps finely enough for the highest, after at least settle_min.
+        timing, when given, is (step, cycles): the run takes that step and
+        times exactly `cycles` periods from the first edge after settle_min."""
         name = f"vco_b{band}_" + "_".join(f"{vctrl:.3f}" for vctrl, _, _ in points)
         if settle_min != SETTLE_MIN:
             name += f"_settle{settle_min * 1e9:g}ns"
+        if timing is not None:
+            name += f"_{timing[1]}cycles"
         runs, waves = [], []
         for vctrl, low, high in points:
             step = 1 / (high * STEPS_PER_CYCLE)
             settle = max(settle_min, SETTLE_CYCLES / low)
             stop = settle + WINDOW_CYCLES / low
+            if timing is not None:
+                step, cycles = timing
+                stop = settle + (cycles + 1) / low
             wave = os.path.join(self.run_dir, f"vco_b{band}_{vctrl:.3f}.txt")
             if os.path.exists(wave):
                 os.remove(wave)
@@ -295,18 +310,19 @@ class Bench:
             if t[-1] < 0.999 * stop:
                 raise RuntimeError(f"{where}: transient ended at {t[-1]:.3e} s of {stop:.3e} s, see {log}")
             try:
-                found.append(oscillation(t, vectors["v(o1p)"] - vectors["v(o1n)"], settle))
+                found.append(oscillation(t, vectors["v(o1p)"] - vectors["v(o1n)"], settle,
+                                         cycles=None if timing is None else timing[1]))
             except ValueError as error:
                 raise RuntimeError(f"{where}: {error}, see {log}") from None
         return found
 
-    def measure(self, band, points, settle_min=SETTLE_MIN):
+    def measure(self, band, points, settle_min=SETTLE_MIN, timing=None):
         """Frequencies at the given (vctrl, guess) points of one band. A run
         whose frequency falls outside its guessed range is run again."""
         todo = [(vctrl, guess * (1 - GUESS_MARGIN), guess * (1 + GUESS_MARGIN)) for vctrl, guess in points]
         for _ in range(ATTEMPTS):
             again = []
-            for (vctrl, low, high), (frequency, swing) in zip(todo, self.simulate(band, todo, settle_min)):
+            for (vctrl, low, high), (frequency, swing) in zip(todo, self.simulate(band, todo, settle_min, timing)):
                 if frequency > high:
                     again.append((vctrl, low, frequency * (1 + GUESS_MARGIN)))
                 elif frequency < low:

@@ -211,9 +211,79 @@ def test_progress_garbled_line_fails():
 
 def test_preroll_echo_missing_fails():
     import loop
-    assert loop.preroll_period("x\npreroll: period 1.0018E-08\n") == pytest.approx(10.018e-9)
+    assert loop.preroll_period("x\npreroll: period offset in fs 1100.37\n") == pytest.approx(10.00110037e-9, abs=1e-18)
+    assert loop.preroll_period("preroll: period offset in fs -80.3687\n") == pytest.approx(9.9999196313e-9, abs=1e-18)
+    assert loop.preroll_end("preroll: close 3.27486E-08\npreroll: end 1.37878E-07\n") == pytest.approx(137.878e-9)
+    for garbled in ("no such line", "preroll: period 1.00011E-08", "preroll: period offset in fs nan fs"):
+        with pytest.raises(RuntimeError, match="did not print"):
+            loop.preroll_period(garbled)
     with pytest.raises(RuntimeError, match="did not print"):
-        loop.preroll_period("no such line")
+        loop.preroll_end("preroll: close 3.27486E-08")
+
+
+def preroll_deck(tmp_path, ring_offset_fs):
+    """A deck with an ideal differential ring at xtop.o2p and xtop.o2n whose
+    N periods are ring_offset_fs longer than the reference, a 10 ns fdiv,
+    and the ten cycles' own pre-roll, close and end."""
+    import loop
+    bench = loop.Loop("tt", 2800, str(tmp_path), "header.spice", "cells.spice", 1.2, 1.2)
+    ring_hz = N / (REF + ring_offset_fs * 1e-15)
+    limit = loopcheck.drift_tolerance(loop.TEN_STEP, loop.TEN_CYCLES, REF) * REF
+    span = loop.TEN_CYCLES * REF + loop.TEN_TAIL
+    stop = loop.TEN_PAUSE + 3.5e-9 + REF + span
+    control = bench.close(loop.TEN_PAUSE, loop.TEN_STEP, limit, span=span)
+    wave = tmp_path / "preroll.txt"
+    deck = tmp_path / "preroll.sp"
+    deck.write_text(f"""pre-roll of an ideal ring
+.subckt stand
+vp o2p 0 sin(0 0.2 {ring_hz:.9e})
+vn o2n 0 sin(0 -0.2 {ring_hz:.9e})
+.ends
+xtop stand
+vfdiv fdiv 0 pulse(0 1.2 2n 50p 50p 4.95n 10n)
+vref ref 0 pulse(0 1.2 1 50p 50p 4.95n 10n)
+ven en 0 pulse(0 1.2 1 100p 100p 1 2)
+rfdiv fdiv 0 1k
+rref ref 0 1k
+ren en 0 1k
+.tran {bench.step:.4e} {stop:.6e} 0 {bench.step:.4e}
+.control
+{control}
+wrdata {wave} v(ref) v(fdiv)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout, wave, span
+
+
+def test_preroll_times_the_ring_to_a_femtosecond_and_ends_after_the_tenth_edge(tmp_path):
+    import loop
+    log, wave, span = preroll_deck(tmp_path, 600.0)
+    period = loop.preroll_period(log)
+    print(f"pre-roll period {period * 1e9:.7f} ns for a ring 600 fs long over {N} periods")
+    assert period == pytest.approx(REF + 600e-15, abs=20e-15)
+    t, v = measure.read_wrdata(str(wave), ["ref", "fdiv"])
+    ref = measure.crossings(t, v["ref"], 0.6, "rise")
+    fdiv = measure.crossings(t, v["fdiv"], 0.6, "rise")
+    end = loop.preroll_end(log)
+    assert t[-1] == pytest.approx(end, abs=20e-12)
+    assert end == pytest.approx(loop.preroll_close(log) + 3e-9 - loop.TEN_STEP + span, abs=1e-12)
+    assert ref.size == loop.TEN_CYCLES + 1
+    assert t[-1] - ref[-1] > REF / 2
+    # the reference crosses half its swing 25 ps into its 50 ps ramp
+    errors = loopcheck.edge_errors(ref, fdiv, 0, loop.TEN_CYCLES + 1)
+    assert errors == pytest.approx(np.full(loop.TEN_CYCLES + 1, loop.TEN_STEP - 25e-12), abs=2e-12)
+
+
+def test_preroll_stops_a_ring_over_the_limit_either_way(tmp_path):
+    import loop
+    for offset in (1100.0, -1100.0):
+        log, wave, _ = preroll_deck(tmp_path, offset)
+        assert "run stopped" in log
+        assert loop.preroll_period(log) == pytest.approx(REF + offset * 1e-15, abs=20e-15)
+        assert "preroll: end" not in log
 
 
 # pre-roll correction

@@ -62,6 +62,29 @@ def test_drifting_frequency_fails():
         vco.oscillation(t, chirp, start=1 / FREQUENCY)
 
 
+def test_cycles_time_exactly_so_many_periods_from_start():
+    # 2.8 GHz for the first 28 periods after start, 2.7 GHz after them
+    start = 3 / FREQUENCY
+    switch = start + 29.5 / FREQUENCY
+    t = np.arange(0, 60e-9, 1 / (50 * FREQUENCY))
+    phase = np.where(t < switch, FREQUENCY * t, FREQUENCY * switch + 2.7e9 * (t - switch))
+    v = 0.25 * np.sin(2 * math.pi * phase + 0.3)
+    frequency, _ = vco.oscillation(t, v, start=start, cycles=28, max_drift=0.05)
+    print(f"28 periods from start: {frequency / 1e9:.6f} GHz")
+    assert frequency == pytest.approx(FREQUENCY, rel=1e-5)
+    everything, _ = vco.oscillation(t, v, start=start, max_drift=0.05)
+    assert everything < 2.76e9
+
+
+def test_cycles_need_their_edges_and_a_whole_count():
+    t, v = sine(cycles=20)
+    with pytest.raises(ValueError, match="29 needed"):
+        vco.oscillation(t, v, start=1 / FREQUENCY, cycles=28)
+    for cycles in (0, 2, 4.5, "28"):
+        with pytest.raises(ValueError, match="whole number"):
+            vco.oscillation(t, v, start=1 / FREQUENCY, cycles=cycles)
+
+
 def test_gains_of_a_known_curve():
     vctrl = np.array(vco.GAIN_POINTS)
     frequency = 2.0e9 + 700e6 * vctrl + 50e6 * vctrl ** 2
