@@ -29,8 +29,8 @@ STROBE_LOAD = "60f"
 SEARCH_RANGE = (1.5e9, 6.0e9)
 # Every run of the whole deck, and the preset's own timing run, takes this
 # many steps a target period. Keep them equal, since trapezoidal integration
-# slows a ring by about (2 pi f h)^2 / 12, and 52.5 steps against 50 put the
-# preset 1.1 ps off over the pre-roll's 28 ring periods at every corner.
+# slows a ring by about (2 pi f h)^2 / 12: 52.5 steps against 50 moved the
+# ring's 28 periods by about 1 ps, the pre-roll's whole limit, at every corner.
 STEPS_PER_PERIOD = 50
 
 WHOLE_PHASE_ERROR = 1e-9
@@ -138,7 +138,8 @@ meas tran ring0 when ringdiff=0 rise=1 from=$&ring_from
 meas tran ring1 when ringdiff=0 rise={ring_rise} from=$&ring_from
 unlet ringdiff
 let period = ring1 - ring0
-* Echo the period less the reference in fs, since echo gives six digits and the period alone would print to 0.1 ps.
+* Echo the period less the reference in fs. echo gives six digits, so the period alone prints to 0.1 ps,
+* where meas keeps seven (10 fs at 30 ns).
 let period_offset = (period - {ref_period}) * 1e15
 echo "preroll: period offset in fs $&period_offset"
 let offset = abs(period - {ref_period})

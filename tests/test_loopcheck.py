@@ -263,6 +263,7 @@ def test_preroll_times_the_ring_to_a_femtosecond_and_ends_after_the_tenth_edge(t
     log, wave, span = preroll_deck(tmp_path, 600.0)
     period = loop.preroll_period(log)
     print(f"pre-roll period {period * 1e9:.7f} ns for a ring 600 fs long over {N} periods")
+    # meas keeps seven digits, 10 fs at 30 ns
     assert period == pytest.approx(REF + 600e-15, abs=20e-15)
     t, v = measure.read_wrdata(str(wave), ["ref", "fdiv"])
     ref = measure.crossings(t, v["ref"], 0.6, "rise")
