@@ -29,8 +29,9 @@ STROBE_LOAD = "60f"
 SEARCH_RANGE = (1.5e9, 6.0e9)
 # Every run of the whole deck, and the preset's own timing run, takes this
 # many steps a target period. Keep them equal, since trapezoidal integration
-# slows a ring by about (2 pi f h)^2 / 12: 52.5 steps against 50 moved the
-# ring's 28 periods by about 1 ps, the pre-roll's whole limit, at every corner.
+# slows a ring by an amount that grows as the square of the step: 52.5 steps
+# against 50 moved its 28 periods by 0.7 to 0.9 ps at tt, most of the
+# pre-roll's 1 ps limit.
 STEPS_PER_PERIOD = 50
 
 WHOLE_PHASE_ERROR = 1e-9

@@ -773,3 +773,47 @@ keeps its 20 kicks, and the sweep's jitter runs take 60.
 error and the power over the last 20 reference cycles, and a whole loop run
 with fewer cycles stopped on an index error instead of a plain message. The
 bench now refuses `--cycles` under 20.
+
+## The loop bench's pre-roll
+
+**The preset 1.1 ps off at every corner.** In the CI run of commit fd401d0
+the first pre-roll of the ten transistor cycles read the ring's 28 periods
+as 10.00110 ns at tt, ss and ff. That is over the 1 ps that a tenth of the
+step allows over ten cycles, so each corner ran a second pre-roll (9.99992,
+10.00010 and 10.00000 ns), and each failed one cost about 3.5 CPU-minutes.
+The preset came from one ring run of the oscillator bench's deck, which
+stepped 6.80 ps (52.5 steps a target period, the bench's step for its guess
+plus 5 %) and timed the ring's four or five periods after 20 ns. The whole deck
+steps 7.14 ps (50 a period). Trapezoidal integration slows an oscillator by
+an amount that grows as the square of the step (about (2πfh)²/12 for a
+sine), and both steps are fixed fractions of the target period, so the
+two runs differ by the same amount at every corner. The CI run's preset run
+at tt (band 3 at 0.7218 V), run on to 32 ns by hand with either step, gave
+the following.
+
+| Step | 28 periods from 21.0 ns | Mean period after 20 ns, times 28 | Scatter of single periods (rms) |
+|---|---|---|---|
+| 6.80 ps | 10.01002 ns | 10.00988 ns | 0.057 ps |
+| 7.14 ps | 10.01076 ns | 10.01080 ns | 0.013 ps |
+
+The larger step slows the ring by 0.7 to 0.9 ps over 28 periods. At 6.80 ps
+the sampling phase slides through the period, and five periods read anywhere
+from 10.0094 to 10.0105 ns (times 28), depending on where they start. The
+same deck at 7.14 ps at the CI run's two presets (0.72469 and 0.72501 V)
+read 10.00098 and 9.99989 ns over the pre-roll's window, against 10.0011 and
+9.99992 ns in the whole deck. The whole deck's other loads, its supply
+meters, lockdet and vcforce therefore move the ring by 0.1 ps at most. In
+the whole deck (the CI run's second pre-roll) the ring's 28 periods still
+moved by -0.26, +0.06 and -0.17 ps at tt, ss and ff between 20 to 22.5 ns
+and the pre-roll's window.
+
+Fix: the preset's ring run takes the whole deck's step and times the
+pre-roll's own window, 28 periods from the first edge after 21.0 ns. The run
+is 31.9 ns long against 22.1 ns. The pre-roll echoed its period to six
+digits, that is to 0.1 ps, and that figure sets the start offset that
+correction_pct and the model take. It now echoes the period less 10 ns in
+fs, to the 10 fs that meas keeps. The ten cycles ran to 148.5 ns whatever
+the close, which allows for a close up to 13.5 ns after the pause. They now
+end half a reference period and 0.1 ns after the eleventh reference edge
+(140.7 ns at tt), so every fdiv edge that can pair with that edge is still
+in the trace.
