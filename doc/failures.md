@@ -817,3 +817,32 @@ the close, which allows for a close up to 13.5 ns after the pause. They now
 end half a reference period and 0.1 ns after the eleventh reference edge
 (140.7 ns at tt), so every fdiv edge that can pair with that edge is still
 in the trace.
+
+Check: `signoff sim signoff/tekquad.toml loop --corner tt --out
+build/preroll-tt` at commit fb39b9c, then ss and ff at commit bee797f
+(extracted ring, block schematics, one corner at a time on a machine shared
+with other runs). The first pre-roll landed at every corner, 0.11, 0.00 and
+0.04 ps from 10 ns over the ring's 28 periods.
+
+| Figure | tt | ss | ff | CI run of fd401d0 (tt, ss, ff) |
+|---|---|---|---|---|
+| Preset steady shift | -0.107 % | -0.217 % | +0.073 % | -0.099, -0.205, +0.084 % |
+| Preset vctrl (V) | 0.72495 | 0.93227 | 0.85079 | 0.72469, 0.93186, 0.85046 |
+| Pre-rolls | 1 | 1 | 1 | 2, 2, 2 |
+| lock_error_ps | 2.58 | 15.01 | 6.46 | 2.54, 15.00, 6.50 |
+| count_error | 0 | 0 | 0 | 0, 0, 0 |
+| correction_pct | 113.96 | 115.30 | 98.74 | 112.36, 116.17, 98.19 |
+| power_mw | 21.417 | 18.728 | 26.066 | 21.417, 18.728, 26.066 |
+| model_error_pct | 8.75 | 7.04 | 4.29 | 8.77, 7.04, 4.30 |
+| CPU-minutes | 23.8 | 27.2 | 29.1 | 25.8, 28.5, 32.4 |
+
+correction_pct moves by up to 1.6 points because the ten cycles start from
+a slightly different ring offset, and because the start offset is now read
+to 10 fs rather than 0.1 ps. At ff, where the preset equals the CI run's
+second one, the errors are the same to 0.1 ps and only the start offset's
+digits move the figure (0.04 ps a period, 0.5 points). The machine ran the
+same decks 5 to 20 % slower than in the CI run (the settling run took 334,
+397 and 393 s against 330, 325 and 325 s), so the CPU time saved is taken
+from the CI run's own run times: the failed pre-roll (212, 202 and 243 s)
+and the 7 to 8 ns of tail (35 to 54 s), less 21 to 28 s for the longer preset
+run, is about 3.8, 3.6 and 4.5 CPU-minutes at tt, ss and ff.
