@@ -554,8 +554,24 @@ and where it came from.
      - Trace and mend the sensitivity measurement or the model, with a
        known-answer test, and weight vtail in.
      - The model bench's ring run against the oscillator bench's gain.
-     - Open. Not worked on yet. The model bench at tt (commit 8aee8eb, by
-       hand) printed df/dvtune -452.8 MHz/V and df/dvtail -412.1 MHz/V.
+     - Fixed. The ring run put its 10 mV steps in series with vtoi's
+       high-impedance outputs, so the ring saw about 2 mV of each, and
+       vtail's window also held vtune's rise. The fit also printed vtune's
+       DC gain with the sign of its stored, negated response (failure
+       notes). The fit and the ring run now take df/dvtune and df/dvtail
+       with vtune and vtail held by ideal sources 10 mV either side, and
+       fail when the sum weighted by vtoi's DC gains departs by more than
+       10 % from the oscillator's gain with vtoi driving the ring.
+       tests/test_ringnoise.py gives a synthetic ring's known answer and
+       fails a halved, sign-flipped or swapped gain. By hand under
+       `signoff sim` (commits 4781355 at tt and 6d50a64 at ss and ff) the
+       sum reads 950.7, 812.7 and 935.3 MHz/V, within 1.0 % of the
+       oscillator bench's gain. The model takes vtoi's response as vtune's
+       and vtail's weighted by these sensitivities (vtail 9.9, 17.2 and
+       -2.8 % of the gain at DC). With that weight, and before vtoi's
+       change of DR51, bandwidth_high read 6.108 MHz at ss and the jitter
+       estimate 4.89, 6.57 and 3.94 ps, with vtoi's own noise some 60 % of
+       the variance at every corner.
    * - DR53
      - The lock offset grew from 1.3 to 7.3 ps and the spur from -85 to
        -72 dBc with the two-cell ring, cause not traced.
