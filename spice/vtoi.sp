@@ -4,20 +4,22 @@
 
 * bias mirrors
 XMb ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; 0.79 V on the pin at 20 uA, tt
-XMbp pb ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; copy of XMb, 20 uA into XMpb
-XMpb pb pb vdda vdda sg13_hv_pmos w=8u l=2u ; diode for XMtp, whose 10u gives 25 uA
+XMbp pb ibias vss vss sg13_hv_nmos w=5u l=2u ; a quarter of XMb, 5 uA, enough to hold pb
+XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25 uA
 
-* V-to-I, 78 uA/V into the slope resistor and a copy into the replica
+* V-to-I, 78 uA/V into the slope resistor and twice that into the replica
 * The copy is mirrored because a pass device under the replica would have no headroom at vctrl = 1.3 V.
 XRv n vss vss rppd w=0.5u l=25u b=0 ; 12.8 kOhm, tracks the ring loads
 XMv n gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; saturated up to vctrl = 1.3 V at 1.71 V
 XMv2 k gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; long channel, its drain sits at k, not at n
 XMk k k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; 1:1 with XMk2, 1 um for matching
-XMk2 d k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; sinks the copied V-to-I current from the replica
+XMk2 d k vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 1:2 with XMk, sinks twice the V-to-I current from the replica
 
-* Ic replica, half of one ring_stage cell's load PMOS
+* Ic replica, one load PMOS of a ring_stage cell
 * It runs at the full 0.35 V drop, so the load current at the bottom of the swing follows vctrl linearly.
-XMrep d tf vdda vdda sg13_hv_pmos w=8u l=0.45u ng=2 ; the loads' length, so it tracks them
+* Its transconductance over the ring's load gates sets the vtune loop's unity gain. At half a load that
+* was 25 MHz at ss, 1.3 V, and vtune fell 3.6 dB by 35 MHz.
+XMrep d tf vdda vdda sg13_hv_pmos w=16u l=0.45u ng=4 ; as the loads, so it tracks them
 
 * error amplifier, rail to rail
 * vctrl = 0.3 V is below an NMOS threshold and 1.3 V leaves a PMOS pair no room, so both pairs are used.
@@ -45,12 +47,12 @@ XCc gp cz cap_cmim w=12.7u l=12.7u ; 242 fF, 59.6 deg at ff, unity gain 23 to 86
 XRz cz n vss rppd w=1u l=40u b=0 ; 10.5 kOhm, a larger one (31 kOhm) left 14 deg at ff
 
 * vtune loop, common gate
-* The 18 uA through XMcg also comes out of the replica and is the offset for the lowest load conductance.
+* The 36 uA through XMcg also comes out of the replica and is the offset for the lowest load conductance.
 XRd vdda dref vss rppd w=0.5u l=38u b=0 ; 19.4 kOhm, 0.35 V at 18 uA
 XMg2 g2 g2 dref vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; diode that sets XMcg's gate, matched to it
 XMs2 g2 ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
-XMcg vtune g2 d vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; matches XMg2, so d sits at dref
-XMst vtune ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA, as XMs2
+XMcg vtune g2 d vdda sg13_hv_pmos w=40u l=0.5u ng=4 ; twice XMg2 at twice its current, so d sits at dref
+XMst vtune ibias vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
 
 * full load replica, a quarter of one side of a ring_stage cell
 XRr1 vdda r1 vss rppd w=1u l=3.6u b=0 ; the ring's load, four in series for a quarter of its current
