@@ -773,3 +773,119 @@ keeps its 20 kicks, and the sweep's jitter runs take 60.
 error and the power over the last 20 reference cycles, and a whole loop run
 with fewer cycles stopped on an index error instead of a plain message. The
 bench now refuses `--cycles` under 20.
+
+## vtune's response to vctrl
+
+**What makes the rise, by run.** The hand-run bench
+`benches/vtoi_response.py` drives vctrl with an AC source in the vtoi
+bench's circuit (bias block, vtoi and the extracted ring core in band 4) at
+0.3 V, vlo, vmid, vhi and 1.3 V, and reads vtune, vtail and the slope node n
+against their DC values up to 35 MHz. Its `--variant` option replaces the
+copy device XMv2 by an ideal current-controlled source that copies either
+the slope resistor's current alone or the slope device's whole drain
+current. On the vtoi netlist of commit 8da329e at tt (bench of commit
+8e7f6e2, `--vtoi` pointing at that netlist):
+
+| Replica's copy | vtune, greatest rise and fall up to 35 MHz | vtune's lag at 3.3 MHz |
+|---|---|---|
+| XMv2, as drawn | +1.14 dB (vmid), -0.43 dB (1.3 V) | 3.5 to 5.0° |
+| Slope device's whole current, ideal | +0.75 dB, -0.58 dB | 3.2 to 4.5° |
+| Slope resistor's current alone | no rise, -3.5 to -4.4 dB | 8.6 to 9.5° |
+
+n itself never rises (-1.1 to -2.0 dB at 35 MHz, 4.1 to 5.2° at 3.3 MHz), so
+the rise is the slope node's charging current, Miller capacitor included,
+carried into the replica by the copy. This confirms the reading of the
+netlist under vtoi's loops. The rest of the rise (0.4 dB) comes from XMv2
+and the XMk mirror. The same runs show that this charging current is also
+what keeps vtune fast: without it vtune lags twice as much, because the
+common-gate loop that sets vtune has its unity gain at gm of the replica
+over the ring's load gates, 35 to 43 MHz at tt and 25 to 33 MHz at ss (vtoi
+bench). At ss vtune fell 3.6 dB by 35 MHz at 1.3 V, and at ff it rose 1.6 dB
+at vmid.
+
+**What sets the -3 dB frequency at ss.** With every other parameter and the
+cocotb codes of the sign-off run of fd401d0, and vtoi's response replaced by
+one pole (benches/model.py's rows, by hand), the greatest -3 dB frequency at
+ss is 5.74 MHz with a 25 MHz pole, 5.41 MHz with 50 MHz and 5.09 MHz with
+1 GHz. The measured response at ss lags 7.4° at 3.3 MHz, as a 25 MHz pole
+does, and its 1 % rise near 12 MHz adds the other 0.2 MHz to 5.95 MHz. So
+the ratio of -3 dB frequency to crossover follows vtune's lag at the
+crossover first. The least bandwidth at ss (3.10 MHz at N = 20, code 12) is
+the crossover itself and moves by less than 0.03 MHz over all these
+responses. It is set by the trim's code step, not by vtoi.
+
+**Attempts.** Each was a copy of the netlist run through the same circuit as
+the bench (by hand, tt, ss and ff, five control voltages each). The greatest
+-3 dB frequency at ss comes from model/fit.py's vtoi fit on the copy with
+the rest of the fd401d0 parameters and codes, which gives the sign-off
+figures exactly on the unchanged netlist.
+
+| Attempt | vtune up to 35 MHz, tt / ss / ff (dB) | Lag at ss, vmid | Amplifier margin at ff | -3 dB at ss |
+|---|---|---|---|---|
+| Netlist of 8da329e | +1.14/-0.43, +0.46/-3.58, +1.62/0 | 6.4° | 59.6° | 5.954 MHz |
+| Miller capacitor 180 fF | +0.98/-0.28, +0.37/-2.94, +1.18/0 | 6.5° | 48.2° | 5.913 MHz |
+| 150 fF | +0.87/-0.26, +0.30/-2.56, +0.90/0 | 6.5° | 41.5° | |
+| 120 fF | +0.68/-0.30, +0.21/-2.15, +0.61/0 | 6.5° | 33.6° | |
+| 150 fF with 5.3, 7.9, 13 or 17 kΩ | | | 36.0, 39.7, 40.8, 35.9° | |
+| Replica doubled, 180 fF | +2.43/0, +2.01/-0.07, +2.16/0 | 3.9° | 48.2° | 5.580 MHz |
+| Same, RC pole on XMk2's gate (19.4 kΩ, 73 fF) | +0.65/-0.10, +0.26/-2.25, +0.78/0 | 8.0° | | 6.150 MHz |
+| Same, RC pole (19.4 kΩ, 150 fF) | 0/-1.68, 0/-4.24, 0/-0.77 | 10.4° | | |
+| Replica 1.5 times, 242 fF | +2.04/0, +1.09/-2.48, +2.31/0 | 5.1° | | |
+| Replica 1.5 times, 180 fF | +1.93/0, +1.19/-1.83, +1.88/0 | 5.1° | | 5.773 MHz |
+| Replica doubled, 180 fF, pb branch 5 µA | +2.41/0, +1.95/-0.17, +2.15/0 | 4.0° | 48.7° | 5.606 MHz |
+| Same, 50 or 73 fF from gp to d | +2.39/0, +1.82/-0.35, +2.16/0 | 4.1° | | |
+| Same, 150 fF from gp to k | +2.47/0, +1.32/-1.20, +2.33/0 | 6.5° | | |
+| Same, dref branch at 4.5 µA | +2.42/0, +1.85/-0.65, +2.25/0 | 4.1° | | |
+| Replica doubled, 242 fF, pb branch 5 µA (kept) | +2.56/0, +1.61/-0.82, +2.59/0 | 4.0° | 60.2° | 5.645 MHz |
+
+A smaller Miller capacitor moves the charging zero up and speeds the
+amplifier at ss, but below about 180 fF the amplifier's margin at ff, vmid
+falls under 45°, and the zero resistor does not buy it back. A pole in the
+copy path that cancels the zero flattens tt and ff but adds its lag at 3.3
+MHz and raises the -3 dB frequency at ss. A capacitor from gp to d or to k
+loads the amplifier's output and gained nothing. Only a faster common-gate
+loop cuts the lag at ss, and its speed is the replica's gm over the ring's
+gate load, which the ring's second cell a stage doubled while the replica
+stayed at half a load.
+
+**The replica made one whole load.** vtoi's replica is now one load PMOS of
+a ring_stage cell (16 µm, four fingers), with twice the copied V-to-I
+current (XMk2 at 1:2) and twice the offset (36 µA through XMcg and XMst).
+The 20 µA branch that only holds pb drops to 5 µA. vtune and vtail at DC are
+unchanged within 0.1 mV over the window at tt, and vtune's DC gain from
+vctrl is +0.3226, +0.3594 and +0.2796 at tt, ss and ff (+0.3225, +0.3593 and
++0.2795 before, model's vtoi fit). vtoi draws 556 µA at vmid at tt against
+490 µA (by hand, operating point of the vtoi bench's circuit). The vtune
+loop's unity gain is now 62 to 78 MHz at tt, 44 to 61 MHz at ss and 82 to
+97 MHz at ff, against 35 to 43, 25 to 33 and 47 to 53 MHz. The figures below
+are sign-off runs on commit 6441d31 (schematic of vtoi and the bias block
+with the extracted ring):
+
+| Figure | tt | ss | ff | Before (fd401d0) |
+|---|---|---|---|---|
+| vtoi_margin (°), `signoff sim ... vtoi` | 69.5 | 72.3 | 60.2 | 69.3, 72.2, 59.6 |
+| bandwidth_min_mhz, `signoff sim ... model` | 3.1766 | 3.1090 | 3.2407 | 3.1751, 3.1016, 3.2183 |
+| bandwidth_max_mhz | 4.9956 | 5.6428 | 4.9707 | 5.2403, 5.9536, 5.0813 |
+| phase_margin_deg | 67.26 | 62.80 | 64.48 | 65.16, 60.03, 63.15 |
+| lock_time_us | 9.96 | 10.66 | 9.60 | 9.97, 10.59, 9.68 |
+| jitter_ps, estimate from simulated sensitivities and device noise | 2.810 | 3.016 | 2.611 | 2.648, 2.996, 2.429 |
+| vtune's lag at 3.3 MHz, model's vtoi fit | 1.79° | 4.69° | 0.34° | 3.65, 7.37, 1.85° |
+
+The greatest bandwidth is now at least 5 % inside 6 MHz at every corner.
+vtune's response is not flat within 1 dB: it rises up to +2.6 dB near 35 MHz
+at tt and ff and spans +1.6 to -0.8 dB at ss (`vtoi_response.py`, commit
+8e7f6e2), against +1.6 to -3.6 dB before. The rise is the charging zero, now
+ahead of a faster common-gate loop, and it brings vtune's lag at ss down. A
+response flat within 1 dB to 35 MHz with less than 5° of lag at 3.3 MHz at
+ss needs vtoi's poles near 70 MHz at ss, about three times the replica's
+present current. The least bandwidth at ss (3.109 MHz) stays below 3.15 MHz
+for the reason above.
+
+The jitter estimate rose by 0.15 to 0.18 ps at every corner. Its shares
+through vtoi grew: vtoi's own noise from 0.51 to 0.78 ps alone at tt and the
+bias block's through vtoi from 0.44 to 0.76 ps (0.77 to 1.12 ps at ff). Two
+causes are likely and neither was separated by a run: vtune now passes
+vtoi's noise to higher frequencies, where the loop no longer suppresses it,
+and XMst now runs at twice XMs2's current, so the bias current's noise no
+longer moves d and vtune alike. The model runs took 13.2, 16.3 and 17.1
+CPU-minutes at tt, ss and ff on a shared machine.
