@@ -841,8 +841,8 @@ figures exactly on the unchanged netlist.
 A smaller Miller capacitor moves the charging zero up and speeds the
 amplifier at ss, but below about 180 fF the amplifier's margin at ff, vmid
 falls under 45°, and the zero resistor does not buy it back. A pole in the
-copy path that cancels the zero flattens tt and ff but adds its lag at 3.3
-MHz and raises the -3 dB frequency at ss. A capacitor from gp to d or to k
+copy path that cancels the zero flattens tt and ff but adds its lag at
+3.3 MHz and raises the -3 dB frequency at ss. A capacitor from gp to d or to k
 loads the amplifier's output and gained nothing. Only a faster common-gate
 loop cuts the lag at ss, and its speed is the replica's gm over the ring's
 gate load, which the ring's second cell a stage doubled while the replica
