@@ -881,11 +881,18 @@ ss needs vtoi's poles near 70 MHz at ss, about three times the replica's
 present current. The least bandwidth at ss (3.109 MHz) stays below 3.15 MHz
 for the reason above.
 
-The jitter estimate rose by 0.15 to 0.18 ps at every corner. Its shares
-through vtoi grew: vtoi's own noise from 0.51 to 0.78 ps alone at tt and the
-bias block's through vtoi from 0.44 to 0.76 ps (0.77 to 1.12 ps at ff). Two
-causes are likely and neither was separated by a run: vtune now passes
-vtoi's noise to higher frequencies, where the loop no longer suppresses it,
-and XMst now runs at twice XMs2's current, so the bias current's noise no
-longer moves d and vtune alike. The model runs took 13.2, 16.3 and 17.1
-CPU-minutes at tt, ss and ff on a shared machine.
+The jitter estimate rose by 0.15 to 0.18 ps at every corner, through its
+shares from vtoi and from the bias block through vtoi (0.51 to 0.78 ps and
+0.44 to 0.76 ps alone at tt). vtune's own noise from 10 kHz to 50 MHz hardly
+moved (vtoi 183.3 to 185.4 µV rms at tt, 246.6 to 260.2 µV at ss and 146.7
+to 144.0 µV at ff, model's vtune noise fit). What moved is the ring run's
+df/dvtune and df/dvtail, which weight those shares: -453 and -412 MHz/V at
+tt before, -736 and -694 MHz/V now (-279 and -157 to -444 and -317 MHz/V at
+ss, -671 and -792 to -1100 and -1162 MHz/V at ff). That run steps vtune and
+vtail by 10 mV in series with vtoi's outputs and reads the frequency one
+cycle later, while vtoi's own output node is still recovering from the
+charge that the ring's gates drew, so its figures follow vtoi's output
+speed. This is a likely part of the gap between those sensitivities and the
+band's tuning curve (see the open cases), but no run has separated it. The
+model runs took 13.2, 16.3 and 17.1 CPU-minutes at tt, ss and ff on a
+shared machine.
