@@ -800,8 +800,9 @@ and the XMk mirror. The same runs show that this charging current is also
 what keeps vtune fast: without it vtune lags twice as much, because the
 common-gate loop that sets vtune has its unity gain at gm of the replica
 over the ring's load gates, 35 to 43 MHz at tt and 25 to 33 MHz at ss (vtoi
-bench). At ss vtune fell 3.6 dB by 35 MHz at 1.3 V, and at ff it rose 1.6 dB
-at vmid.
+bench). With the same bench and netlist, vtune fell 3.6 dB by 35 MHz at
+1.3 V at ss and rose 1.6 dB at vmid at ff, and the resistor-only copy at ss
+fell 8.0 dB and lagged 14.5° at 1.3 V.
 
 **What sets the -3 dB frequency at ss.** With every other parameter and the
 cocotb codes of the sign-off run of fd401d0, and vtoi's response replaced by
