@@ -871,6 +871,10 @@ with the extracted ring):
 | lock_time_us | 9.96 | 10.66 | 9.60 | 9.97, 10.59, 9.68 |
 | jitter_ps, estimate from simulated sensitivities and device noise | 2.810 | 3.016 | 2.611 | 2.648, 2.996, 2.429 |
 | vtune's lag at 3.3 MHz, model's vtoi fit | 1.79° | 4.69° | 0.34° | 3.65, 7.37, 1.85° |
+| lock_error_ps, `signoff sim ... loop` | 2.67 | | | 2.54 at tt |
+| model_error_pct, loop bench | 8.42 | | | 8.77 at tt |
+| vtoi's power in lock (mW), loop bench | 0.957 | | | 0.848 at tt |
+| vco rows fmin_ghz, fmax_ghz, overlap at ss | | 0.9356, 3.1093, 2.035 | | 0.9353, 3.1091, 2.036 |
 
 The greatest bandwidth is now at least 5 % inside 6 MHz at every corner.
 vtune's response is not flat within 1 dB: it rises up to +2.6 dB near 35 MHz
