@@ -12,7 +12,7 @@ XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25
 XRv n vss vss rppd w=0.5u l=25u b=0 ; 12.8 kOhm, tracks the ring loads
 XMv n gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; saturated up to vctrl = 1.3 V at 1.71 V
 XMv2 k gp vdda vdda sg13_hv_pmos w=60u l=1u ng=6 ; long channel, its drain sits at k, not at n
-XMk k k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; 1:1 with XMk2, 1 um for matching
+XMk k k vss vss sg13_hv_nmos w=10u l=1u ng=2 ; 1:2 with XMk2, 1 um for matching
 XMk2 d k vss vss sg13_hv_nmos w=20u l=1u ng=4 ; 1:2 with XMk, sinks twice the V-to-I current from the replica
 
 * Ic replica, one load PMOS of a ring_stage cell
@@ -49,7 +49,7 @@ XRz cz n vss rppd w=1u l=40u b=0 ; 10.5 kOhm, a larger one (31 kOhm) left 14 deg
 * vtune loop, common gate
 * The 36 uA through XMcg also comes out of the replica and is the offset for the lowest load conductance.
 XRd vdda dref vss rppd w=0.5u l=38u b=0 ; 19.4 kOhm, 0.35 V at 18 uA
-XMg2 g2 g2 dref vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; diode that sets XMcg's gate, matched to it
+XMg2 g2 g2 dref vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; diode that sets XMcg's gate, half of it at half its current
 XMs2 g2 ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
 XMcg vtune g2 d vdda sg13_hv_pmos w=40u l=0.5u ng=4 ; twice XMg2 at twice its current, so d sits at dref
 XMst vtune ibias vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
