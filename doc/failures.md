@@ -874,7 +874,7 @@ with the extracted ring):
 | lock_error_ps, `signoff sim ... loop` | 2.67 | | | 2.54 at tt |
 | model_error_pct, loop bench | 8.42 | | | 8.77 at tt |
 | vtoi's power in lock (mW), loop bench | 0.957 | | | 0.848 at tt |
-| vco rows fmin_ghz, fmax_ghz, overlap at ss | | 0.9356, 3.1093, 2.035 | | 0.9353, 3.1091, 2.036 |
+| vco rows fmin_ghz, fmax_ghz, overlap, `signoff sim ... vco` | | 0.9356, 3.1093, 2.035 | 1.4822, 5.1813, 1.953 | 0.9353, 3.1091, 2.036 at ss; 1.4814, 5.1811, 1.955 at ff |
 
 The greatest bandwidth is now at least 5 % inside 6 MHz at every corner.
 vtune's response is not flat within 1 dB: it rises up to +2.6 dB near 35 MHz
