@@ -882,8 +882,13 @@ at tt and ff and spans +1.6 to -0.8 dB at ss (`vtoi_response.py`, commit
 8e7f6e2), against +1.6 to -3.6 dB before. The rise is the charging zero, now
 ahead of a faster common-gate loop, and it brings vtune's lag at ss down. A
 response flat within 1 dB to 35 MHz with less than 5° of lag at 3.3 MHz at
-ss needs vtoi's poles near 70 MHz at ss, about three times the replica's
-present current. The least bandwidth at ss (3.109 MHz) stays below 3.15 MHz
+ss needs vtoi's poles near 70 MHz at ss in both its vtune loop (now 44 to
+61 MHz) and its error amplifier, whose unity gain at ss (23 to 30 MHz) is
+held down by its margin at ff, and then the charging zero cancelled. A
+replica three times the old one rose 2.9 dB (tt, ff) and still lagged
+3.2° at ss, vmid (by hand, copy of the netlist), and with an RC pole on
+XMk2's gate (2.6 kΩ, 54 fF) it rose 2.6 dB and lagged 4.6°, because n
+itself falls 2.6 to 3.9 dB by 35 MHz at ss. The least bandwidth at ss (3.109 MHz) stays below 3.15 MHz
 for the reason above.
 
 The jitter estimate rose by 0.15 to 0.18 ps at every corner, through its
