@@ -887,9 +887,9 @@ ss needs vtoi's poles near 70 MHz at ss in both its vtune loop (now 44 to
 held down by its margin at ff, and then the charging zero cancelled. A
 replica three times the old one rose 2.9 dB (tt, ff) and still lagged
 3.2° at ss, vmid (by hand, copy of the netlist), and with an RC pole on
-XMk2's gate (2.6 kΩ, 54 fF) it rose 2.6 dB and lagged 4.6°, because n
-itself falls 2.6 to 3.9 dB by 35 MHz at ss. The least bandwidth at ss (3.109 MHz) stays below 3.15 MHz
-for the reason above.
+XMk2's gate (5.2 kΩ, 54 fF) it rose 2.6 dB and lagged 4.6°, because n
+itself falls 2.6 to 3.9 dB by 35 MHz at ss. The least bandwidth at ss
+(3.109 MHz) stays below 3.15 MHz for the reason above.
 
 The jitter estimate rose by 0.15 to 0.18 ps at every corner, through its
 shares from vtoi and from the bias block through vtoi (0.51 to 0.78 ps and
