@@ -544,7 +544,26 @@ and where it came from.
      - Flatten vtune's response within 1 dB to ten times the crossover at
        every corner and hold both bandwidth ends 5 % inside their limits.
      - bandwidth_low and bandwidth_high at tt, ss and ff; vtoi's AC run.
-     - Open. Not worked on yet.
+     - Partly fixed. benches/vtoi_response.py, which copies the slope
+       resistor's current alone into the replica in a copy of the deck,
+       shows that vtune's rise is the slope node's charging current, and
+       that the same current keeps vtune's lag low. The -3 dB frequency at
+       ss follows vtune's lag at the crossover, which the vtune
+       common-gate loop set (the replica's gm over the ring's gate load,
+       25 to 33 MHz at ss, since the second ring cell a stage doubled that
+       load). The replica is now one whole load PMOS, and vtoi draws some
+       0.11 mW more at tt. With the trim constant unchanged at 820 and
+       vtune's response alone in the model (commit 6441d31, `signoff sim`
+       by hand), bandwidth_high read 4.996, 5.643 and 4.971 MHz and
+       bandwidth_low 3.177, 3.109 and 3.241 MHz at tt, ss and ff, and
+       vtoi_margin 69.5, 72.3 and 60.2°. With vtail weighted in as well
+       (DR52, commit 452b8e6, ss by hand) bandwidth_high reads 5.825 MHz
+       and bandwidth_low 3.099 MHz at ss, so the high end is 2.9 % inside
+       its limit, short of the 5 % aimed at. Still open: vtune rises up to
+       2.6 dB near 35 MHz at tt and ff, which a flat response would need
+       about three times the replica's current to avoid (failure notes,
+       sixteen attempts), and bandwidth_low at ss is the crossover at
+       N = 20, set by the pump code's step.
    * - DR52
      - df/dvtune and df/dvtail from the jitter bench's ring run add up to
        about a fifth of the oscillator gain, and vtail is not weighted into
