@@ -226,8 +226,11 @@ bench makes the estimate at its corner in three parts:
 2. The sources. `.noise` at eight points of the ring's cycle gives each
    ring device's noise current at its output node, white at the carrier and
    flicker fitted from 1 kHz to 100 MHz. vtoi's and the bias block's noise
-   reach the ring as frequency modulation through the measured df/dvtune
-   and df/dvtail. The pump, the filter resistor (4kTR), the PFD, the
+   reach the ring as frequency modulation through df/dvtune and df/dvtail.
+   Each is measured from two runs 10 mV either side of the operating point
+   with vtune and vtail held by ideal sources, and weighted by vtoi's DC
+   gains they must add up to within 10 % of the oscillator's gain with vtoi
+   driving the ring, or the bench fails. The pump, the filter resistor (4kTR), the PFD, the
    dividers and the buffers come from their own `.noise` runs in the fit.
 3. The loop. Each source is shaped by its transfer through the sampled loop
    fitted at that corner (oscillator sources by 1/(1 + G), reference-side
@@ -388,8 +391,11 @@ The loop bench (`python3 benches/loop.py`, or `make loop-two`) first finds
 its band and control voltage on the oscillator bench's circuit (bias block
 and real loads) at its own corner: a binary search at vmid that keeps the
 nearer bracketing band, then vlo and vhi in that band, through which a
-parabola gives the preset. One more ring run at that preset, timed after a
-20 ns settle, moves the parabola to the settled ring. The pump code is the
+parabola gives the preset. One more ring run at that preset moves the
+parabola to the settled ring. It takes the ten cycles' own step (50 a
+target period) and times the ring over the pre-roll's own window, 28
+periods from the first edge after 21.0 ns, because trapezoidal integration
+slows the ring by an amount that grows as the square of the step. The pump code is the
 one the logic's trim rule gives for those gains. The bench then runs the
 specification's two-run substitute at every corner. With `--lock-run whole`
 (`make loop-two LOCK_RUN=whole`) it runs the whole transistor loop in place of
@@ -421,7 +427,9 @@ runs the settling run at tt as well.
    100 ps ahead. loop.count_error is the ring cycles between reference edges
    1 and 11 less 10 N, loop.correction_pct the share of the first edge's
    error removed after ten cycles net of the ring's own drift, and
-   loop.power_mw the power from vdda and vddd over those cycles.
+   loop.power_mw the power from vdda and vddd over those cycles. The run
+   ends half a reference period and 0.1 ns after the eleventh reference
+   edge.
 
 loop.model_error_pct is the worst of the model against each run, edge by
 edge, as a share of that run's first error. The model starts from each run's
@@ -520,8 +528,10 @@ The model bench (`python3 benches/model.py`, or `make fit`, `make cocotb` and
 pll_ctrl in Icarus against it under cocotb to take the band, the pump code
 and the sequence timing that the logic chooses, and then evaluates the
 sampled loop. The PFD and pump act as a charge each reference cycle, the
-filter is the corner's measured R, C1 and C2, vtoi is a rational fit of its
-measured vtune response to vctrl (vtoi's loops above), and the divider delay
+filter is the corner's measured R, C1 and C2, vtoi is the rational fits of
+its measured vtune and vtail responses to vctrl, weighted by the ring's
+df/dvtune and df/dvtail at the 2.8 GHz point and normalised at DC (vtoi's
+loops above), and the divider delay
 is the loop delay. The bandwidth
 and phase margin are taken at the worst combination of one count error at
 each end of the two gain counts, the logic's code rounding and the local
@@ -595,12 +605,18 @@ The model takes this in through vtoi's measured response. The failure notes
 give the first compensation's 32.5° at ff and the attempts that led to the
 present 242 fF and 10.5 kΩ.
 
-vtune's response to vctrl rises above its DC value (1.19 near 32 MHz at ss,
-2 to 5 % from 5 to 10 MHz), which the model now takes from the measured
-response: fit_vtoi fits both vtune's and vtail's response to vctrl by a
-rational function up to 300 MHz and fails when the fit misses by over 2 % or
-2° below 30 MHz. The model uses vtune's response, since the ring's
-sensitivities that would weight vtail's response in were not measured for it.
+The vtune loop's replica is one load PMOS of a ring_stage cell, so the
+loop's unity gain is 44 to 97 MHz over the corners (it was half a load, 25
+to 53 MHz, once the ring had two cells a stage). vtune's response to vctrl
+rises up to 2.6 dB near 35 MHz at tt and ff and stays within +1.6 and
+-0.8 dB at ss (`python3 benches/vtoi_response.py`, by hand on commit
+8e7f6e2). The rise is the slope node's charging current, which the copy
+carries into the replica and which also keeps vtune's lag at the crossover
+low. A response flat within 1 dB to 35 MHz would need about three times the
+replica's current (failure notes). fit_vtoi fits both vtune's and vtail's
+response to vctrl by a rational function up to 300 MHz and fails when the
+fit misses by over 2 % or 2° below 30 MHz. The model weights the two by the
+ring's df/dvtune and df/dvtail (Jitter, item 2).
 
 ## Logic flow
 
