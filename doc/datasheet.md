@@ -655,15 +655,25 @@ runs simulate the extracted ring.
 | buffer, 30 samples at ss | 48.841 to 51.341 %, sigma 0.490 and 0.507 % | extracted ring, commit 2eb3e55 |
 | Jitter, 60 kicks, tt / ss / ff (ps rms) | 2.781 / 3.082 / 2.512 | model, estimate, commit c1fc536 |
 | Jitter, 60 kicks, the four crossings (ps rms) | 2.643 to 3.033 | model, estimate, commit c1fc536 |
-| Whole loop, tt at 2.0 / 2.4 / 2.8 GHz, lock error (ps) | 35.10 / 22.89 / 19.00, under 50 ps from cycle 44 / 38 / 37 | extracted ring, commit 1ae7dfd |
-| Whole loop, ff at 2.8 GHz, lock error (ps) | 1.22, under 50 ps from cycle 33 | extracted ring, commit 1ae7dfd |
-| Whole loop, ss at 2.8 GHz | stopped at cycle 90 of 140, -46.6 ps there and still settling | extracted ring, commit 1ae7dfd |
+| Whole loop, tt at 2.0 / 2.4 / 2.8 GHz, 70 cycles, lock error (ps) | 14.07 / 19.25 / 19.61, under 50 ps from cycle 37 at each rate | extracted ring, commit 8da329e |
+| Whole loop, ff at 2.8 GHz, 70 cycles, lock error (ps) | 11.01, under 50 ps from cycle 32 | extracted ring, commit 8da329e |
+| Whole loop, ss at 2.8 GHz, 140 cycles, lock error (ps) | 3.35, under 50 ps from cycle 41 | extracted ring, commit 8da329e |
 
-The jitter estimates with 60 kicks read 3 to 5 % above sign-off's 20. The
-whole-loop runs were made on commit 1ae7dfd, whose lock detector sat on UP
-and DN, which moved the pump's lock offset at ss by about -34 ps (design
-review DR55). The whole loop at ss came under 50 ps near cycle 85 in that
-run, and it was not run again once lockdet moved to the PFD's state flops.
+The jitter estimates with 60 kicks read 3 to 5 % above sign-off's 20 on
+that commit. They came before the ring's frequency sensitivities were
+measured with vtune and vtail held (design review DR52), which raised the
+estimate at every corner, and they were not run again.
+
+The whole-loop runs start with the reference 1 ns ahead and give the
+largest error over the last 20 reference cycles. They were made on commit
+8da329e, with lockdet on the PFD's state flops and before vtoi's replica
+became one whole load (design review DR51), and were not run again after
+that change. At tt the loop is still settling at cycle 70 (-6.4 ps there at
+2.8 GHz), so the 70-cycle lock error is mostly the tail of the step. At ff
+the error holds near +11 ps from cycle 50, the static offset there. At ss the loop runs 140
+cycles and ends within 3.35 ps. On commit 1ae7dfd, whose lockdet sat on UP
+and DN (DR55), the same runs read 35.10, 22.89 and 19.00 ps at tt and
+1.22 ps at ff, and the ss run was stopped at cycle 90.
 
 ## Lock detector
 

@@ -12,11 +12,11 @@ Each run starts from the preset band and control voltage with a 1 ns phase error
 
 | Point | Cycles run | Lock error (ps) | Settled from cycle | Error every tenth cycle (ps) | Power (mW) | Command | Commit | Ring | Source | CPU-minutes | Wall minutes | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.8 GHz | 71 | 19.00 | 37 | 973.7, -96.9, -127.4, -73, -39.4, -21.4, -11.5, -6.2 | 21.41 | `.venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run` | 1ae7dfd | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 60.2 | 62.6 | met |
-| ss, 2.8 GHz |  | none | not settled |  |  | `.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` | 1ae7dfd | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 3.2 | 79.8 | **failed**: stopped by hand at cycle 90 to free the machine for the CI run (note added to the record by hand); its progress lines read -155.3, -159.2, -108.6, -89.1, -74.2, -63.6, -56.0, -50.6 and -46.6 ps at cycles 10 to 90, vctrl 0.9323 V; `.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` exited with -15; no figures: /work/main/build/sweep/loop-ss-2800/run/phase_error.csv: no such file |
-| ff, 2.8 GHz | 71 | 1.22 | 33 | 973.8, -112.1, -169.3, -71.6, -17.6, -2.2, 0.2, -0 | 26.06 | `.venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run` | 1ae7dfd | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 76.0 | 78.4 | met |
-| tt, 2.0 GHz | 70 | 35.10 | 44 | 973.4, -85.3, -157.3, -100.7, -59, -36.7, -24.8, -18.4 | 21.92 | `.venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run` | 1ae7dfd | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 45.1 | 47.4 | met |
-| tt, 2.4 GHz | 70 | 22.89 | 38 | 973.2, -96.9, -132.9, -77.5, -42.8, -24.2, -14.2, -8.5 | 21.53 | `.venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run` | 1ae7dfd | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 52.3 | 54.7 | met |
+| tt, 2.8 GHz | 71 | 19.61 | 37 | 973.7, -91, -128.7, -74.8, -40.6, -22.1, -11.9, -6.4 | 21.41 | `.venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 61.5 | 63.4 | met |
+| ss, 2.8 GHz | 141 | 3.35 | 41 | 973.8, -107.6, -116.3, -69.6, -50.9, -36.3, -25.9, -18.5, -13.2, -9.4, -6.7, -5, -3.6, -2.5, -1.8 | 18.72 | `.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 115.2 | 115.4 | met |
+| ff, 2.8 GHz | 71 | 11.01 | 32 | 973.8, -95.1, -156.1, -60.7, -7.3, 8.5, 11, 10.8 | 26.06 | `.venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 75.6 | 77.7 | met |
+| tt, 2.0 GHz | 70 | 14.07 | 37 | 973.4, -55.4, -131.6, -77.6, -37.6, -15.5, -3.6, 2.8 | 21.92 | `.venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 42.9 | 44.6 | met |
+| tt, 2.4 GHz | 70 | 19.25 | 37 | 973.2, -85.7, -129.1, -74.7, -39.8, -20.7, -10.3, -4.7 | 21.53 | `.venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 52.5 | 54.4 | met |
 
 ## Jitter with more kicks
 
@@ -47,9 +47,9 @@ The iq and buffer benches run as sign-off runs them, on the extracted ring, over
 
 ## Failures
 
-- loop-ss-2800: **failed**: stopped by hand at cycle 90 to free the machine for the CI run (note added to the record by hand); its progress lines read -155.3, -159.2, -108.6, -89.1, -74.2, -63.6, -56.0, -50.6 and -46.6 ps at cycles 10 to 90, vctrl 0.9323 V; `.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` exited with -15; no figures: /work/main/build/sweep/loop-ss-2800/run/phase_error.csv: no such file
+None of the recorded items failed.
 
-The recorded items took 459.3 CPU-minutes in all.
+The recorded items took 570.2 CPU-minutes in all.
 
 <!-- sweep records
 {"commands": ["signoff sim signoff/tekquad.toml iq --corner tt --samples 200 -j 3 --out build/sweep/mismatch-iq-tt/out", ".venv/bin/python benches/mismatch_summary.py build/sweep/mismatch-iq-tt/out/spec --samples 200 --benches iq"], "commit": "2eb3e55", "corner": "tt", "cpu_minutes": 54.88, "exits": [0, 0], "extra": {"bench": "iq", "samples": 200}, "figures": {"mean": [0.019396500000000004, 0.07380699999999997], "samples": 200, "sigma": [1.2418338719674136, 1.171910812739639], "worst": 4.060400000000001, "worst_sample": 123}, "item": "mismatch-iq-tt", "kind": "mismatch", "label": "iq, tt", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring and block schematics, iq bench", "status": "pass", "wall_minutes": 18.55}
@@ -63,9 +63,9 @@ The recorded items took 459.3 CPU-minutes in all.
 {"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ss_cold.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss_cold/out"], "commit": "c1fc536", "corner": "ss", "cpu_minutes": 15.7, "exits": [0], "extra": {"config": "benches/crossings/ss_cold.toml", "kicks": 60}, "figures": {"band": 2, "jitter_ps": 3.0329, "kicks": 60, "stretch_met": true}, "item": "jitter-ss_cold", "kind": "jitter", "label": "ss, 1.71 V, -40 \u00b0C, wcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 11.31}
 {"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_bcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_bcs/out"], "commit": "c1fc536", "corner": "tt", "cpu_minutes": 13.08, "exits": [0], "extra": {"config": "benches/crossings/tt_bcs.toml", "kicks": 60}, "figures": {"band": 5, "jitter_ps": 2.643, "kicks": 60, "stretch_met": true}, "item": "jitter-tt_bcs", "kind": "jitter", "label": "tt, 1.8 V, 27 \u00b0C, bcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 10.04}
 {"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_wcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_wcs/out"], "commit": "c1fc536", "corner": "tt", "cpu_minutes": 14.32, "exits": [0], "extra": {"config": "benches/crossings/tt_wcs.toml", "kicks": 60}, "figures": {"band": 2, "jitter_ps": 2.9722, "kicks": 60, "stretch_met": true}, "item": "jitter-tt_wcs", "kind": "jitter", "label": "tt, 1.8 V, 27 \u00b0C, wcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 11.24}
-{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run"], "commit": "1ae7dfd", "corner": "tt", "cpu_minutes": 60.25, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.7, -96.9, -127.4, -73.0, -39.4, -21.4, -11.5, -6.2], "last_ps": -5.7, "lock_error_ps": 19.0, "power_mw": 21.405, "settled_cycle": 37}, "item": "loop-tt-2800", "kind": "loop", "label": "tt, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 62.65}
-{"commands": [".venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run"], "commit": "1ae7dfd", "corner": "ss", "cpu_minutes": 3.24, "exits": [-15], "extra": {"cycles": 140, "rate": 2800}, "figures": {}, "item": "loop-ss-2800", "kind": "loop", "label": "ss, 2.8 GHz", "netlist_hash": "33476de459", "reasons": ["stopped by hand at cycle 90 to free the machine for the CI run (note added to the record by hand); its progress lines read -155.3, -159.2, -108.6, -89.1, -74.2, -63.6, -56.0, -50.6 and -46.6 ps at cycles 10 to 90, vctrl 0.9323 V", "`.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` exited with -15", "no figures: /work/main/build/sweep/loop-ss-2800/run/phase_error.csv: no such file"], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "fail", "wall_minutes": 79.76}
-{"commands": [".venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run"], "commit": "1ae7dfd", "corner": "ff", "cpu_minutes": 76.01, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.8, -112.1, -169.3, -71.6, -17.6, -2.2, 0.2, -0.0], "last_ps": -0.0, "lock_error_ps": 1.22, "power_mw": 26.056, "settled_cycle": 33}, "item": "loop-ff-2800", "kind": "loop", "label": "ff, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 78.37}
-{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run"], "commit": "1ae7dfd", "corner": "tt", "cpu_minutes": 45.07, "exits": [0], "extra": {"cycles": 70, "rate": 2000}, "figures": {"cycles": 70, "every_tenth_ps": [973.4, -85.3, -157.3, -100.7, -59.0, -36.7, -24.8, -18.4], "last_ps": -18.4, "lock_error_ps": 35.1, "power_mw": 21.918, "settled_cycle": 44}, "item": "loop-tt-2000", "kind": "loop", "label": "tt, 2.0 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 47.44}
-{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run"], "commit": "1ae7dfd", "corner": "tt", "cpu_minutes": 52.29, "exits": [0], "extra": {"cycles": 70, "rate": 2400}, "figures": {"cycles": 70, "every_tenth_ps": [973.2, -96.9, -132.9, -77.5, -42.8, -24.2, -14.2, -8.5], "last_ps": -8.5, "lock_error_ps": 22.89, "power_mw": 21.527, "settled_cycle": 38}, "item": "loop-tt-2400", "kind": "loop", "label": "tt, 2.4 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 54.66}
+{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run"], "commit": "8da329e", "corner": "tt", "cpu_minutes": 61.53, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.7, -91.0, -128.7, -74.8, -40.6, -22.1, -11.9, -6.4], "last_ps": -6.0, "lock_error_ps": 19.61, "power_mw": 21.405, "settled_cycle": 37}, "item": "loop-tt-2800", "kind": "loop", "label": "tt, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 63.43}
+{"commands": [".venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run"], "commit": "8da329e", "corner": "ss", "cpu_minutes": 115.23, "exits": [0], "extra": {"cycles": 140, "rate": 2800}, "figures": {"cycles": 141, "every_tenth_ps": [973.8, -107.6, -116.3, -69.6, -50.9, -36.3, -25.9, -18.5, -13.2, -9.4, -6.7, -5.0, -3.6, -2.5, -1.8], "last_ps": -1.7, "lock_error_ps": 3.35, "power_mw": 18.72, "settled_cycle": 41}, "item": "loop-ss-2800", "kind": "loop", "label": "ss, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 115.43}
+{"commands": [".venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run"], "commit": "8da329e", "corner": "ff", "cpu_minutes": 75.62, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.8, -95.1, -156.1, -60.7, -7.3, 8.5, 11.0, 10.8], "last_ps": 10.7, "lock_error_ps": 11.01, "power_mw": 26.056, "settled_cycle": 32}, "item": "loop-ff-2800", "kind": "loop", "label": "ff, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 77.66}
+{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run"], "commit": "8da329e", "corner": "tt", "cpu_minutes": 42.86, "exits": [0], "extra": {"cycles": 70, "rate": 2000}, "figures": {"cycles": 70, "every_tenth_ps": [973.4, -55.4, -131.6, -77.6, -37.6, -15.5, -3.6, 2.8], "last_ps": 2.8, "lock_error_ps": 14.07, "power_mw": 21.918, "settled_cycle": 37}, "item": "loop-tt-2000", "kind": "loop", "label": "tt, 2.0 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 44.58}
+{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run"], "commit": "8da329e", "corner": "tt", "cpu_minutes": 52.55, "exits": [0], "extra": {"cycles": 70, "rate": 2400}, "figures": {"cycles": 70, "every_tenth_ps": [973.2, -85.7, -129.1, -74.7, -39.8, -20.7, -10.3, -4.7], "last_ps": -4.7, "lock_error_ps": 19.25, "power_mw": 21.527, "settled_cycle": 37}, "item": "loop-tt-2400", "kind": "loop", "label": "tt, 2.4 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 54.43}
 -->
