@@ -29,36 +29,37 @@ are schematics with estimated wire loads. Model figures come from the loop
 model fitted to those blocks at the three corners of the limits file. The
 table is sign-off's own, from CI's command (`bash .ci/run`, which runs
 `signoff run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`)
-in a clean clone of commit fd401d0 on an otherwise idle machine; the worst
+in a clean clone of commit a241c2f on an otherwise idle machine; the worst
 corner is given. Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output range, lowest | at most 1.9 GHz | 1.481 GHz | ff | extracted ring, oscillator bench |
+| Output range, lowest | at most 1.9 GHz | 1.482 GHz | ff | extracted ring, oscillator bench |
 | Output range, highest | at least 2.9 GHz | 3.109 GHz | ss | extracted ring, oscillator bench |
-| Band overlap, share of spacing | at least 0.2 | 1.947 | tt | extracted ring, oscillator bench |
+| Band overlap, share of spacing | at least 0.2 | 1.946 | tt | extracted ring, oscillator bench |
 | Ring cell DC gain | at least 1.41 | 4.125 | ss, 110 °C | schematic, ringcell deck |
 | Ring cell tail margin | at least 0 mV | 438.8 mV | ss, -40 °C | schematic, ringcell deck |
 | Quadrature, ring core alone | at most 1° | 0.023° | tt | extracted ring, ringosc bench |
-| vtoi's least loop margin (the project's own row) | at least 45° | 59.6° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
-| Bandwidth after trim, least over N | at least 3 MHz | 3.102 MHz | ss | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.954 MHz | ss | model, worst trim combination |
-| Phase margin after trim | at least 55° | 60.0° | ss | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.59 µs | ss | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 3.00 ps | ss | model, ring impulse sensitivity and .noise |
-| Jitter, stretch (estimate) | under 5 ps rms | 3.00 ps | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -72.3 dBc | ss | extracted ring's gain, pump bench with lockdet |
-| I/Q phase error, 30 samples | under 5° | 2.621° | tt, sample 10 | extracted ring, iq bench |
-| Duty cycle | 48 to 52 % | 49.994 % | ff | extracted ring, buffer bench |
+| vtoi's least loop margin (the project's own row) | at least 45° | 60.2° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
+| Phase margin at the trim's aimed loop gain, no loop delay (the project's own row) | at least 55° | 64.6° | ss | model, the filter bench's fits of bias, pump, filter and vtoi |
+| Bandwidth after trim, least over N | at least 3 MHz | 3.099 MHz | ss | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.825 MHz | ss | model, worst trim combination |
+| Phase margin after trim | at least 55° | 60.9° | ss | model, worst trim combination |
+| Lock from enable, with search and trim | at most 15 µs | 10.65 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 6.17 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 6.17 ps, missed | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -67.9 dBc | ss | extracted ring's gain, pump bench with lockdet |
+| I/Q phase error, 30 samples | under 5° | 2.613° | tt, sample 10 | extracted ring, iq bench |
+| Duty cycle | 48 to 52 % | 50.005 % | ss | extracted ring, buffer bench |
 | Duty cycle, 30 samples | 48 to 52 % | 51.07 % | tt, sample 10 | extracted ring, buffer bench |
-| Lock on transistors, typical | at most 50 ps | 2.54 ps | tt | extracted ring, settling run |
-| Lock on transistors, every corner | at most 50 ps | 15.00 ps | ss | extracted ring, settling run |
+| Lock on transistors, typical | at most 50 ps | 2.67 ps | tt | extracted ring, settling run |
+| Lock on transistors, every corner | at most 50 ps | 15.18 ps | ss | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 98.2 % | ff | extracted ring, ten transistor cycles |
-| Model against transistors | at most 20 % | 8.77 % | tt | model and both loop runs |
-| Power | at most 30 mW | 21.4 mW | tt | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed | at least 0 % | 96.4 % | ff | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 8.00 % | tt | model and both loop runs |
+| Power | at most 30 mW | 21.5 mW | tt | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  | pll_ctrl in Icarus under cocotb |
 | Outputs unknown after reset | 0 | 0 |  | pll_ctrl in Icarus, reset test |
 | Detailed-route violations | 0 | 0 | | pll_ctrl through the stock OpenROAD flow |
@@ -69,17 +70,22 @@ device noise, with the reference taken as a 100 MHz source with a
 | inwin steady at a clk edge (the project's own row) | at least 2 ns | 4.62 ns | ss | schematic, lock detector bench |
 | PFD skew with lockdet (the project's own row) | at most 6 ps | 5.22 ps | tt | schematic, lock detector bench |
 
-Every row was met at every corner in that run (spec, 32 of 32). The lock
+Every limited row was met at every corner in that run (spec, 33 of 33).
+The jitter estimate misses the stretch goal of 5 ps at ss (6.17 ps), which
+gates nothing and stands on signoff/pending. It rose from 3.00 ps once the
+ring's frequency sensitivities were measured with vtune and vtail held, so
+that vtoi's own noise now makes about 55 % of the variance (design review
+DR52). The reference spur moved from -72.3 to -67.9 dBc, because vtoi's
+faster vtune loop passes more of the 100 MHz ripple (DR51). The lock
 detector's window is 137 to 144 ps at tt, 195 to 205 ps at ss and 95 to
-102 ps at ff (datasheet, lock detector). The faults check caught all four planted
-faults (1300 s), and `signoff run signoff/tekquad.toml` ended `SIGNOFF PASS`.
-`signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS
-matched, the quadrature row met and the layout fault caught. The whole CI run took 61.9 minutes and
-238 CPU-minutes on 8 cores (3712 s of wall time, 14212 s user and 101 s
-system time by `/usr/bin/time` around `.ci/run`), over both the aim of about
-30 minutes and the 200 CPU-minutes that a CI run must stay under; the lock
-detector in the loop decks and the logic's flow added most of it (datasheet,
-CPU time). Cutting it back is open.
+102 ps at ff (datasheet, lock detector). The faults check caught all four
+planted faults (50 s), and `signoff run signoff/tekquad.toml` ended
+`SIGNOFF PASS`. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`:
+DRC clean, LVS matched, the quadrature row met and the layout fault caught.
+The whole CI run took 31.8 minutes and 169 CPU-minutes on 8 cores (1908 s
+of wall time, 10055 s user and 77 s system time by `/usr/bin/time` around
+`.ci/run`), under the 200 CPU-minutes that a CI run must stay under and
+about the aim of 30 minutes (datasheet, CPU time).
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and
@@ -109,10 +115,11 @@ layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. Its one row today says that the whole
-transistor loop of `make sweep` ran before the lock detector moved to the
-PFD's state flops and was not run again on the current circuit
-(doc/sweeps.md holds every sweep result, failures too).
+signoff/pending, which CI prints. It holds two rows today. The whole
+transistor loop of `make sweep` ran before vtoi's replica became one whole
+load and was not run again on the current circuit (doc/sweeps.md holds
+every sweep result, failures too), and the jitter estimate misses its
+stretch goal at ss.
 
 ## Getting started
 
