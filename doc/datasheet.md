@@ -65,7 +65,7 @@ low or follow them with a rate write.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit fd401d0 in a clean
+Every figure below comes from the sign-off run of commit a241c2f in a clean
 clone (`bash .ci/run`, which runs `signoff run signoff/tekquad.toml` and
 `signoff run signoff/ring_core.toml`) on an otherwise idle machine. Measured
 figures come from the extracted ring with the other blocks' schematics,
@@ -76,27 +76,28 @@ routed pll_ctrl with the flow's own RC extraction.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest output frequency, any band (GHz) | at most 1.9 | 1.173 | 0.935 | 1.481 | extracted ring, oscillator bench |
+| Lowest output frequency, any band (GHz) | at most 1.9 | 1.173 | 0.936 | 1.482 | extracted ring, oscillator bench |
 | Highest output frequency, any band (GHz) | at least 2.9 | 4.031 | 3.109 | 5.181 | extracted ring, oscillator bench |
-| Adjacent band overlap, share of spacing | at least 0.2 | 1.947 | 2.036 | 1.955 | extracted ring, oscillator bench |
+| Adjacent band overlap, share of spacing | at least 0.2 | 1.946 | 2.035 | 1.953 | extracted ring, oscillator bench |
 | Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.18 | 6.05 / 4.12 | 6.30 / 4.24 | schematic, ringcell deck |
 | Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
 | Quadrature, ring core alone (°) | at most 1 | 0.023 | 0.012 | 0.011 | extracted ring, ringosc bench |
-| vtoi's least loop margin (°), the project's own row | at least 45 | 69.3 | 72.2 | 59.6 | schematic of bias and vtoi, extracted ring, vtoi bench |
-| Bandwidth after trim, least over N (MHz) | at least 3 | 3.175 | 3.102 | 3.218 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.240 | 5.954 | 5.081 | model, worst trim combination |
-| Phase margin after trim, least over N (°) | at least 55 | 65.2 | 60.0 | 63.1 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.97 | 10.59 | 9.68 | model, with pll_ctrl in cocotb and lockdet's measured window |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 2.65 | 3.00 | 2.43 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss |  | -72.3 |  | extracted ring's gain, pump bench with lockdet on the PFD |
-| I/Q phase error, worst of 30 samples (°) | under 5 | 2.621 |  |  | extracted ring, iq bench |
-| Duty cycle (%) | 48 to 52 | 49.999 | 50.005 | 49.994 | extracted ring, buffer bench |
+| vtoi's least loop margin (°), the project's own row | at least 45 | 69.5 | 72.3 | 60.2 | schematic of bias and vtoi, extracted ring, vtoi bench |
+| Phase margin at the trim's aimed loop gain, no loop delay (°), the project's own row | at least 55 | 68.0 | 64.6 | 65.1 | model, the filter bench's fits of bias, pump, filter and vtoi |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.175 | 3.099 | 3.242 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.081 | 5.825 | 4.960 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 66.5 | 60.9 | 64.6 | model, worst trim combination |
+| Lock from enable (µs) | at most 15 | 9.96 | 10.65 | 9.60 | model, with pll_ctrl in cocotb and lockdet's measured window |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 4.74 | 6.17 (stretch missed) | 3.69 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss |  | -67.9 |  | extracted ring's gain, pump bench with lockdet on the PFD |
+| I/Q phase error, worst of 30 samples (°) | under 5 | 2.613 |  |  | extracted ring, iq bench |
+| Duty cycle (%) | 48 to 52 | 49.999 | 50.005 | 49.996 | extracted ring, buffer bench |
 | Duty cycle, 30 samples (%) | 48 to 52 | 49.01 to 51.07 |  |  | extracted ring, buffer bench |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.54 | 15.00 | 6.50 | extracted ring, settling run |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.67 | 15.18 | 6.47 | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 112.4 | 116.2 | 98.2 | extracted ring, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 8.77 | 7.04 | 4.30 | model and both loop runs |
-| Power (mW) | at most 30, at tt | 21.4 | 18.7 | 26.1 | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed (%) | at least 0 | 112.8 | 110.5 | 96.4 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 8.00 | 7.24 | 4.34 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 21.5 | 18.8 | 26.2 | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  |  | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
 | Outputs unknown after reset | 0 | 0 |  |  | pll_ctrl in Icarus, the reset test in the logic bench |
 | Detailed-route violations | 0 | 0 |  |  | routed pll_ctrl, stock OpenROAD flow |
@@ -114,26 +115,34 @@ measured starting error gives, so a loop that also pulls in that drift reads
 over 100 %. The flow rows sit at tt in the limits file because the flow
 sets its own slow and fast corners.
 
-Every row was met at every corner (spec, 32 of 32, 2232 s). The faults
-check caught all four planted faults in 1300 s, and both `signoff run
-signoff/tekquad.toml` and `signoff run signoff/ring_core.toml` ended
-`SIGNOFF PASS`. signoff/pending holds one row of the project's own: the
-whole transistor loop of `make sweep` was not run again on the current
-circuit (Long sweeps).
+Every limited row was met at every corner (spec, 33 of 33, 1700 s). The
+jitter estimate misses the stretch goal of 5 ps at ss, which gates nothing
+(Jitter). The faults check caught all four planted faults in 50 s, and both
+`signoff run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`
+ended `SIGNOFF PASS`. signoff/pending holds two rows of the project's own:
+the whole transistor loop of `make sweep` was not run again on the current
+vtoi (Long sweeps), and the jitter estimate's stretch goal is missed at ss.
+
+The filter bench fits the bias taps, pump, filter and vtoi at its corner
+with no band sweep, and gives the loop model's least phase margin over the
+pump codes at the loop gain that the trim aims for, with no loop delay. The
+filter fault (zero resistor's legs in parallel) takes it to 0.22, -0.10 and
+0.36° at tt, ss and ff (by hand on the patched copy), so that fault runs a
+bench of under half a CPU-minute in place of the model bench.
 
 ## Power by block
 
 The loop bench feeds every block's supply pins through a 0 V meter of its
 own in both transistor decks, and prints each block's power beside the total
 (the meters must add up to the supplies within 1 %). The figures are the
-ten transistor cycles of the sign-off run of commit fd401d0, every block on
+ten transistor cycles of the sign-off run of commit a241c2f, every block on
 transistors with the extracted ring, in lock at 2.8 GHz. vcforce is off
 after calibration.
 
 | Block | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
-| ring_core | 7.385 | 6.819 | 8.897 |
-| vtoi | 0.848 | 0.797 | 1.088 |
+| ring_core | 7.384 | 6.819 | 8.898 |
+| vtoi | 0.958 | 0.915 | 1.238 |
 | cmlbuf, each of four | 1.627 | 1.384 | 1.921 |
 | div2, first and second | 1.608, 1.610 | 1.363, 1.364 | 1.900, 1.902 |
 | div2_dummy | 1.060 | 0.896 | 1.252 |
@@ -143,41 +152,52 @@ after calibration.
 | cpump | 1.027 | 0.815 | 1.660 |
 | lockdet | 0.028 | 0.025 | 0.031 |
 | bias | 0.623 | 0.512 | 0.772 |
-| Total | 21.417 | 18.728 | 26.066 |
+| Total | 21.526 | 18.845 | 26.216 |
+
+vtoi draws some 0.11 mW more at tt than before its replica became one whole
+load (0.848 mW in the CI run of commit fd401d0).
 
 pll_ctrl's power is not simulated; the flow does not report it.
 
 ## CPU time
 
 Each bench prints its own CPU time. The table gives them from the CI run of
-commit fd401d0 on an otherwise idle 8-core machine, against the plan's
-budget.
+commit a241c2f on an otherwise idle 8-core machine, against the plan's
+budget, with the CI run of commit fd401d0 in brackets.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 25.8 | 28.5 | 32.4 | 25 a corner |
-| model (CPU-minutes) | 11.1 | 13.8 | 14.6 | 6 a corner |
-| vco (CPU-minutes) | 7.8 | 9.2 | 10.6 | 6 a corner |
-| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 50 | 58 | 69 | |
-| pump (CPU-minutes) | | 2.2 | | |
-| lockdet (CPU-minutes) | 0.99 | 1.04 | 1.04 | |
-| iq, 30 samples (CPU-seconds, worst sample; all) | 26.2; 513 | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 25.6; 460 | | | 20 a sample |
-| logic bench and reset test (CPU-seconds) | 11.7 | | | 3 minutes |
-| flow (CPU-seconds) | 410 | | | 10 minutes |
+| loop (CPU-minutes) | 20.4 (25.8) | 22.1 (28.5) | 24.5 (32.4) | 25 a corner |
+| model (CPU-minutes) | 9.7 (11.1) | 12.0 (13.8) | 15.4 (14.6) | 6 a corner |
+| vco (CPU-minutes) | 6.9 (7.8) | 8.4 (9.2) | 10.1 (10.6) | 6 a corner |
+| filter (CPU-minutes) | 0.24 | 0.29 | 0.25 | |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 59 (50) | 62 (58) | 74 (69) | |
+| pump (CPU-minutes) | | 2.1 (2.2) | | |
+| lockdet (CPU-minutes) | 1.10 (0.99) | 1.18 (1.04) | 1.17 (1.04) | |
+| iq, 30 samples (CPU-seconds, worst sample; all) | 22.5; 472 (26.2; 513) | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 23.8; 508 (25.6; 460) | | | 20 a sample |
+| logic bench and reset test (CPU-seconds) | 11.8 (11.7) | | | 3 minutes |
+| flow (CPU-seconds) | 420 (410) | | | 10 minutes |
 
-In that run pytest took 126 seconds (607 tests), the spec checks 2232
-seconds and the faults check 1300 seconds of wall time, and the whole run
-61.9 minutes and 238 CPU-minutes (3712 s of wall time, 14212 s user and
-101 s system time by `/usr/bin/time` around `.ci/run`). That is over the aim
-of about 30 minutes and over the 200 CPU-minutes that a CI run must stay
-under.
+In that run pytest took 109 seconds (685 tests), the spec checks 1700
+seconds and the faults check 50 seconds of wall time, and the whole run
+31.8 minutes and 169 CPU-minutes (1908 s of wall time, 10055 s user and
+77 s system time by `/usr/bin/time` around `.ci/run`). That is under the
+200 CPU-minutes that a CI run must stay under and about the aim of 30
+minutes. The run of commit fd401d0 took 61.9 minutes and 238 CPU-minutes.
+The oscillator bench, whose own code is the same in both runs, took 5 to
+11 % less this time, so part of the difference is the machine's speed.
 
-The lock detector made the loop bench dearer than the plan's 25 CPU-minutes
-a corner: by hand at tt it made the whole transistor deck some 14 % and the
-settling deck some 35 % dearer, and the loop bench took 18.9, 19.8 and 22.9
-CPU-minutes at tt, ss and ff in the CI run of commit 118151c. Cutting the
-cost back is open (design review DR54).
+Three changes took the cost back (design review DR54). The filter fault
+runs the filter bench in place of the model bench at three corners, which
+took the faults check from 1300 to 50 seconds. The model's fit sweeps bands
+0 to the highest that the logic's band search reads (0 to 8 at tt and ss, 0
+to 14 at ff), in the full sweep's order, so every band it holds reads as
+before. The loop bench's first pre-roll now lands at every corner, because
+the preset's ring run takes the ten cycles' own step. The model bench at ff
+grew by the ring sensitivity runs of the fit (DR52) and saves little on
+bands there. The model and oscillator benches remain over the plan's 6
+CPU-minutes a corner.
 
 ## Ring core layout
 
@@ -238,42 +258,46 @@ bench makes the estimate at its corner in three parts:
    The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
    which is an assumption, not a measurement.
 
-Jitter estimate from the sign-off run of commit 6f3d646 (model fitted to the
-extracted ring with two cells a stage and the block schematics), at 2.8 GHz
-from 10 kHz to 50 MHz:
+Jitter estimate from the sign-off run of commit a241c2f (model fitted to
+the extracted ring with two cells a stage and the block schematics), at
+2.8 GHz from 10 kHz to 50 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Integrated jitter, estimate (ps rms) | 2.65 | 2.99 | 2.43 |
-| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -110.1, -98.1, -105.8 | -106.0, -96.6, -105.2 | -113.2, -99.9, -106.9 |
+| Integrated jitter, estimate (ps rms) | 4.74 | 6.17 | 3.69 |
+| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -101.8, -91.7, -101.7 | -96.5, -89.6, -99.4 | -108.2, -95.6, -103.6 |
 
 Each source's share of the jitter variance, and the jitter it gives alone
 (ps rms), in the same run:
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring npn13G2 pairs | 27.4 %, 1.39 | 25.1 %, 1.50 | 30.1 %, 1.33 |
-| Ring tails | 24.4 %, 1.31 | 23.4 %, 1.45 | 21.3 %, 1.12 |
-| Ring rppd loads | 19.3 %, 1.16 | 20.9 %, 1.37 | 14.9 %, 0.94 |
-| Ring load PMOS | 15.6 %, 1.04 | 18.0 %, 1.27 | 14.0 %, 0.91 |
-| vtoi, through vtune and vtail | 3.7 %, 0.51 | 3.2 %, 0.54 | 5.2 %, 0.55 |
-| Bias block, through vtoi | 2.7 %, 0.44 | 1.5 %, 0.36 | 10.0 %, 0.77 |
-| Ring band bank | 2.2 %, 0.39 | 0.9 %, 0.28 | 1.7 %, 0.32 |
-| Pump | 1.5 %, 0.33 | 2.7 %, 0.49 | 0.7 %, 0.21 |
-| Filter resistor | 1.1 %, 0.27 | 1.3 %, 0.34 | 0.6 %, 0.19 |
-| Buffer inputs on the ring | 1.0 %, 0.26 | 1.7 %, 0.39 | 0.5 %, 0.17 |
-| Bias block, through the pump | 0.6 %, 0.21 | 1.1 %, 0.31 | 0.3 %, 0.14 |
-| Reference, assumed -150 dBc/Hz floor | 0.5 %, 0.19 | 0.4 %, 0.19 | 0.7 %, 0.20 |
+| vtoi, through vtune and vtail | 55.4 %, 3.53 | 54.6 %, 4.56 | 57.9 %, 2.80 |
+| Bias block, through vtoi | 14.3 %, 1.79 | 23.3 %, 2.98 | 6.5 %, 0.94 |
+| Ring npn13G2 pairs | 8.9 %, 1.41 | 5.8 %, 1.48 | 12.6 %, 1.31 |
+| Ring tails | 8.0 %, 1.34 | 5.4 %, 1.43 | 9.0 %, 1.11 |
+| Ring rppd loads | 6.2 %, 1.18 | 4.8 %, 1.35 | 6.3 %, 0.92 |
+| Ring load PMOS | 5.1 %, 1.07 | 4.1 %, 1.26 | 5.9 %, 0.89 |
+| Ring band bank | 0.7 %, 0.40 | 0.2 %, 0.28 | 0.7 %, 0.31 |
+| Pump | 0.5 %, 0.33 | 0.6 %, 0.49 | 0.3 %, 0.21 |
+| Filter resistor | 0.3 %, 0.28 | 0.3 %, 0.33 | 0.3 %, 0.19 |
+| Buffer inputs on the ring | 0.3 %, 0.27 | 0.4 %, 0.39 | 0.2 %, 0.17 |
+| Bias block, through the pump | 0.2 %, 0.22 | 0.3 %, 0.32 | 0.1 %, 0.14 |
+| Reference, assumed -150 dBc/Hz floor | 0.1 %, 0.18 | 0.1 %, 0.19 | 0.3 %, 0.20 |
 | PFD, dividers and buffers | under 0.1 % | under 0.1 % | under 0.1 % |
 
-With one ring cell a stage the same estimate read 3.64, 4.04 and 3.37 ps
-(sign-off run of commit c2c4a1b), with the ring pairs alone at 1.95, 1.99 and
-1.89 ps (commit b7eee56). Twice the ring current at the same swing lowers
-each ring device group's share alone by about 1.4 times, as the doubled
-charge a node predicts. The ring's own devices still make some 87 % of the
-variance, so more ring current or longer flicker devices are where a lower
-figure would come from. The stretch row (5 ps) is met at every corner. The
-plot below and the others in this datasheet come from the same run (`make
+Until commit 51831db the ring run stepped vtune and vtail through a source
+in series with vtoi's high-impedance outputs, so the ring saw about a fifth
+of each step, and it read df/dvtune and df/dvtail some five times too small
+(failure notes). The estimate then read 2.65, 2.99 and 2.43 ps (sign-off
+run of commit 6f3d646), with vtoi and the bias block through it at under
+13 % of the variance. With the sensitivities measured with vtune and vtail
+held, vtoi's own noise makes some 55 % of the variance at every corner and
+the bias block's through vtoi another 7 to 23 %, so a quieter vtoi is where
+a lower figure would come from. The stretch goal (5 ps) is missed at ss and
+stands on signoff/pending; the limit of 7 ps is met at every corner. The
+ring's own device groups give the same jitter alone as before. The plot
+below and the others in this datasheet come from the same run (`make
 plots`).
 
 ![Phase noise by source at tt](plots/phase_noise.png)
@@ -539,27 +563,31 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit 6f3d646 (model fitted to the extracted ring and the block schematics):
+commit a241c2f (model fitted to the extracted ring and the block schematics):
 
 | Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
-| tt, 20 | 8, 13 | 651 | 3.28 | 4.97 | 65.2 | 9.77 |
-| tt, 24 | 5, 12 | 819 | 3.18 to 3.42 | 4.80 to 5.24 | 65.2 | 9.85 |
-| tt, 28 | 3, 13 | 954 | 3.17 to 3.42 | 4.79 to 5.24 | 65.2 | 9.95 |
-| ss, 20 | 4, 12 | 674 | 3.10 to 3.34 | 5.40 to 5.95 | 60.0 | 10.21 |
-| ss, 24 | 2, 13 | 772 | 3.20 | 5.62 | 60.6 | 9.65 |
-| ss, 28 | 0, 14 | 821 | 3.14 to 3.34 | 5.48 to 5.95 | 60.0 | 10.68 |
-| ff, 20 | 12, 13 | 678 | 3.26 to 3.51 | 4.72 to 5.08 | 63.3 | 9.62 |
-| ff, 24 | 9, 13 | 801 | 3.22 to 3.46 | 4.66 to 5.01 | 63.1 | 9.44 |
-| ff, 28 | 7, 13 | 939 | 3.23 to 3.48 | 4.68 to 5.04 | 63.2 | 9.64 |
+| tt, 20 | 8, 13 | 651 | 3.28 | 4.83 | 66.5 | 9.69 |
+| tt, 24 | 5, 13 | 818 | 3.18 to 3.42 | 4.67 to 5.08 | 66.5 | 9.81 |
+| tt, 28 | 3, 12 | 954 | 3.17 to 3.42 | 4.66 to 5.08 | 66.5 | 9.96 |
+| ss, 20 | 4, 13 | 674 | 3.10 to 3.34 | 5.29 to 5.82 | 60.9 | 10.08 |
+| ss, 24 | 2, 13 | 772 | 3.19 | 5.50 | 61.5 | 9.40 |
+| ss, 28 | 0, 14 | 820 | 3.14 to 3.34 | 5.37 to 5.83 | 60.9 | 10.65 |
+| ff, 20 | 12, 12 | 677 | 3.27 to 3.52 | 4.62 to 4.96 | 64.7 | 9.32 |
+| ff, 24 | 9, 13 | 800 | 3.47 | 4.89 | 65.4 | 9.60 |
+| ff, 28 | 7, 13 | 938 | 3.24 to 3.48 | 4.58 to 4.92 | 64.6 | 9.59 |
 
-The -3 dB frequency is 1.45 to 1.78 times the crossover, higher at ss, where
-vtune's measured response rises above its DC value below the -3 dB frequency.
-The model settles within 50 ps of a 1 ns step in 0.33 to 0.46 µs. The phase
-margin in the table is the least over the three trims of that rate. At ss,
-2.8 GHz falls in band 0, the fastest, near 0.93 V. The trim constant is 820
-(logic description, trim), and the greatest -3 dB frequency at ss, 5.95 MHz,
-is 0.05 MHz inside its limit.
+The -3 dB frequency is 1.41 to 1.74 times the crossover, highest at ss,
+where vtune lags most at the crossover and vtail, which carries 17 % of the
+gain there, lags more. The model settles within 50 ps of a 1 ns step in 0.34
+to 0.45 µs. The phase margin in the table is the least over the three trims
+of that rate. At ss, 2.8 GHz falls in band 0, the fastest, near 0.92 V. The
+trim constant is 820 (logic description, trim), unchanged. The greatest
+-3 dB frequency at ss, 5.83 MHz, is 2.9 % inside its limit and the least
+crossover there, 3.10 MHz at N = 20, 3.3 % inside. Both are short of the
+5 % aimed at (design review DR51). The least crossover is set by the pump
+code's step at N = 20 and moves by less than 0.03 MHz over every vtoi
+response tried (failure notes).
 
 ## vtoi's loops
 
