@@ -628,6 +628,29 @@ and where it came from.
        tt). The idle CI run of commit fd401d0 took 61.9 minutes and 238
        CPU-minutes, the loop bench 25.8, 28.5 and 32.4 CPU-minutes at tt, ss
        and ff (datasheet, CPU time), so the run is over 200 CPU-minutes.
+       Fixed in three parts. The filter fault now fails the filter bench's
+       own row filter_margin, the loop model's phase margin at the trim's
+       aimed gain from that corner's fitted bias taps, pump, filter and
+       vtoi (68.0, 64.6 and 65.1° clean, 0.22, -0.10 and 0.36° on the
+       patched copy, by hand), in place of three reruns of the model
+       bench. The model's fit sweeps bands 0 to the highest that the
+       logic's band search reads, in the full sweep's order, so every band
+       it holds reads as before (by hand at tt on commit 87866b6, the
+       bands, codes, lock times and rows of the run of fd401d0 to the last
+       digit). The loop bench's first pre-roll missed by 1.1 ps at every
+       corner, because the preset's ring run took 52.5 steps a target
+       period against the whole deck's 50 and timed only four or five
+       periods; it now takes the whole deck's step and the pre-roll's own
+       window, and the ten cycles end half a reference period after their
+       eleventh reference edge (failure notes). The idle clean-clone CI run
+       of commit a241c2f took 31.8 minutes and 169 CPU-minutes, the faults
+       check 50 s against 1300 s, the loop bench 20.4, 22.1 and 24.5
+       CPU-minutes with one pre-roll at every corner, and the model bench
+       9.7, 12.0 and 15.4 CPU-minutes, the last grown by the ring
+       sensitivity runs of DR52. Every row was met, and the rows that moved
+       moved with vtoi's change (DR51) and the ring gains (DR52), not with
+       these. The model and oscillator benches stay over the plan's 6
+       CPU-minutes a corner.
    * - DR55
      - lockdet's first input inverters sat on UP and DN, which slowed them
        against upb and dnb: at ss UP to upb grew from 2.6 to 8.0 ps, the
