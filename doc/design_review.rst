@@ -647,10 +647,12 @@ and where it came from.
        check 50 s against 1300 s, the loop bench 20.4, 22.1 and 24.5
        CPU-minutes with one pre-roll at every corner, and the model bench
        9.7, 12.0 and 15.4 CPU-minutes, the last grown by the ring
-       sensitivity runs of DR52. Every row was met, and the rows that moved
-       moved with vtoi's change (DR51) and the ring gains (DR52), not with
-       these. The model and oscillator benches stay over the plan's 6
-       CPU-minutes a corner.
+       sensitivity runs of DR52. Every row was met. vtoi's change (DR51)
+       and the ring gains (DR52) moved the model and loop rows in the same
+       run, and the pre-roll's finer period reading alone moved
+       correction_pct by 0.5 points at ff (by hand), so the run does not
+       separate each change's own effect on every figure. The model and
+       oscillator benches stay over the plan's 6 CPU-minutes a corner.
    * - DR55
      - lockdet's first input inverters sat on UP and DN, which slowed them
        against upb and dnb: at ss UP to upb grew from 2.6 to 8.0 ps, the
