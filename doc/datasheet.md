@@ -471,25 +471,29 @@ cycles in the ten cycles), and no gmin or source stepping failure in its
 log.
 
 Figures of the loop bench at 2.8 GHz in the sign-off run of commit
-6f3d646 (extracted ring, the other blocks' schematics):
+a241c2f (extracted ring, the other blocks' schematics):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 3, 13, 0.7247 | 0, 15, 0.9319 | 7, 13, 0.8505 |
-| Settled ring against the parabola at the first preset (%) | -0.099 | -0.205 | +0.084 |
+| Band, pump code, preset vctrl (V) | 3, 13, 0.7250 | 0, 15, 0.9323 | 7, 13, 0.8509 |
+| Settled ring against the parabola at the first preset, over 28 periods from 21.0 ns (%) | -0.126 | -0.227 | +0.053 |
 | Fitted pump current at that code (µA) | 215.7 | 175.9 | 313.4 |
 | Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
-| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 51.9, 541 | 25.2, 744 | 102.4, 398 |
-| fdiv rise, 20 to 80 % (ps) | 27.1 | 37.8 | 19.7 |
-| Pump charge at zero phase error, open run (fC a cycle) | -0.58 | +0.42 | -2.85 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 973.8, -89.6, -127.3, -74.1, -39.0, -21.1, -11.8, -5.3, -1.4, 0.3, 1.2 | 974.8, -86.4, -123.2, -76.9, -55.4, -39.9, -30.4, -23.5, -18.0, -13.9, -10.9 | 974.3, -106.5, -162.3, -64.4, -10.6, 5.1, 6.4, 6.1, 6.0, 5.9, 5.9 |
-| Model against the settling run (% of the step) | 2.70 | 6.90 | 4.12 |
-| Ring's start error at each pre-roll (mV of vctrl) | -0.29, -0.00 | -0.38, -0.03 | -0.33, -0.00 |
-| Pre-rolls, the ring's own drift over the ten cycles (ps) | 2, -1.5 | 2, +0.2 | 2, -0.5 |
-| Ten transistor cycles, error at each edge (ps) | 74.6, 67.2, 52.3, 36.8, 23.5, 13.1, 5.3, -0.3, -4.3, -6.9, -8.7 | 76.5, 74.9, 66.2, 53.1, 38.7, 24.7, 12.5, 2.4, -5.4, -11.0, -14.6 | 74.1, 62.3, 48.7, 37.3, 27.8, 20.2, 14.2, 9.5, 5.7, 2.9, 0.9 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.233 | +0.256 | +0.205 |
-| Model against the ten cycles (% of the step) | 9.70 | 7.95 | 2.36 |
-| Loop bench CPU time (minutes) | 18.0 | 20.5 | 21.4 |
+| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 106.3, 541 | 39.6, 744 | 551.2, 398 |
+| fdiv rise, 20 to 80 % (ps) | 27.3 | 37.9 | 19.9 |
+| Pump charge at zero phase error, open run (fC a cycle) | -0.28 | +0.01 | -2.95 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 973.3, -78.4, -127.7, -77.1, -42.1, -22.5, -12.9, -6.9, -2.9, -1.0, -0.1 | 974.3, -66.5, -116.8, -76.6, -54.0, -38.1, -28.7, -21.2, -15.7, -11.4, -8.0 | 972.4, -102.3, -157.4, -65.9, -11.7, 4.8, 7.0, 6.7, 6.5, 6.4, 6.4 |
+| Model against the settling run (% of the step) | 3.36 | 6.58 | 4.34 |
+| Ring's start error at the pre-roll (mV of vctrl) | -0.06 | +0.06 | +0.04 |
+| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, +0.2 | 1, -1.3 | 1, -1.4 |
+| Ten transistor cycles, error at each edge (ps) | 74.3, 65.1, 50.0, 35.5, 23.3, 13.8, 6.5, 1.1, -2.9, -5.6, -7.6 | 76.1, 73.8, 64.0, 51.0, 37.4, 24.7, 13.8, 5.0, -1.7, -6.5, -9.8 | 73.6, 60.3, 47.3, 36.5, 27.7, 20.4, 14.6, 10.0, 6.2, 3.5, 1.2 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.230 | +0.241 | +0.203 |
+| Model against the ten cycles (% of the step) | 8.00 | 7.24 | 1.75 |
+| Loop bench CPU time (minutes) | 20.4 | 22.1 | 24.5 |
+
+The stand-in's single pole is the one with vtoi's measured lag at 3.3 MHz.
+With vtoi's whole-load replica that lag is small (0.34° at ff), so the pole
+sits far above the loop and hardly matters there.
 
 The loop bench at 2.0 and 2.4 GHz (`make loop-two`, by hand, commit 0939197,
 on a machine that was running other benches at the same time, so the CPU
