@@ -354,7 +354,11 @@ Figures of the sign-off run of commit 6f3d646 (extracted ring):
 Sign-off runs the iq bench only with mismatch. The ripple is some nine times
 that of the ring with one cell a stage (23 µV), because the loop now locks
 in band 0 at 0.93 V at ss, where the static offset and the pump's charge
-differ; the spur keeps 40 dB of margin.
+differ; the spur keeps 40 dB of margin. In the CI run of commit a241c2f
+the pump bench reads +8.03 ps, 198.9 µV and -67.93 dBc. The ripple is the
+same, and the spur is 4.4 dB higher because the ring's gain through vtoi at
+100 MHz rose from 242 to 403 MHz/V with vtoi's faster vtune loop (design
+review DR51). The spur keeps 36 dB of margin.
 
 The offset and the ripple follow the vctrl at which the loop locks, through
 the switching charge of the pump's PMOS steering pair, whose source follows
