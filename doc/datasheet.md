@@ -626,7 +626,9 @@ ring (by hand with `signoff sim`, `--at` for the crossings, on the vtoi
 netlist of commit 7694f0e and the ring with one cell a stage; the sign-off
 run of commit c2c4a1b gave the same least margins at tt, ss and ff, 60.83,
 65.54 and 57.47°, and that of commit 6f3d646, with two ring cells a stage
-and so twice the gate load on vtune and vtail, 69.2, 72.2 and 59.6°):
+and so twice the gate load on vtune and vtail, 69.2, 72.2 and 59.6°; the
+CI run of commit a241c2f, with vtoi's whole-load replica, 69.5, 72.3 and
+60.2°, which the table below does not yet give loop by loop):
 
 | Loop | tt | ss | ff | ss, -40 °C | ff, 110 °C, 1.71 V |
 |---|---|---|---|---|---|
