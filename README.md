@@ -152,7 +152,9 @@ reference cycles. Other targets:
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
 | `make opsweep` | The loop's operating point at every band and rate at tt, ss and ff |
 | `make mismatch CORNER=ss SAMPLES=30` | The iq and buffer benches over mismatch samples on the extracted ring, with each one's worst, mean and sigma |
-| `make crossings` | The oscillator, phase, pump and model benches once on the extracted ring at each crossing of the corner ranges (benches/crossings/) |
+| `make crossings` | The oscillator, phase, pump, model and lock detector benches once on the extracted ring at each crossing of the corner ranges (benches/crossings/) |
+| `python3 benches/vtoi_response.py --corner ss` | vtune's, vtail's and the slope node's response to vctrl at the five control voltages, by hand |
+| `python3 benches/spur_trace.py lock --vctrl 0.93` | The pump bench's lock deck with vctrl moved or a part taken out, and the pump's currents and charges, by hand at ss |
 | `make gds` | Draws ring_core into build/gds/ring_core.gds |
 | `make ring_gds` | Draws ring_core, renders its plot and runs its own sign-off (DRC, LVS, extraction, quadrature) |
 | `make plots SOURCE="..."` | The datasheet plots from the last sign-off run, each labelled with SOURCE |
