@@ -590,7 +590,11 @@ and where it came from.
        -2.8 % of the gain at DC). With that weight, and before vtoi's
        change of DR51, bandwidth_high read 6.108 MHz at ss and the jitter
        estimate 4.89, 6.57 and 3.94 ps, with vtoi's own noise some 60 % of
-       the variance at every corner.
+       the variance at every corner. The clean-clone CI run of commit
+       a241c2f, with DR51's replica too, reads 4.74, 6.17 and 3.69 ps, so
+       the stretch goal is missed at ss (signoff/pending). Still open: the
+       sensitivities are measured at the 2.8 GHz point only and are applied
+       at N = 20 and 24 too, whose bands differ.
    * - DR53
      - The lock offset grew from 1.3 to 7.3 ps and the spur from -85 to
        -72 dBc with the two-cell ring, cause not traced.

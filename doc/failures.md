@@ -979,6 +979,9 @@ The jitter row (7 ps) holds at every corner, and the stretch row (5 ps)
 misses at ss. vtoi's own noise (183 µV rms on vtune from 10 kHz to 50 MHz at
 tt) is now the largest source. The fitted vtune noise through df/dvtune
 alone gives 3.40, 3.97 and 3.27 ps, close to the ring run's vtoi share.
+With vtoi's whole-load replica as well, the clean-clone CI run of commit
+a241c2f reads 4.74, 6.17 and 3.69 ps, so the stretch row still misses at ss
+(signoff/pending). No attempt to lower vtoi's noise has been made yet.
 
 
 ## CI cost
