@@ -16,9 +16,9 @@ xc1e vz vss cap_cmim w=91.25u l=91.25u
 xc1f vz vss cap_cmim w=91.25u l=91.25u
 
 * ripple capacitor
-* C1/C2 = 30 keeps the third pole above 13 MHz even with rsil at 1.44 of typical,
-* so the phase margin survives the whole rsil spread.
-xc2 vctrl vss cap_cmim w=40.8u l=40.8u ; 2.5 pF
+* C1/C2 = 60 keeps the third pole near 25 MHz even with rsil at 1.44 of typical. At 2.5 pF its
+* lag at ss raised the -3 dB frequency to 1.74 times the crossover, within 3 % of the 6 MHz limit.
+xc2 vctrl vss cap_cmim w=28.85u l=28.85u ; 1.25 pF
 
 * wire loads
 xwz vz vss cparasitic c=20f ; strap across the C1 array
