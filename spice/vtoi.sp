@@ -4,7 +4,13 @@
 
 * bias mirrors
 XMb ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; 0.79 V on the pin at 20 uA, tt
-XMbp pb ibias vss vss sg13_hv_nmos w=5u l=2u ; a quarter of XMb, 5 uA, enough to hold pb
+XMbp pb ibf vss vss sg13_hv_nmos w=5u l=2u ; a quarter of XMb, 5 uA, enough to hold pb
+
+* mirror gate filter
+* The sources below copy ibias into vtune and vtail, so the bias block's noise above the loop's
+* bandwidth went straight into the ring. 100 kOhm and 4 pF put the corner near 400 kHz.
+XRbf ibias ibf vss rhigh w=0.5u l=36u b=0 ; 100 kOhm, no DC current, as it feeds gates only
+XCbf ibf vss cap_cmim w=51.6u l=51.6u ; 4 pF
 XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25 uA
 
 * V-to-I, 78 uA/V into the slope resistor and twice that into the replica
@@ -50,9 +56,15 @@ XRz cz n vss rppd w=1u l=40u b=0 ; 10.5 kOhm, a larger one (31 kOhm) left 14 deg
 * The 36 uA through XMcg also comes out of the replica and is the offset for the lowest load conductance.
 XRd vdda dref vss rppd w=0.5u l=38u b=0 ; 19.4 kOhm, 0.35 V at 18 uA
 XMg2 g2 g2 dref vdda sg13_hv_pmos w=20u l=0.5u ng=2 ; diode that sets XMcg's gate, half of it at half its current
-XMs2 g2 ibias vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
-XMcg vtune g2 d vdda sg13_hv_pmos w=40u l=0.5u ng=4 ; twice XMg2 at twice its current, so d sits at dref
-XMst vtune ibias vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
+XMs2 g2 ibf vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
+XMcg vtune g2f d vdda sg13_hv_pmos w=40u l=0.5u ng=4 ; twice XMg2 at twice its current, so d sits at dref
+XMst vtune ibf vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
+
+* reference filter
+* d follows XMcg's gate, so the noise of XMs2, XRd and XMg2 moved the replica's drain. The gate
+* draws no current, and the filter holds it in the common-gate loop's band.
+XRgf g2 g2f vss rhigh w=0.5u l=36u b=0 ; 100 kOhm
+XCgf g2f vdda cap_cmim w=51.6u l=51.6u ; 4 pF, to vdda, as d and dref are
 
 * full load replica, a quarter of one side of a ring_stage cell
 XRr1 vdda r1 vss rppd w=1u l=3.6u b=0 ; the ring's load, four in series for a quarter of its current
@@ -64,7 +76,7 @@ XMc x vdda er vss sg13_hv_nmos w=10u l=0.45u ; puts er within 0.1 V of the ring 
 XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of a cell's tail
 
 * vtail amplifier
-XMt3 t3 ibias vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA
+XMt3 t3 ibf vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA
 XM31 e31 x t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; input pair on the 40 uA tail
 XM32 e32 vswing t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; matches XM31
 XM31d e31 e31 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; wide, so the input pair keeps 0.2 V at 1.71 V
