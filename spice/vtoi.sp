@@ -75,10 +75,15 @@ XMrl x vtune vdda vdda sg13_hv_pmos w=4u l=0.45u ; one of the four load fingers
 XMc x vdda er vss sg13_hv_nmos w=10u l=0.45u ; puts er within 0.1 V of the ring tail node
 XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of a cell's tail
 
+* swing reference filter
+* vtail holds the replica's drop at vswing, so noise on vswing above the loop's bandwidth moved the tails.
+XRsf vswing vsf vss rhigh w=0.5u l=36u b=0 ; 100 kOhm, into a gate only
+XCsf vsf vss cap_cmim w=51.6u l=51.6u ; 4 pF
+
 * vtail amplifier
 XMt3 t3 ibf vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA
 XM31 e31 x t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; input pair on the 40 uA tail
-XM32 e32 vswing t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; matches XM31
+XM32 e32 vsf t3 vss sg13_hv_nmos w=20u l=1u ng=2 ; matches XM31
 XM31d e31 e31 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; wide, so the input pair keeps 0.2 V at 1.71 V
 XM31o vtail e31 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; 1:1 with XM31d
 XM32d e32 e32 vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ; as XM31d
