@@ -9,7 +9,7 @@ XMbp pb ibf vss vss sg13_hv_nmos w=5u l=2u ; a quarter of XMb, 5 uA, enough to h
 * mirror gate filter
 * The sources below copy ibias into vtune and vtail, so the bias block's noise above the loop's
 * bandwidth went straight into the ring. 100 kOhm and 4 pF put the corner near 400 kHz.
-XRbf ibias ibf vss rhigh w=0.5u l=36u b=0 ; 100 kOhm, no DC current, as it feeds gates only
+XRbf ibias ibf vss rppd w=0.5u l=192u b=0 ; 100 kOhm, no DC current, as it feeds gates only
 XCbf ibf vss cap_cmim w=51.6u l=51.6u ; 4 pF
 XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25 uA
 
@@ -63,7 +63,7 @@ XMst vtune ibf vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
 * reference filter
 * d follows XMcg's gate, so the noise of XMs2, XRd and XMg2 moved the replica's drain. The gate
 * draws no current, and the filter holds it in the common-gate loop's band.
-XRgf g2 g2f vss rhigh w=0.5u l=36u b=0 ; 100 kOhm
+XRgf g2 g2f vss rppd w=0.5u l=192u b=0 ; 100 kOhm
 XCgf g2f vdda cap_cmim w=51.6u l=51.6u ; 4 pF, to vdda, as d and dref are
 
 * full load replica, a quarter of one side of a ring_stage cell
@@ -77,7 +77,7 @@ XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of a cell's tail
 
 * swing reference filter
 * vtail holds the replica's drop at vswing, so noise on vswing above the loop's bandwidth moved the tails.
-XRsf vswing vsf vss rhigh w=0.5u l=36u b=0 ; 100 kOhm, into a gate only
+XRsf vswing vsf vss rppd w=0.5u l=192u b=0 ; 100 kOhm, into a gate only
 XCsf vsf vss cap_cmim w=51.6u l=51.6u ; 4 pF
 
 * vtail amplifier

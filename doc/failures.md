@@ -1231,3 +1231,101 @@ speed. This is a likely part of the gap between those sensitivities and the
 band's tuning curve (see the open cases), but no run has separated it. The
 model runs took 13.2, 16.3 and 17.1 CPU-minutes at tt, ss and ff on a
 shared machine.
+
+**Two more attempts at flatness, after the filters below.** A capacitor
+from vctrl into the replica's drain d, meant to take back the copied
+charging current, made the rise worse: with 0.3 and 0.6 pF vtune rose up
+to +4.04 and +5.84 dB at tt, +4.31 and +6.97 dB at ss and +3.32 and
++4.49 dB at ff. A capacitor from vctrl into k, the copy's diode, gave
++2.42 and +2.96 dB at tt, +1.03/-2.52 and +1.34/-2.27 dB at ss and +2.91
+and +3.59 dB at ff with 0.15 and 0.3 pF (`vtoi_response.py` with `--vtoi`
+on copies of the netlist of commit 7d2df96, by hand). Neither was kept, and
+either would also have loaded vctrl like a larger C2. vtune's response is
+still not flat within 1 dB. It stays on signoff/pending with its best figure.
+
+## The ripple capacitor at ss
+
+**Failure.** With vtoi's whole-load replica and vtail weighted into the
+model, the clean-clone CI run of commit a241c2f read bandwidth_high
+5.825 MHz and bandwidth_low 3.099 MHz at ss, 2.9 % and 3.3 % inside the
+limits. The crossover itself spans one pump code step (3.099 to 3.341 MHz
+at ss), so both ends can only clear 5 % if the -3 dB frequency stays under
+about 1.68 times the crossover. It was 1.74 times at ss, against 1.47 at tt
+and 1.41 at ff.
+
+**Cause.** At ss rsil is at the top of its spread (R fitted at 4306 Ω), and
+with C2 at 2.5 pF (2.86 pF fitted) the third pole sat at 12.9 MHz. It lagged
+about 14° at the crossover, twice what vtune and vtail together add there.
+The failure notes under vtune's response to vctrl followed vtoi's lag alone.
+
+**Runs.** The model's rows with C2 scaled in the fitted parameters of the
+CI run of a241c2f, with that run's codes (benches/model.py's corner rows,
+by hand, trim constant 820):
+
+| C2 against the fit | Least bandwidth, tt / ss / ff (MHz) | Greatest bandwidth, tt / ss / ff (MHz) | Least phase margin at ss |
+|---|---|---|---|
+| 1.0 (2.5 pF drawn) | 3.175 / 3.099 / 3.242 | 5.081 / 5.825 / 4.960 | 60.9° |
+| 0.8 | 3.207 / 3.146 / 3.269 | 4.951 / 5.724 / 4.919 | 63.4° |
+| 0.6 | 3.237 / 3.189 / 3.300 | 4.803 / 5.523 / 4.895 | 66.1° |
+| 0.5 | 3.252 / 3.208 / 3.317 | 4.725 / 5.388 / 4.898 | 67.6° |
+| 0.4 | 3.267 / 3.226 / 3.336 | 4.644 / 5.233 / 4.919 | 69.1° |
+
+A smaller C2 lowers the greatest bandwidth and raises the least, because
+the third pole's lag both crowds the -3 dB point and trims the loop gain at
+the crossover.
+
+**Fix.** C2 is now 1.25 pF (C1/C2 = 60). The filter bench fits 1.363,
+1.489 and 1.236 pF at tt, ss and ff and puts the third pole at 39.6, 25.3
+and 64.0 MHz. The trim constant stays at 820. The trim study's best
+constant with C2 halved is 848, which leaves both ends 0.31 MHz inside over
+the three corners, but 820 already holds both more than 5 % inside. The
+model bench at ss (`signoff sim` by hand on commit fd144d5) reads 3.2045
+and 5.4162 MHz, a phase margin of 67.27° and a jitter estimate of 5.79 ps
+against 6.17 ps, from less peaking. The pump bench at ss on the same commit
+reads a ripple of 323 µV and a spur of -63.72 dBc, against -67.9 dBc with
+2.5 pF. The plan's C1/C2 of at least 30 still holds.
+
+## vtoi's noise and the jitter stretch goal
+
+**Failure.** The jitter estimate at ss was 6.17 ps against the 5 ps
+stretch goal, with vtoi's own noise 54.6 % and the bias block's noise
+through vtoi 23.3 % of the variance (CI run of commit a241c2f).
+
+**Cause.** An ngspice .noise run of the model's vtune noise deck at ss
+(whole oscillator with bias block, vctrl held), integrated from 1 to
+50 MHz, gave 236 µV at vtune and 109 µV at vtail. Its device summary named
+XMs2, the current source of the common-gate reference, first, ahead of the
+V-to-I copy (XMv, XMv2, XMk) and the replica. The summary's per-device
+figures for the PSP devices did not add up to the total in any way that was
+tried, so only their order was used. Three paths carried the bias block's
+noise straight into the ring. The mirrors from ibias set the 36 µA offset
+into vtune, the reference of the common-gate loop and the vtail
+amplifier's tail. XMcg's gate followed XMs2, XRd and XMg2, and the replica's
+drain follows that gate. The vtail amplifier holds the replica's drop at
+vswing, so vswing's noise went into the tails.
+
+**Fix.** Three RC filters that feed gates only, each 100 kΩ of rppd and
+4 pF of cap_cmim, with the corner near 400 kHz: one on the mirror gates
+(XMbp, XMs2, XMst, XMt3), one between XMg2 and XMcg's gate, and one on
+vswing into XM32. At ss the noise deck reads 199 µV at vtune and 72.7 µV at
+vtail from 1 to 50 MHz. The filters carry no current, so vtoi's DC points
+do not move. benches/vtoi_response.py at ss reads vtune within +1.58 and
+-0.95 dB and lags of 3.8 to 6.5° at 3.3 MHz, as before within 0.2°, and
+vtoi_margin reads 72.3° at ss and 60.08° at ff (`signoff sim` by hand). The
+model bench at ss (`signoff sim` by hand on commit 7d2df96) reads a jitter
+estimate of 4.92 ps, with vtoi's own noise 62.7 % and the bias block's
+through vtoi 6.9 % of a smaller variance. With 400 kΩ in each filter the
+noise deck read 198.9 and 71.6 µV, so the larger resistor was not kept. It
+would also settle four times more slowly after enable.
+
+**rhigh in the filters failed an operating point.** The filters were first
+drawn with rhigh (100 kΩ in 36 µm). In `make sweep`'s jitter run at the
+ff, 1.71 V, 110 °C crossing with bcs passives, the divider deck of the model
+fit found no operating point from either start of the npn13G2 thermal nodes
+(ngspice stopped on the bandgap's XQ3). The same deck converged with vtoi
+as it was before the filters, with the filters' capacitors left out, with
+the common-gate filter left out, and with rppd in place of rhigh. With rppd
+the divider decks of tt, ss, ff and the four crossings converged from a
+zero thermal start (by hand, each crossing's sign-off netlist with vtoi
+replaced), and the noise deck at ss read the same 199.5 and 72.8 µV. The
+filters use rppd, as the rest of vtoi does.

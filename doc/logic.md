@@ -115,8 +115,8 @@ crossover does not depend on N:
 code = trim / (c_hi - c_lo), rounded to nearest and clipped to 1 to 31
 
 with trim = 4π f_c W (v_hi - v_lo) (C1 + C2) / (f_ref R I_unit C1). The reset
-value 820 gives f_c = 3.26 MHz by this formula with W = 192,
-v_hi - v_lo = 0.5 V, R = 3 kΩ, I_unit = 16.5 µA, C1 = 75 pF and C2 = 2.5 pF.
+value 820 gives f_c = 3.31 MHz by this formula with W = 192,
+v_hi - v_lo = 0.5 V, R = 3 kΩ, I_unit = 16.5 µA, C1 = 75 pF and C2 = 1.25 pF.
 It was chosen with the model's trim study, which places the lowest crossover
 or -3 dB frequency and the highest one of the worst trim combinations as far
 inside the bandwidth limits as it can over the fitted corners. Once the
