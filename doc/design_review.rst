@@ -23,7 +23,8 @@ no simulator (DR41 to DR50). A reading of the two-cell ring and vtoi's loops on
 main at commit d206c20 added DR51 to DR54. When the lock detector and the logic's
 flow were added, those parts went to one more fresh reviewer with only the
 specification and the plan, who ran small decks of the PFD, lockdet and pump
-(DR55 and DR56). The table gives the fix and the test or run that covers each
+(DR55 and DR56). Work on the loop's bandwidth margins and the jitter
+estimate added DR57 and DR58. The table gives the fix and the test or run that covers each
 finding, and the last column says what has been run on the current design
 and where it came from.
 
@@ -563,7 +564,17 @@ and where it came from.
        2.6 dB near 35 MHz at tt and ff, which a flat response would need
        about three times the replica's current to avoid (failure notes,
        sixteen attempts), and bandwidth_low at ss is the crossover at
-       N = 20, set by the pump code's step.
+       N = 20, set by the pump code's step. Both ends are now more than
+       5 % inside at every corner, through the ripple capacitor (DR57):
+       the jitter runs of `make sweep` on commit 9a76313, which run the
+       model bench whole, read bandwidth_low 3.249, 3.204 and 3.315 MHz
+       and bandwidth_high 4.739, 5.387 and 4.910 MHz at tt, ss and ff.
+       vtune's response is still not flat within 1 dB (+2.53, +1.58/-0.95
+       and +2.56 dB at tt, ss and ff, `vtoi_response.py` by hand on that
+       commit). Two feedforward
+       capacitors were tried on top and made it worse (failure notes,
+       eighteen attempts in all), so it stands on signoff/pending as
+       vtune_flatness with its best figure.
    * - DR52
      - df/dvtune and df/dvtail from the jitter bench's ring run add up to
        about a fifth of the oscillator gain, and vtail is not weighted into
@@ -592,9 +603,17 @@ and where it came from.
        estimate 4.89, 6.57 and 3.94 ps, with vtoi's own noise some 60 % of
        the variance at every corner. The clean-clone CI run of commit
        a241c2f, with DR51's replica too, reads 4.74, 6.17 and 3.69 ps, so
-       the stretch goal is missed at ss (signoff/pending). Still open: the
-       sensitivities are measured at the 2.8 GHz point only and are applied
-       at N = 20 and 24 too, whose bands differ.
+       the stretch goal is missed at ss (signoff/pending). The
+       sensitivities and vtoi's responses are measured at the 2.8 GHz point
+       only and are applied at N = 20 and 24 too, whose bands differ. By
+       hand on commit 9a76313, with both fitted again at each N's own band
+       and lock point and the rest of each corner's fit and codes kept
+       (the parameters of the jitter runs of `make sweep`), the least
+       bandwidth of each N moves by at most 0.003 MHz and the greatest
+       falls by up to 0.12 MHz (N = 20 at ss), while N = 28 reads the same.
+       So the rows over N move by under 0.4 %, and the single point leaves
+       the greatest bandwidth on the high side. The model keeps the one
+       point.
    * - DR53
      - The lock offset grew from 1.3 to 7.3 ps and the spur from -85 to
        -72 dBc with the two-cell ring, cause not traced.
@@ -689,3 +708,42 @@ and where it came from.
      - The flow bench's slack rows.
      - Fixed in flow/constraint.sdc; the flow bench's figures with it are
        in the datasheet.
+   * - DR57
+     - The greatest -3 dB bandwidth at ss was 1.74 times the crossover,
+       against 1.47 at tt and 1.41 at ff, so one pump code step of
+       crossover could not fit 5 % inside both ends. At ss rsil is at
+       1.44 of typical, and the plan's C2 of 2.5 pF put the third pole at
+       12.9 MHz, some 14° of lag at the crossover.
+     - medium
+     - C2 of 1.25 pF (C1/C2 = 60, inside the plan's at least 30), which
+       puts the third pole at 39.6, 25.3 and 64.0 MHz at tt, ss and ff.
+       The trim constant stays at 820.
+     - bandwidth_low, bandwidth_high, phase_margin and filter_margin at tt,
+       ss and ff; ref_spur at ss.
+     - Fixed. The model's rows with C2 scaled from 1.0 to 0.4 of the fit
+       (failure notes, by hand) and the model bench at ss on commit
+       fd144d5 (3.2045 and 5.4162 MHz, 67.27°) agree. The spur at ss rose
+       from -67.9 to -63.72 dBc with 323 µV of ripple (pump bench by hand,
+       same commit).
+   * - DR58
+     - The bias block's noise went straight into the ring through vtoi:
+       the mirrors from ibias set vtune's offset current, the common-gate
+       reference and the vtail amplifier's tail, XMcg's gate followed its
+       reference branch, and the vtail amplifier followed vswing. With vtoi's
+       own noise, that made 78 % of the jitter variance at ss, and the
+       estimate missed the 5 ps stretch goal at 6.17 ps.
+     - low
+     - RC filters of 100 kΩ rppd and 4 pF on the mirror gates, on XMcg's
+       gate and on vswing into the vtail amplifier, each feeding gates only,
+       with the corner near 400 kHz.
+     - jitter and jitter_stretch at tt, ss and ff; the jitter runs of
+       `make sweep`; vtoi_margin.
+     - Fixed for the bias block's share, which fell from 23.3 % to 6.9 % of
+       the variance at ss (model bench by hand on commit 7d2df96, which
+       drew the filters' resistors in rhigh). rhigh left the ff, 110 °C
+       crossing's divider deck without an operating point, so the filters
+       are rppd (failure notes). The jitter runs of `make sweep` on commit
+       9a76313 (60 kicks) read 4.37, 5.01 and 3.50 ps at tt, ss and ff and
+       3.89 to 4.83 ps at the four crossings, estimates from simulated
+       sensitivities and device noise, so the stretch goal is still missed
+       at ss by 0.01 ps and stands on signoff/pending.
