@@ -115,11 +115,11 @@ layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. It holds two rows today. The whole
-transistor loop of `make sweep` ran before vtoi's replica became one whole
-load and was not run again on the current circuit (doc/sweeps.md holds
-every sweep result, failures too), and the jitter estimate misses its
-stretch goal at ss.
+signoff/pending, which CI prints. It holds two rows of the project's own
+today. The jitter estimate of `make sweep` (60 kicks) misses the stretch
+goal at ss by 0.01 ps, and vtoi's vtune response is not flat within 1 dB to
+ten times the crossover, which the specification does not limit but the
+design aimed for. doc/sweeps.md holds every sweep result, failures too.
 
 ## Getting started
 

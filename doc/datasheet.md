@@ -646,12 +646,21 @@ present 242 fF and 10.5 kΩ.
 The vtune loop's replica is one load PMOS of a ring_stage cell, so the
 loop's unity gain is 44 to 97 MHz over the corners (it was half a load, 25
 to 53 MHz, once the ring had two cells a stage). vtune's response to vctrl
-rises up to 2.6 dB near 35 MHz at tt and ff and stays within +1.6 and
--0.8 dB at ss (`python3 benches/vtoi_response.py`, by hand on commit
-8e7f6e2). The rise is the slope node's charging current, which the copy
-carries into the replica and which also keeps vtune's lag at the crossover
-low. A response flat within 1 dB to 35 MHz would need about three times the
-replica's current (failure notes). fit_vtoi fits both vtune's and vtail's
+rises up to 2.53 dB near 35 MHz at tt and 2.56 dB at ff and stays within
++1.58 and -0.95 dB at ss (`python3 benches/vtoi_response.py`, by hand on
+commit 9a76313). The rise is the slope node's charging current, which the
+copy carries into the replica and which also keeps vtune's lag at the
+crossover low. The specification does not limit it, but a response flat
+within 1 dB to ten times the crossover was aimed for and is not met. It
+stands on signoff/pending as vtune_flatness, and the failure notes give
+eighteen attempts.
+
+Three RC filters of 100 kΩ (rppd) and 4 pF keep the bias block's noise out
+of the ring. They sit on the gates of the mirrors that copy ibias, on the
+gate of the common-gate device XMcg and on vswing where it enters the vtail
+amplifier. Each feeds gates only, so no DC point moves, and their corner
+near 400 kHz is far below vtoi's loops, whose responses and margins moved
+by under 0.2° (design review DR58). fit_vtoi fits both vtune's and vtail's
 response to vctrl by a rational function up to 300 MHz and fails when the
 fit misses by over 2 % or 2° below 30 MHz. The model weights the two by the
 ring's df/dvtune and df/dvtail (Jitter, item 2).
@@ -691,27 +700,30 @@ runs simulate the extracted ring.
 | iq, 30 samples at ss | worst 3.135° (sample 10), sigma 1.523° and 1.231° | extracted ring, commit 2eb3e55 |
 | buffer, 200 samples at tt | 48.733 to 51.394 %, sigma 0.428 and 0.451 % | extracted ring, commit 2eb3e55 |
 | buffer, 30 samples at ss | 48.841 to 51.341 %, sigma 0.490 and 0.507 % | extracted ring, commit 2eb3e55 |
-| Jitter, 60 kicks, tt / ss / ff (ps rms) | 2.781 / 3.082 / 2.512 | model, estimate, commit c1fc536 |
-| Jitter, 60 kicks, the four crossings (ps rms) | 2.643 to 3.033 | model, estimate, commit c1fc536 |
-| Whole loop, tt at 2.0 / 2.4 / 2.8 GHz, 70 cycles, lock error (ps) | 14.07 / 19.25 / 19.61, under 50 ps from cycle 37 at each rate | extracted ring, commit 8da329e |
-| Whole loop, ff at 2.8 GHz, 70 cycles, lock error (ps) | 11.01, under 50 ps from cycle 32 | extracted ring, commit 8da329e |
-| Whole loop, ss at 2.8 GHz, 140 cycles, lock error (ps) | 3.35, under 50 ps from cycle 41 | extracted ring, commit 8da329e |
+| Jitter, 60 kicks, tt / ss / ff (ps rms) | 4.372 / 5.011 / 3.505 | model, estimate, commit 9a76313 |
+| Jitter, 60 kicks, the four crossings (ps rms) | 3.891 to 4.828 | model, estimate, commit 9a76313 |
+| Whole loop, tt at 2.0 / 2.4 / 2.8 GHz, 70 cycles, lock error (ps) | 16.85 / 20.31 / 20.47, under 50 ps from cycle 39, 38 and 38 | extracted ring, commit 9a76313 |
+| Whole loop, ff at 2.8 GHz, 70 cycles, lock error (ps) | 11.94, under 50 ps from cycle 33 | extracted ring, commit 9a76313 |
+| Whole loop, ss at 2.8 GHz, 140 cycles, lock error (ps) | 3.85, under 50 ps from cycle 44 | extracted ring, commit 9a76313 |
 
-The jitter estimates with 60 kicks read 3 to 5 % above sign-off's 20 on
-that commit. They came before the ring's frequency sensitivities were
-measured with vtune and vtail held (design review DR52), which raised the
-estimate at every corner, and they were not run again.
+The jitter estimates with 60 kicks are estimates from simulated
+sensitivities and device noise, with the ring's frequency sensitivities
+measured with vtune and vtail held (design review DR52), C2 of 1.25 pF
+(DR57) and vtoi's gate filters (DR58). At ss the estimate reads 5.011 ps,
+just over the stretch goal of 5 ps, which stays on signoff/pending. The
+limit of 7 ps is met at every point.
 
 The whole-loop runs start with the reference 1 ns ahead and give the
 largest error over the last 20 reference cycles. They were made on commit
-8da329e, with lockdet on the PFD's state flops and before vtoi's replica
-became one whole load (design review DR51), and were not run again after
-that change. At tt the loop is still settling at cycle 70 (-6.4 ps there at
-2.8 GHz), so the 70-cycle lock error is mostly the tail of the step. At ff
-the error holds near +11 ps from cycle 50, the static offset there. At ss the loop runs 140
-cycles and ends within 3.35 ps. On commit 1ae7dfd, whose lockdet sat on UP
-and DN (DR55), the same runs read 35.10, 22.89 and 19.00 ps at tt and
-1.22 ps at ff, and the ss run was stopped at cycle 90.
+9a76313, and the later commits change no circuit. At tt the loop is still settling at
+cycle 70 (-5.5 ps at 2.8 GHz), so the 70-cycle lock error is mostly the
+tail of the step. At ff the error holds near +12 ps from cycle 50, the
+static offset there. At ss the loop runs 140 cycles and ends within
+3.85 ps, -2.1 ps at the last cycle. The mismatch runs were made on commit
+2eb3e55 and not run again. vtoi's gate filters and C2 are outside the iq
+and buffer benches' signal paths, but those benches were not run on them.
+The sweep took 348 CPU-minutes and 102 minutes of wall time on 8 cores,
+the ss loop 90.8 CPU-minutes, with a few short runs by hand beside it.
 
 ## Lock detector
 

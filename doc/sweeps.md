@@ -12,11 +12,11 @@ Each run starts from the preset band and control voltage with a 1 ns phase error
 
 | Point | Cycles run | Lock error (ps) | Settled from cycle | Error every tenth cycle (ps) | Power (mW) | Command | Commit | Ring | Source | CPU-minutes | Wall minutes | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 2.8 GHz | 71 | 19.61 | 37 | 973.7, -91, -128.7, -74.8, -40.6, -22.1, -11.9, -6.4 | 21.41 | `.venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 61.5 | 63.4 | met |
-| ss, 2.8 GHz | 141 | 3.35 | 41 | 973.8, -107.6, -116.3, -69.6, -50.9, -36.3, -25.9, -18.5, -13.2, -9.4, -6.7, -5, -3.6, -2.5, -1.8 | 18.72 | `.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 115.2 | 115.4 | met |
-| ff, 2.8 GHz | 71 | 11.01 | 32 | 973.8, -95.1, -156.1, -60.7, -7.3, 8.5, 11, 10.8 | 26.06 | `.venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 75.6 | 77.7 | met |
-| tt, 2.0 GHz | 70 | 14.07 | 37 | 973.4, -55.4, -131.6, -77.6, -37.6, -15.5, -3.6, 2.8 | 21.92 | `.venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 42.9 | 44.6 | met |
-| tt, 2.4 GHz | 70 | 19.25 | 37 | 973.2, -85.7, -129.1, -74.7, -39.8, -20.7, -10.3, -4.7 | 21.53 | `.venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run` | 8da329e | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 52.5 | 54.4 | met |
+| tt, 2.8 GHz | 71 | 20.47 | 38 | 973.6, -52.5, -124.1, -79.4, -43.7, -23.3, -12, -5.9 | 21.51 | `.venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run` | 9a76313 | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 47.1 | 47.1 | met |
+| ss, 2.8 GHz | 141 | 3.85 | 44 | 973.9, -51.4, -110.1, -80.4, -57.1, -40.7, -29.1, -20.7, -14.8, -10.6, -7.6, -5.6, -4.1, -3, -2.2 | 18.84 | `.venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run` | 9a76313 | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 90.8 | 90.8 | met |
+| ff, 2.8 GHz | 71 | 11.94 | 33 | 973.7, -70.2, -158.9, -71, -12, 8.2, 11.9, 11.7 | 26.20 | `.venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run` | 9a76313 | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 58.9 | 58.9 | met |
+| tt, 2.0 GHz | 70 | 16.85 | 39 | 973.3, -16.2, -126.7, -86, -44.1, -18.5, -4.6, 2.7 | 22.05 | `.venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run` | 9a76313 | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 34.5 | 34.5 | met |
+| tt, 2.4 GHz | 70 | 20.31 | 38 | 973.5, -44.9, -123.7, -79.6, -43.1, -21.9, -10.3, -4.1 | 21.64 | `.venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run` | 9a76313 | extracted ring (33476de459) | extracted ring, every other block a schematic, all on transistors (whole loop) | 40.8 | 40.8 | met |
 
 ## Jitter with more kicks
 
@@ -24,15 +24,15 @@ The model bench runs as sign-off runs it, on sign-off's header and netlist for t
 
 | Point | Kicks | Band | Jitter (ps rms) | Stretch | Command | Commit | Ring | Source | CPU-minutes | Wall minutes | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 60 | 3 | 2.781 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 12.9 | 10.2 | met |
-| ss | 60 | 0 | 3.082 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 15.4 | 12.4 | met |
-| ff | 60 | 7 | 2.512 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 16.9 | 12.7 | met |
-| ff, 1.71 V, 110 °C, bcs passives | 60 | 4 | 2.822 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ff_hot.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff_hot/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 12.4 | 9.6 | met |
-| ss, 1.71 V, -40 °C, wcs passives | 60 | 2 | 3.033 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ss_cold.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss_cold/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 15.7 | 11.3 | met |
-| tt, 1.8 V, 27 °C, bcs passives | 60 | 5 | 2.643 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_bcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_bcs/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 13.1 | 10.0 | met |
-| tt, 1.8 V, 27 °C, wcs passives | 60 | 2 | 2.972 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_wcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_wcs/out` | c1fc536 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 14.3 | 11.2 | met |
+| tt | 60 | 3 | 4.372 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 9.5 | 8.2 | met |
+| ss | 60 | 0 | 5.011 | missed | `signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 10.8 | 9.3 | met |
+| ff | 60 | 7 | 3.505 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 14.1 | 11.0 | met |
+| ff, 1.71 V, 110 °C, bcs passives | 60 | 4 | 4.828 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ff_hot.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff_hot/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 11.6 | 9.3 | met |
+| ss, 1.71 V, -40 °C, wcs passives | 60 | 2 | 4.103 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ss_cold.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss_cold/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 11.2 | 9.0 | met |
+| tt, 1.8 V, 27 °C, bcs passives | 60 | 5 | 3.891 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_bcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_bcs/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 10.2 | 8.3 | met |
+| tt, 1.8 V, 27 °C, wcs passives | 60 | 2 | 4.361 | met | `signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_wcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_wcs/out` | 9a76313 | extracted ring (33476de459) | model, from the impulse sensitivity of the extracted ring and the blocks' .noise | 9.0 | 7.7 | met |
 
-The worst point is ss at 3.082 ps rms.
+The worst point is ss at 5.011 ps rms.
 
 ## I/Q phase error and duty cycle under mismatch
 
@@ -49,23 +49,23 @@ The iq and buffer benches run as sign-off runs them, on the extracted ring, over
 
 None of the recorded items failed.
 
-The recorded items took 570.2 CPU-minutes in all.
+The recorded items took 470.1 CPU-minutes in all.
 
 <!-- sweep records
 {"commands": ["signoff sim signoff/tekquad.toml iq --corner tt --samples 200 -j 3 --out build/sweep/mismatch-iq-tt/out", ".venv/bin/python benches/mismatch_summary.py build/sweep/mismatch-iq-tt/out/spec --samples 200 --benches iq"], "commit": "2eb3e55", "corner": "tt", "cpu_minutes": 54.88, "exits": [0, 0], "extra": {"bench": "iq", "samples": 200}, "figures": {"mean": [0.019396500000000004, 0.07380699999999997], "samples": 200, "sigma": [1.2418338719674136, 1.171910812739639], "worst": 4.060400000000001, "worst_sample": 123}, "item": "mismatch-iq-tt", "kind": "mismatch", "label": "iq, tt", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring and block schematics, iq bench", "status": "pass", "wall_minutes": 18.55}
 {"commands": ["signoff sim signoff/tekquad.toml buffer --corner tt --samples 200 -j 3 --out build/sweep/mismatch-buffer-tt/out", ".venv/bin/python benches/mismatch_summary.py build/sweep/mismatch-buffer-tt/out/spec --samples 200 --benches buffer"], "commit": "2eb3e55", "corner": "tt", "cpu_minutes": 48.49, "exits": [0, 0], "extra": {"bench": "buffer", "samples": 200}, "figures": {"high": 51.3935, "high_sample": 191, "low": 48.7328, "low_sample": 178, "mean": [49.98854550000001, 49.986636], "samples": 200, "sigma": [0.42765460712439846, 0.45088972847049985], "worst": 51.3935, "worst_sample": 191}, "item": "mismatch-buffer-tt", "kind": "mismatch", "label": "buffer, tt", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring and block schematics, buffer bench", "status": "pass", "wall_minutes": 16.34}
 {"commands": ["signoff sim signoff/tekquad.toml iq --corner ss --samples 30 -j 3 --out build/sweep/mismatch-iq-ss/out", ".venv/bin/python benches/mismatch_summary.py build/sweep/mismatch-iq-ss/out/spec --samples 30 --benches iq"], "commit": "2eb3e55", "corner": "ss", "cpu_minutes": 9.45, "exits": [0, 0], "extra": {"bench": "iq", "samples": 30}, "figures": {"mean": [-0.09738333333333268, 0.26649666666666716], "samples": 30, "sigma": [1.5225843798786896, 1.2309598524177656], "worst": 3.135000000000005, "worst_sample": 10}, "item": "mismatch-iq-ss", "kind": "mismatch", "label": "iq, ss", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring and block schematics, iq bench", "status": "pass", "wall_minutes": 3.48}
 {"commands": ["signoff sim signoff/tekquad.toml buffer --corner ss --samples 30 -j 3 --out build/sweep/mismatch-buffer-ss/out", ".venv/bin/python benches/mismatch_summary.py build/sweep/mismatch-buffer-ss/out/spec --samples 30 --benches buffer"], "commit": "2eb3e55", "corner": "ss", "cpu_minutes": 8.9, "exits": [0, 0], "extra": {"bench": "buffer", "samples": 30}, "figures": {"high": 51.3409, "high_sample": 10, "low": 48.8413, "low_sample": 7, "mean": [49.95420333333333, 50.061476666666664], "samples": 30, "sigma": [0.4897139238676852, 0.5068730478908509], "worst": 51.3409, "worst_sample": 10}, "item": "mismatch-buffer-ss", "kind": "mismatch", "label": "buffer, ss", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring and block schematics, buffer bench", "status": "pass", "wall_minutes": 3.27}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt/out"], "commit": "c1fc536", "corner": "tt", "cpu_minutes": 12.91, "exits": [0], "extra": {"config": "signoff/tekquad.toml", "kicks": 60}, "figures": {"band": 3, "jitter_ps": 2.7815, "kicks": 60, "stretch_met": true}, "item": "jitter-tt", "kind": "jitter", "label": "tt", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 10.2}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss/out"], "commit": "c1fc536", "corner": "ss", "cpu_minutes": 15.4, "exits": [0], "extra": {"config": "signoff/tekquad.toml", "kicks": 60}, "figures": {"band": 0, "jitter_ps": 3.0822, "kicks": 60, "stretch_met": true}, "item": "jitter-ss", "kind": "jitter", "label": "ss", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 12.44}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff/out"], "commit": "c1fc536", "corner": "ff", "cpu_minutes": 16.9, "exits": [0], "extra": {"config": "signoff/tekquad.toml", "kicks": 60}, "figures": {"band": 7, "jitter_ps": 2.5116, "kicks": 60, "stretch_met": true}, "item": "jitter-ff", "kind": "jitter", "label": "ff", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 12.73}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ff_hot.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff_hot/out"], "commit": "c1fc536", "corner": "ff", "cpu_minutes": 12.41, "exits": [0], "extra": {"config": "benches/crossings/ff_hot.toml", "kicks": 60}, "figures": {"band": 4, "jitter_ps": 2.8225, "kicks": 60, "stretch_met": true}, "item": "jitter-ff_hot", "kind": "jitter", "label": "ff, 1.71 V, 110 \u00b0C, bcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 9.59}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ss_cold.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss_cold/out"], "commit": "c1fc536", "corner": "ss", "cpu_minutes": 15.7, "exits": [0], "extra": {"config": "benches/crossings/ss_cold.toml", "kicks": 60}, "figures": {"band": 2, "jitter_ps": 3.0329, "kicks": 60, "stretch_met": true}, "item": "jitter-ss_cold", "kind": "jitter", "label": "ss, 1.71 V, -40 \u00b0C, wcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 11.31}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_bcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_bcs/out"], "commit": "c1fc536", "corner": "tt", "cpu_minutes": 13.08, "exits": [0], "extra": {"config": "benches/crossings/tt_bcs.toml", "kicks": 60}, "figures": {"band": 5, "jitter_ps": 2.643, "kicks": 60, "stretch_met": true}, "item": "jitter-tt_bcs", "kind": "jitter", "label": "tt, 1.8 V, 27 \u00b0C, bcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 10.04}
-{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_wcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_wcs/out"], "commit": "c1fc536", "corner": "tt", "cpu_minutes": 14.32, "exits": [0], "extra": {"config": "benches/crossings/tt_wcs.toml", "kicks": 60}, "figures": {"band": 2, "jitter_ps": 2.9722, "kicks": 60, "stretch_met": true}, "item": "jitter-tt_wcs", "kind": "jitter", "label": "tt, 1.8 V, 27 \u00b0C, wcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 11.24}
-{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run"], "commit": "8da329e", "corner": "tt", "cpu_minutes": 61.53, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.7, -91.0, -128.7, -74.8, -40.6, -22.1, -11.9, -6.4], "last_ps": -6.0, "lock_error_ps": 19.61, "power_mw": 21.405, "settled_cycle": 37}, "item": "loop-tt-2800", "kind": "loop", "label": "tt, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 63.43}
-{"commands": [".venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run"], "commit": "8da329e", "corner": "ss", "cpu_minutes": 115.23, "exits": [0], "extra": {"cycles": 140, "rate": 2800}, "figures": {"cycles": 141, "every_tenth_ps": [973.8, -107.6, -116.3, -69.6, -50.9, -36.3, -25.9, -18.5, -13.2, -9.4, -6.7, -5.0, -3.6, -2.5, -1.8], "last_ps": -1.7, "lock_error_ps": 3.35, "power_mw": 18.72, "settled_cycle": 41}, "item": "loop-ss-2800", "kind": "loop", "label": "ss, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 115.43}
-{"commands": [".venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run"], "commit": "8da329e", "corner": "ff", "cpu_minutes": 75.62, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.8, -95.1, -156.1, -60.7, -7.3, 8.5, 11.0, 10.8], "last_ps": 10.7, "lock_error_ps": 11.01, "power_mw": 26.056, "settled_cycle": 32}, "item": "loop-ff-2800", "kind": "loop", "label": "ff, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 77.66}
-{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run"], "commit": "8da329e", "corner": "tt", "cpu_minutes": 42.86, "exits": [0], "extra": {"cycles": 70, "rate": 2000}, "figures": {"cycles": 70, "every_tenth_ps": [973.4, -55.4, -131.6, -77.6, -37.6, -15.5, -3.6, 2.8], "last_ps": 2.8, "lock_error_ps": 14.07, "power_mw": 21.918, "settled_cycle": 37}, "item": "loop-tt-2000", "kind": "loop", "label": "tt, 2.0 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 44.58}
-{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run"], "commit": "8da329e", "corner": "tt", "cpu_minutes": 52.55, "exits": [0], "extra": {"cycles": 70, "rate": 2400}, "figures": {"cycles": 70, "every_tenth_ps": [973.2, -85.7, -129.1, -74.7, -39.8, -20.7, -10.3, -4.7], "last_ps": -4.7, "lock_error_ps": 19.25, "power_mw": 21.527, "settled_cycle": 37}, "item": "loop-tt-2400", "kind": "loop", "label": "tt, 2.4 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 54.43}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt/out"], "commit": "9a76313", "corner": "tt", "cpu_minutes": 9.46, "exits": [0], "extra": {"config": "signoff/tekquad.toml", "kicks": 60}, "figures": {"band": 3, "jitter_ps": 4.372, "kicks": 60, "stretch_met": true}, "item": "jitter-tt", "kind": "jitter", "label": "tt", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 8.15}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss/out"], "commit": "9a76313", "corner": "ss", "cpu_minutes": 10.81, "exits": [0], "extra": {"config": "signoff/tekquad.toml", "kicks": 60}, "figures": {"band": 0, "jitter_ps": 5.0109, "kicks": 60, "stretch_met": false}, "item": "jitter-ss", "kind": "jitter", "label": "ss", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 9.28}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=signoff/tekquad.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff/out"], "commit": "9a76313", "corner": "ff", "cpu_minutes": 14.06, "exits": [0], "extra": {"config": "signoff/tekquad.toml", "kicks": 60}, "figures": {"band": 7, "jitter_ps": 3.5048, "kicks": 60, "stretch_met": true}, "item": "jitter-ff", "kind": "jitter", "label": "ff", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 11.04}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ff_hot.toml -D kicks=60 --corner ff --out build/sweep/jitter-ff_hot/out"], "commit": "9a76313", "corner": "ff", "cpu_minutes": 11.55, "exits": [0], "extra": {"config": "benches/crossings/ff_hot.toml", "kicks": 60}, "figures": {"band": 4, "jitter_ps": 4.8278, "kicks": 60, "stretch_met": true}, "item": "jitter-ff_hot", "kind": "jitter", "label": "ff, 1.71 V, 110 \u00b0C, bcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 9.32}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/ss_cold.toml -D kicks=60 --corner ss --out build/sweep/jitter-ss_cold/out"], "commit": "9a76313", "corner": "ss", "cpu_minutes": 11.25, "exits": [0], "extra": {"config": "benches/crossings/ss_cold.toml", "kicks": 60}, "figures": {"band": 2, "jitter_ps": 4.103, "kicks": 60, "stretch_met": true}, "item": "jitter-ss_cold", "kind": "jitter", "label": "ss, 1.71 V, -40 \u00b0C, wcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 8.98}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_bcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_bcs/out"], "commit": "9a76313", "corner": "tt", "cpu_minutes": 10.22, "exits": [0], "extra": {"config": "benches/crossings/tt_bcs.toml", "kicks": 60}, "figures": {"band": 5, "jitter_ps": 3.8907, "kicks": 60, "stretch_met": true}, "item": "jitter-tt_bcs", "kind": "jitter", "label": "tt, 1.8 V, 27 \u00b0C, bcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 8.29}
+{"commands": ["signoff sim benches/jitter_kicks.toml jitter -D config=benches/crossings/tt_wcs.toml -D kicks=60 --corner tt --out build/sweep/jitter-tt_wcs/out"], "commit": "9a76313", "corner": "tt", "cpu_minutes": 8.96, "exits": [0], "extra": {"config": "benches/crossings/tt_wcs.toml", "kicks": 60}, "figures": {"band": 2, "jitter_ps": 4.3607, "kicks": 60, "stretch_met": true}, "item": "jitter-tt_wcs", "kind": "jitter", "label": "tt, 1.8 V, 27 \u00b0C, wcs passives", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise", "status": "pass", "wall_minutes": 7.72}
+{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2800/run"], "commit": "9a76313", "corner": "tt", "cpu_minutes": 47.06, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.6, -52.5, -124.1, -79.4, -43.7, -23.3, -12.0, -5.9], "last_ps": -5.5, "lock_error_ps": 20.47, "power_mw": 21.514, "settled_cycle": 38}, "item": "loop-tt-2800", "kind": "loop", "label": "tt, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 47.06}
+{"commands": [".venv/bin/python benches/loop.py --corner ss --rate 2800 --run whole --cycles 140 --run-dir build/sweep/loop-ss-2800/run"], "commit": "9a76313", "corner": "ss", "cpu_minutes": 90.81, "exits": [0], "extra": {"cycles": 140, "rate": 2800}, "figures": {"cycles": 141, "every_tenth_ps": [973.9, -51.4, -110.1, -80.4, -57.1, -40.7, -29.1, -20.7, -14.8, -10.6, -7.6, -5.6, -4.1, -3.0, -2.2], "last_ps": -2.1, "lock_error_ps": 3.85, "power_mw": 18.837, "settled_cycle": 44}, "item": "loop-ss-2800", "kind": "loop", "label": "ss, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 90.82}
+{"commands": [".venv/bin/python benches/loop.py --corner ff --rate 2800 --run whole --cycles 70 --run-dir build/sweep/loop-ff-2800/run"], "commit": "9a76313", "corner": "ff", "cpu_minutes": 58.9, "exits": [0], "extra": {"cycles": 70, "rate": 2800}, "figures": {"cycles": 71, "every_tenth_ps": [973.7, -70.2, -158.9, -71.0, -12.0, 8.2, 11.9, 11.7], "last_ps": 11.5, "lock_error_ps": 11.94, "power_mw": 26.205, "settled_cycle": 33}, "item": "loop-ff-2800", "kind": "loop", "label": "ff, 2.8 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 58.9}
+{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2000 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2000/run"], "commit": "9a76313", "corner": "tt", "cpu_minutes": 34.48, "exits": [0], "extra": {"cycles": 70, "rate": 2000}, "figures": {"cycles": 70, "every_tenth_ps": [973.3, -16.2, -126.7, -86.0, -44.1, -18.5, -4.6, 2.7], "last_ps": 2.7, "lock_error_ps": 16.85, "power_mw": 22.049, "settled_cycle": 39}, "item": "loop-tt-2000", "kind": "loop", "label": "tt, 2.0 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 34.48}
+{"commands": [".venv/bin/python benches/loop.py --corner tt --rate 2400 --run whole --cycles 70 --run-dir build/sweep/loop-tt-2400/run"], "commit": "9a76313", "corner": "tt", "cpu_minutes": 40.79, "exits": [0], "extra": {"cycles": 70, "rate": 2400}, "figures": {"cycles": 70, "every_tenth_ps": [973.5, -44.9, -123.7, -79.6, -43.1, -21.9, -10.3, -4.1], "last_ps": -4.1, "lock_error_ps": 20.31, "power_mw": 21.641, "settled_cycle": 38}, "item": "loop-tt-2400", "kind": "loop", "label": "tt, 2.4 GHz", "netlist_hash": "33476de459", "reasons": [], "ring": "extracted ring", "source": "extracted ring, every other block a schematic, all on transistors (whole loop)", "status": "pass", "wall_minutes": 40.79}
 -->
