@@ -164,7 +164,7 @@ and where it came from.
        whole loop.
      - Rows lock_typical, lock_every_corner, lock_count, lock_correction and
        model_agreement at tt, ss and ff (loop bench); `make loop` at ss.
-     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again. `make sweep` now runs the whole loop at tt, ss and ff at 2.8 GHz (140 cycles at ss) and at tt at 2.0 and 2.4 GHz, and records the cycle from which the error stays under 50 ps. On commit 1ae7dfd, whose lock detector still sat on UP and DN (DR55), it read 19.00, 35.10 and 22.89 ps at tt at 2.8, 2.0 and 2.4 GHz and 1.22 ps at ff, and the ss run was stopped at cycle 90 of 140 at -46.6 ps; it was not run again on the current circuit (Long sweeps).
+     - Both runs ran at tt, ss and ff in the sign-off run of commit 8500805 in a clean clone (schematic). Settling run: 2.3, 33.1 and 5.7 ps over the last 20 of 100 cycles. Ten transistor cycles: count error 0 at every corner, 120, 152 and 119 % of the step removed, 17.9 mW at tt. The model agrees within 7.9, 9.3 and 10.1 % at tt, ss and ff. The stand-in's fdiv edge is now fitted to the divider bench's; with the earlier fixed 55 ps edge the settling run read 16.9, 41.8 and 8.7 ps (sign-off run of commit 453472d). `make loop CORNER=ss`, by hand on an earlier design state (before the preset's settled timing and the thermal nodeset): 32.8 ps over the last 20 of 80 cycles, 75 CPU-minutes; not run again. `make sweep` now runs the whole loop at tt, ss and ff at 2.8 GHz (140 cycles at ss) and at tt at 2.0 and 2.4 GHz, and records the cycle from which the error stays under 50 ps. On commit 1ae7dfd, whose lock detector still sat on UP and DN (DR55), it read 19.00, 35.10 and 22.89 ps at tt at 2.8, 2.0 and 2.4 GHz and 1.22 ps at ff, and the ss run was stopped at cycle 90 of 140 at -46.6 ps. On commit 9a76313 it read 20.47, 16.85 and 20.31 ps at tt at 2.8, 2.0 and 2.4 GHz, 11.94 ps at ff and 3.85 ps at ss over the last 20 of 140 cycles, under 50 ps from cycle 44 there (Long sweeps).
    * - DR11
      - The oscillator bench fed vtoi from an ideal 20 µA and vswing and
        loaded stages 2 and 4 with 20 fF, so the range rows and the loop's
@@ -697,8 +697,9 @@ and where it came from.
        datasheet, Lock detector) the skew is 4.76, 5.67, 8.86 and 5.91 ps
        at tt with wcs, tt with bcs, ss at -40 °C and ff at 110 °C. The
        8.86 ps at ss and -40 °C is over the row's 6 ps, which holds only at
-       tt, ss and ff. It was not traced, and the pump bench was not run at
-       that crossing with lockdet attached.
+       tt, ss and ff. It was not traced. The pump bench ran at the four
+       crossings with lockdet attached (datasheet, Crossings of the corner
+       ranges), but not again with C2 at 1.25 pF.
    * - DR56
      - inwin changes 0.19 to 0.38 ns after the falling ref edge, but the
        logic's constraints gave it the register bus's 2.0 ns after the rising
@@ -724,7 +725,11 @@ and where it came from.
        (failure notes, by hand) and the model bench at ss on commit
        fd144d5 (3.2045 and 5.4162 MHz, 67.27°) agree. The spur at ss rose
        from -67.9 to -63.72 dBc with 323 µV of ripple (pump bench by hand,
-       same commit).
+       same commit). The clean-clone CI run of commit 3f8682e reads
+       bandwidth_low 3.249, 3.204 and 3.315 MHz, bandwidth_high 4.739,
+       5.387 and 4.910 MHz, phase_margin 71.1, 67.4 and 66.7°,
+       filter_margin 72.7, 71.3 and 67.2° at tt, ss and ff, and ref_spur
+       -63.09 dBc at ss.
    * - DR58
      - The bias block's noise went straight into the ring through vtoi:
        the mirrors from ibias set vtune's offset current, the common-gate
@@ -746,4 +751,7 @@ and where it came from.
        9a76313 (60 kicks) read 4.37, 5.01 and 3.50 ps at tt, ss and ff and
        3.89 to 4.83 ps at the four crossings, estimates from simulated
        sensitivities and device noise, so the stretch goal is still missed
-       at ss by 0.01 ps and stands on signoff/pending.
+       at ss by 0.01 ps and stands on signoff/pending. The clean-clone CI
+       run of commit 3f8682e (20 kicks) reads 4.30, 4.96 and 3.45 ps, the
+       bias block's share through vtoi 8.1, 7.9 and 2.8 %, and vtoi_margin
+       69.5, 72.3 and 60.1°.

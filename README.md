@@ -29,7 +29,7 @@ are schematics with estimated wire loads. Model figures come from the loop
 model fitted to those blocks at the three corners of the limits file. The
 table is sign-off's own, from CI's command (`bash .ci/run`, which runs
 `signoff run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`)
-in a clean clone of commit a241c2f on an otherwise idle machine; the worst
+in a clean clone of commit 3f8682e on an otherwise idle machine; the worst
 corner is given. Jitter is an estimate from simulated sensitivities and
 device noise, with the reference taken as a 100 MHz source with a
 -150 dBc/Hz floor.
@@ -42,23 +42,23 @@ device noise, with the reference taken as a 100 MHz source with a
 | Ring cell DC gain | at least 1.41 | 4.125 | ss, 110 °C | schematic, ringcell deck |
 | Ring cell tail margin | at least 0 mV | 438.8 mV | ss, -40 °C | schematic, ringcell deck |
 | Quadrature, ring core alone | at most 1° | 0.023° | tt | extracted ring, ringosc bench |
-| vtoi's least loop margin (the project's own row) | at least 45° | 60.2° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
-| Phase margin at the trim's aimed loop gain, no loop delay (the project's own row) | at least 55° | 64.6° | ss | model, the filter bench's fits of bias, pump, filter and vtoi |
-| Bandwidth after trim, least over N | at least 3 MHz | 3.099 MHz | ss | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.825 MHz | ss | model, worst trim combination |
-| Phase margin after trim | at least 55° | 60.9° | ss | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.65 µs | ss | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 6.17 ps | ss | model, ring impulse sensitivity and .noise |
-| Jitter, stretch (estimate) | under 5 ps rms | 6.17 ps, missed | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -67.9 dBc | ss | extracted ring's gain, pump bench with lockdet |
-| I/Q phase error, 30 samples | under 5° | 2.613° | tt, sample 10 | extracted ring, iq bench |
+| vtoi's least loop margin (the project's own row) | at least 45° | 60.1° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
+| Phase margin at the trim's aimed loop gain, no loop delay (the project's own row) | at least 55° | 67.2° | ff | model, the filter bench's fits of bias, pump, filter and vtoi |
+| Bandwidth after trim, least over N | at least 3 MHz | 3.204 MHz | ss | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.387 MHz | ss | model, worst trim combination |
+| Phase margin after trim | at least 55° | 66.7° | ff | model, worst trim combination |
+| Lock from enable, with search and trim | at most 15 µs | 10.66 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 4.96 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 4.96 ps (5.01 ps with 60 kicks in `make sweep`) | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -63.1 dBc | ss | extracted ring's gain, pump bench with lockdet |
+| I/Q phase error, 30 samples | under 5° | 3.479° | tt, sample 29 | extracted ring, iq bench |
 | Duty cycle | 48 to 52 % | 50.005 % | ss | extracted ring, buffer bench |
-| Duty cycle, 30 samples | 48 to 52 % | 51.07 % | tt, sample 10 | extracted ring, buffer bench |
-| Lock on transistors, typical | at most 50 ps | 2.67 ps | tt | extracted ring, settling run |
-| Lock on transistors, every corner | at most 50 ps | 15.18 ps | ss | extracted ring, settling run |
+| Duty cycle, 30 samples | 48 to 52 % | 48.84 % | tt, sample 23 | extracted ring, buffer bench |
+| Lock on transistors, typical | at most 50 ps | 1.79 ps | tt | extracted ring, settling run |
+| Lock on transistors, every corner | at most 50 ps | 16.20 ps | ss | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 96.4 % | ff | extracted ring, ten transistor cycles |
-| Model against transistors | at most 20 % | 8.00 % | tt | model and both loop runs |
+| Ten transistor cycles, step removed | at least 0 % | 95.5 % | ff | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 9.68 % | ss | model and both loop runs |
 | Power | at most 30 mW | 21.5 mW | tt | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  | pll_ctrl in Icarus under cocotb |
 | Outputs unknown after reset | 0 | 0 |  | pll_ctrl in Icarus, reset test |
@@ -71,19 +71,20 @@ device noise, with the reference taken as a 100 MHz source with a
 | PFD skew with lockdet (the project's own row) | at most 6 ps | 5.22 ps | tt | schematic, lock detector bench |
 
 Every limited row was met at every corner in that run (spec, 33 of 33).
-The jitter estimate misses the stretch goal of 5 ps at ss (6.17 ps), which
-gates nothing and stands on signoff/pending. It rose from 3.00 ps once the
-ring's frequency sensitivities were measured with vtune and vtail held, so
-that vtoi's own noise now makes about 55 % of the variance (design review
-DR52). The reference spur moved from -72.3 to -67.9 dBc, because vtoi's
-faster vtune loop passes more of the 100 MHz ripple (DR51). The lock
+The jitter estimate meets the stretch goal of 5 ps with sign-off's 20
+kicks, but `make sweep` reads 5.01 ps at ss with 60 kicks, so the stretch
+goal, which gates nothing, stays on signoff/pending. It was 6.17 ps before
+the loop filter's C2 was halved to 1.25 pF and vtoi's gate filters kept the
+bias block's noise out of the ring (design review DR57 and DR58). The
+smaller C2 also brought both bandwidth ends more than 5 % inside their
+limits and moved the reference spur from -67.9 to -63.1 dBc. The lock
 detector's window is 137 to 144 ps at tt, 195 to 205 ps at ss and 95 to
 102 ps at ff (datasheet, lock detector). The faults check caught all four
-planted faults (50 s), and `signoff run signoff/tekquad.toml` ended
+planted faults (64 s), and `signoff run signoff/tekquad.toml` ended
 `SIGNOFF PASS`. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`:
 DRC clean, LVS matched, the quadrature row met and the layout fault caught.
-The whole CI run took 31.8 minutes and 169 CPU-minutes on 8 cores (1908 s
-of wall time, 10055 s user and 77 s system time by `/usr/bin/time` around
+The whole CI run took 30.1 minutes and 159 CPU-minutes on 8 cores (1806 s
+of wall time, 9476 s user and 74 s system time by `/usr/bin/time` around
 `.ci/run`), under the 200 CPU-minutes that a CI run must stay under and
 about the aim of 30 minutes (datasheet, CPU time).
 
@@ -104,7 +105,7 @@ does, and its first line names the ring it runs. The bare schematic of the
 drawn ring carries no wire load, so it answers a different circuit.
 
 The plots are made by doc/plots.py from the same sign-off run (commit
-fd401d0), and the
+3f8682e), and the
 layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)

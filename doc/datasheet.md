@@ -65,7 +65,7 @@ low or follow them with a rate write.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit a241c2f in a clean
+Every figure below comes from the sign-off run of commit 3f8682e in a clean
 clone (`bash .ci/run`, which runs `signoff run signoff/tekquad.toml` and
 `signoff run signoff/ring_core.toml`) on an otherwise idle machine. Measured
 figures come from the extracted ring with the other blocks' schematics,
@@ -82,21 +82,21 @@ routed pll_ctrl with the flow's own RC extraction.
 | Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.18 | 6.05 / 4.12 | 6.30 / 4.24 | schematic, ringcell deck |
 | Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
 | Quadrature, ring core alone (°) | at most 1 | 0.023 | 0.012 | 0.011 | extracted ring, ringosc bench |
-| vtoi's least loop margin (°), the project's own row | at least 45 | 69.5 | 72.3 | 60.2 | schematic of bias and vtoi, extracted ring, vtoi bench |
-| Phase margin at the trim's aimed loop gain, no loop delay (°), the project's own row | at least 55 | 68.0 | 64.6 | 65.1 | model, the filter bench's fits of bias, pump, filter and vtoi |
-| Bandwidth after trim, least over N (MHz) | at least 3 | 3.175 | 3.099 | 3.242 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 5.081 | 5.825 | 4.960 | model, worst trim combination |
-| Phase margin after trim, least over N (°) | at least 55 | 66.5 | 60.9 | 64.6 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.96 | 10.65 | 9.60 | model, with pll_ctrl in cocotb and lockdet's measured window |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 4.74 | 6.17 (stretch missed) | 3.69 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss |  | -67.9 |  | extracted ring's gain, pump bench with lockdet on the PFD |
-| I/Q phase error, worst of 30 samples (°) | under 5 | 2.613 |  |  | extracted ring, iq bench |
+| vtoi's least loop margin (°), the project's own row | at least 45 | 69.5 | 72.3 | 60.1 | schematic of bias and vtoi, extracted ring, vtoi bench |
+| Phase margin at the trim's aimed loop gain, no loop delay (°), the project's own row | at least 55 | 72.7 | 71.3 | 67.2 | model, the filter bench's fits of bias, pump, filter and vtoi |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.249 | 3.204 | 3.315 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 4.739 | 5.387 | 4.910 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 71.1 | 67.4 | 66.7 | model, worst trim combination |
+| Lock from enable (µs) | at most 15 | 9.96 | 10.66 | 9.77 | model, with pll_ctrl in cocotb and lockdet's measured window |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 4.30 | 4.96 | 3.45 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss |  | -63.1 |  | extracted ring's gain, pump bench with lockdet on the PFD |
+| I/Q phase error, worst of 30 samples (°) | under 5 | 3.479 |  |  | extracted ring, iq bench |
 | Duty cycle (%) | 48 to 52 | 49.999 | 50.005 | 49.996 | extracted ring, buffer bench |
-| Duty cycle, 30 samples (%) | 48 to 52 | 49.01 to 51.07 |  |  | extracted ring, buffer bench |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.67 | 15.18 | 6.47 | extracted ring, settling run |
+| Duty cycle, 30 samples (%) | 48 to 52 | 48.84 to 50.87 |  |  | extracted ring, buffer bench |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 1.79 | 16.20 | 6.93 | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 112.8 | 110.5 | 96.4 | extracted ring, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 8.00 | 7.24 | 4.34 | model and both loop runs |
+| Ten transistor cycles, step removed (%) | at least 0 | 106.2 | 106.6 | 95.5 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 6.49 | 9.68 | 6.07 | model and both loop runs |
 | Power (mW) | at most 30, at tt | 21.5 | 18.8 | 26.2 | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  |  | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
 | Outputs unknown after reset | 0 | 0 |  |  | pll_ctrl in Icarus, the reset test in the logic bench |
@@ -115,19 +115,27 @@ measured starting error gives, so a loop that also pulls in that drift reads
 over 100 %. The flow rows sit at tt in the limits file because the flow
 sets its own slow and fast corners.
 
-Every limited row was met at every corner (spec, 33 of 33, 1700 s). The
-jitter estimate misses the stretch goal of 5 ps at ss, which gates nothing
-(Jitter). The faults check caught all four planted faults in 50 s, and both
-`signoff run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`
-ended `SIGNOFF PASS`. signoff/pending holds two rows of the project's own:
-the whole transistor loop of `make sweep` was not run again on the current
-vtoi (Long sweeps), and the jitter estimate's stretch goal is missed at ss.
+Every limited row was met at every corner (spec, 33 of 33, 1572 s), and the
+jitter estimate meets the stretch goal of 5 ps at every corner with
+sign-off's 20 kicks. With 60 kicks `make sweep` reads 5.011 ps at ss, so the
+stretch goal stays on signoff/pending (Long sweeps). The faults check caught
+all four planted faults in 64 s, and both `signoff run signoff/tekquad.toml`
+and `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`.
+signoff/pending holds two rows of the project's own: that stretch goal at
+ss, and vtune's response, which is not flat within 1 dB to ten times the
+crossover (vtoi's loops).
+
+vtoi's gate filters added devices that the fixed-seed mismatch run draws
+for, so every sample of the iq and buffer runs drew other mismatch than in
+the run of commit a241c2f. The worst I/Q error of the 30 samples moved from
+2.613° (sample 10) to 3.479° (sample 29) that way, and the duty cycle from
+49.01 to 51.07 % to 48.84 to 50.87 %.
 
 The filter bench fits the bias taps, pump, filter and vtoi at its corner
 with no band sweep, and gives the loop model's least phase margin over the
 pump codes at the loop gain that the trim aims for, with no loop delay. The
-filter fault (zero resistor's legs in parallel) takes it to 0.22, -0.10 and
-0.36° at tt, ss and ff (by hand on the patched copy), so that fault runs a
+filter fault (zero resistor's legs in parallel) took it to 0.22, -0.10 and
+0.36° at tt, ss and ff (by hand on the patched copy, with C2 at 2.5 pF), so that fault runs a
 bench of under half a CPU-minute in place of the model bench.
 
 ## Power by block
@@ -135,13 +143,13 @@ bench of under half a CPU-minute in place of the model bench.
 The loop bench feeds every block's supply pins through a 0 V meter of its
 own in both transistor decks, and prints each block's power beside the total
 (the meters must add up to the supplies within 1 %). The figures are the
-ten transistor cycles of the sign-off run of commit a241c2f, every block on
+ten transistor cycles of the sign-off run of commit 3f8682e, every block on
 transistors with the extracted ring, in lock at 2.8 GHz. vcforce is off
 after calibration.
 
 | Block | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
-| ring_core | 7.384 | 6.819 | 8.898 |
+| ring_core | 7.384 | 6.819 | 8.897 |
 | vtoi | 0.958 | 0.915 | 1.238 |
 | cmlbuf, each of four | 1.627 | 1.384 | 1.921 |
 | div2, first and second | 1.608, 1.610 | 1.363, 1.364 | 1.900, 1.902 |
@@ -162,31 +170,30 @@ pll_ctrl's power is not simulated; the flow does not report it.
 ## CPU time
 
 Each bench prints its own CPU time. The table gives them from the CI run of
-commit a241c2f on an otherwise idle 8-core machine, against the plan's
-budget, with the CI run of commit fd401d0 in brackets.
+commit 3f8682e on an otherwise idle 8-core machine, against the plan's
+budget, with the CI run of commit a241c2f in brackets.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 20.4 (25.8) | 22.1 (28.5) | 24.5 (32.4) | 25 a corner |
-| model (CPU-minutes) | 9.7 (11.1) | 12.0 (13.8) | 15.4 (14.6) | 6 a corner |
-| vco (CPU-minutes) | 6.9 (7.8) | 8.4 (9.2) | 10.1 (10.6) | 6 a corner |
-| filter (CPU-minutes) | 0.24 | 0.29 | 0.25 | |
-| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 59 (50) | 62 (58) | 74 (69) | |
-| pump (CPU-minutes) | | 2.1 (2.2) | | |
-| lockdet (CPU-minutes) | 1.10 (0.99) | 1.18 (1.04) | 1.17 (1.04) | |
-| iq, 30 samples (CPU-seconds, worst sample; all) | 22.5; 472 (26.2; 513) | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 23.8; 508 (25.6; 460) | | | 20 a sample |
-| logic bench and reset test (CPU-seconds) | 11.8 (11.7) | | | 3 minutes |
-| flow (CPU-seconds) | 420 (410) | | | 10 minutes |
+| loop (CPU-minutes) | 18.5 (20.4) | 19.7 (22.1) | 21.8 (24.5) | 25 a corner |
+| model (CPU-minutes) | 9.2 (9.7) | 10.8 (12.0) | 14.3 (15.4) | 6 a corner |
+| vco (CPU-minutes) | 7.1 (6.9) | 8.3 (8.4) | 9.5 (10.1) | 6 a corner |
+| filter (CPU-minutes) | 0.23 (0.24) | 0.29 (0.29) | 0.25 (0.25) | |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 64 (59) | 66 (62) | 78 (74) | |
+| pump (CPU-minutes) | | 2.2 (2.1) | | |
+| lockdet (CPU-minutes) | 1.06 (1.10) | 1.06 (1.18) | 1.10 (1.17) | |
+| iq, 30 samples (CPU-seconds, worst sample; all) | 21.7; 456 (22.5; 472) | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 20.6; 487 (23.8; 508) | | | 20 a sample |
+| logic bench and reset test (CPU-seconds) | 11.5 (11.8) | | | 3 minutes |
+| flow (CPU-seconds) | 390 (420) | | | 10 minutes |
 
-In that run pytest took 109 seconds (685 tests), the spec checks 1700
-seconds and the faults check 50 seconds of wall time, and the whole run
-31.8 minutes and 169 CPU-minutes (1908 s of wall time, 10055 s user and
-77 s system time by `/usr/bin/time` around `.ci/run`). That is under the
+In that run pytest took 118 seconds (685 tests), the spec checks 1572
+seconds and the faults check 64 seconds of wall time, and the whole run
+30.1 minutes and 159 CPU-minutes (1806 s of wall time, 9476 s user and
+74 s system time by `/usr/bin/time` around `.ci/run`). That is under the
 200 CPU-minutes that a CI run must stay under and about the aim of 30
-minutes. The run of commit fd401d0 took 61.9 minutes and 238 CPU-minutes.
-The oscillator bench, whose own code is the same in both runs, took 5 to
-11 % less this time, so part of the difference is the machine's speed.
+minutes. The run of commit a241c2f took 31.8 minutes and 169 CPU-minutes,
+and that of commit fd401d0 61.9 minutes and 238 CPU-minutes.
 
 Three changes took the cost back (design review DR54). The filter fault
 runs the filter bench in place of the model bench at three corners, which
@@ -258,32 +265,32 @@ bench makes the estimate at its corner in three parts:
    The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
    which is an assumption, not a measurement.
 
-Jitter estimate from the sign-off run of commit a241c2f (model fitted to
+Jitter estimate from the sign-off run of commit 3f8682e (model fitted to
 the extracted ring with two cells a stage and the block schematics), at
 2.8 GHz from 10 kHz to 50 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Integrated jitter, estimate (ps rms) | 4.74 | 6.17 | 3.69 |
-| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -101.8, -91.7, -101.7 | -96.5, -89.6, -99.4 | -108.2, -95.6, -103.6 |
+| Integrated jitter, estimate (ps rms) | 4.30 | 4.96 | 3.45 |
+| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -102.0, -92.3, -102.8 | -97.6, -91.1, -101.1 | -108.2, -96.0, -104.3 |
 
 Each source's share of the jitter variance, and the jitter it gives alone
 (ps rms), in the same run:
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| vtoi, through vtune and vtail | 55.4 %, 3.53 | 54.6 %, 4.56 | 57.9 %, 2.80 |
-| Bias block, through vtoi | 14.3 %, 1.79 | 23.3 %, 2.98 | 6.5 %, 0.94 |
-| Ring npn13G2 pairs | 8.9 %, 1.41 | 5.8 %, 1.48 | 12.6 %, 1.31 |
-| Ring tails | 8.0 %, 1.34 | 5.4 %, 1.43 | 9.0 %, 1.11 |
-| Ring rppd loads | 6.2 %, 1.18 | 4.8 %, 1.35 | 6.3 %, 0.92 |
-| Ring load PMOS | 5.1 %, 1.07 | 4.1 %, 1.26 | 5.9 %, 0.89 |
-| Ring band bank | 0.7 %, 0.40 | 0.2 %, 0.28 | 0.7 %, 0.31 |
-| Pump | 0.5 %, 0.33 | 0.6 %, 0.49 | 0.3 %, 0.21 |
-| Filter resistor | 0.3 %, 0.28 | 0.3 %, 0.33 | 0.3 %, 0.19 |
-| Buffer inputs on the ring | 0.3 %, 0.27 | 0.4 %, 0.39 | 0.2 %, 0.17 |
-| Bias block, through the pump | 0.2 %, 0.22 | 0.3 %, 0.32 | 0.1 %, 0.14 |
-| Reference, assumed -150 dBc/Hz floor | 0.1 %, 0.18 | 0.1 %, 0.19 | 0.3 %, 0.20 |
+| vtoi, through vtune and vtail | 58.6 %, 3.29 | 62.1 %, 3.91 | 58.7 %, 2.65 |
+| Bias block, through vtoi | 8.1 %, 1.22 | 7.9 %, 1.39 | 2.8 %, 0.58 |
+| Ring npn13G2 pairs | 9.7 %, 1.34 | 7.8 %, 1.39 | 13.5 %, 1.27 |
+| Ring tails | 8.7 %, 1.27 | 7.3 %, 1.34 | 9.7 %, 1.08 |
+| Ring rppd loads | 6.8 %, 1.12 | 6.5 %, 1.27 | 6.7 %, 0.90 |
+| Ring load PMOS | 5.5 %, 1.01 | 5.6 %, 1.17 | 6.3 %, 0.87 |
+| Ring band bank | 0.8 %, 0.38 | 0.3 %, 0.26 | 0.8 %, 0.30 |
+| Pump | 0.6 %, 0.34 | 1.0 %, 0.49 | 0.4 %, 0.22 |
+| Filter resistor | 0.4 %, 0.28 | 0.4 %, 0.33 | 0.3 %, 0.19 |
+| Buffer inputs on the ring | 0.3 %, 0.25 | 0.5 %, 0.36 | 0.2 %, 0.16 |
+| Bias block, through the pump | 0.2 %, 0.21 | 0.4 %, 0.32 | 0.2 %, 0.14 |
+| Reference, assumed -150 dBc/Hz floor | 0.2 %, 0.19 | 0.1 %, 0.18 | 0.3 %, 0.20 |
 | PFD, dividers and buffers | under 0.1 % | under 0.1 % | under 0.1 % |
 
 Until commit 51831db the ring run stepped vtune and vtail through a source
@@ -292,10 +299,16 @@ of each step, and it read df/dvtune and df/dvtail some five times too small
 (failure notes). The estimate then read 2.65, 2.99 and 2.43 ps (sign-off
 run of commit 6f3d646), with vtoi and the bias block through it at under
 13 % of the variance. With the sensitivities measured with vtune and vtail
-held, vtoi's own noise makes some 55 % of the variance at every corner and
-the bias block's through vtoi another 7 to 23 %, so a quieter vtoi is where
-a lower figure would come from. The stretch goal (5 ps) is missed at ss and
-stands on signoff/pending; the limit of 7 ps is met at every corner. The
+held, vtoi's own noise made some 55 % of the variance at every corner and
+the bias block's through vtoi another 7 to 23 %, and the estimate read
+4.74, 6.17 and 3.69 ps (CI run of commit a241c2f). Three RC filters in vtoi
+now keep the bias block's noise out (vtoi's loops, design review DR58), and
+the smaller C2 lowered the loop's peaking at ss (DR57). The bias block's
+share through vtoi is 2.8 to 8.1 %, and vtoi's own copy path and replica
+make 59 to 62 %, so a quieter V-to-I copy is where a lower figure would
+come from. The limit of 7 ps is met at every corner, and the stretch goal
+of 5 ps with sign-off's 20 kicks. With 60 kicks the estimate at ss reads
+5.011 ps (Long sweeps), so the stretch goal stays on signoff/pending. The
 ring's own device groups give the same jitter alone as before. The plot
 below and the others in this datasheet come from the same run (`make
 plots`).
@@ -358,7 +371,10 @@ differ; the spur keeps 40 dB of margin. In the CI run of commit a241c2f
 the pump bench reads +8.03 ps, 198.9 µV and -67.93 dBc. The ripple is the
 same, and the spur is 4.4 dB higher because the ring's gain through vtoi at
 100 MHz rose from 242 to 403 MHz/V with vtoi's faster vtune loop (design
-review DR51). The spur keeps 36 dB of margin.
+review DR51). The spur keeps 36 dB of margin. In the CI run of commit
+3f8682e, with C2 at 1.25 pF (design review DR57), the pump bench reads
++8.93 ps, 322.8 µV and -63.09 dBc at a gain through vtoi of 434 MHz/V at
+100 MHz. The spur keeps 31 dB of margin.
 
 The offset and the ripple follow the vctrl at which the loop locks, through
 the switching charge of the pump's PMOS steering pair, whose source follows
@@ -475,28 +491,28 @@ cycles in the ten cycles), and no gmin or source stepping failure in its
 log.
 
 Figures of the loop bench at 2.8 GHz in the sign-off run of commit
-a241c2f (extracted ring, the other blocks' schematics):
+3f8682e (extracted ring, the other blocks' schematics):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 3, 13, 0.7250 | 0, 15, 0.9323 | 7, 13, 0.8509 |
-| Settled ring against the parabola at the first preset, over 28 periods from 21.0 ns (%) | -0.126 | -0.227 | +0.053 |
+| Band, pump code, preset vctrl (V) | 3, 13, 0.7250 | 0, 15, 0.9322 | 7, 13, 0.8508 |
+| Settled ring against the parabola at the first preset, over 28 periods from 21.0 ns (%) | -0.129 | -0.226 | +0.053 |
 | Fitted pump current at that code (µA) | 215.7 | 175.9 | 313.4 |
-| Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 |
-| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 106.3, 541 | 39.6, 744 | 551.2, 398 |
+| Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 1.36 | 4306, 82.7, 1.49 | 2048, 67.6, 1.24 |
+| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 109.1, 541 | 40.5, 744 | 696.7, 398 |
 | fdiv rise, 20 to 80 % (ps) | 27.3 | 37.9 | 19.9 |
-| Pump charge at zero phase error, open run (fC a cycle) | -0.28 | +0.01 | -2.95 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 973.3, -78.4, -127.7, -77.1, -42.1, -22.5, -12.9, -6.9, -2.9, -1.0, -0.1 | 974.3, -66.5, -116.8, -76.6, -54.0, -38.1, -28.7, -21.2, -15.7, -11.4, -8.0 | 972.4, -102.3, -157.4, -65.9, -11.7, 4.8, 7.0, 6.7, 6.5, 6.4, 6.4 |
-| Model against the settling run (% of the step) | 3.36 | 6.58 | 4.34 |
-| Ring's start error at the pre-roll (mV of vctrl) | -0.06 | +0.06 | +0.04 |
-| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, +0.2 | 1, -1.3 | 1, -1.4 |
-| Ten transistor cycles, error at each edge (ps) | 74.3, 65.1, 50.0, 35.5, 23.3, 13.8, 6.5, 1.1, -2.9, -5.6, -7.6 | 76.1, 73.8, 64.0, 51.0, 37.4, 24.7, 13.8, 5.0, -1.7, -6.5, -9.8 | 73.6, 60.3, 47.3, 36.5, 27.7, 20.4, 14.6, 10.0, 6.2, 3.5, 1.2 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.230 | +0.241 | +0.203 |
-| Model against the ten cycles (% of the step) | 8.00 | 7.24 | 1.75 |
-| Loop bench CPU time (minutes) | 20.4 | 22.1 | 24.5 |
+| Pump charge at zero phase error, open run (fC a cycle) | -0.49 | +0.08 | -3.00 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 973.4, -53.7, -122.7, -77.1, -42.7, -22.4, -12.4, -5.9, -2.0, -0.2, 0.7 | 974.3, -29.7, -106.4, -80.9, -57.8, -41.0, -30.3, -22.5, -16.7, -12.3, -8.9 | 971.9, -84.5, -158.1, -72.1, -13.7, 4.8, 7.7, 7.3, 6.9, 6.8, 6.8 |
+| Model against the settling run (% of the step) | 5.72 | 8.51 | 6.07 |
+| Ring's start error at the pre-roll (mV of vctrl) | +0.02 | +0.03 | -0.01 |
+| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, -2.1 | 1, -0.7 | 1, +0.0 |
+| Ten transistor cycles, error at each edge (ps) | 74.2, 61.1, 44.9, 31.7, 21.6, 13.7, 7.7, 3.0, -0.6, -3.2, -5.2 | 76.0, 72.5, 60.1, 45.8, 32.3, 21.1, 12.0, 5.2, 0.3, -3.3, -5.8 | 73.6, 58.2, 46.4, 36.9, 28.8, 22.2, 16.7, 12.2, 8.6, 5.7, 3.5 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.223 | +0.230 | +0.197 |
+| Model against the ten cycles (% of the step) | 6.49 | 9.68 | 1.73 |
+| Loop bench CPU time (minutes) | 18.5 | 19.7 | 21.8 |
 
 The stand-in's single pole is the one with vtoi's measured lag at 3.3 MHz.
-With vtoi's whole-load replica that lag is small (0.34° at ff), so the pole
+With vtoi's whole-load replica that lag is small (0.27° at ff), so the pole
 sits far above the loop and hardly matters there.
 
 The loop bench at 2.0 and 2.4 GHz (`make loop-two`, by hand, commit 0939197,
@@ -571,31 +587,36 @@ gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
 trim and the two ends of the worst trim combination, from the sign-off run of
-commit a241c2f (model fitted to the extracted ring and the block schematics):
+commit 3f8682e (model fitted to the extracted ring and the block schematics):
 
 | Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
-| tt, 20 | 8, 13 | 651 | 3.28 | 4.83 | 66.5 | 9.69 |
-| tt, 24 | 5, 13 | 818 | 3.18 to 3.42 | 4.67 to 5.08 | 66.5 | 9.81 |
-| tt, 28 | 3, 12 | 954 | 3.17 to 3.42 | 4.66 to 5.08 | 66.5 | 9.96 |
-| ss, 20 | 4, 13 | 674 | 3.10 to 3.34 | 5.29 to 5.82 | 60.9 | 10.08 |
-| ss, 24 | 2, 13 | 772 | 3.19 | 5.50 | 61.5 | 9.40 |
-| ss, 28 | 0, 14 | 820 | 3.14 to 3.34 | 5.37 to 5.83 | 60.9 | 10.65 |
-| ff, 20 | 12, 12 | 677 | 3.27 to 3.52 | 4.62 to 4.96 | 64.7 | 9.32 |
-| ff, 24 | 9, 13 | 800 | 3.47 | 4.89 | 65.4 | 9.60 |
-| ff, 28 | 7, 13 | 938 | 3.24 to 3.48 | 4.58 to 4.92 | 64.6 | 9.59 |
+| tt, 20 | 8, 13 | 651 | 3.36 | 4.52 | 71.3 | 9.68 |
+| tt, 24 | 5, 13 | 818 | 3.25 to 3.51 | 4.38 to 4.74 | 71.1 | 9.81 |
+| tt, 28 | 3, 12 | 954 | 3.25 to 3.51 | 4.37 to 4.74 | 71.1 | 9.96 |
+| ss, 20 | 4, 13 | 674 | 3.20 to 3.46 | 4.87 to 5.38 | 67.5 | 10.08 |
+| ss, 24 | 2, 13 | 772 | 3.31 | 5.07 | 67.8 | 9.41 |
+| ss, 28 | 0, 14 | 820 | 3.25 to 3.46 | 4.95 to 5.39 | 67.4 | 10.66 |
+| ff, 20 | 12, 12 | 677 | 3.35 to 3.60 | 4.58 to 4.91 | 66.9 | 9.77 |
+| ff, 24 | 9, 13 | 800 | 3.55 | 4.85 | 67.6 | 9.61 |
+| ff, 28 | 7, 13 | 938 | 3.32 to 3.57 | 4.54 to 4.87 | 66.7 | 9.44 |
 
-The -3 dB frequency is 1.41 to 1.74 times the crossover, highest at ss,
+The -3 dB frequency is 1.35 to 1.56 times the crossover, highest at ss,
 where vtune lags most at the crossover and vtail, which carries 17 % of the
-gain there, lags more. The model settles within 50 ps of a 1 ns step in 0.34
-to 0.45 µs. The phase margin in the table is the least over the three trims
+gain there, lags more. With C2 at 2.5 pF it was up to 1.74 times, because
+the third pole sat at 12.9 MHz at ss, where rsil is at the top of its
+spread (design review DR57). The model settles within 50 ps of a 1 ns step
+in 0.34 to 0.45 µs. The phase margin in the table is the least over the three trims
 of that rate. At ss, 2.8 GHz falls in band 0, the fastest, near 0.92 V. The
 trim constant is 820 (logic description, trim), unchanged. The greatest
--3 dB frequency at ss, 5.83 MHz, is 2.9 % inside its limit and the least
-crossover there, 3.10 MHz at N = 20, 3.3 % inside. Both are short of the
+-3 dB frequency, 5.39 MHz at ss, is 10.2 % inside its limit and the least
+crossover, 3.20 MHz at ss and N = 20, 6.8 % inside, so both ends hold the
 5 % aimed at (design review DR51). The least crossover is set by the pump
-code's step at N = 20 and moves by less than 0.03 MHz over every vtoi
-response tried (failure notes).
+code's step at N = 20. The model takes vtoi's response and the ring's
+sensitivities at the 2.8 GHz point for every N. Fitted again at each N's
+own band and lock point, by hand on commit 9a76313, they move the rows over
+N by under 0.4 %, and the single point leaves the greatest bandwidth on the
+high side (design review DR52).
 
 ## vtoi's loops
 
@@ -628,7 +649,8 @@ run of commit c2c4a1b gave the same least margins at tt, ss and ff, 60.83,
 65.54 and 57.47°, and that of commit 6f3d646, with two ring cells a stage
 and so twice the gate load on vtune and vtail, 69.2, 72.2 and 59.6°; the
 CI run of commit a241c2f, with vtoi's whole-load replica, 69.5, 72.3 and
-60.2°, which the table below does not yet give loop by loop):
+60.2°, and that of commit 3f8682e, with the gate filters, 69.5, 72.3 and
+60.1°, which the table below does not yet give loop by loop):
 
 | Loop | tt | ss | ff | ss, -40 °C | ff, 110 °C, 1.71 V |
 |---|---|---|---|---|---|
@@ -807,7 +829,7 @@ loop.
 | oscillator | least tuning of a band (%) | 25.5 | 25.0 | 26.2 | benches/vco.py, same run |
 | oscillator | band holding 2.8 GHz | 4 | 1 | 7 | benches/vco.py, same run |
 | bias | vlo, vmid, vhi taps (V) | 0.550, 0.801, 1.051 | 0.553, 0.804, 1.056 | 0.548, 0.798, 1.048 | model/fit.py, by hand |
-| lfilter | R (Ω), C1 (pF), C2 (pF), fitted | 3000, 75.2, 2.61 | 4306, 82.7, 2.86 | 2048, 67.6, 2.36 | model/fit.py, by hand |
+| lfilter | R (Ω), C1 (pF), C2 (pF), fitted | 3000, 75.2, 1.36 | 4306, 82.7, 1.49 | 2048, 67.6, 1.24 | model/fit.py, in the filter bench by hand on commit fd144d5 |
 | cpump | current at code 1 and 31 (µA), UP and DN mean | 16.7, 503.6 | 11.8, 350.6 | 24.2, 737.0 | model/fit.py, by hand |
 | cpump | net charge with ref and fdiv together, code 15 or 18 (fC a cycle) | -1.37 | -0.12 | -2.30 | benches/pump_lock.sp, by hand |
 | vtoi | pole fitted to vtune's response (MHz), peak of the response | 101.4, 1.92 | 52.5, 1.38 | 158.2, 2.07 | model/fit.py, by hand |
@@ -889,12 +911,11 @@ its layout has had neither the flow's DRC nor an LVS, because the flow's
 `make lvs` fails as installed. The mismatch rows take their 30 samples at tt
 under sign-off, and `make sweep` ran 200 samples at tt and 30 at ss; no
 mismatch run was made at ff or at the crossings, and no gradient across the
-ring was simulated. The model takes vtune's measured response as vtoi's and
-leaves vtail's out, because the ring's frequency sensitivities that would
-weight it are not consistent with the oscillator bench's gain (design review
-DR52). The whole transistor loop of `make sweep` ran on commit 1ae7dfd,
-whose lock detector still sat on UP and DN (design review DR55), and at ss
-it was stopped at cycle 90 of 140; it was not run again on the current
-circuit. The crossings of the corner ranges were run on the ring with one
-cell a stage, except the jitter estimate. The lock detector bench was not
-run at the crossings.
+ring was simulated. The mismatch runs of `make sweep` were made on commit
+2eb3e55, before vtoi's replica and gate filters and the smaller C2, and were
+not run again. The model takes vtoi's response and the ring's frequency
+sensitivities at the 2.8 GHz point for every N (design review DR52). The
+crossings of the corner ranges were run on the ring with one cell a stage,
+except the jitter estimate, the pump bench and the lock detector bench, and
+none of them was run again with the smaller C2 and vtoi's gate filters
+except the jitter estimate.
