@@ -606,9 +606,11 @@ and where it came from.
        the stretch goal is missed at ss (signoff/pending). The
        sensitivities and vtoi's responses are measured at the 2.8 GHz point
        only and are applied at N = 20 and 24 too, whose bands differ. By
-       hand on commit 9a76313, with both fitted again at each N's own band
-       and lock point and the rest of each corner's fit and codes kept
-       (the parameters of the jitter runs of `make sweep`), the least
+       hand, with both fitted again at each N's own band and lock point and
+       the rest of each corner's fit and codes kept (at tt and ff the
+       parameters of the jitter runs of `make sweep` on commit 9a76313, at
+       ss those of the model bench on commit 7d2df96, whose vtoi differs
+       only in the filters' resistor material), the least
        bandwidth of each N moves by at most 0.003 MHz and the greatest
        falls by up to 0.12 MHz (N = 20 at ss), while N = 28 reads the same.
        So the rows over N move by under 0.4 %, and the single point leaves

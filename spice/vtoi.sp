@@ -7,8 +7,8 @@ XMb ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; 0.79 V on the pin at 20 u
 XMbp pb ibf vss vss sg13_hv_nmos w=5u l=2u ; a quarter of XMb, 5 uA, enough to hold pb
 
 * mirror gate filter
-* The sources below copy ibias into vtune and vtail, so the bias block's noise above the loop's
-* bandwidth went straight into the ring. 100 kOhm and 4 pF put the corner near 400 kHz.
+* XMbp, XMs2, XMst and XMt3 copy ibias into vtune and vtail, so the bias block's noise above the
+* loop's bandwidth went straight into the ring. 100 kOhm and 4 pF put the corner near 400 kHz.
 XRbf ibias ibf vss rppd w=0.5u l=192u b=0 ; 100 kOhm, no DC current, as it feeds gates only
 XCbf ibf vss cap_cmim w=51.6u l=51.6u ; 4 pF
 XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25 uA

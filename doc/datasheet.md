@@ -614,7 +614,8 @@ crossover, 3.20 MHz at ss and N = 20, 6.8 % inside, so both ends hold the
 5 % aimed at (design review DR51). The least crossover is set by the pump
 code's step at N = 20. The model takes vtoi's response and the ring's
 sensitivities at the 2.8 GHz point for every N. Fitted again at each N's
-own band and lock point, by hand on commit 9a76313, they move the rows over
+own band and lock point, by hand (commit 9a76313 at tt and ff, 7d2df96 at
+ss), they move the rows over
 N by under 0.4 %, and the single point leaves the greatest bandwidth on the
 high side (design review DR52).
 
