@@ -756,4 +756,7 @@ and where it came from.
        at ss by 0.01 ps and stands on signoff/pending. The clean-clone CI
        run of commit 3f8682e (20 kicks) reads 4.30, 4.96 and 3.45 ps, the
        bias block's share through vtoi 8.1, 7.9 and 2.8 %, and vtoi_margin
-       69.5, 72.3 and 60.1°.
+       69.5, 72.3 and 60.1°. Not run: the filters' settling after enable.
+       Their 0.4 µs time constant leaves each node some 5 % of its step
+       short when the logic's first band count starts, and no run starts
+       vtoi from enable on transistors (failure notes).

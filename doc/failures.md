@@ -1318,6 +1318,14 @@ through vtoi 6.9 % of a smaller variance. With 400 kΩ in each filter the
 noise deck read 198.9 and 71.6 µV, so the larger resistor was not kept. It
 would also settle four times more slowly after enable.
 
+**Not run: the filters' settling after enable.** Each filter's time constant
+is 0.4 µs, and the logic gives the bias and the ring 1 µs (BIAS and RING)
+plus 16 settling cycles before its first band count, by which time each
+filter node is still some 5 % of its step short. No run starts vtoi and the
+ring from enable on transistors. The loop benches start from an operating
+point and the model's lock time takes vtoi as settled, so neither would
+show a first search count that the filters move.
+
 **rhigh in the filters failed an operating point.** The filters were first
 drawn with rhigh (100 kΩ in 36 µm). In `make sweep`'s jitter run at the
 ff, 1.71 V, 110 °C crossing with bcs passives, the divider deck of the model
