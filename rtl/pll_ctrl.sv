@@ -27,6 +27,7 @@ module pll_ctrl #(
 
     output logic       bias_en,
     output logic       ring_en,
+    output logic       filter_bypass,
     output logic       loop_en,
     output logic [3:0] band,
     output logic [4:0] icp,
@@ -443,6 +444,14 @@ module pll_ctrl #(
                     state <= IDLE;
             endcase
         end
+
+    // Filter bypass
+    // The bypass is registered from the next state rather than decoded from state, because a restart changes
+    // several state bits at once and a decode could pulse vtoi's filter switches.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) filter_bypass <= 1'b0;
+        else          filter_bypass <= enable && (state == IDLE || state == BIAS
+                                                  || (state == RING && timer != RING_CYCLES[9:0] - 10'd1));
 
     // Outputs by state
     always_comb begin

@@ -70,5 +70,6 @@ def test_bench_lists_every_case_once():
     names = logic.expected_cases()
     assert len(names) == len(set(names))
     for name in ("lock_tt_n20", "lock_ss_n24", "lock_ff_n28", "r1_band_zero_counted", "cal_fail_too_slow",
-                 "r2_slip_sets_lol", "dr8_rate_write", "dr7_count_error_low_up", "dr21_lock_low_in_calibration"):
+                 "r2_slip_sets_lol", "dr8_rate_write", "dr7_count_error_low_up", "dr21_lock_low_in_calibration",
+                 "dr59_filter_bypass"):
         assert name in names

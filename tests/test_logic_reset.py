@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import logic_reset  # noqa: E402
 
 LOG = """checked cycles: 620
-rdata 0 bias_en 1 ring_en 0 loop_en 0 band 0 icp 1 nsel 0 force 0 vsel 0 lock 0 lol 0 cal_fail 0
+rdata 0 bias_en 1 ring_en 0 filter_bypass 0 loop_en 0 band 0 icp 1 nsel 0 force 0 vsel 0 lock 0 lol 0 cal_fail 0
 unknown output ports: 2
 reset test complete
 """

@@ -148,8 +148,8 @@ def test_out_of_range():
 
 # count errors and step times
 
-def status(state, phase="COUNT", lock=0):
-    return {"state": state, "phase": phase, "lock": lock}
+def status(state, phase="COUNT", lock=0, bypass=0):
+    return {"state": state, "phase": phase, "lock": lock, "filter_bypass": bypass}
 
 
 @pytest.mark.parametrize("errors, low, high", [((2, -2), 2, 0), ((-2, 2), 0, 2)])
@@ -184,6 +184,21 @@ def test_free_spot_keeps_clear_of_pulses():
     assert sequence._free_spot([(500, 4000), (5000, 9800)]) is None
     spot = sequence._free_spot([(-6000, -2000), (1000, 5000), (8000, 12000)])
     assert spot >= 5000 + gap and spot + sequence.ADDED_WIDTH_PS + gap <= 8000
+
+
+def test_first_gate_cycles():
+    assert sequence.FIRST_GATE_CYCLES == 118
+
+
+def test_bypass_errors():
+    trace = [(0, status("IDLE", "SETTLE")), (1, status("BIAS", "SETTLE", bypass=1)),
+             (51, status("RING", "SETTLE", bypass=1)), (101, status("SEARCH", "SETTLE"))]
+    assert sequence.bypass_errors(trace) == []
+    late = trace[:3] + [(101, status("SEARCH", "SETTLE", bypass=1)), (102, status("SEARCH", "SETTLE"))]
+    assert sequence.bypass_errors(late) == [101]
+    missing = [(0, status("IDLE", "SETTLE")), (1, status("BIAS", "SETTLE")), (51, status("RING", "SETTLE", bypass=1)),
+               (800, status("LOCKED", lock=1, bypass=1))]
+    assert sequence.bypass_errors(missing) == [1, 800]
 
 
 def test_step_ends():

@@ -190,6 +190,8 @@ async def lock_run(bench, p, rate, case, scale=1.0, loop=None, expect_lock=True,
         case.check(s["lock"] and not s["lol"], f"lock not held for {HOLD_CYCLES} cycles")
     early = [c for c, t in bench.trace if t["lock"] and not t["loop_en"]]
     case.check(not early, f"lock high with loop_en low at cycle {early[:1]}")
+    wrong = sequence.bypass_errors(bench.trace)
+    case.check(not wrong, f"filter_bypass not high exactly in BIAS and RING at cycle {wrong[:1]}")
 
     # band choice, counts and pump code
     if s["cal_fail"]:
@@ -294,6 +296,8 @@ def make_cases():
         restart = bench.first(lambda s: s["state"] == "SEARCH", lol_cycle)
         case.check(restart is not None, "no restart at the band search after the loss of lock")
         case.check(all(t["bias_en"] for c, t in bench.trace if c >= shift), "bias dropped at the restart")
+        case.check(not any(t["filter_bypass"] for c, t in bench.trace if c >= shift),
+                   "filter_bypass high at the restart")
     cases.append(("r2_slip_sets_lol", slip))
 
     # output 4 % slow with vctrl at its limit from release
@@ -374,6 +378,88 @@ def make_cases():
         case.check(release is not None and lock is not None and lock > release + 30,
                    f"lock at cycle {lock}, release at {release}")
     cases.append(("dr21_lock_low_in_calibration", open_window))
+
+    # vtoi's filter bypass through start-up, a restart, enable low and a reset
+    async def filter_bypass(bench, case):
+        dut = bench.dut
+        p = load("tt")
+        await bench.reset()
+        case.check(int(dut.filter_bypass.value) == 0, "filter_bypass not low after reset")
+
+        # idle with enable low
+        for _ in range(10):
+            await FallingEdge(dut.clk)
+            case.check(int(dut.filter_bypass.value) == 0, "filter_bypass high in IDLE")
+
+        # start-up to lock, noting when the gate first opens
+        bench.start(AnalogLoop(p, seed=SEED), 28)
+        gate_cycle = None
+        while bench.cycle < RUN_LIMIT:
+            s = await bench.step()
+            if gate_cycle is None and int(dut.ctrl.gate.value):
+                gate_cycle = bench.cycle
+            if s["lock"] or s["cal_fail"]:
+                break
+        case.check(bench.status["lock"], "no lock after start-up")
+        bias_rise = bench.first(lambda s: s["bias_en"])
+        bypass_rise = bench.first(lambda s: s["filter_bypass"])
+        search = bench.first(lambda s: s["state"] == "SEARCH")
+        case.check(bias_rise is not None and bypass_rise == bias_rise,
+                   f"filter_bypass rose at cycle {bypass_rise}, bias_en at {bias_rise}")
+        ring = [c for c, t in bench.trace if t["state"] == "RING"]
+        case.check(bool(ring) and bench.first(lambda s: not s["filter_bypass"], ring[0]) == search,
+                   f"filter_bypass did not fall as SEARCH began at cycle {search}")
+        settling = [t for c, t in bench.trace if t["state"] == "SEARCH" and t["phase"] == "SETTLE"]
+        case.check(bool(settling) and not settling[0]["filter_bypass"], "filter_bypass high in the first settling")
+        wrong = sequence.bypass_errors(bench.trace)
+        case.check(not wrong, f"filter_bypass not high exactly in BIAS and RING at cycle {wrong[:1]}")
+        if bias_rise is not None and gate_cycle is not None:
+            case.facts["first_gate_cycles"] = gate_cycle - bias_rise
+            case.check(gate_cycle - bias_rise == sequence.FIRST_GATE_CYCLES,
+                       f"first gate {gate_cycle - bias_rise} cycles after bias_en, "
+                       f"expected {sequence.FIRST_GATE_CYCLES}")
+        else:
+            case.check(False, "bias_en or the first gate never rose")
+
+        # restart by a rate write
+        write = bench.cycle
+        bench.write(0x0, sequence.NSEL[20])
+        await bench.run_until(lambda s: s["lock"] and s["nsel"] == sequence.NSEL[20], write + RUN_LIMIT)
+        case.check(bench.first(lambda s: s["state"] == "SEARCH", write) is not None, "no restart after the rate write")
+        case.check(bench.status["lock"], "no lock after the rate write")
+        case.check(not any(t["filter_bypass"] for c, t in bench.trace if c >= write),
+                   "filter_bypass high after the rate write")
+
+        # enable low, then again in RING
+        dut.enable.value = 0
+        low = bench.cycle
+        await bench.run_until(lambda s: False, low + 20)
+        case.check(bench.status["state"] == "IDLE", f"state {bench.status['state']} with enable low")
+        case.check(not any(t["filter_bypass"] for c, t in bench.trace if c > low),
+                   "filter_bypass high with enable low")
+        dut.enable.value = 1
+        s = await bench.run_until(lambda s: s["state"] == "RING", bench.cycle + 200)
+        case.check(s["filter_bypass"], "filter_bypass low in RING after enable")
+        dut.enable.value = 0
+        s = await bench.step()
+        case.check(s["state"] == "IDLE" and not s["filter_bypass"],
+                   "filter_bypass still high after enable fell in RING")
+
+        # reset in RING with enable high
+        dut.enable.value = 1
+        s = await bench.run_until(lambda s: s["state"] == "RING", bench.cycle + 200)
+        case.check(s["filter_bypass"], "filter_bypass low in RING after enable")
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
+        case.check(int(dut.filter_bypass.value) == 0, "filter_bypass still high 1 ns into reset")
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        dut.enable.value = 0
+        await FallingEdge(dut.clk)
+        case.check(int(dut.filter_bypass.value) == 0, "filter_bypass high after reset")
+        wrong = sequence.bypass_errors(bench.trace)
+        case.check(not wrong, f"filter_bypass not high exactly in BIAS and RING at cycle {wrong[:1]}")
+    cases.append(("dr59_filter_bypass", filter_bypass))
 
     return cases
 

@@ -7,6 +7,9 @@ STATES = ("IDLE", "BIAS", "RING", "SEARCH", "ZERO", "GAIN_LOW", "GAIN_HIGH", "TR
           "ACQUIRE", "LOCKED", "LOST", "FAILED")
 PHASES = ("SETTLE", "COUNT", "HOLD", "JUDGE")
 NSEL = {20: 0, 24: 1, 28: 2}
+BIAS_CYCLES = 50
+RING_CYCLES = 50
+SETTLE_CYCLES = 16
 SEARCH_CYCLES = 64
 GAIN_CYCLES = 192
 GAIN_EDGES = 2
@@ -23,16 +26,19 @@ WIDTH_LIMIT_PS = 2 * PERIOD_PS
 ADDED_WIDTH_PS = 700
 EDGE_GAP_PS = 500
 
+# reference cycles from bias_en rising to the first band count's gate opening
+FIRST_GATE_CYCLES = BIAS_CYCLES + RING_CYCLES + SETTLE_CYCLES + 2
+
 # register address and value after reset
 RESET_VALUES = {0x0: 0x02, 0x1: 0x00, 0x2: 0x08, 0x3: 0x01, 0x4: 0x00, 0x5: 0x00, 0x6: 0x00, 0x7: 0x00,
-                0x8: SEARCH_CYCLES, 0x9: GAIN_CYCLES // 4, 0xA: TRIM & 0xFF, 0xB: TRIM >> 8, 0xC: 16}
+                0x8: SEARCH_CYCLES, 0x9: GAIN_CYCLES // 4, 0xA: TRIM & 0xFF, 0xB: TRIM >> 8, 0xC: SETTLE_CYCLES}
 
 # writable registers and their bits
 WRITABLE = {0x0: 0x03, 0x8: 0xFF, 0x9: 0xFF, 0xA: 0xFF, 0xB: 0x0F, 0xC: 0xFF}
 
 # status word fields from the least significant bit
-FIELDS = (("nsel", 2), ("icp", 5), ("band", 4), ("vsel", 2), ("force", 1), ("loop_en", 1), ("ring_en", 1),
-          ("bias_en", 1), ("cal_fail", 1), ("lol", 1), ("lock", 1), ("phase", 2), ("state", 4))
+FIELDS = (("nsel", 2), ("icp", 5), ("band", 4), ("vsel", 2), ("force", 1), ("loop_en", 1), ("filter_bypass", 1),
+          ("ring_en", 1), ("bias_en", 1), ("cal_fail", 1), ("lol", 1), ("lock", 1), ("phase", 2), ("state", 4))
 STATUS_BITS = sum(width for _, width in FIELDS)
 
 # sequence steps timed from enable, by the state that ends them
@@ -195,6 +201,11 @@ class CountError:
                 self.done.add(state)
                 return sorted(list(pulses) + [(spot * 1e-12, ADDED_WIDTH_PS * 1e-12)])
         return pulses
+
+
+def bypass_errors(trace):
+    """Cycles of a trace of (cycle, status) changes at which filter_bypass is not high exactly in BIAS and RING."""
+    return [cycle for cycle, status in trace if status["filter_bypass"] != (status["state"] in ("BIAS", "RING"))]
 
 
 def step_ends(trace):

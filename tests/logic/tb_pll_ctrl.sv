@@ -17,19 +17,20 @@ module tb_pll_ctrl;
     logic       fdiv = 1'b0;
 
     logic [7:0] rdata;
-    logic       bias_en, ring_en, loop_en;
+    logic       bias_en, ring_en, filter_bypass, loop_en;
     logic [3:0] band;
     logic [4:0] icp;
     logic [1:0] nsel;
     logic       force_out;
     logic [1:0] vsel;
     logic       lock, lol, cal_fail;
-    logic [25:0] status;
+    logic [26:0] status;
 
     pll_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .fdiv(fdiv), .enable(enable), .inwin(inwin),
         .sel(sel), .we(we), .addr(addr), .wdata(wdata), .rdata(rdata),
-        .bias_en(bias_en), .ring_en(ring_en), .loop_en(loop_en), .band(band), .icp(icp),
+        .bias_en(bias_en), .ring_en(ring_en), .filter_bypass(filter_bypass), .loop_en(loop_en),
+        .band(band), .icp(icp),
         .nsel(nsel), .\force (force_out), .vsel(vsel), .lock(lock), .lol(lol), .cal_fail(cal_fail)
     );
 
@@ -45,7 +46,7 @@ module tb_pll_ctrl;
                 fdiv <= #({16'd0, edges[16*i +: 16]} + {16'd0, widths[16*i +: 16]}) 1'b0;
             end
 
-    assign status = {ctrl.state, ctrl.phase, lock, lol, cal_fail, bias_en, ring_en, loop_en,
+    assign status = {ctrl.state, ctrl.phase, lock, lol, cal_fail, bias_en, ring_en, filter_bypass, loop_en,
                      force_out, vsel, band, icp, nsel};
 
 endmodule
