@@ -390,24 +390,28 @@ clock tree, so every input's hold check and every output's setup check carry
 the tree's whole latency.
 
 The figures below come from the routed layout with the flow's own RC
-extraction, in the run of `make flow` on commit e80f14c with inwin timed from
-the falling clk edge (design review DR56). There inwin reaches inwin_q's D
-pin 5.66 ns after the rising clk edge at the fast corner.
+extraction, in the run of `make flow` on commit 49c49c0, the first with
+filter_bypass. inwin is timed from the falling clk edge (design review DR56),
+and it reaches inwin_q's D pin 5.64 ns after the rising clk edge at the fast
+corner.
 
 | Figure | Value | Worst path |
 |---|---|---|
 | route_violations | 0 | |
-| setup_slack_slow_ns | 0.537 | Falling-edge fdiv counter, bit 0 to bit 11 |
-| hold_slack_slow_ns | 0.279 | wdata to the gain_len register |
-| setup_slack_fast_ns | 2.107 | Falling-edge fdiv counter, bit 0 to bit 11 |
-| hold_slack_fast_ns | 0.097 | The history shift register |
-| Die | 418.54 µm × 418.54 µm | |
-| Cells | 2827 without fill, 277 of them registers | |
+| setup_slack_slow_ns | 0.555 | Rising-edge fdiv counter, bit 0 to bit 10 |
+| hold_slack_slow_ns | 0.289 | enable to slow_found |
+| setup_slack_fast_ns | 2.125 | Rising-edge fdiv counter, bit 0 to bit 10 |
+| hold_slack_fast_ns | 0.096 | The history shift register |
+| Die | 414.81 µm × 414.81 µm | |
+| Cells | 2753 without fill, 278 of them registers | |
 
-That run took 383 CPU-seconds (6.4 CPU-minutes) and 230 s on a machine with
-other jobs running. The run of commit 50466e8, with inwin timed as a bus
-input, gave the same setup slacks, 0.282 and 0.099 ns of hold slack and 2829
-cells in 508 CPU-seconds.
+That run took 350 CPU-seconds (5.8 CPU-minutes) and 214 s on a machine with
+other jobs running (load average 6 to 8 on 8 cores). The run of commit
+e80f14c, before filter_bypass, gave 0.537 and 0.279 ns at the slow corner,
+2.107 and 0.097 ns at the fast corner and 2827 cells in 383 CPU-seconds. The
+run of commit 50466e8, with inwin timed as a bus input, gave the same setup
+slacks as e80f14c, 0.282 and 0.099 ns of hold slack and 2829 cells in 508
+CPU-seconds.
 
 The flow's own `make lvs` fails as installed, so the script leaves it out,
 and neither the flow's DRC nor an LVS of the block was run.
