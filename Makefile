@@ -21,7 +21,7 @@ RING := build/extracted/netlists/ring_core.spice
 BLOCKS := $(wildcard spice/*.sp) $(RING)
 LOGIC := $(wildcard rtl/*.sv) $(wildcard tests/logic/*)
 
-.PHONY: setup loop loop-two benches fit cocotb model opsweep mismatch crossings gds extracted ring_gds flow sweep plots test clean
+.PHONY: setup loop loop-two benches fit cocotb model opsweep mismatch crossings mismatch-tables comparison gds extracted ring_gds flow sweep plots test clean
 
 setup: $(VENV)/.done
 
@@ -82,14 +82,51 @@ mismatch: setup $(RING)
 	    --out build/mismatch/$(CORNER)
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/$(CORNER)/spec --samples $(SAMPLES)
 
-# the oscillator, phase, pump, model and lock detector benches once at each crossing of the corner ranges, outside CI
+# each block's shortest bench once at each crossing of the corner ranges, outside CI, and doc/crossings.md from
+# the runs; a run that fails still leaves the others and the table, whose missing figures fail the target
 CROSSINGS := tt_wcs tt_bcs ss_cold ff_hot
+CROSSING_BENCHES ?= ringcell vtoi vco ringosc iq buffer pump filter model lockdet
 crossings: gds
-	@for crossing in $(CROSSINGS); do \
+	@status=0; for crossing in $(CROSSINGS); do \
 	    echo "crossings: $$crossing on the extracted ring"; \
-	    signoff sim benches/crossings/$$crossing.toml vco ringosc iq buffer pump model lockdet \
-	        --out build/crossings/$$crossing || exit 1; \
-	done
+	    $(PYTHON) benches/table_runs.py --out build/crossings/$$crossing --label "crossing $$crossing" -- \
+	        signoff sim benches/crossings/$$crossing.toml $(CROSSING_BENCHES) -j $(JOBS) \
+	        --out build/crossings/$$crossing/sim || status=1; \
+	done; \
+	$(PYTHON) benches/crossings_table.py --benches "$(CROSSING_BENCHES)" || status=1; \
+	exit $$status
+
+# iq and buffer over mismatch samples at each corner, outside CI, and doc/mismatch.md from the runs
+MISMATCH_POINTS ?= tt:200 ss:30 ff:30
+mismatch-tables: setup $(RING)
+	@status=0; for point in $(MISMATCH_POINTS); do \
+	    corner=$${point%%:*}; samples=$${point##*:}; \
+	    echo "mismatch-tables: iq and buffer, $$samples samples at $$corner"; \
+	    $(PYTHON) benches/table_runs.py --out build/mismatch-tables/$$corner --label "mismatch at $$corner" -- \
+	        signoff sim signoff/tekquad.toml iq buffer --corner $$corner --samples $$samples -j $(JOBS) \
+	        --out build/mismatch-tables/$$corner/sim || status=1; \
+	    $(PYTHON) benches/mismatch_summary.py build/mismatch-tables/$$corner/sim/spec --samples $$samples \
+	        || status=1; \
+	done; \
+	$(PYTHON) benches/mismatch_table.py --points "$(MISMATCH_POINTS)" || status=1; \
+	exit $$status
+
+# the ring-dependent rows on the bare schematic of the drawn ring and on its extraction, outside CI, and
+# doc/comparison.md from the runs
+COMPARISON_BENCHES ?= vtoi vco iq buffer pump model loop
+comparison: setup $(RING)
+	@status=0; for netlist in schematic extracted; do \
+	    flag=$$(test $$netlist = schematic && echo --schematic); \
+	    echo "comparison: $(COMPARISON_BENCHES) and ringosc on the $$netlist ring"; \
+	    $(PYTHON) benches/table_runs.py --out build/comparison/$$netlist/tekquad --label "$$netlist ring" -- \
+	        signoff sim signoff/tekquad.toml $(COMPARISON_BENCHES) $$flag -j $(JOBS) \
+	        --out build/comparison/$$netlist/tekquad/sim || status=1; \
+	    $(PYTHON) benches/table_runs.py --out build/comparison/$$netlist/ring_core --label "$$netlist ring core" -- \
+	        signoff sim signoff/ring_core.toml ringosc $$flag -j $(JOBS) \
+	        --out build/comparison/$$netlist/ring_core/sim || status=1; \
+	done; \
+	$(PYTHON) benches/comparison_table.py --benches "$(COMPARISON_BENCHES)" || status=1; \
+	exit $$status
 
 # plots of the last sign-off run; SOURCE names that run on every plot
 SOURCE ?= sign-off run in build/signoff, schematic

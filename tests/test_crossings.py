@@ -49,9 +49,17 @@ def test_benches_match_signoff():
     with open(os.path.join(ROOT, "signoff", "ring_core.toml"), "rb") as handle:
         signoff.update({bench["name"]: bench for bench in tomllib.load(handle)["bench"]})
 
-    # run the same commands on the same cells as sign-off does
+    # run the same commands and decks on the same cells as sign-off does
     for bench in blocks["bench"]:
-        print(f"{bench['name']}: {bench['command']}")
-        assert bench["command"] == signoff[bench["name"]]["command"]
-        assert bench["cell"] == signoff[bench["name"]]["cell"]
+        print(f"{bench['name']}: {bench.get('command') or bench.get('deck')}")
+        for key in ("command", "deck", "post", "cell"):
+            assert bench.get(key) == signoff[bench["name"]].get(key)
     assert [c["layout"] for c in blocks["cell"]] == ["build/gds/ring_core.gds"]
+
+
+def test_makefile_runs_every_crossing_bench():
+    blocks = {bench["name"] for bench in load("blocks.toml")["bench"]}
+    with open(os.path.join(ROOT, "Makefile")) as handle:
+        line = next(line for line in handle if line.startswith("CROSSING_BENCHES ?="))
+    print(line.strip())
+    assert set(line.split("=", 1)[1].split()) == blocks
