@@ -129,7 +129,11 @@ def build(runs=RUNS, benches_text=BENCHES, limits_paths=table_runs.LIMITS):
                                 f"{record['cpu_seconds'] / 60:.1f}", f"{record.get('wall_seconds', 0) / 60:.1f}"]
                                for (netlist, _), record in records.items()])
     cpu = sum(record["cpu_seconds"] for record in records.values()) / 60
-    lines += ["", f"The runs took {cpu:.1f} CPU-minutes in all.", "", "## Missed and missing", ""]
+    lines += ["", f"The runs took {cpu:.1f} CPU-minutes in all. They ran ringosc and {', '.join(benches)}."]
+    left = [bench for bench in BENCHES.split() if bench not in benches]
+    if left:
+        lines.append(f"They did not run {', '.join(left)}, so this is not the whole table of `make comparison`.")
+    lines += ["", "## Missed and missing", ""]
     lines += [f"- {problem}" for problem in problems] or ["Every row is there and met on both."]
     lines.append("")
     return "\n".join(lines), problems

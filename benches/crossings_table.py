@@ -146,7 +146,11 @@ def build(runs=RUNS, benches_text=BENCHES, configs=CONFIGS, limits_paths=LIMITS,
                               [[name, points[name]["label"], f"`{records[name]['command']}`",
                                 records[name]["exit"], f"{records[name]['cpu_seconds'] / 60:.1f}",
                                 f"{records[name].get('wall_seconds', 0) / 60:.1f}"] for name in points])
-    lines += ["", f"The four runs took {cpu:.1f} CPU-minutes in all.", ""]
+    lines += ["", f"The four runs took {cpu:.1f} CPU-minutes in all. They ran {', '.join(benches)}."]
+    left = [bench for bench in BENCHES.split() if bench not in benches]
+    if left:
+        lines.append(f"They did not run {', '.join(left)}, so this is not the whole table of `make crossings`.")
+    lines.append("")
     lines += table_runs.table(["Figure (row)", "Limit"] + [points[name]["label"] for name in points], body)
     lines += ["", "## Missed and missing", ""]
     lines += [f"- {problem}" for problem in problems] or ["Every figure is there and every row is met."]

@@ -13,15 +13,15 @@ import table_runs  # noqa: E402
 RUNS = os.path.join(ROOT, "build", "mismatch-tables")
 DOC = os.path.join(ROOT, "doc", "mismatch.md")
 SCRIPT = "benches/mismatch_table.py"
-POINTS = "tt:200,ss:30,ff:30"
+POINTS = "tt:200 ss:30 ff:30"
 # the row that holds each bench's worst sample
 ROWS = {"iq": ("iq_error", "iq.phase_error_deg"), "buffer": ("duty_cycle_mismatch", "buffer.duty_pct")}
 
 
 def parse_points(text):
-    """[(corner, samples)] from 'tt:200,ss:30'."""
+    """[(corner, samples)] from 'tt:200,ss:30' or 'tt:200 ss:30'."""
     points = []
-    for part in text.split(","):
+    for part in text.replace(",", " ").split() or [""]:
         corner, _, count = part.strip().partition(":")
         if not corner or not count.isdigit() or int(count) < 2:
             raise ValueError(f"point {part!r} is not CORNER:SAMPLES with at least two samples")
@@ -109,6 +109,9 @@ def build(runs=RUNS, points_text=POINTS, limits_paths=table_runs.LIMITS):
                                 f"{records[corner]['cpu_seconds'] / 60:.1f}",
                                 f"{records[corner]['cpu_seconds'] / samples:.1f}",
                                 f"{records[corner].get('wall_seconds', 0) / 60:.1f}"] for corner, samples in points])
+    if points != parse_points(POINTS):
+        lines += ["", f"These runs are not those of a whole `make mismatch-tables`, which takes "
+                      f"{', '.join(f'{count} samples at {corner}' for corner, count in parse_points(POINTS))}."]
     lines += ["", "## Missed and missing", ""]
     lines += [f"- {problem}" for problem in problems] or ["Every sample is there and every row is met."]
     lines.append("")
@@ -118,7 +121,7 @@ def build(runs=RUNS, points_text=POINTS, limits_paths=table_runs.LIMITS):
 def main():
     parser = argparse.ArgumentParser(description="Write the mismatch table from the runs of make mismatch-tables.")
     parser.add_argument("--runs", default=RUNS)
-    parser.add_argument("--points", default=POINTS, help="corners and samples, as tt:200,ss:30,ff:30")
+    parser.add_argument("--points", default=POINTS, help="corners and samples, as tt:200 ss:30 ff:30")
     parser.add_argument("--out", default=DOC)
     args = parser.parse_args()
     try:

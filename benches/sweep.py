@@ -19,7 +19,6 @@ import tomllib
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-import mismatch_summary  # noqa: E402
 import ringnoise  # noqa: E402
 
 BUILD = os.path.join(ROOT, "build", "sweep")
@@ -32,27 +31,21 @@ JITTER_CONFIG = "benches/jitter_kicks.toml"
 CROSSINGS = os.path.join(ROOT, "benches", "crossings")
 MAKE = "make sweep"
 
-KINDS = ("loop", "jitter", "mismatch")
+KINDS = ("loop", "jitter")
 # corner, rate in MHz and reference cycles of each whole loop; ss settles about twice as slowly
 LOOP_POINTS = (("tt", 2800, 70), ("ss", 2800, 140), ("ff", 2800, 70), ("tt", 2000, 70), ("tt", 2400, 70))
 CHECK_CYCLES = 20
 JITTER_CORNERS = ("tt", "ss", "ff")
 KICKS = 60
-# bench, corner and samples of each mismatch run
-MISMATCH_POINTS = (("iq", "tt", 200), ("buffer", "tt", 200), ("iq", "ss", 30), ("buffer", "ss", 30))
 # specification rows that judge each kind, with the figure each must hold
 ROWS = {
     "loop": ("lock_every_corner", "loop.lock_error_ps"),
     "jitter": ("jitter", "model.jitter_ps"),
     "jitter_stretch": ("jitter_stretch", "model.jitter_ps"),
-    "iq": ("iq_error", "iq.phase_error_deg"),
-    "buffer": ("duty_cycle_mismatch", "buffer.duty_pct"),
 }
 SOURCES = {
     "loop": "extracted ring, every other block a schematic, all on transistors (whole loop)",
     "jitter": "model, from the impulse sensitivity of the extracted ring and the blocks' .noise",
-    "iq": "extracted ring and block schematics, iq bench",
-    "buffer": "extracted ring and block schematics, buffer bench",
 }
 RECORDS_MARK = "sweep records"
 
@@ -106,16 +99,6 @@ def items(jobs, kicks=KICKS, check=False):
         return found
 
     wide = []
-    for bench, corner, samples in MISMATCH_POINTS:
-        name = f"mismatch-{bench}-{corner}"
-        out = os.path.relpath(os.path.join(BUILD, name, "out"), ROOT)
-        commands = [["signoff", "sim", SIGNOFF, bench, "--corner", corner, "--samples", str(samples),
-                     "-j", str(jobs), "--out", out],
-                    [python(), "benches/mismatch_summary.py", f"{out}/spec", "--samples", str(samples),
-                     "--benches", bench]]
-        wide.append(Item(name, "mismatch", corner, f"{bench}, {corner}", commands, jobs, bench=bench,
-                         samples=samples))
-
     # the model bench runs two ngspice at once in its band sweep
     points = [(corner, SIGNOFF, corner, corner) for corner in JITTER_CORNERS]
     points += crossing_configs()
@@ -201,17 +184,6 @@ def worst(entries, key, target=0.0):
     return max(entries, key=lambda entry: abs(key(entry) - target))
 
 
-def extremes(values):
-    """(lowest, its sample, highest, its sample) over every figure of
-    every sample."""
-    pairs = [(value, sample) for sample, figures in values.items() for value in figures]
-    if not pairs:
-        raise ValueError("no samples")
-    low = min(pairs, key=lambda pair: pair[0])
-    high = max(pairs, key=lambda pair: pair[0])
-    return low[0], low[1], high[0], high[1]
-
-
 def ring_of(netlist):
     """Words naming the ring in a netlist, and a short hash of the netlist."""
     if not os.path.isfile(netlist):
@@ -277,27 +249,7 @@ def jitter_figures(item, log):
     return figures, problems
 
 
-def mismatch_figures(item, log):
-    bench = item.extra["bench"]
-    values = mismatch_summary.samples(os.path.join(item.folder, "out", "spec"), bench, item.extra["samples"])
-    (sample, value), mean, sigma = mismatch_summary.spread(values, bench)
-    row = limit_rows()[bench]
-    figures = {"samples": len(values), "worst": value, "worst_sample": sample, "mean": mean, "sigma": sigma}
-    problems = []
-    if bench == "iq":
-        figures["worst"] = abs(value)
-        if not within(abs(value), row):
-            problems.append(f"I/Q error {abs(value):.3f} deg at sample {sample}, limit {row['max']:g} deg")
-    else:
-        low, low_sample, high, high_sample = extremes(values)
-        figures.update(low=low, low_sample=low_sample, high=high, high_sample=high_sample)
-        for level, at in ((low, low_sample), (high, high_sample)):
-            if not within(level, row):
-                problems.append(f"duty {level:.3f} % at sample {at}, limits {row['min']:g} to {row['max']:g} %")
-    return figures, problems
-
-
-FIGURES = {"loop": loop_figures, "jitter": jitter_figures, "mismatch": mismatch_figures}
+FIGURES = {"loop": loop_figures, "jitter": jitter_figures}
 
 
 def ring_used(item, log):
@@ -344,7 +296,7 @@ def run_item(item, folder, tree):
     record = {"item": item.name, "kind": item.kind, "corner": item.corner, "label": item.label,
               "commands": [" ".join(c) for c in item.commands], "commit": tree, "status": "running",
               "started": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
-              "extra": item.extra, "source": SOURCES.get(item.extra.get("bench"), SOURCES.get(item.kind))}
+              "extra": item.extra, "source": SOURCES[item.kind]}
     write_record(folder, record)
     shutil.rmtree(item.folder, ignore_errors=True)
     os.makedirs(item.folder)
@@ -559,37 +511,6 @@ def jitter_section(records, rows):
     return lines
 
 
-def mismatch_section(records, rows):
-    iq, duty = rows["iq"], rows["buffer"]
-    lines = ["## I/Q phase error and duty cycle under mismatch", "",
-             "The iq and buffer benches run as sign-off runs them, on the extracted ring, over fixed-seed "
-             "mismatch samples. The I/Q error is the deviation of the Q-to-I delay from 90° at the rising "
-             "and at the falling edges, and the duty cycle is that of the I and Q outputs. The "
-             f"specification's limits are {iq['max']:g}° and {duty['min']:g} to {duty['max']:g} %.", ""]
-    done = [r for r in records if r["kind"] == "mismatch"]
-    if done:
-        body = []
-        for r in done:
-            f = r.get("figures", {})
-            bench = r.get("extra", {}).get("bench")
-            if "worst" not in f:
-                figure = "none"
-            elif bench == "iq":
-                figure = (f"worst {f['worst']:.3f}° at sample {f['worst_sample']}, mean {f['mean'][0]:+.3f}° "
-                          f"and {f['mean'][1]:+.3f}°, sigma {f['sigma'][0]:.3f}° and {f['sigma'][1]:.3f}° "
-                          "at rising and falling edges")
-            else:
-                figure = (f"{f['low']:.3f} % (sample {f['low_sample']}) to {f['high']:.3f} % "
-                          f"(sample {f['high_sample']}), mean {f['mean'][0]:.3f} and {f['mean'][1]:.3f} %, "
-                          f"sigma {f['sigma'][0]:.3f} and {f['sigma'][1]:.3f} % at I and Q")
-            body.append([r["label"], r.get("extra", {}).get("samples", ""), figure] + common_cells(r)
-                        + [result_cell(r)])
-        lines += table(["Bench and corner", "Samples", "Figures", "Command", "Commit", "Ring", "Source",
-                        "CPU-minutes", "Wall minutes", "Result"], body)
-        lines.append("")
-    return lines
-
-
 def document(records, rows):
     labels = {i.name: i.label for i in items(1)}
     ordered = [dict(r, label=labels.get(r["item"], r.get("label", r["item"])))
@@ -601,17 +522,17 @@ def document(records, rows):
              "and those that it already carries at its end. Do not edit it by hand: "
              "`.venv/bin/python benches/sweep.py --doc` writes it again without running anything.", "",
              "The sweeps run what CI cannot fit in its time: the whole transistor loop at every corner and "
-             "rate, the jitter estimate with a finer impulse sensitivity at the corners and at the crossings "
-             "of the corner ranges, and the mismatch runs of 200 samples at tt and 30 at ss. Every item "
-             "simulates the extracted ring core, named in each table with a hash of its netlist, and the other "
+             "rate, and the jitter estimate with a finer impulse sensitivity at the corners and at the "
+             "crossings of the corner ranges. The mismatch runs are `make mismatch-tables` (doc/mismatch.md). "
+             "Every item simulates the extracted ring core, named in each table with a hash of its netlist, and the other "
              "blocks as schematics with estimated wire loads. Each item runs in its own folder under "
              "build/sweep/ with one ngspice thread a core and fixed seeds, and its CPU time counts its own "
              "processes and their children.", "",
-             f"You run every item with `{MAKE} JOBS=3`, one kind with `{MAKE} JOBS=3 ONLY=loop` (loop, jitter "
-             f"or mismatch), or single items with `{MAKE} ONLY=loop-ss-2800`. A new record replaces only the "
+             f"You run every item with `{MAKE} JOBS=3`, one kind with `{MAKE} JOBS=3 ONLY=loop` (loop or "
+             f"jitter), or single items with `{MAKE} ONLY=loop-ss-2800`. A new record replaces only the "
              "item of the same name, so parts run at different times merge here. An item that fails or stops "
              "is kept as a failure with its reason.", ""]
-    lines += loop_section(ordered, rows) + jitter_section(ordered, rows) + mismatch_section(ordered, rows)
+    lines += loop_section(ordered, rows) + jitter_section(ordered, rows)
     lines += ["## Failures", ""]
     if failed:
         lines += [f"- {r['item']}: {result_cell(r)}" for r in failed]
@@ -640,7 +561,7 @@ def write_document(path=DOC, folder=RECORDS):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=1, help="cores, one ngspice thread each")
-    parser.add_argument("--only", help="kinds (loop, jitter, mismatch) or items, with commas between them")
+    parser.add_argument("--only", help="kinds (loop, jitter) or items, with commas between them")
     parser.add_argument("--kicks", type=int, default=KICKS, help="charge kicks of each jitter run")
     parser.add_argument("--check", action="store_true",
                         help=f"a {CHECK_CYCLES}-cycle whole loop at tt, recorded in build/sweep/checks only")

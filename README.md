@@ -120,7 +120,10 @@ signoff/pending, which CI prints. It holds two rows of the project's own
 today. The jitter estimate of `make sweep` (60 kicks) misses the stretch
 goal at ss by 0.01 ps, and vtoi's vtune response is not flat within 1 dB to
 ten times the crossover, which the specification does not limit but the
-design aimed for. doc/sweeps.md holds every sweep result, failures too.
+design aimed for. doc/sweeps.md holds every sweep result, failures too, and
+doc/crossings.md, doc/mismatch.md and doc/comparison.md hold the tables that
+`make crossings`, `make mismatch-tables` and `make comparison` generate from
+their runs, each naming the commit that it ran.
 
 ## Getting started
 
@@ -153,14 +156,16 @@ reference cycles. Other targets:
 | `make model CORNER=ss` | The loop model with those codes: bandwidth, phase margin, lock time |
 | `make opsweep` | The loop's operating point at every band and rate at tt, ss and ff |
 | `make mismatch CORNER=ss SAMPLES=30` | The iq and buffer benches over mismatch samples on the extracted ring, with each one's worst, mean and sigma |
-| `make crossings` | The oscillator, phase, pump, model and lock detector benches once on the extracted ring at each crossing of the corner ranges (benches/crossings/) |
+| `make crossings JOBS=1` | Each block's shortest bench (ringcell, vtoi, vco, ringosc, iq, buffer, pump, filter, model, lockdet) once on the extracted ring at each crossing of the corner ranges (benches/crossings/), and doc/crossings.md from the runs (`CROSSING_BENCHES=...` for fewer benches) |
+| `make mismatch-tables JOBS=1` | iq and buffer over 200 mismatch samples at tt and 30 at ss and ff, each corner's worst, mean and sigma, and doc/mismatch.md from the runs (`MISMATCH_POINTS="tt:3"` for a short run) |
+| `make comparison JOBS=1` | The ring-dependent benches (vtoi, vco, iq, buffer, pump, model, loop and ringosc) on the bare schematic of the drawn ring and on its extraction at tt, ss and ff, and doc/comparison.md from the runs (`COMPARISON_BENCHES=...` for fewer benches) |
 | `python3 benches/vtoi_response.py --corner ss` | vtune's, vtail's and the slope node's response to vctrl at the five control voltages, by hand |
 | `python3 benches/spur_trace.py lock --vctrl 0.93` | The pump bench's lock deck with vctrl moved or a part taken out, and the pump's currents and charges, by hand at ss |
 | `make gds` | Draws ring_core into build/gds/ring_core.gds |
 | `make ring_gds` | Draws ring_core, renders its plot and runs its own sign-off (DRC, LVS, extraction, quadrature) |
 | `make plots SOURCE="..."` | The datasheet plots from the last sign-off run, each labelled with SOURCE |
 | `make flow` | pll_ctrl through the stock OpenROAD flow for ihp-sg13g2 into build/flow/, with its route and slack figures |
-| `make sweep JOBS=3` | The long runs outside CI, recorded with their failures in doc/sweeps.md: the whole transistor loop at every corner and rate, jitter with 60 kicks at the corners and crossings, and iq and buffer over 200 samples at tt and 30 at ss (`ONLY=loop`, `jitter` or `mismatch` for one kind) |
+| `make sweep JOBS=3` | The long runs outside CI, recorded with their failures in doc/sweeps.md: the whole transistor loop at every corner and rate, and jitter with 60 kicks at the corners and crossings (`ONLY=loop` or `jitter` for one kind) |
 
 ## Layout of the project
 
