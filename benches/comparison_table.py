@@ -14,16 +14,14 @@ RUNS = os.path.join(ROOT, "build", "comparison")
 DOC = os.path.join(ROOT, "doc", "comparison.md")
 SCRIPT = "benches/comparison_table.py"
 NETLISTS = ("schematic", "extracted")
-# each run's configuration, its benches, and the netlist signoff names for the ring in values.csv
+# each run's configuration
 CONFIGS = {"tekquad": "signoff/tekquad.toml", "ring_core": "signoff/ring_core.toml"}
 RING_CORE_LIMITS = os.path.join(ROOT, "signoff", "ring_core.limits.toml")
-WANT = {"schematic": "schematic", "extracted": "layout"}
 BENCHES = "vtoi vco iq buffer pump model loop"
 
 
 def read_values(path):
-    """Rows of a values.csv: {(row, where): (value, netlist)}; a garbled
-    line fails."""
+    """Rows of a values.csv: {(row, where): value}; a garbled line fails."""
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
     with open(path, newline="") as handle:
@@ -34,11 +32,10 @@ def read_values(path):
     for line in lines[1:]:
         if len(line) != 5:
             raise ValueError(f"{path}: line not understood: {','.join(line)}")
-        row, where, value, _, netlist = line
-        key = (row, where)
-        if key in found:
+        row, where, value, _, _ = line
+        if (row, where) in found:
             raise ValueError(f"{path}: {row} at {where} twice")
-        found[key] = (table_runs.number(value, f"{path} {row} {where}"), netlist)
+        found[(row, where)] = table_runs.number(value, f"{path} {row} {where}")
     return found
 
 
@@ -67,16 +64,6 @@ def expected_rows(benches, limits):
     return sorted(rows, key=lambda item: (benches.index(item[1].split(".", 1)[0]), item[0]))
 
 
-def column(values, name, netlist):
-    """Worst of one row over its corners and samples in one run, with the
-    netlist that signoff used, which must be the one asked for."""
-    entries = [(where, value) for (row, where), (value, used) in values.items() if row == name]
-    used = {u for (row, _), (_, u) in values.items() if row == name}
-    if used and used != {WANT[netlist]}:
-        raise ValueError(f"row {name} ran on {', '.join(sorted(used))}, {WANT[netlist]} expected")
-    return entries
-
-
 def build(runs=RUNS, benches_text=BENCHES, limits_paths=table_runs.LIMITS):
     benches = benches_text.replace(",", " ").split()
     limits = table_runs.limit_rows(limits_paths)
@@ -87,6 +74,9 @@ def build(runs=RUNS, benches_text=BENCHES, limits_paths=table_runs.LIMITS):
             folder = os.path.join(runs, netlist, config)
             records[(netlist, config)] = table_runs.read_record(folder)
             values[(netlist, config)] = read_values(os.path.join(folder, "sim", "spec", "values.csv"))
+            used = table_runs.ring_netlist(os.path.join(folder, "sim"))
+            if used != netlist:
+                raise ValueError(f"{folder}: the run simulated the {used} ring, the {netlist} ring expected")
     commit = table_runs.one_commit(records.values())
 
     wanted = [("ring_core", name, figure, row) for name, figure, row in expected_rows(["ringosc"], ring_limits)]
@@ -97,12 +87,7 @@ def build(runs=RUNS, benches_text=BENCHES, limits_paths=table_runs.LIMITS):
     for config, name, figure, row in wanted:
         cells = []
         for netlist in NETLISTS:
-            try:
-                entries = column(values[(netlist, config)], name, netlist)
-            except ValueError as error:
-                problems.append(f"{netlist}: {error}")
-                cells.append("**wrong netlist**")
-                continue
+            entries = [(where, value) for (row, where), value in values[(netlist, config)].items() if row == name]
             if not entries:
                 problems.append(f"{netlist}: row {name} ({figure}) is missing")
                 cells.append("**missing**")

@@ -19,6 +19,11 @@ SCRIPT = "benches/crossings_table.py"
 ORDER = ("ss_cold", "ff_hot", "tt_wcs", "tt_bcs")
 BENCHES = "ringcell vtoi vco ringosc iq buffer pump filter model lockdet"
 PENDING = os.path.join(ROOT, "signoff", "pending")
+# figures printed at the crossings but not held to their row there, with the reason
+NOT_JUDGED = {
+    "lockdet.model_error_ps": "the logic's model holds the window of the crossing's process corner at its own "
+                              "temperature and supplies, so the difference is no check of the circuit",
+}
 LIMITS = table_runs.LIMITS + (os.path.join(ROOT, "signoff", "ring_core.limits.toml"),)
 
 
@@ -58,6 +63,9 @@ def pending_rows(path=PENDING):
 def read_crossing(folder, corner):
     """The record and the figures of each bench of one crossing's run."""
     record = table_runs.read_record(folder)
+    used = table_runs.ring_netlist(os.path.join(folder, "sim"))
+    if used != "extracted":
+        raise ValueError(f"{folder}: the run simulated the {used} ring, the extracted ring expected")
     with open(os.path.join(folder, table_runs.LOG)) as handle:
         summed = table_runs.summaries(handle.read())
     figures = {}
@@ -79,6 +87,7 @@ def rows_for(bench, figures_seen, limits):
         plain = [row for row in rows if not row["samples"]]
         for row in plain or rows:
             chosen.append((name, row))
+    chosen = [(name, None if f"{bench}.{name}" in NOT_JUDGED else row) for name, row in chosen]
     limited = {name for name, _ in chosen}
     chosen += [(name, None) for name in sorted(figures_seen - limited)]
     return chosen
@@ -126,7 +135,7 @@ def build(runs=RUNS, benches_text=BENCHES, configs=CONFIGS, limits_paths=LIMITS,
                     problems.append(f"{name}: {bench}.{figure} = {value:g} misses row {row['name']} "
                                     f"({table_runs.limit_text(row)})")
             if row is None:
-                label, limit = f"{bench}.{figure}", "reported"
+                label, limit = f"{bench}.{figure}", "not held here" if f"{bench}.{figure}" in NOT_JUDGED else "reported"
             else:
                 label = f"{bench}.{figure} ({row['name']}{', stretch' if row['stretch'] else ''})"
                 limit = table_runs.limit_text(row)
@@ -152,6 +161,10 @@ def build(runs=RUNS, benches_text=BENCHES, configs=CONFIGS, limits_paths=LIMITS,
         lines.append(f"They did not run {', '.join(left)}, so this is not the whole table of `make crossings`.")
     lines.append("")
     lines += table_runs.table(["Figure (row)", "Limit"] + [points[name]["label"] for name in points], body)
+    shown = [f"{figure} is not held to its row here, because {reason}." for figure, reason in NOT_JUDGED.items()
+             if figure.split(".", 1)[0] in benches]
+    if shown:
+        lines += [""] + shown
     lines += ["", "## Missed and missing", ""]
     lines += [f"- {problem}" for problem in problems] or ["Every figure is there and every row is met."]
     lines.append("")

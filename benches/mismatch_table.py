@@ -68,6 +68,9 @@ def build(runs=RUNS, points_text=POINTS, limits_paths=table_runs.LIMITS):
         records[corner] = record
         if record["exit"]:
             problems.append(f"{corner}: the run exited {record['exit']}")
+        used = table_runs.ring_netlist(os.path.join(folder, "sim"))
+        if used != "extracted":
+            raise ValueError(f"{folder}: the run simulated the {used} ring, the extracted ring expected")
         words = record["command"].split()
         if "--samples" not in words or words[words.index("--samples") + 1:][:1] != [str(samples)]:
             raise ValueError(f"{folder}: the run was not of {samples} samples: {record['command']}")
