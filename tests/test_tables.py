@@ -104,7 +104,7 @@ def test_crossings_known_table(tmp_path):
     assert problems == ["ss_cold: lockdet.pfd_skew_ps = 8.86 misses row lockdet_pfd_skew (at most 6 ps)"]
 
 
-def test_crossings_missing_figure_fails(tmp_path):
+def test_crossings_missing_figure_fails(tmp_path, monkeypatch):
     runs = crossing_runs(tmp_path)
     log = runs / "ff_hot" / "run.log"
     log.write_text(log.read_text().replace("pfd_skew_ps=5.91", "other_ps=5.91"))
@@ -116,8 +116,8 @@ def test_crossings_missing_figure_fails(tmp_path):
     assert "ss_cold: lockdet.other_ps is missing" in problems
 
     out = tmp_path / "crossings.md"
-    assert crossings_table.main.__name__ == "main"
-    sys.argv = ["crossings_table.py", "--runs", str(runs), "--benches", "vtoi lockdet", "--out", str(out)]
+    monkeypatch.setattr(sys, "argv", ["crossings_table.py", "--runs", str(runs), "--benches", "vtoi lockdet",
+                                      "--out", str(out)])
     assert crossings_table.main() == 1
     assert "**missing**" in out.read_text()
 
@@ -287,3 +287,19 @@ def test_comparison_missing_garbled_or_wrong_netlist_fails(tmp_path):
     values.write_text("row,where,value\n")
     with pytest.raises(ValueError, match="not a values table"):
         comparison_table.build(str(runs), "vtoi")
+
+
+# the targets
+
+def test_makefile_defaults_match_the_generators():
+    with open(os.path.join(ROOT, "Makefile")) as handle:
+        text = handle.read()
+
+    def default(name):
+        line = next(line for line in text.splitlines() if line.startswith(f"{name} ?="))
+        return line.split("=", 1)[1].split()
+
+    print(default("CROSSING_BENCHES"), default("MISMATCH_POINTS"), default("COMPARISON_BENCHES"))
+    assert default("CROSSING_BENCHES") == crossings_table.BENCHES.split()
+    assert default("MISMATCH_POINTS") == mismatch_table.POINTS.split()
+    assert default("COMPARISON_BENCHES") == comparison_table.BENCHES.split()

@@ -671,6 +671,31 @@ add up to the whole. The cause inside ngspice was not traced. ngspice's `integ()
 with the trace, so the search now takes each cycle's charge from it
 (`benches/spur.py`). Nothing in the trace check was loosened.
 
+**PFD skew at ss and -40 °C.** At this crossing the lock detector bench
+read upb falling 8.9 ps after UP rose and dnb falling 8.2 ps after DN rose
+(`signoff sim benches/crossings/ss_cold.toml lockdet` by hand on commits
+fee44f2 and 13a5966), against the 6 ps that the project's own row holds at
+tt, ss and ff. The edge pairs of the falling UP and DN stayed within
+2.8 ps there. The skew is the PFD's
+own, not lockdet's load: a copy of the bench's deck with six cycles read
+8.8 ps with lockdet and 8.7 ps without it. upb passes a transmission gate
+where UP passes an inv_1. Near the inverter's threshold both of the gate's
+devices run at low overdrive, so its delay grows faster than the
+inverter's towards slow and cold. The gate's rising edge, which makes upb
+fall, is carried mostly by its PMOS, and the same holds for dnb. With the gate at 0.46 and 1.1 µm
+this edge pair spread from -4.5 ps at ff, 110 °C and 1.71 V to +8.8 ps at ss
+and -40 °C over the seven conditions of that deck (tt, ss, ff and the four
+crossings), so no shift alone could hold it within 6 ps. A wider PMOS
+narrows that spread and brings upb's falling edge in, and a narrower NMOS
+holds back its rising edge, which the wider PMOS would otherwise bring too
+far forward at ff, 110 °C and 1.71 V. The deck read 5.8 ps at worst with
+0.44 and 1.16 µm, and 6.3 ps at ss and -40 °C with 0.435 and 1.165 µm; an
+NMOS of 0.3 µm put the falling edge pair 33 ps apart at ss and -40 °C. The
+lock detector bench with 0.44 and 1.16 µm reads 3.78, 1.54 and 2.63 ps at
+tt, ss and ff and 5.64 ps at worst over the crossings (lock detector in the
+datasheet). Each 0.01 µm moves an edge pair by about 1 ps, so the margin at
+the hot and cold crossings is thin.
+
 ## Cases still open
 
 **Oscillator gain spread at ff, 110 °C and 1.71 V.** At this crossing the gain
