@@ -23,8 +23,9 @@ xrst rstb dly4 en vddd vss sg13g2_and2_2 ; drives both reset pins, 12 gates
 * two stages. Near the inverter's threshold the gate's devices run at low overdrive, so its delay
 * grows faster than the inverter's towards slow and cold, and its rising edge is carried by the
 * PMOS, its falling edge by the NMOS. The sizes hold both edges of upb within 6 ps of up at tt, ss
-* and ff and at the four crossings of the corner ranges (5.8 ps at ss and -40 C, 5.8 ps at ff,
-* 110 C and 1.71 V). With 0.46 and 1.1 um, upb fell 8.9 ps after up rose at ss and -40 C.
+* and ff and at the four crossings of the corner ranges (5.6 ps at ss and -40 C and 5.8 ps at ff,
+* 110 C and 1.71 V in the lock detector bench). With 0.46 and 1.1 um, upb fell 8.9 ps after up rose
+* at ss and -40 C.
 xupa upa qup vddd vss sg13g2_inv_1
 xupo up upa vddd vss sg13g2_inv_4
 xuptn qup vddd upc vss sg13_lv_nmos w=0.44u l=0.13u ; sets upb's rising edge, 0.01 um moves it about 1 ps
