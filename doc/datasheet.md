@@ -125,6 +125,11 @@ signoff/pending holds two rows of the project's own: that stretch goal at
 ss, and vtune's response, which is not flat within 1 dB to ten times the
 crossover (vtoi's loops).
 
+After that run the PFD's transmission gates were resized for the skew at ss
+and -40 °C. The lock detector and pump benches were run again on the
+resized PFD by hand (lock detector, and I/Q, duty cycle and reference spur),
+and the other rows of the table were not.
+
 vtoi's gate filters added devices that the fixed-seed mismatch run draws
 for, so every sample of the iq and buffer runs drew other mismatch than in
 the run of commit a241c2f. The worst I/Q error of the 30 samples moved from
@@ -329,23 +334,23 @@ size, so every stage of the ring is two ring_stage cells (four unit devices
 a side) and each buffer has eight a side, each its own draw (the failure
 notes give the variance split and the attempts).
 
-`make mismatch CORNER=C SAMPLES=N` runs both benches over N samples on the
-extracted ring and prints each one's worst beside its sample mean and sigma.
-These runs were made once by hand:
+`make mismatch-tables` runs both benches over 200 samples at tt and 30 at
+ss and at ff on the extracted ring, prints each corner's worst sample beside
+the sample mean and sigma, and writes doc/mismatch.md from the runs with
+their commit (benches/mismatch_table.py). `make mismatch CORNER=C
+SAMPLES=N` runs one corner by hand. The runs of 200 samples at tt and 30 at
+ss that stood here were made on commit dd16563, before vtoi's replica and
+gate filters and C2 of 1.25 pF, so they were taken out. Until the whole run
+is made on the final circuit, the mismatch figures that stand are sign-off's
+30 samples at tt in the results above (commit 3f8682e).
 
-| Run | I/Q worst | I/Q sigma, rising / falling | Duty range | Duty sigma, I / Q |
-|---|---|---|---|---|
-| 200 samples at tt, commit dd16563 | 4.060° (sample 123, rising edge) | 1.242° / 1.172° | 48.73 to 51.39 % | 0.428 % / 0.451 % |
-| 30 samples at ss, commit dd16563 | 3.135° (sample 10, falling edge) | 1.523° / 1.231° | 48.84 to 51.34 % | 0.490 % / 0.507 % |
-
-The I/Q rows are `signoff sim signoff/tekquad.toml iq --samples N` with the
-bench that times both edges, the duty rows `make mismatch` of the same
-circuits (the buffer bench is unchanged between the two). At ss the rising
-edges' sigma is 1.23 times that at tt, close to the ratio of absolute
-temperatures (1.28). At that sigma a 30-sample draw at ss would pass 5° at one
-edge or the other with a chance of some 3 to 6 %, so the margin at ss rests on
-this one draw.
-
+A short run of 3 samples at tt (`make mismatch-tables
+MISMATCH_POINTS="tt:3" JOBS=1` on commit e20db29, extracted ring) wrote
+doc/mismatch.md as it stands: I/Q worst 2.080° (sample 1), duty cycle
+49.300 to 50.457 %. It took 1.36 CPU-minutes, 27.2 CPU-seconds a sample for
+both benches, on a machine running other simulations beside it. At that cost the whole
+run of 260 samples takes about 120 CPU-minutes, which `JOBS=4` spreads
+over about 30 minutes.
 
 The pump bench holds the PFD, pump, filter, vcforce and bias on transistors
 in lock at ss: the reference and fdiv edges sit at the offset where the net
@@ -374,7 +379,10 @@ same, and the spur is 4.4 dB higher because the ring's gain through vtoi at
 review DR51). The spur keeps 36 dB of margin. In the CI run of commit
 3f8682e, with C2 at 1.25 pF (design review DR57), the pump bench reads
 +8.93 ps, 322.8 µV and -63.09 dBc at a gain through vtoi of 434 MHz/V at
-100 MHz. The spur keeps 31 dB of margin.
+100 MHz. The spur keeps 31 dB of margin. With the PFD's transmission gates
+resized (lock detector) the pump bench reads +8.23 ps, 305.9 µV and
+-63.55 dBc at ss (`signoff sim signoff/tekquad.toml pump --corner ss` by
+hand on commit b8fb99f, 1.78 CPU-minutes).
 
 The offset and the ripple follow the vctrl at which the loop locks, through
 the switching charge of the pump's PMOS steering pair, whose source follows
@@ -393,41 +401,29 @@ vcforce, bias and lockdet, spur at the bench's 242 MHz/V) reads:
 
 ## Schematic against extracted ring
 
-Every ring-dependent row was run on the bare schematic of the current design
-and on its extracted ring. The bare schematic is the ring without wiring,
-with the other blocks and their estimated wire loads, run by hand on commit
-dd16563 with `signoff sim signoff/tekquad.toml vco iq buffer pump loop model
---schematic`, the vtoi bench and `signoff sim signoff/ring_core.toml ringosc
---schematic`, with the trim constant of 832 and the iq bench timing both
-edges. The extracted column is the sign-off run of commit 6f3d646 (trim
-constant 820), and the first column the sign-off run of commit c2c4a1b, with
-one ring_stage cell a stage and four devices a side in each buffer.
+`make comparison` runs the ring-dependent benches of signoff/tekquad.toml
+(vtoi, vco, iq, buffer, pump, model and loop) and the ring core's ringosc
+bench as sign-off runs them at tt, ss and ff, once with `--schematic` on the
+bare schematic of the drawn ring and once on sign-off's extraction of it.
+benches/comparison_table.py then writes doc/comparison.md, which gives each
+row's worst figure over its corners and samples in both columns with the
+commit of the runs. The bare schematic of the drawn ring carries no wire
+load at all, because a drawn block loses its estimated wire loads, so its
+column answers a lighter circuit than the one that is built. The extracted
+ring ran at 0.77 of the bare schematic's highest frequency at ss in the last
+whole comparison (commits dd16563 and 6f3d646), and most of the other
+differences followed from the slower bands that the extracted ring needs.
 
-| Row | One cell a stage, extracted ring | Two cells a stage, bare schematic | Two cells a stage, extracted ring |
-|---|---|---|---|
-| Highest frequency at ss (GHz) | 3.173 | 4.041 | 3.109 |
-| Lowest frequency at ff (GHz) | 1.514 | 1.642 | 1.481 |
-| Band overlap, least | 1.851 (ff) | 1.496 (ff) | 1.947 (tt) |
-| Quadrature of the ring core, worst (°) | 0.032 (ff) | 0.025 (ff) | 0.023 (tt) |
-| I/Q error, worst of 30 samples at tt (°) | 4.885 (sample 24, rising edges) | 3.177 (sample 16) | 2.621 (sample 10) |
-| Duty cycle, 30 samples at tt (%) | 48.38 to 51.29 | 48.83 to 50.99 | 49.01 to 51.07 |
-| Duty cycle, no mismatch, worst (%) | 49.990 (ff) | 49.991 (ff) | 49.994 (ff) |
-| Reference spur at ss (dBc) | -85.0 | no figure (failure notes) | -72.0 |
-| Jitter, estimate, worst (ps) | 4.04 (ss) | 3.64 (ss) | 2.99 (ss) |
-| Bandwidth after trim, least and greatest (MHz) | 3.151, 5.788 | 3.119, 6.021 | 3.102, 5.954 |
-| Phase margin after trim, least (°) | 63.1 (ss) | 61.5 (ss) | 60.0 (ss) |
-| Lock from enable, greatest (µs) | 10.38 | 10.19 | 10.68 |
-| Lock on transistors, every corner (ps) | 21.7 (ss) | 24.6 (ss) | 17.5 (ss) |
-| Model against transistors (%) | 10.6 (ss) | 10.7 (ss) | 9.7 (tt) |
-| vtoi's least loop margin (°) | 57.5 (ff) | 59.6 (ff) | 59.6 (ff) |
-| Power at tt (mW) | 18.2 | 22.0 | 21.4 |
-
-The extracted ring's highest frequency at ss is 0.77 of its bare
-schematic's, because each output carries some 40 fF of wiring and straps.
-The bare schematic therefore makes 2.8 GHz in slower bands, and most of its
-other differences follow from that. Its greatest -3 dB frequency at ss read
-6.02 MHz with the trim constant of 832, which the extracted ring's fit moved
-to 820.
+The table that stood here came from runs of commits c2c4a1b, dd16563 and
+6f3d646, before vtoi's replica and gate filters and C2 of 1.25 pF, so it was
+taken out. A short run of vtoi and ringosc alone (`make comparison
+COMPARISON_BENCHES=vtoi JOBS=1` on commit e20db29) wrote doc/comparison.md
+as it stands. It took 6.6 CPU-minutes, of which the extraction is part.
+The whole run is estimated at about 280 CPU-minutes for both columns,
+from the CPU time of each bench in the CI run of commit 3f8682e (loop 60,
+model 34, vco 25, buffer 8.1, iq 7.6 and pump 2.2 CPU-minutes over their
+corners) and this run's vtoi and ringosc. The loop bench makes nearly half
+of it, and `COMPARISON_BENCHES` can leave it out.
 
 ## Loop verification
 
@@ -719,10 +715,6 @@ runs simulate the extracted ring.
 
 | Run | Result | Source |
 |---|---|---|
-| iq, 200 samples at tt | worst 4.060° (sample 123), sigma 1.242° rising and 1.172° falling | extracted ring, commit 2eb3e55 |
-| iq, 30 samples at ss | worst 3.135° (sample 10), sigma 1.523° and 1.231° | extracted ring, commit 2eb3e55 |
-| buffer, 200 samples at tt | 48.733 to 51.394 %, sigma 0.428 and 0.451 % | extracted ring, commit 2eb3e55 |
-| buffer, 30 samples at ss | 48.841 to 51.341 %, sigma 0.490 and 0.507 % | extracted ring, commit 2eb3e55 |
 | Jitter, 60 kicks, tt / ss / ff (ps rms) | 4.372 / 5.011 / 3.505 | model, estimate, commit 9a76313 |
 | Jitter, 60 kicks, the four crossings (ps rms) | 3.891 to 4.828 | model, estimate, commit 9a76313 |
 | Whole loop, tt at 2.0 / 2.4 / 2.8 GHz, 70 cycles, lock error (ps) | 16.85 / 20.31 / 20.47, under 50 ps from cycle 39, 38 and 38 | extracted ring, commit 9a76313 |
@@ -742,10 +734,9 @@ largest error over the last 20 reference cycles. They were made on commit
 cycle 70 (-5.5 ps at 2.8 GHz), so the 70-cycle lock error is mostly the
 tail of the step. At ff the error holds near +12 ps from cycle 50, the
 static offset there. At ss the loop runs 140 cycles and ends within
-3.85 ps, -2.1 ps at the last cycle. The mismatch runs were made on commit
-2eb3e55 and not run again. vtoi's gate filters and C2 are outside the iq
-and buffer benches' signal paths, but those benches were not run on them.
-The sweep took 348 CPU-minutes and 102 minutes of wall time on 8 cores,
+3.85 ps, -2.1 ps at the last cycle. The mismatch runs have left the sweep
+for `make mismatch-tables` (I/Q, duty cycle and reference spur). The sweep
+took 348 CPU-minutes and 102 minutes of wall time on 8 cores,
 the ss loop 90.8 CPU-minutes, with a few short runs by hand beside it.
 
 ## Lock detector
@@ -768,35 +759,45 @@ the circuit.
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
-| Window, fdiv early (ps) | 137.3 | 194.8 | 94.9 | reported |
-| Window, fdiv late (ps) | 144.4 | 204.5 | 102.1 | reported |
+| Window, fdiv early (ps) | 137.3 | 197.2 | 94.9 | reported |
+| Window, fdiv late (ps) | 144.4 | 206.7 | 102.1 | reported |
 | Wrong decisions of 20 judged cycles | 0 | 0 | 0 | at most 0 |
 | inwin steady either side of a clk edge (ns) | 4.73 | 4.62 | 4.81 | at least 2 |
-| Model's window against the measured one (ps) | 0.03 | 0.04 | 0.04 | at most 2.5 |
-| UP against upb, DN against dnb, worst skew (ps) | 5.2 | 3.6 | 3.5 | at most 6 |
-| CPU time (minutes) | 1.12 | 1.11 | 1.15 | |
+| Model's window against the measured one (ps) | 0.03 | 0.05 | 0.04 | at most 2.5 |
+| UP against upb, DN against dnb, worst skew (ps) | 3.78 | 1.54 | 2.63 | at most 6 |
 
-The figures come from `python3 benches/lockdet.py --corner C` run by hand on
-commit e80f14c (schematics of pfd and lockdet, the PFD loaded by the pump's
-input inverters). The 20 judged cycles hold phase errors of 0 and ±50 ps,
-±300 ps, ±1 ns and ±3 ns, a missing fdiv edge and two cycles with the PFD
-disabled. With lockdet on UP and DN themselves the skew was 8.7, 8.7 and
-6.1 ps, and the pump bench's lock offset at ss moved from +7.3 to -27.0 ps
-(design review DR55).
+The figures come from `signoff sim signoff/tekquad.toml lockdet`, run by
+hand on commit b8fb99f (schematics of pfd and lockdet, the PFD loaded by the
+pump's input inverters), which took 2.91 CPU-minutes for the three corners
+on a machine running other simulations beside it. The 20 judged cycles hold
+phase errors of 0 and ±50 ps, ±300 ps, ±1 ns and ±3 ns, a missing fdiv edge
+and two cycles with the PFD disabled. That commit resized the PFD's
+transmission gates for the skew at ss and -40 °C (failure notes). Before it
+the skew was 5.22, 3.58 and 3.51 ps in the CI run of commit 3f8682e. The
+resizing moved the window at ss by one step of the bench's fine sweep
+(2.5 ps), so the model's window read 2.48 ps off. The parameter file of ss
+took the new window by hand (`python3 benches/lockdet.py --corner ss
+--params-out tests/cases/params_ss.json`, committed as ff8a501), and that
+run reads the model's window 0.05 ps off, the figure in the table. With
+lockdet on UP and DN themselves the skew was
+8.7, 8.7 and 6.1 ps, and the pump bench's lock offset at ss moved from +7.3
+to -27.0 ps (design review DR55).
 
-At the four crossings of the corner ranges (`signoff sim
-benches/crossings/C.toml lockdet`, by hand on commit fee44f2, schematics of
-pfd and lockdet) every one of the 20 cycles was read right. The model's
-window there is still the one of the crossing's own process corner, so its
-difference is no check of the circuit. The skew at ss and -40 °C is over the
-6 ps that the row holds at tt, ss and ff.
+At the four crossings of the corner ranges (`make crossings` on commit
+e20db29, doc/crossings.md, schematics of pfd and lockdet) every one of the
+20 cycles was read right. The model's window there is still the one of the
+crossing's own process corner, so its difference is no check of the
+circuit. Before the resizing the skew at ss and -40 °C read 8.86 ps (by
+hand on commits fee44f2 and 13a5966). It now stays under 6 ps at every
+crossing, with under 0.4 ps to spare at ss and -40 °C and at ff, 110 °C and
+1.71 V.
 
 | Figure | tt, wcs | tt, bcs | ss, -40 °C | ff, 110 °C, 1.71 V |
 |---|---|---|---|---|
 | Window, fdiv early and late (ps) | 139.6, 146.7 | 137.4, 142.2 | 184.7, 195.2 | 122.1, 126.5 |
 | Wrong decisions of 20 judged cycles | 0 | 0 | 0 | 0 |
 | inwin steady either side of a clk edge (ns) | 4.72 | 4.74 | 4.63 | 4.77 |
-| UP against upb, DN against dnb, worst skew (ps) | 4.76 | 5.67 | 8.86 | 5.91 |
+| UP against upb, DN against dnb, worst skew (ps) | 3.22 | 4.36 | 5.64 | 5.81 |
 
 ## Block figures
 
@@ -842,65 +843,44 @@ of 5.85 % (820.8 to 901.5 MHz/V), which the failure notes list.
 
 ## Crossings of the corner ranges
 
-The oscillator, phase, pump and model benches were run once, outside CI, on the
+`make crossings` runs each block's shortest bench once, outside CI, on the
 extracted ring at each crossing that the specification's ranges allow: slow
 transistors and passives at -40 °C, fast ones at 110 °C with both supplies
 at their low end (1.71 V and 1.14 V), and typical transistors with
-worst-case and with best-case resistors and capacitors. `make crossings`
-runs them through `signoff sim` on the configurations in benches/crossings/,
-which share sign-off's benches and the drawn ring. The figures below are
-from those hand runs. The duty cycle at both hot and cold crossings and the
-model figures at ss and -40 °C came from `signoff sim signoff/tekquad.toml`
-with `--at` for the temperature and supplies, which gives the same corners,
-and the rest from the crossing configurations.
-No mismatch was applied. Every row holds at every crossing. The gain
-spread at ff, 110 °C and 1.71 V (6.81 %) is over the ±5 % that the plan
-aims at, and the failure notes keep it as an open case; the bandwidth and
-phase margin rows, which take it in, hold there.
+worst-case and with best-case resistors and capacitors. The benches are
+ringcell, vtoi, vco, ringosc, iq, buffer, pump, filter, model and lockdet,
+run through `signoff sim` on the configurations in benches/crossings/,
+which share sign-off's benches and cells. benches/crossings_table.py then
+writes doc/crossings.md from the runs: every figure at every crossing
+against the row of the same figure, met or missed, with the commit of the
+runs and their CPU time. A figure that a run did not print is shown as
+missing and fails the target.
 
-| Figure | ss, -40 °C | ff, 110 °C, 1.71 V | tt, worst-case passives | tt, best-case passives |
-|---|---|---|---|---|
-| Lowest and highest frequency, any band (GHz) | 1.035, 3.981 | 1.388, 4.299 | 1.016, 3.828 | 1.428, 4.561 |
-| Adjacent band overlap, share of spacing | 1.726 | 2.101 | 1.711 | 2.069 |
-| Band holding 2.8 GHz, gain spread over the window (%) | 3, 2.15 | 5, 6.81 | 2, 1.46 | 5, 1.57 |
-| Quadrature of the ring core (°) | 0.034 | 0.019 | 0.012 | 0.023 |
-| I/Q phase error, no mismatch (°) | 0.023 | 0.021 | 0.014 | 0.021 |
-| Duty cycle, no mismatch (%) | 49.990 | 49.994 | 49.991 | 49.991 |
-| Reference spur (dBc) | -58.3 | -54.2 | -54.3 | -51.7 |
-| Reference spur (dBc), two cells a stage, lockdet on the PFD | -57.7 | -64.1 | -79.2 | -64.5 |
-| Static offset in lock (ps), same runs | -15.5 | -8.0 | +15.4 | +5.2 |
-| Jitter, estimate (ps rms), one cell a stage | 4.07 | 3.79 | 3.91 | 3.41 |
-| Jitter, estimate (ps rms), two cells a stage, 60 kicks | 3.03 | 2.82 | 2.97 | 2.64 |
-| Bandwidth after trim, least and greatest (MHz) | 3.190, 5.603 | 3.263, 5.317 | 3.191, 5.152 | 3.192, 5.071 |
-| Phase margin after trim (°) | 62.3 | 66.1 | 68.2 | 65.4 |
-| Lock from enable (µs) | 9.84 | 9.92 | 10.09 | 9.76 |
-| vtoi's least loop margin (°) | 57.5 | 63.6 | not run | not run |
-| Loop bench: lock error (ps), model against the runs (%) | 12.94, 7.18 | 19.22, 5.26 | not run | not run |
+The crossing figures that stood here predate C2 of 1.25 pF and vtoi's gate
+filters, and most were run on the ring with one cell a stage, so they were
+taken out. The jitter estimates with 60 kicks at the four crossings (3.891
+to 4.828 ps, `make sweep` on commit 9a76313, doc/sweeps.md) were made on
+the current loop filter and vtoi and still stand. The oscillator gain
+spread at ff, 110 °C and 1.71 V stays an open case in the failure notes
+until the whole run gives it again.
 
-The second spur row and the offset row come from `signoff sim
-benches/crossings/C.toml pump` by hand on commit ed6734b (ss, -40 °C) and
-d48c051 (the others), whose pump bench and circuits are the same (extracted
-ring, block schematics, lockdet on the PFD's state flops).
-The jitter row of the two-cell ring comes from `make sweep ONLY=jitter`
-(commit c1fc536, doc/sweeps.md), whose model bench is sign-off's with 60
-charge kicks in the ring's impulse sensitivity run. Every other row of the
-table is of the ring with one cell a stage. The model rows were run again at every crossing on commit 0939197, with
-vtoi's measured response in the model and the trim constant of 832 (the
-crossing configurations, by hand). The loop bench and the vtoi bench ran at
-the hot and cold crossings only, through `signoff sim signoff/tekquad.toml`
-with `--at`.
-
-The first run at ff, 110 °C and 1.71 V stopped in two benches. The model
-bench's PFD fit read UP 556 ps wider than DN with the reference 500 ps
-ahead, because its 1 ns input pulses let the leading flip-flop's clock fall
-before the reset. The pump bench's lock search held a wrong offset, because
-ngspice's `meas ... integ` misread the charge of a cycle in its stopped and
-resumed run. Both benches were mended at the cause (failure notes), and the
-figures in the table for that crossing come from the mended benches. The
-spur figures of the other crossings were run again with the mended pump
-bench and moved by at most 0.01 dB. The model runs at the other crossings
-were made before the PFD fit changed, which leaves the reset width it
-returns as it was.
+doc/crossings.md as it stands comes from a short run of the ringcell, vtoi,
+ringosc, filter and lockdet benches at the four crossings (`make crossings
+CROSSING_BENCHES="ringcell vtoi ringosc filter lockdet" JOBS=1` on commit
+e20db29), in which every row was met. Those benches took 12.0 CPU-minutes
+over the four crossings. The vco, iq, buffer, pump and model benches at ss
+and -40 °C took 25.6 CPU-minutes more (`signoff sim
+benches/crossings/ss_cold.toml vco iq buffer pump model -j 1` on the same
+commit), so the whole `make crossings` is estimated at about 115
+CPU-minutes and some 90 minutes of wall time with `JOBS=1`. Both ran on a
+machine that was running other simulations beside them. In the second run (extracted ring and block
+schematics, with the bandwidth, phase margin, lock time and jitter from the
+loop model fitted to them) every figure with a row met it, among them a reference spur of -49.6 dBc
+(-14.2 ps of static offset, 853.7 µV of ripple), a bandwidth of 3.213 to
+4.933 MHz with 69.5° of phase margin, a lock time of 9.9 µs and a jitter
+estimate of 4.05 ps. The oscillator bench does not print the drift margin
+yet (signoff/pending), so the whole table will show it as missing until it
+does.
 
 ## What was not run
 
@@ -910,13 +890,10 @@ core's extraction is of capacitance only, so IR drop on its rails and straps
 is not in any figure. pll_ctrl is placed and routed by the stock flow, but
 its layout has had neither the flow's DRC nor an LVS, because the flow's
 `make lvs` fails as installed. The mismatch rows take their 30 samples at tt
-under sign-off, and `make sweep` ran 200 samples at tt and 30 at ss; no
-mismatch run was made at ff or at the crossings, and no gradient across the
-ring was simulated. The mismatch runs of `make sweep` were made on commit
-2eb3e55, before vtoi's replica and gate filters and the smaller C2, and were
-not run again. The model takes vtoi's response and the ring's frequency
-sensitivities at the 2.8 GHz point for every N (design review DR52). The
-crossings of the corner ranges were run on the ring with one cell a stage,
-except the jitter estimate, the pump bench and the lock detector bench, and
-none of them was run again with the smaller C2 and vtoi's gate filters
-except the jitter estimate.
+under sign-off. `make mismatch-tables` (200 samples at tt, 30 at ss and ff),
+`make crossings` and `make comparison` have been run only in short form on
+the current circuit, so doc/mismatch.md, doc/crossings.md and
+doc/comparison.md hold only those benches and samples. No mismatch run was
+made at the crossings, and no gradient across the ring was simulated. The
+model takes vtoi's response and the ring's frequency sensitivities at the
+2.8 GHz point for every N (design review DR52).
