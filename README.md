@@ -79,7 +79,12 @@ bias block's noise out of the ring (design review DR57 and DR58). The
 smaller C2 also brought both bandwidth ends more than 5 % inside their
 limits and moved the reference spur from -67.9 to -63.1 dBc. The lock
 detector's window is 137 to 144 ps at tt, 195 to 205 ps at ss and 95 to
-102 ps at ff (datasheet, lock detector). The faults check caught all four
+102 ps at ff (datasheet, lock detector). After that run the PFD's
+transmission gates were resized, because its skew read 8.86 ps at ss and
+-40 °C. The lock detector bench then reads 3.78, 1.54 and 2.63 ps at tt, ss
+and ff and at most 5.81 ps at the crossings, and the window at ss 197 to
+207 ps (by hand, datasheet, lock detector). The other rows were not run
+again on it. The faults check caught all four
 planted faults (64 s), and `signoff run signoff/tekquad.toml` ended
 `SIGNOFF PASS`. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`:
 DRC clean, LVS matched, the quadrature row met and the layout fault caught.
