@@ -303,3 +303,16 @@ def test_makefile_defaults_match_the_generators():
     assert default("CROSSING_BENCHES") == crossings_table.BENCHES.split()
     assert default("MISMATCH_POINTS") == mismatch_table.POINTS.split()
     assert default("COMPARISON_BENCHES") == comparison_table.BENCHES.split()
+
+
+def test_comparison_worst_over_samples(tmp_path):
+    runs = comparison_runs(tmp_path)
+    for netlist, worst_sample in (("schematic", 2), ("extracted", 3)):
+        values = runs / netlist / "tekquad" / "sim" / "spec" / "values.csv"
+        rows = "".join(f"iq_error,tt sample {k},{2.5 if k == worst_sample else 1.0 + k / 10},deg,schematic\n"
+                       for k in (1, 2, 3))
+        values.write_text(values.read_text() + rows)
+    text, problems = comparison_table.build(str(runs), "vtoi iq")
+    print(text)
+    assert "| iq.phase_error_deg (iq_error) | at most 5 deg | 2.5 (tt sample 2), met | 2.5 (tt sample 3), met |" in text
+    assert problems == []
