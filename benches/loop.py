@@ -96,7 +96,7 @@ cin in 0 {strobe}
 cqp qp 0 {strobe}
 cqn qn 0 {strobe}
 
-xtop ref fdiv inwin bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
+xtop ref fdiv inwin bias_en bypass loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
 + force sel0 sel1 ip in qp qn vctrl vdda vddd 0 {top_name}
 
 * preset control voltage and a defined divider state for the operating point
@@ -389,7 +389,7 @@ class Loop:
     # decks
 
     def controls(self, band, code):
-        levels = {"bias_en": 1, "force": 0, "sel0": 0, "sel1": 0, "nsel0": self.nsel0, "nsel1": self.nsel1}
+        levels = {"bias_en": 1, "bypass": 0, "force": 0, "sel0": 0, "sel1": 0, "nsel0": self.nsel0, "nsel1": self.nsel1}
         levels.update({f"b{k}": bit for k, bit in enumerate(bits(band, 4))})
         levels.update({f"ic{k}": bit for k, bit in enumerate(bits(code, 5))})
         lines = []

@@ -52,7 +52,7 @@ Vctrl vctrl 0 {vctrl}
 {bits}
 
 * ring with its bias, buffers and first divider
-Xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n o3p o3n vdda 0 tekquad_phases
+Xosc bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n o3p o3n vdda 0 tekquad_phases
 
 * strobe path, 60 fF a side on I and Q
 Cip ip 0 60f
@@ -77,7 +77,7 @@ wrdata {wave} {saved}
 .end
 """
 
-PORTS = "bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n o3p o3n vdda vss"
+PORTS = "bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n o3p o3n vdda vss"
 SIGNALS = ("o1p", "o1n", "o3p", "o3n", "ip", "in", "qp", "qn")
 
 
@@ -197,7 +197,7 @@ class Bench:
             os.remove(wave)
 
         # write the deck
-        levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
+        levels = [("bias_en", 1), ("bypass", 0)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
         bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k" for name, level in levels)
         saved = " ".join(f"v({signal})" for signal in signals)
         text = DECK.format(band=band, vctrl=f"{vctrl:.4f}", header=self.header, netlist=self.netlist,

@@ -7,7 +7,10 @@ Vswing vswing 0 {vdd-0.35}
 Ivtoi vdda ibvtoi 20u
 Ibuf vdda ibbuf 20u
 .nodeset v(ibvtoi)=0.8 v(ibbuf)=0.8
-Xvtoi vctrl vswing ibvtoi vtune vtail vdda 0 vtoi
+* filter bypass open, low through 1 kOhm
+Vbypass bypasss 0 0
+Rbypass bypasss bypass 1k
+Xvtoi vctrl vswing ibvtoi bypass vtune vtail vdda 0 vtoi
 
 * driving stage with balanced inputs, so the cell sees the ring's own common mode
 Vcm cm 0 {vdd-0.175}

@@ -227,7 +227,7 @@ class Circuit:
         return ".nodeset " + " ".join(f"v({n})=0" for n in nodes) if nodes else "* no npn13G2"
 
     def common(self, title):
-        levels = [("bias_en", 1)] + [(f"b{k}", (self.band >> k) & 1) for k in range(4)]
+        levels = [("bias_en", 1), ("bypass", 0)] + [(f"b{k}", (self.band >> k) & 1) for k in range(4)]
         lines = [title, f".include {self.header}"] + [f".include {p}" for p in self.includes]
         lines += [".options method=trap rshunt=1e12", f"Vdda vdda 0 {self.vdd}",
                   f"Vctrl vctrl 0 dc {self.vctrl:.5f} ac 1"]

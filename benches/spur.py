@@ -350,7 +350,7 @@ class Ring:
         self.nodeset = thermal.nodeset_deck(netlist, f".include {self.top}", "tekquad_vco", "xosc")
 
     def deck(self, band, vctrl, control):
-        levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
+        levels = [("bias_en", 1), ("bypass", 0)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
         bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k"
                          for name, level in levels)
         return vco.DECK.format(root=ROOT, band=band, vctrl=f"{vctrl:.4f}", header=self.header, netlist=self.netlist,
@@ -417,8 +417,8 @@ class Ring:
         wave = "vtoi_ac.txt"
         body = "\n".join([f".include {self.top}", "vdda vdda 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1",
                           *[f"v{n} {n}s 0 {{vdd_logic*{level}}}\nr{n} {n}s {n} 1k" for n, level in
-                            [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]],
-                          "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
+                            [("bias_en", 1), ("bypass", 0)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]],
+                          "xosc bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
                           *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
                           ".nodeset v(xosc.d1p)={vdd-0.2} v(xosc.d1n)={vdd-0.6}",
                           self.nodeset])

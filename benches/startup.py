@@ -93,8 +93,8 @@ set filetype=ascii
 
 # blocks of the top level that the start-up bench keeps, as the top level wires them
 KEPT = vco.KEPT + ("xfilter", "xforce")
-PORTS = "bias_en b0 b1 b2 b3 force sel0 sel1 ip in qp qn vctrl o1p o1n o2p o2n o3p o3n o4p o4n vtune vtail vdda vss"
-SETTLED_PORTS = "bias_en b0 b1 b2 b3 ip in qp qn vctrl vmid o1p o1n vtune vtail vdda vss"
+PORTS = "bias_en bypass b0 b1 b2 b3 force sel0 sel1 ip in qp qn vctrl o1p o1n o2p o2n o3p o3n o4p o4n vtune vtail vdda vss"
+SETTLED_PORTS = "bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl vmid o1p o1n vtune vtail vdda vss"
 HELD = tuple(block for block in vco.KEPT if block != "xvtoi")
 HELD_PORTS = "bias_en b0 b1 b2 b3 ip in qp qn o1p o1n vtune vtail vdda vss"
 LOAD = ["xload2 d1p d1n ib_div2 vdda vss div2_dummy"]
@@ -155,10 +155,12 @@ def band_spacing(frequencies, target=TARGET):
     inside = [(a, b) for a, b in pairs if frequencies[a] >= target >= frequencies[b]]
     if inside:
         a, b = inside[0]
+    elif (BANDS[0], BANDS[1]) in pairs and frequencies[BANDS[0]] < target:
+        a, b = BANDS[0], BANDS[1]
+    elif (BANDS[-2], BANDS[-1]) in pairs and frequencies[BANDS[-1]] > target:
+        a, b = BANDS[-2], BANDS[-1]
     else:
-        a, b = min(pairs, key=lambda p: min(abs(frequencies[p[0]] - target), abs(frequencies[p[1]] - target)))
-        if a != codes[0] and b != codes[-1] and a != 0 and b != BANDS[-1]:
-            raise ValueError(f"bands {a} and {b} do not bracket {target / 1e9:.2f} GHz and are not an end pair")
+        raise ValueError(f"no adjacent bands of {codes} bracket {target / 1e9:.2f} GHz, and no end pair is beyond it")
     high, low = frequencies[a], frequencies[b]
     return 2 * (high - low) / (high + low), a
 
@@ -215,19 +217,16 @@ def band_bits(band):
 
 
 class Bench:
-    def __init__(self, run_dir, header, netlist, vdd_logic, bypass=False):
+    def __init__(self, run_dir, header, netlist, vdd_logic):
         self.run_dir = run_dir
         self.vdd_logic = vdd_logic
         self.header = header
         self.netlist = netlist
-        self.bypass = bypass
         self.runs = 0
         os.makedirs(run_dir, exist_ok=True)
-        extra = " bypass" if bypass else ""
-        self.top = vco.cut_top(os.path.join(run_dir, "tekquad_startup.sp"), "tekquad_startup", KEPT,
-                               PORTS + extra, LOAD)
+        self.top = vco.cut_top(os.path.join(run_dir, "tekquad_startup.sp"), "tekquad_startup", KEPT, PORTS, LOAD)
         self.settled_top = vco.cut_top(os.path.join(run_dir, "tekquad_settled.sp"), "tekquad_settled", vco.KEPT,
-                                       SETTLED_PORTS + extra, LOAD)
+                                       SETTLED_PORTS, LOAD)
         self.held_top = vco.cut_top(os.path.join(run_dir, "tekquad_held.sp"), "tekquad_held", HELD, HELD_PORTS, LOAD)
 
     def deck(self, name, title, top, logic, body, control, initial="", hold_heat=True, options="", method="trap"):
@@ -262,16 +261,14 @@ class Bench:
     # the long transient
 
     def instance(self):
-        ports = "bias_en b0 b1 b2 b3 force sel0 sel1 ip in qp qn vctrl o1p o1n o2p o2n o3p o3n o4p o4n vtune vtail vdda 0"
-        return f"Xosc {ports}{' bypass' if self.bypass else ''} tekquad_startup"
+        return f"Xosc {PORTS.replace(' vss', ' 0')} tekquad_startup"
 
     def startup_logic(self, enable, search):
         """bias_en at enable; force at search with vsel at vmid; bypass high
         from enable to search; band 8."""
         levels = [("bias_en", 1, step_at(enable)), ("force", 1, step_at(search))]
         levels += [("sel0", VMID_CODE[0], None), ("sel1", VMID_CODE[1], None)]
-        if self.bypass:
-            levels.append(("bypass", 0, step_at(enable) + [(search, 1), (search + EDGE, 0)]))
+        levels.append(("bypass", 0, step_at(enable) + [(search, 1), (search + EDGE, 0)]))
         return logic_lines(levels + band_bits(FIRST_BAND))
 
     def transient(self, enable, search, count):
@@ -316,14 +313,10 @@ class Bench:
         control = ["tran 1e-12 1e-12"]
         for number, n in enumerate(names):
             control += [f"let found{number} = v({n})[0]", f'echo "{n} $&found{number}" >> {values}']
-        levels = [("bias_en", 1, None)]
-        extra = ""
-        if self.bypass:
-            levels.append(("bypass", 0, None))
-            extra = " bypass"
+        levels = [("bias_en", 1, None), ("bypass", 0, None)]
         tie = "Vtie vctrl vmid 0" if vctrl is None else f"Vtie vctrl 0 dc {vctrl:.6f}"
         body = ("* oscillator with its bias, buffers and first divider, vctrl set\n"
-                f"Xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl vmid o1p o1n vtune vtail vdda 0{extra} tekquad_settled\n"
+                f"Xosc {SETTLED_PORTS.replace(' vss', ' 0')} tekquad_settled\n"
                 + tie)
         path = self.deck(name, "settled", self.settled_top, logic_lines(levels + band_bits(FIRST_BAND)), body,
                          "\n".join(control), hold_heat=False)
@@ -347,9 +340,8 @@ class Bench:
         stop = settle + WINDOW_CYCLES / (guess * 0.8)
         wave = self.fresh("whole.txt")
         control = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {wave} v(o1p) v(o1n) v(vtune) v(vtail)"]
-        levels = [("bias_en", 1, None), ("force", 1, None), ("sel0", VMID_CODE[0], None), ("sel1", VMID_CODE[1], None)]
-        if self.bypass:
-            levels.append(("bypass", 0, None))
+        levels = [("bias_en", 1, None), ("bypass", 0, None), ("force", 1, None), ("sel0", VMID_CODE[0], None),
+                  ("sel1", VMID_CODE[1], None)]
         body = (f"* oscillator from its state at the first count\n{self.instance()}\n\n"
                 "* kick the ring off its balanced point\nIkick o1n o1p pulse(0 1m 0 10p 10p 20p 1)")
         path = self.deck("whole", "whole ring at the first count", self.top, logic_lines(levels + band_bits(FIRST_BAND)),

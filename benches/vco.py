@@ -47,11 +47,11 @@ vco band {band}
 Vdda vdda 0 {{vdd}}
 Vctrl vctrl 0 {vctrl}
 
-* bias enable and band bits through 1 kOhm
+* bias enable, filter bypass and band bits through 1 kOhm
 {bits}
 
 * oscillator with its bias, buffers and first divider
-Xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco
+Xosc bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco
 
 * strobe path, 60 fF a side on I and Q
 Cip ip 0 60f
@@ -77,7 +77,7 @@ set wr_vecnames
 
 # blocks of the top level that the oscillator bench keeps, as the top level wires them
 KEPT = ("xbias", "xvtoi", "xring", "xbuf1", "xbuf2", "xbuf3", "xbuf4", "xdiv1", "xdummy")
-PORTS = "bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda vss"
+PORTS = "bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda vss"
 
 RUN = """alter Vctrl dc={vctrl}
 tran {step} {stop} 0 {step}
@@ -277,7 +277,7 @@ class Bench:
             waves.append((wave, settle, stop))
 
         # write the deck
-        levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
+        levels = [("bias_en", 1), ("bypass", 0)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
         bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k" for name, level in levels)
         text = DECK.format(root=ROOT, band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
                            top=self.top, bits=bits, nodeset=self.nodeset, runs="\n".join(runs))

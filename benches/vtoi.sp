@@ -20,7 +20,10 @@ XLcp ib_cp ib_cp 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
 * vtoi from an ideal control voltage: the loop filter is far below vtoi's loops in impedance
 Vctrl vctrl 0 dc 0.8
-Xvtoi vctrl vswing ib_vtoi vtune vtail vdda 0 vtoi
+* filter bypass open, low through 1 kOhm
+Vbypass bypasss 0 0
+Rbypass bypasss bypass 1k
+Xvtoi vctrl vswing ib_vtoi bypass vtune vtail vdda 0 vtoi
 
 * the ring core loads vtune with its eight load gates and vtail with its four tails
 * Band 4 is the 2.8 GHz band at tt; the band bits switch only the ring's capacitor bank.

@@ -44,7 +44,10 @@ Xbias en ib_ring ib_vtoi ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_div1 ib_div2 ib_c2c 
 
 * vtoi into the ring core in band 4
 Vctrl vctrl 0 dc 0.8 ac 1
-Xvtoi vctrl vswing ib_vtoi vtune vtail vdda 0 vtoi
+* filter bypass open, low through 1 kOhm
+Vbypass bypasss 0 0
+Rbypass bypasss bypass 1k
+Xvtoi vctrl vswing ib_vtoi bypass vtune vtail vdda 0 vtoi
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 {{vdd_logic}}

@@ -402,10 +402,10 @@ def oscillator_body(run_dir, netlist, vdd, vdd_logic, vctrl, band):
     """The oscillator bench's circuit at its operating point, vctrl driven
     with an AC source."""
     top = vco.oscillator_top(os.path.join(run_dir, "tekquad_vco.sp"))
-    levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
+    levels = [("bias_en", 1), ("bypass", 0)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
     return "\n".join([f".include {top}", f"vdda vdda 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.5f} ac 1",
                       *[f"v{n} {n}s 0 {vdd_logic * level}\nr{n} {n}s {n} 1k" for n, level in levels],
-                      "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
+                      "xosc bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n vdda 0 tekquad_vco",
                       *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
                       f".nodeset v(xosc.d1p)={vdd - 0.2} v(xosc.d1n)={vdd - 0.6}",
                       "* zero temperature rise as the first guess of every npn13G2 thermal node",
@@ -490,7 +490,7 @@ def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e
     wave = fresh(run_dir, "divider.txt")
     step = 1 / (vco.STEPS_PER_CYCLE * rate)
     stop = max(DIVIDER_RUN, DIVIDER_SETTLE + 1.05 * period)
-    levels = ([("bias_en", 1), ("nsel0", nsel0), ("nsel1", nsel1)]
+    levels = ([("bias_en", 1), ("bypass", 0), ("nsel0", nsel0), ("nsel1", nsel1)]
               + [(f"b{k}", (band >> k) & 1) for k in range(4)])
 
     # hold the dividers in a known state for the operating point
@@ -501,7 +501,7 @@ def fit_divider(run_dir, header, netlist, vdd, vdd_logic, band, vctrl, rate=2.8e
                       f"vddd vddd 0 {vdd_logic}",
                       f"vctrl vctrl 0 {vctrl:.5f}",
                       *[f"v{n} {n}s 0 {vdd_logic * level}\nr{n} {n}s {n} 1k" for n, level in levels],
-                      "xosc bias_en b0 b1 b2 b3 ip in qp qn vctrl o1p o1n nsel0 nsel1 fdiv vdda vddd 0 tekquad_chain",
+                      "xosc bias_en bypass b0 b1 b2 b3 ip in qp qn vctrl o1p o1n nsel0 nsel1 fdiv vdda vddd 0 tekquad_chain",
                       *[f"c{n} {n} 0 60f" for n in ("ip", "in", "qp", "qn")],
                       "* the PFD's fdiv input, its reference high and its flops held in reset",
                       "xpfdload vddd fdiv 0 pu pub pd pdb pq pqd vddd 0 pfd",

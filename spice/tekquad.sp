@@ -1,6 +1,6 @@
 * Tekquad top level
 
-.subckt tekquad ref fdiv inwin bias_en loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
+.subckt tekquad ref fdiv inwin bias_en bypass loop_en b0 b1 b2 b3 ic0 ic1 ic2 ic3 ic4 nsel0 nsel1
 + force sel0 sel1 ip in qp qn vctrl vdda vddd vss
 
 * bias
@@ -8,7 +8,7 @@ xbias bias_en ib_ring ib_vtoi ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_div1 ib_div2 ib
 + vswing vmid vlo vhi vdda vss bias
 
 * oscillator
-xvtoi vctrl vswing ib_vtoi vtune vtail vdda vss vtoi
+xvtoi vctrl vswing ib_vtoi bypass vtune vtail vdda vss vtoi
 xring vtune vtail b0 b1 b2 b3 o1p o1n o2p o2n o3p o3n o4p o4n vdda vss ring_core
 
 * phase buffers, stage 1 is I and stage 3 is Q

@@ -1,6 +1,6 @@
 * Control voltage to load conductance
 
-.subckt vtoi vctrl vswing ibias vtune vtail vdda vss
+.subckt vtoi vctrl vswing ibias bypass vtune vtail vdda vss
 
 * bias mirrors
 XMb ibias ibias vss vss sg13_hv_nmos w=20u l=2u ng=2 ; 0.79 V on the pin at 20 uA, tt
@@ -12,6 +12,17 @@ XMbp pb ibf vss vss sg13_hv_nmos w=5u l=2u ; a quarter of XMb, 5 uA, enough to h
 XRbf ibias ibf vss rppd w=0.5u l=192u b=0 ; 100 kOhm, no DC current, as it feeds gates only
 XCbf ibf vss cap_cmim w=51.6u l=51.6u ; 4 pF
 XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25 uA
+
+* filter bypass
+* The three gate filters start from their power-down levels, up to 1 V from their final ones, and at
+* 0.4 us they were still far off at the first band count. pll_ctrl holds bypass high through BIAS
+* and RING, so each filter node follows its source while the bias comes up and starts from its final value.
+XMbyn byn bypass vss vss sg13_hv_nmos w=2u l=0.45u ; beats XMbyp with bypass at 1.14 V and vdda at 1.89 V
+XMbyp byn bypass vdda vdda sg13_hv_pmos w=0.3u l=4u ; weak, draws well under 1 uA while bypass is high
+XMbyi byh byn vss vss sg13_hv_nmos w=1u l=0.45u ; inverter, drives only the switch gates
+XMbyip byh byn vdda vdda sg13_hv_pmos w=2u l=0.45u ; twice the NMOS, for even edges
+XSbfn ibias byh ibf vss sg13_hv_nmos w=4u l=0.45u ; 9 kOhm at 0.8 V at ss, 2 fC into 4 pF is 0.5 mV
+XSbfp ibias byn ibf vdda sg13_hv_pmos w=4u l=0.45u ; as wide as the NMOS, so the gate pair stays under 25 kOhm from 0.9 to 1.2 V at ss
 
 * V-to-I, 78 uA/V into the slope resistor and twice that into the replica
 * The copy is mirrored because a pass device under the replica would have no headroom at vctrl = 1.3 V.
@@ -65,6 +76,8 @@ XMst vtune ibf vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
 * draws no current, and the filter holds it in the common-gate loop's band.
 XRgf g2 g2f vss rppd w=0.5u l=192u b=0 ; 100 kOhm
 XCgf g2f vdda cap_cmim w=51.6u l=51.6u ; 4 pF, to vdda, as d and dref are
+XSgfn g2 byh g2f vss sg13_hv_nmos w=4u l=0.45u ; as XSbfn, g2 settles between 0.45 and 0.65 V
+XSgfp g2 byn g2f vdda sg13_hv_pmos w=4u l=0.45u ; as XSbfp, g2 starts near vdda, where only the PMOS conducts
 
 * full load replica, a quarter of one side of a ring_stage cell
 XRr1 vdda r1 vss rppd w=1u l=3.6u b=0 ; the ring's load, four in series for a quarter of its current
@@ -79,6 +92,7 @@ XMrt er af vss vss sg13_hv_nmos w=24u l=1u ng=2 ; a quarter of a cell's tail
 * vtail holds the replica's drop at vswing, so noise on vswing above the loop's bandwidth moved the tails.
 XRsf vswing vsf vss rppd w=0.5u l=192u b=0 ; 100 kOhm, into a gate only
 XCsf vsf vss cap_cmim w=51.6u l=51.6u ; 4 pF
+XSsf vswing byn vsf vdda sg13_hv_pmos w=2u l=0.45u ; 10 kOhm at vdda - 0.35 V at ss, where an NMOS has no drive, well under vswing's 35 kOhm
 
 * vtail amplifier
 XMt3 t3 ibf vss vss sg13_hv_nmos w=40u l=2u ng=4 ; 40 uA

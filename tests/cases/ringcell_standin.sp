@@ -1,7 +1,7 @@
 * Stand-in cells for the ring cell deck
 
 * fixed gate voltages and a resistive bias pin
-.subckt vtoi vctrl vswing ibias vtune vtail vdda vss
+.subckt vtoi vctrl vswing ibias bypass vtune vtail vdda vss
 Rbias ibias vss 40k
 Vtune vtune vss 0.7
 Vtail vtail vss 0.9
