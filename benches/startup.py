@@ -54,6 +54,7 @@ SETTLE_MIN = 0.3e-9
 SETTLE_CYCLES = 0.7
 WINDOW_CYCLES = 5.5
 SENSITIVITY_STEP = 0.01
+WHOLE_DRIFT = 0.5
 FIRST_GUESS = (1.4e9, 5.5e9)
 BAND_ATTEMPTS = 3
 
@@ -350,7 +351,8 @@ class Bench:
         t, vectors = measure.read_wrdata(wave, ["v(o1p)", "v(o1n)", "v(vtune)", "v(vtail)"])
         if t[-1] < 0.999 * stop:
             raise RuntimeError(f"whole ring: transient ended at {t[-1]:.3e} s of {stop:.3e} s, see {log}")
-        frequency, swing = vco.oscillation(t, vectors["v(o1p)"] - vectors["v(o1n)"], settle)
+        # vctrl may still be on its way to vmid, so the frequency may drift across the window
+        frequency, swing = vco.oscillation(t, vectors["v(o1p)"] - vectors["v(o1n)"], settle, max_drift=WHOLE_DRIFT)
         return frequency, swing, float(vectors["v(vtune)"][-1]), float(vectors["v(vtail)"][-1])
 
     # ring runs with vtune and vtail held

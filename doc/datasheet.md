@@ -34,6 +34,7 @@ phase noise are estimates from simulated sensitivities and device noise.
 | fdiv | out | 1.2 V CMOS | Divided clock, to the logic |
 | inwin | out | 1.2 V CMOS | Lock detector's decision for the last reference cycle, to the logic |
 | bias_en | in | 1.2 V CMOS | Bias and reference enable |
+| bypass | in | 1.2 V CMOS | Closes the switches across vtoi's three gate filters, from pll_ctrl's filter_bypass (high in BIAS and RING) |
 | loop_en | in | 1.2 V CMOS | PFD enable; the pump's arrays follow bias_en |
 | b3..b0 | in | 1.2 V CMOS | Band code, 0 is the fastest band |
 | ic4..ic0 | in | 1.2 V CMOS | Pump code, Icp = code × 16.5 µA |
