@@ -841,6 +841,42 @@ loop.
 At the ff, 110 °C, 1.71 V crossing the oscillator bench gives a gain spread
 of 5.85 % (820.8 to 901.5 MHz/V), which the failure notes list.
 
+## Start-up
+
+vtoi's three gate filters are bypassed while pll_ctrl's filter_bypass is
+high (BIAS and RING), so each filter node starts from its final value when
+the band search begins. The start-up bench (benches/startup.py, row
+startup_error) runs the bias block, vtoi, the extracted ring with its real
+loads, the loop filter and the force from bias_en rising on pll_ctrl's
+timing, with vctrl at 0 V as after power-up. Its figure is the ring's
+frequency at the first band count (1.18 µs after bias_en, band 8) against
+its settled frequency at that band and at the vctrl that the force has
+reached, as a share of the spacing of the adjacent bands nearest 2.8 GHz at
+vmid. vtune and vtail come from the transient and are turned into frequency
+with df/dvtune and df/dvtail from short ring runs in the same bench, and a
+whole-ring run from the state at the first count must oscillate. The long
+transient holds the ring at its balanced point with 50 Ω across each
+stage's outputs, so that the ring's gates load vtune and vtail while the
+run takes coarse steps.
+
+| Corner | Error (%) | Spacing (%) | Share (at most 0.1) | Against vmid, vctrl's error included (%) | CPU-minutes |
+|---|---|---|---|---|---|
+| tt | +0.459 | 11.28 (bands 3, 4) | 0.041 | +9.09 | 2.10 |
+| ss | +1.129 | 5.11 (bands 0, 1) | 0.221 (unmet) | -2.81 | 2.44 |
+| ff | -0.177 | 4.75 (bands 6, 7) | 0.037 | +1.40 | 2.29 |
+
+The figures are from the schematics of vtoi and bias with the extracted
+ring, on commit fc2d8aa, by hand (`python3 benches/startup.py --corner C`),
+and tt again under `signoff sim` on commit 888b400 (0.0407, 2.10
+CPU-minutes with a load of about 2.5 on 8 cores; the ss and ff times were
+taken with four to seven other runs on the machine). Before the switches
+the first count read 4.97, 6.21 and 18.4 spacings, and at ss the ring did
+not oscillate. At ss the bias block reaches its final current only about
+0.7 µs after bias_en, and g2 and vswing are still settling when the switches
+open, so the row is open there (see the failure notes). The force's own
+start leaves vctrl 266, -118 and 47 mV from vmid at the first count, which
+the right-hand column includes and the row does not.
+
 ## Crossings of the corner ranges
 
 The oscillator, phase, pump and model benches were run once, outside CI, on the

@@ -1337,3 +1337,79 @@ the divider decks of tt, ss, ff and the four crossings converged from a
 zero thermal start (by hand, each crossing's sign-off netlist with vtoi
 replaced), and the noise deck at ss read the same 199.5 and 72.8 µV. The
 filters use rppd, as the rest of vtoi does.
+
+## Start-up from enable
+
+**Failure.** The start-up bench (benches/startup.py) runs the bias block,
+vtoi, the extracted ring with its buffers, first divider, dummy and strobe
+load, the loop filter and the force from bias_en rising, on pll_ctrl's
+timing: BIAS and RING with force low, then force high at vmid for the 18
+settling cycles of the first SEARCH step, so the first count opens 1.18 µs
+after bias_en in band 8. vctrl starts at 0 V, as after power-up. The bench
+was run by hand (`python3 benches/startup.py --corner C`) on commit 5ad2f76,
+before the switches, with vtoi and the bias block as schematics and the
+ring extracted. Each voltage below is the distance from vtoi's settled
+value at the vctrl that the force had reached. The error is the ring's
+frequency at the first count against its settled frequency at that band and
+vctrl, from df/dvtune and df/dvtail measured in the same bench, and the
+spacing is that of the adjacent bands nearest 2.8 GHz at vmid.
+
+| Corner | vtune (mV) | vtail (mV) | ibf, g2f, vsf (mV) | Error (%) | Spacing (%) | Share of the spacing | Whole ring from that state |
+|---|---|---|---|---|---|---|---|
+| tt | -543.4 | +48.4 | -89.2, +824.0, +52.3 | +56.08 | 11.28 (bands 3, 4) | 4.97 | 3.202 GHz |
+| ss | -550.2 | -201.8 | -156.2, +1060.3, +113.6 | +31.73 | 5.11 (bands 0, 1) | 6.21 | no oscillation (4 mV swing) |
+| ff | -731.2 | +93.1 | -44.2, +529.4, +24.7 | +87.44 | 4.75 (bands 6, 7) | 18.40 | 4.762 GHz |
+
+**Cause.** Each of vtoi's three gate filters (100 kΩ and 4 pF, 0.4 µs)
+starts from its power-down level, ibf near 0 V and g2f and vsf near vdda.
+While g2f is high XMcg is off, so XMst holds vtune at 0 V, which turns
+every load PMOS fully on. At ss the ring then does not oscillate at all, and
+at tt and ff it runs 56 to 87 % fast, far outside a band spacing. With the
+three filter resistors replaced by 1 Ω in a scratch copy of vtoi, the bench
+reads 0.037 of the spacing at tt, so at tt the filters alone explain the
+slow start. At ss they do not: the bias block reaches its final current only
+about 0.7 µs after bias_en there, past the end of BIAS at 0.5 µs, and with
+the filters shorted g2 (XMg2's diode, which carries XCgf) is still 37 mV
+and vswing 9 mV above their settled values at the first count, and the
+bench reads 0.266 of the spacing at ss.
+
+**Fix.** A switch across each filter resistor, closed while the new vtoi
+input bypass is high. pll_ctrl's filter_bypass drives it high through BIAS
+and RING, so each filter node follows its source while the bias comes up
+and holds its final value when the switch opens. ibf and g2f get a
+transmission gate of 4 µm devices, because ibf sits near 0.8 V and g2 moves
+from near vdda to 0.45 to 0.65 V. vsf, 0.35 V under vdda, gets a 2 µm PMOS.
+A level shifter from the 1.2 V input drives the gates from vdda. On commit
+fc2d8aa the bench reads:
+
+| Corner | vtune (mV) | vtail (mV) | ibf, g2f, vsf (mV) | Error (%) | Share of the spacing | Whole ring from that state | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| tt | -4.1 | +1.7 | +0.2, -1.3, -3.1 | +0.459 | 0.041 | 2.123 GHz | 2.00 |
+| ss | -24.2 | -13.1 | -0.7, +135.7, +23.7 | +1.129 | 0.221 | oscillates, the bench then stopped on its drift check | 2.44 |
+| ff | +1.2 | +0.9 | -0.8, -1.4, -1.1 | -0.177 | 0.037 | 2.494 GHz | 2.29 |
+
+The drift check of the whole ring run was then widened, because vctrl is
+still rising during that run at ss. The CPU-minutes were taken with four
+to seven other ngspice runs on the machine.
+
+**Open at ss.** With the switches the first count at ss reads 0.22 of the
+spacing, against the row's 0.1. When the switches open at 1.0 µs, g2 and
+vswing are still settling from the late bias start (g2 with XCgf on it is
+slew-limited by XMs2's 18 µA), and g2f and vsf then keep that error behind
+their 0.4 µs filters. A run by hand with bypass held high through the first
+count still read 0.143, and with the filters shorted 0.266, so a longer
+bypass alone does not mend ss. A faster bias start, a longer BIAS state or a
+faster g2 and swing reference would. The row startup_error stands on the
+pending list with this figure.
+
+**Open: vctrl at the first count.** The force is powered by force itself and
+closes its output switches on the same edge. From vctrl at 0 V it leaves
+vctrl at 1.067 V at tt, 0.686 V at ss and 0.846 V at ff at the first count,
+and in a run by hand at tt with vctrl started at vmid it still reached
+1.07 V at 1.15 µs and 0.911 V at the count, because its input pairs pull
+the selected tap up as they power on. Against band 8 settled at vmid the
+first count then reads +9.09 % at tt (0.81 of the spacing), -2.81 % at ss
+(0.55) and +1.40 % at ff (0.30). The row's figure compares the ring with its
+settled frequency at the vctrl that the force has reached, which is vtoi's
+and the ring's part, and the bench prints the comparison at vmid beside it.
+The force's start is not mended here.
