@@ -68,7 +68,7 @@ startup {title}
 * supplies
 Vdda vdda 0 {{vdd}}
 
-* logic inputs at vdd_logic through 1 kOhm, dc at their settled level
+* logic inputs at vdd_logic through 1 kOhm
 {logic}
 
 {body}
@@ -570,7 +570,7 @@ def main():
     print(f"startup: {bench.runs} runs, {cpu_minutes():.2f} CPU-minutes", flush=True)
     if failed:
         sys.exit(1)
-    print(f"error_spacing = {share:.6g}")
+    print(f"{FIGURES[0]} = {share:.6g}")
 
 
 if __name__ == "__main__":
