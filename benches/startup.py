@@ -55,7 +55,9 @@ SETTLE_CYCLES = 0.7
 WINDOW_CYCLES = 5.5
 SENSITIVITY_STEP = 0.01
 WHOLE_DRIFT = 0.5
-FIRST_GUESS = (1.4e9, 5.5e9)
+# band 8 and band 0 at vmid, 1.54 and 2.70 GHz at ss, 2.47 and 4.48 GHz at ff
+FIRST_GUESS = (1.3e9, 2.9e9)
+FASTEST_GUESS = (2.3e9, 5.4e9)
 BAND_ATTEMPTS = 3
 
 DECK = """\
@@ -357,18 +359,22 @@ class Bench:
 
     # ring runs with vtune and vtail held
 
-    def held(self, name, settings, low, high):
+    def held(self, name, settings, ranges):
         """Frequency of each (band, vtune, vtail) setting, the ring held by
-        ideal sources and kicked off balance, all in one ngspice run."""
-        step = 1 / (high * STEPS_PER_CYCLE)
-        settle = max(SETTLE_MIN, SETTLE_CYCLES / low)
-        stop = settle + WINDOW_CYCLES / low
-        control, waves = [], []
-        for number, (band, vtune, vtail) in enumerate(settings):
-            waves.append(self.fresh(f"{name}{number}.txt"))
+        ideal sources and kicked off balance, all in one ngspice run. Each
+        setting's (low, high) range sets its step and its length."""
+        if len(ranges) != len(settings):
+            raise ValueError(f"{len(settings)} settings and {len(ranges)} ranges")
+        control, runs = [], []
+        for number, ((band, vtune, vtail), (low, high)) in enumerate(zip(settings, ranges)):
+            step = 1 / (high * STEPS_PER_CYCLE)
+            settle = max(SETTLE_MIN, SETTLE_CYCLES / low)
+            stop = settle + WINDOW_CYCLES / low
+            runs.append((self.fresh(f"{name}{number}.txt"), settle, stop))
             control += [f"alter Vb{k} dc={self.vdd_logic * ((band >> k) & 1):.4f}" for k in range(4)]
             control += [f"alter Vvtune dc={vtune:.6f}", f"alter Vvtail dc={vtail:.6f}",
-                        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {waves[-1]} v(o1p) v(o1n)", "destroy all"]
+                        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {runs[-1][0]} v(o1p) v(o1n)",
+                        "destroy all"]
         band, vtune, vtail = settings[0]
         body = ("* ring, buffers and first divider, vtune and vtail held\n"
                 "Xosc bias_en b0 b1 b2 b3 ip in qp qn o1p o1n vtune vtail vdda 0 tekquad_held\n"
@@ -378,7 +384,7 @@ class Bench:
         path = self.deck(name, "ring held", self.held_top, logic, body, "\n".join(control))
         log = self.simulate(name, path, len(settings))
         found = []
-        for wave, (band, vtune, vtail) in zip(waves, settings):
+        for (wave, settle, stop), (band, vtune, vtail), (low, high) in zip(runs, settings, ranges):
             where = f"band {band} at vtune {vtune:.4f} V, vtail {vtail:.4f} V"
             try:
                 t, vectors = measure.read_wrdata(wave, ["v(o1p)", "v(o1n)"])
@@ -446,11 +452,11 @@ def sensitivities(bench, settled):
     """Band 8's settled frequency and its slopes against vtune and vtail,
     then the bands at vmid either side of the target."""
     vtune, vtail = settled["vtune"], settled["vtail"]
-    centre, fastest = bench.held("first", [(FIRST_BAND, vtune, vtail), (0, vtune, vtail)], *FIRST_GUESS)
+    centre, fastest = bench.held("first", [(FIRST_BAND, vtune, vtail), (0, vtune, vtail)], [FIRST_GUESS, FASTEST_GUESS])
     step = SENSITIVITY_STEP
     settings = [(FIRST_BAND, vtune - step, vtail), (FIRST_BAND, vtune + step, vtail),
                 (FIRST_BAND, vtune, vtail - step), (FIRST_BAND, vtune, vtail + step)]
-    tune_low, tune_high, tail_low, tail_high = bench.held("slopes", settings, centre * 0.97, centre * 1.03)
+    tune_low, tune_high, tail_low, tail_high = bench.held("slopes", settings, [(centre * 0.97, centre * 1.03)] * 4)
     found = {"settled_hz": centre, "dfdvtune": central_slope(tune_low, tune_high, step),
              "dfdvtail": central_slope(tail_low, tail_high, step)}
 
@@ -461,8 +467,8 @@ def sensitivities(bench, settled):
         wanted = [b for b in (code, code + 1) if b not in bands]
         if wanted:
             guesses = [1 / (1 / fastest + b * (1 / centre - 1 / fastest) / FIRST_BAND) for b in wanted]
-            measured = bench.held(f"bands{attempt}", [(b, vtune, vtail) for b in wanted], min(guesses) * 0.85,
-                                  max(guesses) * 1.15)
+            measured = bench.held(f"bands{attempt}", [(b, vtune, vtail) for b in wanted],
+                                  [(g * 0.85, g * 1.15) for g in guesses])
             bands.update(zip(wanted, measured))
         if bands[code] >= TARGET >= bands[code + 1] or (code == BANDS[0] and bands[code] < TARGET) or \
                 (code + 1 == BANDS[-1] and bands[code + 1] > TARGET):

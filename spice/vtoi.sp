@@ -14,9 +14,9 @@ XCbf ibf vss cap_cmim w=51.6u l=51.6u ; 4 pF
 XMpb pb pb vdda vdda sg13_hv_pmos w=2u l=2u ; diode for XMtp, whose 10u gives 25 uA
 
 * filter bypass
-* The three gate filters start from their power-down levels, up to 1 V from their final ones, and at
-* 0.4 us they were still far off at the first band count. pll_ctrl holds bypass high through BIAS
-* and RING, so each filter node follows its source while the bias comes up and starts from its final value.
+* The three gate filters start from their power-down levels, up to 1 V from their final ones, and with
+* 0.4 us time constants they were still far off at the first band count. pll_ctrl holds bypass high
+* through BIAS and RING, so each filter node follows its source while the bias comes up.
 XMbyn byn bypass vss vss sg13_hv_nmos w=2u l=0.45u ; beats XMbyp with bypass at 1.14 V and vdda at 1.89 V
 XMbyp byn bypass vdda vdda sg13_hv_pmos w=0.3u l=4u ; weak, draws well under 1 uA while bypass is high
 XMbyi byh byn vss vss sg13_hv_nmos w=1u l=0.45u ; inverter, drives only the switch gates

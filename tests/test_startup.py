@@ -216,3 +216,20 @@ def test_logic_edges_carry_no_dc_level():
            "5.100000e-09 {vdd_logic*1})" in text
     assert "Vb3 b3s 0 dc {vdd_logic*1}" in text
     assert text.count(" 1k") == 2
+
+
+def test_each_ring_run_needs_its_range(tmp_path):
+    bench = startup.Bench(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    with pytest.raises(ValueError, match="ranges"):
+        bench.held("first", [(8, 0.6, 0.9), (0, 0.6, 0.9)], [(1.3e9, 2.9e9)])
+
+
+def test_cut_tops_carry_the_bypass_port(tmp_path):
+    bench = startup.Bench(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    with open(bench.top) as handle:
+        text = handle.read()
+    assert ".subckt tekquad_startup " + startup.PORTS in text
+    assert "xvtoi vctrl vswing ib_vtoi bypass vtune vtail vdda vss vtoi" in text
+    assert "xforce " in text and "xfilter " in text
+    with open(bench.held_top) as handle:
+        assert "xvtoi" not in handle.read()
