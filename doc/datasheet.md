@@ -861,21 +861,24 @@ run takes coarse steps.
 
 | Corner | Error (%) | Spacing (%) | Share (at most 0.1) | Against vmid, vctrl's error included (%) | CPU-minutes |
 |---|---|---|---|---|---|
-| tt | +0.459 | 11.28 (bands 3, 4) | 0.041 | +9.09 | 2.10 |
-| ss | +1.129 | 5.11 (bands 0, 1) | 0.221 (unmet) | -2.81 | 2.44 |
-| ff | -0.177 | 4.75 (bands 6, 7) | 0.037 | +1.40 | 2.29 |
+| tt | +0.459 | 11.26 (bands 3, 4) | 0.041 | +9.10 | 2.18 |
+| ss | +1.131 | 5.10 (bands 0, 1) | 0.222 (unmet) | -2.81 | 2.28 |
+| ff | -0.177 | 4.74 (bands 6, 7) | 0.037 | +1.40 | 2.14 |
 
 The figures are from the schematics of vtoi and bias with the extracted
-ring, on commit fc2d8aa, by hand (`python3 benches/startup.py --corner C`),
-and tt again under `signoff sim` on commit 888b400 (0.0407, 2.10
-CPU-minutes with a load of about 2.5 on 8 cores; the ss and ff times were
-taken with four to seven other runs on the machine). Before the switches
-the first count read 4.97, 6.21 and 18.4 spacings, and at ss the ring did
-not oscillate. At ss the bias block reaches its final current only about
-0.7 µs after bias_en, and g2 and vswing are still settling when the switches
-open, so the row is open there (see the failure notes). The force's own
-start leaves vctrl 266, -118 and 47 mV from vmid at the first count, which
-the right-hand column includes and the row does not.
+ring, run by hand on commit ce14118 (`python3 benches/startup.py --corner
+C`) with a load of four to five on the 8-core machine. `signoff sim` at tt
+on commit 888b400 read 0.0407 in 2.10 CPU-minutes at a load of about 2.5,
+against an aim of 2 CPU-minutes a corner. Before the switches the first
+count read 4.97, 6.21 and 18.4 spacings, and at ss the ring did not
+oscillate. At ss the bias block reaches its final current only about
+0.7 µs after bias_en, and g2 and vswing are still settling when the
+switches open, so the row is open there (see the failure notes). The
+force's own start leaves vctrl 266, -118 and 47 mV from vmid at the first
+count, which the right-hand column includes and the row does not. The
+planted fault filter_bypass_open (bypass tied to vss at the top level)
+reads 4.97 at tt under `signoff sim` on a patched copy, and reruns the
+bench at three corners, some 7 CPU-minutes.
 
 ## Crossings of the corner ranges
 

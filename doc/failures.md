@@ -1324,7 +1324,8 @@ plus 16 settling cycles before its first band count, by which time each
 filter node is still some 5 % of its step short. No run starts vtoi and the
 ring from enable on transistors. The loop benches start from an operating
 point and the model's lock time takes vtoi as settled, so neither would
-show a first search count that the filters move.
+show a first search count that the filters move. The start-up bench has run
+it since (see Start-up from enable).
 
 **rhigh in the filters failed an operating point.** The filters were first
 drawn with rhigh (100 kΩ in 36 µm). In `make sweep`'s jitter run at the
@@ -1380,19 +1381,22 @@ and holds its final value when the switch opens. ibf and g2f get a
 transmission gate of 4 µm devices, because ibf sits near 0.8 V and g2 moves
 from near vdda to 0.45 to 0.65 V. vsf, 0.35 V under vdda, gets a 2 µm PMOS.
 A level shifter from the 1.2 V input drives the gates from vdda. On commit
-fc2d8aa the bench reads:
+ce14118 the bench reads:
 
-| Corner | vtune (mV) | vtail (mV) | ibf, g2f, vsf (mV) | Error (%) | Share of the spacing | Whole ring from that state | CPU-minutes |
-|---|---|---|---|---|---|---|---|
-| tt | -4.1 | +1.7 | +0.2, -1.3, -3.1 | +0.459 | 0.041 | 2.123 GHz | 2.00 |
-| ss | -24.2 | -13.1 | -0.7, +135.7, +23.7 | +1.129 | 0.221 | oscillates, the bench then stopped on its drift check | 2.44 |
-| ff | +1.2 | +0.9 | -0.8, -1.4, -1.1 | -0.177 | 0.037 | 2.494 GHz | 2.29 |
+| Corner | vtune (mV) | vtail (mV) | ibf, g2f, vsf (mV) | Error (%) | Spacing (%) | Share of the spacing | Whole ring from that state | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|
+| tt | -4.1 | +1.7 | +0.2, -1.3, -3.1 | +0.459 | 11.26 | 0.041 | 2.122 GHz | 2.18 |
+| ss | -24.2 | -13.1 | -0.7, +135.7, +23.7 | +1.131 | 5.10 | 0.222 | 1.514 GHz | 2.28 |
+| ff | +1.2 | +0.9 | -0.8, -1.4, -1.1 | -0.177 | 4.74 | 0.037 | 2.494 GHz | 2.14 |
 
-The drift check of the whole ring run was then widened, because vctrl is
-still rising during that run at ss. The CPU-minutes were taken with four
-to seven other ngspice runs on the machine.
+The CPU-minutes were taken with a load of four to five on the 8-core
+machine. `signoff sim signoff/tekquad.toml startup --corner tt` on commit
+888b400 read 0.0407 in 2.10 CPU-minutes at a load of about 2.5. Before the
+switches the bench took 2.12, 2.63 and 2.42 CPU-minutes. The whole ring
+run accepts a drifting frequency, because at ss vctrl is still rising
+during it.
 
-**Open at ss.** With the switches the first count at ss reads 0.22 of the
+**Open at ss.** With the switches the first count at ss reads 0.222 of the
 spacing, against the row's 0.1. When the switches open at 1.0 µs, g2 and
 vswing are still settling from the late bias start (g2 with XCgf on it is
 slew-limited by XMs2's 18 µA), and g2f and vsf then keep that error behind
@@ -1408,7 +1412,7 @@ vctrl at 1.067 V at tt, 0.686 V at ss and 0.846 V at ff at the first count,
 and in a run by hand at tt with vctrl started at vmid it still reached
 1.07 V at 1.15 µs and 0.911 V at the count, because its input pairs pull
 the selected tap up as they power on. Against band 8 settled at vmid the
-first count then reads +9.09 % at tt (0.81 of the spacing), -2.81 % at ss
+first count then reads +9.10 % at tt (0.81 of the spacing), -2.81 % at ss
 (0.55) and +1.40 % at ff (0.30). The row's figure compares the ring with its
 settled frequency at the vctrl that the force has reached, which is vtoi's
 and the ring's part, and the bench prints the comparison at vmid beside it.
