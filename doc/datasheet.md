@@ -877,8 +877,10 @@ switches open, so the row is open there (see the failure notes). The
 force's own start leaves vctrl 266, -118 and 47 mV from vmid at the first
 count, which the right-hand column includes and the row does not. The
 planted fault filter_bypass_open (bypass tied to vss at the top level)
-reads 4.97 at tt under `signoff sim` on a patched copy, and reruns the
-bench at three corners, some 7 CPU-minutes.
+reads 4.97 at tt under `signoff sim` on a patched copy, and at ss the
+patched bench stops because the ring does not oscillate at the first count
+(2.03 and 2.25 CPU-minutes). It reruns the bench at three corners, some
+7 CPU-minutes.
 
 ## Crossings of the corner ranges
 
