@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 import argparse
+import glob
 import importlib.util
 import json
 import math
@@ -20,7 +21,7 @@ ROOT = os.path.dirname(HERE)
 # keep the project root ahead of benches/, whose model.py would hide the package
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
-from model import loop, noise, params, trim  # noqa: E402
+from model import farend, loop, noise, params, trim  # noqa: E402
 
 RTL = os.path.join(ROOT, "rtl", "pll_ctrl.sv")
 COCOTB = os.path.join(ROOT, "tests", "logic", "run_cocotb.py")
@@ -28,6 +29,10 @@ SETTLE_STEP_S = 1e-9
 SETTLE_WITHIN_S = 50e-12
 SETTLE_CYCLES = 600
 JITTER_N = 28
+FAR_CYCLES = 4
+FAR_WIDE = (0.8, 1.25)
+FAR_NARROW = (0.9, 1.1)
+FAR_ROUNDS = 4
 
 
 def cpu_minutes():
@@ -143,6 +148,149 @@ def report(per_n):
             print(f"model: N = {n}: enable to lock {r['lock_time_s'] * 1e6:.2f} us", flush=True)
 
 
+def temperature_header(folder, header, temp):
+    """The corner's header followed by a .temp line, which wins over its own."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as f:
+        f.write(f"* the corner at {temp:g} C\n.include {header}\n.temp {temp:g}\n")
+    return path
+
+
+def far_ring(bench, p, band, divides, ratio=None):
+    """Measured (vctrl, frequency) points of one band at the far end, a pair
+    about each N's lock point and then one point at a time until the points
+    bracket it or the window's end falls short of it, and the far end's frequency over the
+    near end's at the last point. ratio, that of an earlier band, places
+    the first pair; without it the first pair sits at the near end's lock
+    point and its runs allow a wide range."""
+    import vco
+
+    points = {}
+
+    def scale(v):
+        if not points:
+            return ratio or 1.0
+        nearest = min(points, key=lambda u: abs(u - v))
+        return points[nearest] / params.frequency(p, band, nearest)
+
+    # one step for the runs of one deck, so that they differ by vctrl alone
+    def run(voltages):
+        guesses = [(v, scale(v) * params.frequency(p, band, v)) for v in voltages if round(v, 4) not in points]
+        if not guesses:
+            return
+        low, high = FAR_WIDE if ratio is None and not points else FAR_NARROW
+        step = 1 / (vco.STEPS_PER_CYCLE * high * max(g for _, g in guesses))
+        todo = [(v, low * g, high * g) for v, g in guesses]
+        for (v, least, most), (frequency, swing) in zip(todo, bench.simulate(band, todo, timing=(step, FAR_CYCLES))):
+            if not least <= frequency <= most:
+                raise RuntimeError(f"band {band} at {v:.3f} V: {frequency / 1e9:.4f} GHz is outside "
+                                   f"{least / 1e9:.3f} to {most / 1e9:.3f} GHz")
+            points[round(v, 4)] = frequency
+            print(f"model: far end: band {band} at {v:.3f} V: {frequency / 1e9:.4f} GHz, swing {swing:.3f} V",
+                  flush=True)
+
+    for n in divides:
+        target = n * p["ref_hz"]
+        voltages = farend.first_pair(trim.lock_vctrl(p, n, band, scale(trim.lock_vctrl(p, n, band))))
+        for _ in range(FAR_ROUNDS):
+            run(voltages)
+            voltages = farend.next_runs(list(points.items()), target)
+            if voltages is None:
+                break
+        else:
+            raise RuntimeError(f"band {band}: {FAR_ROUNDS} runs do not bracket {target / 1e9:.3f} GHz")
+    lock = farend.lock_point(list(points.items()), divides[-1] * p["ref_hz"])["vctrl"]
+    return list(points.items()), scale(lock)
+
+
+def far_end_case(p, chosen, run_dir, header, netlist, vdd, vdd_logic, near_temp, temp):
+    """The loop at one far end: near end's band and code, far end's ring,
+    pump, filter and vtoi, each measured at that temperature."""
+    import vco
+    from model import fit
+
+    folder = os.path.join(run_dir, f"far_end_{temp:+.0f}C")
+    shifted = temperature_header(folder, header, temp)
+    print(f"model: far end {temp:g} C, near end {near_temp:g} C, runs in {folder}", flush=True)
+
+    # ring in each chosen band about the far end's lock points
+    bench = vco.Bench(os.path.join(folder, "ring"), shifted, netlist)
+    curves, ratio = {}, None
+    for band in sorted({chosen[n]["band"] for n in trim.DIVIDES}):
+        curves[band], ratio = far_ring(bench, p, band, [n for n in trim.DIVIDES if chosen[n]["band"] == band], ratio)
+    found = {n: farend.lock_point(curves[chosen[n]["band"]], n * p["ref_hz"]) for n in trim.DIVIDES}
+
+    # vtoi at N = 28's far lock point, the ring's sensitivities kept from the near end
+    high = found[max(trim.DIVIDES)]
+    vctrl = min(max(high["vctrl"], farend.WINDOW_V[0]), farend.WINDOW_V[1])
+    vtoi = fit.fit_vtoi(folder, shifted, netlist, vdd, vdd_logic, vctrl, chosen[max(trim.DIVIDES)]["band"])
+    if "sensitivity" in p["vtoi"]:
+        vtoi["sensitivity"] = dict(p["vtoi"]["sensitivity"])
+
+    # pump and filter at the near end's vmid
+    vmid = p["taps_v"]["vmid"]
+    codes, currents = fit.fit_pump(folder, shifted, netlist, vdd, vdd_logic, vmid)
+    r, c1, c2 = fit.fit_filter(folder, shifted, netlist, vdd, vdd_logic, vmid)
+    far = farend.far_parameters(p, {"r_ohm": r, "c1_f": c1, "c2_f": c2}, {"code": codes, "current_a": currents})
+    far["vtoi"] = vtoi
+    far = params.validate(far)
+    logs = sorted(glob.glob(os.path.join(folder, "**", "*.log"), recursive=True))
+    analyses = sum(farend.check_temperature(fit.read_text(log), temp, os.path.relpath(log, run_dir)) for log in logs)
+    print(f"model: far end {temp:g} C: {analyses} analyses in {len(logs)} ngspice logs, all at {temp:g} C", flush=True)
+
+    # what moved from the near end
+    f_near, f_far = p["filter"], far["filter"]
+    print(f"model: far end {temp:g} C: filter R {f_far['r_ohm']:.1f} Ohm ({f_near['r_ohm']:.1f} near), "
+          f"C1 {f_far['c1_f'] * 1e12:.2f} pF ({f_near['c1_f'] * 1e12:.2f}), C2 {f_far['c2_f'] * 1e12:.3f} pF "
+          f"({f_near['c2_f'] * 1e12:.3f}), zero {farend.zero_hz(far) / 1e3:.0f} kHz ({farend.zero_hz(p) / 1e3:.0f})",
+          flush=True)
+    text = (f"model: far end {temp:g} C: vtoi refitted in band {chosen[max(trim.DIVIDES)]['band']} at {vctrl:.3f} V, "
+            f"vtune's DC gain {-vtoi['vtune']['dc']:+.4f}, vtail's {vtoi['vtail']['dc']:+.4f}")
+    if "sensitivity" in far["vtoi"]:
+        tune, tail = params.vtoi_weights(far)
+        near_tune, near_tail = params.vtoi_weights(p)
+        text += (f", {100 * tune:.1f} and {100 * tail:.1f} % of the gain by the near end's df/dvtune and "
+                 f"df/dvtail ({100 * near_tune:.1f} and {100 * near_tail:.1f} % near)")
+    print(text, flush=True)
+    print(f"model: far end {temp:g} C: divider delay {p['divider']['delay_s'] * 1e12:.1f} ps kept from the near end",
+          flush=True)
+
+    # loop at each N
+    results = []
+    for n in trim.DIVIDES:
+        band, code, lock = chosen[n]["band"], chosen[n]["icp"], found[n]
+        moved = farend.scaling(p, far, code)
+        entry = {"n": n, "temp_c": temp, "band": band, "code": code, "vctrl": lock["vctrl"], "gain": lock["gain"],
+                 "current": params.pump_current(far, code), "scaling": moved, "bracketed": lock["bracketed"]}
+        if not lock["inside"]:
+            how = "measured" if lock["bracketed"] else "extended from the last two points"
+            entry.update(locked=False, reason=f"band {band} needs {lock['vctrl']:.3f} V ({how}), outside "
+                                              f"{farend.WINDOW_V[0]} to {farend.WINDOW_V[1]} V")
+        else:
+            entry.update(locked=True, **loop.response(far, n, lock["gain"], entry["current"]))
+        results.append(entry)
+    return results
+
+
+def report_far_end(p, results):
+    for r in results:
+        near = trim.nominal_case(p, r["n"], r["band"], r["code"])
+        moved = r["scaling"]
+        print(f"model: far end {r['temp_c']:g} C, N = {r['n']}: band {r['band']}, code {r['code']}, vctrl "
+              f"{r['vctrl']:.3f} V ({near['vctrl']:.3f} near), gain {r['gain'] / 1e6:.0f} MHz/V "
+              f"({near['kvco'] / 1e6:.0f} near, {100 * (r['gain'] / near['kvco'] - 1):+.1f} %), pump "
+              f"{r['current'] * 1e6:.1f} uA, R x {moved['r']:.3f}, current x {moved['current']:.3f}, "
+              f"product x {moved['product']:.3f}", flush=True)
+        if r["locked"]:
+            print(f"model: far end {r['temp_c']:g} C, N = {r['n']}: crossover {r['crossover_hz'] / 1e6:.3f} MHz, "
+                  f"-3 dB {r['bandwidth_3db_hz'] / 1e6:.3f} MHz, phase margin {r['phase_margin_deg']:.1f} deg, "
+                  f"peaking {r['peaking_db']:.2f} dB", flush=True)
+        else:
+            print(f"model: far end {r['temp_c']:g} C, N = {r['n']}: no lock, {r['reason']}, so no phase margin",
+                  flush=True)
+
+
 def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N, kicks=None):
     """Jitter at N from the ring's noise run and the fitted noise of the
     other blocks, or None where the parameters hold no noise fit."""
@@ -230,9 +378,11 @@ def main():
                         "(default: ringnoise's own count, as sign-off runs it)")
     parser.add_argument("--python-trim", action="store_true",
                         help="take band and code from the trim rule in Python instead of cocotb (not under sign-off)")
+    parser.add_argument("--no-far-end", action="store_true",
+                        help="leave out the loop at the far temperature end (not under sign-off)")
     args = parser.parse_args()
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    if signoff and (args.params or args.python_trim or args.codes):
+    if signoff and (args.params or args.python_trim or args.codes or args.no_far_end):
         raise SystemExit("model: under sign-off the parameters come from this corner's fit and the codes from cocotb")
 
     # set up the run folder
@@ -326,6 +476,38 @@ def main():
             raise SystemExit("model: jitter_ps is not finite")
         print(f"jitter_ps = {value:.4f} ps rms at {JITTER_N * p['ref_hz'] / 1e9:.1f} GHz, 10 kHz to 50 MHz, "
               f"{noise.ESTIMATE}, {noise.ASSUMPTION}")
+
+    # loop at the far temperature end with the near end's band and code
+    if args.no_far_end:
+        print("model: the far-end case is left out (--no-far-end), so no far-end figures", flush=True)
+        return
+    near_temp = float(os.environ.get("SIGNOFF_TEMP", "nan")) if signoff else None
+    if not signoff:
+        from corner_header import CORNERS
+        near_temp = float(CORNERS[args.corner]["temp"])
+        if header is None:
+            from run_deck import prepare
+            header, netlist = prepare(run_dir, args.corner)
+        vdd, vdd_logic = p["vdd"], p["vdd_logic"]
+    start = cpu_minutes()
+    results = []
+    try:
+        for temp in farend.far_ends(near_temp):
+            results += far_end_case(p, chosen, run_dir, header, netlist, vdd, vdd_logic, near_temp, temp)
+    except (RuntimeError, ValueError) as error:
+        raise SystemExit(f"model: the far-end case failed: {error}")
+    report_far_end(p, results)
+    print(f"model: far end {cpu_minutes() - start:.2f} CPU-minutes, {cpu_minutes():.2f} CPU-minutes in all",
+          flush=True)
+    try:
+        far = farend.worst(results)
+    except farend.NoLock as error:
+        raise SystemExit(f"model: the loop cannot hold lock at the far end in the calibrated band ({error}), "
+                         "so there is no far-end phase margin and the far_end_margin row fails")
+    print(f"model: far end: least phase margin at N = {far['n']} and {far['temp_c']:g} C", flush=True)
+    print(f"far_end_margin_deg = {far['phase_margin_deg']:.4f}", flush=True)
+    print(f"far_end_bandwidth_min_mhz = {far['bandwidth_min_hz'] / 1e6:.4f}", flush=True)
+    print(f"far_end_bandwidth_max_mhz = {far['bandwidth_max_hz'] / 1e6:.4f}", flush=True)
 
 
 if __name__ == "__main__":

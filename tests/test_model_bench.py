@@ -106,7 +106,8 @@ def test_bench_prints_rows(tmp_path):
     path = tmp_path / "params.json"
     params.dump(planning_params("ss"), str(path))
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "model.py"), "--corner", "ss",
-                             "--params", str(path), "--python-trim", "--run-dir", str(tmp_path / "run")],
+                             "--params", str(path), "--python-trim", "--no-far-end", "--run-dir",
+                             str(tmp_path / "run")],
                             capture_output=True, text=True, env=dict(os.environ, SIGNOFF_HEADER=""))
     assert result.returncode == 0, result.stderr
     rows = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line and ":" not in line)
