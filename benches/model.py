@@ -291,6 +291,22 @@ def report_far_end(p, results):
                   flush=True)
 
 
+def far_end_lines(results):
+    """The far-end figures, or where a far end cannot lock, only the reason.
+    The bench then prints no far_end_margin_deg and exits as usual, because
+    sign-off fails a row whose figure is missing while a bench that exits
+    non-zero would void every other row of the corner too."""
+    try:
+        far = farend.worst(results)
+    except farend.NoLock as error:
+        return [f"model: the loop cannot hold lock at the far end in the calibrated band ({error}), so there is "
+                "no far-end phase margin, far_end_margin_deg is not printed and the far_end_margin row fails"]
+    return [f"model: far end: least phase margin at N = {far['n']} and {far['temp_c']:g} C",
+            f"far_end_margin_deg = {far['phase_margin_deg']:.4f}",
+            f"far_end_bandwidth_min_mhz = {far['bandwidth_min_hz'] / 1e6:.4f}",
+            f"far_end_bandwidth_max_mhz = {far['bandwidth_max_hz'] / 1e6:.4f}"]
+
+
 def jitter_estimate(p, r, run_dir, header, netlist, corner, n=JITTER_N, kicks=None):
     """Jitter at N from the ring's noise run and the fitted noise of the
     other blocks, or None where the parameters hold no noise fit."""
@@ -499,15 +515,8 @@ def main():
     report_far_end(p, results)
     print(f"model: far end {cpu_minutes() - start:.2f} CPU-minutes, {cpu_minutes():.2f} CPU-minutes in all",
           flush=True)
-    try:
-        far = farend.worst(results)
-    except farend.NoLock as error:
-        raise SystemExit(f"model: the loop cannot hold lock at the far end in the calibrated band ({error}), "
-                         "so there is no far-end phase margin and the far_end_margin row fails")
-    print(f"model: far end: least phase margin at N = {far['n']} and {far['temp_c']:g} C", flush=True)
-    print(f"far_end_margin_deg = {far['phase_margin_deg']:.4f}", flush=True)
-    print(f"far_end_bandwidth_min_mhz = {far['bandwidth_min_hz'] / 1e6:.4f}", flush=True)
-    print(f"far_end_bandwidth_max_mhz = {far['bandwidth_max_hz'] / 1e6:.4f}", flush=True)
+    for line in far_end_lines(results):
+        print(line, flush=True)
 
 
 if __name__ == "__main__":

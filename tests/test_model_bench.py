@@ -113,3 +113,29 @@ def test_bench_prints_rows(tmp_path):
     rows = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line and ":" not in line)
     assert set(rows) == {"bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_deg"}
     assert 2 < float(rows["bandwidth_min_mhz"]) < float(rows["bandwidth_max_mhz"]) < 8
+
+
+def far_result(n, temp, margin, locked=True):
+    entry = {"n": n, "temp_c": temp, "locked": locked}
+    if locked:
+        entry.update(phase_margin_deg=margin, crossover_hz=3.1e6 + n * 1e4, bandwidth_3db_hz=4.4e6 + n * 1e4)
+    else:
+        entry["reason"] = "band 0 needs 0.296 V, outside 0.3 to 1.3 V"
+    return entry
+
+
+def test_far_end_lines_print_the_least_margin():
+    results = [far_result(20, -40.0, 71.9), far_result(24, -40.0, 68.2), far_result(28, 110.0, 69.9)]
+    for order in (results, list(reversed(results))):
+        lines = bench.far_end_lines(order)
+        figures = dict(line.split(" = ") for line in lines if " = " in line and ":" not in line)
+        assert figures == {"far_end_margin_deg": "68.2000", "far_end_bandwidth_min_mhz": "3.3000",
+                           "far_end_bandwidth_max_mhz": "4.6800"}
+
+
+def test_far_end_lines_print_no_margin_without_lock():
+    results = [far_result(20, -40.0, 71.9), far_result(24, -40.0, 71.9), far_result(28, -40.0, None, False)]
+    lines = bench.far_end_lines(results)
+    assert not [line for line in lines if " = " in line and ":" not in line]
+    assert not any("far_end_margin_deg =" in line for line in lines)
+    assert "0.296 V" in lines[0] and "fails" in lines[0]
