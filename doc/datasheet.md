@@ -619,6 +619,71 @@ ss), they move the rows over
 N by under 0.4 %, and the single point leaves the greatest bandwidth on the
 high side (design review DR52).
 
+### At the far temperature end
+
+pll_ctrl calibrates once, so a die that calibrated at one end of the
+temperature range keeps its band and pump code when it moves to the other
+end. The model bench therefore also evaluates the loop at the far end, at
+-40 °C for ss (calibrated at 110 °C), at 110 °C for ff (calibrated at
+-40 °C), and at both ends for tt (calibrated at 27 °C), where the worse is
+kept. For each N it keeps the band and code that cocotb chose at the
+corner's own temperature. The oscillator bench's circuit is run in that
+band at the far temperature (a `.temp` line after the corner's header), a
+pair of runs about the expected lock point and one more where the pair does
+not bracket it. The far-end vctrl is interpolated on those runs, and the
+gain is the slope of the segment that holds it (0.2 to 0.3 V wide, where
+the near end's model takes the straight line from 0.3 to 1.3 V). The
+filter, the pump table and vtoi's vtune and vtail responses are fitted again
+from the fit's own runs at the far temperature, so R and the rsil-referenced
+pump current come from simulation and not from the kit's temperature
+coefficients. The ring's df/dvtune and df/dvtail and the divider delay are
+kept from the near end, and the trim's count errors are not applied there.
+
+The project's own row far_end_margin holds the least phase margin over N,
+and over both ends at tt, at 55° or more. A lock point outside 0.3 to 1.3 V
+gives no margin, so the bench prints the reason and no far_end_margin_deg,
+and the row fails as not measured. The least and greatest far-end
+bandwidth (crossover or -3 dB frequency) are printed and gate nothing.
+
+Far-end figures by `signoff sim signoff/tekquad.toml model` at each corner
+(model fitted to the extracted ring and the block schematics, tt on commit
+bdcafe2, ss and ff on commit b5595b3). Near-end figures are in brackets,
+and the near end's gain is the model's straight line across the window. R
+and the pump current are given as far over near.
+
+| Corner, far end, N | Band, code | vctrl (V) | Gain (MHz/V) | R | Pump current | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) |
+|---|---|---|---|---|---|---|---|---|
+| tt, -40 °C, 20 | 8, 13 | 0.732 (0.883) | 695 (651) | 0.794 | 1.255 | 3.62 | 4.85 | 70.7 |
+| tt, -40 °C, 24 | 5, 13 | 0.593 (0.757) | 884 (818) | 0.794 | 1.255 | 3.82 | 5.12 | 71.1 |
+| tt, -40 °C, 28 | 3, 12 | 0.525 (0.720) | 1049 (954) | 0.794 | 1.255 | 3.60 | 4.82 | 70.6 |
+| tt, 110 °C, 20 | 8, 13 | 1.123 (0.883) | 607 (651) | 1.259 | 0.797 | 3.12 | 4.38 | 70.0 |
+| tt, 110 °C, 24 | 5, 13 | 1.021 (0.757) | 750 (818) | 1.259 | 0.797 | 3.20 | 4.53 | 70.0 |
+| tt, 110 °C, 28 | 3, 12 | 1.024 (0.720) | 853 (954) | 1.259 | 0.797 | 2.90 | 4.04 | 69.9 |
+| ss, -40 °C, 20 | 4, 13 | 0.370 (0.759) | 790 (674) | 0.630 | 1.567 | 4.08 | 5.58 | 71.9 |
+| ss, -40 °C, 24 | 2, 13 | 0.346 (0.828) | 946 (772) | 0.630 | 1.567 | 4.07 | 5.56 | 71.9 |
+| ss, -40 °C, 28 | 0, 14 | 0.296, outside the window (0.923) | 1071 (820) | 0.630 | 1.567 | no lock | no lock | none |
+| ff, 110 °C, 20 | 12, 12 | 1.166 (0.799) | 592 (677) | 1.587 | 0.633 | 2.83 | 3.86 | 69.4 |
+| ff, 110 °C, 24 | 9, 13 | 1.268 (0.854) | 695 (800) | 1.587 | 0.633 | 3.00 | 4.07 | 69.8 |
+| ff, 110 °C, 28 | 7, 13 | 1.304, outside the window (0.854) | 803 (938) | 1.587 | 0.633 | no lock | no lock | none |
+
+The row is met at tt with 69.9° (N = 28 at 110 °C), and the far-end
+bandwidth there spans 2.90 to 5.12 MHz. At ss and ff N = 28 has no lock
+point in the window, 4 mV past its ends, which is the drift of design
+review DR60. The locked rates keep 71.9° at ss and 69.4° at ff. R and
+the pump current move in opposite directions, so their product holds
+within 1.2 %, while the zero moves with R (447 kHz at ss and 110 °C, 710
+kHz at -40 °C). The gain moves with the ring's drift, so the hot end's
+crossover falls to 2.83 MHz at ff and 2.90 MHz at tt, below the 3 MHz that the
+bandwidth row holds after trim at the calibration temperature, and the cold
+end's -3 dB frequency reaches 5.58 MHz at ss.
+
+The far-end case added 3.69, 1.72 and 1.70 CPU-minutes at tt, ss and ff
+(the bench printed 7.98, 9.52 and 12.17 CPU-minutes before it and 11.67,
+11.23 and 13.88 in all), on a machine that ran other helpers' simulations
+at a load of about 4 to 5 on 8 cores. tt pays for both ends. The runs at
+-40 °C cost about twice those at 110 °C, because the ring's transient there
+takes about twice the time a step.
+
 ## vtoi's loops
 
 vtoi holds three loops: the rail-to-rail error amplifier that forces vctrl
@@ -919,4 +984,7 @@ sensitivities at the 2.8 GHz point for every N (design review DR52). The
 crossings of the corner ranges were run on the ring with one cell a stage,
 except the jitter estimate, the pump bench and the lock detector bench, and
 none of them was run again with the smaller C2 and vtoi's gate filters
-except the jitter estimate.
+except the jitter estimate. The loop at the far temperature end keeps the
+near end's divider delay and the ring's df/dvtune and df/dvtail, applies no
+trim count error, and was run only at the far ends of the three corners'
+own process and supply.
