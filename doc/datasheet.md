@@ -677,12 +677,13 @@ crossover falls to 2.83 MHz at ff and 2.90 MHz at tt, below the 3 MHz that the
 bandwidth row holds after trim at the calibration temperature, and the cold
 end's -3 dB frequency reaches 5.58 MHz at ss.
 
-The far-end case added 3.69, 1.72 and 1.70 CPU-minutes at tt, ss and ff
-(the bench printed 7.98, 9.52 and 12.17 CPU-minutes before it and 11.67,
-11.23 and 13.88 in all), on a machine that ran other helpers' simulations
-at a load of about 4 to 5 on 8 cores. tt pays for both ends. The runs at
--40 °C cost about twice those at 110 °C, because the ring's transient there
-takes about twice the time a step.
+The far-end case added 3.69, 1.50 and 1.53 CPU-minutes at tt, ss and ff in
+those runs (the bench printed 7.98, 10.32 and 12.03 CPU-minutes before it
+and 11.67, 11.82 and 13.56 in all), on a machine that ran other
+simulations at a load of about 3 to 5 on 8 cores. An earlier run of ss and
+ff on commit bdcafe2 gave the same figures and 1.72 and 1.70 CPU-minutes.
+tt pays for both ends. The runs at -40 °C cost about twice those at 110 °C,
+because the ring's transient there takes about twice the time a step.
 
 ## vtoi's loops
 
