@@ -629,10 +629,11 @@ end. The model bench therefore also evaluates the loop at the far end, at
 kept. For each N it keeps the band and code that cocotb chose at the
 corner's own temperature. The oscillator bench's circuit is run in that
 band at the far temperature (a `.temp` line after the corner's header), a
-pair of runs about the expected lock point and one more where the pair does
-not bracket it. The far-end vctrl is interpolated on those runs, and the
-gain is the slope of the segment that holds it (0.2 to 0.3 V wide, where
-the near end's model takes the straight line from 0.3 to 1.3 V). The
+pair of runs about the expected lock point and then single runs until the
+points bracket it. The far-end vctrl is interpolated on those runs, and the
+gain is the slope of the segment that holds it (0.2 to 0.3 V wide in these
+runs, where the near end's model takes the straight line from 0.3 to
+1.3 V). The
 filter, the pump table and vtoi's vtune and vtail responses are fitted again
 from the fit's own runs at the far temperature, so R and the rsil-referenced
 pump current come from simulation and not from the kit's temperature
