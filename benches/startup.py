@@ -5,6 +5,7 @@ import concurrent.futures
 import importlib.util
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -28,7 +29,8 @@ def bench_module(name):
     return module
 
 
-rtl_parameter = bench_module("model").rtl_parameter
+model_bench = bench_module("model")
+rtl_parameter = model_bench.rtl_parameter
 
 FIGURES = ("error_spacing",)
 
@@ -119,6 +121,22 @@ def sequence_timing(path=None):
     """pll_ctrl's BIAS and RING lengths and the settle register's reset value."""
     kwargs = {} if path is None else {"path": path}
     return {name: rtl_parameter(name, **kwargs) for name in ("BIAS_CYCLES", "RING_CYCLES", "SETTLE_RESET")}
+
+
+def force_in_ring(path=None):
+    """Whether pll_ctrl asserts force in RING, from its assignment of force."""
+    path = path or model_bench.RTL
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from None
+    found = re.findall(r"\\force\s*=\s*([^;]*);", text)
+    if len(found) != 1:
+        raise ValueError(f"{path}: the assignment of force not found exactly once")
+    if "SEARCH" not in found[0] and "measuring" not in found[0]:
+        raise ValueError(f"{path}: force ({found[0].strip()}) does not cover the band search")
+    return re.search(r"\bRING\b", found[0]) is not None
 
 
 def central_slope(low, high, step):
@@ -266,15 +284,15 @@ class Bench:
     def instance(self):
         return f"Xosc {PORTS.replace(' vss', ' 0')} tekquad_startup"
 
-    def startup_logic(self, enable, search):
-        """bias_en at enable; force at search with vsel at vmid; bypass high
-        from enable to search; band 8."""
-        levels = [("bias_en", 1, step_at(enable)), ("force", 1, step_at(search))]
+    def startup_logic(self, enable, force, search):
+        """bias_en at enable; force at its own time with vsel at vmid; bypass
+        high from enable to search; band 8."""
+        levels = [("bias_en", 1, step_at(enable)), ("force", 1, step_at(force))]
         levels += [("sel0", VMID_CODE[0], None), ("sel1", VMID_CODE[1], None)]
         levels.append(("bypass", 0, step_at(enable) + [(search, 1), (search + EDGE, 0)]))
         return logic_lines(levels + band_bits(FIRST_BAND))
 
-    def transient(self, enable, search, count):
+    def transient(self, enable, force, search, count):
         """The deck from bias_en rising to the first count, and the state of
         every node there.
 
@@ -293,7 +311,7 @@ class Bench:
         body += "* hold the ring at its balanced point\n" + "\n".join(
             f"Rhold{k} o{k}p o{k}n {HOLD_OHMS:g}" for k in range(1, 5))
         initial = "* the filter discharged at power-up\n.ic v(vctrl)=0 v(xosc.vz)=0"
-        path = self.deck("transient", "from bias_en", self.top, self.startup_logic(enable, search), body,
+        path = self.deck("transient", "from bias_en", self.top, self.startup_logic(enable, force, search), body,
                          "\n".join(control), initial, options="gminsteps=0", method="gear")
         self.simulate("transient", path)
         vectors = read_raw(raw)
@@ -514,14 +532,16 @@ def main():
         # read the sequence's timing from the logic
         timing = sequence_timing()
         count, search = count_start(timing["BIAS_CYCLES"], timing["RING_CYCLES"], timing["SETTLE_RESET"])
+        force = timing["BIAS_CYCLES"] / REF_HZ if force_in_ring() else search
         print(f"startup: BIAS {timing['BIAS_CYCLES']} and RING {timing['RING_CYCLES']} cycles, settle "
-              f"{timing['SETTLE_RESET']}, so SEARCH starts {search * 1e6:.2f} us and the first count "
-              f"{count * 1e6:.2f} us after bias_en", flush=True)
+              f"{timing['SETTLE_RESET']}, so force rises {force * 1e6:.2f} us, SEARCH starts {search * 1e6:.2f} us "
+              f"and the first count {count * 1e6:.2f} us after bias_en", flush=True)
         bench = Bench(run_dir, header, netlist, vdd_logic)
 
         # run the long transient beside the settled point and the ring's sensitivities
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            started = pool.submit(bench.transient, ENABLE_AT, ENABLE_AT + search, ENABLE_AT + count)
+            started = pool.submit(bench.transient, ENABLE_AT, ENABLE_AT + force, ENABLE_AT + search,
+                                  ENABLE_AT + count)
             settled = bench.settled()
             print("startup: settled at band 8, vctrl forced to vmid: " +
                   ", ".join(f"{n} {v:.4f} V" for n, v in settled.items()), flush=True)
@@ -550,17 +570,17 @@ def main():
     lower, upper = ring["spacing_bands"]
     print(f"startup: bands {lower} and {upper} at vmid, {ring['bands'][lower] / 1e9:.4f} and "
           f"{ring['bands'][upper] / 1e9:.4f} GHz, spacing {100 * ring['spacing']:.3f} %", flush=True)
-    total = frequency_error(ring["settled_hz"], ring["dfdvtune"], ring["dfdvtail"],
-                            state["vtune"] - settled["vtune"], state["vtail"] - settled["vtail"])
     dvtune, dvtail = state["vtune"] - at_count["vtune"], state["vtail"] - at_count["vtail"]
-    error = frequency_error(ring["settled_hz"], ring["dfdvtune"], ring["dfdvtail"], dvtune, dvtail)
-    share = error_share(error, ring["spacing"])
-    print(f"startup: against band 8 settled at vmid the first count reads {100 * total:+.3f} %, "
-          f"{error_share(total, ring['spacing']):.4f} of the spacing, vctrl's own error included", flush=True)
-    print(f"startup: against band 8 settled at the same vctrl: vtune gives "
+    own = frequency_error(ring["settled_hz"], ring["dfdvtune"], ring["dfdvtail"], dvtune, dvtail)
+    print(f"startup: vtoi and ring alone, against band 8 settled at the vctrl reached: vtune gives "
           f"{100 * ring['dfdvtune'] * dvtune / ring['settled_hz']:+.3f} %, vtail "
-          f"{100 * ring['dfdvtail'] * dvtail / ring['settled_hz']:+.3f} %", flush=True)
-    print(f"startup: error {100 * error:+.3f} %, spacing {100 * ring['spacing']:.3f} %, share {share:.4f}", flush=True)
+          f"{100 * ring['dfdvtail'] * dvtail / ring['settled_hz']:+.3f} %, together {100 * own:+.3f} %, "
+          f"{error_share(own, ring['spacing']):.4f} of the spacing", flush=True)
+    error = frequency_error(ring["settled_hz"], ring["dfdvtune"], ring["dfdvtail"],
+                            state["vtune"] - settled["vtune"], state["vtail"] - settled["vtail"])
+    share = error_share(error, ring["spacing"])
+    print(f"startup: against band 8 settled at vmid, as the search judges it: error {100 * error:+.3f} %, "
+          f"spacing {100 * ring['spacing']:.3f} %, share {share:.4f}", flush=True)
 
     # show that the ring oscillates from the first count's state
     failed = False

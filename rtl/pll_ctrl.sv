@@ -457,7 +457,7 @@ module pll_ctrl #(
     always_comb begin
         bias_en = state != IDLE;
         ring_en = state != IDLE && state != BIAS;
-        \force = measuring || state == TRIM;
+        \force = state == RING || measuring || state == TRIM;
         vsel = state == GAIN_LOW ? VLOW : state == GAIN_HIGH ? VHIGH : VMID;
         loop_en = state == ACQUIRE || state == LOCKED || state == LOST;
     end

@@ -148,8 +148,8 @@ def test_out_of_range():
 
 # count errors and step times
 
-def status(state, phase="COUNT", lock=0, bypass=0):
-    return {"state": state, "phase": phase, "lock": lock, "filter_bypass": bypass}
+def status(state, phase="COUNT", lock=0, bypass=0, force=0, vsel=0):
+    return {"state": state, "phase": phase, "lock": lock, "filter_bypass": bypass, "force": force, "vsel": vsel}
 
 
 @pytest.mark.parametrize("errors, low, high", [((2, -2), 2, 0), ((-2, 2), 0, 2)])
@@ -199,6 +199,29 @@ def test_bypass_errors():
     missing = [(0, status("IDLE", "SETTLE")), (1, status("BIAS", "SETTLE")), (51, status("RING", "SETTLE", bypass=1)),
                (800, status("LOCKED", lock=1, bypass=1))]
     assert sequence.bypass_errors(missing) == [1, 800]
+
+
+def test_force_errors():
+    trace = [(0, status("IDLE", "SETTLE")), (1, status("BIAS", "SETTLE", bypass=1)),
+             (51, status("RING", "SETTLE", bypass=1, force=1)), (101, status("SEARCH", "SETTLE", force=1)),
+             (449, status("GAIN_LOW", "SETTLE", force=1, vsel=1)), (664, status("GAIN_HIGH", "SETTLE", force=1, vsel=2)),
+             (879, status("TRIM", "SETTLE", force=1)), (896, status("ACQUIRE", "SETTLE"))]
+    assert sequence.force_errors(trace) == []
+    print(f"sequence: force high from RING to TRIM in a trace of {len(trace)} changes")
+
+    # force that starts only with the search, or already in BIAS
+    late = [(1, status("BIAS", "SETTLE")), (51, status("RING", "SETTLE")), (101, status("SEARCH", "SETTLE", force=1))]
+    assert sequence.force_errors(late) == [51]
+    early = [(1, status("BIAS", "SETTLE", force=1)), (51, status("RING", "SETTLE", force=1))]
+    assert sequence.force_errors(early) == [1]
+
+    # a wrong tap in RING, and the gain taps swapped
+    assert sequence.force_errors([(51, status("RING", "SETTLE", force=1, vsel=2))]) == [51]
+    swapped = [(449, status("GAIN_LOW", force=1, vsel=2)), (664, status("GAIN_HIGH", force=1, vsel=1))]
+    assert sequence.force_errors(swapped) == [449, 664]
+
+    # force left high after release or after cal_fail
+    assert sequence.force_errors([(896, status("ACQUIRE", force=1)), (900, status("FAILED", force=1))]) == [896, 900]
 
 
 def test_step_ends():

@@ -192,6 +192,8 @@ async def lock_run(bench, p, rate, case, scale=1.0, loop=None, expect_lock=True,
     case.check(not early, f"lock high with loop_en low at cycle {early[:1]}")
     wrong = sequence.bypass_errors(bench.trace)
     case.check(not wrong, f"filter_bypass not high exactly in BIAS and RING at cycle {wrong[:1]}")
+    wrong = sequence.force_errors(bench.trace)
+    case.check(not wrong, f"force or vsel wrong for the state at cycle {wrong[:1]}")
 
     # band choice, counts and pump code
     if s["cal_fail"]:
@@ -311,7 +313,9 @@ def make_cases():
             case.check(False, "no release")
             return
         release = bench.cycle
-        loop.vctrl_limit(0.3, loop.vctrl)
+
+        # cap vctrl at vmid, where the force left it, since the first pump cycle may already have moved it up
+        loop.vctrl_limit(0.3, p["taps_v"]["vmid"])
         loop.shift_bands(0.96)
         limit = release + sequence.ACQUIRE_LIMIT + 20
         await bench.run_until(lambda s: s["lol"], limit)
@@ -379,17 +383,19 @@ def make_cases():
                    f"lock at cycle {lock}, release at {release}")
     cases.append(("dr21_lock_low_in_calibration", open_window))
 
-    # vtoi's filter bypass through start-up, a restart, enable low and a reset
+    # vtoi's filter bypass and the force through start-up, a restart, enable low and a reset
     async def filter_bypass(bench, case):
         dut = bench.dut
         p = load("tt")
         await bench.reset()
         case.check(int(dut.filter_bypass.value) == 0, "filter_bypass not low after reset")
+        case.check(int(dut.force_out.value) == 0, "force not low after reset")
 
         # idle with enable low
         for _ in range(10):
             await FallingEdge(dut.clk)
             case.check(int(dut.filter_bypass.value) == 0, "filter_bypass high in IDLE")
+            case.check(int(dut.force_out.value) == 0, "force high in IDLE")
 
         # start-up to lock, noting when the gate first opens
         bench.start(AnalogLoop(p, seed=SEED), 28)
@@ -413,6 +419,17 @@ def make_cases():
         case.check(bool(settling) and not settling[0]["filter_bypass"], "filter_bypass high in the first settling")
         wrong = sequence.bypass_errors(bench.trace)
         case.check(not wrong, f"filter_bypass not high exactly in BIAS and RING at cycle {wrong[:1]}")
+
+        # force from the first cycle of RING, at vmid, and never in BIAS
+        force_rise = bench.first(lambda s: s["force"])
+        case.check(bool(ring) and force_rise == ring[0],
+                   f"force rose at cycle {force_rise}, RING began at {ring[:1]}")
+        case.check(not any(t["force"] for c, t in bench.trace if t["state"] in ("IDLE", "BIAS")),
+                   "force high in IDLE or BIAS")
+        case.check(all(t["force"] and t["vsel"] == 0 for c, t in bench.trace if t["state"] == "RING"),
+                   "force low or vsel not 00 in RING")
+        wrong = sequence.force_errors(bench.trace)
+        case.check(not wrong, f"force or vsel wrong for the state at cycle {wrong[:1]}")
         if bias_rise is not None and gate_cycle is not None:
             case.facts["first_gate_cycles"] = gate_cycle - bias_rise
             case.check(gate_cycle - bias_rise == sequence.FIRST_GATE_CYCLES,
@@ -429,6 +446,9 @@ def make_cases():
         case.check(bench.status["lock"], "no lock after the rate write")
         case.check(not any(t["filter_bypass"] for c, t in bench.trace if c >= write),
                    "filter_bypass high after the rate write")
+        case.check(not any(t["state"] == "RING" for c, t in bench.trace if c >= write), "RING again after the rate write")
+        wrong = sequence.force_errors([(c, t) for c, t in bench.trace if c >= write])
+        case.check(not wrong, f"force or vsel wrong for the state after the rate write at cycle {wrong[:1]}")
 
         # enable low, then again in RING
         dut.enable.value = 0
@@ -440,10 +460,12 @@ def make_cases():
         dut.enable.value = 1
         s = await bench.run_until(lambda s: s["state"] == "RING", bench.cycle + 200)
         case.check(s["filter_bypass"], "filter_bypass low in RING after enable")
+        case.check(s["force"] and s["vsel"] == 0, "force low or vsel not 00 in RING after enable")
         dut.enable.value = 0
         s = await bench.step()
         case.check(s["state"] == "IDLE" and not s["filter_bypass"],
                    "filter_bypass still high after enable fell in RING")
+        case.check(not s["force"], "force still high after enable fell in RING")
 
         # reset in RING with enable high
         dut.enable.value = 1
@@ -452,11 +474,13 @@ def make_cases():
         dut.rst_n.value = 0
         await Timer(1, "ns")
         case.check(int(dut.filter_bypass.value) == 0, "filter_bypass still high 1 ns into reset")
+        case.check(int(dut.force_out.value) == 0, "force still high 1 ns into reset")
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
         dut.enable.value = 0
         await FallingEdge(dut.clk)
         case.check(int(dut.filter_bypass.value) == 0, "filter_bypass high after reset")
+        case.check(int(dut.force_out.value) == 0, "force high after reset")
         wrong = sequence.bypass_errors(bench.trace)
         case.check(not wrong, f"filter_bypass not high exactly in BIAS and RING at cycle {wrong[:1]}")
     cases.append(("dr59_filter_bypass", filter_bypass))

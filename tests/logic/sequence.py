@@ -208,6 +208,21 @@ def bypass_errors(trace):
     return [cycle for cycle, status in trace if status["filter_bypass"] != (status["state"] in ("BIAS", "RING"))]
 
 
+# states in which the force holds vctrl, and the tap that each selects
+FORCED = {"RING": 0, "SEARCH": 0, "ZERO": 0, "GAIN_LOW": 1, "GAIN_HIGH": 2, "TRIM": 0}
+
+
+def force_errors(trace):
+    """Cycles of a trace of (cycle, status) changes at which force is not high exactly from RING to TRIM, or
+    vsel is not the tap of a forced state."""
+    wrong = []
+    for cycle, status in trace:
+        forced = status["state"] in FORCED
+        if status["force"] != forced or (forced and status["vsel"] != FORCED[status["state"]]):
+            wrong.append(cycle)
+    return wrong
+
+
 def step_ends(trace):
     """Cycle at which each step first ended and lock first rose, from a trace of
     (cycle, status) changes."""
