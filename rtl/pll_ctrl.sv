@@ -1,7 +1,7 @@
 // Tekquad loop controller
 
 module pll_ctrl #(
-    parameter int BIAS_CYCLES = 50,
+    parameter int BIAS_CYCLES = 100,
     parameter int RING_CYCLES = 50,
     parameter int HOLD_CYCLES = 4,
     parameter int LOCK_RUN = 32,

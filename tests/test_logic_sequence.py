@@ -187,7 +187,7 @@ def test_free_spot_keeps_clear_of_pulses():
 
 
 def test_first_gate_cycles():
-    assert sequence.FIRST_GATE_CYCLES == 118
+    assert sequence.FIRST_GATE_CYCLES == 168
 
 
 def test_bypass_errors():

@@ -48,7 +48,42 @@ def test_missing_parameter_fails(tmp_path):
 def test_project_logic_gives_the_documented_sequence():
     timing = startup.sequence_timing()
     assert startup.count_start(timing["BIAS_CYCLES"], timing["RING_CYCLES"], timing["SETTLE_RESET"])[0] == \
-        pytest.approx(1.18e-6)
+        pytest.approx(1.68e-6)
+    assert startup.force_in_ring()
+
+
+FORCE_RTL = "module pll_ctrl ();\n    always_comb begin\n        \\force = {};\n    end\nendmodule\n"
+
+
+@pytest.mark.parametrize("expression, ring", [("state == RING || measuring || state == TRIM", True),
+                                              ("measuring || state == TRIM", False),
+                                              ("state == SEARCH || state == RING_WAIT", False)])
+def test_force_in_ring_is_read_from_the_logic(tmp_path, expression, ring):
+    rtl = tmp_path / "pll_ctrl.sv"
+    rtl.write_text(FORCE_RTL.format(expression))
+    print(f"startup: force = {expression}: in RING {ring}")
+    assert startup.force_in_ring(str(rtl)) is ring
+
+
+@pytest.mark.parametrize("text", ["module pll_ctrl ();\nendmodule\n", FORCE_RTL.format("state == RING"),
+                                  FORCE_RTL.format("measuring") + FORCE_RTL.format("measuring")])
+def test_garbled_force_assignment_fails(tmp_path, text):
+    rtl = tmp_path / "pll_ctrl.sv"
+    rtl.write_text(text)
+    with pytest.raises(ValueError):
+        startup.force_in_ring(str(rtl))
+    with pytest.raises(ValueError):
+        startup.force_in_ring(str(tmp_path / "none.sv"))
+
+
+def test_force_edge_in_the_deck(tmp_path):
+    bench = startup.Bench(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    text = bench.startup_logic(5e-9, 1.005e-6, 1.505e-6)
+    print(text)
+    assert "Vforce forces 0 pwl(0.000000e+00 {vdd_logic*0} 1.005000e-06 {vdd_logic*0} 1.005100e-06 {vdd_logic*1})" \
+        in text
+    assert "1.505000e-06 {vdd_logic*1} 1.505100e-06 {vdd_logic*0}" in text
+    assert "Vsel0 sel0s 0 dc {vdd_logic*0}" in text and "Vsel1 sel1s 0 dc {vdd_logic*0}" in text
 
 
 # frequency from sensitivities

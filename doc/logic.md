@@ -21,7 +21,7 @@ read_slang) and Icarus Verilog both read.
 | band[3:0] | out | Band code, 0 is the fastest band |
 | icp[4:0] | out | Pump current code |
 | nsel[1:0] | out | Counter ratio: 00 for N = 20, 01 for 24, 10 for 28 |
-| force, vsel[1:0] | out | vcforce holds vctrl at a tap while force is high: vsel 00 vmid, 01 vlo, 10 vhi |
+| force, vsel[1:0] | out | vcforce holds vctrl and vz at a tap while force is high (from RING to TRIM): vsel 00 vmid, 01 vlo, 10 vhi |
 | lock, lol, cal_fail | out | Status |
 
 force is a Verilog keyword, so the port is declared as the escaped identifier
@@ -55,8 +55,8 @@ four cycles with the gate closed and then judges the count in one cycle.
 | Code | State | Duration | Outputs |
 |---|---|---|---|
 | 0 | IDLE | until enable | enables, filter_bypass, force and status low, band 8 |
-| 1 | BIAS | 50 | bias_en, filter_bypass |
-| 2 | RING | 50 | bias_en, ring_en, filter_bypass |
+| 1 | BIAS | 100 | bias_en, filter_bypass |
+| 2 | RING | 50 | bias_en, ring_en, filter_bypass, force, vsel 00 |
 | 3 | SEARCH | four steps of 87 | bias_en, ring_en, force, vsel 00, band under test |
 | 4 | ZERO | 87, only when the search ends between codes 0 and 1 | as SEARCH, band 0 |
 | 5 | GAIN_LOW | 215 | bias_en, ring_en, force, vsel 01, chosen band, both fdiv edges counted |
@@ -67,7 +67,7 @@ four cycles with the gate closed and then judges the count in one cycle.
 | 10 | LOST | at most 64 | as ACQUIRE, lol |
 | 11 | FAILED | until a rate write or enable low | bias_en, ring_en, cal_fail |
 
-Calibration therefore takes 100 + 348 + 430 + 17 = 895 cycles (8.95 µs) from
+Calibration therefore takes 150 + 348 + 430 + 17 = 945 cycles (9.45 µs) from
 enable, or 87 cycles more when band 0 is counted. A restart skips BIAS and
 RING, so calibration after a rate write takes 795 cycles before acquisition.
 
@@ -82,14 +82,27 @@ start the band search at their final value, and the settling cycles before
 the first count cover the step that the switches leave when they open.
 
 filter_bypass falls at the clk edge where SEARCH begins. With the reset
-values, the gate of the first band count opens 118 reference cycles
-(1.18 µs) after bias_en rises: 50 in BIAS, 50 in RING and settle + 2 = 18 in
+values, the gate of the first band count opens 168 reference cycles
+(1.68 µs) after bias_en rises: 100 in BIAS, 50 in RING and settle + 2 = 18 in
 SEARCH. The counters follow two fdiv edges later, through their
 synchronisers. A restart skips BIAS and RING, so filter_bypass stays low
 then. It falls with enable at the next clk edge and at once with reset.
 filter_bypass is a register loaded from the next state, because a restart
 changes several state bits at once and a decode of the state could pulse
 the switches.
+
+BIAS lasts 100 cycles because at ss the bias block reaches its final current
+only about 0.7 µs after bias_en, and vtoi's g2 and the swing reference follow
+it slowly while the filter capacitors hang on them. With 50 cycles g2f was
+still 136 mV high at the first count at ss, and that count read the ring
+about one band spacing fast.
+
+force is asserted, with vsel at vmid, from the first cycle of RING. vcforce is
+powered by force itself, so it then has RING's 50 cycles to start and to pull
+vctrl and vz from wherever power-up left them (0 V after power-up) to vmid
+before the first count. The search judges every count as if vctrl sat at
+vmid. loop_en stays low until TRIM ends, so the pump is off throughout. A
+restart skips RING, so force then rises as SEARCH begins.
 
 ### Band search
 
@@ -295,17 +308,17 @@ case's result and counts the failures. A case that fails stays in the list.
 | Case | What must happen |
 |---|---|
 | registers | Reset values read back, writable registers take a write, read-only ones keep their value, a rate of 3 is ignored |
-| lock_{tt,ss,ff}_n{20,24,28} | Lock within 15 µs of enable without cal_fail and hold for 2 µs, the nearer bracketing band kept, both gain counts within 1.25 edges of the model's, each the sum of a rising and a falling count at most one apart, icp equal to the trim rule on the counts read back, lock never high with loop_en low, filter_bypass high in BIAS and RING and in no other state |
+| lock_{tt,ss,ff}_n{20,24,28} | Lock within 15 µs of enable without cal_fail and hold for 2 µs, the nearer bracketing band kept, both gain counts within 1.25 edges of the model's, each the sum of a rising and a falling count at most one apart, icp equal to the trim rule on the counts read back, lock never high with loop_en low, filter_bypass high in BIAS and RING and in no other state, force high from RING to TRIM and in no other state with vsel 00 except in the gain steps |
 | grid_n{20,24,28}_step{0..3} | As above at tt with the band grid raised by 0, ¼, ½ and ¾ of the band spacing at the target |
 | r1_band_zero_counted | Band 0 at 3.09 GHz and band 1 at 2.75 GHz at vmid: band 1 kept, lock at 2.8 GHz without cal_fail |
 | r1_band_zero_kept | Band 0 at 2.86 GHz and band 1 at 2.62 GHz at vmid: band 0 kept, lock |
 | cal_fail_too_slow, cal_fail_too_fast | Every band too slow, or too fast: cal_fail, the sequence stays in FAILED with loop_en and force low, no lock |
 | r2_slip_sets_lol | After lock, the output 0.5 % slow with vctrl held at its limit: lol within 4 µs, lock low, restart at the band search with the bias on and filter_bypass low |
-| acquire_limit_sets_lol | From release, the output 4 % slow with vctrl held: no lock, lol 1000 cycles after release, restart |
+| acquire_limit_sets_lol | From release, the output 4 % slow with vctrl held at vmid or below: no lock, lol 1000 cycles after release, restart |
 | dr8_rate_write | Lock at N = 20, then a rate write for N = 28: lock drops within 3 cycles and returns within 15 µs of the write, the bias stays on |
 | dr7_count_error_low_up, dr7_count_error_low_down | One fdiv pulse (two edges) added in the low time to one gain count and removed from the other (both ways) at ff, N = 28: the counts move by exactly two, icp follows the rule, lock |
 | dr21_lock_low_in_calibration | inwin driven high whenever loop_en is low: lock stays low until 30 cycles after release, then lock |
-| dr59_filter_bypass | filter_bypass low after reset and in IDLE, rising with bias_en and falling as SEARCH begins, low in the first settling and through calibration to lock, the first band count's gate opening 118 cycles after bias_en rises, filter_bypass low through a rate-write restart and relock, falling with enable in RING, and low 1 ns after a reset in RING |
+| dr59_filter_bypass | filter_bypass low after reset and in IDLE, rising with bias_en and falling as SEARCH begins, low in the first settling and through calibration to lock, the first band count's gate opening 168 cycles after bias_en rises, filter_bypass low through a rate-write restart and relock, falling with enable in RING, and low 1 ns after a reset in RING. force low after reset, in IDLE and in BIAS, rising as RING begins with vsel 00, high with vmid through RING, rising with SEARCH after a rate write (no RING then), falling with enable in RING, and low 1 ns after a reset in RING |
 
 The analog model has no gate filters, so filter_bypass does not enter it and
 is checked against the state alone.
