@@ -1421,24 +1421,58 @@ switches the bench took 2.12, 2.63 and 2.42 CPU-minutes. The whole ring
 run accepts a drifting frequency, because at ss vctrl is still rising
 during it.
 
-**Open at ss.** With the switches the first count at ss reads 0.222 of the
-spacing, against the row's 0.1. When the switches open at 1.0 µs, g2 and
-vswing are still settling from the late bias start (g2 with XCgf on it is
-slew-limited by XMs2's 18 µA), and g2f and vsf then keep that error behind
-their 0.4 µs filters. A run by hand with bypass held high through the first
-count still read 0.143, and with the filters shorted 0.266, so a longer
-bypass alone does not mend ss. A faster bias start, a longer BIAS state or a
-faster g2 and swing reference would. The row startup_error stands on the
-pending list with this figure.
+**Still slow at ss.** With the switches the first count at ss read 0.222 of
+the spacing, against the row's 0.1. When the switches opened at 1.0 µs, g2
+and vswing were still settling from the late bias start (g2 with XCgf on it
+is slew-limited by XMs2's 18 µA), and g2f and vsf then kept that error
+behind their 0.4 µs filters. A run by hand with bypass held high through the
+first count still read 0.143, and with the filters shorted 0.266, so a
+longer bypass alone would not have mended ss.
 
-**Open: vctrl at the first count.** The force is powered by force itself and
-closes its output switches on the same edge. From vctrl at 0 V it leaves
-vctrl at 1.067 V at tt, 0.686 V at ss and 0.846 V at ff at the first count,
-and in a run by hand at tt with vctrl started at vmid it still reached
-1.07 V at 1.15 µs and 0.911 V at the count, because its input pairs pull
-the selected tap up as they power on. Against band 8 settled at vmid the
-first count then reads +9.10 % at tt (0.81 of the spacing), -2.81 % at ss
-(0.55) and +1.40 % at ff (0.30). The row's figure compares the ring with its
-settled frequency at the vctrl that the force has reached, which is vtoi's
-and the ring's part, and the bench prints the comparison at vmid beside it.
-The force's start is not mended here.
+**vctrl at the first count.** The force is powered by force itself and
+closed its output switches on the same edge, the first of SEARCH. From
+vctrl at 0 V it left vctrl at 1.067 V at tt, 0.686 V at ss and 0.846 V at
+ff at the first count, and in a run by hand at tt with vctrl started at
+vmid it still reached 1.07 V at 1.15 µs and 0.911 V at the count, because
+its input pairs pull the selected tap up as they power on. Against band 8
+settled at vmid the first count then read +9.10 % at tt (0.81 of the
+spacing), -2.81 % at ss (0.55) and +1.40 % at ff (0.30). The search judges
+every count as if vctrl sat at vmid, so this error is a start-up fault as
+well, and the row now takes the comparison at vmid as its figure. The
+comparison at the vctrl reached, which is vtoi's and the ring's part, is
+printed beside it.
+
+**Force from the start of RING.** pll_ctrl now asserts force with vsel at
+vmid from the first cycle of RING, so vcforce has 50 cycles to start and
+to settle C1 and C2 from 0 V before the search. In the bench run by hand
+at ss on commit c9b17f0 (`python3 benches/startup.py --corner ss`, BIAS
+still 50 cycles, 2.59 CPU-minutes), vctrl and vz both read 0.8051 V at the first count, 0.8 mV above the
+settled vctrl with the tie to vmid, so vcforce settles them in time and
+needs no change. The count still read +4.96 % against vmid (0.972 of the
+spacing) and +4.93 % against the vctrl reached (0.967). g2f was 135.9 mV
+and vsf 23.6 mV high as before, but with vctrl at vmid rather than 0.686 V
+the same g2f error moved vtune by -62.0 mV in place of -24.2 mV.
+
+**Longer BIAS.** The bias block's late start is the cause at ss, so BIAS
+was lengthened and the bench's long transient rerun alone at ss for each
+length, by hand with BIAS_CYCLES set in the call (force from RING's start,
+RING 50 cycles). The shares below use the
+settled point and the sensitivities of the run above, which do not depend
+on the timing (1.5438 GHz, -1246.3 MHz/V on vtune, +966.3 MHz/V on vtail,
+spacing 5.104 %). Each run took 0.44 to 0.60 CPU-minutes.
+
+| BIAS (cycles) | First count (µs) | vtune (mV) | vtail (mV) | g2f (mV) | vsf (mV) | Share against vmid |
+|---|---|---|---|---|---|---|
+| 50 | 1.18 | -62.0 | -0.7 | +135.9 | +23.6 | 0.972 |
+| 70 | 1.38 | -13.4 | -2.5 | +43.1 | +10.6 | 0.181 |
+| 80 | 1.48 | -6.9 | -2.0 | +24.0 | +7.0 | 0.084 |
+| 100 | 1.68 | -1.8 | -1.2 | +7.0 | +3.3 | 0.014 |
+| 150 | 2.18 | +0.3 | -0.3 | -0.2 | +0.7 | 0.009 |
+
+80 cycles meets the row but not the aim of 0.05, so BIAS is now 100 cycles,
+which adds 0.5 µs to every lock from enable and none to a restart. A
+faster start of the bias block itself, and a bypass held longer, were not
+tried. On commit f6eba30, `signoff sim signoff/tekquad.toml startup` reads
+0.0027 at tt, 0.0139 at ss and 0.0088 at ff (the datasheet's Start-up
+section gives the rest), and vctrl sits within 0.4 mV of vmid at the first
+count at every corner.

@@ -426,5 +426,11 @@ run of commit 50466e8, with inwin timed as a bus input, gave the same setup
 slacks as e80f14c, 0.282 and 0.099 ns of hold slack and 2829 cells in 508
 CPU-seconds.
 
+The run of `make flow` on commit f6eba30, with BIAS at 100 cycles and force
+asserted in RING, gave no route violation, 0.521 and 0.333 ns of setup and
+hold slack at the slow corner, 2.100 and 0.108 ns at the fast corner and
+2717 cells on a die of 417.89 µm square, in 317 CPU-seconds and 188 s at a
+load of about 2.5 on 8 cores.
+
 The flow's own `make lvs` fails as installed, so the script leaves it out,
 and neither the flow's DRC nor an LVS of the block was run.
