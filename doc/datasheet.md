@@ -913,41 +913,43 @@ of 5.85 % (820.8 to 901.5 MHz/V), which the failure notes list.
 
 vtoi's three gate filters are bypassed while pll_ctrl's filter_bypass is
 high (BIAS and RING), so each filter node starts from its final value when
-the band search begins. The start-up bench (benches/startup.py, row
+the band search begins. force is asserted with vsel at vmid from the start
+of RING, so vcforce is powered and holds vctrl and vz at vmid for 50 cycles
+before the first count. The start-up bench (benches/startup.py, row
 startup_error) runs the bias block, vtoi, the extracted ring with its real
 loads, the loop filter and the force from bias_en rising on pll_ctrl's
-timing, with vctrl at 0 V as after power-up. Its figure is the ring's
-frequency at the first band count (1.18 µs after bias_en, band 8) against
-its settled frequency at that band and at the vctrl that the force has
-reached, as a share of the spacing of the adjacent bands nearest 2.8 GHz at
-vmid. vtune and vtail come from the transient and are turned into frequency
-with df/dvtune and df/dvtail from short ring runs in the same bench, and a
-whole-ring run from the state at the first count must oscillate. The long
-transient holds the ring at its balanced point with 50 Ω across each
+timing, which it reads from the RTL, with vctrl and vz at 0 V as after
+power-up. Its figure is the ring's frequency at the first band count
+(1.68 µs after bias_en, band 8) against band 8's settled frequency with
+vctrl at vmid, because the search judges every count as if vctrl sat
+there. It is given as a share of the spacing of the adjacent bands nearest
+2.8 GHz at vmid. vtune and vtail come from the transient and are turned
+into frequency with df/dvtune and df/dvtail from short ring runs in the
+same bench, and a whole-ring run from the state at the first count must
+oscillate. The bench also prints the part that vtoi and the ring leave
+alone, against band 8 settled at the vctrl that the force has reached. The
+long transient holds the ring at its balanced point with 50 Ω across each
 stage's outputs, so that the ring's gates load vtune and vtail while the
 run takes coarse steps.
 
-| Corner | Error (%) | Spacing (%) | Share (at most 0.1) | Against vmid, vctrl's error included (%) | CPU-minutes |
-|---|---|---|---|---|---|
-| tt | +0.459 | 11.26 (bands 3, 4) | 0.041 | +9.10 | 2.18 |
-| ss | +1.131 | 5.10 (bands 0, 1) | 0.222 (unmet) | -2.81 | 2.28 |
-| ff | -0.177 | 4.74 (bands 6, 7) | 0.037 | +1.40 | 2.14 |
+| Corner | vctrl from vmid (mV) | Error against vmid (%) | Spacing (%) | Share (at most 0.1) | vtoi and ring alone, share | CPU-minutes |
+|---|---|---|---|---|---|---|
+| tt | +0.4 | -0.031 | 11.26 (bands 3, 4) | 0.0027 | 0.0040 | 2.16 |
+| ss | +0.1 | +0.071 | 5.10 (bands 0, 1) | 0.0139 | 0.0131 | 2.46 |
+| ff | -0.1 | -0.042 | 4.74 (bands 6, 7) | 0.0088 | 0.0078 | 2.28 |
 
-The figures are from the schematics of vtoi and bias with the extracted
-ring, run by hand on commit ce14118 (`python3 benches/startup.py --corner
-C`) with a load of four to five on the 8-core machine. `signoff sim` at tt
-on commit 888b400 read 0.0407 in 2.10 CPU-minutes at a load of about 2.5,
-against an aim of 2 CPU-minutes a corner. Before the switches the first
-count read 4.97, 6.21 and 18.4 spacings, and at ss the ring did not
-oscillate. At ss the bias block reaches its final current only about
-0.7 µs after bias_en, and g2 and vswing are still settling when the
-switches open, so the row is open there (see the failure notes). The
-force's own start leaves vctrl 266, -118 and 47 mV from vmid at the first
-count, which the right-hand column includes and the row does not. The
-planted fault filter_bypass_open (bypass tied to vss at the top level)
-reads 4.97 at tt under `signoff sim` on a patched copy, and at ss the
-patched bench stops because the ring does not oscillate at the first count
-(2.03 and 2.25 CPU-minutes). It reruns the bench at three corners, some
+The figures come from `signoff sim signoff/tekquad.toml startup --corner C`
+on commit f6eba30, on the schematics of vtoi, bias and vcforce with the
+extracted ring, at a load of about 2.5 to 3.5 on the 8-core machine. The
+CPU-minutes are those of `time` around signoff sim. Before force was
+asserted in RING and BIAS was lengthened to 100 cycles (commit ce14118),
+the row's older figure, against the settled frequency at the vctrl
+reached, read 0.041, 0.222 and 0.037, and against vmid the count read
+0.81, 0.55 and 0.30 of the spacing, with vctrl 266, -118 and 47 mV from
+vmid. The failure notes give the steps between. The planted fault
+filter_bypass_open (bypass tied to vss at the top level) reads
+5.41 at tt under `signoff sim` on a patched copy of commit f6eba30
+(2.08 CPU-minutes). It reruns the bench at three corners, some
 7 CPU-minutes.
 
 ## Crossings of the corner ranges
