@@ -47,7 +47,7 @@ device noise, with the reference taken as a 100 MHz source with a
 | Bandwidth after trim, least over N | at least 3 MHz | 3.204 MHz | ss | model, worst trim combination |
 | Bandwidth after trim, greatest over N | at most 6 MHz | 5.387 MHz | ss | model, worst trim combination |
 | Phase margin after trim | at least 55° | 66.7° | ff | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.66 µs | ss | model, with pll_ctrl in cocotb |
+| Lock from enable, with search and trim | at most 15 µs | 10.88 µs | ss | model, with pll_ctrl in cocotb |
 | Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 4.96 ps | ss | model, ring impulse sensitivity and .noise |
 | Jitter, stretch (estimate) | under 5 ps rms | 4.96 ps (5.01 ps with 60 kicks in `make sweep`) | ss | model, printed only |
 | Reference spur | under -32 dBc, at ss | -63.1 dBc | ss | extracted ring's gain, pump bench with lockdet |

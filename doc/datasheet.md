@@ -88,7 +88,7 @@ routed pll_ctrl with the flow's own RC extraction.
 | Bandwidth after trim, least over N (MHz) | at least 3 | 3.249 | 3.204 | 3.315 | model, worst trim combination |
 | Bandwidth after trim, greatest over N (MHz) | at most 6 | 4.739 | 5.387 | 4.910 | model, worst trim combination |
 | Phase margin after trim, least over N (°) | at least 55 | 71.1 | 67.4 | 66.7 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.96 | 10.66 | 9.77 | model, with pll_ctrl in cocotb and lockdet's measured window |
+| Lock from enable (µs) | at most 15 | 9.96 | 10.88 | 9.77 | model, with pll_ctrl in cocotb and lockdet's measured window (ss with BIAS of 100 cycles, see Start-up) |
 | Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 4.30 | 4.96 | 3.45 | model, impulse sensitivity and .noise |
 | Reference spur (dBc) | under -32, at ss |  | -63.1 |  | extracted ring's gain, pump bench with lockdet on the PFD |
 | I/Q phase error, worst of 30 samples (°) | under 5 | 3.479 |  |  | extracted ring, iq bench |
@@ -951,6 +951,16 @@ filter_bypass_open (bypass tied to vss at the top level) reads
 5.41 at tt under `signoff sim` on a patched copy of commit f6eba30
 (2.08 CPU-minutes). It reruns the bench at three corners, some
 7 CPU-minutes.
+
+The longer BIAS state delays every lock from enable by about 0.5 µs. The
+model bench at ss on commit f6eba30 (`signoff sim signoff/tekquad.toml
+model --corner ss`, 12.3 CPU-minutes) locks in 10.41, 10.05 and 10.88 µs at
+N = 20, 24 and 28, so lock_time_us is 10.88 against 10.66 before. The model
+bench was not rerun at tt and ff, so the tt and ff figures of the lock rows
+and the table of crossovers by N predate the change. On the committed
+parameter files, pll_ctrl in cocotb (`tests/logic/run_cocotb.py`) locks at
+most 10.35, 10.78 and 10.26 µs from enable at tt, ss and ff against 9.87,
+10.22 and 9.76 µs before.
 
 ## Crossings of the corner ranges
 
