@@ -1,7 +1,7 @@
 // Tekquad loop controller
 
 module pll_ctrl #(
-    parameter int BIAS_CYCLES = 50,
+    parameter int BIAS_CYCLES = 100,
     parameter int RING_CYCLES = 50,
     parameter int HOLD_CYCLES = 4,
     parameter int LOCK_RUN = 32,
@@ -457,7 +457,7 @@ module pll_ctrl #(
     always_comb begin
         bias_en = state != IDLE;
         ring_en = state != IDLE && state != BIAS;
-        \force = measuring || state == TRIM;
+        \force = state == RING || measuring || state == TRIM;
         vsel = state == GAIN_LOW ? VLOW : state == GAIN_HIGH ? VHIGH : VMID;
         loop_en = state == ACQUIRE || state == LOCKED || state == LOST;
     end

@@ -7,7 +7,7 @@ STATES = ("IDLE", "BIAS", "RING", "SEARCH", "ZERO", "GAIN_LOW", "GAIN_HIGH", "TR
           "ACQUIRE", "LOCKED", "LOST", "FAILED")
 PHASES = ("SETTLE", "COUNT", "HOLD", "JUDGE")
 NSEL = {20: 0, 24: 1, 28: 2}
-BIAS_CYCLES = 50
+BIAS_CYCLES = 100
 RING_CYCLES = 50
 SETTLE_CYCLES = 16
 SEARCH_CYCLES = 64
@@ -206,6 +206,21 @@ class CountError:
 def bypass_errors(trace):
     """Cycles of a trace of (cycle, status) changes at which filter_bypass is not high exactly in BIAS and RING."""
     return [cycle for cycle, status in trace if status["filter_bypass"] != (status["state"] in ("BIAS", "RING"))]
+
+
+# states in which the force holds vctrl, and the tap that each selects
+FORCED = {"RING": 0, "SEARCH": 0, "ZERO": 0, "GAIN_LOW": 1, "GAIN_HIGH": 2, "TRIM": 0}
+
+
+def force_errors(trace):
+    """Cycles of a trace of (cycle, status) changes at which force is not high exactly from RING to TRIM, or
+    vsel is not the tap of a forced state."""
+    wrong = []
+    for cycle, status in trace:
+        forced = status["state"] in FORCED
+        if status["force"] != forced or (forced and status["vsel"] != FORCED[status["state"]]):
+            wrong.append(cycle)
+    return wrong
 
 
 def step_ends(trace):
