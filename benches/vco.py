@@ -3,6 +3,8 @@
 import argparse
 import concurrent.futures
 import csv
+import itertools
+import math
 import os
 import resource
 import subprocess
@@ -16,11 +18,14 @@ sys.path.insert(0, HERE)
 import measure  # noqa: E402
 from run_deck import ROOT, prepare  # noqa: E402
 
+sys.path.insert(0, ROOT)
+from model import trim  # noqa: E402
+
 BANDS = tuple(range(16))
 VLOW, VMID, VHIGH = 0.3, 0.8, 1.3
 GAIN_POINTS = (0.3, 0.55, 0.8, 1.05, 1.3)
 TARGET = 2.8e9
-FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_fraction")
+FIGURES = ("fmin_ghz", "fmax_ghz", "overlap_fraction", "drift_margin_mv")
 
 STEPS_PER_CYCLE = 50
 SETTLE_MIN = 0.3e-9
@@ -32,6 +37,12 @@ FIRST_BAND_STEP = 0.9
 FIRST_TUNING = (1.0, 1.5)
 GUESS_MARGIN = 0.05
 
+TEMPERATURE_ENDS = (-40.0, 110.0)
+REFERENCE = 100e6
+DRIFT_PER_KELVIN = -0.001
+NEEDED_TOLERANCE = 0.05
+NEEDED_ATTEMPTS = 3
+
 HYSTERESIS = 0.1
 MIN_SWING = 0.3
 MAX_DRIFT = 0.005
@@ -39,7 +50,7 @@ MAX_DRIFT = 0.005
 DECK = """\
 vco band {band}
 .include {header}
-.include {netlist}
+{temperature}.include {netlist}
 .include {top}
 .options method=trap
 
@@ -206,6 +217,19 @@ def gains(vctrl, frequency):
     return np.gradient(frequency, vctrl, edge_order=2)
 
 
+def header_temperature(path):
+    """Temperature of the last .temp line of a corner header."""
+    found = None
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 2 and words[0].lower() == ".temp":
+                found = float(words[1])
+    if found is None:
+        raise RuntimeError(f"{path}: no .temp line")
+    return found
+
+
 def spread_pct(values):
     """Largest departure from the mean, in percent of the mean."""
     values = np.asarray(values, dtype=float)
@@ -218,10 +242,12 @@ def spread_pct(values):
 
 
 class Bench:
-    def __init__(self, run_dir, header, netlist):
+    def __init__(self, run_dir, header, netlist, temperature=None):
         self.run_dir = run_dir
         self.header = header
         self.netlist = netlist
+        self.temperature = header_temperature(header) if temperature is None else temperature
+        self.moved = temperature is not None
         self.results = {}
         self.runs = 0
         self.nodeset = ""
@@ -279,7 +305,9 @@ class Bench:
         # write the deck
         levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
         bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k" for name, level in levels)
+        moved = f".temp {self.temperature:g}\n" if self.moved else ""
         text = DECK.format(root=ROOT, band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
+                           temperature=moved,
                            top=self.top, bits=bits, nodeset=self.nodeset, runs="\n".join(runs))
         path = os.path.join(self.run_dir, name + ".sp")
         with open(path, "w") as handle:
@@ -386,6 +414,203 @@ def measure_ranges(bench):
     return measure_bands(bench, BANDS[-1])
 
 
+class MissingBand(KeyError):
+    """A band whose frequency the drift needs at one temperature and lacks."""
+
+    def __init__(self, band, temperature=None, vctrl=None):
+        super().__init__(band)
+        self.band, self.temperature, self.vctrl = band, temperature, vctrl
+
+    def __str__(self):
+        where = "" if self.temperature is None else f" at {self.temperature:g} C"
+        at = "vmid" if self.vctrl is None else "the needed vctrl"
+        return f"band {self.band} has no frequency at {at}{where}"
+
+
+def search_band(vmid, n, reference=REFERENCE, cycles=trim.SEARCH_CYCLES, temperature=None):
+    """Band that pll_ctrl's search keeps at one temperature, and the bands
+    that it reads, from each band's frequency at vmid (band to Hz)."""
+    def readings(band):
+        if band not in vmid:
+            raise MissingBand(band, temperature)
+        frequency = vmid[band]
+        if not (np.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"band {band}: frequency {frequency!r} at vmid")
+        return [math.floor(frequency * cycles / (n * reference))]
+
+    kept, read = trim.search(readings, cycles)
+    if len(kept) != 1:
+        raise ValueError(f"the search keeps bands {sorted(kept)}")
+    return kept.pop(), read
+
+
+def needed_vctrl(curve, target):
+    """Control voltage at which a band reaches target, from its measured
+    points (vctrl to Hz): linear between the two points that bracket it, or
+    through the two nearest points beyond either end."""
+    points = sorted(curve.items())
+    if len(points) < 2:
+        raise ValueError(f"{len(points)} points, 2 needed")
+    vctrl = np.array([v for v, _ in points], dtype=float)
+    frequency = np.array([f for _, f in points], dtype=float)
+    if not (np.all(np.isfinite(frequency)) and np.all(np.diff(frequency) > 0)):
+        raise ValueError("frequency does not rise with vctrl")
+    k = int(np.clip(np.searchsorted(frequency, target), 1, len(points) - 1))
+    return float(vctrl[k - 1] + (target - frequency[k - 1]) * (vctrl[k] - vctrl[k - 1])
+                 / (frequency[k] - frequency[k - 1]))
+
+
+def window_margin(vctrl, window=(VLOW, VHIGH)):
+    """Distance in volts from the nearer end of the control window, negative outside."""
+    return min(vctrl - window[0], window[1] - vctrl)
+
+
+def drift_rows(ends, divides=trim.DIVIDES, reference=REFERENCE):
+    """For every N and both directions between two temperatures, the band
+    that the search keeps at one, the vctrl that the loop needs in that band
+    at the other, and its margin to the window in volts. ends maps each
+    temperature to (vmid, curves): band to Hz at vmid, and band to its
+    measured points (vctrl to Hz)."""
+    if len(ends) != 2:
+        raise ValueError(f"{len(ends)} temperatures, 2 needed")
+    rows = []
+    for n in divides:
+        for start, end in itertools.permutations(sorted(ends), 2):
+            band, _ = search_band(ends[start][0], n, reference, temperature=start)
+            curve = ends[end][1].get(band)
+            if not curve:
+                raise MissingBand(band, end, "needed")
+            vctrl = needed_vctrl(curve, n * reference)
+            rows.append({"n": n, "searched": start, "needed": end, "band": band,
+                         "vctrl": vctrl, "margin": window_margin(vctrl)})
+    return rows
+
+
+def least_margin(rows):
+    """The row with the least margin."""
+    if not rows:
+        raise ValueError("no drift rows")
+    return min(rows, key=lambda row: row["margin"])
+
+
+class End:
+    """Runs at one end of the temperature range, at the corner's process and
+    supply. Guesses come from the corner's own band ranges, scaled by the
+    ratio measured here once there is one."""
+
+    def __init__(self, bench, ranges, own):
+        self.bench, self.ranges, self.own = bench, ranges, own
+        self.temperature = bench.temperature
+
+    def vmid(self):
+        return {band: f for (band, vctrl), f in self.bench.results.items() if vctrl == round(VMID, 4)}
+
+    def curves(self):
+        curves = {}
+        for (band, vctrl), frequency in self.bench.results.items():
+            curves.setdefault(band, {})[vctrl] = frequency
+        return curves
+
+    def interpolated(self, band, vctrl=VMID):
+        low, high = self.ranges[band]
+        return low + (high - low) * (vctrl - VLOW) / (VHIGH - VLOW)
+
+    def factor(self):
+        known = self.vmid()
+        if known:
+            return float(np.mean([f / self.interpolated(band) for band, f in known.items()]))
+        return math.exp(DRIFT_PER_KELVIN * (self.temperature - self.own))
+
+    def guess(self, band, vctrl=VMID):
+        return self.interpolated(band, vctrl) * self.factor()
+
+    def estimate(self, band, target):
+        """Needed vctrl from this end's points, helped by the corner's own
+        slope where the band has fewer than two."""
+        curve = self.curves().get(band, {})
+        if len(curve) >= 2:
+            return needed_vctrl(curve, target)
+        low, high = self.ranges[band]
+        slope = (high - low) / (VHIGH - VLOW) * self.factor()
+        vctrl, frequency = next(iter(curve.items())) if curve else (VMID, self.guess(band))
+        return vctrl + (target - frequency) / slope
+
+    def settled(self, band, target, tolerance=NEEDED_TOLERANCE):
+        """Whether a point lies within tolerance of the needed vctrl, or at
+        the window's end that it lies beyond."""
+        curve = self.curves().get(band, {})
+        if len(curve) < 2:
+            return False
+        vctrl = needed_vctrl(curve, target)
+        nearest = min(abs(v - float(np.clip(vctrl, VLOW, VHIGH))) for v in curve)
+        return nearest <= tolerance
+
+
+def run_all(jobs, workers=2):
+    """Run (end, band, points) jobs, two ngspice processes at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        for done in [pool.submit(end.bench.measure, band, points) for end, band, points in jobs]:
+            done.result()
+
+
+def measure_drift(bench, ranges, divides=trim.DIVIDES):
+    """Rows of the drift from the search's bands at one temperature end to
+    the vctrl needed at the other."""
+    own = bench.temperature
+    ends = {}
+    for temperature in TEMPERATURE_ENDS:
+        if temperature == own:
+            ends[temperature] = End(bench, ranges, own)
+        else:
+            moved = Bench(os.path.join(bench.run_dir, f"temp{temperature:g}"), bench.header, bench.netlist,
+                          temperature)
+            ends[temperature] = End(moved, ranges, own)
+    print(f"vco: drift between {' and '.join(f'{t:g}' for t in ends)} C, corner at {own:g} C", flush=True)
+
+    # band 8 first, since every search reads it, then the bands that the searches read
+    run_all([(end, 8, [(VMID, end.guess(8))]) for end in ends.values() if 8 not in end.vmid()])
+    for _ in range(len(BANDS)):
+        jobs = []
+        for end in ends.values():
+            known = end.vmid()
+            guessed = {band: known.get(band, end.guess(band)) for band in BANDS}
+            read = set()
+            for n in divides:
+                read |= set(search_band(guessed, n, temperature=end.temperature)[1])
+            jobs += [(end, band, [(VMID, end.guess(band))]) for band in sorted(read - set(known))]
+        if not jobs:
+            break
+        run_all(jobs)
+    else:
+        raise RuntimeError("the searches did not settle")
+
+    # each chosen band at the other end, near the vctrl that it needs
+    cases = []
+    for n in divides:
+        for start, finish in itertools.permutations(ends, 2):
+            band, _ = search_band(ends[start].vmid(), n, temperature=start)
+            cases.append((ends[finish], band, n * REFERENCE))
+    for attempt in range(NEEDED_ATTEMPTS + 1):
+        wanted = {}
+        for end, band, target in cases:
+            if end.settled(band, target):
+                continue
+            vctrl = round(float(np.clip(end.estimate(band, target), VLOW, VHIGH)), 3)
+            low, high = end.ranges[band]
+            frequency = target + (vctrl - end.estimate(band, target)) * (high - low) / (VHIGH - VLOW)
+            wanted.setdefault((end, band), {})[vctrl] = frequency
+        if not wanted:
+            break
+        if attempt == NEEDED_ATTEMPTS:
+            raise RuntimeError(f"the needed vctrl was not reached in {NEEDED_ATTEMPTS} rounds")
+        run_all([(end, band, sorted(points.items())) for (end, band), points in wanted.items()])
+
+    for end in ends.values():
+        if end.bench is not bench:
+            print(f"vco: table at {end.temperature:g} C in {write_csv(end.bench)}", flush=True)
+    return drift_rows({t: (end.vmid(), end.curves()) for t, end in ends.items()}, divides)
+
+
 def measure_corner(bench):
     ranges = measure_ranges(bench)
 
@@ -419,6 +644,11 @@ def measure_corner(bench):
         figures[f"kvco_mhz_per_v_{k}"] = gain / 1e6
     figures["kvco_spread_pct"] = spread_pct(kvco)
     return figures
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def write_csv(bench):
@@ -460,9 +690,24 @@ def main():
         print(f"vco: failed: {error}", flush=True)
         sys.exit(1)
     print(f"vco: table in {write_csv(bench)}", flush=True)
+    used = cpu_minutes()
+    print(f"vco: {bench.runs} runs, {used:.2f} CPU-minutes", flush=True)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"vco: {bench.runs} runs, {(used.ru_utime + used.ru_stime) / 60:.2f} CPU-minutes", flush=True)
+    # drift across the temperature range in the band kept at either end
+    try:
+        rows = measure_drift(bench, measure_ranges(bench))
+        for row in rows:
+            print(f"vco: drift N = {row['n']}, band {row['band']} kept at {row['searched']:g} C "
+                  f"needs {row['vctrl']:.4f} V at {row['needed']:g} C, margin {1000 * row['margin']:.1f} mV",
+                  flush=True)
+        worst = least_margin(rows)
+    except (RuntimeError, ValueError, KeyError) as error:
+        print(f"vco: drift failed: {error}", flush=True)
+        sys.exit(1)
+    print(f"vco: least drift margin at N = {worst['n']}, kept at {worst['searched']:g} C, "
+          f"needed at {worst['needed']:g} C", flush=True)
+    figures["drift_margin_mv"] = 1000 * worst["margin"]
+    print(f"vco: drift took {cpu_minutes() - used:.2f} CPU-minutes, {cpu_minutes():.2f} in all", flush=True)
     for name, value in figures.items():
         text = f"{value:.6g}" if isinstance(value, float) else f"{value}"
         print(f"{name} = {text}" if name in FIGURES else f"vco: {name} {text}")

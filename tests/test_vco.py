@@ -206,3 +206,104 @@ def test_stepped_reads_gmin_and_source_notes_and_fails_on_a_missing_log(tmp_path
     assert vco.stepped(str(log))
     with pytest.raises(OSError):
         vco.stepped(str(tmp_path / "none.log"))
+
+
+# temperature drift
+
+COLD, HOT = -40.0, 110.0
+
+
+def drift_ends(cold_needed, hot_needed):
+    """Two ends whose searches keep band 4 cold and band 2 hot at N = 28,
+    with each kept band's points at the other end."""
+    cold_vmid = {band: 3.61e9 - 0.2e9 * band for band in range(16)}
+    hot_vmid = {band: 3.21e9 - 0.2e9 * band for band in range(16)}
+    return {COLD: (cold_vmid, {2: cold_needed}), HOT: (hot_vmid, {4: hot_needed})}
+
+
+def test_search_band_keeps_the_nearer_bracketing_band():
+    vmid = {band: 3.61e9 - 0.2e9 * band for band in range(16)}
+    band, read = vco.search_band(vmid, 28)
+    print(f"search: reads {read}, keeps {band}")
+    assert (band, read) == (4, [8, 4, 6, 5])
+    assert vco.search_band(vmid, 20)[0] == 8
+
+
+def test_needed_vctrl_between_and_beyond_the_points():
+    curve = {0.3: 2.4e9, 0.8: 2.6e9, 1.3: 2.85e9}
+    assert vco.needed_vctrl(curve, 2.5e9) == pytest.approx(0.55)
+    assert vco.needed_vctrl(curve, 2.8e9) == pytest.approx(1.2)
+    assert vco.needed_vctrl(curve, 2.95e9) == pytest.approx(1.5)
+    assert vco.needed_vctrl(curve, 2.3e9) == pytest.approx(0.05)
+
+
+def test_needed_vctrl_rejects_one_point_and_a_falling_curve():
+    with pytest.raises(ValueError):
+        vco.needed_vctrl({0.8: 2.8e9}, 2.8e9)
+    with pytest.raises(ValueError):
+        vco.needed_vctrl({0.3: 2.9e9, 1.3: 2.7e9}, 2.8e9)
+    with pytest.raises(ValueError):
+        vco.needed_vctrl({0.3: float("nan"), 1.3: 2.7e9}, 2.8e9)
+
+
+def test_drift_rows_of_a_known_pair():
+    # band 4 kept cold needs 1.2 V hot, band 2 kept hot needs 0.35 V cold
+    rows = vco.drift_rows(drift_ends({0.3: 2.75e9, 0.8: 3.25e9}, {0.8: 2.6e9, 1.3: 2.85e9}), divides=(28,))
+    for row in rows:
+        print(f"drift: {row}")
+    found = {(row["searched"], row["needed"]): row for row in rows}
+    assert found[(COLD, HOT)]["band"] == 4
+    assert found[(COLD, HOT)]["vctrl"] == pytest.approx(1.2)
+    assert found[(COLD, HOT)]["margin"] == pytest.approx(0.1)
+    assert found[(HOT, COLD)]["band"] == 2
+    assert found[(HOT, COLD)]["vctrl"] == pytest.approx(0.35)
+    assert found[(HOT, COLD)]["margin"] == pytest.approx(0.05)
+    assert vco.least_margin(rows) is found[(HOT, COLD)]
+
+
+def test_least_margin_takes_the_worse_direction_either_way_round():
+    # the hot end now needs 1.28 V, 20 mV from the top, against 50 mV cold
+    rows = vco.drift_rows(drift_ends({0.3: 2.75e9, 0.8: 3.25e9}, {0.8: 2.56e9, 1.3: 2.81e9}), divides=(28,))
+    worst = vco.least_margin(rows)
+    assert (worst["searched"], worst["needed"]) == (COLD, HOT)
+    assert worst["margin"] == pytest.approx(0.02)
+
+    # a vctrl past the window reads as a negative margin
+    rows = vco.drift_rows(drift_ends({0.3: 2.75e9, 0.8: 3.25e9}, {0.8: 2.5e9, 1.3: 2.75e9}), divides=(28,))
+    worst = vco.least_margin(rows)
+    assert worst["vctrl"] == pytest.approx(1.4)
+    assert worst["margin"] == pytest.approx(-0.1)
+
+
+def test_drift_fails_on_a_missing_band():
+    ends = drift_ends({0.3: 2.75e9, 0.8: 3.25e9}, {0.8: 2.6e9, 1.3: 2.85e9})
+
+    # the kept band measured only at its own end
+    del ends[HOT][1][4]
+    with pytest.raises(KeyError):
+        vco.drift_rows(ends, divides=(28,))
+
+    # a band that the search reads
+    ends = drift_ends({0.3: 2.75e9, 0.8: 3.25e9}, {0.8: 2.6e9, 1.3: 2.85e9})
+    del ends[COLD][0][6]
+    with pytest.raises(KeyError):
+        vco.drift_rows(ends, divides=(28,))
+
+    # a garbled frequency, one temperature and no rows
+    ends = drift_ends({0.3: 2.75e9, 0.8: 3.25e9}, {0.8: 2.6e9, 1.3: 2.85e9})
+    ends[COLD][0][8] = float("nan")
+    with pytest.raises(ValueError):
+        vco.drift_rows(ends, divides=(28,))
+    with pytest.raises(ValueError):
+        vco.drift_rows({COLD: ends[COLD]}, divides=(28,))
+    with pytest.raises(ValueError):
+        vco.least_margin([])
+
+
+def test_header_temperature_takes_the_last_line(tmp_path):
+    path = tmp_path / "header.sp"
+    path.write_text("* ss\n.temp 110\n.param vdd=1.71\n.TEMP -40\n")
+    assert vco.header_temperature(str(path)) == -40.0
+    path.write_text("* ss\n.param vdd=1.71\n")
+    with pytest.raises(RuntimeError):
+        vco.header_temperature(str(path))
