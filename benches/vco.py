@@ -39,7 +39,7 @@ GUESS_MARGIN = 0.05
 
 TEMPERATURE_ENDS = (-40.0, 110.0)
 REFERENCE = 100e6
-DRIFT_PER_KELVIN = -0.001
+FIRST_DRIFT = (0.75, 1.3)
 NEEDED_TOLERANCE = 0.05
 NEEDED_ATTEMPTS = 3
 
@@ -246,8 +246,7 @@ class Bench:
         self.run_dir = run_dir
         self.header = header
         self.netlist = netlist
-        self.temperature = header_temperature(header) if temperature is None else temperature
-        self.moved = temperature is not None
+        self.temperature = temperature
         self.results = {}
         self.runs = 0
         self.nodeset = ""
@@ -305,7 +304,7 @@ class Bench:
         # write the deck
         levels = [("bias_en", 1)] + [(f"b{k}", (band >> k) & 1) for k in range(4)]
         bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k" for name, level in levels)
-        moved = f".temp {self.temperature:g}\n" if self.moved else ""
+        moved = "" if self.temperature is None else f".temp {self.temperature:g}\n"
         text = DECK.format(root=ROOT, band=band, vctrl=f"{points[0][0]:.4f}", header=self.header, netlist=self.netlist,
                            temperature=moved,
                            top=self.top, bits=bits, nodeset=self.nodeset, runs="\n".join(runs))
@@ -417,13 +416,13 @@ def measure_ranges(bench):
 class MissingBand(KeyError):
     """A band whose frequency the drift needs at one temperature and lacks."""
 
-    def __init__(self, band, temperature=None, vctrl=None):
+    def __init__(self, band, temperature=None, needed=False):
         super().__init__(band)
-        self.band, self.temperature, self.vctrl = band, temperature, vctrl
+        self.band, self.temperature, self.needed = band, temperature, needed
 
     def __str__(self):
         where = "" if self.temperature is None else f" at {self.temperature:g} C"
-        at = "vmid" if self.vctrl is None else "the needed vctrl"
+        at = "the needed vctrl" if self.needed else "vmid"
         return f"band {self.band} has no frequency at {at}{where}"
 
 
@@ -479,7 +478,7 @@ def drift_rows(ends, divides=trim.DIVIDES, reference=REFERENCE):
             band, _ = search_band(ends[start][0], n, reference, temperature=start)
             curve = ends[end][1].get(band)
             if not curve:
-                raise MissingBand(band, end, "needed")
+                raise MissingBand(band, end, needed=True)
             vctrl = needed_vctrl(curve, n * reference)
             rows.append({"n": n, "searched": start, "needed": end, "band": band,
                          "vctrl": vctrl, "margin": window_margin(vctrl)})
@@ -498,9 +497,8 @@ class End:
     supply. Guesses come from the corner's own band ranges, scaled by the
     ratio measured here once there is one."""
 
-    def __init__(self, bench, ranges, own):
-        self.bench, self.ranges, self.own = bench, ranges, own
-        self.temperature = bench.temperature
+    def __init__(self, bench, ranges, own, temperature):
+        self.bench, self.ranges, self.own, self.temperature = bench, ranges, own, temperature
 
     def vmid(self):
         return {band: f for (band, vctrl), f in self.bench.results.items() if vctrl == round(VMID, 4)}
@@ -517,9 +515,9 @@ class End:
 
     def factor(self):
         known = self.vmid()
-        if known:
-            return float(np.mean([f / self.interpolated(band) for band, f in known.items()]))
-        return math.exp(DRIFT_PER_KELVIN * (self.temperature - self.own))
+        if not known:
+            return 1.0
+        return float(np.mean([f / self.interpolated(band) for band, f in known.items()]))
 
     def guess(self, band, vctrl=VMID):
         return self.interpolated(band, vctrl) * self.factor()
@@ -556,19 +554,25 @@ def run_all(jobs, workers=2):
 def measure_drift(bench, ranges, divides=trim.DIVIDES):
     """Rows of the drift from the search's bands at one temperature end to
     the vctrl needed at the other."""
-    own = bench.temperature
+    own = header_temperature(bench.header)
     ends = {}
     for temperature in TEMPERATURE_ENDS:
         if temperature == own:
-            ends[temperature] = End(bench, ranges, own)
+            ends[temperature] = End(bench, ranges, own, temperature)
         else:
             moved = Bench(os.path.join(bench.run_dir, f"temp{temperature:g}"), bench.header, bench.netlist,
                           temperature)
-            ends[temperature] = End(moved, ranges, own)
+            ends[temperature] = End(moved, ranges, own, temperature)
     print(f"vco: drift between {' and '.join(f'{t:g}' for t in ends)} C, corner at {own:g} C", flush=True)
 
-    # band 8 first, since every search reads it, then the bands that the searches read
-    run_all([(end, 8, [(VMID, end.guess(8))]) for end in ends.values() if 8 not in end.vmid()])
+    # band 8 first over a wide range, since every search reads it and the drift is not known yet
+    first = [end for end in ends.values() if 8 not in end.vmid()]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for done in [pool.submit(end.bench.first, 8, VMID, *(end.guess(8) * k for k in FIRST_DRIFT))
+                     for end in first]:
+            done.result()
+
+    # then the bands that the searches read
     for _ in range(len(BANDS)):
         jobs = []
         for end in ends.values():
