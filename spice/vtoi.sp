@@ -61,11 +61,12 @@ XMcg vtune g2f d vdda sg13_hv_pmos w=40u l=0.5u ng=4 ; twice XMg2 at twice its c
 XMst vtune ibf vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
 
 * temperature share of the offset
-* The ring slows by some 14 % from -40 to 110 C at a fixed band and vctrl. XRsd and XRsk add a share of
-* the replica current that rises by about 85 uA over that range and leave the slope current, and so the
-* gain, alone. They hang on d, which the common-gate loop holds 0.35 V below vdda, so XMcg keeps its 36 uA.
-XRsd vdda d vss rsil w=1u l=238u b=0 ; 1.67 kOhm at 27 C, whose 3100 ppm/K takes its current from 260 to 175 uA
-XRsk d vss vss rppd w=1u l=21.2u b=0 ; 5.5 kOhm, 265 uA, so the offset at -40 C is the one before
+* The ring slows by some 14 % from -40 to 110 C at a fixed band and vctrl. XMtc sinks a share of the
+* replica current from d that rises by about 60 uA over that range and leaves the slope current, and so
+* the gain, alone. It is a cascode, so the resistors do not load d, which slowed the vtune loop.
+XMtc d vdda j vss sg13_hv_nmos w=20u l=1u ; 14 to 75 uA, its source sits at j, some 1 V below vdda
+XRsd vdda j vss rsil w=1u l=460u b=0 ; 3.2 kOhm at 27 C, whose 3100 ppm/K takes its current down as the die warms
+XRsk j vss vss rppd w=1u l=8.1u b=0 ; 2.1 kOhm, some 14 uA more than XRsd carries at -40 C
 
 * reference filter
 * d follows XMcg's gate, so the noise of XMs2, XRd and XMg2 moved the replica's drain. The gate
