@@ -69,7 +69,8 @@ def run_spice(run_dir, name, text):
     its npn13G2 thermal nodes started at a small rise instead of zero. The
     failure moves from deck to deck with the first guess of those nodes (at
     ff and -40 C the divider deck failed from zero and converged from
-    0.5 K), so a second start is the cheapest cure.
+    0.5 K), so a second start is the cheapest cure. A third start, after a
+    second failure of both, takes the KLU solver.
     """
     try:
         return run_once(run_dir, name, text)
@@ -82,7 +83,21 @@ def run_spice(run_dir, name, text):
             text = text.replace(line, thermal.raised_nodeset(line, SECOND_START_RISE))
         os.replace(os.path.join(run_dir, name + ".log"), os.path.join(run_dir, name + "_first_start.log"))
         print(f"fit: {name}: {error}; run again with the thermal nodes at {SECOND_START_RISE:g} K", flush=True)
-        return run_once(run_dir, name, text)
+        try:
+            return run_once(run_dir, name, text)
+        except RuntimeError as again:
+            log = read_text(os.path.join(run_dir, name + ".log")).lower()
+            if ".options sparse" in text.lower() or not all(marker in log for marker in STEPPING_FAILED):
+                raise
+            error = again
+
+        # Run a third time with KLU. At ff the divider deck's operating point hung on the sparse
+        # solver's pivot order: a 1 MOhm resistor from vdda to vss inside vtoi made both starts fail,
+        # and KLU converged with no stepping. Noise decks keep the sparse solver, as KLU breaks .noise.
+        title, rest = text.split("\n", 1)
+        os.replace(os.path.join(run_dir, name + ".log"), os.path.join(run_dir, name + "_second_start.log"))
+        print(f"fit: {name}: {error}; run again with the KLU solver", flush=True)
+        return run_once(run_dir, name, f"{title}\n.options klu\n{rest}")
 
 
 def run_once(run_dir, name, text):
