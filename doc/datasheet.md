@@ -187,6 +187,13 @@ budget, with the CI run of commit a241c2f in brackets.
 | logic bench and reset test (CPU-seconds) | 11.5 (11.8) | | | 3 minutes |
 | flow (CPU-seconds) | 390 (420) | | | 10 minutes |
 
+The vco bench's drift runs were added after that run and are not in the
+table. On commit c2834b0 the bench took 10.2, 11.9 and 11.5 CPU-minutes at
+tt, ss and ff, of which the drift runs took 4.4, 3.4 and 3.9 (`signoff sim`
+by hand, on a machine shared with other jobs at a load of about 4 to 6 on 8
+cores, so these are above an idle run's). tt needs both ends of the range,
+ss and ff only the other end. No idle CI run of the new bench was made.
+
 In that run pytest took 118 seconds (685 tests), the spec checks 1572
 seconds and the faults check 64 seconds of wall time, and the whole run
 30.1 minutes and 159 CPU-minutes (1806 s of wall time, 9476 s user and
@@ -797,6 +804,32 @@ difference is no check of the circuit. The skew at ss and -40 °C is over the
 | Wrong decisions of 20 judged cycles | 0 | 0 | 0 | 0 |
 | inwin steady either side of a clk edge (ns) | 4.72 | 4.74 | 4.63 | 4.77 |
 | UP against upb, DN against dnb, worst skew (ps) | 4.76 | 5.67 | 8.86 | 5.91 |
+
+## Temperature drift
+
+pll_ctrl calibrates once, so the loop holds lock in the band that it kept
+while the die crosses the temperature range. vtoi draws a share of the
+replica current that grows as the die warms (XMtc, XRsd and XRsk,
+design review DR60). rsil from vdda to XMtc's source loses current as it
+warms, and the rppd sink beside it does not, so XMtc takes some 60 µA more
+from the replica drain at 110 °C than at -40 °C at tt. That adds to the
+offset current and leaves the slope current, and so the oscillator gain, as
+it was. XMtc is a cascode, so the resistors do not load the replica drain.
+
+The oscillator bench prints vco.drift_margin_mv. For every N and both
+directions it takes the band that pll_ctrl's search keeps at one end of the
+range (-40 or 110 °C) and the vctrl that the loop needs in that band at the
+other end, from that band's runs there, and prints the least distance of
+that vctrl from 0.3 and 1.3 V. Runs at a moved temperature keep the corner's
+process, supply and passives.
+
+| drift_margin (mV), at least 50 | tt | ss | ff |
+|---|---|---|---|
+| Commit c2834b0, with XMtc | 393.5 | 163.2 | 370.3 |
+| Commit 13a5966, before | -84.4 | -51.1 | 82.2 |
+
+Both rows come from the extracted ring with the other blocks' schematics
+(`signoff sim` by hand). The failure notes give each N and direction.
 
 ## Block figures
 

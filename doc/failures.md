@@ -1337,3 +1337,95 @@ the divider decks of tt, ss, ff and the four crossings converged from a
 zero thermal start (by hand, each crossing's sign-off netlist with vtoi
 replaced), and the noise deck at ss read the same 199.5 and 72.8 µV. The
 filters use rppd, as the rest of vtoi does.
+
+## Temperature drift in the calibrated band
+
+**Failure.** pll_ctrl searches the band and trims the pump once, so the loop
+must hold lock in that band when the die warms or cools afterwards. The
+oscillator bench's drift_margin (the least distance of the needed vctrl from
+the 0.3 and 1.3 V ends, over N and both directions between -40 and 110 °C)
+read -84.4, -51.1 and +82.2 mV at tt, ss and ff against 50 mV on the circuit
+of commit 13a5966 (extracted ring, schematic blocks, `signoff sim` by hand;
+tt with the bench of commit be6efa5, ss and ff with that of ea16438, which
+differs only in the guess of the first run at the far end). The design
+review's estimate of about -5 mV at ff was not reproduced.
+
+| Margin (mV), N and the end where the band was kept | tt | ss | ff |
+|---|---|---|---|
+| 20, kept at -40 °C | 175.9 | 170.8 | 132.9 |
+| 20, kept at 110 °C | 135.9 | 70.8 | 201.4 |
+| 24, kept at -40 °C | 69.8 | -51.1 | 160.1 |
+| 24, kept at 110 °C | 134.4 | 46.4 | 129.3 |
+| 28, kept at -40 °C | -84.4 | -45.2 | 129.1 |
+| 28, kept at 110 °C | 59.0 | -4.0 | 82.2 |
+
+**Cause.** Every current in vtoi comes from the bandgap, so the load
+conductance at a given vctrl barely moves with temperature while the ring
+itself slows. By hand, band 4 at vmid fell 14.5 % from -40 to 110 °C at tt
+and band 1 17.6 % at ss. The fast bands drift most, which fits the ring's
+own device capacitance being a larger share of their load, but which devices
+slow the ring was not traced.
+
+**Fix.** A share of the replica current that rises with temperature is drawn
+from d, vtoi's replica drain, which the common-gate loop holds 0.35 V below
+vdda. It adds to the 36 µA offset and leaves the slope current, and so the
+gain, alone. A temperature coefficient in the slope resistor was ruled out,
+since it scales the gain while the pump code stays the one set cold. The
+bias block's PTAT core current would have needed a new port on bias and
+vtoi in every deck, so the term is made inside vtoi. "By hand" below means
+one band at vmid at both ends of the corner's process and supply, and the
+noise is vtune's from 1 to 50 MHz in the model's vtune noise deck at ss
+(199.7 µV before).
+
+| Attempt | What and why | Figures | Run, commit |
+|---|---|---|---|
+| 1 | Sixteen npn13G2 on d, their bases 89 mV below a diode at 80 µA (3 µA in 30 kΩ, 4 pF), for a share that grows exponentially with temperature | 16, 44 and 93 µA at -40, 27 and 110 °C at tt; drift by hand -1.1 % (tt), -7.5 % (ss, band 1), +4.2 % (ff, band 7); noise 264 µV, led by the level shift's resistor and current source; jitter 7.31 ps at ss | by hand and the model bench at ss, not committed |
+| 2 | rsil (274 µm) from vdda to d and rppd from d to vss, so rsil's 3100 ppm/K across the fixed 0.35 V takes less out of the offset as the die warms | 74 µA more at 110 than at -40 °C at tt; drift by hand -1.1 % (tt), -6.2 % (ss), +1.9 % (ff); noise 200.5 µV | by hand, not committed |
+| 3 | The same with 238 µm of rsil, for 85 µA | drift_margin 348.0 mV (tt) and 298.8 mV (ss); the 0.78 mS on d beside XMcg slowed the vtune loop (lag at 3.3 MHz 7.5 to 9.2° against 3.8 to 6.5° at ss, benches/vtoi_response.py); model bench at ss 3.185 and 5.955 MHz, 63.3°, 5.71 ps | vco and model benches, commit 931509b |
+| 4 | The resistors behind a cascode, XMtc, whose gate is on vdda, so they no longer load d, and its gate voltage's own coefficient adds to rsil's | 14, 43 and 75 µA at -40, 27 and 110 °C at tt (5 to 52 µA at ss, 29 to 104 µA at ff); lag 4.3 to 7.0° at ss; noise 198.9 µV; figures below | vco, vtoi and model benches, commit c2834b0 |
+
+Attempt 4 is kept. Its figures, from `signoff sim` by hand on commit
+c2834b0 (the ff model bench on 587319e, below):
+
+| Margin (mV), N and the end where the band was kept | tt | ss | ff |
+|---|---|---|---|
+| 20, kept at -40 °C | 477.2 | 461.7 | 382.1 |
+| 20, kept at 110 °C | 484.0 | 405.6 | 409.8 |
+| 24, kept at -40 °C | 448.0 | 304.5 | 370.3 |
+| 24, kept at 110 °C | 405.6 | 190.9 | 392.5 |
+| 28, kept at -40 °C | 393.5 | 310.5 | 407.2 |
+| 28, kept at 110 °C | 475.2 | 163.2 | 393.7 |
+
+| Figure, `signoff sim` by hand | tt | ss | ff |
+|---|---|---|---|
+| Lowest frequency (GHz), at most 1.805 here | 1.302 | 1.072 | 1.579 |
+| Highest frequency (GHz), at least 3.045 here | 4.313 | 3.387 | 5.397 |
+| Band overlap, at least 0.21 here | 1.710 | 1.704 | 1.807 |
+| vtoi_margin (°), at least 45 | 69.5 | 72.3 | 60.08 |
+| Bandwidth, least (MHz), at least 3.15 here | 3.158 | 3.125 | 3.306 |
+| Bandwidth, greatest (MHz), at most 5.7 here | 4.648 | 5.270 | 4.839 |
+| Phase margin (°), 71.1, 67.4 and 66.7 before | 71.2 | 67.6 | 66.8 |
+| Jitter, estimate (ps), 4.30, 4.96 and 3.45 before | 3.84 | 4.85 | 3.40 |
+
+The least bandwidth at ss, 3.125 MHz, meets the row's 3 MHz but not the 5 %
+guard of 3.15 MHz. It is the trim's low case at N = 20, where the count
+difference at ss now rounds to code 13, and was left as it is. The highest
+frequency at ff rose from 5.181 to 5.397 GHz, because XMtc already draws
+29 µA at -40 °C at ff, which the dividers must still pass. vtune's
+flatness up to 35 MHz (benches/vtoi_response.py by hand) reads +2.49 and
+-0.02 dB at tt, +1.51 and -1.35 dB at ss and +2.55 and -0.02 dB at ff,
+against +2.53 and -0.02, +1.58 and -0.95 and +2.56 and -0.01 dB before.
+
+**The divider deck's operating point at ff.** With attempts 3 and 4 the
+model bench at ff stopped in the fit's divider deck: gmin and source
+stepping failed from both thermal starts (0 and 0.5 K), at the first
+divider's npn13G2. The same deck converged with vtoi as before, and failed
+again with vtoi as before plus only a 1 MΩ rppd from vdda to vss inside
+vtoi, or from d or k to vss, and with the thermal nodes at 0.7 to 2.5 K,
+gminsteps or srcsteps at 100 or rshunt at 1 GΩ. With `.options klu` it
+converged with no stepping, with and without attempt 4 (by hand, the deck
+of the failed run cut to 20 ps). The failure follows the sparse solver's
+pivot order rather than the circuit, so the fit now runs such a deck a
+third time with KLU when both starts fail (commit 587319e). Noise decks
+keep the sparse solver. The loop bench's decks were not run with attempt 4,
+and whether they meet the same failure at ff is not known.
