@@ -71,6 +71,14 @@ XMs2 g2 ibf vss vss sg13_hv_nmos w=18u l=2u ng=2 ; 18 uA
 XMcg vtune g2f d vdda sg13_hv_pmos w=40u l=0.5u ng=4 ; twice XMg2 at twice its current, so d sits at dref
 XMst vtune ibf vss vss sg13_hv_nmos w=36u l=2u ng=4 ; 36 uA, twice XMs2
 
+* temperature share of the offset
+* The ring slows by some 14 % from -40 to 110 C at a fixed band and vctrl. XMtc sinks a share of the
+* replica current from d that rises by about 60 uA over that range and leaves the slope current, and so
+* the gain, alone. It is a cascode, so the resistors do not load d, which slowed the vtune loop.
+XMtc d vdda j vss sg13_hv_nmos w=20u l=1u ; 14 to 75 uA, its source sits at j, some 1 V below vdda
+XRsd vdda j vss rsil w=1u l=460u b=0 ; 3.2 kOhm at 27 C, whose 3100 ppm/K takes its current down as the die warms
+XRsk j vss vss rppd w=1u l=8.1u b=0 ; 2.1 kOhm, some 14 uA more than XRsd carries at -40 C
+
 * reference filter
 * d follows XMcg's gate, so the noise of XMs2, XRd and XMg2 moved the replica's drain. The gate
 * draws no current, and the filter holds it in the common-gate loop's band.
