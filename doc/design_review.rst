@@ -24,7 +24,10 @@ main at commit d206c20 added DR51 to DR54. When the lock detector and the logic'
 flow were added, those parts went to one more fresh reviewer with only the
 specification and the plan, who ran small decks of the PFD, lockdet and pump
 (DR55 and DR56). Work on the loop's bandwidth margins and the jitter
-estimate added DR57 and DR58. The table gives the fix and the test or run that covers each
+estimate added DR57 and DR58. The plan's part beyond the specification went to
+one more fresh reviewer with only the specification, the plan and the measured
+figures, who also ran the oscillator bench at both temperature ends of each
+corner (DR59 to DR65). The table gives the fix and the test or run that covers each
 finding, and the last column says what has been run on the current design
 and where it came from.
 
@@ -760,3 +763,97 @@ and where it came from.
        Their 0.4 µs time constant leaves each node some 5 % of its step
        short when the logic's first band count starts, and no run starts
        vtoi from enable on transistors (failure notes).
+   * - DR59
+     - Start-up: vtoi's gate filters (0.4 µs) were still charging at the
+       first band count, so vtune was near 0 V there and the first counts
+       read a ring far from its settled frequency, or no oscillation, with
+       a band spacing of 5 to 11 % at 2.8 GHz. The force, powered by force
+       itself, also left vctrl 266, -118 and 47 mV from vmid at that count,
+       and at ss the bias block settles only about 0.7 µs after bias_en.
+     - high
+     - A switch across each filter resistor, closed by pll_ctrl's new
+       output filter_bypass in BIAS and RING; force held at vmid from the
+       start of RING; BIAS lengthened from 50 to 100 cycles, so the first
+       count opens 1.68 µs after bias_en.
+     - The start-up bench (benches/startup.py) and the project's row
+       startup_error (under a tenth of the band spacing at 2.8 GHz) at tt,
+       ss and ff; the planted fault filter_bypass_open; the logic bench's
+       start-up case and the reset test.
+     - Before the fix the bench read 4.97, 6.21 (no oscillation) and 18.4
+       spacings at tt, ss and ff (commit 5ad2f76). With the switches, the
+       force in RING and BIAS of 100 cycles it read 0.0027, 0.0139 and
+       0.0088 (`signoff sim` by hand on commit f6eba30, before vtoi's
+       temperature share), and the fault read 5.41 at tt. The bench was
+       not run by hand on the merged circuit with the temperature share;
+       the clean-clone CI run of that circuit runs it. Lock from enable at
+       ss 10.88 µs (model bench by hand).
+   * - DR60
+     - Temperature drift: the ring fell some 14 % from -40 to 110 °C at a
+       fixed band and vctrl, and the least drift margins were -84.4, -51.1
+       and +82.2 mV at tt, ss and ff (the review's -5 mV at ff was not
+       reproduced).
+     - high
+     - A temperature share of vtoi's offset current, drawn from the
+       replica drain through a cascode (XMtc) over rsil and rppd, which
+       leaves the gain alone. The model runs at the far end's gain with
+       the near end's pump code.
+     - Row drift_margin at tt, ss and ff; the project's row far_end_margin
+       on the model bench; the drift arithmetic's tests.
+     - drift_margin 393.5, 163.2 and 370.3 mV at tt, ss and ff
+       (`signoff sim` by hand on commit c2834b0), after four recorded
+       attempts (failure notes). On that circuit the least bandwidth at ss
+       read 3.125 MHz, inside the 3 MHz row but not 5 % inside it. The
+       far-end margin read 69.9° at tt before the temperature share, with
+       no lock point for N = 28 at ss and ff then; it stands on
+       signoff/pending until a run on the merged circuit shows it. The
+       share's supply pushing (+0.51 GHz/V against -0.11 before) is an
+       open failure note.
+   * - DR61
+     - A lower oscillator gain is bounded by range_high at ss, the gain
+       count's resolution and the pump's code range.
+     - high
+     - Belongs to the quieter tuning path, not yet built.
+     - range_high at ss; a cocotb case with a halved band grid; both
+       bandwidth rows 5 % inside.
+     - Open. Nothing was run for it.
+   * - DR62
+     - Interpolator banks driven at full swing switch hard and give a
+       staircase (|DNL| of 2 to 3.7 LSB in a first-order model).
+     - high
+     - Belongs to the lane interpolator, not yet built.
+     - pi_dnl at 2.0 GHz at tt, ss and ff.
+     - Open. The interpolator rows stand on signoff/pending.
+   * - DR63
+     - Interpolator benches with the ring would cost some 61 CPU-minutes
+       in CI and pimatch about 200.
+     - high
+     - Belongs to the lane interpolator, not yet built.
+     - Each bench's CPU time from an idle clean-clone run.
+     - Open.
+   * - DR64
+     - Stale tables: the crossings, the mismatch sweeps and the schematic
+       against extracted ring predate the current circuit, and lockdet's
+       PFD skew at the ss, -40 °C crossing read 8.86 ps against 6 ps.
+     - medium
+     - Each table is written by a generator from its make target's runs
+       (`make crossings`, `make mismatch-tables`, `make comparison`). The
+       PFD's transmission gates were resized for the skew.
+     - The three targets and their generators' tests; the lockdet bench
+       at tt, ss, ff and the four crossings.
+     - The PFD skew now reads 3.78, 1.54 and 2.63 ps at tt, ss and ff and
+       5.64 ps at the ss, -40 °C crossing (lockdet bench by hand). The
+       generators were proved on short runs only, and the full runs were
+       not made on the final circuit, so doc/crossings.md,
+       doc/mismatch.md and doc/comparison.md hold short runs of an
+       earlier commit and say so.
+   * - DR65
+     - CI cost on a slower host: 40.9 minutes and 211 CPU-minutes against
+       30.1 and 159 here.
+     - medium
+     - Each new bench is priced before it enters sign-off.
+     - Each bench's CPU time from an idle clean-clone run.
+     - Priced by hand on a loaded machine: the start-up bench 2.1 to 2.5
+       CPU-minutes a corner and its fault about 7 in all, the oscillator
+       bench's drift runs 3.4 to 4.4 a corner, the model bench's far end
+       1.5 to 3.7 a corner. The clean-clone CI run's figures are in the
+       closing record of this work.

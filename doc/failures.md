@@ -1568,3 +1568,23 @@ pivot order rather than the circuit, so the fit now runs such a deck a
 third time with KLU when both starts fail (commit 587319e). Noise decks
 keep the sparse solver. The loop bench's decks were not run with attempt 4,
 and whether they meet the same failure at ff is not known.
+
+## Supply pushing of the temperature share
+
+**Failure.** XMtc's gate sits on vdda and its source resistor XRsk runs from
+j to vss, so the temperature share of the offset current follows vdda
+through about 1/XRsk (2.1 kΩ). Band 4 at vmid at tt, vdda moved from 1.75
+to 1.85 V with vctrl held (two ring runs each through the oscillator bench's
+Bench class, by hand), read 2.5728 and 2.5614 GHz on commit 13a5966, a
+pushing of -0.114 GHz/V (-0.08 % per % of supply), and 2.7766 and
+2.8272 GHz on commit c2834b0, +0.507 GHz/V (+0.33 % per %). The pushing is
+about half the oscillator gain at 2.8 GHz, so supply noise inside the loop's
+bandwidth moves vctrl by about half as much, and a supply that moves 5 %
+after calibration moves the lock point by some 45 mV.
+
+**Status.** Not mended. No row holds the pushing and the jitter estimate
+takes no supply noise. A share referenced to the bandgap on both sides, for
+example the bias block's PTAT core current or a difference of its rppd and
+rsil currents, would remove the vdda term, at the cost of a bias port in
+every deck. It belongs with the quieter tuning path, whose changes to vtoi
+come next.
