@@ -804,8 +804,10 @@ and where it came from.
        attempts (failure notes). On that circuit the least bandwidth at ss
        read 3.125 MHz, inside the 3 MHz row but not 5 % inside it. The
        far-end margin read 69.9° at tt before the temperature share, with
-       no lock point for N = 28 at ss and ff then; it stands on
-       signoff/pending until a run on the merged circuit shows it. The
+       no lock point for N = 28 at ss and ff then; with the share the
+       least drift margin of 163 mV leaves the far-end lock point inside
+       the window, and the clean-clone CI run of the merged circuit gives
+       the row's figures. The
        share's supply pushing (+0.51 GHz/V against -0.11 before) is an
        open failure note.
    * - DR61
