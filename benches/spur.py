@@ -354,7 +354,7 @@ class Ring:
         bits = "\n".join(f"V{name} {name}s 0 {{vdd_logic*{level}}}\nR{name} {name}s {name} 1k"
                          for name, level in levels)
         return vco.DECK.format(root=ROOT, band=band, vctrl=f"{vctrl:.4f}", header=self.header, netlist=self.netlist,
-                               top=self.top, bits=bits, nodeset=self.nodeset, runs=control)
+                               top=self.top, bits=bits, nodeset=self.nodeset, runs=control, temperature="")
 
     def simulate(self, band, runs, name):
         """One ngspice process for one band; runs are (vctrl, step, stop).
