@@ -26,18 +26,18 @@ xrst rstb dly4 en vddd vss sg13g2_and2_2 ; drives both reset pins, 12 gates
 * and ff and at the four crossings of the corner ranges (5.6 ps at ss and -40 C and 5.8 ps at ff,
 * 110 C and 1.71 V in the lock detector bench). With 0.46 and 1.1 um, upb fell 8.9 ps after up rose
 * at ss and -40 C.
-xupa upa qup vddd vss sg13g2_inv_1
-xupo up upa vddd vss sg13g2_inv_4
+xupa upa qup vddd vss sg13g2_inv_1 ; smallest, loads the flop output as the gate does
+xupo up upa vddd vss sg13g2_inv_4 ; drives the pump steering gates and lockdet
 xuptn qup vddd upc vss sg13_lv_nmos w=0.44u l=0.13u ; sets upb's rising edge, 0.01 um moves it about 1 ps
 xuptp qup vss upc vddd sg13_lv_pmos w=1.16u l=0.13u ; sets upb's falling edge, brought in for ss and -40 C
-xupbo upb upc vddd vss sg13g2_inv_4
+xupbo upb upc vddd vss sg13g2_inv_4 ; matches xupo, so both outputs see one load
 
 * DN and its complement
-xdna dna qdn vddd vss sg13g2_inv_1
-xdno dn dna vddd vss sg13g2_inv_4
+xdna dna qdn vddd vss sg13g2_inv_1 ; as on UP
+xdno dn dna vddd vss sg13g2_inv_4 ; as on UP
 xdntn qdn vddd dnc vss sg13_lv_nmos w=0.44u l=0.13u ; as on UP
 xdntp qdn vss dnc vddd sg13_lv_pmos w=1.16u l=0.13u ; as on UP
-xdnbo dnb dnc vddd vss sg13g2_inv_4
+xdnbo dnb dnc vddd vss sg13g2_inv_4 ; as on UP
 
 * wire loads
 xwrst rstb vss cparasitic c=5f
