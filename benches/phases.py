@@ -22,9 +22,10 @@ VSTART = 0.8
 ATTEMPTS = 4
 
 # starting point at each corner, and the slope guesses that move from there
-# These were found on the extracted ring. A miss costs one more measuring run,
-# so move them when the ring's capacitance changes.
-FIRST_GUESS = {"tt": (4, 0.98), "ss": (0, 0.85), "ff": (6, 0.62)}
+# These are the points that the extracted ring with vtoi's temperature share reached
+# 2.8 GHz at in the CI run of commit 34b6e95 (iq and buffer). A miss costs one more
+# measuring run, so move them when the ring or vtoi changes.
+FIRST_GUESS = {"tt": (4, 0.80), "ss": (0, 0.57), "ff": (6, 0.62)}
 BAND_STEP = 0.06
 KVCO_SHARE = 0.28
 

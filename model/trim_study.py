@@ -105,7 +105,7 @@ def main():
     parser.add_argument("files", nargs="+", help="parameter files, one a corner")
     parser.add_argument("--constants", default="340:480:2",
                         help="trim constants to try, start:stop:step, for one edge a cycle in 192 cycles and 0.5 V")
-    parser.add_argument("--trim", type=int, default=820, help="the logic's trim constant, both edges counted")
+    parser.add_argument("--trim", type=int, default=825, help="the logic's trim constant, both edges counted")
     args = parser.parse_args()
     corners = [params.load(path) for path in args.files]
     start, stop, step = (int(x) for x in args.constants.split(":"))

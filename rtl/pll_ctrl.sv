@@ -10,7 +10,7 @@ module pll_ctrl #(
     parameter int ACQUIRE_LIMIT = 1000,
     parameter logic [7:0] SEARCH_LEN_RESET = 8'd64,
     parameter logic [7:0] GAIN_LEN_RESET = 8'd48,
-    parameter logic [11:0] TRIM_RESET = 12'd820,
+    parameter logic [11:0] TRIM_RESET = 12'd825, // middle of 824 to 826, which keep both bandwidth rows 5 % inside (logic description, trim)
     parameter logic [7:0] SETTLE_RESET = 8'd16
 ) (
     input  logic       clk,

@@ -95,7 +95,7 @@ def test_missing_pump_table_fails():
 
 
 def test_logic_constants_are_the_logics():
-    assert bench.logic_constants() == (820, 192)
+    assert bench.logic_constants() == (825, 192)
 
 
 def test_a_corner_that_cannot_run_prints_no_figure(tmp_path):

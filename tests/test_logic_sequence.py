@@ -73,10 +73,10 @@ def test_pack_pulses_rejects(pulses):
 
 # trim rule
 
-@pytest.mark.parametrize("difference, code", [(52, 16), (53, 15), (55, 15), (27, 30), (29, 28), (820, 1), (2000, 1),
+@pytest.mark.parametrize("difference, code", [(52, 16), (53, 16), (54, 15), (55, 15), (27, 31), (28, 29), (29, 28), (825, 1), (2000, 1),
                                               (0, 31)])
 def test_pump_code(difference, code):
-    assert sequence.TRIM == 820
+    assert sequence.TRIM == 825
     assert sequence.pump_code(difference) == code
 
 

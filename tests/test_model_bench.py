@@ -41,7 +41,7 @@ def test_rtl_parameter(tmp_path):
 
 
 def test_rtl_parameter_reads_the_logic():
-    assert bench.rtl_parameter("TRIM_RESET") == 820
+    assert bench.rtl_parameter("TRIM_RESET") == 825
     assert 4 * bench.rtl_parameter("GAIN_LEN_RESET") == 192
 
 

@@ -17,7 +17,7 @@ GAIN_EDGES = 2
 # Both-edge counts sit within 2 max(d, 1 - d) edges of the model for fdiv's duty d (1.2 at
 # N = 20), where twice a rising count can be 2 off.
 GAIN_TOLERANCE = 1.25
-TRIM = 820
+TRIM = 825
 CODES = (1, 31)
 ACQUIRE_LIMIT = 1000
 MAX_EDGES = 4

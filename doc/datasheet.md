@@ -61,7 +61,7 @@ low or follow them with a rate write.
 | 0x6, 0x7 | count_vhi | read | 0 | Last gain count at vhi in fdiv edges, bits 7:0 and 11:8 |
 | 0x8 | search_len | read, write | 64 | Reference cycles of a band search count |
 | 0x9 | gain_len | read, write | 48 | Gain count length in units of four reference cycles (192 cycles) |
-| 0xA, 0xB | trim | read, write | 820 | Trim constant for counts of both edges, bits 7:0 and 11:8 |
+| 0xA, 0xB | trim | read, write | 825 | Trim constant for counts of both edges, bits 7:0 and 11:8 |
 | 0xC | settle | read, write | 16 | Settling cycles after each band or tap change |
 
 ## Results

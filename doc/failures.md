@@ -1548,7 +1548,13 @@ c2834b0 (the ff model bench on 587319e, below):
 
 The least bandwidth at ss, 3.125 MHz, meets the row's 3 MHz but not the 5 %
 guard of 3.15 MHz. It is the trim's low case at N = 20, where the count
-difference at ss now rounds to code 13, and was left as it is. The highest
+difference at ss now rounds to code 13. The clean-clone CI run of commit
+34b6e95 read it again, 3.1245 MHz. **Fix:** the trim constant moved from
+820 to 825 (logic description, trim), the middle of 824 to 826, which the
+trim study on that run's fitted parameters gives as 3.225 to 5.571 MHz over
+tt, ss and ff. The model bench at ss (`signoff sim` by hand on the tree of
+this change) reads 3.348 and 5.571 MHz, a phase margin of 67.3° and a lock
+time of 10.82 µs. The highest
 frequency at ff rose from 5.181 to 5.397 GHz, because XMtc already draws
 29 µA at -40 °C at ff, which the dividers must still pass. vtune's
 flatness up to 35 MHz (benches/vtoi_response.py by hand) reads +2.49 and

@@ -43,7 +43,7 @@ so write them while enable is low, or follow them with a rate write.
 | 0x6, 0x7 | count_vhi | read | 0 | Last gain count at vhi in fdiv edges (rising and falling), bits 7:0 and 11:8 |
 | 0x8 | search_len | read, write | 64 | Reference cycles of a band search count |
 | 0x9 | gain_len | read, write | 48 | Gain count length in units of four reference cycles (192 cycles) |
-| 0xA, 0xB | trim | read, write | 820 | Trim constant for counts of both edges, bits 7:0 and 11:8 |
+| 0xA, 0xB | trim | read, write | 825 | Trim constant for counts of both edges, bits 7:0 and 11:8 |
 | 0xC | settle | read, write | 16 | Settling cycles after each band or tap change |
 
 ## Sequence
@@ -149,7 +149,7 @@ crossover does not depend on N:
 code = trim / (c_hi - c_lo), rounded to nearest and clipped to 1 to 31
 
 with trim = 4π f_c W (v_hi - v_lo) (C1 + C2) / (f_ref R I_unit C1). The reset
-value 820 gives f_c = 3.31 MHz by this formula with W = 192,
+value 825 gives f_c = 3.33 MHz by this formula with W = 192,
 v_hi - v_lo = 0.5 V, R = 3 kΩ, I_unit = 16.5 µA, C1 = 75 pF and C2 = 1.25 pF.
 It was chosen with the model's trim study, which places the lowest crossover
 or -3 dB frequency and the highest one of the worst trim combinations as far
@@ -159,8 +159,15 @@ times the crossover at ss, and the earlier value 856 gave 6.04 MHz there, so
 it moved to 832. With two ring cells a stage, vtoi drives twice the gate
 load and the ratio reached 1.79 at ss, where 832 gave 6.14 MHz. On the
 model bench's own fits of tt, ss and ff for that ring (by hand, commit
-dd16563) 820 gives 3.10 to 5.95 MHz, and every value from 813 to 823 gives
-the same codes. Because the
+dd16563) 820 gave 3.10 to 5.95 MHz, and every value from 813 to 823 gave
+the same codes. With vtoi's temperature share, the clean-clone CI run of
+34b6e95 read 3.124 MHz at ss with 820, under the 3.15 MHz that keeps the
+least bandwidth 5 % inside its limit. The trim study on that run's fitted
+tt, ss and ff parameters (model/trim_study.py, by hand) gives 3.124 and
+5.571 MHz for 822 and 823, 3.225 and 5.571 MHz for 824 to 826, 3.225 and
+5.617 MHz for 827 to 836, and 3.348 and 5.617 MHz for 838 to 840. The reset
+value is now 825, the middle of the window that holds both ends most
+inside: 7.5 % above 3 MHz and 7.2 % under 6 MHz. Because the
 pump unit is referenced to rsil, R I_unit and so the trim hold at every
 corner. If you change gain_len, scale trim with it.
 
