@@ -83,7 +83,8 @@ mismatch: setup $(RING)
 	$(PYTHON) benches/mismatch_summary.py build/mismatch/$(CORNER)/spec --samples $(SAMPLES)
 
 # The next three targets record each run's commit and CPU time beside it, and their tables refuse runs of
-# different trees, so commit first and leave tracked files alone until a target has ended.
+# different trees, so commit first and leave tracked files alone until a target has ended. Each target
+# writes its table into doc/ when it ends, so run them one after another or each in its own checkout.
 
 # each block's shortest bench once at each crossing of the corner ranges, outside CI, and doc/crossings.md from
 # the runs; a run that fails still leaves the others and the table, whose missing figures fail the target

@@ -1051,6 +1051,24 @@ model bench's phase margin row carries it. The filter bench reads 65.95,
 (`signoff sim` by hand, commit b40ce37 and a copy of it with the patch
 applied).
 
+**The loop bench waiting behind the mismatch samples.** The clean-clone CI
+run of commit 34b6e95 took 39.1 minutes and 202 CPU-minutes on an idle
+8-core machine, against 30.1 and 159 for commit 3f8682e. The new benches
+added about 34 CPU-minutes: the oscillator bench's drift runs (5.5, 4.1 and
+5.4 CPU-minutes at tt, ss and ff), the model bench's far end (4.1, 2.5 and
+1.2), the start-up bench (2.2, 2.9 and 2.2) and its fault (330 s of wall
+time, the start-up bench at three corners on one core). Sign-off starts its
+runs in the order of the limits file's rows. The oscillator and model
+benches held six of the eight workers for 10 to 16 minutes, and the 30 iq
+and 33 buffer runs drained through the other two, so the loop bench, whose
+rows come last, started only 11.6 minutes in and ended at 30.9 minutes.
+Every iq and buffer run took two measuring runs, because the phase benches'
+first guess at tt (band 4 at 0.98 V) predated vtoi's temperature share and
+read 2.94 GHz, outside the 3 % window. With the first guesses at the
+points that run reached (band 4 at 0.80 V at tt, band 0 at 0.57 V at ss),
+each sample takes one measuring run (30 of 30 at tt and at ss, `signoff
+sim` of the iq bench by hand, commit acbec10).
+
 ## The loop bench's pre-roll
 
 **The preset 1.1 ps off at every corner.** In the CI run of commit fd401d0
