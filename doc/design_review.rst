@@ -783,10 +783,10 @@ and where it came from.
        spacings at tt, ss and ff (commit 5ad2f76). With the switches, the
        force in RING and BIAS of 100 cycles it read 0.0027, 0.0139 and
        0.0088 (`signoff sim` by hand on commit f6eba30, before vtoi's
-       temperature share), and the fault read 5.41 at tt. The bench was
-       not run by hand on the merged circuit with the temperature share;
-       the clean-clone CI run of that circuit runs it. Lock from enable at
-       ss 10.88 µs (model bench by hand).
+       temperature share), and the fault read 5.41 at tt. In the
+       clean-clone CI run of commit 33459c5, with the share, the row reads
+       0.0042, 0.0208 and 0.0038 and the fault is caught. Lock from enable
+       10.44, 10.82 and 10.24 µs at tt, ss and ff in that run.
    * - DR60
      - Temperature drift: the ring fell some 14 % from -40 to 110 °C at a
        fixed band and vctrl, and the least drift margins were -84.4, -51.1
@@ -801,15 +801,16 @@ and where it came from.
        on the model bench; the drift arithmetic's tests.
      - drift_margin 393.5, 163.2 and 370.3 mV at tt, ss and ff
        (`signoff sim` by hand on commit c2834b0), after four recorded
-       attempts (failure notes). On that circuit the least bandwidth at ss
-       read 3.125 MHz, inside the 3 MHz row but not 5 % inside it. The
-       far-end margin read 69.9° at tt before the temperature share, with
-       no lock point for N = 28 at ss and ff then; with the share the
-       least drift margin of 163 mV leaves the far-end lock point inside
-       the window, and the clean-clone CI run of the merged circuit gives
-       the row's figures. The
-       share's supply pushing (+0.51 GHz/V against -0.11 before) is an
-       open failure note.
+       attempts (failure notes), and the same in the clean-clone CI run
+       of commit 33459c5 and at the four crossings (least 163.2 mV at ss
+       and -40 °C). On that circuit the least bandwidth at ss first read
+       3.125 MHz, inside the 3 MHz row but not 5 % inside it, so the trim
+       constant moved from 820 to 825: the CI run reads 3.225 to
+       5.571 MHz. far_end_margin reads 70.1, 71.8 and 70.1° at tt, ss and
+       ff in that run, where before the share N = 28 had no lock point at
+       ss and ff. The share's supply pushing (+0.51 GHz/V against -0.11
+       before) and its 0.72 mW at tt are open failure notes, and the
+       pushing stands on signoff/pending.
    * - DR61
      - A lower oscillator gain is bounded by range_high at ss, the gain
        count's resolution and the pump's code range.
@@ -842,12 +843,14 @@ and where it came from.
        PFD's transmission gates were resized for the skew.
      - The three targets and their generators' tests; the lockdet bench
        at tt, ss, ff and the four crossings.
-     - The PFD skew now reads 3.78, 1.54 and 2.63 ps at tt, ss and ff and
-       5.64 ps at the ss, -40 °C crossing (lockdet bench by hand). The
-       generators were proved on short runs only, and the full runs were
-       not made on the final circuit, so doc/crossings.md,
-       doc/mismatch.md and doc/comparison.md hold short runs of an
-       earlier commit and say so.
+     - The PFD skew now reads 3.78, 1.54 and 2.63 ps at tt, ss and ff
+       and 5.64 ps at the ss, -40 °C crossing (lockdet bench by hand, and
+       again in `make crossings`). The three targets ran whole on commit
+       acbec10: the crossings in 119 CPU-minutes, every row met at every
+       crossing; 200 mismatch samples at tt and 30 at ss and ff in 86
+       CPU-minutes, I/Q worst 3.83° at tt (sigma 1.30°); both columns of
+       the comparison in 317 CPU-minutes, every row met on both, the
+       stretch goal missed on the bare schematic only.
    * - DR65
      - CI cost on a slower host: 40.9 minutes and 211 CPU-minutes against
        30.1 and 159 here.
@@ -857,5 +860,11 @@ and where it came from.
      - Priced by hand on a loaded machine: the start-up bench 2.1 to 2.5
        CPU-minutes a corner and its fault about 7 in all, the oscillator
        bench's drift runs 3.4 to 4.4 a corner, the model bench's far end
-       1.5 to 3.7 a corner. The clean-clone CI run's figures are in the
-       closing record of this work.
+       1.5 to 3.7 a corner. The clean-clone CI run of commit 34b6e95 took
+       39.1 minutes and 202 CPU-minutes, and that of commit 33459c5 43.1
+       and 228 on a machine that ran about a quarter slower (datasheet, CPU
+       time, with each bench's figure). The phase benches now start at
+       today's 2.8 GHz points, which halves the mismatch samples' runs.
+       Not met: CI is over the aim of 30 minutes and over 200
+       CPU-minutes. The loop bench, whose rows come last, sets the wall
+       time.

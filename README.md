@@ -18,7 +18,7 @@ ref ──► pfd ──► cpump ──► vctrl ──► vtoi ──► ring_
          │                                                   div2 ──► div2      dummy of div2's input
          └──────── div567 ◄── cml2cmos ◄─────────────────────────────┘
   up, dn ──► lockdet   ▲ nsel      │ fdiv
-bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin ──► band, icp, nsel, force, enables, lock
+bias (bandgap) ──► all blocks      └──► pll_ctrl ◄── inwin ──► band, icp, nsel, force, bypass, enables, lock
 ```
 
 ## Results
@@ -29,69 +29,77 @@ are schematics with estimated wire loads. Model figures come from the loop
 model fitted to those blocks at the three corners of the limits file. The
 table is sign-off's own, from CI's command (`bash .ci/run`, which runs
 `signoff run signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`)
-in a clean clone of commit 3f8682e on an otherwise idle machine; the worst
-corner is given. Jitter is an estimate from simulated sensitivities and
-device noise, with the reference taken as a 100 MHz source with a
--150 dBc/Hz floor.
+in a clean clone of commit 33459c5 with an empty HOME on an otherwise idle
+machine; the worst corner is given. Jitter is an estimate from simulated
+sensitivities and device noise, with the reference taken as a 100 MHz
+source with a -150 dBc/Hz floor.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Output range, lowest | at most 1.9 GHz | 1.482 GHz | ff | extracted ring, oscillator bench |
-| Output range, highest | at least 2.9 GHz | 3.109 GHz | ss | extracted ring, oscillator bench |
-| Band overlap, share of spacing | at least 0.2 | 1.946 | tt | extracted ring, oscillator bench |
-| Ring cell DC gain | at least 1.41 | 4.125 | ss, 110 °C | schematic, ringcell deck |
-| Ring cell tail margin | at least 0 mV | 438.8 mV | ss, -40 °C | schematic, ringcell deck |
-| Quadrature, ring core alone | at most 1° | 0.023° | tt | extracted ring, ringosc bench |
+| Output range, lowest | at most 1.9 GHz | 1.579 GHz | ff | extracted ring, oscillator bench |
+| Output range, highest | at least 2.9 GHz | 3.387 GHz | ss | extracted ring, oscillator bench |
+| Band overlap, share of spacing | at least 0.2 | 1.704 | ss | extracted ring, oscillator bench |
+| Drift margin, calibrated at one temperature end and run at the other | at least 50 mV | 163.2 mV | ss | extracted ring, oscillator bench |
+| Ring cell DC gain | at least 1.41 | 4.069 | ss, 110 °C | schematic, ringcell deck |
+| Ring cell tail margin | at least 0 mV | 437.7 mV | ss, -40 °C | schematic, ringcell deck |
+| Quadrature, ring core alone | at most 1° | 0.019° | ss | extracted ring, ringosc bench |
 | vtoi's least loop margin (the project's own row) | at least 45° | 60.1° | ff | schematic of vtoi and bias, extracted ring, vtoi bench |
+| Start-up error at the first band count, share of the band spacing (the project's own row) | at most 0.1 | 0.021 | ss | bias, vtoi and force schematics, extracted ring, start-up bench |
 | Phase margin at the trim's aimed loop gain, no loop delay (the project's own row) | at least 55° | 67.2° | ff | model, the filter bench's fits of bias, pump, filter and vtoi |
-| Bandwidth after trim, least over N | at least 3 MHz | 3.204 MHz | ss | model, worst trim combination |
-| Bandwidth after trim, greatest over N | at most 6 MHz | 5.387 MHz | ss | model, worst trim combination |
-| Phase margin after trim | at least 55° | 66.7° | ff | model, worst trim combination |
-| Lock from enable, with search and trim | at most 15 µs | 10.88 µs | ss | model, with pll_ctrl in cocotb |
-| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 4.96 ps | ss | model, ring impulse sensitivity and .noise |
-| Jitter, stretch (estimate) | under 5 ps rms | 4.96 ps (5.01 ps with 60 kicks in `make sweep`) | ss | model, printed only |
-| Reference spur | under -32 dBc, at ss | -63.1 dBc | ss | extracted ring's gain, pump bench with lockdet |
-| I/Q phase error, 30 samples | under 5° | 3.479° | tt, sample 29 | extracted ring, iq bench |
+| Bandwidth after trim, least over N | at least 3 MHz | 3.225 MHz | tt | model, worst trim combination |
+| Bandwidth after trim, greatest over N | at most 6 MHz | 5.571 MHz | ss | model, worst trim combination |
+| Phase margin after trim | at least 55° | 67.3° | ss | model, worst trim combination |
+| Phase margin at the far temperature end (the project's own row) | at least 55° | 70.1° | ff | model, near end's band and pump code |
+| Lock from enable, with search and trim | at most 15 µs | 10.82 µs | ss | model, with pll_ctrl in cocotb |
+| Jitter, 10 kHz to 50 MHz (estimate) | under 7 ps rms | 4.85 ps | ss | model, ring impulse sensitivity and .noise |
+| Jitter, stretch (estimate) | under 5 ps rms | 4.85 ps | ss | model, printed only |
+| Reference spur | under -32 dBc, at ss | -58.6 dBc | ss | extracted ring's gain, pump bench with lockdet |
+| I/Q phase error, 30 samples | under 5° | 3.353° | tt, sample 21 | extracted ring, iq bench |
 | Duty cycle | 48 to 52 % | 50.005 % | ss | extracted ring, buffer bench |
-| Duty cycle, 30 samples | 48 to 52 % | 48.84 % | tt, sample 23 | extracted ring, buffer bench |
-| Lock on transistors, typical | at most 50 ps | 1.79 ps | tt | extracted ring, settling run |
-| Lock on transistors, every corner | at most 50 ps | 16.20 ps | ss | extracted ring, settling run |
+| Duty cycle, 30 samples | 48 to 52 % | 50.79 % | tt, sample 21 | extracted ring, buffer bench |
+| Lock on transistors, typical | at most 50 ps | 2.61 ps | tt | extracted ring, settling run |
+| Lock on transistors, every corner | at most 50 ps | 30.04 ps | ss | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | every corner | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed | at least 0 % | 95.5 % | ff | extracted ring, ten transistor cycles |
-| Model against transistors | at most 20 % | 9.68 % | ss | model and both loop runs |
-| Power | at most 30 mW | 21.5 mW | tt | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed | at least 0 % | 100.2 % | ff | extracted ring, ten transistor cycles |
+| Model against transistors | at most 20 % | 7.21 % | ss | model and both loop runs |
+| Power | at most 30 mW | 23.15 mW | tt | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  | pll_ctrl in Icarus under cocotb |
 | Outputs unknown after reset | 0 | 0 |  | pll_ctrl in Icarus, reset test |
 | Detailed-route violations | 0 | 0 | | pll_ctrl through the stock OpenROAD flow |
-| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.537 and 0.279 ns | slow | routed pll_ctrl, the flow's RC extraction |
-| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 2.107 and 0.097 ns | fast | routed pll_ctrl, the flow's RC extraction |
+| Setup and hold slack, slow corner, 5 % derate | at least 0 ns | 0.381 and 0.281 ns | slow | routed pll_ctrl, the flow's RC extraction |
+| Setup and hold slack, fast corner, 5 % derate | at least 0 ns | 2.048 and 0.106 ns | fast | routed pll_ctrl, the flow's RC extraction |
 | lockdet's wrong decisions (the project's own row) | 0 | 0 | every corner | schematic, lock detector bench |
-| lockdet's window in the logic's model (the project's own row) | within 2.5 ps | 0.04 ps | ss, ff | schematic, lock detector bench |
+| lockdet's window in the logic's model (the project's own row) | within 2.5 ps | 0.05 ps | ss | schematic, lock detector bench |
 | inwin steady at a clk edge (the project's own row) | at least 2 ns | 4.62 ns | ss | schematic, lock detector bench |
-| PFD skew with lockdet (the project's own row) | at most 6 ps | 5.22 ps | tt | schematic, lock detector bench |
+| PFD skew with lockdet (the project's own row) | at most 6 ps | 3.78 ps | tt | schematic, lock detector bench |
+| Lane interpolator: DNL, INL, duty cycle, DNL under mismatch, power | the specification's | not built |  | signoff/pending |
 
-Every limited row was met at every corner in that run (spec, 33 of 33).
+Every limited row that is built was met at every corner in that run (spec,
+36 of 41). The five rows of the lane interpolator fail as not measured and
+stand on signoff/pending, so `signoff run signoff/tekquad.toml` ended
+`SIGNOFF OPEN`. The faults check caught all five planted faults (359 s),
+among them the start-up fault that leaves vtoi's filter bypass open.
+`signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`: DRC clean, LVS
+matched, the quadrature row met and the layout fault caught.
+
 The jitter estimate meets the stretch goal of 5 ps with sign-off's 20
-kicks, but `make sweep` reads 5.01 ps at ss with 60 kicks, so the stretch
-goal, which gates nothing, stays on signoff/pending. It was 6.17 ps before
-the loop filter's C2 was halved to 1.25 pF and vtoi's gate filters kept the
-bias block's noise out of the ring (design review DR57 and DR58). The
-smaller C2 also brought both bandwidth ends more than 5 % inside their
-limits and moved the reference spur from -67.9 to -63.1 dBc. The lock
-detector's window is 137 to 144 ps at tt, 195 to 205 ps at ss and 95 to
-102 ps at ff (datasheet, lock detector). After that run the PFD's
-transmission gates were resized, because its skew read 8.86 ps at ss and
--40 °C. The lock detector bench then reads 3.78, 1.54 and 2.63 ps at tt, ss
-and ff and at most 5.81 ps at the crossings, and the window at ss 197 to
-207 ps (by hand, datasheet, lock detector). The other rows were not run
-again on it. The faults check caught all four
-planted faults (64 s), and `signoff run signoff/tekquad.toml` ended
-`SIGNOFF PASS`. `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`:
-DRC clean, LVS matched, the quadrature row met and the layout fault caught.
-The whole CI run took 30.1 minutes and 159 CPU-minutes on 8 cores (1806 s
-of wall time, 9476 s user and 74 s system time by `/usr/bin/time` around
-`.ci/run`), under the 200 CPU-minutes that a CI run must stay under and
-about the aim of 30 minutes (datasheet, CPU time).
+kicks. `make sweep` read 5.01 ps at ss with 60 kicks on an earlier circuit
+and was not run again, so the stretch goal stays on signoff/pending. vtoi's
+temperature share (design review DR60) holds the calibrated band from -40
+to 110 °C with at least 163 mV to spare, and it raised the power at tt from
+21.5 to 23.15 mW and the ring's supply pushing from -0.11 to +0.51 GHz/V
+(failure notes). The trim constant is 825, so that both bandwidth ends stay
+more than 5 % inside their limits.
+
+The whole CI run took 43.1 minutes and 228 CPU-minutes on 8 cores (2587 s
+of wall time, 13556 s user and 102 s system time by `/usr/bin/time` around
+`.ci/run`). That is over the aim of 30 minutes and the 200 CPU-minutes that
+a CI run must stay under. The same tests took 124 s in pytest against 98 s
+in the run of commit 34b6e95 the same day, so the machine ran about a
+quarter slower than in that run (39.1 minutes and 202 CPU-minutes), but the
+drift, far-end and start-up benches cost some 34 CPU-minutes that the run
+of commit 3f8682e (30.1 minutes and 159 CPU-minutes) did not have
+(datasheet, CPU time).
 
 The transistor loop is judged by the specification's two-run substitute at
 every corner: a settling run with the oscillator and dividers behavioural and
@@ -110,7 +118,7 @@ does, and its first line names the ring it runs. The bare schematic of the
 drawn ring carries no wire load, so it answers a different circuit.
 
 The plots are made by doc/plots.py from the same sign-off run (commit
-3f8682e), and the
+33459c5), and the
 layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
@@ -121,14 +129,15 @@ layout plot by layout/png.py from the GDS that `make ring_gds` draws.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. It holds two rows of the project's own
-today. The jitter estimate of `make sweep` (60 kicks) misses the stretch
-goal at ss by 0.01 ps, and vtoi's vtune response is not flat within 1 dB to
-ten times the crossover, which the specification does not limit but the
-design aimed for. doc/sweeps.md holds every sweep result, failures too, and
-doc/crossings.md, doc/mismatch.md and doc/comparison.md hold the tables that
-`make crossings`, `make mismatch-tables` and `make comparison` generate from
-their runs, each naming the commit that it ran.
+signoff/pending, which CI prints. Besides the lane interpolator's rows,
+cells and fault, which are not built yet, it holds rows of the project's
+own: the jitter stretch goal with 60 kicks at ss, vtoi's vtune response,
+which is not flat within 1 dB to ten times the crossover, the byte lane's
+load on I and Q, and the temperature share's supply pushing. doc/sweeps.md
+holds every sweep result, failures too, and doc/crossings.md,
+doc/mismatch.md and doc/comparison.md hold the tables that `make
+crossings`, `make mismatch-tables` and `make comparison` generated from
+their whole runs on commit acbec10, each naming the commit that it ran.
 
 ## Getting started
 

@@ -66,49 +66,54 @@ low or follow them with a rate write.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 3f8682e in a clean
-clone (`bash .ci/run`, which runs `signoff run signoff/tekquad.toml` and
-`signoff run signoff/ring_core.toml`) on an otherwise idle machine. Measured
-figures come from the extracted ring with the other blocks' schematics,
-model figures from the loop model fitted to them at that corner. The
-ringcell rows come from the ring stage's schematic, the lock detector rows
-from the schematics of the PFD and lockdet, and the flow rows from the
-routed pll_ctrl with the flow's own RC extraction.
+Every figure below comes from the sign-off run of commit 33459c5 in a clean
+clone with an empty HOME (`bash .ci/run`, which runs `signoff run
+signoff/tekquad.toml` and `signoff run signoff/ring_core.toml`) on an
+otherwise idle machine. Measured figures come from the extracted ring with
+the other blocks' schematics, model figures from the loop model fitted to
+them at that corner. The ringcell rows come from the ring stage's
+schematic, the lock detector rows from the schematics of the PFD and
+lockdet, and the flow rows from the routed pll_ctrl with the flow's own RC
+extraction.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest output frequency, any band (GHz) | at most 1.9 | 1.173 | 0.936 | 1.482 | extracted ring, oscillator bench |
-| Highest output frequency, any band (GHz) | at least 2.9 | 4.031 | 3.109 | 5.181 | extracted ring, oscillator bench |
-| Adjacent band overlap, share of spacing | at least 0.2 | 1.946 | 2.035 | 1.953 | extracted ring, oscillator bench |
-| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.17 / 4.18 | 6.05 / 4.12 | 6.30 / 4.24 | schematic, ringcell deck |
-| Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 530 / 594 | 439 / 502 | 617 / 681 | same |
-| Quadrature, ring core alone (°) | at most 1 | 0.023 | 0.012 | 0.011 | extracted ring, ringosc bench |
+| Lowest output frequency, any band (GHz) | at most 1.9 | 1.302 | 1.072 | 1.579 | extracted ring, oscillator bench |
+| Highest output frequency, any band (GHz) | at least 2.9 | 4.313 | 3.387 | 5.397 | extracted ring, oscillator bench |
+| Adjacent band overlap, share of spacing | at least 0.2 | 1.710 | 1.704 | 1.807 | extracted ring, oscillator bench |
+| Drift margin, the search's band at one end of -40 to 110 °C, vctrl at the other (mV) | at least 50 | 393.5 | 163.2 | 370.3 | extracted ring, oscillator bench |
+| Ring cell DC gain, -40 / 110 °C | at least 1.41 | 6.12 / 4.11 | 6.04 / 4.07 | 6.22 / 4.14 | schematic, ringcell deck |
+| Ring cell tail margin, -40 / 110 °C (mV) | at least 0 | 527 / 572 | 438 / 486 | 611 / 652 | same |
+| Quadrature, ring core alone (°) | at most 1 | 0.016 | 0.019 | 0.006 | extracted ring, ringosc bench |
 | vtoi's least loop margin (°), the project's own row | at least 45 | 69.5 | 72.3 | 60.1 | schematic of bias and vtoi, extracted ring, vtoi bench |
-| Phase margin at the trim's aimed loop gain, no loop delay (°), the project's own row | at least 55 | 72.7 | 71.3 | 67.2 | model, the filter bench's fits of bias, pump, filter and vtoi |
-| Bandwidth after trim, least over N (MHz) | at least 3 | 3.249 | 3.204 | 3.315 | model, worst trim combination |
-| Bandwidth after trim, greatest over N (MHz) | at most 6 | 4.739 | 5.387 | 4.910 | model, worst trim combination |
-| Phase margin after trim, least over N (°) | at least 55 | 71.1 | 67.4 | 66.7 | model, worst trim combination |
-| Lock from enable (µs) | at most 15 | 9.96 | 10.88 | 9.77 | model, with pll_ctrl in cocotb and lockdet's measured window (ss with BIAS of 100 cycles, see Start-up) |
-| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 4.30 | 4.96 | 3.45 | model, impulse sensitivity and .noise |
-| Reference spur (dBc) | under -32, at ss |  | -63.1 |  | extracted ring's gain, pump bench with lockdet on the PFD |
-| I/Q phase error, worst of 30 samples (°) | under 5 | 3.479 |  |  | extracted ring, iq bench |
-| Duty cycle (%) | 48 to 52 | 49.999 | 50.005 | 49.996 | extracted ring, buffer bench |
-| Duty cycle, 30 samples (%) | 48 to 52 | 48.84 to 50.87 |  |  | extracted ring, buffer bench |
-| Lock on transistors, last 20 cycles (ps) | at most 50 | 1.79 | 16.20 | 6.93 | extracted ring, settling run |
+| Start-up error at the first band count, share of the band spacing, the project's own row | at most 0.1 | 0.0042 | 0.0208 | 0.0038 | schematics of bias, vtoi and force, extracted ring, start-up bench |
+| Phase margin at the trim's aimed loop gain, no loop delay (°), the project's own row | at least 55 | 72.5 | 70.7 | 67.2 | model, the filter bench's fits of bias, pump, filter and vtoi |
+| Bandwidth after trim, least over N (MHz) | at least 3 | 3.225 | 3.348 | 3.461 | model, worst trim combination |
+| Bandwidth after trim, greatest over N (MHz) | at most 6 | 4.648 | 5.571 | 5.031 | model, worst trim combination |
+| Phase margin after trim, least over N (°) | at least 55 | 71.3 | 67.3 | 67.5 | model, worst trim combination |
+| Phase margin at the far temperature end, least over N (°), the project's own row | at least 55 | 70.1 | 71.8 | 70.1 | model, near end's band and pump code |
+| Lock from enable (µs) | at most 15 | 10.44 | 10.82 | 10.24 | model, with pll_ctrl in cocotb and lockdet's measured window |
+| Jitter, 10 kHz to 50 MHz, estimate (ps rms) | under 7, stretch 5 | 3.84 | 4.85 | 3.40 | model, impulse sensitivity and .noise |
+| Reference spur (dBc) | under -32, at ss |  | -58.6 |  | extracted ring's gain, pump bench with lockdet on the PFD |
+| I/Q phase error, worst of 30 samples (°) | under 5 | 3.353 |  |  | extracted ring, iq bench |
+| Duty cycle (%) | 48 to 52 | 49.997 | 50.005 | 49.996 | extracted ring, buffer bench |
+| Duty cycle, 30 samples (%) | 48 to 52 | 49.34 to 50.79 |  |  | extracted ring, buffer bench |
+| Lock on transistors, last 20 cycles (ps) | at most 50 | 2.61 | 30.04 | 5.24 | extracted ring, settling run |
 | Ten transistor cycles, count error | 0 | 0 | 0 | 0 | extracted ring, ten transistor cycles |
-| Ten transistor cycles, step removed (%) | at least 0 | 106.2 | 106.6 | 95.5 | extracted ring, ten transistor cycles |
-| Model against transistors (% of the step) | at most 20 | 6.49 | 9.68 | 6.07 | model and both loop runs |
-| Power (mW) | at most 30, at tt | 21.5 | 18.8 | 26.2 | extracted ring, ten transistor cycles |
+| Ten transistor cycles, step removed (%) | at least 0 | 100.6 | 132.0 | 100.2 | extracted ring, ten transistor cycles |
+| Model against transistors (% of the step) | at most 20 | 6.52 | 7.21 | 4.94 | model and both loop runs |
+| Power (mW) | at most 30, at tt | 23.15 | 19.54 | 26.79 | extracted ring, ten transistor cycles |
 | Logic bench failures | 0 | 0 |  |  | pll_ctrl in Icarus under cocotb, the tt, ss and ff parameter files |
 | Outputs unknown after reset | 0 | 0 |  |  | pll_ctrl in Icarus, the reset test in the logic bench |
 | Detailed-route violations | 0 | 0 |  |  | routed pll_ctrl, stock OpenROAD flow |
-| Setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.537 / 2.107 |  |  | routed pll_ctrl, flow's RC extraction |
-| Hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.279 / 0.097 |  |  | routed pll_ctrl, flow's RC extraction |
+| Setup slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.381 / 2.048 |  |  | routed pll_ctrl, flow's RC extraction |
+| Hold slack, slow / fast corner, 5 % derate (ns) | at least 0 | 0.281 / 0.106 |  |  | routed pll_ctrl, flow's RC extraction |
 | lockdet's wrong decisions, the project's own row | 0 | 0 | 0 | 0 | schematic, lock detector bench |
-| lockdet's window in the logic's model (ps), the project's own row | at most 2.5 | 0.03 | 0.04 | 0.04 | schematic, lock detector bench |
+| lockdet's window in the logic's model (ps), the project's own row | at most 2.5 | 0.03 | 0.05 | 0.04 | schematic, lock detector bench |
 | inwin steady at a clk edge (ns), the project's own row | at least 2 | 4.73 | 4.62 | 4.81 | schematic, lock detector bench |
-| PFD skew with lockdet (ps), the project's own row | at most 6 | 5.22 | 3.58 | 3.51 | schematic, lock detector bench |
+| PFD skew with lockdet (ps), the project's own row | at most 6 | 3.78 | 1.54 | 2.63 | schematic, lock detector bench |
 | ring_core area (µm²) | reported | 24386 |  |  | extracted layout |
+| Lane interpolator rows (DNL, INL, duty cycle, DNL under mismatch, power) | the specification's | not built |  |  | signoff/pending |
 
 Power is a row at tt only; the ss and ff figures are printed by the same
 bench. The step removed is net of the open-loop drift that each run's
@@ -116,26 +121,29 @@ measured starting error gives, so a loop that also pulls in that drift reads
 over 100 %. The flow rows sit at tt in the limits file because the flow
 sets its own slow and fast corners.
 
-Every limited row was met at every corner (spec, 33 of 33, 1572 s), and the
-jitter estimate meets the stretch goal of 5 ps at every corner with
-sign-off's 20 kicks. With 60 kicks `make sweep` reads 5.011 ps at ss, so the
-stretch goal stays on signoff/pending (Long sweeps). The faults check caught
-all four planted faults in 64 s, and both `signoff run signoff/tekquad.toml`
-and `signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`.
-signoff/pending holds two rows of the project's own: that stretch goal at
-ss, and vtune's response, which is not flat within 1 dB to ten times the
-crossover (vtoi's loops).
+Every limited row that is built was met at every corner (spec, 36 of 41,
+2053 s). The five rows of the lane interpolator are not built, fail as not
+measured and stand on signoff/pending, so the configuration ended `SIGNOFF
+OPEN`. The faults check caught all five planted faults in 359 s, and
+`signoff run signoff/ring_core.toml` ended `SIGNOFF PASS`. The jitter
+estimate meets the stretch goal of 5 ps at every corner with sign-off's 20
+kicks. The 60-kick figure of `make sweep` (5.011 ps at ss on commit
+9a76313) was not made again, so the stretch goal stays on signoff/pending
+(Long sweeps).
 
-After that run the PFD's transmission gates were resized for the skew at ss
-and -40 °C. The lock detector and pump benches were run again on the
-resized PFD by hand (lock detector, and I/Q, duty cycle and reference spur),
-and the other rows of the table were not.
+The lock error at ss, 30.04 ps, is the settling run's slow tail: its error
+every ten cycles falls from -42.7 to -23.9 ps over the last 50 of the 100
+cycles (Loop verification), at the lock point in band 1 at 0.729 V that
+vtoi's temperature share moved it to (16.20 ps in band 0 at 0.927 V
+before). The step removed there reads 132 %, and
+why it rose from 106.6 % was not traced. The power at tt
+rose from 21.5 to 23.15 mW, 0.72 mW of it in vtoi, whose temperature share
+draws some 0.4 mA from vdda through XRsd and XRsk.
 
 vtoi's gate filters added devices that the fixed-seed mismatch run draws
 for, so every sample of the iq and buffer runs drew other mismatch than in
-the run of commit a241c2f. The worst I/Q error of the 30 samples moved from
-2.613° (sample 10) to 3.479° (sample 29) that way, and the duty cycle from
-49.01 to 51.07 % to 48.84 to 50.87 %.
+earlier runs. `make mismatch-tables` gives 200 samples at tt and 30 at ss
+and ff (I/Q, duty cycle and reference spur).
 
 The filter bench fits the bias taps, pump, filter and vtoi at its corner
 with no band sweep, and gives the loop model's least phase margin over the
@@ -149,75 +157,90 @@ bench of under half a CPU-minute in place of the model bench.
 The loop bench feeds every block's supply pins through a 0 V meter of its
 own in both transistor decks, and prints each block's power beside the total
 (the meters must add up to the supplies within 1 %). The figures are the
-ten transistor cycles of the sign-off run of commit 3f8682e, every block on
+ten transistor cycles of the sign-off run of commit 33459c5, every block on
 transistors with the extracted ring, in lock at 2.8 GHz. vcforce is off
 after calibration.
 
 | Block | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
-| ring_core | 7.384 | 6.819 | 8.897 |
-| vtoi | 0.958 | 0.915 | 1.238 |
+| ring_core | 8.191 | 7.152 | 8.898 |
+| vtoi | 1.678 | 1.312 | 2.031 |
 | cmlbuf, each of four | 1.627 | 1.384 | 1.921 |
-| div2, first and second | 1.608, 1.610 | 1.363, 1.364 | 1.900, 1.902 |
+| div2, first and second | 1.608, 1.610 | 1.362, 1.364 | 1.900, 1.902 |
 | div2_dummy | 1.060 | 0.896 | 1.252 |
 | cml2cmos | 0.641 | 0.528 | 0.791 |
 | div567 | 0.026 | 0.024 | 0.030 |
 | pfd | 0.053 | 0.048 | 0.059 |
-| cpump | 1.027 | 0.815 | 1.660 |
+| cpump | 1.124 | 0.785 | 1.441 |
 | lockdet | 0.028 | 0.025 | 0.031 |
 | bias | 0.623 | 0.512 | 0.772 |
-| Total | 21.526 | 18.845 | 26.216 |
+| Total | 23.150 | 19.544 | 26.790 |
 
-vtoi draws some 0.11 mW more at tt than before its replica became one whole
-load (0.848 mW in the CI run of commit fd401d0).
+vtoi draws 0.72 mW more at tt than in the run of commit 3f8682e (0.958 mW),
+which is its temperature share's current through XRsd and XRsk (design
+review DR60). The ring draws 0.81 mW more at tt, locked in band 4 at
+0.80 V. Its tails follow the load conductance, and the lock point of the
+earlier run was not compared, so that share was not traced.
 
 pll_ctrl's power is not simulated; the flow does not report it.
 
 ## CPU time
 
 Each bench prints its own CPU time. The table gives them from the CI run of
-commit 3f8682e on an otherwise idle 8-core machine, against the plan's
-budget, with the CI run of commit a241c2f in brackets.
+commit 33459c5 on an otherwise idle 8-core machine, against the plan's
+budget, with the CI run of commit 3f8682e in brackets. The machine ran
+about a quarter slower in that run than in the run of commit 34b6e95 on
+the same day (pytest 124 against 98 s for the same tests), so each figure
+is some 1.25 times what the machine gave before.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (CPU-minutes) | 18.5 (20.4) | 19.7 (22.1) | 21.8 (24.5) | 25 a corner |
-| model (CPU-minutes) | 9.2 (9.7) | 10.8 (12.0) | 14.3 (15.4) | 6 a corner |
-| vco (CPU-minutes) | 7.1 (6.9) | 8.3 (8.4) | 9.5 (10.1) | 6 a corner |
-| filter (CPU-minutes) | 0.23 (0.24) | 0.29 (0.29) | 0.25 (0.25) | |
-| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 64 (59) | 66 (62) | 78 (74) | |
-| pump (CPU-minutes) | | 2.2 (2.1) | | |
-| lockdet (CPU-minutes) | 1.06 (1.10) | 1.06 (1.18) | 1.10 (1.17) | |
-| iq, 30 samples (CPU-seconds, worst sample; all) | 21.7; 456 (22.5; 472) | | | 20 a sample |
-| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 20.6; 487 (23.8; 508) | | | 20 a sample |
-| logic bench and reset test (CPU-seconds) | 11.5 (11.8) | | | 3 minutes |
-| flow (CPU-seconds) | 390 (420) | | | 10 minutes |
+| loop (CPU-minutes) | 19.3 (18.5) | 20.6 (19.7) | 24.3 (21.8) | 25 a corner |
+| model (CPU-minutes), far end included | 18.6 (9.2) | 16.4 (10.8) | 20.1 (14.3) | 6 a corner |
+| model's far end (CPU-minutes) | 4.02 | 2.39 | 1.29 | |
+| vco (CPU-minutes), drift runs included | 16.2 (7.1) | 16.2 (8.3) | 19.3 (9.5) | 6 a corner |
+| vco's drift runs (CPU-minutes) | 7.06 | 5.22 | 5.83 | |
+| startup (CPU-minutes) | 2.18 | 2.96 | 2.27 | |
+| filter (CPU-minutes) | 0.24 (0.23) | 0.30 (0.29) | 0.25 (0.25) | |
+| vtoi, fifteen broken loops (CPU-seconds, ngspice's analysis time) | 80 (64) | 72 (66) | 138 (78) | |
+| pump (CPU-minutes) | | 2.72 (2.2) | | |
+| lockdet (CPU-minutes) | 0.94 (1.06) | 0.92 (1.06) | 0.95 (1.10) | |
+| iq, 30 samples (CPU-seconds, worst sample; all) | 19.5; 402 (21.7; 456) | | | 20 a sample |
+| buffer, 30 samples and three corners (CPU-seconds, worst run; all) | 22.4; 512 (20.6; 487) | | | 20 a sample |
+| logic bench and reset test (CPU-seconds) | 12.2 (11.5) | | | 3 minutes |
+| flow (CPU-seconds) | 437 (390) | | | 10 minutes |
 
-The vco bench's drift runs were added after that run and are not in the
-table. On commit c2834b0 the bench took 10.2, 11.9 and 11.5 CPU-minutes at
-tt, ss and ff, of which the drift runs took 4.4, 3.4 and 3.9 (`signoff sim`
-by hand, on a machine shared with other jobs at a load of about 4 to 6 on 8
-cores, so these are above an idle run's). tt needs both ends of the range,
-ss and ff only the other end. No idle CI run of the new bench was made.
+Each iq and buffer sample now takes one measuring run, because the phase
+benches start at the points that the current circuit reaches 2.8 GHz at
+(failure notes, CI cost). Before, every sample took two.
 
-In that run pytest took 118 seconds (685 tests), the spec checks 1572
-seconds and the faults check 64 seconds of wall time, and the whole run
-30.1 minutes and 159 CPU-minutes (1806 s of wall time, 9476 s user and
-74 s system time by `/usr/bin/time` around `.ci/run`). That is under the
-200 CPU-minutes that a CI run must stay under and about the aim of 30
-minutes. The run of commit a241c2f took 31.8 minutes and 169 CPU-minutes,
-and that of commit fd401d0 61.9 minutes and 238 CPU-minutes.
+In that run pytest took 124 seconds (792 tests), the spec checks 2053
+seconds and the faults check 359 seconds of wall time, and the whole run
+43.1 minutes and 228 CPU-minutes (2587 s of wall time, 13556 s user and
+102 s system time by `/usr/bin/time` around `.ci/run`). That is over the
+aim of 30 minutes and the 200 CPU-minutes that a CI run must stay under.
+The run of commit 34b6e95 on the faster machine took 39.1 minutes and 202
+CPU-minutes, and that of commit 3f8682e 30.1 minutes and 159 CPU-minutes.
+The oscillator bench's drift runs, the model bench's far end and the
+start-up bench with its fault (design review DR59 and DR60) added some 34
+CPU-minutes on the faster machine. The faults check is held up by the
+start-up fault, which reruns that bench at three corners on one core.
 
-Three changes took the cost back (design review DR54). The filter fault
-runs the filter bench in place of the model bench at three corners, which
-took the faults check from 1300 to 50 seconds. The model's fit sweeps bands
-0 to the highest that the logic's band search reads (0 to 8 at tt and ss, 0
-to 14 at ff), in the full sweep's order, so every band it holds reads as
-before. The loop bench's first pre-roll now lands at every corner, because
-the preset's ring run takes the ten cycles' own step. The model bench at ff
-grew by the ring sensitivity runs of the fit (DR52) and saves little on
-bands there. The model and oscillator benches remain over the plan's 6
-CPU-minutes a corner.
+Sign-off starts its runs in the order of the limits file's rows, and the
+loop bench's rows come last. In this run the oscillator and model benches
+held six of the eight workers for 13 to 20 minutes, the mismatch samples
+drained through the others, and the loop bench started 12 to 13 minutes in
+and ended at about 34 minutes, so it sets the spec check's wall time. The
+loop bench's own band search, fit and open run take some 7 minutes of it
+before its two transistor runs start side by side.
+
+Three changes took the cost back earlier (design review DR54). The filter
+fault runs the filter bench in place of the model bench at three corners,
+which took the faults check from 1300 to 50 seconds. The model's fit sweeps
+bands 0 to the highest that the logic's band search reads, in the full
+sweep's order, so every band it holds reads as before. The loop bench's
+first pre-roll lands at every corner, because the preset's ring run takes
+the ten cycles' own step.
 
 ## Ring core layout
 
@@ -278,32 +301,32 @@ bench makes the estimate at its corner in three parts:
    The reference is taken as a 100 MHz source with a -150 dBc/Hz floor,
    which is an assumption, not a measurement.
 
-Jitter estimate from the sign-off run of commit 3f8682e (model fitted to
+Jitter estimate from the sign-off run of commit 33459c5 (model fitted to
 the extracted ring with two cells a stage and the block schematics), at
 2.8 GHz from 10 kHz to 50 MHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Integrated jitter, estimate (ps rms) | 4.30 | 4.96 | 3.45 |
-| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -102.0, -92.3, -102.8 | -97.6, -91.1, -101.1 | -108.2, -96.0, -104.3 |
+| Integrated jitter, estimate (ps rms) | 3.84 | 4.85 | 3.40 |
+| Phase noise at 0.1, 1 and 10 MHz, estimate (dBc/Hz) | -103.8, -93.6, -103.4 | -97.9, -91.4, -101.1 | -108.4, -96.2, -104.4 |
 
 Each source's share of the jitter variance, and the jitter it gives alone
 (ps rms), in the same run:
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| vtoi, through vtune and vtail | 58.6 %, 3.29 | 62.1 %, 3.91 | 58.7 %, 2.65 |
-| Bias block, through vtoi | 8.1 %, 1.22 | 7.9 %, 1.39 | 2.8 %, 0.58 |
-| Ring npn13G2 pairs | 9.7 %, 1.34 | 7.8 %, 1.39 | 13.5 %, 1.27 |
-| Ring tails | 8.7 %, 1.27 | 7.3 %, 1.34 | 9.7 %, 1.08 |
-| Ring rppd loads | 6.8 %, 1.12 | 6.5 %, 1.27 | 6.7 %, 0.90 |
-| Ring load PMOS | 5.5 %, 1.01 | 5.6 %, 1.17 | 6.3 %, 0.87 |
-| Ring band bank | 0.8 %, 0.38 | 0.3 %, 0.26 | 0.8 %, 0.30 |
-| Pump | 0.6 %, 0.34 | 1.0 %, 0.49 | 0.4 %, 0.22 |
-| Filter resistor | 0.4 %, 0.28 | 0.4 %, 0.33 | 0.3 %, 0.19 |
-| Buffer inputs on the ring | 0.3 %, 0.25 | 0.5 %, 0.36 | 0.2 %, 0.16 |
-| Bias block, through the pump | 0.2 %, 0.21 | 0.4 %, 0.32 | 0.2 %, 0.14 |
-| Reference, assumed -150 dBc/Hz floor | 0.2 %, 0.19 | 0.1 %, 0.18 | 0.3 %, 0.20 |
+| vtoi, through vtune and vtail | 61.8 %, 3.02 | 61.1 %, 3.79 | 58.0 %, 2.59 |
+| Bias block, through vtoi | 0.3 %, 0.22 | 6.5 %, 1.23 | 3.1 %, 0.59 |
+| Ring npn13G2 pairs | 11.9 %, 1.33 | 8.7 %, 1.43 | 14.3 %, 1.29 |
+| Ring tails | 8.6 %, 1.13 | 7.6 %, 1.34 | 8.6 %, 1.00 |
+| Ring rppd loads | 7.1 %, 1.02 | 6.7 %, 1.25 | 7.0 %, 0.90 |
+| Ring load PMOS | 7.2 %, 1.03 | 6.3 %, 1.22 | 6.7 %, 0.88 |
+| Ring band bank | 1.0 %, 0.39 | 0.6 %, 0.39 | 0.8 %, 0.30 |
+| Pump | 0.7 %, 0.31 | 0.9 %, 0.47 | 0.4 %, 0.21 |
+| Filter resistor | 0.4 %, 0.24 | 0.4 %, 0.32 | 0.3 %, 0.19 |
+| Buffer inputs on the ring | 0.4 %, 0.23 | 0.6 %, 0.36 | 0.2 %, 0.17 |
+| Bias block, through the pump | 0.3 %, 0.21 | 0.4 %, 0.31 | 0.2 %, 0.14 |
+| Reference, assumed -150 dBc/Hz floor | 0.2 %, 0.19 | 0.1 %, 0.19 | 0.4 %, 0.20 |
 | PFD, dividers and buffers | under 0.1 % | under 0.1 % | under 0.1 % |
 
 Until commit 51831db the ring run stepped vtune and vtail through a source
@@ -317,8 +340,8 @@ the bias block's through vtoi another 7 to 23 %, and the estimate read
 4.74, 6.17 and 3.69 ps (CI run of commit a241c2f). Three RC filters in vtoi
 now keep the bias block's noise out (vtoi's loops, design review DR58), and
 the smaller C2 lowered the loop's peaking at ss (DR57). The bias block's
-share through vtoi is 2.8 to 8.1 %, and vtoi's own copy path and replica
-make 59 to 62 %, so a quieter V-to-I copy is where a lower figure would
+share through vtoi is 0.3 to 6.5 %, and vtoi's own copy path and replica
+make 58 to 62 %, so a quieter V-to-I copy is where a lower figure would
 come from. The limit of 7 ps is met at every corner, and the stretch goal
 of 5 ps with sign-off's 20 kicks. With 60 kicks the estimate at ss reads
 5.011 ps (Long sweeps), so the stretch goal stays on signoff/pending. The
@@ -346,19 +369,12 @@ notes give the variance split and the attempts).
 ss and at ff on the extracted ring, prints each corner's worst sample beside
 the sample mean and sigma, and writes doc/mismatch.md from the runs with
 their commit (benches/mismatch_table.py). `make mismatch CORNER=C
-SAMPLES=N` runs one corner by hand. The runs of 200 samples at tt and 30 at
-ss that stood here were made on commit dd16563, before vtoi's replica and
-gate filters and C2 of 1.25 pF, so they were taken out. Until the whole run
-is made on the final circuit, the mismatch figures that stand are sign-off's
-30 samples at tt in the results above (commit 3f8682e).
-
-A short run of 3 samples at tt (`make mismatch-tables
-MISMATCH_POINTS="tt:3" JOBS=1` on commit e20db29, extracted ring) wrote
-doc/mismatch.md as it stands: I/Q worst 2.080° (sample 1), duty cycle
-49.300 to 50.457 %. It took 1.36 CPU-minutes, 27.2 CPU-seconds a sample for
-both benches, on a machine running other simulations beside it. At that cost the whole
-run of 260 samples takes about 120 CPU-minutes, which `JOBS=4` spreads
-over about 30 minutes.
+SAMPLES=N` runs one corner by hand. On commit acbec10 (extracted ring,
+doc/mismatch.md) the worst I/Q error is 3.833° of 200 samples at tt
+(sigma 1.30° at the rising edges), 4.204° of 30 at ss and 2.595° of 30 at
+ff, and the duty cycle spans 48.53 to 51.49 % at tt (sigma 0.48 %). The
+200 samples at tt took 61.6 CPU-minutes for both benches, 18.5 CPU-seconds
+a sample, with two benches at a time beside the other table runs.
 
 The pump bench holds the PFD, pump, filter, vcforce and bias on transistors
 in lock at ss: the reference and fdiv edges sit at the offset where the net
@@ -390,7 +406,11 @@ review DR51). The spur keeps 36 dB of margin. In the CI run of commit
 100 MHz. The spur keeps 31 dB of margin. With the PFD's transmission gates
 resized (lock detector) the pump bench reads +8.23 ps, 305.9 µV and
 -63.55 dBc at ss (`signoff sim signoff/tekquad.toml pump --corner ss` by
-hand on commit b8fb99f, 1.78 CPU-minutes).
+hand on commit b8fb99f, 1.78 CPU-minutes). With vtoi's temperature share
+the loop locks in band 1 at 0.724 V at ss, and the pump bench reads
+-7.31 ps, 529.2 µV and -58.62 dBc (extracted column of `make comparison`
+on commit acbec10, 2.56 CPU-minutes). The spur keeps 26.6 dB of margin.
+At the four crossings it reads -48.6 to -56.5 dBc (doc/crossings.md).
 
 The offset and the ripple follow the vctrl at which the loop locks, through
 the switching charge of the pump's PMOS steering pair, whose source follows
@@ -418,20 +438,16 @@ row's worst figure over its corners and samples in both columns with the
 commit of the runs. The bare schematic of the drawn ring carries no wire
 load at all, because a drawn block loses its estimated wire loads, so its
 column answers a lighter circuit than the one that is built. The extracted
-ring ran at 0.77 of the bare schematic's highest frequency at ss in the last
-whole comparison (commits dd16563 and 6f3d646), and most of the other
-differences followed from the slower bands that the extracted ring needs.
+ring runs at 0.77 of the bare schematic's highest frequency at ss, and most
+of the other differences follow from the slower bands that it needs.
 
-The table that stood here came from runs of commits c2c4a1b, dd16563 and
-6f3d646, before vtoi's replica and gate filters and C2 of 1.25 pF, so it was
-taken out. A short run of vtoi and ringosc alone (`make comparison
-COMPARISON_BENCHES=vtoi JOBS=1` on commit e20db29) wrote doc/comparison.md
-as it stands. It took 6.6 CPU-minutes, of which the extraction is part.
-The whole run is estimated at about 280 CPU-minutes for both columns,
-from the CPU time of each bench in the CI run of commit 3f8682e (loop 60,
-model 34, vco 25, buffer 8.1, iq 7.6 and pump 2.2 CPU-minutes over their
-corners) and this run's vtoi and ringosc. The loop bench makes nearly half
-of it, and `COMPARISON_BENCHES` can leave it out.
+doc/comparison.md holds the whole run of `make comparison` on commit
+acbec10 (317.2 CPU-minutes for both columns, beside the other table runs).
+Every row is met on both, except that the jitter estimate on the bare
+schematic, 5.30 ps at ss, misses the stretch goal that the extracted ring
+meets with 4.85 ps. The bare schematic's ring is faster (4.39 against
+3.39 GHz at the top of band 0 at ss). Which of its sources raise the
+estimate was not traced, because the built circuit is the extracted one.
 
 ## Loop verification
 
@@ -495,25 +511,25 @@ cycles in the ten cycles), and no gmin or source stepping failure in its
 log.
 
 Figures of the loop bench at 2.8 GHz in the sign-off run of commit
-3f8682e (extracted ring, the other blocks' schematics):
+33459c5 (extracted ring, the other blocks' schematics):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, pump code, preset vctrl (V) | 3, 13, 0.7250 | 0, 15, 0.9322 | 7, 13, 0.8508 |
-| Settled ring against the parabola at the first preset, over 28 periods from 21.0 ns (%) | -0.129 | -0.226 | +0.053 |
-| Fitted pump current at that code (µA) | 215.7 | 175.9 | 313.4 |
+| Band, pump code, preset vctrl (V) | 4, 14, 0.8013 | 1, 15, 0.7290 | 7, 13, 0.6895 |
+| Settled ring against the parabola at the first preset, over 28 periods from 21.0 ns (%) | -0.126 | -0.237 | +0.072 |
+| Fitted pump current at that code (µA) | 232.2 | 175.9 | 313.4 |
 | Fitted R (Ω), C1 (pF), C2 (pF) | 3000, 75.1, 1.36 | 4306, 82.7, 1.49 | 2048, 67.6, 1.24 |
-| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 109.1, 541 | 40.5, 744 | 696.7, 398 |
-| fdiv rise, 20 to 80 % (ps) | 27.3 | 37.9 | 19.9 |
-| Pump charge at zero phase error, open run (fC a cycle) | -0.49 | +0.08 | -3.00 |
-| Settling run, error every ten cycles from the 1 ns step (ps) | 973.4, -53.7, -122.7, -77.1, -42.7, -22.4, -12.4, -5.9, -2.0, -0.2, 0.7 | 974.3, -29.7, -106.4, -80.9, -57.8, -41.0, -30.3, -22.5, -16.7, -12.3, -8.9 | 971.9, -84.5, -158.1, -72.1, -13.7, 4.8, 7.7, 7.3, 6.9, 6.8, 6.8 |
-| Model against the settling run (% of the step) | 5.72 | 8.51 | 6.07 |
-| Ring's start error at the pre-roll (mV of vctrl) | +0.02 | +0.03 | -0.01 |
-| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, -2.1 | 1, -0.7 | 1, +0.0 |
-| Ten transistor cycles, error at each edge (ps) | 74.2, 61.1, 44.9, 31.7, 21.6, 13.7, 7.7, 3.0, -0.6, -3.2, -5.2 | 76.0, 72.5, 60.1, 45.8, 32.3, 21.1, 12.0, 5.2, 0.3, -3.3, -5.8 | 73.6, 58.2, 46.4, 36.9, 28.8, 22.2, 16.7, 12.2, 8.6, 5.7, 3.5 |
-| Ring cycles between edges 1 and 11, less 10 N | +0.223 | +0.230 | +0.197 |
-| Model against the ten cycles (% of the step) | 6.49 | 9.68 | 1.73 |
-| Loop bench CPU time (minutes) | 18.5 | 19.7 | 21.8 |
+| vtoi's single pole for the stand-in (MHz), divider delay (ps) | 108.3, 541 | 42.7, 744 | 261.5, 398 |
+| fdiv rise, 20 to 80 % (ps) | 27.3 | 37.7 | 19.9 |
+| Pump charge at zero phase error, open run (fC a cycle) | -1.10 | +2.77 | -2.72 |
+| Settling run, error every ten cycles from the 1 ns step (ps) | 973.9, -34.2, -128.0, -85.2, -46.1, -22.3, -10.6, -2.8, 0.3, 1.8, 2.6 | 974.2, -47.7, -118.2, -92.6, -70.7, -53.6, -42.7, -35.2, -30.4, -26.7, -23.9 | 974.8, -102.4, -144.8, -56.6, -11.9, 3.3, 5.2, 5.3, 5.2, 5.2, 5.2 |
+| Model against the settling run (% of the step) | 6.52 | 6.05 | 4.94 |
+| Ring's start error at the pre-roll (mV of vctrl) | -0.01 | -0.09 | +0.03 |
+| Pre-rolls, the ring's own drift over the ten cycles (ps) | 1, +0.0 | 1, +2.8 | 1, -1.0 |
+| Ten transistor cycles, error at each edge (ps) | 74.3, 63.2, 48.8, 36.8, 27.4, 19.8, 13.8, 9.0, 5.2, 2.2, -0.1 | 76.4, 71.2, 55.2, 37.2, 21.0, 7.8, -2.4, -9.9, -15.3, -19.2, -21.8 | 73.7, 55.9, 42.9, 32.7, 24.2, 17.3, 11.6, 7.1, 3.7, 1.0, -1.1 |
+| Ring cycles between edges 1 and 11, less 10 N | +0.209 | +0.276 | +0.210 |
+| Model against the ten cycles (% of the step) | 4.99 | 7.21 | 4.54 |
+| Loop bench CPU time (minutes) | 19.3 | 20.6 | 24.3 |
 
 The stand-in's single pole is the one with vtoi's measured lag at 3.3 MHz.
 With vtoi's whole-load replica that lag is small (0.27° at ff), so the pole
@@ -590,36 +606,36 @@ each end of the two gain counts, the logic's code rounding and the local
 gain over the control window.
 
 Crossover, -3 dB frequency and phase margin at each rate, for the nominal
-trim and the two ends of the worst trim combination, from the sign-off run of
-commit 3f8682e (model fitted to the extracted ring and the block schematics):
+trim and the two ends of the worst trim combination, from the model bench in
+the extracted column of `make comparison` on commit acbec10 (model fitted to
+the extracted ring and the block schematics, doc/comparison.md):
 
 | Corner, N | Band, code (nominal) | Gain (MHz/V) | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) | Enable to lock (µs) |
 |---|---|---|---|---|---|---|
-| tt, 20 | 8, 13 | 651 | 3.36 | 4.52 | 71.3 | 9.68 |
-| tt, 24 | 5, 13 | 818 | 3.25 to 3.51 | 4.38 to 4.74 | 71.1 | 9.81 |
-| tt, 28 | 3, 12 | 954 | 3.25 to 3.51 | 4.37 to 4.74 | 71.1 | 9.96 |
-| ss, 20 | 4, 13 | 674 | 3.20 to 3.46 | 4.87 to 5.38 | 67.5 | 10.08 |
-| ss, 24 | 2, 13 | 772 | 3.31 | 5.07 | 67.8 | 9.41 |
-| ss, 28 | 0, 14 | 820 | 3.25 to 3.46 | 4.95 to 5.39 | 67.4 | 10.66 |
-| ff, 20 | 12, 12 | 677 | 3.35 to 3.60 | 4.58 to 4.91 | 66.9 | 9.77 |
-| ff, 24 | 9, 13 | 800 | 3.55 | 4.85 | 67.6 | 9.61 |
-| ff, 28 | 7, 13 | 938 | 3.32 to 3.57 | 4.54 to 4.87 | 66.7 | 9.44 |
+| tt, 20 | 9, 14 | 624 | 3.23 to 3.46 | 4.32 to 4.65 | 71.3 | 10.44 |
+| tt, 24 | 7, 14 | 735 | 3.40 | 4.56 | 71.6 | 10.40 |
+| tt, 28 | 4, 14 | 855 | 3.39 | 4.55 | 71.6 | 10.14 |
+| ss, 20 | 6, 14 | 607 | 3.35 | 5.16 | 67.7 | 10.39 |
+| ss, 24 | 3, 14 | 741 | 3.41 | 5.27 | 67.6 | 10.82 |
+| ss, 28 | 1, 15 | 792 | 3.35 to 3.56 | 5.14 to 5.57 | 67.3 | 10.67 |
+| ff, 20 | 13, 13 | 651 | 3.46 to 3.71 | 4.71 to 5.03 | 67.5 | 10.20 |
+| ff, 24 | 9, 13 | 799 | 3.54 | 4.81 | 67.7 | 10.20 |
+| ff, 28 | 7, 13 | 939 | 3.56 | 4.84 | 67.8 | 10.24 |
 
-The -3 dB frequency is 1.35 to 1.56 times the crossover, highest at ss,
-where vtune lags most at the crossover and vtail, which carries 17 % of the
-gain there, lags more. With C2 at 2.5 pF it was up to 1.74 times, because
-the third pole sat at 12.9 MHz at ss, where rsil is at the top of its
-spread (design review DR57). The model settles within 50 ps of a 1 ns step
-in 0.34 to 0.45 µs. The phase margin in the table is the least over the three trims
-of that rate. At ss, 2.8 GHz falls in band 0, the fastest, near 0.92 V. The
-trim constant is 820 (logic description, trim), unchanged. The greatest
--3 dB frequency, 5.39 MHz at ss, is 10.2 % inside its limit and the least
-crossover, 3.20 MHz at ss and N = 20, 6.8 % inside, so both ends hold the
-5 % aimed at (design review DR51). The least crossover is set by the pump
-code's step at N = 20. The model takes vtoi's response and the ring's
-sensitivities at the 2.8 GHz point for every N. Fitted again at each N's
-own band and lock point, by hand (commit 9a76313 at tt and ff, 7d2df96 at
-ss), they move the rows over
+The -3 dB frequency is 1.34 to 1.57 times the crossover, highest at ss,
+where vtune lags most at the crossover and vtail lags more. With C2 at
+2.5 pF it was up to 1.74 times, because the third pole sat at 12.9 MHz at
+ss, where rsil is at the top of its spread (design review DR57). The model
+settles within 50 ps of a 1 ns step in 0.34 to 0.44 µs. The phase margin
+in the table is the least over the three trims of that rate. At ss,
+2.8 GHz falls in band 1 near 0.73 V. The trim constant is 825 (logic
+description, trim). The greatest -3 dB frequency, 5.57 MHz at ss and
+N = 28, is 7.2 % inside its limit and the least crossover, 3.23 MHz at tt
+and N = 20, 7.5 % inside, so both ends hold the 5 % aimed at (design
+review DR51). The least crossover is set by the pump code's step at N = 20.
+The model takes vtoi's response and the ring's sensitivities at the 2.8 GHz
+point for every N. Fitted again at each N's own band and lock point, by
+hand (commit 9a76313 at tt and ff, 7d2df96 at ss), they moved the rows over
 N by under 0.4 %, and the single point leaves the greatest bandwidth on the
 high side (design review DR52).
 
@@ -650,45 +666,42 @@ gives no margin, so the bench prints the reason and no far_end_margin_deg,
 and the row fails as not measured. The least and greatest far-end
 bandwidth (crossover or -3 dB frequency) are printed and gate nothing.
 
-Far-end figures by `signoff sim signoff/tekquad.toml model` at each corner
-(model fitted to the extracted ring and the block schematics, tt on commit
-bdcafe2, ss and ff on commit b5595b3). Near-end figures are in brackets,
-and the near end's gain is the model's straight line across the window. R
-and the pump current are given as far over near.
+Far-end figures from the same model runs (the extracted column of `make
+comparison` on commit acbec10). Near-end figures are in brackets, and the
+near end's gain is the model's straight line across the window. R and the
+pump current are given as far over near.
 
 | Corner, far end, N | Band, code | vctrl (V) | Gain (MHz/V) | R | Pump current | Crossover (MHz) | -3 dB (MHz) | Phase margin (°) |
 |---|---|---|---|---|---|---|---|---|
-| tt, -40 °C, 20 | 8, 13 | 0.732 (0.883) | 695 (651) | 0.794 | 1.255 | 3.62 | 4.85 | 70.7 |
-| tt, -40 °C, 24 | 5, 13 | 0.593 (0.757) | 884 (818) | 0.794 | 1.255 | 3.82 | 5.12 | 71.1 |
-| tt, -40 °C, 28 | 3, 12 | 0.525 (0.720) | 1049 (954) | 0.794 | 1.255 | 3.60 | 4.82 | 70.6 |
-| tt, 110 °C, 20 | 8, 13 | 1.123 (0.883) | 607 (651) | 1.259 | 0.797 | 3.12 | 4.38 | 70.0 |
-| tt, 110 °C, 24 | 5, 13 | 1.021 (0.757) | 750 (818) | 1.259 | 0.797 | 3.20 | 4.53 | 70.0 |
-| tt, 110 °C, 28 | 3, 12 | 1.024 (0.720) | 853 (954) | 1.259 | 0.797 | 2.90 | 4.04 | 69.9 |
-| ss, -40 °C, 20 | 4, 13 | 0.370 (0.759) | 790 (674) | 0.630 | 1.567 | 4.08 | 5.58 | 71.9 |
-| ss, -40 °C, 24 | 2, 13 | 0.346 (0.828) | 946 (772) | 0.630 | 1.567 | 4.07 | 5.56 | 71.9 |
-| ss, -40 °C, 28 | 0, 14 | 0.296, outside the window (0.923) | 1071 (820) | 0.630 | 1.567 | no lock | no lock | none |
-| ff, 110 °C, 20 | 12, 12 | 1.166 (0.799) | 592 (677) | 1.587 | 0.633 | 2.83 | 3.86 | 69.4 |
-| ff, 110 °C, 24 | 9, 13 | 1.268 (0.854) | 695 (800) | 1.587 | 0.633 | 3.00 | 4.07 | 69.8 |
-| ff, 110 °C, 28 | 7, 13 | 1.304, outside the window (0.854) | 803 (938) | 1.587 | 0.633 | no lock | no lock | none |
+| tt, -40 °C, 20 | 9, 14 | 0.784 (0.750) | 663 (624) | 0.794 | 1.255 | 3.705 | 4.949 | 71.0 |
+| tt, -40 °C, 24 | 7, 14 | 0.857 (0.841) | 782 (735) | 0.794 | 1.255 | 3.645 | 4.870 | 70.9 |
+| tt, -40 °C, 28 | 4, 14 | 0.775 (0.799) | 930 (855) | 0.794 | 1.255 | 3.713 | 4.960 | 71.0 |
+| tt, 110 °C, 20 | 9, 14 | 0.776 (0.750) | 573 (624) | 1.259 | 0.797 | 3.165 | 4.449 | 70.1 |
+| tt, 110 °C, 24 | 7, 14 | 0.895 (0.841) | 676 (735) | 1.259 | 0.797 | 3.113 | 4.368 | 70.1 |
+| tt, 110 °C, 28 | 4, 14 | 0.905 (0.799) | 761 (855) | 1.259 | 0.797 | 3.008 | 4.204 | 70.1 |
+| ss, -40 °C, 20 | 6, 14 | 0.705 (0.761) | 705 (607) | 0.630 | 1.567 | 3.919 | 5.329 | 71.8 |
+| ss, -40 °C, 24 | 3, 14 | 0.491 (0.625) | 899 (741) | 0.630 | 1.567 | 4.160 | 5.690 | 71.9 |
+| ss, -40 °C, 28 | 1, 15 | 0.463 (0.730) | 1033 (792) | 0.630 | 1.568 | 4.383 | 6.030 | 72.0 |
+| ff, 110 °C, 20 | 13, 13 | 0.681 (0.753) | 563 (651) | 1.587 | 0.633 | 2.913 | 3.930 | 70.1 |
+| ff, 110 °C, 24 | 9, 13 | 0.669 (0.695) | 681 (799) | 1.587 | 0.633 | 2.938 | 3.965 | 70.1 |
+| ff, 110 °C, 28 | 7, 13 | 0.706 (0.695) | 794 (939) | 1.587 | 0.633 | 2.936 | 3.961 | 70.1 |
 
-The row is met at tt with 69.9° (N = 28 at 110 °C), and the far-end
-bandwidth there spans 2.90 to 5.12 MHz. At ss and ff N = 28 has no lock
-point in the window, 4 mV past its ends, which is the drift of design
-review DR60. The locked rates keep 71.9° at ss and 69.4° at ff. R and
-the pump current move in opposite directions, so their product holds
-within 1.2 %, while the zero moves with R (447 kHz at ss and 110 °C, 710
-kHz at -40 °C). The gain moves with the ring's drift, so the hot end's
-crossover falls to 2.83 MHz at ff and 2.90 MHz at tt, below the 3 MHz that the
-bandwidth row holds after trim at the calibration temperature, and the cold
-end's -3 dB frequency reaches 5.58 MHz at ss.
+The row is met at every corner, with 70.1° at tt (N = 28 at 110 °C), 71.8°
+at ss and 70.1° at ff. Every far-end lock point now lies inside 0.3 to
+1.3 V, the least 163 mV from an end (N = 28 at ss and -40 °C), where
+before vtoi's temperature share N = 28 had none at ss and ff (design
+review DR60). R and the pump current move in opposite directions, so their
+product holds within 0.4 %, while the zero moves with R. The gain still
+moves some 6 to 30 % with temperature, because the share holds the lock
+point rather than the slope, so the hot end's crossover falls to 2.91 MHz
+at ff and 3.01 MHz at tt and the cold end's -3 dB frequency reaches
+6.03 MHz at ss. These far-end bandwidths are printed and gate nothing. The
+bandwidth rows hold after trim at the calibration temperature.
 
-The far-end case added 3.69, 1.50 and 1.53 CPU-minutes at tt, ss and ff in
-those runs (the bench printed 7.98, 10.32 and 12.03 CPU-minutes before it
-and 11.67, 11.82 and 13.56 in all), on a machine that ran other
-simulations at a load of about 3 to 5 on 8 cores. An earlier run of ss and
-ff on commit bdcafe2 gave the same figures and 1.72 and 1.70 CPU-minutes.
-tt pays for both ends. The runs at -40 °C cost about twice those at 110 °C,
-because the ring's transient there takes about twice the time a step.
+The far-end case took 4.02, 2.39 and 1.29 CPU-minutes at tt, ss and ff in
+the CI run of commit 33459c5 (CPU time). tt pays for both ends. The runs
+at -40 °C cost about twice those at 110 °C, because the ring's transient
+there takes about twice the time a step.
 
 ## vtoi's loops
 
@@ -898,7 +911,11 @@ process, supply and passives.
 | Commit 13a5966, before | -84.4 | -51.1 | 82.2 |
 
 Both rows come from the extracted ring with the other blocks' schematics
-(`signoff sim` by hand). The failure notes give each N and direction.
+(`signoff sim` by hand). The clean-clone CI run of commit 34b6e95 and the
+extracted column of `make comparison` on commit acbec10 read the same
+figures with XMtc. At the four crossings of the corner ranges the least
+margin is 163.2 mV at ss and -40 °C (doc/crossings.md). The failure notes
+give each N and direction.
 
 ## Block figures
 
@@ -967,14 +984,17 @@ run takes coarse steps.
 
 | Corner | vctrl from vmid (mV) | Error against vmid (%) | Spacing (%) | Share (at most 0.1) | vtoi and ring alone, share | CPU-minutes |
 |---|---|---|---|---|---|---|
-| tt | +0.4 | -0.031 | 11.26 (bands 3, 4) | 0.0027 | 0.0040 | 2.16 |
-| ss | +0.1 | +0.071 | 5.10 (bands 0, 1) | 0.0139 | 0.0131 | 2.46 |
-| ff | -0.1 | -0.042 | 4.74 (bands 6, 7) | 0.0088 | 0.0078 | 2.28 |
+| tt | +0.4 | -0.047 | 11.24 (bands 3, 4) | 0.0042 | 0.0054 | 2.18 |
+| ss | +0.1 | +0.154 | 7.42 (bands 1, 2) | 0.0208 | 0.0203 | 2.96 |
+| ff | -0.1 | -0.042 | 10.88 (bands 7, 8) | 0.0038 | 0.0034 | 2.27 |
 
-The figures come from `signoff sim signoff/tekquad.toml startup --corner C`
-on commit f6eba30, on the schematics of vtoi, bias and vcforce with the
-extracted ring, at a load of about 2.5 to 3.5 on the 8-core machine. The
-CPU-minutes are those of `time` around signoff sim. Before force was
+These figures come from the CI run of commit 33459c5 (extracted ring,
+schematics of vtoi, bias and vcforce), with vtoi's temperature share. On
+commit f6eba30, before the share, the bench read 0.0027, 0.0139 and 0.0088
+(by hand, at a load of about 2.5 to 3.5 on the 8-core machine, the
+CPU-minutes those of `time` around signoff sim).
+
+Before force was
 asserted in RING and BIAS was lengthened to 100 cycles (commit ce14118),
 the row's older figure, against the settled frequency at the vctrl
 reached, read 0.041, 0.222 and 0.037, and against vmid the count read
@@ -982,18 +1002,12 @@ reached, read 0.041, 0.222 and 0.037, and against vmid the count read
 vmid. The failure notes give the steps between. The planted fault
 filter_bypass_open (bypass tied to vss at the top level) reads
 5.41 at tt under `signoff sim` on a patched copy of commit f6eba30
-(2.08 CPU-minutes). It reruns the bench at three corners, some
-7 CPU-minutes.
+(2.08 CPU-minutes). It reruns the bench at three corners on one core, and
+the faults check of the CI run of commit 33459c5 took 359 s, held up by it.
 
-The longer BIAS state delays every lock from enable by about 0.5 µs. The
-model bench at ss on commit f6eba30 (`signoff sim signoff/tekquad.toml
-model --corner ss`, 12.3 CPU-minutes) locks in 10.41, 10.05 and 10.88 µs at
-N = 20, 24 and 28, so lock_time_us is 10.88 against 10.66 before. The model
-bench was not rerun at tt and ff, so the tt and ff figures of the lock rows
-and the table of crossovers by N predate the change. On the committed
-parameter files, pll_ctrl in cocotb (`tests/logic/run_cocotb.py`) locks at
-most 10.35, 10.78 and 10.26 µs from enable at tt, ss and ff against 9.87,
-10.22 and 9.76 µs before.
+The longer BIAS state delays every lock from enable by about 0.5 µs. In
+the CI run of commit 33459c5 the model bench locks in at most 10.44, 10.82
+and 10.24 µs at tt, ss and ff (Loop model).
 
 ## Crossings of the corner ranges
 
@@ -1010,31 +1024,16 @@ against the row of the same figure, met or missed, with the commit of the
 runs and their CPU time. A figure that a run did not print is shown as
 missing and fails the target.
 
-The crossing figures that stood here predate C2 of 1.25 pF and vtoi's gate
-filters, and most were run on the ring with one cell a stage, so they were
-taken out. The jitter estimates with 60 kicks at the four crossings (3.891
-to 4.828 ps, `make sweep` on commit 9a76313, doc/sweeps.md) were made on
-the current loop filter and vtoi and still stand. The oscillator gain
-spread at ff, 110 °C and 1.71 V stays an open case in the failure notes
-until the whole run gives it again.
-
-doc/crossings.md as it stands comes from a short run of the ringcell, vtoi,
-ringosc, filter and lockdet benches at the four crossings (`make crossings
-CROSSING_BENCHES="ringcell vtoi ringosc filter lockdet" JOBS=1` on commit
-e20db29), in which every row was met. Those benches took 12.0 CPU-minutes
-over the four crossings. The vco, iq, buffer, pump and model benches at ss
-and -40 °C took 25.6 CPU-minutes more (`signoff sim
-benches/crossings/ss_cold.toml vco iq buffer pump model -j 1` on the same
-commit), so the whole `make crossings` is estimated at about 115
-CPU-minutes and some 90 minutes of wall time with `JOBS=1`. Both ran on a
-machine that was running other simulations beside them. In the second run (extracted ring and block
-schematics, with the bandwidth, phase margin, lock time and jitter from the
-loop model fitted to them) every figure with a row met it, among them a reference spur of -49.6 dBc
-(-14.2 ps of static offset, 853.7 µV of ripple), a bandwidth of 3.213 to
-4.933 MHz with 69.5° of phase margin, a lock time of 9.9 µs and a jitter
-estimate of 4.05 ps. The oscillator bench does not print the drift margin
-yet (signoff/pending), so the whole table will show it as missing until it
-does.
+doc/crossings.md holds the whole run of `make crossings` on commit acbec10
+(119.3 CPU-minutes for the four crossings, two or three benches at a time
+beside the other table runs). Every figure with a row met it at every
+crossing. The least margins are a drift margin of 163.2 mV, a spur of
+-48.6 dBc and a bandwidth of 3.22 MHz at ss and -40 °C, a greatest
+bandwidth of 5.01 MHz and a PFD skew of 5.81 ps at ff and 110 °C, and a
+vtoi margin of 63.8° there. The jitter estimate with sign-off's 20 kicks is
+3.66 to 4.27 ps. The oscillator gain spread at ff, 110 °C and 1.71 V, which
+the failure notes list as an open case, is not a figure of the oscillator
+bench and was not read again.
 
 ## What was not run
 
@@ -1044,13 +1043,13 @@ core's extraction is of capacitance only, so IR drop on its rails and straps
 is not in any figure. pll_ctrl is placed and routed by the stock flow, but
 its layout has had neither the flow's DRC nor an LVS, because the flow's
 `make lvs` fails as installed. The mismatch rows take their 30 samples at tt
-under sign-off. `make mismatch-tables` (200 samples at tt, 30 at ss and ff),
-`make crossings` and `make comparison` have been run only in short form on
-the current circuit, so doc/mismatch.md, doc/crossings.md and
-doc/comparison.md hold only those benches and samples. No mismatch run was
+under sign-off, and `make mismatch-tables` takes 200 at tt and 30 at ss
+and ff (doc/mismatch.md). No mismatch run was
 made at the crossings, and no gradient across the ring was simulated. The
 model takes vtoi's response and the ring's frequency sensitivities at the
 2.8 GHz point for every N (design review DR52). The loop at the far temperature end keeps the
 near end's divider delay and the ring's df/dvtune and df/dvtail, applies no
 trim count error, and was run only at the far ends of the three corners'
-own process and supply.
+own process and supply and at the four crossings. The ring's supply
+pushing is not held by any row, and the jitter estimate takes no supply
+noise (failure notes, supply pushing of the temperature share).
