@@ -86,17 +86,18 @@ The jitter estimate meets the stretch goal of 5 ps with sign-off's 20
 kicks. `make sweep` read 5.01 ps at ss with 60 kicks on an earlier circuit
 and was not run again, so the stretch goal stays on signoff/pending. vtoi's
 temperature share (design review DR60) holds the calibrated band from -40
-to 110 °C with at least 163 mV to spare, and it raised the power at tt from
-21.5 to 23.15 mW and the ring's supply pushing from -0.11 to +0.51 GHz/V
-(failure notes). The trim constant is 825, so that both bandwidth ends stay
+to 110 °C with at least 163 mV to spare. It draws 0.72 mW at tt, of the
+rise in power from 21.5 to 23.15 mW since the run of commit 3f8682e (the
+ring draws the other 0.81 mW, which was not traced), and it raised the
+ring's supply pushing from -0.11 to +0.51 GHz/V (failure notes). The trim constant is 825, so that both bandwidth ends stay
 more than 5 % inside their limits.
 
 The whole CI run took 43.1 minutes and 228 CPU-minutes on 8 cores (2587 s
 of wall time, 13556 s user and 102 s system time by `/usr/bin/time` around
 `.ci/run`). That is over the aim of 30 minutes and the 200 CPU-minutes that
-a CI run must stay under. The same tests took 124 s in pytest against 98 s
-in the run of commit 34b6e95 the same day, so the machine ran about a
-quarter slower than in that run (39.1 minutes and 202 CPU-minutes), but the
+a CI run must stay under, and it stands on signoff/pending. pytest took
+124 s for 792 tests against 98 s for 790 in the run of commit 34b6e95 the
+same day, so the machine ran about a quarter slower than in that run (39.1 minutes and 202 CPU-minutes), but the
 drift, far-end and start-up benches cost some 34 CPU-minutes that the run
 of commit 3f8682e (30.1 minutes and 159 CPU-minutes) did not have
 (datasheet, CPU time).
@@ -133,7 +134,8 @@ signoff/pending, which CI prints. Besides the lane interpolator's rows,
 cells and fault, which are not built yet, it holds rows of the project's
 own: the jitter stretch goal with 60 kicks at ss, vtoi's vtune response,
 which is not flat within 1 dB to ten times the crossover, the byte lane's
-load on I and Q, and the temperature share's supply pushing. doc/sweeps.md
+load on I and Q, the temperature share's supply pushing and CI's cost.
+doc/sweeps.md
 holds every sweep result, failures too, and doc/crossings.md,
 doc/mismatch.md and doc/comparison.md hold the tables that `make
 crossings`, `make mismatch-tables` and `make comparison` generated from

@@ -190,7 +190,7 @@ Each bench prints its own CPU time. The table gives them from the CI run of
 commit 33459c5 on an otherwise idle 8-core machine, against the plan's
 budget, with the CI run of commit 3f8682e in brackets. The machine ran
 about a quarter slower in that run than in the run of commit 34b6e95 on
-the same day (pytest 124 against 98 s for the same tests), so each figure
+the same day (pytest 124 s for 792 tests against 98 s for 790), so each figure
 is some 1.25 times what the machine gave before.
 
 | Bench | tt | ss | ff | Budget |
